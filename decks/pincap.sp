@@ -1,0 +1,63 @@
+* ----------------------------------------------------------------------
+* pincap.sp
+* Input pin capacitance, charge over swing
+* ----------------------------------------------------------------------
+* {{ cell }} at {{ corner.name }}, run {{ run }}
+
+.lib cornerMOSlv.lib {{ corner.models }}
+.include sg13g2_stdcell.spice
+.temp {{ corner.temp }}
+{% if fallback %}
+.option method=gear
+{% endif %}
+
+* ---- supplies
+VDD VDD 0 {{ vdd }}
+VSS VSS 0 0
+
+* ---- cell
+XDUT {{ ports | join(' ') }} {{ cell }}
+
+* ---- inputs, each a ramp or a level
+{% for pin in inputs %}
+V{{ pin }} {{ pin }} 0 PWL(0 0 1n 0)
+{% endfor %}
+
+* ---- external loads at the table centre
+{% for pin, load in loads.items() %}
+CLOAD_{{ pin }} {{ pin }} 0 {{ load | number }}p
+{% endfor %}
+
+.control
+set num_threads=1
+let t_rise     = {{ start | number }}
+let t_rise_end = t_rise + {{ ramp | number }}
+let t_fall     = t_rise_end + {{ window | number }}
+let t_fall_end = t_fall + {{ ramp | number }}
+let t_stop     = t_fall_end + {{ window | number }}
+let t_check    = t_fall_end + 0.999 * {{ window | number }}
+let t_step     = ({{ window | number }} + {{ ramp | number }}) / {{ steps }}
+{% for time in ("t_rise", "t_rise_end", "t_fall", "t_fall_end", "t_stop", "t_check", "t_step") %}
+set {{ time }} = "$&{{ time }}"
+{% endfor %}
+{% for case in cases %}
+
+* ---- {{ case.name }}: {{ case.pin }} with {{ case.label }}
+echo "@point {{ case.name }}"
+{% for pin in inputs %}
+{% if pin == case.pin %}
+alter @V{{ pin }}[pwl] = [ 0 0 $t_rise 0 $t_rise_end {{ vdd }} $t_fall {{ vdd }} $t_fall_end 0 ]
+{% else %}
+alter @V{{ pin }}[pwl] = [ 0 {{ vdd if case.side[pin] else 0 }} 1 {{ vdd if case.side[pin] else 0 }} ]
+{% endif %}
+{% endfor %}
+tran $t_step $t_stop 0 $t_step
+echo "@span $t_stop"
+meas tran {{ case.name }}_charge_rise integ i(V{{ case.pin }}) from=$t_rise to=$t_fall
+meas tran {{ case.name }}_charge_fall integ i(V{{ case.pin }}) from=$t_fall to=$t_stop
+meas tran {{ case.name }}_settle_first find v({{ case.output }}) at=$t_fall
+meas tran {{ case.name }}_settle_last find v({{ case.output }}) at=$t_check
+echo "@done {{ case.name }}"
+{% endfor %}
+.endc
+.end

@@ -1,0 +1,174 @@
+# ----------------------------------------------------------------------
+# decks.py
+# Render ngspice decks from the templates in decks/
+# ----------------------------------------------------------------------
+
+from jinja2 import Environment, FileSystemLoader, StrictUndefined
+
+from .. import kit
+from ..config import ROOT
+from .plan import POSITIVE
+
+DECKS = ROOT / "decks"
+
+# ----------------------------------------------------------------------
+# Transient settings
+# ----------------------------------------------------------------------
+# Each point's window is estimated from the previous loads of its row,
+# extrapolated linearly and widened by MARGIN. The estimate sets stop time
+# and largest step only; a window that was too short fails the settle check.
+
+START   = 20e-12       # first input edge (s)
+MARGIN  = 1.5          # on the extrapolated settle time
+FLOOR   = 30e-12       # added to every window (s)
+STEPS   = 200          # largest step is window plus ramp over this
+RESOLVE = 10           # and at most the expected output slew over this
+SETTLED = 0.02         # share of vdd the output must be within at each edge's end
+
+
+def number(value):
+    return f"{value:.6g}"
+
+
+def environment():
+    env = Environment(loader=FileSystemLoader(str(DECKS)), undefined=StrictUndefined,
+                      trim_blocks=True, lstrip_blocks=True, keep_trailing_newline=True)
+    env.filters["number"] = number
+    return env
+
+
+def window_expression(previous, before, weight, weight_before):
+    """Window of a point from the sizes of the two points before it in its row."""
+    terms = f"{number(weight)} * $size_{previous}"
+    if weight_before:
+        sign = "-" if weight_before < 0 else "+"
+        terms += f" {sign} {number(abs(weight_before))} * $size_{before}"
+    return f"{number(MARGIN)} * ({terms}) + {number(FLOOR)}"
+
+
+def ramp(slew, thresholds):
+    """Full 0 to 100 % time of a straight ramp whose threshold-to-threshold time is slew."""
+    lower, upper = thresholds
+    return slew / (upper - lower)
+
+
+def first_window(slew_s, thresholds):
+    # Generous: the output settles within one ramp and a nanosecond at 1 fF
+    return ramp(slew_s, thresholds) + 1e-9
+
+
+def edges(sense, vdd, thresholds):
+    lower, upper = thresholds
+    rise = dict(output="rise", delay="cr", slew="tr", slew_from=lower * vdd, slew_to=upper * vdd)
+    fall = dict(output="fall", delay="cf", slew="tf", slew_from=upper * vdd, slew_to=lower * vdd)
+    first, second = (rise, fall) if sense == POSITIVE else (fall, rise)
+    return [dict(first, input="rise", start="t_rise"), dict(second, input="fall", start="t_fall")]
+
+
+def expected_levels(sense, vdd):
+    """Output level after the first and after the second input edge."""
+    return (vdd, 0.0) if sense == POSITIVE else (0.0, vdd)
+
+
+# ----------------------------------------------------------------------
+# Arc deck
+# ----------------------------------------------------------------------
+
+def point_name(state, slew, load):
+    return f"p{state}_{slew}_{load}"
+
+
+def arc_points(pin_plan, thresholds, only=None):
+    """Points of every state, rows of increasing load, with window estimates.
+
+    The first two loads of the first row are scouted by a coarse transient,
+    whose settle time and slew set the window and step of the real one. The
+    first two loads of later rows follow the same load one row up, and later
+    loads extrapolate their own row.
+    """
+    states = []
+    for index, state in enumerate(pin_plan.states):
+        points, above = [], {}
+        for i, slew in enumerate(pin_plan.slews):
+            row = []
+            for j, load in enumerate(pin_plan.loads):
+                name = point_name(index, i, j)
+                point = dict(name=name, state=index, i=i, j=j, slew=slew, load=load,
+                             ramp=ramp(slew * 1e-9, thresholds), lower=None, scout=None)
+                if j < 2 and j in above:
+                    # the input crosses its threshold before the ramp ends
+                    point["window"] = f"{number(MARGIN)} * $size_{above[j]} + {number(0.5 * point['ramp'] + FLOOR)}"
+                    point["fine"]   = f"$slew_{above[j]} / {RESOLVE}"
+                elif j < 2:
+                    scout = "scout_" + name
+                    if j == 0:
+                        point["scout"] = number(first_window(slew * 1e-9, thresholds))
+                    else:
+                        point["scout"] = window_expression(row[-1]["name"], None, load / row[-1]["load"], 0)
+                    point["window"] = f"{number(MARGIN)} * $size_{scout} + {number(FLOOR)}"
+                    point["fine"]   = f"$slew_{scout} / {RESOLVE}"
+                else:
+                    last, before = row[-1], row[-2]
+                    grow = (load - last["load"]) / (last["load"] - before["load"])
+                    point["window"] = window_expression(last["name"], before["name"], 1 + grow, -grow)
+                    # the extrapolation can fall where delay flattens at large slews
+                    point["lower"]  = window_expression(last["name"], None, 1, 0)
+                    point["fine"]   = f"$slew_{last['name']} / {RESOLVE}"
+                row.append(point)
+            above = {p["j"]: p["name"] for p in row}
+            points.extend(p for p in row if only is None or p["name"] in only)
+        states.append(dict(index=index, label=pin_plan.states[index].label(), side=state.side,
+                           sense=state.sense, points=points))
+    return states
+
+
+def render_arc(cell, ports, pin_plan, corner, thresholds, run, only=None, fallback=False):
+    states = arc_points(pin_plan, thresholds, only)
+    for state in states:
+        state["edges"] = edges(state["sense"], corner.vdd, thresholds)
+    side_pins = [p for p in ports if p not in (pin_plan.related, pin_plan.output, "VDD", "VSS")]
+    return environment().get_template("arc.sp").render(
+        cell=cell, ports=ports, related=pin_plan.related, output=pin_plan.output,
+        side_pins=side_pins, corner=corner, vdd=corner.vdd, run=run,
+        states=[s for s in states if s["points"]], mid=0.5 * corner.vdd,
+        start=START, steps=STEPS, fallback=fallback)
+
+
+# ----------------------------------------------------------------------
+# Pin capacitance deck
+# ----------------------------------------------------------------------
+# One transient per input and sensitising state, at the centre slew and
+# load of the pin's grid. The window is fixed and generous; the settle
+# check catches an output that was still moving.
+
+CAPACITANCE_WINDOW = 5e-9      # after each ramp (s)
+CAPACITANCE_STEPS  = 500
+
+
+def capacitance_cases(cell_plan):
+    cases = []
+    for pin, states in cell_plan.capacitance.items():
+        for index, state in enumerate(states):
+            cases.append(dict(name=f"c_{pin.lower()}_{index}", pin=pin, side=state.side, output=state.output,
+                              sense=state.sense, label=state.label()))
+    return cases
+
+
+def capacitance_point(cell_plan):
+    """Centre slew and load of the first arc grid of each output."""
+    slews, loads = None, {}
+    for pin_plan in cell_plan.pins:
+        if slews is None:
+            slews = pin_plan.slews
+        loads.setdefault(pin_plan.output, pin_plan.loads[len(pin_plan.loads) // 2])
+    return slews[len(slews) // 2], loads
+
+
+def render_capacitance(cell, ports, cell_plan, corner, thresholds, run, only=None, fallback=False):
+    slew, loads = capacitance_point(cell_plan)
+    cases = [c for c in capacitance_cases(cell_plan) if only is None or c["name"] in only]
+    full = ramp(slew * 1e-9, thresholds)
+    return environment().get_template("pincap.sp").render(
+        cell=cell, ports=ports, inputs=cell_plan.inputs, loads=loads, corner=corner, vdd=corner.vdd,
+        run=run, cases=cases, start=START, ramp=full, window=CAPACITANCE_WINDOW + full,
+        steps=CAPACITANCE_STEPS, fallback=fallback), slew, loads

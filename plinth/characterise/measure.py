@@ -1,0 +1,139 @@
+# ----------------------------------------------------------------------
+# measure.py
+# Read meas results from an ngspice log, point by point
+# ----------------------------------------------------------------------
+
+import math
+import re
+from dataclasses import dataclass, field
+
+RESULT  = re.compile(r"^\s*([A-Za-z_][\w]*)\s*=\s*(\S+)")
+FAILED  = re.compile(r"^\s*meas\s+\w+\s+([A-Za-z_]\w*)\b.*failed!", re.IGNORECASE)
+MARKER  = re.compile(r"^@(point|scout|done)\s+(\S+)")
+SPAN    = re.compile(r"^@span\s+(\S+)")
+
+# ngspice's words for a transient that gave up
+ABORTS = ("timestep too small", "simulation(s) aborted", "transient solution failed",
+          "gmin stepping failed", "source stepping failed", "too many iterations without convergence")
+ERRORS = ("error:", "fatal")
+
+
+class MeasureError(Exception):
+    pass
+
+
+@dataclass
+class PointResult:
+    name:     str
+    values:   dict = field(default_factory=dict)
+    failures: list = field(default_factory=list)
+    aborted:  bool = False
+
+    @property
+    def ok(self):
+        return not self.failures and not self.aborted
+
+
+def _number(text):
+    try:
+        value = float(text)
+    except ValueError:
+        return None
+    return value if math.isfinite(value) else None
+
+
+def split_points(log):
+    """Lines of the log between each point's markers, scouts included."""
+    sections, current, done = {}, None, set()
+    for line in log.splitlines():
+        marker = MARKER.match(line.strip())
+        if marker:
+            kind, name = marker.groups()
+            name = name.lower()
+            if kind == "done":
+                done.add(name)
+                current = None
+            else:
+                current = name if kind == "point" else "scout_" + name
+                sections.setdefault(current, [])
+            continue
+        if current is not None:
+            sections[current].append(line)
+    return sections, done
+
+
+def read_point(name, lines, expected, finished):
+    """Values of one point; every expected measure must be printed and finite."""
+    name = name.lower()
+    result = PointResult(name=name)
+    printed, failed = {}, set()
+    for line in lines:
+        lowered = line.strip().lower()
+        if any(word in lowered for word in ABORTS):
+            result.aborted = True
+        match = FAILED.match(line)
+        if match:
+            failed.add(match.group(1).lower())
+            continue
+        match = RESULT.match(line)
+        if match and match.group(1).lower().startswith(name + "_"):
+            printed[match.group(1).lower()[len(name) + 1:]] = match.group(2)
+    for quantity in expected:
+        if quantity in failed:
+            result.failures.append(f"{name}_{quantity}: measure failed")
+        elif quantity not in printed:
+            result.failures.append(f"{name}_{quantity}: not printed")
+        else:
+            value = _number(printed[quantity])
+            if value is None:
+                result.failures.append(f"{name}_{quantity}: not a finite number ({printed[quantity]})")
+            else:
+                result.values[quantity] = value
+    if not finished:
+        result.failures.append(f"{name}: the deck stopped before the point ended")
+    return result
+
+
+def read_log(log, names, expected):
+    """PointResult for each named point of a deck's log."""
+    sections, done = split_points(log)
+    errors = [line.strip() for line in log.splitlines()
+              if line.strip().lower().startswith(ERRORS) and "measure" not in line.lower()]
+    results = {}
+    for name in names:
+        key = name.lower()
+        if key not in sections:
+            result = PointResult(name=key, failures=[f"{key}: never started"])
+        else:
+            result = read_point(key, sections[key], expected, key in done)
+            if f"scout_{key}" in sections and any(w in "\n".join(sections[f"scout_{key}"]).lower()
+                                                   for w in ABORTS):
+                result.aborted = True
+        results[key] = result
+    return results, errors
+
+
+def simulated_seconds(log):
+    return sum(_number(m.group(1)) or 0.0 for m in map(SPAN.match, log.splitlines()) if m)
+
+
+def transient_count(log):
+    return sum(1 for line in log.splitlines() if line.strip().startswith("@span"))
+
+
+# ----------------------------------------------------------------------
+# Checks on a point's values
+# ----------------------------------------------------------------------
+
+ARC_QUANTITIES = ("cr", "cf", "tr", "tf", "settle_first", "settle_last")
+CAP_QUANTITIES = ("charge_rise", "charge_fall", "settle_first", "settle_last")
+
+
+def check_settled(result, first, last, vdd, share):
+    """The output must reach its rail before the next edge and before the end."""
+    for quantity, level in (("settle_first", first), ("settle_last", last)):
+        value = result.values.get(quantity)
+        if value is not None and abs(value - level) > share * vdd:
+            result.failures.append(f"{result.name}: output at {value:.4g} V, not settled at "
+                                   f"{level:.4g} V when the window closed ({quantity})")
+    return result

@@ -1,0 +1,108 @@
+# ----------------------------------------------------------------------
+# tables.py
+# Table assembly: states to timing groups, capacitances
+# ----------------------------------------------------------------------
+
+from dataclasses import dataclass, field
+
+from ..liberty.model import DELAY_TABLES
+from .plan import POSITIVE
+
+# measure name of each table, by output edge
+QUANTITY = {"cell_rise": "cr", "cell_fall": "cf", "rise_transition": "tr", "fall_transition": "tf"}
+
+
+class AssemblyError(Exception):
+    pass
+
+
+@dataclass
+class GroupTables:
+    timing:  object                  # TimingTemplate
+    slews:   tuple
+    loads:   tuple
+    tables:  dict                    # name -> rows of values (ns)
+    winners: dict                    # name -> rows of "state, input edge"
+
+
+@dataclass
+class CellTables:
+    cell:        str
+    groups:      list = field(default_factory=list)
+    capacitance: dict = field(default_factory=dict)  # pin -> {"rise", "fall", "capacitance"}
+    left_out:    dict = field(default_factory=dict)  # related pin or "capacitance" -> reasons
+
+
+def input_edge(table, sense):
+    """Input edge that drives this table's output edge in a state of this sense."""
+    rising_output = table in ("cell_rise", "rise_transition")
+    return "rise" if rising_output == (sense == POSITIVE) else "fall"
+
+
+def pointwise_maximum(candidates):
+    """Entry by entry maximum of equal-shaped tables, with the index of the winner.
+
+    candidates is a list of (label, rows). Ties go to the first candidate.
+    """
+    if not candidates:
+        raise AssemblyError("no tables to take the maximum of")
+    shape = [len(row) for row in candidates[0][1]]
+    for label, rows in candidates:
+        if [len(row) for row in rows] != shape:
+            raise AssemblyError(f"table of {label} has another shape")
+    values, winners = [], []
+    for i, width in enumerate(shape):
+        value_row, winner_row = [], []
+        for j in range(width):
+            best = max(range(len(candidates)), key=lambda k: (candidates[k][1][i][j], -k))
+            value_row.append(candidates[best][1][i][j])
+            winner_row.append(candidates[best][0])
+        values.append(value_row)
+        winners.append(winner_row)
+    return values, winners
+
+
+def state_tables(pin_points):
+    """Tables in ns of each state of one related pin, from its measured points."""
+    tables = []
+    for state in pin_points["states"]:
+        tables.append({name: state["tables"][name] for name in DELAY_TABLES})
+    return tables
+
+
+def assemble(plan, points):
+    """Timing groups of a cell from its plan and measured points."""
+    cell = CellTables(cell=plan.cell)
+    measured = {(p["related"], p["output"]): p for p in points["pins"]}
+
+    for pin_plan in plan.pins:
+        key = (pin_plan.related, pin_plan.output)
+        if key not in measured:
+            reason = points.get("failed", {}).get(pin_plan.key(), ["not characterised"])
+            cell.left_out[pin_plan.related] = reason
+            continue
+        measured_pin = measured[key]
+        if (tuple(measured_pin["slews"]), tuple(measured_pin["loads"])) != (pin_plan.slews, pin_plan.loads):
+            raise AssemblyError(f"{plan.cell}: points of {pin_plan.key()} are on another grid")
+        per_state = state_tables(measured_pin)
+        for group in pin_plan.groups:
+            tables, winners = {}, {}
+            for name in DELAY_TABLES:
+                candidates = []
+                for index in group.states:
+                    state = pin_plan.states[index]
+                    label = f"{state.label()}, {pin_plan.related} {input_edge(name, state.sense)}"
+                    candidates.append((label, per_state[index][name]))
+                tables[name], winners[name] = pointwise_maximum(candidates)
+            cell.groups.append(GroupTables(timing=group.timing, slews=pin_plan.slews, loads=pin_plan.loads,
+                                           tables=tables, winners=winners))
+
+    for pin in plan.inputs:
+        entry = points.get("capacitance", {}).get(pin)
+        if entry is None:
+            cell.left_out.setdefault("capacitance", []).append(f"{pin}: not measured")
+            continue
+        rise, fall = entry["rise"], entry["fall"]
+        cell.capacitance[pin] = {"rise_capacitance": rise, "fall_capacitance": fall,
+                                 "capacitance": 0.5 * (rise + fall)}
+    return cell

@@ -1,0 +1,111 @@
+# ----------------------------------------------------------------------
+# config.py
+# Library description: cells, corners, sets
+# ----------------------------------------------------------------------
+
+import tomllib
+from dataclasses import dataclass, field
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+SHEET = ROOT / "sheets" / "sg13g2.toml"
+
+
+class ConfigError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Corner:
+    name:      str
+    models:    str
+    vdd:       float
+    temp:      float
+    shipped:   bool = False
+    generated: bool = False
+
+
+@dataclass(frozen=True)
+class Cell:
+    name:    str
+    kind:    str
+    support: bool = False
+
+
+@dataclass
+class Library:
+    name:     str
+    kit:      str
+    template: str
+    cells:    dict = field(default_factory=dict)
+    corners:  dict = field(default_factory=dict)
+    sets:     dict = field(default_factory=dict)
+
+    def corner(self, name):
+        if name not in self.corners:
+            raise ConfigError(f"unknown corner {name}")
+        return self.corners[name]
+
+    def cell(self, name):
+        if name not in self.cells:
+            raise ConfigError(f"unknown cell {name}")
+        return self.cells[name]
+
+    def set(self, name):
+        if name not in self.sets:
+            raise ConfigError(f"unknown set {name}; known: {', '.join(sorted(self.sets))}")
+        return self.sets[name]
+
+
+# ----------------------------------------------------------------------
+# Reading
+# ----------------------------------------------------------------------
+
+CELL_KEYS   = {"name", "kind", "support"}
+CORNER_KEYS = {"name", "models", "vdd", "temp", "shipped", "generated"}
+SET_KEYS    = {"cells", "corners"}
+
+
+def _check_keys(table, allowed, where):
+    unknown = set(table) - allowed
+    if unknown:
+        raise ConfigError(f"{where}: unknown keys {', '.join(sorted(unknown))}")
+
+
+def load(path=SHEET):
+    path = Path(path)
+    try:
+        data = tomllib.loads(path.read_text())
+    except FileNotFoundError:
+        raise ConfigError(f"{path}: no such file")
+    except tomllib.TOMLDecodeError as error:
+        raise ConfigError(f"{path}: {error}")
+
+    head = data.get("library")
+    if not head:
+        raise ConfigError(f"{path}: no [library] table")
+    library = Library(name=head["name"], kit=head["kit"], template=head["template"])
+
+    for entry in data.get("cell", []):
+        _check_keys(entry, CELL_KEYS, f"{path} cell")
+        cell = Cell(**entry)
+        library.cells[cell.name] = cell
+
+    for entry in data.get("corner", []):
+        _check_keys(entry, CORNER_KEYS, f"{path} corner")
+        corner = Corner(**entry)
+        if corner.models not in ("mos_tt", "mos_ss", "mos_ff"):
+            raise ConfigError(f"{corner.name}: unknown model section {corner.models}")
+        library.corners[corner.name] = corner
+
+    for name, entry in data.get("set", {}).items():
+        _check_keys(entry, SET_KEYS, f"{path} set {name}")
+        for cell in entry["cells"]:
+            library.cell(cell)
+        for corner in entry["corners"]:
+            library.corner(corner)
+        library.sets[name] = entry
+
+    if library.template not in library.corners:
+        raise ConfigError(f"{path}: template corner {library.template} is not listed")
+    return library

@@ -1,0 +1,176 @@
+# ----------------------------------------------------------------------
+# reader.py
+# Shipped Liberty to template, attributes only
+# ----------------------------------------------------------------------
+
+from pathlib import Path
+
+from liberty.parser import parse_liberty
+from liberty.types import EscapedString
+
+from .model import (DELAY_TABLES, CellTemplate, LibraryTemplate, LookupTemplate, PinTemplate,
+                    TableTemplate, TimingTemplate)
+
+
+class TemplateError(Exception):
+    pass
+
+
+# Header attributes carried into written files; wire loads, power defaults
+# and the kit's own date and revision are not.
+HEADER_KEPT = (
+    "delay_model", "capacitive_load_unit", "current_unit", "leakage_power_unit",
+    "pulling_resistance_unit", "time_unit", "voltage_unit",
+    "default_fanout_load", "default_inout_pin_cap", "default_input_pin_cap",
+    "default_max_capacitance", "default_max_fanout", "default_max_transition",
+    "default_output_pin_cap", "in_place_swap_mode",
+    "input_threshold_pct_fall", "input_threshold_pct_rise",
+    "nom_process", "nom_temperature", "nom_voltage",
+    "output_threshold_pct_fall", "output_threshold_pct_rise",
+    "slew_derate_from_library",
+    "slew_lower_threshold_pct_fall", "slew_lower_threshold_pct_rise",
+    "slew_upper_threshold_pct_fall", "slew_upper_threshold_pct_rise",
+)
+CELL_KEPT = ("cell_footprint", "dont_touch", "dont_use")
+PIN_LIMITS = ("max_capacitance", "min_capacitance", "max_transition")
+
+
+def text(value):
+    if isinstance(value, EscapedString):
+        return value.value
+    if isinstance(value, list):
+        return ", ".join(text(v) for v in value)
+    return str(value)
+
+
+def form(value):
+    """How an attribute is written: quoted string, complex attribute or plain word."""
+    if isinstance(value, EscapedString):
+        return "quoted"
+    if isinstance(value, list):
+        return "complex"
+    return "plain"
+
+
+def numbers(value):
+    joined = text(value)
+    try:
+        return tuple(float(x) for x in joined.replace(",", " ").split())
+    except ValueError:
+        raise TemplateError(f"not a number list: {joined!r}")
+
+
+def _attribute(group, name):
+    value = group.get(name)
+    return None if value is None else text(value)
+
+
+# ----------------------------------------------------------------------
+# Groups
+# ----------------------------------------------------------------------
+
+def _table(group, where):
+    index_1 = group.get("index_1")
+    if index_1 is None:
+        raise TemplateError(f"{where}: {group.group_name} has no index_1")
+    index_2 = group.get("index_2")
+    return TableTemplate(template=text(group.args[0]) if group.args else "scalar",
+                         index_1=numbers(index_1),
+                         index_2=numbers(index_2) if index_2 is not None else ())
+
+
+def _timing(group, where):
+    related = _attribute(group, "related_pin")
+    if related is None:
+        raise TemplateError(f"{where}: timing group without related_pin")
+    timing = TimingTemplate(
+        related_pin  = related,
+        timing_type  = _attribute(group, "timing_type") or "combinational",
+        timing_sense = _attribute(group, "timing_sense") or "",
+        when         = _attribute(group, "when"),
+        sdf_cond     = _attribute(group, "sdf_cond"),
+        sdf_edges    = _attribute(group, "sdf_edges"),
+    )
+    for table in group.groups:
+        if table.group_name in DELAY_TABLES:
+            timing.tables[table.group_name] = _table(table, f"{where} {related}")
+    return timing
+
+
+def _pin(group, where):
+    pin = PinTemplate(name=text(group.args[0]), direction=_attribute(group, "direction") or "")
+    where = f"{where}/{pin.name}"
+    if not pin.direction:
+        raise TemplateError(f"{where}: pin without direction")
+    pin.function    = _attribute(group, "function")
+    pin.three_state = _attribute(group, "three_state")
+    for name in PIN_LIMITS:
+        value = group.get(name)
+        if value is not None:
+            pin.limits[name] = float(text(value))
+    pin.timing = [_timing(t, where) for t in group.get_groups("timing")]
+    return pin
+
+
+def _cell(group):
+    name = text(group.args[0])
+    area = group.get("area")
+    if area is None:
+        raise TemplateError(f"{name}: cell without area")
+    cell = CellTemplate(name=name, area=float(text(area)))
+    for key in CELL_KEPT:
+        value = group.get(key)
+        if value is not None:
+            cell.attributes[key] = text(value)
+    cell.pins = [_pin(p, name) for p in group.get_groups("pin")]
+    return cell
+
+
+def _lookup(group):
+    index_2 = group.get("index_2")
+    variable_2 = group.get("variable_2")
+    return LookupTemplate(name=text(group.args[0]),
+                          variable_1=text(group.get("variable_1")),
+                          variable_2=text(variable_2) if variable_2 is not None else None,
+                          index_1=numbers(group.get("index_1")),
+                          index_2=numbers(index_2) if index_2 is not None else ())
+
+
+# ----------------------------------------------------------------------
+# Reader
+# ----------------------------------------------------------------------
+
+def read_template(path):
+    path = Path(path)
+    try:
+        source = path.read_text()
+    except OSError as error:
+        raise TemplateError(f"{path}: {error.strerror}")
+    try:
+        library = parse_liberty(source)
+    except Exception as error:
+        # liberty-parser reports through lark; keep its position text
+        first = str(error).strip().splitlines()[0] if str(error).strip() else type(error).__name__
+        raise TemplateError(f"{path}: not a readable Liberty file ({first})")
+    if library.group_name != "library":
+        raise TemplateError(f"{path}: top group is {library.group_name}, not library")
+
+    template = LibraryTemplate(name=text(library.args[0]), source=str(path))
+    for attribute in library.attributes:
+        if attribute.name in HEADER_KEPT:
+            template.header.append((attribute.name, text(attribute.value)))
+            template.forms[attribute.name] = form(attribute.value)
+    for group in library.groups:
+        if group.group_name == "lu_table_template":
+            lookup = _lookup(group)
+            template.lookups[lookup.name] = lookup
+        elif group.group_name == "cell":
+            cell = _cell(group)
+            template.cells[cell.name] = cell
+    if not template.cells:
+        raise TemplateError(f"{path}: no cells")
+    missing = [name for name in ("time_unit", "capacitive_load_unit", "slew_derate_from_library")
+               if name not in dict(template.header)]
+    if missing:
+        raise TemplateError(f"{path}: header lacks {', '.join(missing)}")
+    return template

@@ -1,0 +1,160 @@
+# ----------------------------------------------------------------------
+# run.py
+# Worker pool: one run folder a worker, one thread a run
+# ----------------------------------------------------------------------
+
+import json
+import os
+import shutil
+import subprocess
+import threading
+import time
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from . import kit
+from .characterise.measure import read_log, simulated_seconds, transient_count
+
+SIMULATOR = "ngspice"
+LOG_TAIL  = 30
+
+
+class JobError(Exception):
+    pass
+
+
+@dataclass
+class Job:
+    """One deck: its points, the measures each must print, and its checks."""
+    name:     str
+    render:   object            # render(only=None, fallback=False) -> deck text
+    points:   list
+    expected: tuple
+    check:    object = None     # check(PointResult) -> PointResult
+
+    def file_name(self):
+        return self.name.replace("/", "__") + ".sp"
+
+
+@dataclass
+class JobResult:
+    name:       str
+    values:     dict = field(default_factory=dict)     # point -> quantity -> value
+    failures:   list = field(default_factory=list)
+    reruns:     list = field(default_factory=list)     # points rerun with the fallback
+    transients: int = 0
+    simulated:  float = 0.0                            # simulated seconds
+    wall:       float = 0.0
+    cpu:        float = 0.0
+    deck:       str = ""
+    log_tail:   str = ""
+    worker:     int = 0
+
+    @property
+    def ok(self):
+        return not self.failures
+
+
+# ----------------------------------------------------------------------
+# One simulation
+# ----------------------------------------------------------------------
+
+def _simulate(deck_path, simulator):
+    log_path = deck_path.with_suffix(".log")
+    start = time.monotonic()
+    with log_path.open("w") as log:
+        try:
+            process = subprocess.Popen([simulator, "-b", deck_path.name], cwd=deck_path.parent,
+                                       env=kit.environment(), stdout=log, stderr=subprocess.STDOUT)
+        except FileNotFoundError:
+            raise JobError(f"{simulator}: not found")
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+    wall = time.monotonic() - start
+    return log_path.read_text(errors="replace"), process.returncode, wall, usage.ru_utime + usage.ru_stime
+
+
+def _attempt(job, folder, simulator, only, fallback, result):
+    suffix = ".rerun" if fallback else ""
+    deck = folder / (job.file_name().removesuffix(".sp") + suffix + ".sp")
+    deck.write_text(job.render(only=only, fallback=fallback))
+    log, code, wall, cpu = _simulate(deck, simulator)
+    result.transients += transient_count(log)
+    result.simulated  += simulated_seconds(log)
+    result.wall       += wall
+    result.cpu        += cpu
+    result.deck        = str(deck)
+    result.log_tail    = "\n".join(log.splitlines()[-LOG_TAIL:])
+    points, errors = read_log(log, only or job.points, job.expected)
+    if job.check:
+        points = {name: job.check(point) for name, point in points.items()}
+    return points, errors, code
+
+
+def run_job(job, folder, simulator=SIMULATOR):
+    """Run a job; aborted points get one rerun with gear integration."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    shutil.copy(kit.spiceinit(), folder / ".spiceinit")
+    result = JobResult(name=job.name)
+
+    points, errors, code = _attempt(job, folder, simulator, None, False, result)
+    aborted = [name for name, point in points.items() if point.aborted]
+    if aborted:
+        result.reruns = aborted
+        again, errors_again, code_again = _attempt(job, folder, simulator, aborted, True, result)
+        points.update(again)
+        errors += errors_again
+        code = code or code_again
+
+    for name, point in points.items():
+        if point.ok:
+            result.values[name] = point.values
+        elif point.aborted and name in result.reruns:
+            result.failures.append(f"{name}: aborted again with the fallback (gear integration)")
+        else:
+            result.failures.extend(point.failures or [f"{name}: aborted"])
+    if code != 0:
+        result.failures.append(f"{simulator} exited with {code}")
+    if errors and not result.failures:
+        result.failures.extend(errors[:5])
+    return result
+
+
+# ----------------------------------------------------------------------
+# Pool
+# ----------------------------------------------------------------------
+
+def run_jobs(jobs, run_folder, workers=None, simulator=SIMULATOR, progress=None):
+    run_folder = Path(run_folder)
+    run_folder.mkdir(parents=True, exist_ok=True)
+    workers = workers or os.cpu_count() or 1
+    local, counter, lock = threading.local(), [0], threading.Lock()
+    log_path = run_folder / "run.log"
+
+    def work(job):
+        if not hasattr(local, "index"):
+            with lock:
+                local.index = counter[0]
+                counter[0] += 1
+        folder = run_folder / f"worker-{local.index}"
+        try:
+            result = run_job(job, folder, simulator)
+        except JobError as error:
+            result = JobResult(name=job.name, failures=[str(error)])
+        result.worker = local.index
+        with lock:
+            with log_path.open("a") as log:
+                log.write(json.dumps(dict(job=result.name, worker=result.worker, ok=result.ok,
+                                          reruns=result.reruns, failures=result.failures[:10],
+                                          transients=result.transients,
+                                          simulated_ns=round(result.simulated * 1e9, 3),
+                                          wall_s=round(result.wall, 3), cpu_s=round(result.cpu, 3),
+                                          deck=result.deck)) + "\n")
+            if progress:
+                progress(result)
+        return result
+
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        return list(pool.map(work, jobs))

@@ -1,0 +1,155 @@
+# ----------------------------------------------------------------------
+# sheet.py
+# Datasheet run: plan, characterise, write per corner
+# ----------------------------------------------------------------------
+
+import json
+import os
+import time
+from datetime import datetime, timezone
+from pathlib import Path
+
+from . import config, kit
+from .characterise.jobs import cell_jobs, cell_points
+from .characterise.plan import NotBuilt, PlanError, plan_cell
+from .characterise.tables import assemble
+from .liberty.reader import read_template
+from .liberty.writer import write
+from .run import run_jobs
+
+BUILD  = config.ROOT / "build"
+SHEETS = BUILD / "sheets"
+RUNS   = BUILD / "runs"
+
+
+def run_name(set_name):
+    return datetime.now(timezone.utc).strftime("%Y%m%dT%H%M%SZ") + f"-{set_name}"
+
+
+def corner_template(library, corner, cache):
+    """Header template: the corner's own shipped file, else the library's."""
+    source = corner.name if corner.shipped else library.template
+    if source not in cache:
+        cache[source] = read_template(kit.shipped_liberty(source))
+    return cache[source]
+
+
+def liberty_path(corner, out=SHEETS):
+    return Path(out) / corner.name / f"sg13g2_stdcell_{corner.name}.lib"
+
+
+# ----------------------------------------------------------------------
+# Stages
+# ----------------------------------------------------------------------
+
+def plan(library, cells, template):
+    plans, left_out = {}, {}
+    for name in cells:
+        try:
+            plans[name] = plan_cell(template.cell(name))
+        except NotBuilt as reason:
+            left_out[name] = f"not built: {reason}"
+        except PlanError as reason:
+            raise SystemExit(f"plan: {reason}")
+    return plans, left_out
+
+
+def characterise(library, plans, corners, templates, run, workers, out):
+    jobs, owners = [], {}
+    for corner in corners:
+        for name, cell_plan in plans.items():
+            for job in cell_jobs(cell_plan, corner, templates[corner.name], run):
+                jobs.append(job)
+                owners[job.name] = (corner.name, name)
+
+    def progress(result):
+        state = "ok" if result.ok else "FAILED"
+        print(f"  {result.name:44s} {state:6s} {result.transients:4d} transients "
+              f"{result.wall:7.1f} s  worker {result.worker}", flush=True)
+
+    # long decks first, so the pool ends together
+    jobs.sort(key=lambda j: -len(j.points))
+    results = run_jobs(jobs, RUNS / run, workers=workers, progress=progress)
+
+    points = {}
+    for corner in corners:
+        for name, cell_plan in plans.items():
+            mine = [r for r in results if owners[r.name] == (corner.name, name)]
+            record = cell_points(cell_plan, corner, mine, run)
+            path = Path(out) / corner.name / "points" / f"{name}.json"
+            path.parent.mkdir(parents=True, exist_ok=True)
+            path.write_text(json.dumps(record) + "\n")
+            points[(corner.name, name)] = record
+    return results, points
+
+
+def write_corner(corner, template, plans, points, run, out):
+    written, left_out = [], {}
+    for name, cell_plan in plans.items():
+        record = points[(corner.name, name)]
+        tables = assemble(cell_plan, record)
+        if "capacitance" in tables.left_out:
+            left_out[name] = "capacitance: " + "; ".join(tables.left_out["capacitance"][:3])
+            continue
+        for related, reasons in tables.left_out.items():
+            left_out[f"{name}/{related}"] = "arcs: " + "; ".join(reasons[:3])
+        written.append(tables)
+    path = liberty_path(corner, out)
+    if written:
+        write(path, template, corner, written, run)
+    return path, [t.cell for t in written], left_out
+
+
+# ----------------------------------------------------------------------
+# Whole run
+# ----------------------------------------------------------------------
+
+def sheet(set_name="ci", corner_names=None, workers=None, out=SHEETS):
+    library = config.load()
+    chosen = library.set(set_name)
+    corners = [library.corner(c) for c in (corner_names or chosen["corners"])]
+    run = run_name(set_name)
+    started = time.monotonic()
+    print(f"plinth sheet: run {run}, set {set_name}, {len(chosen['cells'])} cells, "
+          f"{len(corners)} corners, {workers or os.cpu_count()} workers", flush=True)
+
+    cache = {}
+    base = read_template(kit.shipped_liberty(library.template))
+    cache[library.template] = base
+    templates = {c.name: corner_template(library, c, cache) for c in corners}
+    plans, not_built = plan(library, chosen["cells"], base)
+
+    results, points = characterise(library, plans, corners, templates, run, workers, out)
+
+    summary = {"run": run, "set": set_name, "workers": workers or os.cpu_count(),
+               "cells": chosen["cells"], "corners": {}, "not_built": not_built}
+    for corner in corners:
+        path, written, left_out = write_corner(corner, templates[corner.name], plans, points, run, out)
+        mine = [r for r in results if r.name.startswith(corner.name + "/")]
+        summary["corners"][corner.name] = {
+            "liberty": str(path.relative_to(config.ROOT)) if written else None,
+            "written": written, "left_out": left_out,
+            "jobs": len(mine), "failed_jobs": [r.name for r in mine if not r.ok],
+            "reruns": {r.name: r.reruns for r in mine if r.reruns},
+            "transients": sum(r.transients for r in mine),
+            "simulated_ns": sum(r.simulated for r in mine) * 1e9,
+            "cpu_s": sum(r.cpu for r in mine),
+            "wall_s": sum(r.wall for r in mine),
+        }
+    summary["wall_s"] = time.monotonic() - started
+    total_cpu = sum(c["cpu_s"] for c in summary["corners"].values())
+    total_transients = sum(c["transients"] for c in summary["corners"].values())
+    summary["seconds_per_transient"] = total_cpu / total_transients if total_transients else None
+
+    Path(out).mkdir(parents=True, exist_ok=True)
+    (Path(out) / "run.json").write_text(json.dumps(summary, indent=1) + "\n")
+    for corner, entry in summary["corners"].items():
+        print(f"{corner}: wrote {', '.join(entry['written']) or 'nothing'}")
+        for item, reason in entry["left_out"].items():
+            print(f"  left out {item}: {reason}")
+    for cell, reason in not_built.items():
+        print(f"  left out {cell}: {reason}")
+    failed = any(c["failed_jobs"] for c in summary["corners"].values())
+    print(f"plinth sheet: {total_transients} transients, {summary['wall_s']:.0f} s wall, "
+          f"{summary['seconds_per_transient'] or 0:.3f} s per transient", flush=True)
+    return summary, failed
