@@ -5,7 +5,7 @@
 * {{ cell }} at {{ corner.name }}, run {{ run }}
 
 .lib cornerMOSlv.lib {{ corner.models }}
-.include sg13g2_stdcell.spice
+.include {{ netlist }}
 .temp {{ corner.temp }}
 {% if fallback %}
 .option method=gear

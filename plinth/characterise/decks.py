@@ -122,13 +122,16 @@ def arc_points(pin_plan, thresholds, only=None):
     return states
 
 
-def render_arc(cell, ports, pin_plan, corner, thresholds, run, only=None, fallback=False):
+NETLIST = "sg13g2_stdcell.spice"      # found through the kit's sourcepath
+
+
+def render_arc(cell, ports, pin_plan, corner, thresholds, run, only=None, fallback=False, netlist=NETLIST):
     states = arc_points(pin_plan, thresholds, only)
     for state in states:
         state["edges"] = edges(state["sense"], corner.vdd, thresholds)
     side_pins = [p for p in ports if p not in (pin_plan.related, pin_plan.output, "VDD", "VSS")]
     return environment().get_template("arc.sp").render(
-        cell=cell, ports=ports, related=pin_plan.related, output=pin_plan.output,
+        cell=cell, ports=ports, netlist=netlist, related=pin_plan.related, output=pin_plan.output,
         side_pins=side_pins, corner=corner, vdd=corner.vdd, run=run,
         states=[s for s in states if s["points"]], mid=0.5 * corner.vdd,
         start=START, steps=STEPS, fallback=fallback)
@@ -164,11 +167,12 @@ def capacitance_point(cell_plan):
     return slews[len(slews) // 2], loads
 
 
-def render_capacitance(cell, ports, cell_plan, corner, thresholds, run, only=None, fallback=False):
+def render_capacitance(cell, ports, cell_plan, corner, thresholds, run, only=None, fallback=False,
+                       netlist=NETLIST):
     slew, loads = capacitance_point(cell_plan)
     cases = [c for c in capacitance_cases(cell_plan) if only is None or c["name"] in only]
     full = ramp(slew * 1e-9, thresholds)
     return environment().get_template("pincap.sp").render(
-        cell=cell, ports=ports, inputs=cell_plan.inputs, loads=loads, corner=corner, vdd=corner.vdd,
+        cell=cell, ports=ports, netlist=netlist, inputs=cell_plan.inputs, loads=loads, corner=corner, vdd=corner.vdd,
         run=run, cases=cases, start=START, ramp=full, window=CAPACITANCE_WINDOW + full,
         steps=CAPACITANCE_STEPS, fallback=fallback), slew, loads

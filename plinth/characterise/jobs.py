@@ -7,7 +7,8 @@ import re
 
 from .. import kit
 from ..run import Job
-from .decks import (SETTLED, capacitance_cases, expected_levels, render_arc, render_capacitance)
+from .decks import (NETLIST, SETTLED, capacitance_cases, expected_levels, render_arc,
+                    render_capacitance)
 from .measure import ARC_QUANTITIES, CAP_QUANTITIES, check_settled
 from .plan import NotBuilt
 
@@ -31,12 +32,13 @@ def thresholds(template):
     return lower / 100, upper / 100
 
 
-def arc_job(cell, ports, pin_plan, corner, shares, run):
+def arc_job(cell, ports, pin_plan, corner, shares, run, netlist=NETLIST):
     names = [f"p{s}_{i}_{j}" for s in range(len(pin_plan.states))
              for i in range(len(pin_plan.slews)) for j in range(len(pin_plan.loads))]
 
     def render(only=None, fallback=False):
-        return render_arc(cell, ports, pin_plan, corner, shares, run, only=only, fallback=fallback)
+        return render_arc(cell, ports, pin_plan, corner, shares, run, only=only, fallback=fallback,
+                          netlist=netlist)
 
     def check(result):
         state = pin_plan.states[int(POINT.match(result.name).group(1))]
@@ -47,11 +49,12 @@ def arc_job(cell, ports, pin_plan, corner, shares, run):
                expected=ARC_QUANTITIES, check=check)
 
 
-def capacitance_job(cell, ports, plan, corner, shares, run):
+def capacitance_job(cell, ports, plan, corner, shares, run, netlist=NETLIST):
     cases = {c["name"]: c for c in capacitance_cases(plan)}
 
     def render(only=None, fallback=False):
-        return render_capacitance(cell, ports, plan, corner, shares, run, only=only, fallback=fallback)[0]
+        return render_capacitance(cell, ports, plan, corner, shares, run, only=only, fallback=fallback,
+                                  netlist=netlist)[0]
 
     def check(result):
         case = cases[result.name]
