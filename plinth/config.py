@@ -40,6 +40,8 @@ class Library:
     cells:    dict = field(default_factory=dict)
     corners:  dict = field(default_factory=dict)
     sets:     dict = field(default_factory=dict)
+    grids:    dict = field(default_factory=dict)     # (cell, output pin) -> (slews, loads)
+    refine:   dict = field(default_factory=dict)
 
     def corner(self, name):
         if name not in self.corners:
@@ -64,6 +66,8 @@ class Library:
 CELL_KEYS   = {"name", "kind", "support"}
 CORNER_KEYS = {"name", "models", "vdd", "temp", "shipped", "generated"}
 SET_KEYS    = {"cells", "corners"}
+GRID_KEYS   = {"cell", "pin", "slews", "loads"}
+REFINE_KEYS = {"corners", "rounds", "bound_pct", "bound_ps"}
 
 
 def _check_keys(table, allowed, where):
@@ -105,6 +109,21 @@ def load(path=SHEET):
         for corner in entry["corners"]:
             library.corner(corner)
         library.sets[name] = entry
+
+    for entry in data.get("grid", []):
+        _check_keys(entry, GRID_KEYS, f"{path} grid")
+        library.cell(entry["cell"])
+        slews, loads = tuple(entry["slews"]), tuple(entry["loads"])
+        for name, axis in (("slews", slews), ("loads", loads)):
+            if len(axis) < 2 or any(b <= a for a, b in zip(axis, axis[1:])):
+                raise ConfigError(f"{path} grid {entry['cell']}/{entry['pin']}: {name} must increase")
+        library.grids[(entry["cell"], entry["pin"])] = (slews, loads)
+
+    refine = data.get("refine", {})
+    _check_keys(refine, REFINE_KEYS, f"{path} refine")
+    for corner in refine.get("corners", []):
+        library.corner(corner)
+    library.refine = refine
 
     if library.template not in library.corners:
         raise ConfigError(f"{path}: template corner {library.template} is not listed")

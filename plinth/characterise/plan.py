@@ -117,7 +117,19 @@ def _grid(cell, timing):
     return rise.index_1, rise.index_2
 
 
-def plan_cell(template):
+def _refined(cell, output, shipped, grids):
+    """The committed grid of an output where there is one; it keeps every shipped point."""
+    grid = (grids or {}).get((cell, output))
+    if grid is None:
+        return shipped
+    for name, mine, theirs in (("slews", grid[0], shipped[0]), ("loads", grid[1], shipped[1])):
+        missing = [x for x in theirs if not any(abs(x - y) <= 1e-9 * max(1.0, abs(x)) for y in mine)]
+        if missing:
+            raise PlanError(f"{cell}/{output}: committed {name} lack shipped points {missing}")
+    return grid
+
+
+def plan_cell(template, grids=None):
     """Arc plan of one cell from its template (function and timing groups)."""
     cell = template.name
     inputs = template.inputs()
@@ -148,10 +160,10 @@ def plan_cell(template):
             states = sensitising_states(function, inputs, related, output.name)
             if not states:
                 raise PlanError(f"{cell}: {output.name} does not depend on {related}")
-            grids = {_grid(cell, t) for t in timings}
-            if len(grids) != 1:
+            grids_of_pin = {_grid(cell, t) for t in timings}
+            if len(grids_of_pin) != 1:
                 raise NotBuilt(f"{cell}: arcs from {related} use more than one grid")
-            slews, loads = grids.pop()
+            slews, loads = _refined(cell, output.name, grids_of_pin.pop(), grids)
             pin_plan = PinPlan(output=output.name, related=related, slews=slews, loads=loads, states=states)
 
             defaults = [t for t in timings if not t.when]
