@@ -56,6 +56,9 @@ alter @V{{ related }}[pwl] = [ 0 0 $t_rise 0 $t_rise_end {{ vdd }} $t_fall {{ vd
 alter CLOAD c = {{ point.load | number }}p
 tran $t_step $t_stop 0 $t_step
 echo "@span $t_stop"
+echo "@plot $curplot"
+let reached = time[length(time) - 1] - $t_stop * 0.999999
+echo "@reached $&reached"
 {% for edge in edges %}
 meas tran {{ name }}_{{ edge.delay }} trig v({{ related }}) val={{ mid | number }} {{ edge.input }}=1 td=${{ edge.start }} targ v({{ output }}) val={{ mid | number }} {{ edge.output }}=1 td=${{ edge.start }}
 meas tran {{ name }}_{{ edge.slew }} trig v({{ output }}) val={{ edge.slew_from | number }} {{ edge.output }}=1 td=${{ edge.start }} targ v({{ output }}) val={{ edge.slew_to | number }} {{ edge.output }}=1 td=${{ edge.start }}

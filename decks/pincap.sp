@@ -36,8 +36,12 @@ let t_fall     = t_rise_end + {{ window | number }}
 let t_fall_end = t_fall + {{ ramp | number }}
 let t_stop     = t_fall_end + {{ window | number }}
 let t_check    = t_fall_end + 0.999 * {{ window | number }}
-let t_step     = ({{ window | number }} + {{ ramp | number }}) / {{ steps }}
-{% for time in ("t_rise", "t_rise_end", "t_fall", "t_fall_end", "t_stop", "t_check", "t_step") %}
+* charge is integrated between quiet instants, never from a breakpoint
+let t_quiet_first  = 0.5 * t_rise
+let t_quiet_second = t_fall - 0.05 * {{ window | number }}
+let t_step     = {{ step | number }}
+{% for time in ("t_rise", "t_rise_end", "t_fall", "t_fall_end", "t_stop", "t_check", "t_step",
+                "t_quiet_first", "t_quiet_second") %}
 set {{ time }} = "$&{{ time }}"
 {% endfor %}
 {% for case in cases %}
@@ -53,9 +57,12 @@ alter @V{{ pin }}[pwl] = [ 0 {{ vdd if case.side[pin] else 0 }} 1 {{ vdd if case
 {% endfor %}
 tran $t_step $t_stop 0 $t_step
 echo "@span $t_stop"
-meas tran {{ case.name }}_charge_rise integ i(V{{ case.pin }}) from=$t_rise to=$t_fall
-meas tran {{ case.name }}_charge_fall integ i(V{{ case.pin }}) from=$t_fall to=$t_stop
-meas tran {{ case.name }}_settle_first find v({{ case.output }}) at=$t_fall
+echo "@plot $curplot"
+let reached = time[length(time) - 1] - $t_stop * 0.999999
+echo "@reached $&reached"
+meas tran {{ case.name }}_charge_rise integ i(V{{ case.pin }}) from=$t_quiet_first to=$t_quiet_second
+meas tran {{ case.name }}_charge_fall integ i(V{{ case.pin }}) from=$t_quiet_second to=$t_check
+meas tran {{ case.name }}_settle_first find v({{ case.output }}) at=$t_quiet_second
 meas tran {{ case.name }}_settle_last find v({{ case.output }}) at=$t_check
 echo "@done {{ case.name }}"
 {% endfor %}

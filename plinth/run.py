@@ -102,11 +102,11 @@ def run_job(job, folder, simulator=SIMULATOR):
     points, errors, code = _attempt(job, folder, simulator, None, False, result)
     aborted = [name for name, point in points.items() if point.aborted]
     if aborted:
+        # ngspice exits with 1 after an aborted transient; the rerun's status decides
         result.reruns = aborted
-        again, errors_again, code_again = _attempt(job, folder, simulator, aborted, True, result)
+        again, errors_again, code = _attempt(job, folder, simulator, aborted, True, result)
         points.update(again)
         errors += errors_again
-        code = code or code_again
 
     for name, point in points.items():
         if point.ok:

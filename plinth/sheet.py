@@ -46,7 +46,7 @@ def plan(library, cells, template):
     plans, left_out = {}, {}
     for name in cells:
         try:
-            plans[name] = plan_cell(template.cell(name))
+            plans[name] = plan_cell(template.cell(name), library.grids)
         except NotBuilt as reason:
             left_out[name] = f"not built: {reason}"
         except PlanError as reason:

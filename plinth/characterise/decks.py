@@ -78,13 +78,26 @@ def point_name(state, slew, load):
     return f"p{state}_{slew}_{load}"
 
 
+def scouted(point, name, scout_window):
+    """A point whose window and step come from a coarse transient of its own."""
+    scout = "scout_" + name
+    point.update(scout=scout_window, lower=None,
+                 window=f"{number(MARGIN)} * $size_{scout} + {number(FLOOR)}",
+                 fine=f"$slew_{scout} / {RESOLVE}")
+
+
+def alone_window(slew_s, load_pf, thresholds):
+    # Generous for any cell of the kit: a nanosecond and 100 ps a femtofarad
+    return first_window(slew_s, thresholds) + load_pf * 1e-10 * 1e3
+
+
 def arc_points(pin_plan, thresholds, only=None):
     """Points of every state, rows of increasing load, with window estimates.
 
     The first two loads of the first row are scouted by a coarse transient,
     whose settle time and slew set the window and step of the real one. The
     first two loads of later rows follow the same load one row up, and later
-    loads extrapolate their own row.
+    loads extrapolate their own row. A point rerun on its own is scouted.
     """
     states = []
     for index, state in enumerate(pin_plan.states):
@@ -94,19 +107,17 @@ def arc_points(pin_plan, thresholds, only=None):
             for j, load in enumerate(pin_plan.loads):
                 name = point_name(index, i, j)
                 point = dict(name=name, state=index, i=i, j=j, slew=slew, load=load,
-                             ramp=ramp(slew * 1e-9, thresholds), lower=None, scout=None)
+                             ramp=ramp(slew * 1e-9, thresholds), lower=None, scout=None, needs=[])
                 if j < 2 and j in above:
                     # the input crosses its threshold before the ramp ends
                     point["window"] = f"{number(MARGIN)} * $size_{above[j]} + {number(0.5 * point['ramp'] + FLOOR)}"
                     point["fine"]   = f"$slew_{above[j]} / {RESOLVE}"
-                elif j < 2:
-                    scout = "scout_" + name
-                    if j == 0:
-                        point["scout"] = number(first_window(slew * 1e-9, thresholds))
-                    else:
-                        point["scout"] = window_expression(row[-1]["name"], None, load / row[-1]["load"], 0)
-                    point["window"] = f"{number(MARGIN)} * $size_{scout} + {number(FLOOR)}"
-                    point["fine"]   = f"$slew_{scout} / {RESOLVE}"
+                    point["needs"]  = [above[j]]
+                elif j == 0:
+                    scouted(point, name, number(first_window(slew * 1e-9, thresholds)))
+                elif j == 1:
+                    scouted(point, name, window_expression(row[-1]["name"], None, load / row[-1]["load"], 0))
+                    point["needs"] = [row[-1]["name"]]
                 else:
                     last, before = row[-1], row[-2]
                     grow = (load - last["load"]) / (last["load"] - before["load"])
@@ -114,9 +125,18 @@ def arc_points(pin_plan, thresholds, only=None):
                     # the extrapolation can fall where delay flattens at large slews
                     point["lower"]  = window_expression(last["name"], None, 1, 0)
                     point["fine"]   = f"$slew_{last['name']} / {RESOLVE}"
+                    point["needs"]  = [last["name"], before["name"]]
                 row.append(point)
             above = {p["j"]: p["name"] for p in row}
-            points.extend(p for p in row if only is None or p["name"] in only)
+            points.extend(row)
+        if only is not None:
+            chosen = [p for p in points if p["name"] in only]
+            names = {p["name"] for p in chosen}
+            for point in chosen:
+                if any(need not in names for need in point["needs"]):
+                    scouted(point, point["name"],
+                            number(alone_window(point["slew"] * 1e-9, point["load"], thresholds)))
+            points = chosen
         states.append(dict(index=index, label=pin_plan.states[index].label(), side=state.side,
                            sense=state.sense, points=points))
     return states
@@ -175,4 +195,6 @@ def render_capacitance(cell, ports, cell_plan, corner, thresholds, run, only=Non
     return environment().get_template("pincap.sp").render(
         cell=cell, ports=ports, netlist=netlist, inputs=cell_plan.inputs, loads=loads, corner=corner, vdd=corner.vdd,
         run=run, cases=cases, start=START, ramp=full, window=CAPACITANCE_WINDOW + full,
-        steps=CAPACITANCE_STEPS, fallback=fallback), slew, loads
+        # the step resolves the ramp too, whose current is the charge
+        step=min((CAPACITANCE_WINDOW + 2 * full) / CAPACITANCE_STEPS, full / RESOLVE),
+        fallback=fallback), slew, loads

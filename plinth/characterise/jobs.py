@@ -104,7 +104,9 @@ def cell_points(plan, corner, results, run):
                                "slews": list(pin_plan.slews), "loads": list(pin_plan.loads),
                                "states": states})
 
-    result = by_name[f"{corner.name}/{plan.cell}/capacitance"]
+    result = by_name.get(f"{corner.name}/{plan.cell}/capacitance")
+    if result is None:
+        return points
     if result.reruns:
         points["reruns"]["capacitance"] = result.reruns
     if not result.ok:

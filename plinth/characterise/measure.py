@@ -11,6 +11,8 @@ RESULT  = re.compile(r"^\s*([A-Za-z_][\w]*)\s*=\s*(\S+)")
 FAILED  = re.compile(r"^\s*meas\s+\w+\s+([A-Za-z_]\w*)\b.*failed!", re.IGNORECASE)
 MARKER  = re.compile(r"^@(point|scout|done)\s+(\S+)")
 SPAN    = re.compile(r"^@span\s+(\S+)")
+REACHED = re.compile(r"^@reached\s+(\S+)")
+PLOT    = re.compile(r"^@plot\s+(\S+)")
 
 # ngspice's words for a transient that gave up
 ABORTS = ("timestep too small", "simulation(s) aborted", "transient solution failed",
@@ -28,6 +30,7 @@ class PointResult:
     values:   dict = field(default_factory=dict)
     failures: list = field(default_factory=list)
     aborted:  bool = False
+    plots:    list = field(default_factory=list)
 
     @property
     def ok(self):
@@ -66,14 +69,22 @@ def read_point(name, lines, expected, finished):
     """Values of one point; every expected measure must be printed and finite."""
     name = name.lower()
     result = PointResult(name=name)
-    printed, failed = {}, set()
+    printed, failed, reached = {}, set(), []
     for line in lines:
         lowered = line.strip().lower()
         if any(word in lowered for word in ABORTS):
             result.aborted = True
         match = FAILED.match(line)
+        if match and match.group(1).lower().startswith(name + "_"):
+            failed.add(match.group(1).lower()[len(name) + 1:])
+            continue
+        match = REACHED.match(line.strip())
         if match:
-            failed.add(match.group(1).lower())
+            reached.append(_number(match.group(1)))
+            continue
+        match = PLOT.match(line.strip())
+        if match:
+            result.plots.append(match.group(1))
             continue
         match = RESULT.match(line)
         if match and match.group(1).lower().startswith(name + "_"):
@@ -89,6 +100,9 @@ def read_point(name, lines, expected, finished):
                 result.failures.append(f"{name}_{quantity}: not a finite number ({printed[quantity]})")
             else:
                 result.values[quantity] = value
+    # a transient that gave up ends short of its stop time, or makes no plot
+    if not reached or len(reached) != len(result.plots) or any(v is None or v < 0 for v in reached):
+        result.aborted = True
     if not finished:
         result.failures.append(f"{name}: the deck stopped before the point ended")
     return result
@@ -106,10 +120,22 @@ def read_log(log, names, expected):
             result = PointResult(name=key, failures=[f"{key}: never started"])
         else:
             result = read_point(key, sections[key], expected, key in done)
-            if f"scout_{key}" in sections and any(w in "\n".join(sections[f"scout_{key}"]).lower()
-                                                   for w in ABORTS):
+            if f"scout_{key}" in sections and read_point(f"scout_{key}", sections[f"scout_{key}"], (),
+                                                         True).aborted:
                 result.aborted = True
         results[key] = result
+
+    # a transient that made no plot leaves the previous one current
+    seen = {}
+    for key, section in sections.items():
+        for plot in (PLOT.match(line.strip()) for line in section):
+            if plot:
+                seen.setdefault(plot.group(1), []).append(key)
+    for plot, owners in seen.items():
+        for owner in owners[1:]:
+            point = owner.removeprefix("scout_")
+            if point in results:
+                results[point].aborted = True
     return results, errors
 
 

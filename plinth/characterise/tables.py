@@ -18,6 +18,7 @@ class AssemblyError(Exception):
 
 @dataclass
 class GroupTables:
+    output:  str
     timing:  object                  # TimingTemplate
     slews:   tuple
     loads:   tuple
@@ -94,8 +95,8 @@ def assemble(plan, points):
                     label = f"{state.label()}, {pin_plan.related} {input_edge(name, state.sense)}"
                     candidates.append((label, per_state[index][name]))
                 tables[name], winners[name] = pointwise_maximum(candidates)
-            cell.groups.append(GroupTables(timing=group.timing, slews=pin_plan.slews, loads=pin_plan.loads,
-                                           tables=tables, winners=winners))
+            cell.groups.append(GroupTables(output=pin_plan.output, timing=group.timing, slews=pin_plan.slews,
+                                           loads=pin_plan.loads, tables=tables, winners=winners))
 
     for pin in plan.inputs:
         entry = points.get("capacitance", {}).get(pin)

@@ -32,6 +32,14 @@ HEADER_KEPT = (
     "slew_upper_threshold_pct_fall", "slew_upper_threshold_pct_rise",
 )
 CELL_KEPT = ("cell_footprint", "dont_touch", "dont_use")
+DIRECTIONS = ("input", "output", "inout", "internal")
+NUMERIC_HEADER = ("default_fanout_load", "default_inout_pin_cap", "default_input_pin_cap",
+                  "default_max_capacitance", "default_max_fanout", "default_max_transition",
+                  "default_output_pin_cap", "input_threshold_pct_fall", "input_threshold_pct_rise",
+                  "nom_process", "nom_temperature", "nom_voltage", "output_threshold_pct_fall",
+                  "output_threshold_pct_rise", "slew_derate_from_library",
+                  "slew_lower_threshold_pct_fall", "slew_lower_threshold_pct_rise",
+                  "slew_upper_threshold_pct_fall", "slew_upper_threshold_pct_rise")
 PIN_LIMITS = ("max_capacitance", "min_capacitance", "max_transition")
 
 
@@ -63,6 +71,13 @@ def numbers(value):
 def _attribute(group, name):
     value = group.get(name)
     return None if value is None else text(value)
+
+
+def number(value, where):
+    try:
+        return float(text(value))
+    except ValueError:
+        raise TemplateError(f"{where}: not a number: {text(value)!r}")
 
 
 # ----------------------------------------------------------------------
@@ -100,14 +115,14 @@ def _timing(group, where):
 def _pin(group, where):
     pin = PinTemplate(name=text(group.args[0]), direction=_attribute(group, "direction") or "")
     where = f"{where}/{pin.name}"
-    if not pin.direction:
-        raise TemplateError(f"{where}: pin without direction")
+    if pin.direction not in DIRECTIONS:
+        raise TemplateError(f"{where}: pin direction {pin.direction!r} is not one of {', '.join(DIRECTIONS)}")
     pin.function    = _attribute(group, "function")
     pin.three_state = _attribute(group, "three_state")
     for name in PIN_LIMITS:
         value = group.get(name)
         if value is not None:
-            pin.limits[name] = float(text(value))
+            pin.limits[name] = number(value, f"{where} {name}")
     pin.timing = [_timing(t, where) for t in group.get_groups("timing")]
     return pin
 
@@ -117,7 +132,7 @@ def _cell(group):
     area = group.get("area")
     if area is None:
         raise TemplateError(f"{name}: cell without area")
-    cell = CellTemplate(name=name, area=float(text(area)))
+    cell = CellTemplate(name=name, area=number(area, f"{name} area"))
     for key in CELL_KEPT:
         value = group.get(key)
         if value is not None:
@@ -156,17 +171,22 @@ def read_template(path):
         raise TemplateError(f"{path}: top group is {library.group_name}, not library")
 
     template = LibraryTemplate(name=text(library.args[0]), source=str(path))
-    for attribute in library.attributes:
-        if attribute.name in HEADER_KEPT:
-            template.header.append((attribute.name, text(attribute.value)))
-            template.forms[attribute.name] = form(attribute.value)
-    for group in library.groups:
-        if group.group_name == "lu_table_template":
-            lookup = _lookup(group)
-            template.lookups[lookup.name] = lookup
-        elif group.group_name == "cell":
-            cell = _cell(group)
-            template.cells[cell.name] = cell
+    try:
+        for attribute in library.attributes:
+            if attribute.name in HEADER_KEPT:
+                if attribute.name in NUMERIC_HEADER:
+                    number(attribute.value, attribute.name)
+                template.header.append((attribute.name, text(attribute.value)))
+                template.forms[attribute.name] = form(attribute.value)
+        for group in library.groups:
+            if group.group_name == "lu_table_template":
+                lookup = _lookup(group)
+                template.lookups[lookup.name] = lookup
+            elif group.group_name == "cell":
+                cell = _cell(group)
+                template.cells[cell.name] = cell
+    except TemplateError as error:
+        raise TemplateError(f"{path}: {error}")
     if not template.cells:
         raise TemplateError(f"{path}: no cells")
     missing = [name for name in ("time_unit", "capacitive_load_unit", "slew_derate_from_library")

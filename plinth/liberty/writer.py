@@ -31,13 +31,14 @@ def vector(values):
 # ----------------------------------------------------------------------
 
 def check_defaults(cell_tables):
-    """A when arc needs the default arc of its pin, related pin and type (R6)."""
-    present = {(g.timing.related_pin, g.timing.timing_type) for g in cell_tables.groups if not g.timing.when}
+    """A when arc needs the default arc of its output, related pin and type (R6)."""
+    present = {(g.output, g.timing.related_pin, g.timing.timing_type)
+               for g in cell_tables.groups if not g.timing.when}
     for group in cell_tables.groups:
-        key = (group.timing.related_pin, group.timing.timing_type)
+        key = (group.output, group.timing.related_pin, group.timing.timing_type)
         if group.timing.when and key not in present:
             raise WriterError(f"{cell_tables.cell}: when arc {group.timing.when!r} from "
-                              f"{group.timing.related_pin} has no default arc")
+                              f"{group.timing.related_pin} to {group.output} has no default arc")
     for related in cell_tables.left_out:
         if any(g.timing.related_pin == related for g in cell_tables.groups):
             raise WriterError(f"{cell_tables.cell}: arcs from {related} are left out, yet some are written")
@@ -151,7 +152,7 @@ def _cell(cell_template, cell_tables, lines):
             for key in ("capacitance", "rise_capacitance", "fall_capacitance"):
                 lines.append(f"{INDENT * 3}{key} : {number(capacitance[key])};")
         for group in cell_tables.groups:
-            if group.timing in pin.timing:
+            if group.output == pin.name:
                 _timing(group, lines, 3)
         lines.append(f"{INDENT * 2}}}")
     lines.append(f"{INDENT}}}")
@@ -180,7 +181,8 @@ def sides(cells):
     for cell in cells:
         arcs = record.setdefault(cell.cell, [])
         for group in cell.groups:
-            arcs.append({"related_pin": group.timing.related_pin, "timing_type": group.timing.timing_type,
+            arcs.append({"pin": group.output, "related_pin": group.timing.related_pin,
+                         "timing_type": group.timing.timing_type,
                          "when": group.timing.when or "", "winners": group.winners})
     return record
 

@@ -1,0 +1,122 @@
+# ----------------------------------------------------------------------
+# test_runner.py
+# Runner with a stub simulator: reruns, failures, run log
+# ----------------------------------------------------------------------
+
+import json
+import sys
+
+import pytest
+
+from plinth.run import Job, JobError, run_job, run_jobs
+
+POINTS = ["p0_0_0", "p0_0_1", "p0_0_2"]
+
+# Reads the deck named last on its command line. Each '* point NAME' line
+# prints one point; '* abort NAME' makes that point give up as ngspice does,
+# and the exit status is 1 when the last transient of the deck aborted.
+STUB = """\
+import sys
+lines = open(sys.argv[-1]).read().splitlines()
+aborts = {line.split()[2] for line in lines if line.startswith("* abort ")}
+status, plot = 0, 0
+print("Circuit: * stub")
+for line in lines:
+    if not line.startswith("* point "):
+        continue
+    name = line.split()[2]
+    plot += 1
+    print(f"@point {name}")
+    print("@span 4e-10")
+    print(f"@plot tran{plot}")
+    if name in aborts:
+        print("doAnalyses: TRAN:  Timestep too small; time = 1e-10, timestep = 1e-22: trouble with node y")
+        print("tran simulation(s) aborted")
+        print("@reached -3e-10")
+        status = 1
+    else:
+        print("@reached 1e-15")
+        print(f"{name}_cr           =  2.5e-11 targ=  5.0e-11 trig=  2.5e-11")
+        print(f"{name}_cf           =  1.5e-11 targ=  4.0e-11 trig=  2.5e-11")
+        status = 0
+    print(f"@done {name}")
+sys.exit(status)
+"""
+
+
+@pytest.fixture
+def stub(tmp_path):
+    path = tmp_path / "stub-ngspice"
+    path.write_text(f"#!{sys.executable}\n" + STUB)
+    path.chmod(0o755)
+    return str(path)
+
+
+def job(first=(), again=()):
+    """Points in first abort in the first run, points in again abort in the rerun too."""
+    def render(only=None, fallback=False):
+        lines = ["* stub deck", f"* fallback {fallback}"]
+        lines += [f"* point {name}" for name in (only or POINTS)]
+        lines += [f"* abort {name}" for name in (again if fallback else first)]
+        return "\n".join(lines) + "\n"
+
+    return Job(name="typ_1p20V_25C/case_inv/A-Y", render=render, points=list(POINTS), expected=("cr", "cf"))
+
+
+# ----------------------------------------------------------------------
+# Cases
+# ----------------------------------------------------------------------
+
+def test_all_points_fine(stub, tmp_path):
+    result = run_job(job(), tmp_path / "worker-0", stub)
+    assert result.ok and result.reruns == []
+    assert set(result.values) == set(POINTS)
+    assert result.values["p0_0_1"] == {"cr": 2.5e-11, "cf": 1.5e-11}
+    assert result.transients == 3
+    assert not list((tmp_path / "worker-0").glob("*.rerun.sp"))
+    assert (tmp_path / "worker-0" / ".spiceinit").is_file()
+
+
+def test_point_aborting_once_passes_on_the_rerun(stub, tmp_path):
+    result = run_job(job(first=["p0_0_1"]), tmp_path / "worker-0", stub)
+    assert result.ok, result.failures
+    assert result.reruns == ["p0_0_1"]
+    assert set(result.values) == set(POINTS)
+    rerun = tmp_path / "worker-0" / "typ_1p20V_25C__case_inv__A-Y.rerun.sp"
+    assert result.deck == str(rerun)
+    assert rerun.read_text().splitlines()[1:3] == ["* fallback True", "* point p0_0_1"]
+    assert result.transients == 4
+
+
+def test_run_log_records_the_rerun(stub, tmp_path):
+    (result,) = run_jobs([job(first=["p0_0_1"])], tmp_path / "run", workers=1, simulator=stub)
+    assert result.ok
+    (line,) = (tmp_path / "run" / "run.log").read_text().splitlines()
+    record = json.loads(line)
+    assert (record["ok"], record["reruns"], record["transients"]) == (True, ["p0_0_1"], 4)
+    assert record["deck"].endswith(".rerun.sp")
+
+
+def test_last_point_aborting_once_passes_on_the_rerun(stub, tmp_path):
+    result = run_job(job(first=["p0_0_2"]), tmp_path / "worker-0", stub)
+    assert result.reruns == ["p0_0_2"]
+    assert result.ok, result.failures
+
+
+def test_point_aborting_again_fails_the_job(stub, tmp_path):
+    result = run_job(job(first=["p0_0_1"], again=["p0_0_1"]), tmp_path / "worker-0", stub)
+    assert not result.ok
+    assert result.reruns == ["p0_0_1"]
+    assert "p0_0_1: aborted again with the fallback (gear integration)" in result.failures
+    assert "p0_0_1" not in result.values
+
+
+def test_missing_simulator_fails_the_job(tmp_path):
+    missing = str(tmp_path / "no-such-simulator")
+    with pytest.raises(JobError, match="no-such-simulator: not found"):
+        run_job(job(), tmp_path / "worker-0", missing)
+    (result,) = run_jobs([job()], tmp_path / "run", workers=1, simulator=missing)
+    assert not result.ok
+    assert result.failures == [f"{missing}: not found"]
+    record = json.loads((tmp_path / "run" / "run.log").read_text())
+    assert record["ok"] is False
