@@ -20,10 +20,42 @@ def command_refine(arguments):
     from .characterise.refine import refine, report
     library = config.load()
     run, corners, shipped, grids, history, not_built = refine(arguments.set, arguments.corner or None,
-                                                              arguments.rounds, arguments.jobs)
+                                                              arguments.rounds, arguments.jobs,
+                                                              arguments.cell or None)
     report(config.ROOT / "reports" / "refine.md", run, corners, shipped, grids, history, not_built,
            library.refine["bound_pct"], library.refine["bound_ps"])
     print(f"plinth refine: grids written to sheets/sg13g2.toml, report to reports/refine.md")
+    return 0
+
+
+def command_gate(arguments):
+    from .pending import PendingError, gate
+    path = config.ROOT / "signoff" / "pending"
+    print(f"---- {path.relative_to(config.ROOT)}")
+    try:
+        print(path.read_text().rstrip())
+        problems = gate(path, config.ROOT)
+    except (OSError, PendingError) as error:
+        print(f"plinth gate: {error}", file=sys.stderr)
+        return 1
+    for problem in problems:
+        print(f"plinth gate: {problem}", file=sys.stderr)
+    return 1 if problems else 0
+
+
+def command_report(arguments):
+    from .report import ReportError, ci_report
+    try:
+        text = ci_report(config.ROOT / "build" / "sheets" / "run.json",
+                         config.ROOT / "build" / "signoff" / "sg13g2" / "report.json",
+                         arguments.wall_seconds, arguments.cores)
+    except ReportError as error:
+        print(f"plinth report: {error}", file=sys.stderr)
+        return 1
+    out = config.ROOT / arguments.out
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(text)
+    print(f"plinth report: {arguments.out}")
     return 0
 
 
@@ -52,8 +84,18 @@ def main(argv=None):
     refine.add_argument("--set", default="full", help="cell set (default full)")
     refine.add_argument("--corner", action="append", help="only this corner (repeatable)")
     refine.add_argument("--rounds", type=int, default=None, help="at most this many rounds")
+    refine.add_argument("--cell", action="append", help="only this cell (repeatable)")
     refine.add_argument("--jobs", type=int, default=None, help="worker count (default: one per core)")
     refine.set_defaults(handler=command_refine)
+
+    gate = commands.add_parser("gate", help="print signoff/pending and fail on accuracy rows")
+    gate.set_defaults(handler=command_gate)
+
+    report = commands.add_parser("report", help="write the CI run report")
+    report.add_argument("--wall-seconds", type=float, required=True)
+    report.add_argument("--cores", type=int, required=True)
+    report.add_argument("--out", default="build/reports/ci.md")
+    report.set_defaults(handler=command_report)
 
     plan = commands.add_parser("plan", help="print the arc plan of one cell")
     plan.add_argument("cell")

@@ -15,6 +15,7 @@ from .characterise.plan import NotBuilt, PlanError, plan_cell
 from .characterise.tables import assemble
 from .liberty.reader import read_template
 from .liberty.writer import write
+from .report import corner_report
 from .run import run_jobs
 
 BUILD  = config.ROOT / "build"
@@ -127,6 +128,7 @@ def sheet(set_name="ci", corner_names=None, workers=None, out=SHEETS):
         path, written, left_out = write_corner(corner, templates[corner.name], plans, points, run, out)
         mine = [r for r in results if r.name.startswith(corner.name + "/")]
         summary["corners"][corner.name] = {
+            "shipped": corner.shipped,
             "liberty": str(path.relative_to(config.ROOT)) if written else None,
             "written": written, "left_out": left_out,
             "jobs": len(mine), "failed_jobs": [r.name for r in mine if not r.ok],
@@ -136,6 +138,10 @@ def sheet(set_name="ci", corner_names=None, workers=None, out=SHEETS):
             "cpu_s": sum(r.cpu for r in mine),
             "wall_s": sum(r.wall for r in mine),
         }
+    for corner in corners:
+        folder = Path(out) / corner.name
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / "report.md").write_text(corner_report(corner, summary["corners"][corner.name], run))
     summary["wall_s"] = time.monotonic() - started
     total_cpu = sum(c["cpu_s"] for c in summary["corners"].values())
     total_transients = sum(c["transients"] for c in summary["corners"].values())

@@ -4,6 +4,7 @@
 # ----------------------------------------------------------------------
 
 import copy
+import json
 from dataclasses import dataclass, field
 
 from ..liberty.lookup import bilinear
@@ -181,7 +182,7 @@ def store_grids(path, grids, run, shipped):
     path.write_text(head + grid_section(grids, run, shipped))
 
 
-def refine(set_name="full", corner_names=None, rounds=None, workers=None):
+def refine(set_name="full", corner_names=None, rounds=None, workers=None, cell_names=None):
     from .. import config, kit
     from ..liberty.reader import read_template
     from ..run import run_jobs
@@ -199,7 +200,7 @@ def refine(set_name="full", corner_names=None, rounds=None, workers=None):
 
     base = read_template(kit.shipped_liberty(library.template))
     shares = thresholds(base)
-    plans, not_built = plan(library, library.set(set_name)["cells"], base)
+    plans, not_built = plan(library, cell_names or library.set(set_name)["cells"], base)
     shipped = {(c, p.output): (p.slews, p.loads) for c in plans for p in plan_cell(base.cell(c)).pins}
     grids = {(c, p.output): (p.slews, p.loads) for c, cp in plans.items() for p in cp.pins}
     near = {key: (None, None) for key in grids}
@@ -245,6 +246,9 @@ def refine(set_name="full", corner_names=None, rounds=None, workers=None):
                 grids[(cell, output)] = (lattice(slews, add_slews), lattice(loads, add_loads))
                 near[(cell, output)] = (add_slews, add_loads)
         history.append(record)
+        dump = RUNS / run / f"round-{number}" / "misses.json"
+        dump.write_text(json.dumps([dict(vars(m), error_pct=m.error_pct, error_ps=m.error_ps)
+                                    for m in record.misses], indent=0) + "\n")
         near = {key: value for key, value in near.items() if value[0] or value[1]}
         print(f"round {number}: {len(record.misses)} misses, "
               f"{sum(len(a) + len(b) for a, b in record.added.values())} points added", flush=True)

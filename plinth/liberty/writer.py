@@ -82,27 +82,39 @@ def _header(template, corner, run, lines):
 
 
 def _lookups(template, cells, lines):
-    used = []
+    """One lu_table_template per shipped template and grid; returns their names."""
+    names = {}
     for cell in cells:
         for group in cell.groups:
             for table in group.timing.tables.values():
-                if table.template not in used:
-                    used.append(table.template)
-    for name in used:
-        lookup = template.lookups.get(name)
-        if lookup is None:
-            raise WriterError(f"lu_table_template {name} is not in the template")
-        lines.append(f"{INDENT}lu_table_template ({name}) {{")
-        lines.append(f"{INDENT * 2}variable_1 : {lookup.variable_1};")
-        if lookup.variable_2:
-            lines.append(f"{INDENT * 2}variable_2 : {lookup.variable_2};")
-        lines.append(f"{INDENT * 2}index_1 ({vector(lookup.index_1)});")
-        if lookup.index_2:
-            lines.append(f"{INDENT * 2}index_2 ({vector(lookup.index_2)});")
-        lines.append(f"{INDENT}}}")
+                key = (table.template, tuple(group.slews), tuple(group.loads))
+                if key in names:
+                    continue
+                lookup = template.lookups.get(table.template)
+                if lookup is None:
+                    raise WriterError(f"lu_table_template {table.template} is not in the template")
+                if (lookup.index_1, lookup.index_2) == key[1:]:
+                    name = table.template
+                else:
+                    name = f"{table.template}_{len(key[1])}x{len(key[2])}"
+                    taken = set(names.values())
+                    suffix = 1
+                    while name in taken:
+                        suffix += 1
+                        name = f"{table.template}_{len(key[1])}x{len(key[2])}_{suffix}"
+                names[key] = name
+                lines.append(f"{INDENT}lu_table_template ({name}) {{")
+                lines.append(f"{INDENT * 2}variable_1 : {lookup.variable_1};")
+                if lookup.variable_2:
+                    lines.append(f"{INDENT * 2}variable_2 : {lookup.variable_2};")
+                lines.append(f"{INDENT * 2}index_1 ({vector(key[1])});")
+                if key[2]:
+                    lines.append(f"{INDENT * 2}index_2 ({vector(key[2])});")
+                lines.append(f"{INDENT}}}")
+    return names
 
 
-def _timing(group, lines, depth):
+def _timing(group, lines, depth, lookups):
     pad = INDENT * depth
     timing = group.timing
     lines.append(f"{pad}timing () {{")
@@ -117,8 +129,8 @@ def _timing(group, lines, depth):
         lines.append(f'{pad}{INDENT}when : "{timing.when}";')
     for name in DELAY_TABLES:
         rows = group.tables[name]
-        shipped = timing.tables[name]
-        lines.append(f"{pad}{INDENT}{name} ({shipped.template}) {{")
+        lookup = lookups[(timing.tables[name].template, tuple(group.slews), tuple(group.loads))]
+        lines.append(f"{pad}{INDENT}{name} ({lookup}) {{")
         lines.append(f"{pad}{INDENT * 2}index_1 ({vector(group.slews)});")
         lines.append(f"{pad}{INDENT * 2}index_2 ({vector(group.loads)});")
         lines.append(f"{pad}{INDENT * 2}values ( \\")
@@ -130,7 +142,7 @@ def _timing(group, lines, depth):
     lines.append(f"{pad}}}")
 
 
-def _cell(cell_template, cell_tables, lines):
+def _cell(cell_template, cell_tables, lines, lookups):
     check_defaults(cell_tables)
     lines.append(f"{INDENT}cell ({cell_template.name}) {{")
     lines.append(f"{INDENT * 2}area : {number(cell_template.area)};")
@@ -153,7 +165,7 @@ def _cell(cell_template, cell_tables, lines):
                 lines.append(f"{INDENT * 3}{key} : {number(capacitance[key])};")
         for group in cell_tables.groups:
             if group.output == pin.name:
-                _timing(group, lines, 3)
+                _timing(group, lines, 3, lookups)
         lines.append(f"{INDENT * 2}}}")
     lines.append(f"{INDENT}}}")
 
@@ -168,9 +180,9 @@ def render(template, corner, cells, run):
     cells = sorted(cells, key=lambda c: order.index(c.cell))
     lines = []
     _header(template, corner, run, lines)
-    _lookups(template, cells, lines)
+    lookups = _lookups(template, cells, lines)
     for cell_tables in cells:
-        _cell(template.cell(cell_tables.cell), cell_tables, lines)
+        _cell(template.cell(cell_tables.cell), cell_tables, lines, lookups)
     lines.append("}")
     return "\n".join(lines) + "\n"
 

@@ -1,0 +1,114 @@
+.. ----------------------------------------------------------------------
+.. design_review.rst
+.. Review findings, their fixes and what covers them
+.. ----------------------------------------------------------------------
+
+=============
+Design review
+=============
+
+1. Findings of the plan review
+==============================
+
+The table below keeps the findings R1 to R13 of the plan's design review with the fix in the design and the test or run that covers each. A finding whose part is not built yet names its row in signoff/pending, which stays until the part lands.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 28 28 30
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R1
+     - high
+     - All eight cells at ten corners need 47 to 100 minutes on two cores in CI.
+     - CI characterises a fixed sample of five cells. Each point's stop time and largest step come from a coarse scout transient or from the previous loads of its row, and the run report gives measured CPU seconds per transient.
+     - The CI run report (reports/ci.md) with CPU seconds per transient, transients per corner and the wall time of .ci/run on two cores.
+   * - R2
+     - high
+     - Refining every table in every run costs 0.7 to 1.1 times the base run.
+     - ``plinth refine`` runs once at the fastest and slowest shipped corners, and its grids are committed in sheets/sg13g2.toml. No CI run refines.
+     - reports/refine.md, tests/test_refine.py, and signoff's between-point arcs items on every CI run.
+   * - R3
+     - high
+     - ABC asserts on a library without a two-input NAND, so nothing maps.
+     - nand2_1 is a support cell in every set.
+     - Pending row plinth:map. A probe in this project mapped a small design with ``abc -liberty`` on the written typ_1p20V_25C library: without nand2_1 ABC stopped on the giaNf.c assertion, with it the design mapped.
+   * - R4
+     - high
+     - Loading Z with the bare index value double-counts Z's own capacitance.
+     - Z is loaded with the index less Z's capacitance for that edge, and the writer adds the corner's Z capacitance back.
+     - Pending row for sg13g2_ebufn_2 (three-state arcs are not built).
+   * - R5
+     - high
+     - A disabled Z floats, so an output-based disable delay never crosses and the whole TE_B job fails.
+     - The disable delay runs from TE_B to the gate of the output device that turns off, in a job of its own.
+     - Pending row for sg13g2_ebufn_2.
+   * - R6
+     - high
+     - A missing default arc lets OpenSTA time a221oi_1 C1 from its faster ``when`` arcs.
+     - The arcs of one related pin are left out together, and the writer refuses a ``when`` arc without its default.
+     - tests/test_writer.py (a ``when`` arc without its default, and a left-out pin with a group still present, are both refused) and tests/test_tables.py (a pin missing from the points is left out whole).
+   * - R7
+     - high
+     - Without sdf_cond, read_sdf annotates six conditional C1 paths with the last one.
+     - The template reader and the writer carry sdf_cond and sdf_edges.
+     - tests/test_reader.py and tests/test_writer.py read them back. The SDF parse-back is pending row plinth:sdf.
+   * - R8
+     - medium
+     - Three decimals in ns spend the whole SDF tolerance on rounding.
+     - ``write_sdf -digits 6`` and ``report_dcalc -digits 6``.
+     - Pending row plinth:sdf.
+   * - R9
+     - high
+     - Corners on different grids cannot be lined up by position.
+     - Grids come from the template corner and the committed refined vectors, for every corner alike, and tables are kept on external load.
+     - tests/test_refine.py (a committed grid must keep every shipped point). The generation test across corners is pending row plinth:generate.
+   * - R10
+     - medium
+     - The wrong-neighbour fault can hide at 85 C near the inversion voltage.
+     - CI generates typ_1p20V_105C, and a unit case uses neighbours 30 % apart.
+     - Pending rows plinth:generate and plinth:fault-neighbour.
+   * - R11
+     - medium
+     - Linear interpolation to 85 C and bilinear lookup together can pass 5 %.
+     - A quadratic through three temperatures, grids refined to a quarter of the bound, and a split error budget.
+     - The refinement bound of 1.25 % or 0.5 ps in sheets/sg13g2.toml and tests/test_refine.py. The generated-corner check is pending row plinth:generated.
+   * - R12
+     - medium
+     - Negative enable delays turn a speed-up into a +786 % change.
+     - Percent only where both values are at least 40 ps, ps elsewhere, negative entries listed apart.
+     - Pending row plinth:compare.
+   * - R13
+     - medium
+     - A fixed small step cap aborts ngspice, and one abort loses a whole pin.
+     - No fixed cap. An aborted point, found by the transient ending short of its stop time or making no plot, is rerun once with gear integration and logged. A second abort fails the job.
+     - tests/test_runner.py (one abort is rerun and logged, a second fails the job, and ngspice's exit status after the first abort does not fail a job whose rerun passed) and tests/test_measure.py.
+
+2. Cases of the second review
+=============================
+
+The second review of the plan raised the three cases below. Each held for the plan. The table gives what this project did about each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 30 30
+
+   * - Case
+     - Failing case, in brief
+     - What was run
+     - State
+   * - 1
+     - A voltage trend whose mean drops entries below 40 ps at some voltages averages a different set of entries at each voltage, and can show a slow-down where every entry speeds up.
+     - Nothing could be run, because the comparison report is not built.
+     - The rule (means and fits of a voltage series only from entries that qualify at every voltage, with their count, and the others in ps) stands in pending row plinth:compare.
+   * - 2
+     - A default arc names no side state, so timed paths and specify playback cannot set side inputs to the state that the arc's table assumes.
+     - See section 3.
+     - The writer records the winning side state and input edge of every table entry in a .sides.json file beside each Liberty. Pending rows plinth:paths and plinth:verilog carry the rule that both read their side inputs from it.
+   * - 3
+     - A fallback CI sample without nand2_1 leaves a library that ABC cannot map, and saves about 10 % of the characterisation time.
+     - The map probe of R3 above.
+     - The rule (inv_1 and nand2_1 in every library, and the saving recomputed from measured seconds) stands in pending row plinth:ci-sample and in the corner rows of signoff/pending.

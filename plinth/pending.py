@@ -1,0 +1,91 @@
+# ----------------------------------------------------------------------
+# pending.py
+# The pending list and its gate on accuracy rows
+# ----------------------------------------------------------------------
+
+import re
+import shlex
+import subprocess
+from dataclasses import dataclass
+from pathlib import Path
+
+# Accuracy checks never stand on the list (specification, section 7).
+SIGNOFF_ACCURACY = ("reference", "arcs")
+PROJECT_ACCURACY = ("generated", "paths")
+KEY = re.compile(r"^[A-Za-z0-9_*.-]+(:[A-Za-z0-9_*./-]+){1,2}$")
+STAND_IN = re.compile(r"stand-in:\s*`([^`]+)`")
+
+
+class PendingError(Exception):
+    pass
+
+
+@dataclass
+class Row:
+    line:   int
+    key:    str
+    reason: str
+
+    @property
+    def parts(self):
+        return self.key.split(":")
+
+    @property
+    def project(self):
+        return self.parts[0] == "plinth"
+
+    @property
+    def tool(self):
+        return self.reason.startswith("tool:")
+
+    def accuracy(self):
+        """True where the row would excuse an accuracy check."""
+        if self.project:
+            check = self.parts[1]
+            return check in PROJECT_ACCURACY and (len(self.parts) > 2 or not self.reason.startswith("not built"))
+        return len(self.parts) > 1 and self.parts[1] in SIGNOFF_ACCURACY
+
+
+def read(path):
+    path = Path(path)
+    if not path.is_file():
+        raise PendingError(f"{path}: no pending list")
+    rows = []
+    for number, text in enumerate(path.read_text().splitlines(), 1):
+        stripped = text.strip()
+        if not stripped or stripped.startswith("#"):
+            continue
+        words = stripped.split(None, 1)
+        if len(words) < 2 or not KEY.match(words[0]):
+            raise PendingError(f"{path}:{number}: not a row (KEY and reason): {stripped!r}")
+        rows.append(Row(line=number, key=words[0], reason=words[1].strip()))
+    keys = [row.key for row in rows]
+    repeated = sorted({key for key in keys if keys.count(key) > 1})
+    if repeated:
+        raise PendingError(f"{path}: repeated keys {', '.join(repeated)}")
+    return rows
+
+
+def stand_in(row, root):
+    """Run the own check named in a 'tool:' row; it must name one and pass."""
+    match = STAND_IN.search(row.reason)
+    if not match:
+        return False, "names no stand-in check (stand-in: `COMMAND`)"
+    completed = subprocess.run(shlex.split(match.group(1)), cwd=root, capture_output=True, text=True)
+    if completed.returncode != 0:
+        tail = (completed.stdout + completed.stderr).strip().splitlines()[-3:]
+        return False, f"stand-in `{match.group(1)}` failed: {' / '.join(tail)}"
+    return True, f"stand-in `{match.group(1)}` passed"
+
+
+def gate(path, root):
+    """Problems that fail CI: accuracy rows, and tool rows whose stand-in fails."""
+    problems = []
+    for row in read(path):
+        if row.tool:
+            passed, text = stand_in(row, root)
+            if not passed:
+                problems.append(f"line {row.line}: {row.key}: tool row {text}")
+        elif row.accuracy():
+            problems.append(f"line {row.line}: {row.key}: an accuracy check may not stand on the list")
+    return problems

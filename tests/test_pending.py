@@ -1,0 +1,86 @@
+# ----------------------------------------------------------------------
+# test_pending.py
+# Pending list reading and its gate on accuracy rows
+# ----------------------------------------------------------------------
+
+import pytest
+
+from plinth.pending import PendingError, gate, read
+
+PART_ROWS = """\
+# comment lines and blank lines are skipped
+
+sg13g2:liberty:typ_1p50V_25C/present   corner not characterised yet
+plinth:compare                         not built: comparison report
+plinth:paths                           not built: timed paths
+"""
+
+
+def write(tmp_path, text):
+    path = tmp_path / "pending"
+    path.write_text(text)
+    return path
+
+
+# ----------------------------------------------------------------------
+# Reading
+# ----------------------------------------------------------------------
+
+def test_rows_are_read(tmp_path):
+    rows = read(write(tmp_path, PART_ROWS))
+    assert [r.key for r in rows] == ["sg13g2:liberty:typ_1p50V_25C/present", "plinth:compare", "plinth:paths"]
+    assert rows[1].reason == "not built: comparison report"
+
+
+@pytest.mark.parametrize("text", ["plinth:compare\n", "no key here at all\n", "plinth compare reason\n",
+                                  "a:b:c:d too many fields\n"])
+def test_garbled_row_fails(tmp_path, text):
+    with pytest.raises(PendingError, match="not a row"):
+        read(write(tmp_path, text))
+
+
+def test_missing_list_fails(tmp_path):
+    with pytest.raises(PendingError, match="no pending list"):
+        read(tmp_path / "pending")
+
+
+def test_repeated_key_fails(tmp_path):
+    with pytest.raises(PendingError, match="repeated"):
+        read(write(tmp_path, "plinth:compare a\nplinth:compare b\n"))
+
+
+# ----------------------------------------------------------------------
+# Gate
+# ----------------------------------------------------------------------
+
+def test_part_rows_pass(tmp_path):
+    assert gate(write(tmp_path, PART_ROWS), tmp_path) == []
+
+
+@pytest.mark.parametrize("row", [
+    "sg13g2:reference:typ_1p20V_25C   median 26 %",
+    "sg13g2:arcs                       between points",
+    "sg13g2-full:arcs:sg13g2_inv_1/typ_1p20V_25C/delay/A-Y/rise   6 % off",
+    "plinth:paths:typ_1p20V_25C        path 3 is 11 % off",
+    "plinth:generated:typ_1p20V_105C   7 % off",
+    "plinth:generated                  built, but typ_1p20V_105C misses",
+])
+def test_accuracy_row_fails(tmp_path, row):
+    problems = gate(write(tmp_path, PART_ROWS + row + "\n"), tmp_path)
+    assert len(problems) == 1 and "accuracy check" in problems[0]
+
+
+def test_tool_row_with_passing_stand_in(tmp_path):
+    row = "sg13g2:arcs:x   tool: signoff loads the bare index; stand-in: `python3 -c 'print(1)'`\n"
+    assert gate(write(tmp_path, row), tmp_path) == []
+
+
+def test_tool_row_with_failing_stand_in(tmp_path):
+    row = "sg13g2:arcs:x   tool: signoff loads the bare index; stand-in: `python3 -c 'raise SystemExit(3)'`\n"
+    problems = gate(write(tmp_path, row), tmp_path)
+    assert len(problems) == 1 and "failed" in problems[0]
+
+
+def test_tool_row_without_stand_in_fails(tmp_path):
+    problems = gate(write(tmp_path, "sg13g2:arcs:x   tool: signoff is wrong here\n"), tmp_path)
+    assert len(problems) == 1 and "names no stand-in" in problems[0]

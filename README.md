@@ -1,0 +1,52 @@
+# plinth-sheets
+
+plinth-sheets characterises IHP SG13G2 standard cells with ngspice and writes a datasheet set for each corner. Every table value comes from the project's own ngspice runs on the kit's plain cell netlists. Names, units, thresholds, grids, senses, `when` conditions, `sdf_cond`, `sdf_edges` and functions are read from the kit's shipped Liberty of the same corner family.
+
+## 1. Commands
+
+Two commands do all set-up on a fresh machine. Each makes a Python 3.11 virtual environment in `.venv` with the packages of `pyproject.toml` on its first run.
+
+| Command      | What it does                                                                                   |
+|--------------|------------------------------------------------------------------------------------------------|
+| `make sheet` | characterises the default set (sheets/sg13g2.toml, set `ci`) at typ_1p20V_25C into build/sheets |
+| `make test`  | runs the unit tests, characterises the default set and runs `signoff run signoff/sg13g2.toml`  |
+
+CI runs `.ci/run`, which calls `make test`, prints signoff/pending, fails on any accuracy row in it, and writes the run report to build/reports/ci.md.
+
+## 2. Machine
+
+The project needs the tools in the table below on the machine. None of them is copied into the repository.
+
+| Tool        | Use                                                                  |
+|-------------|----------------------------------------------------------------------|
+| ngspice 45  | every simulation, with the kit's OSDI models                         |
+| ihp-sg13g2  | the kit under `$PDK_ROOT`: models, `.spiceinit`, cell netlists, shipped Liberty |
+| python3.11  | the package and its tests                                            |
+| `signoff`   | the project's sign-off command                                       |
+
+`signoff` judges what the project builds and builds nothing itself. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that all that failed stands on signoff/pending, which lists every part of the specification not built or not met yet.
+
+## 3. Outputs
+
+A run writes one folder per corner under build/sheets, as the table below shows.
+
+| File                                   | Content                                                        |
+|----------------------------------------|----------------------------------------------------------------|
+| sg13g2_stdcell_CORNER.lib              | NLDM delay and transition tables, pin capacitances, functions  |
+| sg13g2_stdcell_CORNER.sides.json       | the side state and input edge behind every table entry         |
+| report.md                              | cells written and left out, transients and CPU time of the run |
+| points/CELL.json                       | measured tables of every side state                            |
+
+The shipped SG13G2 Liberty files hold no pg_pin group, so the written files hold none either. Power tables, wire-load models and leakage are not written yet.
+
+## 4. Method
+
+Each related pin of a cell is one job. Its deck (decks/arc.sp) runs one transient per table point in every sensitising side state, with a straight input ramp whose 20 to 80 % time is the slew index. A `when` arc takes the tables of the state its `when` fixes. A default arc takes the entry-by-entry maximum over all sensitising states, including states that have no `when` arc of their own. Input capacitance (decks/pincap.sp) is the charge drawn from an ideal source over the swing, rising and falling, averaged over the pin's sensitising states.
+
+A transient's stop time and largest step come from a coarse scout or from the previous loads of its row. A measure that is missing, failed or not finite fails the point, and an output that has not settled fails it too. A point whose transient aborts is run once more with gear integration, and the rerun is recorded in the run log. A second failure fails the job, and its pin's arcs are left out.
+
+Grids are the shipped index vectors, refined by `plinth refine` where bilinear lookup misses a simulated midpoint. The refined vectors are committed in sheets/sg13g2.toml and reports/refine.md gives the run that made them.
+
+## 5. Liberty reader
+
+The shipped Liberty files are read with liberty-parser (PyPI). It reads the shipped typ_1p20V_25C file of 1.7 MB in a median of 2.3 s, measured as a whole process over five runs on this project's development machine. One file is read per corner, so the reader is fast enough.
