@@ -27,6 +27,7 @@ SHARES = (0.2, 0.8)
 # Y = !(A ^ B) as a netlist of its own. The ramp's full swing takes
 # 0.174 / 0.6 = 0.29 ns. Each edge gets 5 ns to settle and the step is
 # held at 1 ps, so no window or step comes from the project's decks.
+# Without num_threads ngspice took more than one core in a trial run.
 DECK = """\
 * {cell} from A to Y, B at {side} V
 .lib cornerMOSlv.lib mos_tt
@@ -38,6 +39,7 @@ VB    B   0 {side}
 VA    A   0 PWL(0 0 1n 0 1.29n 1.2 6n 1.2 6.29n 0)
 XDUT  Y A B VDD VSS {cell}
 CLOAD Y   0 23.4f
+.option num_threads=1
 .tran 1p 11n 0 1p
 .meas tran delay_rise trig v(A) val=0.6 {rise_from}=1 td={rise_at} targ v(Y) val=0.6 rise=1 td={rise_at}
 .meas tran delay_fall trig v(A) val=0.6 {fall_from}=1 td={fall_at} targ v(Y) val=0.6 fall=1 td={fall_at}
@@ -105,6 +107,8 @@ def test_states_differ(side_states, edge):
     assert abs(low - high) > 0.01 * max(low, high), (low, high)
 
 
+# In the run here B low wins cell_rise and B high wins cell_fall, so the
+# maximum is taken once from the first candidate and once from the second.
 @pytest.mark.parametrize("edge", ["rise", "fall"])
 def test_winner_is_slower_state(default_arc, side_states, edge):
     slower = max((0, 1), key=lambda side: side_states[side][0][edge])
