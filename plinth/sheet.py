@@ -55,7 +55,7 @@ def plan(library, cells, template):
     return plans, left_out
 
 
-def characterise(library, plans, corners, templates, run, workers, out):
+def characterise(plans, corners, templates, run, workers, out):
     jobs, owners = [], {}
     for corner in corners:
         for name, cell_plan in plans.items():
@@ -120,7 +120,7 @@ def sheet(set_name="ci", corner_names=None, workers=None, out=SHEETS):
     templates = {c.name: corner_template(library, c, cache) for c in corners}
     plans, not_built = plan(library, chosen["cells"], base)
 
-    results, points = characterise(library, plans, corners, templates, run, workers, out)
+    results, points = characterise(plans, corners, templates, run, workers, out)
 
     summary = {"run": run, "set": set_name, "workers": workers or os.cpu_count(),
                "cells": chosen["cells"], "corners": {}, "not_built": not_built}

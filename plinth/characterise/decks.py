@@ -91,7 +91,7 @@ def alone_window(slew_s, load_pf, thresholds):
     return first_window(slew_s, thresholds) + load_pf * 1e-10 * 1e3
 
 
-def arc_points(pin_plan, thresholds, only=None):
+def arc_points(pin_plan, thresholds, only=None, states=None):
     """Points of every state, rows of increasing load, with window estimates.
 
     The first two loads of the first row are scouted by a coarse transient,
@@ -99,8 +99,10 @@ def arc_points(pin_plan, thresholds, only=None):
     first two loads of later rows follow the same load one row up, and later
     loads extrapolate their own row. A point rerun on its own is scouted.
     """
+    chosen_states = range(len(pin_plan.states)) if states is None else states
     states = []
-    for index, state in enumerate(pin_plan.states):
+    for index in chosen_states:
+        state = pin_plan.states[index]
         points, above = [], {}
         for i, slew in enumerate(pin_plan.slews):
             row = []
@@ -145,8 +147,9 @@ def arc_points(pin_plan, thresholds, only=None):
 NETLIST = "sg13g2_stdcell.spice"      # found through the kit's sourcepath
 
 
-def render_arc(cell, ports, pin_plan, corner, thresholds, run, only=None, fallback=False, netlist=NETLIST):
-    states = arc_points(pin_plan, thresholds, only)
+def render_arc(cell, ports, pin_plan, corner, thresholds, run, only=None, fallback=False, netlist=NETLIST,
+               states=None):
+    states = arc_points(pin_plan, thresholds, only, states)
     for state in states:
         state["edges"] = edges(state["sense"], corner.vdd, thresholds)
     side_pins = [p for p in ports if p not in (pin_plan.related, pin_plan.output, "VDD", "VSS")]

@@ -6,7 +6,7 @@
 import re
 
 from .. import kit
-from ..run import Job
+from ..run import Job, JobResult
 from .decks import (NETLIST, SETTLED, capacitance_cases, expected_levels, render_arc,
                     render_capacitance)
 from .measure import ARC_QUANTITIES, CAP_QUANTITIES, check_settled
@@ -32,21 +32,29 @@ def thresholds(template):
     return lower / 100, upper / 100
 
 
-def arc_job(cell, ports, pin_plan, corner, shares, run, netlist=NETLIST):
-    names = [f"p{s}_{i}_{j}" for s in range(len(pin_plan.states))
+def arc_job(cell, ports, pin_plan, corner, shares, run, netlist=NETLIST, states=None, name=None):
+    states = list(range(len(pin_plan.states))) if states is None else states
+    names = [f"p{s}_{i}_{j}" for s in states
              for i in range(len(pin_plan.slews)) for j in range(len(pin_plan.loads))]
 
     def render(only=None, fallback=False):
         return render_arc(cell, ports, pin_plan, corner, shares, run, only=only, fallback=fallback,
-                          netlist=netlist)
+                          netlist=netlist, states=states)
 
     def check(result):
         state = pin_plan.states[int(POINT.match(result.name).group(1))]
         first, last = expected_levels(state.sense, corner.vdd)
         return check_settled(result, first, last, corner.vdd, SETTLED)
 
-    return Job(name=f"{corner.name}/{cell}/{pin_plan.key()}", render=render, points=names,
+    return Job(name=name or f"{corner.name}/{cell}/{pin_plan.key()}", render=render, points=names,
                expected=ARC_QUANTITIES, check=check)
+
+
+def arc_jobs(cell, ports, pin_plan, corner, shares, run, netlist=NETLIST):
+    """One job for each side state, so that a pool of workers ends together."""
+    return [arc_job(cell, ports, pin_plan, corner, shares, run, netlist, states=[index],
+                    name=f"{corner.name}/{cell}/{pin_plan.key()}/state-{index}")
+            for index in range(len(pin_plan.states))]
 
 
 def capacitance_job(cell, ports, plan, corner, shares, run, netlist=NETLIST):
@@ -68,7 +76,7 @@ def capacitance_job(cell, ports, plan, corner, shares, run, netlist=NETLIST):
 def cell_jobs(plan, corner, template, run):
     ports, _ = kit.subckt(plan.cell)
     shares = thresholds(template)
-    jobs = [arc_job(plan.cell, ports, pin_plan, corner, shares, run) for pin_plan in plan.pins]
+    jobs = [job for pin_plan in plan.pins for job in arc_jobs(plan.cell, ports, pin_plan, corner, shares, run)]
     jobs.append(capacitance_job(plan.cell, ports, plan, corner, shares, run))
     return jobs
 
@@ -77,6 +85,16 @@ def cell_jobs(plan, corner, template, run):
 # Points of a cell from its job results
 # ----------------------------------------------------------------------
 
+def merged(results):
+    """The jobs of one related pin as one result; any failure fails them all."""
+    whole = JobResult(name=results[0].name)
+    for result in results:
+        whole.values.update(result.values)
+        whole.failures += result.failures
+        whole.reruns += result.reruns
+    return whole
+
+
 def cell_points(plan, corner, results, run):
     """Measured tables (ns) and capacitances (pF) of one cell at one corner."""
     by_name = {r.name: r for r in results}
@@ -84,11 +102,21 @@ def cell_points(plan, corner, results, run):
               "run": run, "pins": [], "capacitance": {}, "failed": {}, "reruns": {}}
 
     for pin_plan in plan.pins:
-        result = by_name[f"{corner.name}/{plan.cell}/{pin_plan.key()}"]
+        stem = f"{corner.name}/{plan.cell}/{pin_plan.key()}"
+        mine = [r for name, r in by_name.items() if name == stem or name.startswith(stem + "/state-")]
+        if not mine:
+            points["failed"][pin_plan.key()] = ["no job ran"]
+            continue
+        result = merged(mine)
         if result.reruns:
             points["reruns"][pin_plan.key()] = result.reruns
         if not result.ok:
             points["failed"][pin_plan.key()] = result.failures
+            continue
+        missing = [f"p{s}_{i}_{j}" for s in range(len(pin_plan.states)) for i in range(len(pin_plan.slews))
+                   for j in range(len(pin_plan.loads)) if f"p{s}_{i}_{j}" not in result.values]
+        if missing:
+            points["failed"][pin_plan.key()] = [f"{len(missing)} points not measured, first {missing[0]}"]
             continue
         states = []
         for s, state in enumerate(pin_plan.states):

@@ -187,7 +187,7 @@ def refine(set_name="full", corner_names=None, rounds=None, workers=None, cell_n
     from ..liberty.reader import read_template
     from ..run import run_jobs
     from ..sheet import RUNS, plan, run_name
-    from .jobs import arc_job, cell_points, thresholds
+    from .jobs import arc_jobs, cell_points, thresholds
 
     library  = config.load()
     settings = library.refine
@@ -224,7 +224,7 @@ def refine(set_name="full", corner_names=None, rounds=None, workers=None, cell_n
             ports, _ = kit.subckt(cell)
             for corner in corners:
                 for pin_plan in wide.pins:
-                    jobs.append(arc_job(cell, ports, pin_plan, corner, shares, run))
+                    jobs += arc_jobs(cell, ports, pin_plan, corner, shares, run)
         jobs.sort(key=lambda j: -len(j.points))
         print(f"round {number}: {len(jobs)} jobs, {sum(len(j.points) for j in jobs)} points", flush=True)
         results = run_jobs(jobs, RUNS / run / f"round-{number}", workers=workers)
