@@ -49,8 +49,8 @@ The table below keeps the findings R1 to R13 of the plan's design review with th
    * - R6
      - high
      - A missing default arc lets OpenSTA time a221oi_1 C1 from its faster ``when`` arcs.
-     - The arcs of one related pin are left out together, and the writer refuses a ``when`` arc without its default.
-     - tests/test_writer.py (a ``when`` arc without its default, and a left-out pin with a group still present, are both refused) and tests/test_tables.py (a pin missing from the points is left out whole).
+     - The writer refuses a ``when`` arc without its default. A cell with any failed job is left out whole, so that no input of a written cell is without arcs, which is stricter than leaving out one pin's arcs.
+     - tests/test_writer.py (a ``when`` arc without its default, and a left-out pin with a group still present, are both refused) and tests/test_tables.py (a pin missing from the points is listed as left out).
    * - R7
      - high
      - Without sdf_cond, read_sdf annotates six conditional C1 paths with the last one.

@@ -6,12 +6,16 @@
 import re
 import shlex
 import subprocess
+import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-# Accuracy checks never stand on the list (specification, section 7).
+# Accuracy checks never stand on the list (specification, section 7). A
+# project accuracy check may stand only as a part not built, while the
+# module that would hold it does not exist.
 SIGNOFF_ACCURACY = ("reference", "arcs")
-PROJECT_ACCURACY = ("generated", "paths")
+PROJECT_ACCURACY = {"generated": "plinth/generate.py", "paths": "plinth/paths.py"}
+STAND_INS = {"plinth": "plinth.cli", "pytest": "pytest"}
 KEY = re.compile(r"^[A-Za-z0-9_*.-]+(:[A-Za-z0-9_*./-]+){1,2}$")
 STAND_IN = re.compile(r"stand-in:\s*`([^`]+)`")
 
@@ -38,11 +42,14 @@ class Row:
     def tool(self):
         return self.reason.startswith("tool:")
 
-    def accuracy(self):
+    def accuracy(self, root):
         """True where the row would excuse an accuracy check."""
         if self.project:
             check = self.parts[1]
-            return check in PROJECT_ACCURACY and (len(self.parts) > 2 or not self.reason.startswith("not built"))
+            if check not in PROJECT_ACCURACY:
+                return False
+            built = (Path(root) / PROJECT_ACCURACY[check]).exists()
+            return built or len(self.parts) > 2 or not self.reason.startswith("not built")
         return len(self.parts) > 1 and self.parts[1] in SIGNOFF_ACCURACY
 
 
@@ -71,7 +78,15 @@ def stand_in(row, root):
     match = STAND_IN.search(row.reason)
     if not match:
         return False, "names no stand-in check (stand-in: `COMMAND`)"
-    completed = subprocess.run(shlex.split(match.group(1)), cwd=root, capture_output=True, text=True)
+    words = shlex.split(match.group(1))
+    if not words or words[0] not in STAND_INS:
+        return False, f"stand-in `{match.group(1)}` is not a plinth or pytest check"
+    # both run in this interpreter, so a stand-in needs nothing on PATH
+    words = [sys.executable, "-m", STAND_INS[words[0]]] + words[1:]
+    try:
+        completed = subprocess.run(words, cwd=root, capture_output=True, text=True)
+    except FileNotFoundError:
+        return False, f"stand-in `{match.group(1)}` could not start"
     if completed.returncode != 0:
         tail = (completed.stdout + completed.stderr).strip().splitlines()[-3:]
         return False, f"stand-in `{match.group(1)}` failed: {' / '.join(tail)}"
@@ -86,6 +101,6 @@ def gate(path, root):
             passed, text = stand_in(row, root)
             if not passed:
                 problems.append(f"line {row.line}: {row.key}: tool row {text}")
-        elif row.accuracy():
+        elif row.accuracy(root):
             problems.append(f"line {row.line}: {row.key}: an accuracy check may not stand on the list")
     return problems

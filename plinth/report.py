@@ -1,6 +1,6 @@
 # ----------------------------------------------------------------------
 # report.py
-# Run reports: per corner, and the CI run with signoff figures
+# Run reports: per corner and per CI run
 # ----------------------------------------------------------------------
 
 import json

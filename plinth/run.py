@@ -1,6 +1,6 @@
 # ----------------------------------------------------------------------
 # run.py
-# Worker pool: one run folder a worker, one thread a run
+# Worker pool: one run folder a worker
 # ----------------------------------------------------------------------
 
 import json

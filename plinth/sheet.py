@@ -89,11 +89,10 @@ def write_corner(corner, template, plans, points, run, out):
     for name, cell_plan in plans.items():
         record = points[(corner.name, name)]
         tables = assemble(cell_plan, record)
-        if "capacitance" in tables.left_out:
-            left_out[name] = "capacitance: " + "; ".join(tables.left_out["capacitance"][:3])
+        # a cell with an untimed input would let STA drop its paths, so it goes whole
+        if tables.left_out:
+            left_out[name] = "; ".join(f"{part}: {reasons[0]}" for part, reasons in tables.left_out.items())
             continue
-        for related, reasons in tables.left_out.items():
-            left_out[f"{name}/{related}"] = "arcs: " + "; ".join(reasons[:3])
         written.append(tables)
     path = liberty_path(corner, out)
     if written:

@@ -9,6 +9,7 @@ from pathlib import Path
 
 import pytest
 
+from plinth.characterise.decks import render_arc
 from plinth.characterise.jobs import arc_job, capacitance_job, cell_points
 from plinth.characterise.plan import NEGATIVE, CellPlan, PinPlan, State
 from plinth.config import Corner
@@ -117,3 +118,17 @@ def test_pin_capacitance_is_c_in(tmp_path, slew):
     assert off_by(rise, 2 * C_IN) > TOLERANCE
     assert off_by(fall, 2 * C_IN) > TOLERANCE
     assert off_by(rise, C_IN + LOADS[1] * 1e-12) > TOLERANCE
+
+
+# ----------------------------------------------------------------------
+# Rendered ramp and thresholds
+# ----------------------------------------------------------------------
+# The delay test above drives a step, so it cannot see the ramp factor.
+
+def test_ramp_and_thresholds_of_the_rendered_deck():
+    deck = render_arc(CELL, PORTS, pin_plan(0.3), CORNER, (0.2, 0.8), "hand", netlist=str(NETLIST))
+    assert "let t_rise_end = t_rise + 5e-10" in deck           # 0.3 ns over 0.8 - 0.2
+    assert "val=0.6 rise=1" in deck and "val=0.6 fall=1" in deck
+    assert "trig v(Y) val=0.24 rise=1" in deck and "targ v(Y) val=0.96 rise=1" in deck
+    assert "trig v(Y) val=0.96 fall=1" in deck and "targ v(Y) val=0.24 fall=1" in deck
+    assert f"alter CLOAD c = {LOADS[0]:g}p" in deck

@@ -70,15 +70,40 @@ def test_accuracy_row_fails(tmp_path, row):
     assert len(problems) == 1 and "accuracy check" in problems[0]
 
 
+def test_part_row_of_a_built_accuracy_check_fails(tmp_path):
+    (tmp_path / "plinth").mkdir()
+    (tmp_path / "plinth" / "paths.py").write_text("")
+    problems = gate(write(tmp_path, PART_ROWS), tmp_path)
+    assert len(problems) == 1 and "plinth:paths" in problems[0]
+
+
+PASSING = "tests/test_case.py::test_passes"
+FAILING = "tests/test_case.py::test_fails"
+
+
+def stand_in_case(tmp_path):
+    (tmp_path / "tests").mkdir()
+    (tmp_path / "tests" / "test_case.py").write_text(
+        "def test_passes():\n    assert True\n\n\ndef test_fails():\n    assert False\n")
+
+
 def test_tool_row_with_passing_stand_in(tmp_path):
-    row = "sg13g2:arcs:x   tool: signoff loads the bare index; stand-in: `python3 -c 'print(1)'`\n"
+    stand_in_case(tmp_path)
+    row = f"sg13g2:arcs:x   tool: signoff loads the bare index; stand-in: `pytest -q {PASSING}`\n"
     assert gate(write(tmp_path, row), tmp_path) == []
 
 
 def test_tool_row_with_failing_stand_in(tmp_path):
-    row = "sg13g2:arcs:x   tool: signoff loads the bare index; stand-in: `python3 -c 'raise SystemExit(3)'`\n"
+    stand_in_case(tmp_path)
+    row = f"sg13g2:arcs:x   tool: signoff loads the bare index; stand-in: `pytest -q {FAILING}`\n"
     problems = gate(write(tmp_path, row), tmp_path)
     assert len(problems) == 1 and "failed" in problems[0]
+
+
+def test_tool_row_with_a_foreign_stand_in_fails(tmp_path):
+    row = "sg13g2:arcs:x   tool: signoff loads the bare index; stand-in: `true`\n"
+    problems = gate(write(tmp_path, row), tmp_path)
+    assert len(problems) == 1 and "not a plinth or pytest check" in problems[0]
 
 
 def test_tool_row_without_stand_in_fails(tmp_path):

@@ -48,7 +48,7 @@ def test_lookup_template(template):
 def test_inverter(template):
     cell = template.cell("case_inv")
     assert list(template.cells) == ["case_inv", "case_nor2"]
-    assert (cell.area, cell.attributes) == (5.44, {"cell_footprint": "inv"})
+    assert (cell.area, cell.attributes) == (5.44, {"cell_footprint": ("inv", "quoted")})
     assert cell.inputs() == ["A"]
     assert cell.pin("A").limits == {"max_transition": 2.5}
     output = cell.pin("Y")

@@ -1,6 +1,6 @@
 # ----------------------------------------------------------------------
 # test_sides.py
-# Sides record of a default arc against an independent deck
+# Sides record against an independent deck
 # ----------------------------------------------------------------------
 
 import dataclasses

@@ -14,9 +14,10 @@ DECKS = ROOT / "decks"
 # ----------------------------------------------------------------------
 # Transient settings
 # ----------------------------------------------------------------------
-# Each point's window is estimated from the previous loads of its row,
-# extrapolated linearly and widened by MARGIN. The estimate sets stop time
-# and largest step only; a window that was too short fails the settle check.
+# A point's window comes from a coarse scout, the same load one row up, or
+# the previous loads of its row extrapolated and widened by MARGIN. The
+# estimate sets the stop time and largest step only. A window that was too
+# short fails the settle check.
 
 START   = 20e-12       # first input edge (s)
 MARGIN  = 1.5          # on the extrapolated settle time

@@ -1,6 +1,6 @@
 # ----------------------------------------------------------------------
 # jobs.py
-# Characterisation jobs of a cell at a corner, and their points
+# Characterisation jobs and their measured points
 # ----------------------------------------------------------------------
 
 import re

@@ -1,6 +1,6 @@
 # ----------------------------------------------------------------------
 # measure.py
-# Read meas results from an ngspice log, point by point
+# ngspice meas results, point by point
 # ----------------------------------------------------------------------
 
 import math
@@ -120,9 +120,14 @@ def read_log(log, names, expected):
             result = PointResult(name=key, failures=[f"{key}: never started"])
         else:
             result = read_point(key, sections[key], expected, key in done)
-            if f"scout_{key}" in sections and read_point(f"scout_{key}", sections[f"scout_{key}"], (),
-                                                         True).aborted:
-                result.aborted = True
+            scout = sections.get(f"scout_{key}")
+            if scout is not None:
+                # the scout sets the point's window and step; a stale one could mislead
+                checked = read_point(f"scout_{key}", scout, SCOUT_QUANTITIES, True)
+                if checked.aborted:
+                    result.aborted = True
+                elif checked.failures:
+                    result.failures += [f"scout of {f}" for f in checked.failures]
         results[key] = result
 
     # a transient that made no plot leaves the previous one current
@@ -151,8 +156,9 @@ def transient_count(log):
 # Checks on a point's values
 # ----------------------------------------------------------------------
 
-ARC_QUANTITIES = ("cr", "cf", "tr", "tf", "settle_first", "settle_last")
-CAP_QUANTITIES = ("charge_rise", "charge_fall", "settle_first", "settle_last")
+ARC_QUANTITIES   = ("cr", "cf", "tr", "tf", "settle_first", "settle_last")
+SCOUT_QUANTITIES = ("cr", "cf", "tr", "tf")
+CAP_QUANTITIES   = ("charge_rise", "charge_fall", "settle_first", "settle_last")
 
 
 def check_settled(result, first, last, vdd, share):

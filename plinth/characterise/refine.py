@@ -261,6 +261,13 @@ def refine(set_name="full", corner_names=None, rounds=None, workers=None, cell_n
 # Report
 # ----------------------------------------------------------------------
 
+def rounds_sentence(history):
+    if len(history) < 2:
+        return f"The run made {len(history)} round."
+    return (f"The run made {len(history)} rounds, and each round after the first checked only the "
+            "intervals beside points inserted in the round before.")
+
+
 def report(path, run, corners, shipped, grids, history, not_built, bound_pct, bound_ps):
     lines = [
         "# Grid refinement",
@@ -272,8 +279,7 @@ def report(path, run, corners, shipped, grids, history, not_built, bound_pct, bo
         f"The run simulated the midpoint of every interval of each output's grid, in both axes and the last "
         f"interval included, at {', '.join(c.name for c in corners)}. A midpoint was inserted where bilinear "
         f"lookup on the grid missed any delay or transition table of any arc by more than {bound_pct} % or "
-        f"{bound_ps} ps, whichever is larger. A second round checked only the intervals beside inserted points. "
-        "Shipped points were kept.",
+        f"{bound_ps} ps, whichever is larger. " + rounds_sentence(history) + " Shipped points were kept.",
         "",
         "## 2. Grids",
         "",

@@ -47,7 +47,7 @@ class PinTemplate:
 class CellTemplate:
     name:       str
     area:       float
-    attributes: dict = field(default_factory=dict)       # cell_footprint and the like
+    attributes: dict = field(default_factory=dict)       # cell_footprint and the like: (text, form)
     pins:       list = field(default_factory=list)
 
     def pin(self, name):

@@ -136,7 +136,7 @@ def _cell(group):
     for key in CELL_KEPT:
         value = group.get(key)
         if value is not None:
-            cell.attributes[key] = text(value)
+            cell.attributes[key] = (text(value), form(value))
     cell.pins = [_pin(p, name) for p in group.get_groups("pin")]
     return cell
 

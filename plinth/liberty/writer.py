@@ -146,8 +146,8 @@ def _cell(cell_template, cell_tables, lines, lookups):
     check_defaults(cell_tables)
     lines.append(f"{INDENT}cell ({cell_template.name}) {{")
     lines.append(f"{INDENT * 2}area : {number(cell_template.area)};")
-    for key, value in cell_template.attributes.items():
-        lines.append(f'{INDENT * 2}{key} : "{value}";')
+    for key, (value, shape) in cell_template.attributes.items():
+        lines.append(f'{INDENT * 2}{key} : "{value}";' if shape == "quoted" else f"{INDENT * 2}{key} : {value};")
     for pin in cell_template.pins:
         lines.append(f"{INDENT * 2}pin ({pin.name}) {{")
         lines.append(f'{INDENT * 3}direction : "{pin.direction}";')

@@ -1,6 +1,6 @@
 /* ----------------------------------------------------------------------
    a221oi_1.lib
-   Invented a221oi: five when arcs and a default on C1
+   Invented a221oi, five when arcs and one default
    ---------------------------------------------------------------------- */
 library (case_a221oi) {
   delay_model : table_lookup;

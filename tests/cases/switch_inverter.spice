@@ -1,6 +1,6 @@
 * ----------------------------------------------------------------------
 * switch_inverter.spice
-* Inverter of two ideal switches with known R and C
+* Inverter of two ideal switches, known R and C
 * ----------------------------------------------------------------------
 * Switch threshold is half the 1.2 V supply of the tests' corner. The
 * control terminals draw no current, so A carries only CIN.

@@ -1,6 +1,6 @@
 # plinth-sheets
 
-plinth-sheets characterises IHP SG13G2 standard cells with ngspice and writes a datasheet set for each corner. Every table value comes from the project's own ngspice runs on the kit's plain cell netlists. Names, units, thresholds, grids, senses, `when` conditions, `sdf_cond`, `sdf_edges` and functions are read from the kit's shipped Liberty of the same corner family.
+plinth-sheets characterises IHP SG13G2 standard cells with ngspice and writes a datasheet set for each corner. Every table value and pin capacitance comes from the project's own ngspice runs on the kit's plain cell netlists. Names, units, thresholds, grids, senses, `when` conditions, `sdf_cond`, `sdf_edges` and functions are read from the kit's shipped Liberty of the same corner family. So are the figures that are no measurement: cell area, the pins' max_capacitance, min_capacitance and max_transition, and the header's default limits.
 
 ## 1. Commands
 
@@ -43,10 +43,10 @@ The shipped SG13G2 Liberty files hold no pg_pin group, so the written files hold
 
 Each related pin of a cell is one job. Its deck (decks/arc.sp) runs one transient per table point in every sensitising side state, with a straight input ramp whose 20 to 80 % time is the slew index. A `when` arc takes the tables of the state its `when` fixes. A default arc takes the entry-by-entry maximum over all sensitising states, including states that have no `when` arc of their own. Input capacitance (decks/pincap.sp) is the charge drawn from an ideal source over the swing, rising and falling, averaged over the pin's sensitising states.
 
-A transient's stop time and largest step come from a coarse scout or from the previous loads of its row. A measure that is missing, failed or not finite fails the point, and an output that has not settled fails it too. A point whose transient aborts is run once more with gear integration, and the rerun is recorded in the run log. A second failure fails the job, and its pin's arcs are left out.
+A transient's stop time and largest step come from a coarse scout or from the previous loads of its row. A measure that is missing, failed or not finite fails the point, and an output that has not settled fails it too. A point whose transient aborts is run once more with gear integration, and the rerun is recorded in the run log. A second failure fails the job. A cell with any failed job is left out of the Liberty file whole and named in the corner's report, because an input without arcs would let STA drop its paths unseen.
 
 Grids are the shipped index vectors, refined by `plinth refine` where bilinear lookup misses a simulated midpoint. The refined vectors are committed in sheets/sg13g2.toml and reports/refine.md gives the run that made them.
 
 ## 5. Liberty reader
 
-The shipped Liberty files are read with liberty-parser (PyPI). It reads the shipped typ_1p20V_25C file of 1.7 MB in a median of 2.3 s, measured as a whole process over five runs on this project's development machine. One file is read per corner, so the reader is fast enough.
+The shipped Liberty files are read with liberty-parser (PyPI). A Python process that only parses the shipped typ_1p20V_25C file of 1.7 MB took a median of 2.8 s of wall time over five runs (2.0 to 3.2 s), pinned to one core of the development machine while other simulations ran on the rest. A run reads one file per corner, so the reader is fast enough and no faster parser was written.
