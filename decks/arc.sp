@@ -29,6 +29,7 @@ CLOAD {{ output }} 0 1f
 
 {#- One transient: input rises, output settles, input falls, output settles #}
 {% macro transient(name, point, edges, window, fine) %}
+destroy all
 let window     = {{ window }}
 {% if point.lower %}
 let lower      = {{ point.lower }}

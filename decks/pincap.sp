@@ -48,6 +48,7 @@ set {{ time }} = "$&{{ time }}"
 
 * ---- {{ case.name }}: {{ case.pin }} with {{ case.label }}
 echo "@point {{ case.name }}"
+destroy all
 {% for pin in inputs %}
 {% if pin == case.pin %}
 alter @V{{ pin }}[pwl] = [ 0 0 $t_rise 0 $t_rise_end {{ vdd }} $t_fall {{ vdd }} $t_fall_end 0 ]

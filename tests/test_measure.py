@@ -16,9 +16,9 @@ SHARE    = 0.02
 PLOTS = iter(range(1, 10000))
 
 
-def section(name, lines, done=True, reached="1e-15"):
+def section(name, lines, done=True, reached="1e-15", plot=None):
     body = [f"@point {name}", "Doing analysis at TEMP = 25.000000 and TNOM = 27.000000", "@span 3.5e-10",
-            f"@plot tran{next(PLOTS)}", f"@reached {reached}"]
+            f"@plot {plot or f'tran{next(PLOTS)}'}", f"@reached {reached}"]
     return "\n".join(body + lines + ([f"@done {name}"] if done else []))
 
 
@@ -91,6 +91,33 @@ def test_aborted_scout_marks_its_point_aborted():
     scout = "\n".join(["@scout p0_0_0", "Timestep too small", "@point p0_0_0"] + good("p0_0_0") + ["@done p0_0_0"])
     results = read(scout, names=("p0_0_0",))
     assert results["p0_0_0"].aborted
+
+
+def scout(name, lines, reached="1e-15"):
+    return "\n".join([f"@scout {name}", f"@plot tran{next(PLOTS)}", f"@reached {reached}"] + lines)
+
+
+def test_scout_with_a_failed_measure_fails_its_point():
+    lines = [line.replace("p0_0_0", "scout_p0_0_0") for line in good("p0_0_0") if "_tr" not in line]
+    results = read(scout("p0_0_0", lines) + "\n" + section("p0_0_0", good("p0_0_0")), names=("p0_0_0",))
+    point = results["p0_0_0"]
+    assert not point.ok and not point.aborted
+    assert point.failures == ["scout of scout_p0_0_0_tr: not printed"]
+
+
+def test_scout_that_ends_short_marks_its_point_aborted():
+    lines = [line.replace("p0_0_0", "scout_p0_0_0") for line in good("p0_0_0")]
+    results = read(scout("p0_0_0", lines, reached="-2e-10") + "\n" + section("p0_0_0", good("p0_0_0")),
+                   names=("p0_0_0",))
+    assert results["p0_0_0"].aborted
+
+
+def test_point_that_ends_short_or_makes_no_plot_is_aborted():
+    short = read(section("p0_0_0", good("p0_0_0"), reached="-1e-12"), names=("p0_0_0",))
+    assert short["p0_0_0"].aborted
+    # decks destroy every plot first, so a transient that made none leaves const current
+    results = read(section("p0_0_0", good("p0_0_0"), plot="tran1"), section("p0_0_1", good("p0_0_1"), plot="const"))
+    assert results["p0_0_1"].aborted and not results["p0_0_0"].aborted
 
 
 def test_point_without_done_marker_fails():

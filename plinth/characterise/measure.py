@@ -101,7 +101,10 @@ def read_point(name, lines, expected, finished):
             else:
                 result.values[quantity] = value
     # a transient that gave up ends short of its stop time, or makes no plot
+    # and leaves the const plot current (decks destroy every plot first)
     if not reached or len(reached) != len(result.plots) or any(v is None or v < 0 for v in reached):
+        result.aborted = True
+    if any(plot == "const" for plot in result.plots):
         result.aborted = True
     if not finished:
         result.failures.append(f"{name}: the deck stopped before the point ended")
@@ -129,18 +132,6 @@ def read_log(log, names, expected):
                 elif checked.failures:
                     result.failures += [f"scout of {f}" for f in checked.failures]
         results[key] = result
-
-    # a transient that made no plot leaves the previous one current
-    seen = {}
-    for key, section in sections.items():
-        for plot in (PLOT.match(line.strip()) for line in section):
-            if plot:
-                seen.setdefault(plot.group(1), []).append(key)
-    for plot, owners in seen.items():
-        for owner in owners[1:]:
-            point = owner.removeprefix("scout_")
-            if point in results:
-                results[point].aborted = True
     return results, errors
 
 
