@@ -301,19 +301,21 @@ def report(path, run, corners, shipped, grids, history, not_built, bound_pct, bo
                      f"{', '.join(f'{x:.5g}' for x in added_slews) or 'none'} | "
                      f"{', '.join(f'{x:.5g}' for x in added_loads) or 'none'} | " + " | ".join(worst) + " |")
     last = history[-1] if history else None
-    still = sorted({(m.cell, m.output, m.arc, m.table) for m in last.misses}) if last else []
     lines += ["", "## 3. Tables that missed in the last round", ""]
-    if not still:
+    if not last or not last.misses:
         lines.append("No table missed in the last round.")
     else:
-        lines += [f"The tables below missed in round {last.number}, the last; its points were inserted "
-                  "but not simulated again.", "",
-                  "| Cell | Pin | Arc | Table | Worst error |", "|------|-----|-----|-------|-------------|"]
-        for cell, output, arc, table in still:
-            mine = [m for m in last.misses if (m.cell, m.output, m.arc, m.table) == (cell, output, arc, table)]
-            worst = max(mine, key=lambda m: abs(m.error_ps))
-            lines.append(f"| {cell} | {output} | {arc} | {table} | {worst.error_pct:+.2f} % "
-                         f"({worst.error_ps:+.2f} ps, {worst.corner}) |")
+        lines += [f"The outputs below had tables that missed in round {last.number}, the last. Their midpoints "
+                  "were inserted but not simulated again, so signoff's between-point items are the check on "
+                  "them. The run folder's misses.json lists every miss.", "",
+                  "| Cell | Pin | Tables | Worst error | Arc, table and corner of the worst |",
+                  "|------|-----|--------|-------------|-------------------------------------|"]
+        for cell, output in sorted({(m.cell, m.output) for m in last.misses}):
+            mine = [m for m in last.misses if (m.cell, m.output) == (cell, output)]
+            tables = len({(m.arc, m.table) for m in mine})
+            worst = max(mine, key=lambda m: abs(m.error_pct))
+            lines.append(f"| {cell} | {output} | {tables} | {worst.error_pct:+.2f} % ({worst.error_ps:+.2f} ps) | "
+                         f"{worst.arc}, {worst.table}, {worst.corner} |")
     if not_built:
         lines += ["", "## 4. Cells not refined", "",
                   "The cells below were not refined, because their arcs are not characterised yet.", ""]

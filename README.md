@@ -11,7 +11,7 @@ Two commands do all set-up on a fresh machine. Each makes a Python 3.11 virtual 
 | `make sheet` | characterises the default set (sheets/sg13g2.toml, set `ci`) at typ_1p20V_25C into build/sheets |
 | `make test`  | runs the unit tests, characterises the default set and runs `signoff run signoff/sg13g2.toml`  |
 
-CI runs `.ci/run`, which calls `make test`, prints signoff/pending, fails on any accuracy row in it, and writes the run report to build/reports/ci.md.
+CI runs `.ci/run`. It calls `make test`, prints signoff/pending and writes the run report to build/reports/ci.md. It fails when signoff fails, and when a row of signoff/pending would excuse an accuracy check (signoff's reference and arcs, the generated-corner check, timed paths). The one exception is a row whose reason starts with 'tool:', which says that signoff itself is wrong there, and whose named stand-in check must pass.
 
 ## 2. Machine
 
