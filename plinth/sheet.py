@@ -43,11 +43,11 @@ def liberty_path(corner, out=SHEETS):
 # Stages
 # ----------------------------------------------------------------------
 
-def plan(library, cells, template):
+def plan(library, cells, template, grids=None):
     plans, left_out = {}, {}
     for name in cells:
         try:
-            plans[name] = plan_cell(template.cell(name), library.grids)
+            plans[name] = plan_cell(template.cell(name), library.grids if grids is None else grids)
         except NotBuilt as reason:
             left_out[name] = f"not built: {reason}"
         except PlanError as reason:

@@ -98,3 +98,27 @@ def test_grid_section_lists_only_changed_grids():
     text = grid_section(grids, "case", shipped)
     assert 'cell  = "a"' in text and 'cell  = "b"' not in text
     assert "slews = [0.1, 0.2, 0.3, 0.7]" in text
+
+
+# ----------------------------------------------------------------------
+# Report
+# ----------------------------------------------------------------------
+
+def test_report_names_the_worst_miss_of_each_output(tmp_path):
+    from plinth.characterise.refine import Miss, Round, report
+    from plinth.config import Corner
+
+    grids   = {("a", "Y"): (lattice(SLEWS, [0.2]), LOADS)}
+    shipped = {("a", "Y"): (SLEWS, LOADS)}
+    # near zero the percentage is large and the share of the bound small
+    small   = Miss("a", "Y", "A default", "cell_rise", "slow", 0.2, 0.01, 0.0011, 0.0001, 2.0)
+    large   = Miss("a", "Y", "A default", "cell_fall", "fast", 0.2, 0.03, 0.960, 1.000, 3.2)
+    rounds  = [Round(1, grids, worst={("a", "Y"): 3.2}), Round(2, grids, worst={("a", "Y"): 3.2})]
+    for order in ([small, large], [large, small]):
+        rounds[1].misses = order
+        path = tmp_path / "refine.md"
+        report(path, "case", [Corner("fast", "mos_ff", 1.65, -40)], shipped, grids, rounds, {}, 1.25, 0.5)
+        text = path.read_text()
+        assert "| a | Y | 2 | 3.20 | -4.00 % (-40.00 ps) | A default, cell_fall, fast |" in text
+        assert "The run made 2 rounds" in text
+        assert "| a | Y | 3x2 | 4x2 | 0.2 | none | 3.20 | 3.20 |" in text

@@ -9,7 +9,6 @@ from dataclasses import dataclass, field
 
 from ..liberty.lookup import bilinear
 from ..liberty.model import DELAY_TABLES
-from .plan import plan_cell
 from .tables import assemble
 
 CLOSE = 1e-12
@@ -26,6 +25,7 @@ class Miss:
     load:    float
     table_value:    float     # bilinear from the grid (ns)
     simulated:      float     # ngspice at the point (ns)
+    share:          float     # error over the larger of the two bounds
 
     @property
     def error_ps(self):
@@ -151,7 +151,8 @@ def check_cell(plan, wide, points_by_corner, grids, bound_pct, bound_ps):
                                            bound_pct, bound_ps)
                 worst[output] = max(worst.get(output, 0.0), share)
                 arc = f"{group.timing.related_pin} {group.timing.when or 'default'}"
-                misses += [Miss(plan.cell, output, arc, name, corner, s, c, v, r) for s, c, v, r in found]
+                misses += [Miss(plan.cell, output, arc, name, corner, s, c, v, r,
+                                share_of_bound(v, r, bound_pct, bound_ps)) for s, c, v, r in found]
     return misses, worst
 
 
@@ -200,8 +201,9 @@ def refine(set_name="full", corner_names=None, rounds=None, workers=None, cell_n
 
     base = read_template(kit.shipped_liberty(library.template))
     shares = thresholds(base)
-    plans, not_built = plan(library, cell_names or library.set(set_name)["cells"], base)
-    shipped = {(c, p.output): (p.slews, p.loads) for c in plans for p in plan_cell(base.cell(c)).pins}
+    # refinement starts from the shipped vectors, never from committed grids
+    plans, not_built = plan(library, cell_names or library.set(set_name)["cells"], base, grids={})
+    shipped = {(c, p.output): (p.slews, p.loads) for c, cell_plan in plans.items() for p in cell_plan.pins}
     grids = {(c, p.output): (p.slews, p.loads) for c, cp in plans.items() for p in cp.pins}
     near = {key: (None, None) for key in grids}
     history = []
@@ -246,9 +248,14 @@ def refine(set_name="full", corner_names=None, rounds=None, workers=None, cell_n
                 grids[(cell, output)] = (lattice(slews, add_slews), lattice(loads, add_loads))
                 near[(cell, output)] = (add_slews, add_loads)
         history.append(record)
-        dump = RUNS / run / f"round-{number}" / "misses.json"
-        dump.write_text(json.dumps([dict(vars(m), error_pct=m.error_pct, error_ps=m.error_ps)
-                                    for m in record.misses], indent=0) + "\n")
+        folder = RUNS / run / f"round-{number}"
+        (folder / "misses.json").write_text(json.dumps([dict(vars(m), error_pct=m.error_pct, error_ps=m.error_ps)
+                                                        for m in record.misses], indent=0) + "\n")
+        (folder / "round.json").write_text(json.dumps({
+            "number": number,
+            "grid":   [[c, o, list(g[0]), list(g[1])] for (c, o), g in record.grid.items()],
+            "added":  [[c, o, a, b] for (c, o), (a, b) in record.added.items()],
+            "worst":  [[c, o, w] for (c, o), w in record.worst.items()]}) + "\n")
         near = {key: value for key, value in near.items() if value[0] or value[1]}
         print(f"round {number}: {len(record.misses)} misses, "
               f"{sum(len(a) + len(b) for a, b in record.added.values())} points added", flush=True)
@@ -308,14 +315,16 @@ def report(path, run, corners, shipped, grids, history, not_built, bound_pct, bo
         lines += [f"The outputs below had tables that missed in round {last.number}, the last. Their midpoints "
                   "were inserted but not simulated again, so signoff's between-point items are the check on "
                   "them. The run folder's misses.json lists every miss.", "",
-                  "| Cell | Pin | Tables | Worst error | Arc, table and corner of the worst |",
-                  "|------|-----|--------|-------------|-------------------------------------|"]
+                  "The worst miss of each output is the one furthest past its bound, as a share of the "
+                  "bound.", "",
+                  "| Cell | Pin | Tables | Worst share | Its error | Arc, table and corner of the worst |",
+                  "|------|-----|--------|-------------|-----------|-------------------------------------|"]
         for cell, output in sorted({(m.cell, m.output) for m in last.misses}):
             mine = [m for m in last.misses if (m.cell, m.output) == (cell, output)]
             tables = len({(m.arc, m.table) for m in mine})
-            worst = max(mine, key=lambda m: abs(m.error_pct))
-            lines.append(f"| {cell} | {output} | {tables} | {worst.error_pct:+.2f} % ({worst.error_ps:+.2f} ps) | "
-                         f"{worst.arc}, {worst.table}, {worst.corner} |")
+            worst = max(mine, key=lambda m: m.share)
+            lines.append(f"| {cell} | {output} | {tables} | {worst.share:.2f} | {worst.error_pct:+.2f} % "
+                         f"({worst.error_ps:+.2f} ps) | {worst.arc}, {worst.table}, {worst.corner} |")
     if not_built:
         lines += ["", "## 4. Cells not refined", "",
                   "The cells below were not refined, because their arcs are not characterised yet.", ""]
