@@ -28,29 +28,20 @@ def bilinear_formula(x0, x1, y0, y1, q00, q10, q01, q11, x, y):
 # Bilinear
 # ----------------------------------------------------------------------
 
-def test_off_grid_in_both_axes():
-    expected = bilinear_formula(0.02, 0.15, 0.004, 0.02, 0.023, 0.049, 0.071, 0.102, 0.09, 0.013)
-    assert bilinear(SLEWS, LOADS, VALUES, 0.09, 0.013).value == pytest.approx(expected, rel=1e-12)
+# Each case: the four surrounding entries written out, then the point
+CASES = {
+    "off the grid in both axes":    ((0.02, 0.15, 0.004, 0.02, 0.023, 0.049, 0.071, 0.102), (0.09, 0.013)),
+    "last interval of both axes":   ((0.15, 0.9, 0.02, 0.08, 0.102, 0.231, 0.287, 0.419), (0.7, 0.05)),
+    "past the high ends":           ((0.15, 0.9, 0.02, 0.08, 0.102, 0.231, 0.287, 0.419), (1.4, 0.11)),
+    "past the low ends":            ((0.02, 0.15, 0.001, 0.004, 0.011, 0.035, 0.023, 0.049), (0.005, 0.0004)),
+    "past one low and one high end": ((0.02, 0.15, 0.02, 0.08, 0.071, 0.102, 0.252, 0.287), (0.01, 0.1)),
+}
 
 
-def test_last_interval_of_both_axes():
-    expected = bilinear_formula(0.15, 0.9, 0.02, 0.08, 0.102, 0.231, 0.287, 0.419, 0.7, 0.05)
-    assert bilinear(SLEWS, LOADS, VALUES, 0.7, 0.05).value == pytest.approx(expected, rel=1e-12)
-
-
-def test_past_the_high_ends():
-    expected = bilinear_formula(0.15, 0.9, 0.02, 0.08, 0.102, 0.231, 0.287, 0.419, 1.4, 0.11)
-    assert bilinear(SLEWS, LOADS, VALUES, 1.4, 0.11).value == pytest.approx(expected, rel=1e-12)
-
-
-def test_past_the_low_ends():
-    expected = bilinear_formula(0.02, 0.15, 0.001, 0.004, 0.011, 0.035, 0.023, 0.049, 0.005, 0.0004)
-    assert bilinear(SLEWS, LOADS, VALUES, 0.005, 0.0004).value == pytest.approx(expected, rel=1e-12)
-
-
-def test_past_the_low_end_of_one_axis_and_high_end_of_the_other():
-    expected = bilinear_formula(0.02, 0.15, 0.02, 0.08, 0.071, 0.102, 0.252, 0.287, 0.01, 0.1)
-    assert bilinear(SLEWS, LOADS, VALUES, 0.01, 0.1).value == pytest.approx(expected, rel=1e-12)
+@pytest.mark.parametrize("entries, point", CASES.values(), ids=CASES.keys())
+def test_bilinear_against_the_formula(entries, point):
+    expected = bilinear_formula(*entries, *point)
+    assert bilinear(SLEWS, LOADS, VALUES, *point).value == pytest.approx(expected, rel=1e-12)
 
 
 @pytest.mark.parametrize("i, j", [(1, 2), (0, 0), (2, 3), (1, 0), (0, 3)])
