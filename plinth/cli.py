@@ -24,7 +24,7 @@ def command_refine(arguments):
                                                               arguments.cell or None)
     report(config.ROOT / "reports" / "refine.md", run, corners, shipped, grids, history, not_built,
            library.refine["bound_pct"], library.refine["bound_ps"])
-    print(f"plinth refine: grids written to sheets/sg13g2.toml, report to reports/refine.md")
+    print("plinth refine: grids written to sheets/sg13g2.toml, report to reports/refine.md")
     return 0
 
 

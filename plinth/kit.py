@@ -4,7 +4,6 @@
 # ----------------------------------------------------------------------
 
 import os
-import re
 from pathlib import Path
 
 KIT = "ihp-sg13g2"
@@ -49,11 +48,6 @@ def shipped_liberty(corner):
     return path
 
 
-def shipped_corners():
-    folder = pdk_root() / "libs.ref" / "sg13g2_stdcell" / "lib"
-    return sorted(p.stem.removeprefix("sg13g2_stdcell_") for p in folder.glob("sg13g2_stdcell_*.lib"))
-
-
 # ----------------------------------------------------------------------
 # Simulator environment
 # ----------------------------------------------------------------------
@@ -86,7 +80,3 @@ def subckt(cell):
         if inside and not line.startswith("*"):
             devices.append(line)
     raise KitError(f"{cell}: not in {netlist()}")
-
-
-def supply_ports(ports):
-    return [p for p in ports if re.fullmatch(r"VDD|VSS", p)]

@@ -5,7 +5,6 @@
 
 from jinja2 import Environment, FileSystemLoader, StrictUndefined
 
-from .. import kit
 from ..config import ROOT
 from .plan import POSITIVE
 
