@@ -1,6 +1,6 @@
 * ----------------------------------------------------------------------
 * pincap.sp
-* Input pin capacitance, charge over swing
+* Pin capacitance, charge over swing
 * ----------------------------------------------------------------------
 * {{ cell }} at {{ corner.name }}, run {{ run }}
 
@@ -18,15 +18,17 @@ VSS VSS 0 0
 * ---- cell
 XDUT {{ ports | join(' ') }} {{ cell }}
 
-* ---- inputs, each a ramp or a level
-{% for pin in inputs %}
+* ---- driven pins, each a ramp or a level
+{% for pin in driven %}
 V{{ pin }} {{ pin }} 0 PWL(0 0 1n 0)
 {% endfor %}
+{% if loads %}
 
 * ---- external loads at the table centre
 {% for pin, load in loads.items() %}
 CLOAD_{{ pin }} {{ pin }} 0 {{ load | number }}p
 {% endfor %}
+{% endif %}
 
 .control
 set num_threads=1
@@ -49,11 +51,11 @@ set {{ time }} = "$&{{ time }}"
 * ---- {{ case.name }}: {{ case.pin }} with {{ case.label }}
 echo "@point {{ case.name }}"
 destroy all
-{% for pin in inputs %}
+{% for pin in driven %}
 {% if pin == case.pin %}
 alter @V{{ pin }}[pwl] = [ 0 0 $t_rise 0 $t_rise_end {{ vdd }} $t_fall {{ vdd }} $t_fall_end 0 ]
 {% else %}
-alter @V{{ pin }}[pwl] = [ 0 {{ vdd if case.side[pin] else 0 }} 1 {{ vdd if case.side[pin] else 0 }} ]
+alter @V{{ pin }}[pwl] = [ 0 {{ vdd if case.levels[pin] else 0 }} 1 {{ vdd if case.levels[pin] else 0 }} ]
 {% endif %}
 {% endfor %}
 tran $t_step $t_stop 0 $t_step
@@ -63,8 +65,10 @@ let reached = time[length(time) - 1] - $t_stop * 0.999999
 echo "@reached $&reached"
 meas tran {{ case.name }}_charge_rise integ i(V{{ case.pin }}) from=$t_quiet_first to=$t_quiet_second
 meas tran {{ case.name }}_charge_fall integ i(V{{ case.pin }}) from=$t_quiet_second to=$t_check
+{% if case.output %}
 meas tran {{ case.name }}_settle_first find v({{ case.output }}) at=$t_quiet_second
 meas tran {{ case.name }}_settle_last find v({{ case.output }}) at=$t_check
+{% endif %}
 echo "@done {{ case.name }}"
 {% endfor %}
 .endc

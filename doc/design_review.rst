@@ -39,13 +39,13 @@ The table below keeps the findings R1 to R13 of the plan's design review with th
    * - R4
      - high
      - Loading Z with the bare index value double-counts Z's own capacitance.
-     - Z is loaded with the index less Z's capacitance for that edge, and the writer adds the corner's Z capacitance back.
-     - Pending row for sg13g2_ebufn_2 (three-state arcs are not built).
+     - The reader takes the kit's Z capacitance off the shipped index_2, decks load Z with external load alone, and the writer adds the corner's measured Z capacitance back per edge.
+     - tests/test_tristate.py (``report_dcalc`` with ``set_load`` 1 fF gives the written total for each edge, and its delay agrees with an independent ngspice deck at 1 fF external) and tests/test_three_state_tables.py (reader and writer axes). signoff's arcs check loads Z with the whole index value, so its ebufn_2 items stand in 'tool:' rows of signoff/pending with the load offset test as stand-in.
    * - R5
      - high
      - A disabled Z floats, so an output-based disable delay never crosses and the whole TE_B job fails.
      - The disable delay runs from TE_B to the gate of the output device that turns off, in a job of its own.
-     - Pending row for sg13g2_ebufn_2.
+     - tests/test_tristate.py (the delay against Z pulled to the other rail through 5 kohm, within the pull's RC time, at 0.0966 ns) and tests/test_three_state_tables.py (a disable failure leaves the enable arcs written, and any other failure drops the cell).
    * - R6
      - high
      - A missing default arc lets OpenSTA time a221oi_1 C1 from its faster ``when`` arcs.

@@ -16,7 +16,7 @@ from pathlib import Path
 SIGNOFF_ACCURACY = ("reference", "arcs")
 PROJECT_ACCURACY = {"generated": "plinth/generate.py", "paths": "plinth/paths.py"}
 STAND_INS = {"plinth": "plinth.cli", "pytest": "pytest"}
-KEY = re.compile(r"^[A-Za-z0-9_*.-]+(:[A-Za-z0-9_*./-]+){1,2}$")
+KEY = re.compile(r"^[A-Za-z0-9_*.-]+(:[A-Za-z0-9_*./~-]+){1,2}$")
 STAND_IN = re.compile(r"stand-in:\s*`([^`]+)`")
 
 

@@ -32,6 +32,7 @@ class Job:
     points:   list
     expected: tuple
     check:    object = None     # check(PointResult) -> PointResult
+    scouted:  tuple = None      # a scout's measures, where not the arc deck's
 
     def file_name(self):
         return self.name.replace("/", "__") + ".sp"
@@ -86,7 +87,7 @@ def _attempt(job, folder, simulator, only, fallback, result):
     result.cpu        += cpu
     result.deck        = str(deck)
     result.log_tail    = "\n".join(log.splitlines()[-LOG_TAIL:])
-    points, errors = read_log(log, only or job.points, job.expected)
+    points, errors = read_log(log, only or job.points, job.expected, job.scouted)
     if job.check:
         points = {name: job.check(point) for name, point in points.items()}
     return points, errors, code

@@ -89,10 +89,14 @@ def write_corner(corner, template, plans, points, run, out):
     for name, cell_plan in plans.items():
         record = points[(corner.name, name)]
         tables = assemble(cell_plan, record)
-        # a cell with an untimed input would let STA drop its paths, so it goes whole
-        if tables.left_out:
+        # a cell with an untimed input would let STA drop its paths, so it goes whole;
+        # disable arcs time no path, so only they go where only they failed
+        whole = {part: reasons for part, reasons in tables.left_out.items() if not part.endswith("-disable")}
+        if whole:
             left_out[name] = "; ".join(f"{part}: {reasons[0]}" for part, reasons in tables.left_out.items())
             continue
+        for part, reasons in tables.left_out.items():
+            left_out[f"{name} {part}"] = reasons[0]
         written.append(tables)
     path = liberty_path(corner, out)
     if written:

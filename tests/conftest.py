@@ -5,6 +5,7 @@
 
 from pathlib import Path
 
+from plinth.characterise.jobs import state_quantities
 from plinth.liberty.model import DELAY_TABLES, CellTemplate, PinTemplate, TableTemplate, TimingTemplate
 
 CASES = Path(__file__).parent / "cases"
@@ -16,9 +17,9 @@ LOADS = (0.002, 0.01, 0.04)
 # Templates built in the test
 # ----------------------------------------------------------------------
 
-def timing(related, sense, when=None, slews=SLEWS, loads=LOADS):
+def timing(related, sense, when=None, slews=SLEWS, loads=LOADS, kind="combinational"):
     tables = {name: TableTemplate(template="delay_case", index_1=slews, index_2=loads) for name in DELAY_TABLES}
-    return TimingTemplate(related_pin=related, timing_type="combinational", timing_sense=sense,
+    return TimingTemplate(related_pin=related, timing_type=kind, timing_sense=sense,
                           when=when, tables=tables)
 
 
@@ -35,18 +36,33 @@ def cell(name, inputs, function, timings, three_state=None, output="Y"):
 # The shape of plinth.characterise.jobs.cell_points, without simulation.
 
 def points(plan, rows_of, leave=(), failed=None):
-    """Points of every pin plan except those in leave; rows_of(pin plan, state, table) gives rows."""
+    """Points of every pin plan except those in leave (related pins or arc keys).
+
+    rows_of(pin plan, state, table) gives rows. A three-state state gives
+    the tables of its one output edge, as a measured one does.
+    """
     record = {"cell": plan.cell, "pins": [], "failed": dict(failed or {}), "capacitance": {}}
     for pin_plan in plan.pins:
-        if pin_plan.related in leave:
+        if pin_plan.related in leave or pin_plan.key() in leave:
             continue
         states = []
         for index, state in enumerate(pin_plan.states):
-            tables = {name: rows_of(pin_plan, index, name) for name in DELAY_TABLES}
-            states.append({"side": state.side, "sense": state.sense, "label": state.label(), "tables": tables})
-        record["pins"].append({"output": pin_plan.output, "related": pin_plan.related,
+            names = [name for name, _ in state_quantities(pin_plan.kind, state)]
+            tables = {name: rows_of(pin_plan, index, name) for name in names}
+            states.append({"side": state.side, "sense": state.sense, "level": state.level,
+                           "label": state.label(), "tables": tables})
+        record["pins"].append({"output": pin_plan.output, "related": pin_plan.related, "kind": pin_plan.kind,
                                "slews": list(pin_plan.slews), "loads": list(pin_plan.loads),
                                "states": states})
-    for number, pin in enumerate(plan.inputs):
+    for number, pin in enumerate(list(plan.inputs) + list(plan.off_states)):
         record["capacitance"][pin] = {"rise": 0.0021 + 0.0001 * number, "fall": 0.0019 + 0.0001 * number}
     return record
+
+
+ORDER = {"cell_rise": 0.0, "cell_fall": 1.0, "rise_transition": 2.0, "fall_transition": 3.0}
+
+
+def distinct_rows(pin_plan, state, name):
+    """Nine significant digits, different in every entry, table and state."""
+    return [[0.0123456789 * (1 + i) + 0.00345678912 * j * (1 + ORDER[name]) + 0.00101010101 * state
+             for j in range(len(pin_plan.loads))] for i in range(len(pin_plan.slews))]

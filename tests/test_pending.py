@@ -32,8 +32,13 @@ def test_rows_are_read(tmp_path):
     assert rows[1].reason == "not built: comparison report"
 
 
+def test_item_with_an_arc_sense_is_read(tmp_path):
+    (row,) = read(write(tmp_path, "sg13g2:arcs:cell/typ_1p20V_25C/delay/TE_B-Z~neg/rise   tool: reason\n"))
+    assert row.parts[2] == "cell/typ_1p20V_25C/delay/TE_B-Z~neg/rise"
+
+
 @pytest.mark.parametrize("text", ["plinth:compare\n", "no key here at all\n", "plinth compare reason\n",
-                                  "a:b:c:d too many fields\n"])
+                                  "a:b:c:d too many fields\n", "a~b:arcs reason in the name part\n"])
 def test_garbled_row_fails(tmp_path, text):
     with pytest.raises(PendingError, match="not a row"):
         read(write(tmp_path, text))

@@ -121,9 +121,51 @@ def test_bad_when_raises(when):
         plan_cell(template)
 
 
-def test_three_state_output_is_not_built():
-    template = cell("case_ebufn", ["A", "TE_B"], "A", [timing("A", POSITIVE)], three_state="TE_B")
-    with pytest.raises(NotBuilt, match="three-state output Y"):
+# ----------------------------------------------------------------------
+# Three-state output
+# ----------------------------------------------------------------------
+
+def ebufn(enable=NEGATIVE, disable=POSITIVE, three_state="TE_B"):
+    return cell("case_ebufn", ["A", "TE_B"], "A",
+                [timing("A", POSITIVE), timing("TE_B", disable, kind="three_state_disable"),
+                 timing("TE_B", enable, kind="three_state_enable")], three_state=three_state)
+
+
+def test_three_state_data_arc_only_while_driven():
+    plan = plan_cell(ebufn())
+    (data,) = [p for p in plan.pins if p.related == "A"]
+    assert [s.side for s in data.states] == [{"TE_B": 0}]
+
+
+@pytest.mark.parametrize("kind, edges", [("three_state_enable", {0: "fall", 1: "rise"}),
+                                         ("three_state_disable", {0: "rise", 1: "fall"})])
+def test_three_state_states_and_edges(kind, edges):
+    plan = plan_cell(ebufn())
+    (pin_plan,) = [p for p in plan.pins if p.kind == kind]
+    assert pin_plan.key() == f"TE_B-Y-{kind.removeprefix('three_state_')}"
+    assert {s.side["A"]: s.edge(kind) for s in pin_plan.states} == edges
+    assert {s.level for s in pin_plan.states} == {0, 1}
+
+
+def test_three_state_off_states_and_capacitance_states():
+    plan = plan_cell(ebufn())
+    assert plan.off_states == {"Y": [{"A": 0, "TE_B": 1}, {"A": 1, "TE_B": 1}]}
+    assert [s.levels() for s in plan.capacitance["TE_B"]] == [(0, 0), (1, 1)]
+    assert [s.levels() for s in plan.capacitance["A"]] == [(1, 0)]
+
+
+# an active-high enable flips both senses, so each order is refused
+@pytest.mark.parametrize("enable, disable, three_state", [(POSITIVE, POSITIVE, "TE_B"), (NEGATIVE, NEGATIVE, "TE_B"),
+                                                          (NEGATIVE, POSITIVE, "!TE_B")])
+def test_three_state_sense_against_function(enable, disable, three_state):
+    with pytest.raises(PlanError, match="three_state_(enable|disable) arc TE_B to Y"):
+        plan_cell(ebufn(enable, disable, three_state))
+
+
+def test_three_state_arc_on_plain_output_raises():
+    template = cell("case_buf", ["A", "TE_B"], "A", [timing("A", POSITIVE),
+                                                     timing("TE_B", NEGATIVE, kind="three_state_enable")])
+    with pytest.raises(PlanError, match="not a three-state output"):
         plan_cell(template)
 
 

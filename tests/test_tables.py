@@ -101,7 +101,7 @@ def test_default_takes_maximum_and_when_its_state(plan):
 def test_missing_related_pin_is_left_out_with_its_reason(plan):
     record = points(plan, rows, leave=("B", "C"), failed={"B-Y": ["p0_0_1_cr: not printed"]})
     tables = assemble(plan, record)
-    assert tables.left_out == {"B": ["p0_0_1_cr: not printed"], "C": ["not characterised"]}
+    assert tables.left_out == {"B-Y": ["p0_0_1_cr: not printed"], "C-Y": ["not characterised"]}
     assert {g.timing.related_pin for g in tables.groups} == {"A"}
     assert set(tables.capacitance) == {"A", "B", "C"}
     entry = tables.capacitance["A"]

@@ -9,7 +9,7 @@ from dataclasses import replace
 import pytest
 from liberty.parser import parse_liberty
 
-from conftest import CASES, points
+from conftest import CASES, distinct_rows as rows, points
 from plinth.characterise.plan import plan_cell
 from plinth.characterise.tables import assemble
 from plinth.config import Corner
@@ -18,13 +18,6 @@ from plinth.liberty.reader import read_template
 from plinth.liberty.writer import WriterError, render, write
 
 CORNER = Corner(name="typ_1p20V_25C", models="mos_tt", vdd=1.2, temp=25.0)
-TABLE  = {"cell_rise": 0.0, "cell_fall": 1.0, "rise_transition": 2.0, "fall_transition": 3.0}
-
-
-def rows(pin_plan, state, name):
-    """Nine significant digits, different in every entry, table and state."""
-    return [[0.0123456789 * (1 + i) + 0.00345678912 * j * (1 + TABLE[name]) + 0.00101010101 * state
-             for j in range(len(pin_plan.loads))] for i in range(len(pin_plan.slews))]
 
 
 @pytest.fixture(scope="module")
@@ -68,15 +61,15 @@ def test_when_arc_with_default_of_another_pin_is_refused(template, cells):
 
 
 def test_left_out_pin_with_a_group_present_is_refused(template, cells, tmp_path):
-    nor2(cells).left_out["B"] = ["p0_0_0_cr: not printed"]
-    with pytest.raises(WriterError, match="arcs from B are left out"):
+    nor2(cells).left_out["B-Y"] = ["p0_0_0_cr: not printed"]
+    with pytest.raises(WriterError, match="arcs B-Y are left out"):
         write(tmp_path / "out.lib", template, CORNER, cells, "case")
     assert list(tmp_path.iterdir()) == []
 
 
 def test_left_out_pin_written_without_its_groups(template, cells):
     tables = nor2(cells)
-    tables.left_out["A"] = ["p0_0_0_cr: not printed"]
+    tables.left_out["A-Y"] = ["p0_0_0_cr: not printed"]
     tables.groups = [g for g in tables.groups if g.timing.related_pin != "A"]
     back = parse_liberty(render(template, CORNER, cells, "case"))
     pin = back.get_group("cell", "case_nor2").get_group("pin", "Y")

@@ -6,7 +6,7 @@
 from jinja2 import Environment, FileSystemLoader, StrictUndefined
 
 from ..config import ROOT
-from .plan import POSITIVE
+from .plan import ENABLE, POSITIVE
 
 DECKS = ROOT / "decks"
 
@@ -63,11 +63,6 @@ def edges(sense, vdd, thresholds):
     fall = dict(output="fall", delay="cf", slew="tf", slew_from=upper * vdd, slew_to=lower * vdd)
     first, second = (rise, fall) if sense == POSITIVE else (fall, rise)
     return [dict(first, input="rise", start="t_rise"), dict(second, input="fall", start="t_fall")]
-
-
-def expected_levels(sense, vdd):
-    """Output level after the first and after the second input edge."""
-    return (vdd, 0.0) if sense == POSITIVE else (0.0, vdd)
 
 
 # ----------------------------------------------------------------------
@@ -161,6 +156,81 @@ def render_arc(cell, ports, pin_plan, corner, thresholds, run, only=None, fallba
 
 
 # ----------------------------------------------------------------------
+# Three-state deck
+# ----------------------------------------------------------------------
+# An enable transient first lets the cell drive its output at the level
+# it will drive again, turns it off, and holds the output at the other
+# rail through an ideal switch, which opens as the measured ramp starts.
+# The cell's inner nodes then hold the charge of that history. Held at
+# DC instead, the node between ebufn_2's two pull-up devices sat at 0.19
+# V rather than 0.37 V in a probe deck, and the delay at 2.507 ns and
+# 6.1 fF moved from -44 ps to -27 ps. A disable transient ends its delay
+# at the gate of the output device that turns off (gates[state index]
+# gives its probe name and edge), because a disabled output floats.
+
+HISTORY = dict(ramp=50e-12,    # turning the output off (s)
+               gap=100e-12,    # before the hold closes (s)
+               hold=1e-9)      # at the other rail (s)
+ENABLE_TIMES  = ("t_off", "t_off_end", "t_close", "t_closed", "t_edge", "t_release", "t_open",
+                 "t_edge_end", "t_stop", "t_check", "t_step")
+DISABLE_TIMES = ("t_edge", "t_edge_end", "t_stop", "t_check", "t_step")
+
+
+def tristate_state(state, kind, vdd, thresholds, gate=None):
+    lower, upper = thresholds
+    rising = state.sense == POSITIVE
+    entry = dict(input="rise" if rising else "fall", before=0 if rising else vdd, after=vdd if rising else 0)
+    if kind == ENABLE:
+        output = state.edge(kind)
+        entry.update(output=output, hold=0 if output == "rise" else vdd, description=f"{output}s when enabled",
+                     slew_from=(lower if output == "rise" else upper) * vdd,
+                     slew_to=(upper if output == "rise" else lower) * vdd)
+    else:
+        node, edge = gate
+        entry.update(gate=node, gate_edge=edge, description=f"leaves {state.level} for Z, gate {node} {edge}s")
+    return entry
+
+
+def disable_points(pin_plan, thresholds, only=None, states=None):
+    """Points of a disable arc, each with a fixed window; no output settles to be waited for."""
+    chosen_states = range(len(pin_plan.states)) if states is None else states
+    found = []
+    for index in chosen_states:
+        points = []
+        for i, slew in enumerate(pin_plan.slews):
+            full = ramp(slew * 1e-9, thresholds)
+            for j, load in enumerate(pin_plan.loads):
+                name = point_name(index, i, j)
+                if only is None or name in only:
+                    points.append(dict(name=name, state=index, i=i, j=j, slew=slew, load=load, ramp=full,
+                                       lower=None, scout=None, needs=[],
+                                       window=number(first_window(slew * 1e-9, thresholds)),
+                                       fine=number(full / RESOLVE)))
+        state = pin_plan.states[index]
+        found.append(dict(index=index, label=state.label(), side=state.side, sense=state.sense, points=points))
+    return found
+
+
+def render_tristate(cell, ports, pin_plan, corner, thresholds, run, gates=None, only=None, fallback=False,
+                    netlist=NETLIST, states=None):
+    if pin_plan.kind == ENABLE:
+        states = arc_points(pin_plan, thresholds, only, states)
+    else:
+        states = disable_points(pin_plan, thresholds, only, states)
+    for state in states:
+        plan_state = pin_plan.states[state["index"]]
+        gate = None if pin_plan.kind == ENABLE else gates[state["index"]]
+        state.update(tristate_state(plan_state, pin_plan.kind, corner.vdd, thresholds, gate))
+    side_pins = [p for p in ports if p not in (pin_plan.related, pin_plan.output, "VDD", "VSS")]
+    return environment().get_template("tristate.sp").render(
+        cell=cell, ports=ports, netlist=netlist, kind=pin_plan.kind, related=pin_plan.related,
+        output=pin_plan.output, side_pins=side_pins, corner=corner, vdd=corner.vdd, run=run,
+        states=[s for s in states if s["points"]], mid=0.5 * corner.vdd, history=HISTORY,
+        times=ENABLE_TIMES if pin_plan.kind == ENABLE else DISABLE_TIMES,
+        start=START, steps=STEPS, fallback=fallback)
+
+
+# ----------------------------------------------------------------------
 # Pin capacitance deck
 # ----------------------------------------------------------------------
 # One transient per input and sensitising state, at the centre slew and
@@ -172,11 +242,23 @@ CAPACITANCE_STEPS  = 500
 
 
 def capacitance_cases(cell_plan):
+    """Input cases: the pin ramps in a sensitising state, the output settles at its levels."""
     cases = []
     for pin, states in cell_plan.capacitance.items():
         for index, state in enumerate(states):
-            cases.append(dict(name=f"c_{pin.lower()}_{index}", pin=pin, side=state.side, output=state.output,
-                              sense=state.sense, label=state.label()))
+            cases.append(dict(name=f"c_{pin.lower()}_{index}", pin=pin, levels=state.side, output=state.output,
+                              settle=state.levels(), label=state.label()))
+    return cases
+
+
+def output_cases(cell_plan):
+    """Three-state output cases: the output ramps from an ideal source with its driver off."""
+    cases = []
+    for pin, states in cell_plan.off_states.items():
+        for index, levels in enumerate(states):
+            label = "&".join(name if value else "!" + name for name, value in levels.items())
+            cases.append(dict(name=f"c_{pin.lower()}_{index}", pin=pin, levels=levels, output=None,
+                              settle=None, label=label))
     return cases
 
 
@@ -191,13 +273,15 @@ def capacitance_point(cell_plan):
 
 
 def render_capacitance(cell, ports, cell_plan, corner, thresholds, run, only=None, fallback=False,
-                       netlist=NETLIST):
+                       netlist=NETLIST, outputs=False):
     slew, loads = capacitance_point(cell_plan)
-    cases = [c for c in capacitance_cases(cell_plan) if only is None or c["name"] in only]
+    cases = output_cases(cell_plan) if outputs else capacitance_cases(cell_plan)
+    cases = [c for c in cases if only is None or c["name"] in only]
+    driven = list(cell_plan.inputs) + (list(cell_plan.off_states) if outputs else [])
     full = ramp(slew * 1e-9, thresholds)
     return environment().get_template("pincap.sp").render(
-        cell=cell, ports=ports, netlist=netlist, inputs=cell_plan.inputs, loads=loads, corner=corner, vdd=corner.vdd,
-        run=run, cases=cases, start=START, ramp=full, window=CAPACITANCE_WINDOW + full,
+        cell=cell, ports=ports, netlist=netlist, driven=driven, loads={} if outputs else loads, corner=corner,
+        vdd=corner.vdd, run=run, cases=cases, start=START, ramp=full, window=CAPACITANCE_WINDOW + full,
         # the step resolves the ramp too, whose current is the charge
         step=min((CAPACITANCE_WINDOW + 2 * full) / CAPACITANCE_STEPS, full / RESOLVE),
         fallback=fallback), slew, loads

@@ -7,10 +7,12 @@ import re
 
 from .. import kit
 from ..run import Job, JobResult
-from .decks import (NETLIST, SETTLED, capacitance_cases, expected_levels, render_arc,
-                    render_capacitance)
-from .measure import ARC_QUANTITIES, CAP_QUANTITIES, check_settled
-from .plan import NotBuilt
+from .decks import (NETLIST, SETTLED, capacitance_cases, output_cases, render_arc, render_capacitance,
+                    render_tristate)
+from .measure import (ARC_QUANTITIES, CAP_QUANTITIES, DISABLE_QUANTITIES, ENABLE_QUANTITIES, ENABLE_SCOUT,
+                      OUTPUT_QUANTITIES, check_settled)
+from .plan import COMBINATIONAL, DISABLE, ENABLE, POSITIVE, NotBuilt, PlanError
+from .switches import SwitchError, probe_node, turning_off
 
 POINT = re.compile(r"^p(\d+)_(\d+)_(\d+)$")
 
@@ -43,7 +45,7 @@ def arc_job(cell, ports, pin_plan, corner, shares, run, netlist=NETLIST, states=
 
     def check(result):
         state = pin_plan.states[int(POINT.match(result.name).group(1))]
-        first, last = expected_levels(state.sense, corner.vdd)
+        first, last = (level * corner.vdd for level in state.levels())
         return check_settled(result, first, last, corner.vdd, SETTLED)
 
     return Job(name=name or f"{corner.name}/{cell}/{pin_plan.key()}", render=render, points=names,
@@ -57,27 +59,94 @@ def arc_jobs(cell, ports, pin_plan, corner, shares, run, netlist=NETLIST):
             for index in range(len(pin_plan.states))]
 
 
-def capacitance_job(cell, ports, plan, corner, shares, run, netlist=NETLIST):
-    cases = {c["name"]: c for c in capacitance_cases(plan)}
+# ----------------------------------------------------------------------
+# Three-state jobs
+# ----------------------------------------------------------------------
+
+def disable_gates(cell, devices, pin_plan):
+    """Probe name and edge of the gate that cuts the output, per disable state."""
+    gates = []
+    for state in pin_plan.states:
+        on = 0 if state.sense == POSITIVE else 1
+        try:
+            found = turning_off(devices, pin_plan.output, {**state.side, pin_plan.related: on},
+                                {**state.side, pin_plan.related: 1 - on})
+        except SwitchError as error:
+            raise PlanError(f"{cell}: disable arc from {pin_plan.related} in {state.label()}: {error}")
+        gates.append(found)
+    return gates
+
+
+def tristate_job(cell, ports, devices, pin_plan, corner, shares, run, netlist=NETLIST, states=None, name=None):
+    states = list(range(len(pin_plan.states))) if states is None else states
+    names = [f"p{s}_{i}_{j}" for s in states
+             for i in range(len(pin_plan.slews)) for j in range(len(pin_plan.loads))]
+    gates = None
+    if pin_plan.kind == DISABLE:
+        gates = [(probe_node(g.gate, ports), g.edge) for g in disable_gates(cell, devices, pin_plan)]
+
+    def render(only=None, fallback=False):
+        return render_tristate(cell, ports, pin_plan, corner, shares, run, gates=gates, only=only,
+                               fallback=fallback, netlist=netlist, states=states)
+
+    def check(result):
+        index = int(POINT.match(result.name).group(1))
+        level = pin_plan.states[index].level * corner.vdd
+        if pin_plan.kind == ENABLE:
+            first, last = corner.vdd - level, level
+        else:
+            first, last = level, corner.vdd if gates[index][1] == "rise" else 0.0
+        return check_settled(result, first, last, corner.vdd, SETTLED)
+
+    enable = pin_plan.kind == ENABLE
+    return Job(name=name or f"{corner.name}/{cell}/{pin_plan.key()}", render=render, points=names,
+               expected=ENABLE_QUANTITIES if enable else DISABLE_QUANTITIES, check=check,
+               scouted=ENABLE_SCOUT if enable else None)
+
+
+def pin_jobs(cell, ports, devices, pin_plan, corner, shares, run, netlist=NETLIST):
+    """Jobs of one pin plan: one per state, but a disable arc's states share one job."""
+    if pin_plan.kind == COMBINATIONAL:
+        return arc_jobs(cell, ports, pin_plan, corner, shares, run, netlist)
+    if pin_plan.kind == DISABLE:
+        return [tristate_job(cell, ports, devices, pin_plan, corner, shares, run, netlist)]
+    return [tristate_job(cell, ports, devices, pin_plan, corner, shares, run, netlist, states=[index],
+                         name=f"{corner.name}/{cell}/{pin_plan.key()}/state-{index}")
+            for index in range(len(pin_plan.states))]
+
+
+# ----------------------------------------------------------------------
+# Capacitance jobs
+# ----------------------------------------------------------------------
+
+def capacitance_job(cell, ports, plan, corner, shares, run, netlist=NETLIST, outputs=False):
+    """Input pins, or with outputs the three-state outputs with their drivers off."""
+    cases = {c["name"]: c for c in (output_cases(plan) if outputs else capacitance_cases(plan))}
 
     def render(only=None, fallback=False):
         return render_capacitance(cell, ports, plan, corner, shares, run, only=only, fallback=fallback,
-                                  netlist=netlist)[0]
+                                  netlist=netlist, outputs=outputs)[0]
 
     def check(result):
         case = cases[result.name]
-        first, last = expected_levels(case["sense"], corner.vdd)
+        if case["settle"] is None:
+            return result
+        first, last = (level * corner.vdd for level in case["settle"])
         return check_settled(result, first, last, corner.vdd, SETTLED)
 
-    return Job(name=f"{corner.name}/{cell}/capacitance", render=render, points=list(cases),
-               expected=CAP_QUANTITIES, check=check)
+    suffix = "output-capacitance" if outputs else "capacitance"
+    return Job(name=f"{corner.name}/{cell}/{suffix}", render=render, points=list(cases),
+               expected=OUTPUT_QUANTITIES if outputs else CAP_QUANTITIES, check=check)
 
 
 def cell_jobs(plan, corner, template, run):
-    ports, _ = kit.subckt(plan.cell)
+    ports, devices = kit.subckt(plan.cell)
     shares = thresholds(template)
-    jobs = [job for pin_plan in plan.pins for job in arc_jobs(plan.cell, ports, pin_plan, corner, shares, run)]
+    jobs = [job for pin_plan in plan.pins
+            for job in pin_jobs(plan.cell, ports, devices, pin_plan, corner, shares, run)]
     jobs.append(capacitance_job(plan.cell, ports, plan, corner, shares, run))
+    if plan.off_states:
+        jobs.append(capacitance_job(plan.cell, ports, plan, corner, shares, run, outputs=True))
     return jobs
 
 
@@ -121,35 +190,50 @@ def cell_points(plan, corner, results, run):
         states = []
         for s, state in enumerate(pin_plan.states):
             tables = {}
-            for name, quantity in (("cell_rise", "cr"), ("cell_fall", "cf"),
-                                   ("rise_transition", "tr"), ("fall_transition", "tf")):
+            for name, quantity in state_quantities(pin_plan.kind, state):
                 tables[name] = [[result.values[f"p{s}_{i}_{j}"][quantity] * 1e9
                                  for j in range(len(pin_plan.loads))]
                                 for i in range(len(pin_plan.slews))]
-            states.append({"side": state.side, "sense": state.sense, "label": state.label(),
-                           "tables": tables})
-        points["pins"].append({"output": pin_plan.output, "related": pin_plan.related,
+            states.append({"side": state.side, "sense": state.sense, "level": state.level,
+                           "label": state.label(), "tables": tables})
+        points["pins"].append({"output": pin_plan.output, "related": pin_plan.related, "kind": pin_plan.kind,
                                "slews": list(pin_plan.slews), "loads": list(pin_plan.loads),
                                "states": states})
 
-    result = by_name.get(f"{corner.name}/{plan.cell}/capacitance")
-    if result is None:
-        return points
-    if result.reruns:
-        points["reruns"]["capacitance"] = result.reruns
-    if not result.ok:
-        points["failed"]["capacitance"] = result.failures
-    else:
-        for pin, states in plan.capacitance.items():
-            rises, falls, cases = [], [], []
-            for index, state in enumerate(states):
-                values = result.values[f"c_{pin.lower()}_{index}"]
-                # source current is negative while it charges the pin
-                rise = -values["charge_rise"] / corner.vdd * 1e12
-                fall = values["charge_fall"] / corner.vdd * 1e12
-                rises.append(rise)
-                falls.append(fall)
-                cases.append({"label": state.label(), "rise": rise, "fall": fall})
-            points["capacitance"][pin] = {"rise": sum(rises) / len(rises), "fall": sum(falls) / len(falls),
-                                          "cases": cases}
+    inputs  = {pin: [state.label() for state in states] for pin, states in plan.capacitance.items()}
+    outputs = {pin: [case["label"] for case in output_cases(plan) if case["pin"] == pin] for pin in plan.off_states}
+    for suffix, pins in (("capacitance", inputs), ("output-capacitance", outputs)):
+        result = by_name.get(f"{corner.name}/{plan.cell}/{suffix}")
+        if result is None:
+            continue
+        if result.reruns:
+            points["reruns"][suffix] = result.reruns
+        if not result.ok:
+            points["failed"][suffix] = result.failures
+            continue
+        for pin, labels in pins.items():
+            points["capacitance"][pin] = charges(result, pin, labels, corner.vdd)
     return points
+
+
+def state_quantities(kind, state):
+    """Table name and measure of each table one state gives."""
+    if kind == COMBINATIONAL:
+        return (("cell_rise", "cr"), ("cell_fall", "cf"), ("rise_transition", "tr"), ("fall_transition", "tf"))
+    edge = state.edge(kind)
+    # a disable arc's transition repeats its delay, as the kit's tables do
+    return ((f"cell_{edge}", "delay"), (f"{edge}_transition", "slew" if kind == ENABLE else "delay"))
+
+
+def charges(result, pin, labels, vdd):
+    """Rise and fall capacitance of a pin (pF), the mean over its cases."""
+    rises, falls, cases = [], [], []
+    for index, label in enumerate(labels):
+        values = result.values[f"c_{pin.lower()}_{index}"]
+        # source current is negative while it charges the pin
+        rise = -values["charge_rise"] / vdd * 1e12
+        fall = values["charge_fall"] / vdd * 1e12
+        rises.append(rise)
+        falls.append(fall)
+        cases.append({"label": label, "rise": rise, "fall": fall})
+    return {"rise": sum(rises) / len(rises), "fall": sum(falls) / len(falls), "cases": cases}

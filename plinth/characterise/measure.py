@@ -111,8 +111,9 @@ def read_point(name, lines, expected, finished):
     return result
 
 
-def read_log(log, names, expected):
-    """PointResult for each named point of a deck's log."""
+def read_log(log, names, expected, scouted=None):
+    """PointResult for each named point of a deck's log; scouted names a scout's measures."""
+    scouted = SCOUT_QUANTITIES if scouted is None else scouted
     sections, done = split_points(log)
     errors = [line.strip() for line in log.splitlines()
               if line.strip().lower().startswith(ERRORS) and "measure" not in line.lower()]
@@ -126,7 +127,7 @@ def read_log(log, names, expected):
             scout = sections.get(f"scout_{key}")
             if scout is not None:
                 # the scout sets the point's window and step; a stale one could mislead
-                checked = read_point(f"scout_{key}", scout, SCOUT_QUANTITIES, True)
+                checked = read_point(f"scout_{key}", scout, scouted, True)
                 if checked.aborted:
                     result.aborted = True
                 elif checked.failures:
@@ -147,9 +148,13 @@ def transient_count(log):
 # Checks on a point's values
 # ----------------------------------------------------------------------
 
-ARC_QUANTITIES   = ("cr", "cf", "tr", "tf", "settle_first", "settle_last")
-SCOUT_QUANTITIES = ("cr", "cf", "tr", "tf")
-CAP_QUANTITIES   = ("charge_rise", "charge_fall", "settle_first", "settle_last")
+ARC_QUANTITIES     = ("cr", "cf", "tr", "tf", "settle_first", "settle_last")
+SCOUT_QUANTITIES   = ("cr", "cf", "tr", "tf")
+ENABLE_QUANTITIES  = ("delay", "slew", "settle_first", "settle_last")
+ENABLE_SCOUT       = ("delay", "slew")
+DISABLE_QUANTITIES = ("delay", "settle_first", "settle_last")
+CAP_QUANTITIES     = ("charge_rise", "charge_fall", "settle_first", "settle_last")
+OUTPUT_QUANTITIES  = ("charge_rise", "charge_fall")
 
 
 def check_settled(result, first, last, vdd, share):

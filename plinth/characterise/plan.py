@@ -6,6 +6,7 @@
 from dataclasses import asdict, dataclass, field
 
 from ..liberty.function import Expression, ExpressionError, assignments
+from ..liberty.model import arc_key
 
 
 class PlanError(Exception):
@@ -20,6 +21,11 @@ POSITIVE = "positive_unate"
 NEGATIVE = "negative_unate"
 NON_UNATE = "non_unate"
 
+COMBINATIONAL = "combinational"
+ENABLE        = "three_state_enable"
+DISABLE       = "three_state_disable"
+KINDS         = (COMBINATIONAL, ENABLE, DISABLE)
+
 
 @dataclass
 class State:
@@ -27,11 +33,28 @@ class State:
     related: str
     side:    dict               # side input -> 0 or 1
     sense:   str                # POSITIVE or NEGATIVE in this state
+    level:   int | None = None  # three-state arcs: the output's level while driven
 
     def label(self):
         if not self.side:
             return "-"
         return "&".join(pin if value else "!" + pin for pin, value in self.side.items())
+
+    def levels(self):
+        """Output level after the related pin rises, and after it falls again."""
+        if self.level is not None:
+            # driven or floating, a three-state output keeps its level
+            return self.level, self.level
+        return (1, 0) if self.sense == POSITIVE else (0, 1)
+
+    def edge(self, kind):
+        """Output edge of a three-state state's tables: rise or fall."""
+        if kind == ENABLE:
+            return "rise" if self.level else "fall"
+        if kind == DISABLE:
+            # 0 to Z is cell_rise and 1 to Z is cell_fall, as in the kit's files
+            return "fall" if self.level else "rise"
+        raise PlanError(f"a {kind} state has no single output edge")
 
 
 @dataclass
@@ -50,9 +73,10 @@ class PinPlan:
     loads:   tuple              # external loads (pF)
     states:  list = field(default_factory=list)
     groups:  list = field(default_factory=list)
+    kind:    str = COMBINATIONAL
 
     def key(self):
-        return f"{self.related}-{self.output}"
+        return arc_key(self.related, self.output, self.kind)
 
 
 @dataclass
@@ -60,19 +84,21 @@ class CellPlan:
     cell:    str
     inputs:  list
     outputs: list
-    pins:    list = field(default_factory=list)      # PinPlan per related pin and output
+    pins:    list = field(default_factory=list)      # PinPlan per related pin, output and kind
     capacitance: dict = field(default_factory=dict)  # input -> list of sensitising State
+    off_states:  dict = field(default_factory=dict)  # three-state output -> input levels with it off
 
     def as_dict(self):
         return {
             "cell": self.cell,
             "pins": [{
-                "output": p.output, "related": p.related,
+                "output": p.output, "related": p.related, "kind": p.kind,
                 "slews": list(p.slews), "loads": list(p.loads),
                 "states": [asdict(s) for s in p.states],
                 "groups": [{"timing_type": g.timing.timing_type, "timing_sense": g.timing.timing_sense,
                             "when": g.timing.when, "states": g.states} for g in p.groups],
             } for p in self.pins],
+            "off_states": self.off_states,
         }
 
 
@@ -93,6 +119,33 @@ def sensitising_states(function, inputs, related, output):
     return states
 
 
+def three_state_states(function, off, inputs, related, output):
+    """Side states where related turns a three-state output on or off.
+
+    Each state's sense is that of the edge of related that turns the output
+    off, and its level is the output's value while driven.
+    """
+    side_pins = [pin for pin in inputs if pin != related]
+    states = []
+    for side in assignments(side_pins):
+        low, high = off({**side, related: 0}), off({**side, related: 1})
+        if low == high:
+            continue
+        driven = {**side, related: 0 if high else 1}
+        states.append(State(output=output, related=related, side=side,
+                            sense=POSITIVE if high else NEGATIVE, level=int(bool(function(driven)))))
+    return states
+
+
+def driven_only(states, off):
+    """States in which the output is driven at both levels of the related pin."""
+    return [s for s in states if not off({**s.side, s.related: 0}) and not off({**s.side, s.related: 1})]
+
+
+def flip(sense):
+    return {POSITIVE: NEGATIVE, NEGATIVE: POSITIVE}[sense]
+
+
 def combined_sense(states):
     senses = {state.sense for state in states}
     if senses == {POSITIVE}:
@@ -107,6 +160,11 @@ def combined_sense(states):
 # ----------------------------------------------------------------------
 
 def _grid(cell, timing):
+    """Slews and external loads of an arc.
+
+    The reader has already taken a three-state output's own capacitance
+    off its index_2, so its loads are external too.
+    """
     rise = timing.tables.get("cell_rise")
     fall = timing.tables.get("cell_fall")
     if rise is None or fall is None:
@@ -129,6 +187,30 @@ def _refined(cell, output, shipped, grids):
     return grid
 
 
+def _expression(cell, text, what, inputs):
+    try:
+        expression = Expression(text)
+    except ExpressionError as error:
+        raise PlanError(f"{cell}: {what}: {error}")
+    unknown = [pin for pin in expression.pins() if pin not in inputs]
+    if unknown:
+        raise PlanError(f"{cell}: {what} names {', '.join(unknown)}, not inputs")
+    return expression
+
+
+def _arc_states(cell, kind, function, off, inputs, related, output):
+    if kind == COMBINATIONAL:
+        states = sensitising_states(function, inputs, related, output)
+        return driven_only(states, off) if off else states
+    if not off:
+        raise PlanError(f"{cell}: {kind} arc from {related} to {output}, which is not a three-state output")
+    states = three_state_states(function, off, inputs, related, output)
+    if kind == ENABLE:
+        for state in states:
+            state.sense = flip(state.sense)
+    return states
+
+
 def plan_cell(template, grids=None):
     """Arc plan of one cell from its template (function and timing groups)."""
     cell = template.name
@@ -136,51 +218,53 @@ def plan_cell(template, grids=None):
     plan = CellPlan(cell=cell, inputs=inputs, outputs=[p.name for p in template.outputs()])
 
     for output in template.outputs():
-        if output.three_state:
-            raise NotBuilt(f"{cell}: three-state output {output.name} (three_state {output.three_state})")
         if not output.function:
             raise PlanError(f"{cell}: output {output.name} has no function")
-        try:
-            function = Expression(output.function)
-        except ExpressionError as error:
-            raise PlanError(f"{cell}: function of {output.name}: {error}")
-        unknown = [pin for pin in function.pins() if pin not in inputs]
-        if unknown:
-            raise PlanError(f"{cell}: function of {output.name} names {', '.join(unknown)}, not inputs")
+        function = _expression(cell, output.function, f"function of {output.name}", inputs)
+        off = None
+        if output.three_state:
+            off = _expression(cell, output.three_state, f"three_state of {output.name}", inputs)
+            plan.off_states[output.name] = [levels for levels in assignments(inputs) if off(levels)]
+            if not plan.off_states[output.name]:
+                raise PlanError(f"{cell}: three_state {output.three_state!r} of {output.name} is never true")
 
-        by_related = {}
+        by_arc = {}
         for timing in output.timing:
-            if timing.timing_type != "combinational":
+            if timing.timing_type not in KINDS:
                 raise NotBuilt(f"{cell}: {timing.timing_type} arc from {timing.related_pin}")
-            by_related.setdefault(timing.related_pin, []).append(timing)
+            by_arc.setdefault((timing.related_pin, timing.timing_type), []).append(timing)
 
-        for related, timings in by_related.items():
+        for (related, kind), timings in by_arc.items():
             if related not in inputs:
                 raise PlanError(f"{cell}: arc from {related}, which is not an input")
-            states = sensitising_states(function, inputs, related, output.name)
+            states = _arc_states(cell, kind, function, off, inputs, related, output.name)
             if not states:
-                raise PlanError(f"{cell}: {output.name} does not depend on {related}")
+                raise PlanError(f"{cell}: no {kind} arc from {related} to {output.name} by the function")
             grids_of_pin = {_grid(cell, t) for t in timings}
             if len(grids_of_pin) != 1:
                 raise NotBuilt(f"{cell}: arcs from {related} use more than one grid")
             slews, loads = _refined(cell, output.name, grids_of_pin.pop(), grids)
-            pin_plan = PinPlan(output=output.name, related=related, slews=slews, loads=loads, states=states)
+            pin_plan = PinPlan(output=output.name, related=related, slews=slews, loads=loads, states=states,
+                               kind=kind)
 
+            arc = "arc" if kind == COMBINATIONAL else f"{kind} arc"
             defaults = [t for t in timings if not t.when]
             if len(defaults) != 1:
-                raise PlanError(f"{cell}: {len(defaults)} default arcs from {related} to {output.name}")
+                raise PlanError(f"{cell}: {len(defaults)} default {arc}s from {related} to {output.name}")
             for timing in timings:
                 chosen = _states_of(cell, timing, states)
                 sense = combined_sense([states[i] for i in chosen])
                 if sense != timing.timing_sense:
-                    raise PlanError(f"{cell}: arc {related} to {output.name} when {timing.when or 'default'} "
+                    raise PlanError(f"{cell}: {arc} {related} to {output.name} when {timing.when or 'default'} "
                                     f"is {timing.timing_sense} in the template but {sense} by its function")
                 pin_plan.groups.append(Group(timing=timing, states=chosen))
             plan.pins.append(pin_plan)
 
         for pin in inputs:
-            plan.capacitance.setdefault(pin, []).extend(
-                sensitising_states(function, inputs, pin, output.name))
+            found = _arc_states(cell, COMBINATIONAL, function, off, inputs, pin, output.name)
+            if off and pin in off.pins():
+                found += three_state_states(function, off, inputs, pin, output.name)
+            plan.capacitance.setdefault(pin, []).extend(found)
 
     for pin in inputs:
         if not plan.capacitance.get(pin):

@@ -140,9 +140,9 @@ def check_cell(plan, wide, points_by_corner, grids, bound_pct, bound_ps):
     misses, worst = [], {}
     for corner, points in points_by_corner.items():
         tables = assemble(wide, points)
-        failed = [pin for pin in tables.left_out if pin != "capacitance"]
+        failed = [key for key in tables.left_out if key != "capacitance"]
         if failed:
-            raise RuntimeError(f"{plan.cell} at {corner}: arcs from {', '.join(failed)} failed")
+            raise RuntimeError(f"{plan.cell} at {corner}: arcs {', '.join(failed)} failed")
         for group in tables.groups:
             output = next(p.output for p in plan.pins if p.related == group.timing.related_pin)
             slews, loads = grids[output]
@@ -188,7 +188,7 @@ def refine(set_name="full", corner_names=None, rounds=None, workers=None, cell_n
     from ..liberty.reader import read_template
     from ..run import run_jobs
     from ..sheet import RUNS, plan, run_name
-    from .jobs import arc_jobs, cell_points, thresholds
+    from .jobs import cell_points, pin_jobs, thresholds
 
     library  = config.load()
     settings = library.refine
@@ -223,10 +223,10 @@ def refine(set_name="full", corner_names=None, rounds=None, workers=None, cell_n
                                 {o: candidates[(cell, o)] for o in outputs})
             wide.pins = [p for p in wide.pins if p.output in outputs]
             wide_plans[cell] = wide
-            ports, _ = kit.subckt(cell)
+            ports, devices = kit.subckt(cell)
             for corner in corners:
                 for pin_plan in wide.pins:
-                    jobs += arc_jobs(cell, ports, pin_plan, corner, shares, run)
+                    jobs += pin_jobs(cell, ports, devices, pin_plan, corner, shares, run)
         jobs.sort(key=lambda j: -len(j.points))
         print(f"round {number}: {len(jobs)} jobs, {sum(len(j.points) for j in jobs)} points", flush=True)
         results = run_jobs(jobs, RUNS / run / f"round-{number}", workers=workers)

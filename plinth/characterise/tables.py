@@ -5,8 +5,8 @@
 
 from dataclasses import dataclass, field
 
-from ..liberty.model import DELAY_TABLES
-from .plan import POSITIVE
+from ..liberty.model import DELAY_TABLES, arc_key
+from .plan import COMBINATIONAL, POSITIVE
 
 # measure name of each table, by output edge
 QUANTITY = {"cell_rise": "cr", "cell_fall": "cf", "rise_transition": "tr", "fall_transition": "tf"}
@@ -31,7 +31,7 @@ class CellTables:
     cell:        str
     groups:      list = field(default_factory=list)
     capacitance: dict = field(default_factory=dict)  # pin -> {"rise", "fall", "capacitance"}
-    left_out:    dict = field(default_factory=dict)  # related pin or "capacitance" -> reasons
+    left_out:    dict = field(default_factory=dict)  # arc key or "capacitance" -> reasons
 
 
 def input_edge(table, sense):
@@ -63,42 +63,42 @@ def pointwise_maximum(candidates):
     return values, winners
 
 
-def state_tables(pin_points):
-    """Tables in ns of each state of one related pin, from its measured points."""
-    tables = []
-    for state in pin_points["states"]:
-        tables.append({name: state["tables"][name] for name in DELAY_TABLES})
-    return tables
+def state_label(pin_plan, state, table):
+    """A table entry's state and the edge of the related pin behind it."""
+    if pin_plan.kind == COMBINATIONAL:
+        edge = input_edge(table, state.sense)
+    else:
+        edge = "rise" if state.sense == POSITIVE else "fall"
+    return f"{state.label()}, {pin_plan.related} {edge}"
 
 
 def assemble(plan, points):
     """Timing groups of a cell from its plan and measured points."""
     cell = CellTables(cell=plan.cell)
-    measured = {(p["related"], p["output"]): p for p in points["pins"]}
+    measured = {arc_key(p["related"], p["output"], p.get("kind", COMBINATIONAL)): p for p in points["pins"]}
 
     for pin_plan in plan.pins:
-        key = (pin_plan.related, pin_plan.output)
+        key = pin_plan.key()
         if key not in measured:
-            reason = points.get("failed", {}).get(pin_plan.key(), ["not characterised"])
-            cell.left_out[pin_plan.related] = reason
+            cell.left_out[key] = points.get("failed", {}).get(key, ["not characterised"])
             continue
         measured_pin = measured[key]
         if (tuple(measured_pin["slews"]), tuple(measured_pin["loads"])) != (pin_plan.slews, pin_plan.loads):
-            raise AssemblyError(f"{plan.cell}: points of {pin_plan.key()} are on another grid")
-        per_state = state_tables(measured_pin)
+            raise AssemblyError(f"{plan.cell}: points of {key} are on another grid")
+        per_state = [state["tables"] for state in measured_pin["states"]]
         for group in pin_plan.groups:
             tables, winners = {}, {}
             for name in DELAY_TABLES:
-                candidates = []
-                for index in group.states:
-                    state = pin_plan.states[index]
-                    label = f"{state.label()}, {pin_plan.related} {input_edge(name, state.sense)}"
-                    candidates.append((label, per_state[index][name]))
+                # a three-state state gives the tables of one output edge only
+                candidates = [(state_label(pin_plan, pin_plan.states[index], name), per_state[index][name])
+                              for index in group.states if name in per_state[index]]
+                if not candidates:
+                    raise AssemblyError(f"{plan.cell}: no state of {key} gives {name}")
                 tables[name], winners[name] = pointwise_maximum(candidates)
             cell.groups.append(GroupTables(output=pin_plan.output, timing=group.timing, slews=pin_plan.slews,
                                            loads=pin_plan.loads, tables=tables, winners=winners))
 
-    for pin in plan.inputs:
+    for pin in list(plan.inputs) + list(plan.off_states):
         entry = points.get("capacitance", {}).get(pin)
         if entry is None:
             cell.left_out.setdefault("capacitance", []).append(f"{pin}: not measured")

@@ -8,6 +8,17 @@ from dataclasses import dataclass, field
 DELAY_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 
 
+def arc_key(related, output, timing_type):
+    """Name of the arcs of one related pin, output and type, which stand or fall together."""
+    if timing_type == "combinational":
+        return f"{related}-{output}"
+    return f"{related}-{output}-{timing_type.removeprefix('three_state_')}"
+
+
+def table_edge(table):
+    return "rise" if table in ("cell_rise", "rise_transition") else "fall"
+
+
 # ----------------------------------------------------------------------
 # Template (attributes of a shipped file, no table values)
 # ----------------------------------------------------------------------

@@ -3,13 +3,14 @@
 # Shipped Liberty to template, attributes only
 # ----------------------------------------------------------------------
 
+from decimal import Decimal, InvalidOperation
 from pathlib import Path
 
 from liberty.parser import parse_liberty
 from liberty.types import EscapedString
 
 from .model import (DELAY_TABLES, CellTemplate, LibraryTemplate, LookupTemplate, PinTemplate,
-                    TableTemplate, TimingTemplate)
+                    TableTemplate, TimingTemplate, table_edge)
 
 
 class TemplateError(Exception):
@@ -84,17 +85,20 @@ def number(value, where):
 # Groups
 # ----------------------------------------------------------------------
 
-def _table(group, where):
+def _table(group, where, offsets=None):
     index_1 = group.get("index_1")
     if index_1 is None:
         raise TemplateError(f"{where}: {group.group_name} has no index_1")
     index_2 = group.get("index_2")
-    return TableTemplate(template=text(group.args[0]) if group.args else "scalar",
-                         index_1=numbers(index_1),
-                         index_2=numbers(index_2) if index_2 is not None else ())
+    table = TableTemplate(template=text(group.args[0]) if group.args else "scalar",
+                          index_1=numbers(index_1),
+                          index_2=numbers(index_2) if index_2 is not None else ())
+    if offsets and index_2 is not None:
+        table.index_2 = external(table.index_2, offsets[table_edge(group.group_name)], decimals(index_2))
+    return table
 
 
-def _timing(group, where):
+def _timing(group, where, offsets=None):
     related = _attribute(group, "related_pin")
     if related is None:
         raise TemplateError(f"{where}: timing group without related_pin")
@@ -108,8 +112,49 @@ def _timing(group, where):
     )
     for table in group.groups:
         if table.group_name in DELAY_TABLES:
-            timing.tables[table.group_name] = _table(table, f"{where} {related}")
+            timing.tables[table.group_name] = _table(table, f"{where} {related}", offsets)
     return timing
+
+
+# ----------------------------------------------------------------------
+# Load axis of a three-state output
+# ----------------------------------------------------------------------
+# The kit's index_2 of such an output is the total net capacitance, the
+# external load plus the pin's own capacitance for that edge. Templates
+# keep the external load, so that every corner shares one grid, and the
+# shipped capacitance is dropped once it has been taken off. The
+# difference is rounded to the decimals the kit printed for each point,
+# which turns 0.134099 - 0.0044993 back into 0.1296.
+
+def decimals(value):
+    """Decimals of each number of a vector as the kit printed it."""
+    places = []
+    for word in text(value).replace(",", " ").split():
+        try:
+            places.append(max(0, -Decimal(word).as_tuple().exponent))
+        except InvalidOperation:
+            raise TemplateError(f"not a number list: {text(value)!r}")
+    return places
+
+
+def external(index_2, offset, places):
+    loads = tuple(round(value - offset, digits) for value, digits in zip(index_2, places))
+    if loads and loads[0] <= 0:
+        raise TemplateError(f"index_2 {list(index_2)} does not lie above the pin's own capacitance {offset}")
+    return loads
+
+
+def _offsets(group, where):
+    """Own capacitance of a three-state output per edge, in library units."""
+    offsets = {}
+    for edge in ("rise", "fall"):
+        value = group.get(f"{edge}_capacitance")
+        if value is None:
+            value = group.get("capacitance")
+        if value is None:
+            raise TemplateError(f"{where}: three-state output without capacitance, so its load axis is unknown")
+        offsets[edge] = number(value, f"{where} {edge}_capacitance")
+    return offsets
 
 
 def _pin(group, where):
@@ -123,7 +168,8 @@ def _pin(group, where):
         value = group.get(name)
         if value is not None:
             pin.limits[name] = number(value, f"{where} {name}")
-    pin.timing = [_timing(t, where) for t in group.get_groups("timing")]
+    offsets = _offsets(group, where) if pin.three_state else None
+    pin.timing = [_timing(t, where, offsets) for t in group.get_groups("timing")]
     return pin
 
 

@@ -7,7 +7,7 @@ import json
 import os
 from pathlib import Path
 
-from .model import DELAY_TABLES
+from .model import DELAY_TABLES, arc_key, table_edge
 
 
 class WriterError(Exception):
@@ -39,9 +39,36 @@ def check_defaults(cell_tables):
         if group.timing.when and key not in present:
             raise WriterError(f"{cell_tables.cell}: when arc {group.timing.when!r} from "
                               f"{group.timing.related_pin} to {group.output} has no default arc")
-    for related in cell_tables.left_out:
-        if any(g.timing.related_pin == related for g in cell_tables.groups):
-            raise WriterError(f"{cell_tables.cell}: arcs from {related} are left out, yet some are written")
+    for key in cell_tables.left_out:
+        if any(group_key(g) == key for g in cell_tables.groups):
+            raise WriterError(f"{cell_tables.cell}: arcs {key} are left out, yet some are written")
+
+
+def group_key(group):
+    return arc_key(group.timing.related_pin, group.output, group.timing.timing_type)
+
+
+# ----------------------------------------------------------------------
+# Load axis
+# ----------------------------------------------------------------------
+# Tables are kept on external load. A three-state output's index_2 is
+# the total net capacitance, as in the kit's files and as OpenSTA adds
+# it, so the writer adds this corner's own capacitance of the pin for
+# the table's edge to the external load. The capacitance is rounded as
+# it is written, so that OpenSTA's sum lands on the grid.
+
+def index_2(group, table, cell_tables, three_state):
+    if group.output not in three_state:
+        return tuple(group.loads)
+    own = cell_tables.capacitance.get(group.output)
+    if own is None:
+        raise WriterError(f"{cell_tables.cell}: three-state output {group.output} has no measured capacitance")
+    offset = float(number(own[f"{table_edge(table)}_capacitance"]))
+    return tuple(load + offset for load in group.loads)
+
+
+def three_state_outputs(cell_template):
+    return {pin.name for pin in cell_template.pins if pin.three_state}
 
 
 # ----------------------------------------------------------------------
@@ -85,9 +112,10 @@ def _lookups(template, cells, lines):
     """One lu_table_template per shipped template and grid; returns their names."""
     names = {}
     for cell in cells:
+        three_state = three_state_outputs(template.cell(cell.cell))
         for group in cell.groups:
-            for table in group.timing.tables.values():
-                key = (table.template, tuple(group.slews), tuple(group.loads))
+            for name, table in group.timing.tables.items():
+                key = (table.template, tuple(group.slews), index_2(group, name, cell, three_state))
                 if key in names:
                     continue
                 lookup = template.lookups.get(table.template)
@@ -114,7 +142,7 @@ def _lookups(template, cells, lines):
     return names
 
 
-def _timing(group, lines, depth, lookups):
+def _timing(group, lines, depth, lookups, loads):
     pad = INDENT * depth
     timing = group.timing
     lines.append(f"{pad}timing () {{")
@@ -129,10 +157,10 @@ def _timing(group, lines, depth, lookups):
         lines.append(f'{pad}{INDENT}when : "{timing.when}";')
     for name in DELAY_TABLES:
         rows = group.tables[name]
-        lookup = lookups[(timing.tables[name].template, tuple(group.slews), tuple(group.loads))]
+        lookup = lookups[(timing.tables[name].template, tuple(group.slews), loads[name])]
         lines.append(f"{pad}{INDENT}{name} ({lookup}) {{")
         lines.append(f"{pad}{INDENT * 2}index_1 ({vector(group.slews)});")
-        lines.append(f"{pad}{INDENT * 2}index_2 ({vector(group.loads)});")
+        lines.append(f"{pad}{INDENT * 2}index_2 ({vector(loads[name])});")
         lines.append(f"{pad}{INDENT * 2}values ( \\")
         for k, row in enumerate(rows):
             end = ", \\" if k < len(rows) - 1 else " \\"
@@ -158,14 +186,17 @@ def _cell(cell_template, cell_tables, lines, lookups):
         for key, value in pin.limits.items():
             lines.append(f"{INDENT * 3}{key} : {number(value)};")
         capacitance = cell_tables.capacitance.get(pin.name)
-        if pin.direction == "input":
+        if pin.direction == "input" or pin.three_state:
             if capacitance is None:
-                raise WriterError(f"{cell_template.name}: input {pin.name} has no measured capacitance")
+                what = "input" if pin.direction == "input" else "three-state output"
+                raise WriterError(f"{cell_template.name}: {what} {pin.name} has no measured capacitance")
             for key in ("capacitance", "rise_capacitance", "fall_capacitance"):
                 lines.append(f"{INDENT * 3}{key} : {number(capacitance[key])};")
+        three_state = three_state_outputs(cell_template)
         for group in cell_tables.groups:
             if group.output == pin.name:
-                _timing(group, lines, 3, lookups)
+                loads = {name: index_2(group, name, cell_tables, three_state) for name in DELAY_TABLES}
+                _timing(group, lines, 3, lookups, loads)
         lines.append(f"{INDENT * 2}}}")
     lines.append(f"{INDENT}}}")
 

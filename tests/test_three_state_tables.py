@@ -1,0 +1,211 @@
+# ----------------------------------------------------------------------
+# test_three_state_tables.py
+# Three-state load axis, capacitance, assembly and leave-outs
+# ----------------------------------------------------------------------
+
+import pytest
+from liberty.parser import parse_liberty
+
+from conftest import CASES, distinct_rows as rows, points
+from plinth.characterise import jobs
+from plinth.characterise.measure import PointResult
+from plinth.characterise.plan import DISABLE, ENABLE, PlanError, plan_cell
+from plinth.characterise.tables import assemble
+from plinth.config import Corner
+from plinth.liberty.reader import TemplateError, read_template
+from plinth.liberty.writer import WriterError, render
+from plinth.sheet import write_corner
+
+CORNER   = Corner(name="typ_1p20V_25C", models="mos_tt", vdd=1.2, temp=25.0)
+CELL     = "case_ebufn"
+EXTERNAL = (0.001, 0.012, 0.08)
+
+
+@pytest.fixture(scope="module")
+def template():
+    return read_template(CASES / "ebufn.lib")
+
+
+@pytest.fixture
+def plan(template):
+    return plan_cell(template.cell(CELL))
+
+
+def timing_groups(text):
+    pin = parse_liberty(text).get_group("cell", CELL).get_group("pin", "Z")
+    return pin, pin.get_groups("timing")
+
+
+# ----------------------------------------------------------------------
+# Reader: the kit's total capacitance axis back to external load
+# ----------------------------------------------------------------------
+
+def test_reader_keeps_external_load(template):
+    for timing in template.cell(CELL).pin("Z").timing:
+        assert {table.index_2 for table in timing.tables.values()} == {EXTERNAL}
+
+
+def test_reader_external_load_of_the_kit_ebufn_2():
+    from plinth import kit
+    shipped = read_template(kit.shipped_liberty("typ_1p20V_25C")).cell("sg13g2_ebufn_2")
+    found = {table.index_2 for timing in shipped.pin("Z").timing for table in timing.tables.values()}
+    assert found == {(0.001, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6)}
+
+
+def edited(tmp_path, old, new):
+    text = (CASES / "ebufn.lib").read_text()
+    assert old in text
+    path = tmp_path / "edited.lib"
+    path.write_text(text.replace(old, new))
+    return path
+
+
+def test_reader_takes_capacitance_where_an_edge_has_none(tmp_path):
+    path = edited(tmp_path, "      capacitance : 0.005;\n      rise_capacitance : 0.004;\n",
+                  "      capacitance : 0.004;\n")
+    rise = read_template(path).cell(CELL).pin("Z").timing[0].tables["cell_rise"]
+    assert rise.index_2 == EXTERNAL
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("      capacitance : 0.005;\n      rise_capacitance : 0.004;\n      fall_capacitance : 0.006;\n", "",
+     "three-state output without capacitance"),
+    ("      rise_capacitance : 0.004;", "      rise_capacitance : 0.005;", "does not lie above"),
+    ('index_2 ("0.005, 0.016, 0.084");', 'index_2 ("0.005, 0.016, 0.0x4");', "not a number list"),
+])
+def test_reader_refuses_unknown_axis(tmp_path, old, new, message):
+    with pytest.raises(TemplateError, match=message):
+        read_template(edited(tmp_path, old, new))
+
+
+# ----------------------------------------------------------------------
+# Writer: index_2 is external load plus the measured Z capacitance
+# ----------------------------------------------------------------------
+
+def test_writer_adds_own_capacitance_per_edge(template, plan):
+    tables = assemble(plan, points(plan, rows))
+    own = tables.capacitance["Z"]
+    pin, groups = timing_groups(render(template, CORNER, [tables], "case"))
+    assert float(pin["rise_capacitance"]) == pytest.approx(own["rise_capacitance"], rel=1e-5)
+    assert float(pin["fall_capacitance"]) == pytest.approx(own["fall_capacitance"], rel=1e-5)
+    for group in groups:
+        for table in group.groups:
+            edge = "rise" if table.group_name in ("cell_rise", "rise_transition") else "fall"
+            written = [float(x) for x in table["index_2"][0].value.split(",")]
+            assert written == pytest.approx([load + own[f"{edge}_capacitance"] for load in EXTERNAL], abs=1e-9)
+
+
+def test_writer_output_read_back_gives_the_external_grid(template, plan, tmp_path):
+    tables = assemble(plan, points(plan, rows))
+    path = tmp_path / "back.lib"
+    path.write_text(render(template, CORNER, [tables], "case"))
+    back = read_template(path).cell(CELL).pin("Z")
+    assert {t.index_2 for timing in back.timing for t in timing.tables.values()} == {EXTERNAL}
+
+
+def test_writer_refuses_three_state_output_without_capacitance(template, plan):
+    tables = assemble(plan, points(plan, rows))
+    del tables.capacitance["Z"]
+    with pytest.raises(WriterError, match="three-state output Z has no measured capacitance"):
+        render(template, CORNER, [tables], "case")
+
+
+# ----------------------------------------------------------------------
+# Assembly: each three-state state gives one output edge
+# ----------------------------------------------------------------------
+
+@pytest.mark.parametrize("kind, rise_state", [(ENABLE, 1), (DISABLE, 0)])
+def test_three_state_tables_come_from_their_state(plan, kind, rise_state):
+    tables = assemble(plan, points(plan, rows))
+    pin_plan = next(p for p in plan.pins if p.kind == kind)
+    group = next(g for g in tables.groups if g.timing.timing_type == kind)
+    by_level = {state.level: index for index, state in enumerate(pin_plan.states)}
+    assert group.tables["cell_rise"] == rows(pin_plan, by_level[rise_state], "cell_rise")
+    assert group.tables["cell_fall"] == rows(pin_plan, by_level[1 - rise_state], "cell_fall")
+
+
+# ----------------------------------------------------------------------
+# Leave-outs: a disable failure keeps the rest, any other drops the cell
+# ----------------------------------------------------------------------
+
+def corner_write(template, plan, tmp_path, leave, reason):
+    record = points(plan, rows, leave=(leave,), failed={leave: [reason]})
+    return write_corner(CORNER, template, {CELL: plan}, {(CORNER.name, CELL): record}, "case", tmp_path)
+
+
+def test_disable_failure_leaves_enable_arcs_written(template, plan, tmp_path):
+    path, written, left_out = corner_write(template, plan, tmp_path, "TE_B-Z-disable", "p0_0_0_delay: measure failed")
+    assert written == [CELL]
+    assert left_out == {f"{CELL} TE_B-Z-disable": "p0_0_0_delay: measure failed"}
+    _, groups = timing_groups(path.read_text())
+    assert [str(g["timing_type"]) for g in groups] == ["combinational", "combinational", "three_state_enable"]
+
+
+@pytest.mark.parametrize("leave", ["TE_B-Z-enable", "A-Z"])
+def test_other_failure_leaves_the_cell_out(template, plan, tmp_path, leave):
+    path, written, left_out = corner_write(template, plan, tmp_path, leave, "p0_0_0_delay: measure failed")
+    assert written == []
+    assert list(left_out) == [CELL]
+    assert not path.exists()
+
+
+def test_writer_still_refuses_when_arc_without_default(template, plan):
+    tables = assemble(plan, points(plan, rows))
+    tables.groups = [g for g in tables.groups if g.timing.when or g.timing.related_pin != "A"]
+    with pytest.raises(WriterError, match="when arc '!TE_B' from A to Z has no default arc"):
+        render(template, CORNER, [tables], "case")
+
+
+# ----------------------------------------------------------------------
+# Settle checks of the three-state decks
+# ----------------------------------------------------------------------
+# The limit is 2 % of the supply, 24 mV at 1.2 V.
+
+def settle_check(kind, first, last):
+    from plinth import kit
+    template = read_template(kit.shipped_liberty("typ_1p20V_25C"))
+    pin_plan = next(p for p in plan_cell(template.cell("sg13g2_ebufn_2")).pins if p.kind == kind)
+    ports, devices = kit.subckt("sg13g2_ebufn_2")
+    job = jobs.tristate_job("sg13g2_ebufn_2", ports, devices, pin_plan, CORNER, (0.2, 0.8), "case")
+    index = next(i for i, state in enumerate(pin_plan.states) if state.level == 1)
+    point = PointResult(name=f"p{index}_0_0", values={"settle_first": first, "settle_last": last})
+    return job.check(point).failures
+
+
+# In the state of level 1 an enable holds Z at 0 and drives it to 1.2 V,
+# and a disable finds Z at 1.2 V and its gate TE_B at 1.2 V.
+@pytest.mark.parametrize("kind, first, last", [
+    (ENABLE, 0.0239, 1.1761),
+    (DISABLE, 1.1761, 1.1761),
+])
+def test_settle_within_limit(kind, first, last):
+    assert settle_check(kind, first, last) == []
+
+
+@pytest.mark.parametrize("kind, first, last, quantity", [
+    (ENABLE, 0.0241, 1.2, "settle_first"),
+    (ENABLE, 0.0, 1.1759, "settle_last"),
+    (DISABLE, 1.1759, 1.2, "settle_first"),
+    (DISABLE, 1.2, 1.1759, "settle_last"),
+])
+def test_settle_just_past_limit(kind, first, last, quantity):
+    (failure,) = settle_check(kind, first, last)
+    assert quantity in failure
+
+
+def test_disable_gate_of_the_kit_ebufn_2():
+    from plinth import kit
+    template = read_template(kit.shipped_liberty("typ_1p20V_25C"))
+    pin_plan = next(p for p in plan_cell(template.cell("sg13g2_ebufn_2")).pins if p.kind == DISABLE)
+    _, devices = kit.subckt("sg13g2_ebufn_2")
+    gates = jobs.disable_gates("sg13g2_ebufn_2", devices, pin_plan)
+    assert [(state.level, g.gate, g.edge) for state, g in zip(pin_plan.states, gates)] == \
+        [(0, "net3", "fall"), (1, "TE_B", "rise")]
+
+
+def test_disable_gate_not_found_fails_the_plan(template, plan):
+    pin_plan = next(p for p in plan.pins if p.kind == DISABLE)
+    # an inverter's output never floats, so nothing turns Z off
+    devices = ["XN0 Z TE_B VSS VSS sg13_lv_nmos w=1u l=130n", "XP0 Z TE_B VDD VDD sg13_lv_pmos w=1u l=130n"]
+    with pytest.raises(PlanError, match="disable arc from TE_B"):
+        jobs.disable_gates(CELL, devices, pin_plan)

@@ -22,6 +22,7 @@ The project needs the tools in the table below on the machine. None of them is c
 | ngspice 45  | every simulation, with the kit's OSDI models                         |
 | ihp-sg13g2  | the kit under `$PDK_ROOT`: models, `.spiceinit`, cell netlists, shipped Liberty |
 | python3.11  | the package and its tests                                            |
+| OpenSTA     | `sta`, for the test of the three-state load axis                     |
 | `signoff`   | the project's sign-off command                                       |
 
 `signoff` judges what the project builds and builds nothing itself. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that all that failed stands on signoff/pending, which lists every part of the specification not built or not met yet.
@@ -43,7 +44,11 @@ The shipped SG13G2 Liberty files hold no pg_pin group, so the written files hold
 
 Each related pin of a cell is one job. Its deck (decks/arc.sp) runs one transient per table point in every sensitising side state, with a straight input ramp whose 20 to 80 % time is the slew index. A `when` arc takes the tables of the state its `when` fixes. A default arc takes the entry-by-entry maximum over all sensitising states, including states that have no `when` arc of their own. Input capacitance (decks/pincap.sp) is the charge drawn from an ideal source over the swing, rising and falling, averaged over the pin's sensitising states.
 
-A transient's stop time and largest step come from a coarse scout or from the previous loads of its row. A measure that is missing, failed or not finite fails the point, and an output that has not settled fails it too. A point whose transient aborts is run once more with gear integration, and the rerun is recorded in the run log. A second failure fails the job. A cell with any failed job is left out of the Liberty file whole and named in the corner's report, because an input without arcs would let STA drop its paths unseen.
+The three-state buffer sg13g2_ebufn_2 follows the kit's convention for Z's load axis. Its index_2 is the total net capacitance, the external load plus Z's own capacitance for that edge at that corner, as OpenSTA also counts it. The reader takes the kit's Z capacitance off the shipped axis once, so every table is kept and simulated on external load. The writer adds the corner's measured Z capacitance back, so rise and fall tables of Z carry different index_2 vectors. Z's capacitance is the charge drawn over the swing from an ideal source on Z with TE_B high, averaged over both levels of A.
+
+An enable arc (TE_B falling) first lets the cell drive Z at the level it will drive again, turns it off, holds Z at the other rail through an ideal switch for 1 ns and releases it as the measured ramp starts. The cell's inner nodes so keep the charge of a real bus history. A disabled Z floats, so a disable delay runs from TE_B's 50 % crossing to the 50 % crossing of the gate of the output device that turns off. That device is found by a switch-level reading of the kit netlist as the one between Z and the rail that Z leaves. For ebufn_2 it is the n-device driven by the inverted TE_B when Z leaves 0, and the p-device driven by TE_B itself when Z leaves 1, whose delay is therefore zero at every slew. The transition tables of a disable arc repeat its delay, as the kit's do. Disable arcs are a job of their own.
+
+A transient's stop time and largest step come from a coarse scout or from the previous loads of its row. A measure that is missing, failed or not finite fails the point, and an output that has not settled fails it too. A point whose transient aborts is run once more with gear integration, and the rerun is recorded in the run log. A second failure fails the job. A cell with any failed job is left out of the Liberty file whole and named in the corner's report, because an input without arcs would let STA drop its paths unseen. Disable arcs time no path, so where only they fail the cell is written without them and the report names them.
 
 Grids are the shipped index vectors, refined by `plinth refine` where bilinear lookup misses a simulated midpoint. The refined vectors are committed in sheets/sg13g2.toml and reports/refine.md gives the run that made them.
 
