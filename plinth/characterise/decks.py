@@ -187,7 +187,7 @@ def tristate_state(state, kind, vdd, thresholds, gate=None):
                      slew_to=(upper if output == "rise" else lower) * vdd)
     else:
         node, edge = gate
-        entry.update(gate=node, gate_edge=edge, description=f"leaves {state.level} for Z, gate {node} {edge}s")
+        entry.update(gate=node, gate_edge=edge, description=f"leaves {state.level} when turned off, gate {node} {edge}s")
     return entry
 
 
