@@ -7,15 +7,15 @@ module sample (a, b, sel, oe, eq, parity, y, bus_out);
   input  [7:0] a, b;
   input        sel, oe;
   output       eq, parity, bus_out;
-  output [7:0] y;
+  output [15:0] y;
 
   // ---- compare and parity
   wire [7:0] same = ~(a ^ b);
   assign eq     = &same;
   assign parity = ^(a & b);
 
-  // ---- select, a fanout of eight bits
-  assign y = sel ? (a & b) : ~(a | b);
+  // ---- select, a fanout of sixteen bits
+  assign y = sel ? {a & b, a ^ b} : {~(a | b), a};
 
   // ---- internal three-state bus, one driver enabled at a time
   wire bus;
