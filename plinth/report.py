@@ -57,7 +57,22 @@ def corner_report(corner, entry, run):
         lines += [f"- {job}: {', '.join(points)}" for job, points in entry["reruns"].items()]
     else:
         lines.append("No point aborted, so no point was rerun with gear integration.")
+    if "map" in entry:
+        lines += ["", *map_section(entry["map"])]
     return "\n".join(lines) + "\n"
+
+
+def map_section(mapped):
+    lines = ["## 4. Mapped design", ""]
+    if mapped["error"]:
+        return lines + [f"Yosys did not map designs/sample.v to this library: {mapped['error']}."]
+    bus = ("Its internal bus is driven by three-state cells." if mapped["three_state"] else
+           "The library holds no three-state cell, so Yosys made the internal bus logic.")
+    lines += [f"Yosys mapped designs/sample.v to {mapped['netlist']}, {mapped['area']:.1f} um2 of cell area. "
+              f"{bus} The cells used are given in the table below.", "",
+              "| Cell | Instances |", "|------|-----------|"]
+    lines += [f"| {cell} | {count} |" for cell, count in mapped["cells"].items()]
+    return lines
 
 
 # ----------------------------------------------------------------------

@@ -15,6 +15,7 @@ from .characterise.plan import NotBuilt, PlanError, plan_cell
 from .characterise.tables import assemble
 from .liberty.reader import read_template
 from .liberty.writer import write
+from .map import MapError, map_design
 from .report import corner_report
 from .run import run_jobs
 from .verilog import VerilogError, write_models
@@ -117,6 +118,24 @@ def write_corner_models(corner, template, path, written, run):
         return [], str(error)
 
 
+def shown(path):
+    """A path relative to the project where it lies inside it."""
+    path = Path(path).resolve()
+    return str(path.relative_to(config.ROOT)) if path.is_relative_to(config.ROOT) else str(path)
+
+
+def map_corner(path, written, required, folder):
+    """The sample design mapped to a written Liberty file; returns its entry."""
+    if not written:
+        return {"netlist": None, "error": "no library written"}
+    try:
+        mapped = map_design(path, folder, required=required)
+    except MapError as error:
+        return {"netlist": None, "error": str(error)}
+    return {"netlist": shown(mapped.netlist), "cells": dict(sorted(mapped.cells.items())),
+            "three_state": mapped.three_state, "area": mapped.area, "error": None}
+
+
 # ----------------------------------------------------------------------
 # Whole run
 # ----------------------------------------------------------------------
@@ -144,12 +163,14 @@ def sheet(set_name="ci", corner_names=None, workers=None, out=SHEETS):
         path, written, left_out = write_corner(corner, templates[corner.name], plans, points, run, out,
                                                library.left_out)
         models, model_error = write_corner_models(corner, templates[corner.name], path, written, run)
+        mapped = map_corner(path, written, library.set("ci")["cells"], Path(out) / corner.name / "map")
         mine = [r for r in results if r.name.startswith(corner.name + "/")]
         summary["corners"][corner.name] = {
             "shipped": corner.shipped,
             "liberty": str(path.relative_to(config.ROOT)) if written else None,
             "written": written, "left_out": left_out,
             "verilog": [str(m.relative_to(config.ROOT)) for m in models], "verilog_error": model_error,
+            "map": mapped,
             "jobs": len(mine), "failed_jobs": [r.name for r in mine if not r.ok],
             "reruns": {r.name: r.reruns for r in mine if r.reruns},
             "transients": sum(r.transients for r in mine),
@@ -176,9 +197,14 @@ def sheet(set_name="ci", corner_names=None, workers=None, out=SHEETS):
             print(f"  wrote {len(entry['verilog'])} Verilog models, each specify delay read back and matched")
         if entry["verilog_error"]:
             print(f"  Verilog models FAILED: {entry['verilog_error']}")
+        if entry["map"]["error"]:
+            print(f"  mapping FAILED: {entry['map']['error']}")
+        else:
+            bus = "three-state bus" if entry["map"]["three_state"] else "bus as logic, no three-state cell"
+            print(f"  mapped {entry['map']['netlist']}: {sum(entry['map']['cells'].values())} cells, {bus}")
     for cell, reason in not_built.items():
         print(f"  left out {cell}: {reason}")
-    failed = any(c["failed_jobs"] or c["verilog_error"] for c in summary["corners"].values())
+    failed = any(c["failed_jobs"] or c["verilog_error"] or c["map"]["error"] for c in summary["corners"].values())
     print(f"plinth sheet: {total_transients} transients, {summary['wall_s']:.0f} s wall, "
           f"{summary['seconds_per_transient'] or 0:.3f} s per transient", flush=True)
     return summary, failed
