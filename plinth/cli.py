@@ -145,6 +145,20 @@ def command_report(arguments):
     return 0
 
 
+def command_plots(arguments):
+    from pathlib import Path
+    from .plots import PlotError, plot_corner
+    liberty = Path(arguments.lib)
+    out = Path(arguments.out) if arguments.out else liberty.parent / "plots"
+    try:
+        written = plot_corner(liberty, out)
+    except PlotError as error:
+        print(f"plinth plots: {error}", file=sys.stderr)
+        return 1
+    print(f"plinth plots: {len(written)} plots in {out}")
+    return 0
+
+
 def command_plan(arguments):
     from .characterise.plan import plan_cell
     from .liberty.reader import read_template
@@ -204,6 +218,11 @@ def main(argv=None):
     report.add_argument("--out", default="build/reports/ci.md")
     report.add_argument("--before", default=None, help="committed CI report to compare with")
     report.set_defaults(handler=command_report)
+
+    plots = commands.add_parser("plots", help="plot every table arc of a written Liberty file")
+    plots.add_argument("lib", help="written Liberty file")
+    plots.add_argument("--out", default=None, help="plot folder (default: plots beside the Liberty file)")
+    plots.set_defaults(handler=command_plots)
 
     plan = commands.add_parser("plan", help="print the arc plan of one cell")
     plan.add_argument("cell")
