@@ -87,7 +87,7 @@ def test_slew_of_each_line_is_named_in_its_legend_label(drawn):
 
 def test_titles_and_axes_name_arc_when_corner_and_units(drawn):
     figure = drawn["case_xnor2/A-Y-combinational-when-not-B.png"]
-    assert figure._suptitle.get_text() == "case_xnor2: A to Y, combinational, when !B, corner case_1p20V_25C"
+    assert figure.get_suptitle() == "case_xnor2: A to Y, combinational, when !B, corner case_1p20V_25C"
     assert figure.axes[0].get_ylabel() == "delay (ns)"
     assert figure.axes[1].get_ylabel() == "transition (ns)"
     assert figure.axes[0].get_xlabel() == "total output net capacitance (pF)"
@@ -95,7 +95,7 @@ def test_titles_and_axes_name_arc_when_corner_and_units(drawn):
 
 def test_three_state_load_axis_says_it_holds_the_pins_own_capacitance(drawn):
     figure = drawn["case_ebufn/TE_B-Z-three_state_disable.png"]
-    assert figure._suptitle.get_text() == "case_ebufn: TE_B to Z, three_state_disable, corner case_1p20V_25C"
+    assert figure.get_suptitle() == "case_ebufn: TE_B to Z, three_state_disable, corner case_1p20V_25C"
     for axis in figure.axes[:2]:
         assert axis.get_xlabel() == "total net capacitance, Z's own included (pF)"
 
