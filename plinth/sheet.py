@@ -16,6 +16,7 @@ from .characterise.tables import assemble
 from .liberty.reader import read_template
 from .liberty.writer import write
 from .map import MapError, map_design
+from .plots import PlotError, plot_corner
 from .report import corner_report
 from .run import run_jobs
 from .verilog import VerilogError, write_models
@@ -136,6 +137,17 @@ def map_corner(path, written, required, folder):
             "three_state": mapped.three_state, "area": mapped.area, "error": None}
 
 
+def plot_corner_tables(path, written, folder):
+    """Delay and transition plots of a written Liberty file; returns its entry."""
+    if not written:
+        return {"count": 0, "folder": None, "error": "no library written"}
+    try:
+        plots = plot_corner(path, folder)
+    except PlotError as error:
+        return {"count": 0, "folder": None, "error": str(error)}
+    return {"count": len(plots), "folder": shown(folder), "error": None}
+
+
 # ----------------------------------------------------------------------
 # Whole run
 # ----------------------------------------------------------------------
@@ -164,13 +176,14 @@ def sheet(set_name="ci", corner_names=None, workers=None, out=SHEETS):
                                                library.left_out)
         models, model_error = write_corner_models(corner, templates[corner.name], path, written, run)
         mapped = map_corner(path, written, library.set("ci")["cells"], Path(out) / corner.name / "map")
+        plots = plot_corner_tables(path, written, Path(out) / corner.name / "plots")
         mine = [r for r in results if r.name.startswith(corner.name + "/")]
         summary["corners"][corner.name] = {
             "shipped": corner.shipped,
             "liberty": str(path.relative_to(config.ROOT)) if written else None,
             "written": written, "left_out": left_out,
             "verilog": [str(m.relative_to(config.ROOT)) for m in models], "verilog_error": model_error,
-            "map": mapped,
+            "map": mapped, "plots": plots,
             "jobs": len(mine), "failed_jobs": [r.name for r in mine if not r.ok],
             "reruns": {r.name: r.reruns for r in mine if r.reruns},
             "transients": sum(r.transients for r in mine),
@@ -197,6 +210,10 @@ def sheet(set_name="ci", corner_names=None, workers=None, out=SHEETS):
             print(f"  wrote {len(entry['verilog'])} Verilog models, each specify delay read back and matched")
         if entry["verilog_error"]:
             print(f"  Verilog models FAILED: {entry['verilog_error']}")
+        if entry["plots"]["error"]:
+            print(f"  plots FAILED: {entry['plots']['error']}")
+        else:
+            print(f"  {entry['plots']['count']} plots in {entry['plots']['folder']}")
         if entry["map"]["error"]:
             print(f"  mapping FAILED: {entry['map']['error']}")
         else:
@@ -204,7 +221,8 @@ def sheet(set_name="ci", corner_names=None, workers=None, out=SHEETS):
             print(f"  mapped {entry['map']['netlist']}: {sum(entry['map']['cells'].values())} cells, {bus}")
     for cell, reason in not_built.items():
         print(f"  left out {cell}: {reason}")
-    failed = any(c["failed_jobs"] or c["verilog_error"] or c["map"]["error"] for c in summary["corners"].values())
+    failed = any(c["failed_jobs"] or c["verilog_error"] or c["map"]["error"] or c["plots"]["error"]
+                 for c in summary["corners"].values())
     print(f"plinth sheet: {total_transients} transients, {summary['wall_s']:.0f} s wall, "
           f"{summary['seconds_per_transient'] or 0:.3f} s per transient", flush=True)
     return summary, failed
