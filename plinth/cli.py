@@ -145,6 +145,42 @@ def command_report(arguments):
     return 0
 
 
+def command_paths(arguments):
+    from pathlib import Path
+    from .map import MapError, map_design
+    from .paths import CORNERS, PathError, lines, paths
+    from .sheet import RUNS, liberty_path, run_name
+    corners = arguments.corner or list(CORNERS)
+    given = [arguments.liberty, arguments.sides, arguments.netlist]
+    if any(given) and len(corners) != 1:
+        print("plinth paths: --liberty, --sides and --netlist need exactly one --corner", file=sys.stderr)
+        return 2
+    library = config.load()
+    run = run_name("paths")
+    failed = []
+    for name in corners:
+        corner = library.corner(name)
+        folder = RUNS / run / name
+        liberty = Path(arguments.liberty) if arguments.liberty else liberty_path(corner)
+        sides = Path(arguments.sides) if arguments.sides else liberty.with_suffix(".sides.json")
+        print(f"plinth paths: {name}, run {run}, the {arguments.count} longest paths, one an endpoint", flush=True)
+        try:
+            netlist = Path(arguments.netlist) if arguments.netlist else map_design(liberty, folder / "map").netlist
+            result = paths(liberty, sides, netlist, corner, folder, arguments.count, arguments.jobs, run)
+        except (MapError, PathError) as error:
+            print(f"plinth paths: {name}: {error}", file=sys.stderr)
+            failed.append(name)
+            continue
+        for line in lines(result):
+            print(line)
+        print(f"plinth paths: {name}: {len(result.missed)} of {len(result.paths)} paths miss the limit; "
+              f"{result.wall:.1f} s wall, {result.cpu:.1f} s ngspice CPU; report {result.report}", flush=True)
+        if result.missed:
+            failed.append(name)
+    print(f"plinth paths: {'failed at ' + ', '.join(failed) if failed else 'every path within the limit'}")
+    return 1 if failed else 0
+
+
 def command_plan(arguments):
     from .characterise.plan import plan_cell
     from .liberty.reader import read_template
@@ -204,6 +240,16 @@ def main(argv=None):
     report.add_argument("--out", default="build/reports/ci.md")
     report.add_argument("--before", default=None, help="committed CI report to compare with")
     report.set_defaults(handler=command_report)
+
+    timed = commands.add_parser("paths", help="simulate the longest timed paths whole and compare with OpenSTA")
+    timed.add_argument("--corner", action="append", help="only this corner (repeatable; default typ_1p20V_25C "
+                       "and slow_1p08V_125C)")
+    timed.add_argument("--liberty", default=None, help="written Liberty (default build/sheets/CORNER)")
+    timed.add_argument("--sides", default=None, help="sides record (default beside the Liberty)")
+    timed.add_argument("--netlist", default=None, help="mapped netlist (default: map designs/sample.v afresh)")
+    timed.add_argument("--count", type=int, default=5, help="longest paths, one an endpoint (default 5)")
+    timed.add_argument("--jobs", type=int, default=None, help="worker count (default: one per core)")
+    timed.set_defaults(handler=command_paths)
 
     plan = commands.add_parser("plan", help="print the arc plan of one cell")
     plan.add_argument("cell")

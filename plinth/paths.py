@@ -1,0 +1,896 @@
+# ----------------------------------------------------------------------
+# paths.py
+# Timed paths: OpenSTA against whole-path ngspice runs
+# ----------------------------------------------------------------------
+
+import json
+import re
+import time
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from liberty.parser import parse_liberty
+
+from . import config, kit, sta
+from .characterise.decks import NETLIST, START, environment, ramp
+from .config import ROOT
+from .liberty.function import Expression, ExpressionError, assignments
+from .liberty.lookup import TableLookupError, bilinear, interval
+from .liberty.reader import TemplateError, numbers, text
+from .run import SIMULATOR, Job, run_jobs
+
+SCRIPT     = ROOT / "sta" / "paths.tcl"
+SDC        = ROOT / "sta" / "sample.sdc"
+TOP        = "sample"
+CORNERS    = ("typ_1p20V_25C", "slow_1p08V_125C")
+COUNT      = 5              # longest paths, one an endpoint
+REPORTED   = 1000           # paths OpenSTA may report; more fails as a cut-off report
+LIMIT      = 0.10           # worst error over whole timed paths (specification 7)
+THRESHOLDS = (0.2, 0.8)     # of the input ramp, as the sdc's input transition means
+STEP       = 1e-12          # largest transient step (s)
+WINDOW     = 1e-9           # added to twice OpenSTA's arrival for the path to settle (s)
+SETTLED    = 0.02           # share of vdd every path net must be within at both ends
+
+# A printed figure of -digits 6 is off by up to half its last digit, and
+# OpenSTA computes in single precision.
+DIGIT      = 0.5e-6
+PRECISION  = 1e-7
+
+COMBINATIONAL = "combinational"
+ENABLE        = "three_state_enable"
+DISABLE       = "three_state_disable"
+EDGES         = {"^": "rise", "v": "fall"}
+MARKS         = {"rise": "^", "fall": "v"}
+
+
+class PathError(Exception):
+    pass
+
+
+# ----------------------------------------------------------------------
+# OpenSTA report
+# ----------------------------------------------------------------------
+
+NUMBER   = r"-?\d+\.\d+"
+START_AT = re.compile(r"^Startpoint: (\S+) \(input port\)$")
+END_AT   = re.compile(r"^Endpoint: (\S+) \(output port\)$")
+GROUP    = re.compile(r"^Path Group: unconstrained$")
+KIND     = re.compile(r"^Path Type: max$")
+HEADER   = re.compile(r"^Fanout\s+Cap\s+Slew\s+Delay\s+Time\s+Description$")
+RULE     = re.compile(r"^-+$")
+EXTERNAL = re.compile(rf"^({NUMBER})\s+({NUMBER})\s+([\^v])\s+input external delay$")
+DRIVER   = re.compile(rf"^(\d+)\s+({NUMBER})\s+({NUMBER})\s+({NUMBER})\s+({NUMBER})\s+([\^v])\s+(\S+)\s+\((\S+)\)$")
+LOAD     = re.compile(rf"^({NUMBER})\s+({NUMBER})\s+({NUMBER})\s+([\^v])\s+(\S+)\s+\((\S+)\)$")
+NET      = re.compile(r"^(\S+)\s+\(net\)$")
+ARRIVAL  = re.compile(rf"^({NUMBER})\s+data arrival time$")
+OPEN     = re.compile(r"^\(Path is unconstrained\)$")
+FINISHED = "@end"
+
+
+@dataclass
+class Stage:
+    instance:    str
+    cell:        str
+    input:       str
+    output:      str
+    input_edge:  str            # rise or fall
+    output_edge: str
+    input_slew:  float          # ns, at the input pin
+    slew:        float          # ns, at the output pin
+    load:        float          # pF, total output net capacitance
+    fanout:      int
+    delay:       float          # ns, of the arc
+    arrival:     float          # ns, at the output pin
+    net:         str            # output net
+    kind:        str = ""       # timing_type of the worst arc
+    arc:         str = ""       # its when, default or enable
+    side:        dict = field(default_factory=dict)
+    how:         str = ""       # how the side state was chosen
+
+
+@dataclass
+class TimedPath:
+    start:      str
+    start_edge: str
+    start_slew: float
+    start_net:  str
+    end:        str
+    end_edge:   str
+    arrival:    float
+    stages:     list
+
+    def label(self):
+        return f"{self.start} {self.start_edge} to {self.end} {self.end_edge}"
+
+
+class _Lines:
+    """Non-blank report lines with their numbers, read one at a time."""
+
+    def __init__(self, report):
+        self.lines = [(number, line.strip()) for number, line in enumerate(report.splitlines(), 1)
+                      if line.strip()]
+        self.index = 0
+
+    def more(self):
+        return self.index < len(self.lines)
+
+    def peek(self):
+        return self.lines[self.index][1] if self.more() else None
+
+    def take(self, pattern, what):
+        if not self.more():
+            raise PathError(f"OpenSTA report ends where {what} was due")
+        number, line = self.lines[self.index]
+        match = pattern.match(line)
+        if not match:
+            raise PathError(f"OpenSTA report line {number}: {line!r} is not {what}")
+        self.index += 1
+        return match
+
+
+def _time(expected, found, where):
+    if abs(expected - found) > 2 * DIGIT + PRECISION:
+        raise PathError(f"OpenSTA report: {where} at {found:.6f} ns, not the {expected:.6f} ns that its delays sum to")
+
+
+def _path(lines):
+    start = lines.take(START_AT, "a Startpoint line").group(1)
+    end = lines.take(END_AT, "an Endpoint line").group(1)
+    lines.take(GROUP, "the unconstrained path group")
+    lines.take(KIND, "the max path type")
+    lines.take(HEADER, "the column header")
+    lines.take(RULE, "a rule")
+    external = lines.take(EXTERNAL, "the input external delay")
+    port = lines.take(DRIVER, "the start port")
+    _, _, slew, delay, at, edge, pin, kind = port.groups()
+    if pin != start or kind != "in":
+        raise PathError(f"OpenSTA report: path from {start} begins at {pin} ({kind})")
+    _time(float(external.group(2)) + float(delay), float(at), f"start {pin}")
+    start_edge, start_slew, time_now = EDGES[edge], float(slew), float(at)
+    net = lines.take(NET, "a net line").group(1)
+    start_net, stages = net, []
+
+    while True:
+        load = lines.take(LOAD, "an input pin or the end port")
+        slew, wire, at, edge, pin, kind = load.groups()
+        _time(time_now + float(wire), float(at), pin)
+        time_now = float(at)
+        if kind == "out":
+            if pin != end:
+                raise PathError(f"OpenSTA report: path to {end} ends at {pin}")
+            arrival = float(lines.take(ARRIVAL, "the data arrival time").group(1))
+            _time(time_now, arrival, "the data arrival time")
+            lines.take(RULE, "a rule")
+            lines.take(OPEN, "the unconstrained path note")
+            if not stages:
+                raise PathError(f"OpenSTA report: path to {end} has no stage")
+            return TimedPath(start=start, start_edge=start_edge, start_slew=start_slew, start_net=start_net,
+                             end=end, end_edge=EDGES[edge], arrival=arrival, stages=stages)
+        instance, _, input_pin = pin.rpartition("/")
+        input_edge, input_slew = EDGES[edge], float(slew)
+        driver = lines.take(DRIVER, f"the output pin of {instance}")
+        fanout, cap, slew, delay, at, edge, pin, cell = driver.groups()
+        owner, _, output_pin = pin.rpartition("/")
+        if not instance or owner != instance or cell != kind:
+            raise PathError(f"OpenSTA report: stage from {load.group(5)} ({kind}) leaves at {pin} ({cell})")
+        _time(time_now + float(delay), float(at), pin)
+        time_now = float(at)
+        net = lines.take(NET, "a net line").group(1)
+        stages.append(Stage(instance=instance, cell=cell, input=input_pin, output=output_pin,
+                            input_edge=input_edge, output_edge=EDGES[edge], input_slew=input_slew,
+                            slew=float(slew), load=float(cap), fanout=int(fanout), delay=float(delay),
+                            arrival=float(at), net=net))
+
+
+def read_report(report):
+    """Every path of a paths.tcl report; any line not read fails."""
+    lines, found = _Lines(report), []
+    while lines.more() and lines.peek() != FINISHED:
+        found.append(_path(lines))
+    if not lines.more():
+        raise PathError("OpenSTA report has no end mark; the run stopped early")
+    lines.take(re.compile(re.escape(FINISHED) + "$"), "the end mark")
+    if lines.more():
+        raise PathError(f"OpenSTA report: {lines.peek()!r} after the end mark")
+    if not found:
+        raise PathError("OpenSTA report holds no path")
+    if len(found) >= REPORTED:
+        raise PathError(f"OpenSTA reported {len(found)} paths, the most it was allowed; some may be cut off")
+    ends = [path.end for path in found]
+    if len(set(ends)) != len(ends):
+        raise PathError("OpenSTA report gives an endpoint twice")
+    return found
+
+
+def longest(found, count):
+    """The count longest paths, the first reported first among equals."""
+    if len(found) < count:
+        raise PathError(f"OpenSTA reported {len(found)} paths, fewer than the {count} asked for")
+    order = sorted(range(len(found)), key=lambda index: (-found[index].arrival, index))
+    return [found[index] for index in order[:count]]
+
+
+# ----------------------------------------------------------------------
+# Written library
+# ----------------------------------------------------------------------
+
+@dataclass
+class Timing:
+    related:  str
+    output:   str
+    kind:     str               # timing_type
+    sense:    str
+    when:     str               # "" for a default arc
+    tables:   dict              # name -> (index_1, index_2, rows), index_2 as written
+
+
+@dataclass
+class CellModel:
+    name:        str
+    inputs:      list
+    functions:   dict           # output -> Expression
+    three_state: dict           # output -> Expression of off, or None
+    timings:     list
+
+
+def read_library(liberty_path):
+    path = Path(liberty_path)
+    try:
+        library = parse_liberty(path.read_text())
+    except OSError as error:
+        raise PathError(f"{path}: {error.strerror}")
+    except Exception as error:
+        raise PathError(f"{path}: not a readable Liberty file ({type(error).__name__})")
+
+    cells = {}
+    try:
+        for group in library.get_groups("cell"):
+            name = text(group.args[0])
+            model = CellModel(name=name, inputs=[], functions={}, three_state={}, timings=[])
+            for pin in group.get_groups("pin"):
+                pin_name, direction = text(pin.args[0]), text(pin.get("direction"))
+                if direction == "input":
+                    model.inputs.append(pin_name)
+                    continue
+                if direction != "output" or pin.get("function") is None:
+                    raise PathError(f"{path}: {name} pin {pin_name} is neither an input nor an output with a function")
+                model.functions[pin_name] = Expression(text(pin.get("function")))
+                off = pin.get("three_state")
+                model.three_state[pin_name] = Expression(text(off)) if off is not None else None
+                for timing in pin.get_groups("timing"):
+                    when = timing.get("when")
+                    tables = {}
+                    for table in timing.groups:
+                        if table.group_name in ("cell_rise", "cell_fall"):
+                            rows = table.get("values")
+                            rows = rows if isinstance(rows, list) else [rows]
+                            tables[table.group_name] = (numbers(table.get("index_1")), numbers(table.get("index_2")),
+                                                        [numbers(row) for row in rows])
+                    model.timings.append(Timing(related=text(timing.get("related_pin")), output=pin_name,
+                                                kind=text(timing.get("timing_type") or COMBINATIONAL),
+                                                sense=text(timing.get("timing_sense")),
+                                                when=text(when) if when is not None else "", tables=tables))
+            cells[name] = model
+    except (ExpressionError, TemplateError, TypeError) as error:
+        raise PathError(f"{path}: {error}")
+    if not cells:
+        raise PathError(f"{path}: no cell group")
+    return cells
+
+
+# ----------------------------------------------------------------------
+# Mapped netlist
+# ----------------------------------------------------------------------
+# Yosys writes one flat module: port and wire declarations and instances
+# with named single-bit connections. Anything else fails.
+
+NAME       = r"(?:\\\S+|[A-Za-z_][\w$]*)"
+BIT        = rf"{NAME}(?:\[\d+\])?"
+MODULE     = re.compile(rf"^module\s+({NAME})\s*\((.*)\)$", re.S)
+DECLARE    = re.compile(rf"^(input|output|inout|wire)\s+(?:\[(\d+):(\d+)\]\s+)?({NAME}(?:\s*,\s*{NAME})*)$", re.S)
+INSTANCE   = re.compile(rf"^({NAME})\s+({NAME})\s*\((.*)\)$", re.S)
+CONNECTION = re.compile(rf"\s*\.(\w+)\s*\(\s*({BIT})\s*\)\s*(?:,|$)")
+
+
+@dataclass
+class Netlist:
+    top:       str
+    ports:     dict             # port bit -> input or output
+    instances: dict             # name -> (cell, {pin: net})
+
+    def on(self, net):
+        """(instance, pin) of every cell pin on a net, in netlist order."""
+        return [(name, pin) for name, (_, pins) in self.instances.items()
+                for pin, found in pins.items() if found == net]
+
+
+def _bits(name, high, low):
+    if high is None:
+        return [name]
+    high, low = int(high), int(low)
+    step = 1 if high >= low else -1
+    return [f"{name}[{index}]" for index in range(low, high + step, step)]
+
+
+def read_netlist(netlist_path, top=TOP):
+    path = Path(netlist_path)
+    try:
+        source = path.read_text()
+    except OSError as error:
+        raise PathError(f"{path}: {error.strerror}")
+    source = re.sub(r"/\*.*?\*/", " ", source, flags=re.S)
+    source = re.sub(r"//[^\n]*", " ", source)
+    statements = [s.strip() for s in source.split(";")]
+    if not statements or statements[-1] != "endmodule":
+        raise PathError(f"{path.name}: does not end with endmodule")
+
+    module, ports, instances = None, {}, {}
+    for statement in statements[:-1]:
+        match = MODULE.match(statement)
+        if match:
+            if module is not None:
+                raise PathError(f"{path.name}: more than one module")
+            module = match.group(1)
+            continue
+        match = DECLARE.match(statement)
+        if match:
+            kind, high, low, names = match.groups()
+            if kind == "inout":
+                raise PathError(f"{path.name}: inout ports are not read")
+            if kind != "wire":
+                for name in (n.strip() for n in names.split(",")):
+                    for bit in _bits(name, high, low):
+                        ports[bit] = kind
+            continue
+        match = INSTANCE.match(statement)
+        if match and module is not None:
+            cell, name, body = match.groups()
+            pins, position = {}, 0
+            while position < len(body.strip()):
+                connection = CONNECTION.match(body, position)
+                if not connection:
+                    raise PathError(f"{path.name}: instance {name}: cannot read {body[position:].strip()[:40]!r}")
+                pins[connection.group(1)] = connection.group(2)
+                position = connection.end()
+            if name in instances:
+                raise PathError(f"{path.name}: instance {name} twice")
+            instances[name] = (cell, pins)
+            continue
+        raise PathError(f"{path.name}: cannot read {' '.join(statement.split())[:60]!r}")
+    if module != top:
+        raise PathError(f"{path.name}: module {module}, not {top}")
+    if not instances:
+        raise PathError(f"{path.name}: no instance")
+    return Netlist(top=module, ports=ports, instances=instances)
+
+
+# ----------------------------------------------------------------------
+# Constraints
+# ----------------------------------------------------------------------
+
+SDC_SLEW = re.compile(r"^set_input_transition\s+(\S+)\s+\[all_inputs\]$")
+SDC_LOAD = re.compile(r"^set_load\s+(\S+)\s+\[all_outputs\]$")
+
+
+def read_sdc(sdc_path=SDC):
+    """Input transition (ns) and output load (pF); any other command fails."""
+    path = Path(sdc_path)
+    try:
+        lines = path.read_text().splitlines()
+    except OSError as error:
+        raise PathError(f"{path}: {error.strerror}")
+    found = {}
+    for number, line in enumerate(lines, 1):
+        line = line.split("#", 1)[0].strip()
+        if not line:
+            continue
+        for name, pattern in (("slew", SDC_SLEW), ("load", SDC_LOAD)):
+            match = pattern.match(line)
+            if match:
+                if name in found:
+                    raise PathError(f"{path.name}:{number}: a second {name}")
+                try:
+                    found[name] = float(match.group(1))
+                except ValueError:
+                    raise PathError(f"{path.name}:{number}: {match.group(1)!r} is not a number")
+                break
+        else:
+            raise PathError(f"{path.name}:{number}: cannot read {line!r}")
+    if set(found) != {"slew", "load"}:
+        raise PathError(f"{path.name}: needs both set_input_transition and set_load")
+    return found["slew"], found["load"]
+
+
+# ----------------------------------------------------------------------
+# Sides record
+# ----------------------------------------------------------------------
+
+def read_sides(sides_path):
+    path = Path(sides_path)
+    try:
+        record = json.loads(path.read_text())
+    except OSError as error:
+        raise PathError(f"{path}: {error.strerror}")
+    except json.JSONDecodeError as error:
+        raise PathError(f"{path}: not JSON ({error.msg})")
+    if not isinstance(record, dict):
+        raise PathError(f"{path}: not a sides record")
+    return record
+
+
+def side_winners(sides, cell, timing, table):
+    """Winner rows of one table of a default arc in the sides record."""
+    entries = [entry for entry in sides.get(cell, []) if isinstance(entry, dict)
+               and entry.get("pin") == timing.output and entry.get("related_pin") == timing.related
+               and entry.get("timing_type") == timing.kind and entry.get("when", "") == timing.when]
+    if len(entries) != 1:
+        found = "no" if not entries else f"{len(entries)}"
+        raise PathError(f"sides record: {found} entry for {cell} {timing.related} -> {timing.output} "
+                        f"{timing.kind} default arc")
+    winners = entries[0].get("winners", {}).get(table)
+    if not winners:
+        raise PathError(f"sides record: {cell} {timing.related} -> {timing.output} has no {table} winners")
+    return winners
+
+
+def read_winner(label, side_pins, related, where):
+    """Side state and input edge of a winner label, 'B&!C, A rise'."""
+    try:
+        state, rest = label.split(", ")
+        pin, edge = rest.split(" ")
+    except (AttributeError, ValueError):
+        raise PathError(f"{where}: winner {label!r} is not 'state, pin edge'")
+    side = {}
+    if state != "-":
+        for literal in state.split("&"):
+            name = literal.removeprefix("!")
+            side[name] = 0 if literal.startswith("!") else 1
+    if pin != related or edge not in ("rise", "fall") or sorted(side) != sorted(side_pins):
+        raise PathError(f"{where}: winner {label!r} does not fit related pin {related} and side pins {side_pins}")
+    return side, edge
+
+
+def nearest(axis, value):
+    """Index of the axis point nearest a value, the lower one on a tie."""
+    return min(range(len(axis)), key=lambda index: (abs(axis[index] - value), index))
+
+
+# ----------------------------------------------------------------------
+# Worst arc and side state of each stage
+# ----------------------------------------------------------------------
+
+def _levels(edge):
+    return (0, 1) if edge == "rise" else (1, 0)
+
+
+def sensitises(model, timing_kind, output, related, side, input_edge, output_edge):
+    """Whether a side state takes the output through the stage's edges."""
+    function, off = model.functions[output], model.three_state[output]
+    before, after = ({**side, related: level} for level in _levels(input_edge))
+    target = _levels(output_edge)
+    if timing_kind == ENABLE:
+        return bool(off and off(before) and not off(after) and function(after) == target[1])
+    if off and (off(before) or off(after)):
+        return False
+    return (function(before), function(after)) == target
+
+
+def _admits(timing, stage):
+    if timing.kind == COMBINATIONAL:
+        if timing.sense == "positive_unate":
+            return stage.input_edge == stage.output_edge
+        if timing.sense == "negative_unate":
+            return stage.input_edge != stage.output_edge
+        return timing.sense == "non_unate"
+    # a three-state arc's sense is that of the edge that turns the output on or off
+    return stage.input_edge == ("rise" if timing.sense == "positive_unate" else "fall")
+
+
+def _lookup(table, slew, load):
+    index_1, index_2, rows = table
+    try:
+        value = bilinear(index_1, index_2, rows, slew, load).value
+        moved = [bilinear(index_1, index_2, rows, slew + a * DIGIT, load + b * DIGIT).value
+                 for a in (-1, 1) for b in (-1, 1)]
+    except TableLookupError as error:
+        raise PathError(str(error))
+    return value, max(abs(m - value) for m in moved) + DIGIT + PRECISION
+
+
+# OpenSTA times every arc of a pin pair, default and when alike, and a
+# path takes the largest delay. The arc is found again by looking up each
+# table at the printed slew and load. The tolerance covers the rounding of
+# all three printed figures.
+
+def worst_arc(model, stage):
+    """The arc whose delay OpenSTA reported: the largest of the stage's arcs, matched to the figure."""
+    where = f"{stage.instance} ({stage.cell}) {stage.input} -> {stage.output}"
+    table = "cell_rise" if stage.output_edge == "rise" else "cell_fall"
+    candidates = []
+    for timing in model.timings:
+        if timing.output != stage.output or timing.related != stage.input or not _admits(timing, stage):
+            continue
+        if table not in timing.tables:
+            raise PathError(f"{where}: {timing.kind} arc {timing.when or 'default'} has no {table}")
+        value, tolerance = _lookup(timing.tables[table], stage.input_slew, stage.load)
+        candidates.append((value, tolerance, timing))
+    if not candidates:
+        raise PathError(f"{where}: no arc of the library takes {stage.input_edge} to {stage.output_edge}")
+    largest = max(value for value, _, _ in candidates)
+    matched = [(value, timing) for value, tolerance, timing in candidates
+               if abs(value - stage.delay) <= tolerance and largest - value <= tolerance]
+    if not matched:
+        shown = ", ".join(f"{t.when or 'default'} {v:.6f}" for v, _, t in candidates)
+        raise PathError(f"{where}: OpenSTA's delay {stage.delay:.6f} ns is not the largest arc's lookup ({shown})")
+    # a when arc that ties with the default fixes its state exactly
+    matched.sort(key=lambda pair: pair[1].when == "")
+    timing = matched[0][1]
+    if timing.kind == DISABLE:
+        raise PathError(f"{where}: a disable arc leaves its net floating, so the path has no end crossing")
+    return timing, table
+
+
+# A default arc holds the slowest of its side states entry by entry, and
+# the sides record names the winner of each entry. The state taken is the
+# winner of the entry nearest OpenSTA's slew and load, on each axis alone.
+# Where the four entries around that point disagree, the printout says so.
+# A non-unate default arc also takes the slower input edge, so its entry may
+# come from the edge that the path does not take. No state reproduces such
+# an entry on the path, and the one state that gives the path's edges is
+# simulated.
+
+def side_state(model, stage, timing, table, sides):
+    """Off-path input levels that the worst arc assumes, and how they were chosen."""
+    where = f"{stage.instance} ({stage.cell}) {stage.input} -> {stage.output}"
+    side_pins = [pin for pin in model.inputs if pin != stage.input]
+    fitting = [side for side in assignments(side_pins)
+               if sensitises(model, timing.kind, stage.output, stage.input, side, stage.input_edge,
+                             stage.output_edge)]
+    if not fitting:
+        raise PathError(f"{where}: no side state takes the output {stage.output_edge} on {stage.input} "
+                        f"{stage.input_edge}")
+
+    if timing.when:
+        condition = Expression(timing.when)
+        if stage.input in condition.pins():
+            raise PathError(f"{where}: when {timing.when!r} names the related pin")
+        chosen = [side for side in fitting if condition(side)]
+        if len(chosen) != 1:
+            raise PathError(f"{where}: when {timing.when!r} leaves {len(chosen)} side states, not one")
+        return chosen[0], "its condition"
+
+    if len(fitting) == 1 and not side_pins:
+        return {}, "no side input"
+    winners = side_winners(sides, stage.cell, timing, table)
+    index_1, index_2, rows = timing.tables[table]
+    if len(winners) != len(rows) or any(len(w) != len(r) for w, r in zip(winners, rows)):
+        raise PathError(f"{where}: sides record {table} is not the shape of the table")
+    i, j = nearest(index_1, stage.input_slew), nearest(index_2, stage.load)
+    side, edge = read_winner(winners[i][j], side_pins, stage.input, f"{where} {table}[{i}][{j}]")
+    how = f"sides {table}[{i}][{j}]"
+    try:
+        low, _ = interval(index_1, stage.input_slew)
+        left, _ = interval(index_2, stage.load)
+    except TableLookupError as error:
+        raise PathError(f"{where}: {error}")
+    around = {winners[a][b] for a in (low, low + 1) for b in (left, left + 1)}
+    if len(around) > 1:
+        how += f", neighbours differ ({'; '.join(sorted(around))})"
+    if edge == stage.input_edge:
+        if side not in fitting:
+            raise PathError(f"{where}: sides record state {winners[i][j]!r} does not give the path's edges")
+        return side, how
+    # a non-unate default arc's entry may come from the other input edge
+    if len(fitting) != 1:
+        raise PathError(f"{where}: entry {winners[i][j]!r} is of the other input edge and "
+                        f"{len(fitting)} states fit the path's edges")
+    return fitting[0], how + f" gives {winners[i][j]!r}, of the other input edge; the path's edges fix the state"
+
+
+def resolve(path, library, sides):
+    """Fill in each stage's worst arc and side state."""
+    for stage in path.stages:
+        if stage.cell not in library:
+            raise PathError(f"{stage.instance}: cell {stage.cell} is not in the library")
+        model = library[stage.cell]
+        if stage.output not in model.functions or stage.input not in model.inputs:
+            raise PathError(f"{stage.instance}: {stage.cell} has no arc {stage.input} -> {stage.output}")
+        timing, table = worst_arc(model, stage)
+        stage.kind = timing.kind
+        stage.arc = f"when {timing.when}" if timing.when else ("enable" if timing.kind == ENABLE else "default")
+        stage.side, stage.how = side_state(model, stage, timing, table, sides)
+    return path
+
+
+# ----------------------------------------------------------------------
+# Circuit of a path
+# ----------------------------------------------------------------------
+
+def _literal(side):
+    return "&".join(pin if value else "!" + pin for pin, value in side.items()) or "-"
+
+
+def _rail(value):
+    return "VDD" if value else "VSS"
+
+
+def load_state(model, pin):
+    """Tie levels of a fanout cell's other inputs: the first state in which the pin switches a driven output."""
+    others = [p for p in model.inputs if p != pin]
+    for output, function in model.functions.items():
+        off = model.three_state[output]
+        for side in assignments(others):
+            low, high = {**side, pin: 0}, {**side, pin: 1}
+            if off and (off(low) or off(high)):
+                continue
+            if function(low) != function(high):
+                return side
+        if off:
+            for side in assignments(others):
+                low, high = {**side, pin: 0}, {**side, pin: 1}
+                if off(low) != off(high):
+                    return side
+    raise PathError(f"{model.name}: input {pin} switches no output")
+
+
+def off_state(model, output):
+    """Input levels that turn a three-state output off."""
+    off = model.three_state.get(output)
+    if off is None:
+        raise PathError(f"{model.name}: {output} is a second driver of a path net but not three-state")
+    for levels in assignments(model.inputs):
+        if off(levels):
+            return levels
+    raise PathError(f"{model.name}: no input state turns {output} off")
+
+
+def _ports(cell, connections):
+    """Subcircuit port order of the kit netlist, each port connected."""
+    ports, _ = kit.subckt(cell)
+    missing = [port for port in ports if port not in connections]
+    if missing:
+        raise PathError(f"{cell}: kit ports {missing} are not connected")
+    return [connections[port] for port in ports]
+
+
+def circuit(path, library, netlist, output_load):
+    """Instances, loads and measured nets of one path, with node names of their own."""
+    nodes = [path.start_net] + [stage.net for stage in path.stages]
+    if len(set(nodes)) != len(nodes):
+        raise PathError(f"path {path.label()}: a net is passed twice")
+    node = {net: f"p{index}" for index, net in enumerate(nodes)}
+    supplies = {"VDD": "VDD", "VSS": "VSS"}
+    stages, loads, drivers, ports, holds = [], [], [], [], []
+    placed = set()
+
+    for index, stage in enumerate(path.stages):
+        cell, pins = netlist.instances.get(stage.instance, (None, None))
+        if cell != stage.cell:
+            raise PathError(f"{stage.instance}: {cell or 'not'} in the netlist, {stage.cell} in the report")
+        if pins.get(stage.input) != nodes[index] or pins.get(stage.output) != stage.net:
+            raise PathError(f"{stage.instance}: {stage.input} or {stage.output} is on another net than the report's")
+        model = library[stage.cell]
+        connections = {**supplies, stage.input: node[nodes[index]], stage.output: node[stage.net]}
+        connections.update({pin: _rail(value) for pin, value in stage.side.items()})
+        for output in model.functions:
+            connections.setdefault(output, f"s{index}_{output.lower()}")
+        edges = f"{stage.input} {stage.input_edge} to {stage.output} {stage.output_edge}"
+        stages.append(dict(name=f"XS{index + 1}", cell=stage.cell, ports=_ports(stage.cell, connections),
+                           comment=f"stage {index + 1}: {stage.instance} {stage.cell}, {edges}, "
+                                   f"{stage.arc} arc, {_literal(stage.side)} ({stage.how})"))
+        placed.add((stage.instance, stage.input))
+        placed.add((stage.instance, stage.output))
+        if stage.kind == ENABLE:
+            holds.append(dict(node=node[stage.net], rail=_rail(stage.output_edge == "fall")))
+
+    # the start is an ideal source, which its fanout cannot slow
+    for net in nodes[1:]:
+        if netlist.ports.get(net) == "output":
+            ports.append(dict(node=node[net], load=output_load))
+        elif net in netlist.ports:
+            raise PathError(f"net {net} of the path is an input port")
+        for instance, pin in netlist.on(net):
+            if (instance, pin) in placed:
+                continue
+            cell = netlist.instances[instance][0]
+            if cell not in library:
+                raise PathError(f"{instance}: cell {cell} is not in the library")
+            model = library[cell]
+            number = len(loads) + len(drivers) + 1
+            outputs = {output: f"q{number}_{output.lower()}" for output in model.functions}
+            if pin in model.inputs:
+                side = load_state(model, pin)
+                connections = {**supplies, **outputs, pin: node[net]}
+                connections.update({p: _rail(v) for p, v in side.items()})
+                loads.append(dict(name=f"XL{number}", cell=cell, ports=_ports(cell, connections),
+                                  outputs=list(outputs.values()),
+                                  comment=f"{net}: {instance}/{pin} {cell}, tied {_literal(side)}"))
+            elif pin in model.functions:
+                levels = off_state(model, pin)
+                outputs[pin] = node[net]
+                connections = {**supplies, **outputs, **{p: _rail(v) for p, v in levels.items()}}
+                drivers.append(dict(name=f"XD{number}", cell=cell, ports=_ports(cell, connections),
+                                    outputs=[n for p, n in outputs.items() if p != pin],
+                                    comment=f"{net}: {instance}/{pin} {cell}, off at {_literal(levels)}"))
+            else:
+                raise PathError(f"{instance}: pin {pin} of {cell} is not in the library")
+
+    if netlist.ports.get(path.end) != "output" or nodes[-1] != path.end:
+        raise PathError(f"path {path.label()}: ends on net {nodes[-1]}, not at output port {path.end}")
+    if netlist.ports.get(path.start) != "input" or path.start_net != path.start:
+        raise PathError(f"path {path.label()}: starts on net {path.start_net}, not at input port {path.start}")
+    edges = [path.start_edge] + [stage.output_edge for stage in path.stages]
+    nets = [dict(index=index, net=net, node=node[net], edge=edge)
+            for index, (net, edge) in enumerate(zip(nodes, edges))]
+    return dict(stages=stages, loads=loads, drivers=drivers, ports=ports, holds=holds, nets=nets)
+
+
+# ----------------------------------------------------------------------
+# Deck
+# ----------------------------------------------------------------------
+
+def render_path(path, parts, corner, input_slew, receiver, run, fallback=False, netlist=NETLIST):
+    vdd = corner.vdd
+    full = ramp(input_slew * 1e-9, THRESHOLDS)
+    t_start, t_end = START, START + full
+    t_stop = t_end + 2 * path.arrival * 1e-9 + WINDOW
+    before, after = (0, vdd) if path.start_edge == "rise" else (vdd, 0)
+    nets = parts["nets"]
+    start = dict(net=path.start, node=nets[0]["node"], edge=path.start_edge, before=before, after=after)
+    end = dict(node=nets[-1]["node"], edge=path.end_edge)
+    return environment().get_template("path.sp").render(
+        title=f"path {path.label()}, {len(path.stages)} stages", corner=corner, run=run, netlist=netlist,
+        fallback=fallback, vdd=vdd, mid=0.5 * vdd, receiver=receiver, step=STEP, t_start=t_start,
+        t_end=t_end, t_stop=t_stop, t_check=t_stop - 0.001 * (t_stop - t_end), start=start, end=end,
+        **parts)
+
+
+def expected(path):
+    names = ["delay"]
+    for index in range(len(path.stages) + 1):
+        names += [f"at_{index}", f"first_{index}", f"last_{index}"]
+    return tuple(names)
+
+
+def level_check(path, vdd):
+    """Every path net must start at the rail it leaves and end at the one it reaches."""
+    edges = [path.start_edge] + [stage.output_edge for stage in path.stages]
+
+    def check(point):
+        for index, edge in enumerate(edges):
+            for moment, level in zip(("first", "last"), _levels(edge)):
+                value = point.values.get(f"{moment}_{index}")
+                if value is not None and abs(value - level * vdd) > SETTLED * vdd:
+                    point.failures.append(f"net {index} at {value:.4g} V, not at {level * vdd:.4g} V "
+                                          f"({moment}_{index})")
+        return point
+
+    return check
+
+
+# ----------------------------------------------------------------------
+# Verdict
+# ----------------------------------------------------------------------
+
+@dataclass
+class PathResult:
+    path:     TimedPath
+    spice:    float             # ns, 50 % to 50 %
+    arrivals: list              # ns, SPICE 50 % crossing of each stage's output after the start's
+    error:    float             # (OpenSTA - SPICE) / SPICE
+    passed:   bool
+
+
+@dataclass
+class PathsResult:
+    corner:   str
+    run:      str
+    paths:    list
+    worst:    PathResult
+    missed:   list
+    wall:     float             # s, the whole check
+    cpu:      float             # s, ngspice
+    report:   Path
+
+
+def judge(path, spice, arrivals=()):
+    """Error of OpenSTA's arrival against the simulated path delay, relative to the simulation."""
+    if not spice > 0:
+        raise PathError(f"path {path.label()}: simulated delay {spice} ns is not positive")
+    error = (path.arrival - spice) / spice
+    return PathResult(path=path, spice=spice, arrivals=list(arrivals), error=error, passed=abs(error) <= LIMIT)
+
+
+def worst(results):
+    """The result of largest error magnitude, the first among equals."""
+    if not results:
+        raise PathError("no path was judged")
+    return max(results, key=lambda result: (abs(result.error), -results.index(result)))
+
+
+# ----------------------------------------------------------------------
+# Check
+# ----------------------------------------------------------------------
+
+def paths(liberty_path, sides_path, netlist_path, corner, folder, count=COUNT, workers=None, run="paths",
+          simulator=SIMULATOR, receiver=None):
+    """Judge the count longest paths of a mapped netlist; a failed run or read raises PathError."""
+    begun = time.monotonic()
+    if isinstance(corner, str):
+        corner = config.load().corner(corner)
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    library = read_library(liberty_path)
+    sides = read_sides(sides_path)
+    netlist = read_netlist(netlist_path)
+    input_slew, output_load = read_sdc(SDC)
+    if receiver is None:
+        receiver = config.load().capacitance.load
+
+    variables = dict(liberty=Path(liberty_path).resolve(), netlist=Path(netlist_path).resolve(), top=TOP,
+                     sdc=SDC, count=REPORTED)
+    try:
+        report_text = sta.run(SCRIPT, variables, folder)
+    except sta.StaError as error:
+        raise PathError(str(error))
+    report = folder / "paths.rpt"
+    report.write_text(report_text)
+    chosen = longest(read_report(report_text), count)
+
+    jobs = []
+    for number, path in enumerate(chosen, 1):
+        if path.start_slew != input_slew:
+            raise PathError(f"path {path.label()}: start slew {path.start_slew} ns, not the sdc's {input_slew} ns")
+        resolve(path, library, sides)
+        parts = circuit(path, library, netlist, output_load)
+
+        def render(only=None, fallback=False, path=path, parts=parts):
+            return render_path(path, parts, corner, input_slew, receiver, run, fallback)
+
+        jobs.append(Job(name=f"{corner.name}/path-{number}", render=render, points=["path"],
+                        expected=expected(path), check=level_check(path, corner.vdd)))
+
+    found = run_jobs(jobs, folder / "runs", workers=workers, simulator=simulator)
+    failed = [result for result in found if not result.ok]
+    if failed:
+        first = failed[0]
+        raise PathError(f"{len(failed)} of {len(found)} path runs failed; {first.name}: "
+                        + "; ".join(first.failures[:3]) + f" (deck {first.deck})")
+
+    results = []
+    for path, result in zip(chosen, found):
+        values = result.values["path"]
+        crossings = [values[f"at_{index}"] for index in range(len(path.stages) + 1)]
+        arrivals = [(crossing - crossings[0]) * 1e9 for crossing in crossings[1:]]
+        results.append(judge(path, values["delay"] * 1e9, arrivals))
+    return PathsResult(corner=corner.name, run=run, paths=results, worst=worst(results),
+                       missed=[r for r in results if not r.passed], wall=time.monotonic() - begun,
+                       cpu=sum(result.cpu for result in found), report=report)
+
+
+# ----------------------------------------------------------------------
+# Printout
+# ----------------------------------------------------------------------
+
+def lines(result):
+    """Every path with its stages, both delays and the error, then the worst."""
+    out = ["slews, delays and arrivals in ns, loads in pF; error (OpenSTA - SPICE) / SPICE"]
+    for number, judged in enumerate(result.paths, 1):
+        path = judged.path
+        out.append(f"path {number}: {path.label()}, {len(path.stages)} stages")
+        out.append(f"  OpenSTA {path.arrival:.6f} ns, SPICE {judged.spice:.6f} ns, "
+                   f"error {100 * judged.error:+.2f} %, {'pass' if judged.passed else 'MISS'}")
+        out.append(f"  {'stage':<6}{'instance':<9}{'cell':<16}{'pins':<8}{'edges':<6}{'arc':<9}{'load':>9}"
+                   f"{'slew':>10}{'STA delay':>11}{'STA at':>10}{'SPICE delay':>13}{'SPICE at':>10}  side state")
+        before = 0.0
+        for index, (stage, spice) in enumerate(zip(path.stages, judged.arrivals), 1):
+            pins = f"{stage.input}>{stage.output}"
+            edges = f"{MARKS[stage.input_edge]} {MARKS[stage.output_edge]}"
+            out.append(f"  {index:<6}{stage.instance:<9}{stage.cell:<16}{pins:<8}{edges:<6}{stage.arc:<9}"
+                       f"{stage.load:>9.6f}{stage.slew:>10.6f}{stage.delay:>11.6f}{stage.arrival:>10.6f}"
+                       f"{spice - before:>13.6f}{spice:>10.6f}  {_literal(stage.side)} ({stage.how})")
+            before = spice
+    chosen = result.worst
+    out.append(f"worst: path {result.paths.index(chosen) + 1}, {chosen.path.label()}, "
+               f"error {100 * chosen.error:+.2f} % against a limit of {100 * LIMIT:.0f} %")
+    return out

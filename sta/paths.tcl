@@ -1,0 +1,18 @@
+# ----------------------------------------------------------------------
+# paths.tcl
+# Longest path to every endpoint, stage by stage
+# ----------------------------------------------------------------------
+
+read_liberty $::env(PLINTH_LIBERTY)
+read_verilog $::env(PLINTH_NETLIST)
+link_design  $::env(PLINTH_TOP)
+read_sdc     $::env(PLINTH_SDC)
+
+# ---- one path an endpoint, the worst of its edges
+# The design has no clock, so every path is unconstrained. plinth/paths.py
+# ranks the endpoints by arrival and keeps the longest.
+report_checks -unconstrained -path_delay max \
+    -group_path_count $::env(PLINTH_COUNT) -endpoint_path_count 1 \
+    -fields {input_pin slew capacitance fanout net} -digits 6 -format full -no_line_splits
+
+puts "@end"

@@ -1,0 +1,353 @@
+# ----------------------------------------------------------------------
+# test_paths.py
+# Timed paths against OpenSTA, with one real run
+# ----------------------------------------------------------------------
+
+import json
+import sys
+
+import pytest
+
+from conftest import CASES
+from plinth import paths as timed
+from plinth.characterise.measure import PointResult
+from plinth.config import ROOT, load
+from plinth.paths import LIMIT, PathError, Stage, TimedPath
+
+SAMPLE = ROOT / "samples" / "sg13g2_stdcell_typ_1p20V_25C.lib"
+BUS    = CASES / "paths_bus.v"
+CORNER = "typ_1p20V_25C"
+
+# sta/paths.tcl on tests/cases/paths_bus.v with the sample library
+REPORT = """\
+Startpoint: en (input port)
+Endpoint: y (output port)
+Path Group: unconstrained
+Path Type: max
+
+Fanout         Cap        Slew       Delay        Time   Description
+---------------------------------------------------------------------------------------------
+                                  0.000000    0.000000 ^ input external delay
+     2    0.008741    0.100000    0.000000    0.000000 ^ en (in)
+                                                         en (net)
+                      0.100000    0.000000    0.000000 ^ u1/A (sg13g2_inv_1)
+     2    0.007651    0.039980    0.067292    0.067292 v u1/Y (sg13g2_inv_1)
+                                                         enable (net)
+                      0.039980    0.000000    0.067292 v u2/TE_B (sg13g2_ebufn_2)
+     1    0.011934    0.033363    0.070794    0.138086 v u2/Z (sg13g2_ebufn_2)
+                                                         bus (net)
+                      0.033363    0.000000    0.138086 v u4/A (sg13g2_inv_1)
+     1    0.005000    0.027253    0.037307    0.175393 ^ u4/Y (sg13g2_inv_1)
+                                                         y (net)
+                      0.027253    0.000000    0.175393 ^ y (out)
+                                              0.175393   data arrival time
+---------------------------------------------------------------------------------------------
+(Path is unconstrained)
+
+
+Startpoint: en (input port)
+Endpoint: spare (output port)
+Path Group: unconstrained
+Path Type: max
+
+Fanout         Cap        Slew       Delay        Time   Description
+---------------------------------------------------------------------------------------------
+                                  0.000000    0.000000 v input external delay
+     2    0.007656    0.100000    0.000000    0.000000 v en (in)
+                                                         en (net)
+                      0.100000    0.000000    0.000000 v u1/A (sg13g2_inv_1)
+     2    0.008719    0.051970    0.075199    0.075199 ^ u1/Y (sg13g2_inv_1)
+                                                         enable (net)
+                      0.051970    0.000000    0.075199 ^ u5/A (sg13g2_nand2_1)
+     1    0.005000    0.045338    0.058732    0.133931 v u5/Y (sg13g2_nand2_1)
+                                                         spare (net)
+                      0.045338    0.000000    0.133931 v spare (out)
+                                              0.133931   data arrival time
+---------------------------------------------------------------------------------------------
+(Path is unconstrained)
+
+
+@end
+"""
+
+# Each of these arcs has one side state per output edge, so every entry of
+# a real record holds one label, as in the record of run 20261221T023731Z-ci.
+LABELS = {
+    ("sg13g2_inv_1", "A", "combinational"):         {"cell_rise": "-, A fall", "cell_fall": "-, A rise"},
+    ("sg13g2_nand2_1", "A", "combinational"):       {"cell_rise": "B, A fall", "cell_fall": "B, A rise"},
+    ("sg13g2_nand2_1", "B", "combinational"):       {"cell_rise": "A, B fall", "cell_fall": "A, B rise"},
+    ("sg13g2_ebufn_2", "A", "combinational"):       {"cell_rise": "!TE_B, A rise", "cell_fall": "!TE_B, A fall"},
+    ("sg13g2_ebufn_2", "TE_B", "three_state_enable"): {"cell_rise": "A, TE_B fall", "cell_fall": "!A, TE_B fall"},
+}
+
+
+@pytest.fixture(scope="module")
+def library():
+    return timed.read_library(SAMPLE)
+
+
+def record(library, labels=LABELS, leave=()):
+    """A sides record of one label per table, on the sample library's grids."""
+    found = {}
+    for (cell, related, kind), tables in labels.items():
+        if (cell, related) in leave:
+            continue
+        timing = next(t for t in library[cell].timings if t.related == related and t.kind == kind and not t.when)
+        winners = {name: [[label] * len(row) for row in timing.tables[name][2]] for name, label in tables.items()}
+        found.setdefault(cell, []).append({"pin": timing.output, "related_pin": related, "timing_type": kind,
+                                           "when": "", "winners": winners})
+    return found
+
+
+def garble(old, new):
+    assert old in REPORT
+    return REPORT.replace(old, new, 1)
+
+
+# ----------------------------------------------------------------------
+# OpenSTA report
+# ----------------------------------------------------------------------
+
+def test_report_gives_every_stage():
+    first, second = timed.read_report(REPORT)
+    assert (first.start, first.start_edge, first.start_slew, first.end, first.end_edge, first.arrival) == \
+        ("en", "rise", 0.1, "y", "rise", 0.175393)
+    assert [stage.instance for stage in first.stages] == ["u1", "u2", "u4"]
+    enable = first.stages[1]
+    assert (enable.cell, enable.input, enable.output, enable.input_edge, enable.output_edge) == \
+        ("sg13g2_ebufn_2", "TE_B", "Z", "fall", "fall")
+    assert (enable.input_slew, enable.slew, enable.load, enable.fanout, enable.delay, enable.arrival, enable.net) == \
+        (0.03998, 0.033363, 0.011934, 1, 0.070794, 0.138086, "bus")
+    assert (second.end, second.end_edge, len(second.stages)) == ("spare", "fall", 2)
+
+
+@pytest.mark.parametrize("text, message", [
+    (garble("0.070794", "0.07O794"), "line 15"),
+    (garble("                                                         bus (net)\n", ""), "is not a net line"),
+    (garble("(Path is unconstrained)\n", "(Path is unconstrained)\nWarning: stray\n"), "'Warning: stray'"),
+    (garble("@end\n", ""), "no end mark"),
+    (garble("0.070794    0.138086", "0.070794    0.148086"), "not the 0.138086 ns"),
+    (garble("Endpoint: y (output port)", "Endpoint: y (register)"), "is not an Endpoint line"),
+    ("", "no end mark"),
+    ("@end\n", "holds no path"),
+])
+def test_garbled_report_fails(text, message):
+    with pytest.raises(PathError, match=message):
+        timed.read_report(text)
+
+
+def path_of(end, arrival):
+    return TimedPath(start="a", start_edge="rise", start_slew=0.1, start_net="a", end=end, end_edge="rise",
+                     arrival=arrival, stages=[])
+
+
+@pytest.mark.parametrize("arrivals, kept", [((0.3, 0.5, 0.4), ["b", "c"]), ((0.5, 0.3, 0.4), ["a", "c"]),
+                                            ((0.4, 0.4, 0.5), ["c", "a"])])
+def test_longest_keeps_the_largest_arrivals(arrivals, kept):
+    found = [path_of(end, arrival) for end, arrival in zip("abc", arrivals)]
+    assert [path.end for path in timed.longest(found, 2)] == kept
+
+
+def test_too_few_paths_fail():
+    with pytest.raises(PathError, match="fewer than the 4"):
+        timed.longest([path_of(end, 0.1) for end in "abc"], 4)
+
+
+# ----------------------------------------------------------------------
+# Verdict
+# ----------------------------------------------------------------------
+# The error is OpenSTA's arrival less the simulated delay, over the
+# simulated delay.
+
+@pytest.mark.parametrize("arrival, passed", [(1.105, False), (0.895, False), (1.095, True), (0.905, True)])
+def test_limit_holds_either_way(arrival, passed):
+    result = timed.judge(path_of("y", arrival), 1.0)
+    assert result.error == pytest.approx(arrival - 1.0)
+    assert result.passed is passed
+
+
+def test_limit_is_ten_percent():
+    assert LIMIT == 0.10
+
+
+def test_simulated_delay_must_be_positive():
+    with pytest.raises(PathError, match="not positive"):
+        timed.judge(path_of("y", 0.2), 0.0)
+
+
+@pytest.mark.parametrize("errors, index", [((0.02, -0.07, 0.05), 1), ((-0.07, 0.02, 0.08), 2),
+                                           ((0.08, -0.07, 0.02), 0), ((0.05, -0.05, 0.01), 0)])
+def test_worst_is_the_largest_error_magnitude(errors, index):
+    results = [timed.judge(path_of(end, 1.0 + error), 1.0) for end, error in zip("abc", errors)]
+    assert timed.worst(results) is results[index]
+
+
+def test_no_result_has_no_worst():
+    with pytest.raises(PathError, match="no path"):
+        timed.worst([])
+
+
+# ----------------------------------------------------------------------
+# Arcs and side states
+# ----------------------------------------------------------------------
+
+def test_stages_take_their_arcs_and_states(library):
+    first, second = (timed.resolve(path, library, record(library)) for path in timed.read_report(REPORT))
+    assert [(stage.arc, stage.side) for stage in first.stages] == \
+        [("default", {}), ("enable", {"A": 0}), ("default", {})]
+    assert (second.stages[1].arc, second.stages[1].side) == ("default", {"B": 1})
+
+
+def test_missing_sides_entry_fails(library):
+    _, second = timed.read_report(REPORT)
+    with pytest.raises(PathError, match="no entry for sg13g2_nand2_1 A -> Y"):
+        timed.resolve(second, library, record(library, leave={("sg13g2_nand2_1", "A")}))
+
+
+def test_delay_of_no_arc_fails(library):
+    _, second = timed.read_report(REPORT)
+    second.stages[1].delay += 0.001
+    with pytest.raises(PathError, match="not the largest arc's lookup"):
+        timed.resolve(second, library, record(library))
+
+
+def xnor_stage(library, winner, when=""):
+    """xnor2_1 B rising and Y falling, with the sides record holding one winner."""
+    model = library["sg13g2_xnor2_1"]
+    timing = next(t for t in model.timings if t.related == "B" and t.when == when)
+    stage = Stage(instance="u9", cell="sg13g2_xnor2_1", input="B", output="Y", input_edge="rise",
+                  output_edge="fall", input_slew=0.1, slew=0.05, load=0.005, fanout=1, delay=0.1, arrival=0.1,
+                  net="n9")
+    rows = timing.tables["cell_fall"][2]
+    sides = {"sg13g2_xnor2_1": [{"pin": "Y", "related_pin": "B", "timing_type": "combinational", "when": when,
+                                 "winners": {"cell_fall": [[winner] * len(row) for row in rows]}}]}
+    return model, stage, timing, sides
+
+
+def test_winner_of_the_other_edge_gives_the_state_the_edges_fix(library):
+    model, stage, timing, sides = xnor_stage(library, "A, B fall")
+    side, how = timed.side_state(model, stage, timing, "cell_fall", sides)
+    assert side == {"A": 0}
+    assert "of the other input edge" in how
+
+
+def test_winner_of_the_path_edge_is_held(library):
+    """0.1 ns lies nearest the sample grid's 0.0966 ns [4], and 5 fF nearest its 5.2 fF [3]."""
+    model, stage, timing, sides = xnor_stage(library, "!A, B rise")
+    assert timed.side_state(model, stage, timing, "cell_fall", sides) == ({"A": 0}, "sides cell_fall[4][3]")
+
+
+@pytest.mark.parametrize("winner, message", [("A, B rise", "does not give the path's edges"),
+                                             ("A B rise", "is not 'state, pin edge'"),
+                                             ("C, B rise", "does not fit")])
+def test_winner_that_does_not_fit_fails(library, winner, message):
+    model, stage, timing, sides = xnor_stage(library, winner)
+    with pytest.raises(PathError, match=message):
+        timed.side_state(model, stage, timing, "cell_fall", sides)
+
+
+def test_when_arc_takes_its_condition(library):
+    model, stage, timing, sides = xnor_stage(library, "unused", when="!A")
+    assert timed.side_state(model, stage, timing, "cell_fall", {}) == ({"A": 0}, "its condition")
+
+
+def test_nearest_entry_takes_the_lower_point_on_a_tie():
+    assert [timed.nearest((0.1, 0.2, 0.4), value) for value in (0.05, 0.149, 0.15, 0.151, 0.9)] == [0, 0, 0, 1, 2]
+
+
+# ----------------------------------------------------------------------
+# Netlist, constraints and levels
+# ----------------------------------------------------------------------
+
+def test_netlist_gives_ports_and_pins():
+    netlist = timed.read_netlist(BUS)
+    assert netlist.ports == {"en": "input", "a": "input", "b": "input", "y": "output", "spare": "output"}
+    assert netlist.instances["u2"] == ("sg13g2_ebufn_2", {"A": "a", "TE_B": "enable", "Z": "bus"})
+    assert netlist.on("bus") == [("u2", "Z"), ("u3", "Z"), ("u4", "A")]
+
+
+@pytest.mark.parametrize("old, new, message", [("endmodule", "", "endmodule"),
+                                               ("wire   enable, bus;", "assign bus = a;", "cannot read"),
+                                               (".Y(spare)", ".Y(spare + 1)", "instance u5"),
+                                               ("module sample", "module other", "not sample")])
+def test_garbled_netlist_fails(tmp_path, old, new, message):
+    source = BUS.read_text()
+    assert old in source
+    path = tmp_path / "garbled.v"
+    path.write_text(source.replace(old, new))
+    with pytest.raises(PathError, match=message):
+        timed.read_netlist(path)
+
+
+def test_sdc_gives_slew_and_load(tmp_path):
+    assert timed.read_sdc() == (0.1, 0.005)
+    path = tmp_path / "other.sdc"
+    path.write_text("set_input_transition 0.1 [all_inputs]\nset_load 0.005 [all_outputs]\nset_max_delay 1\n")
+    with pytest.raises(PathError, match="cannot read"):
+        timed.read_sdc(path)
+    path.write_text("set_input_transition 0.1 [all_inputs]\n")
+    with pytest.raises(PathError, match="needs both"):
+        timed.read_sdc(path)
+
+
+@pytest.mark.parametrize("share, failed", [(0.0199, False), (0.0201, True)])
+def test_net_must_reach_its_rail(share, failed):
+    path = timed.read_report(REPORT)[1]
+    values = {f"{moment}_{index}": level for index, (first, last) in enumerate([(1.2, 0), (0, 1.2), (1.2, 0)])
+              for moment, level in (("first", first), ("last", last))}
+    values["last_1"] = 1.2 * (1 - share)
+    point = timed.level_check(path, 1.2)(PointResult(name="path", values=values))
+    assert bool(point.failures) is failed
+
+
+# ----------------------------------------------------------------------
+# Runs
+# ----------------------------------------------------------------------
+
+# Prints what ngspice prints for the path deck, with its delay measure failed
+STUB = """\
+import re, sys
+deck = open(sys.argv[-1]).read()
+print("@point path")
+print("@span 1e-09")
+print("@plot tran1")
+print("@reached 1e-15")
+for name in re.findall(r"^meas tran (path_\\w+)", deck, re.M):
+    if name == "path_delay":
+        print("Error: measure  path_delay  trig(TARG) : out of interval")
+        print(" meas tran path_delay trig v(p0) val=0.6 rise=1 targ v(p3) val=0.6 rise=1 failed!")
+    else:
+        print(f"{name} = 1.2e-10")
+print("@done path")
+"""
+
+
+@pytest.fixture
+def sides_file(tmp_path, library):
+    path = tmp_path / "sides.json"
+    path.write_text(json.dumps(record(library)))
+    return path
+
+
+def test_failed_measure_fails(tmp_path, sides_file):
+    stub = tmp_path / "stub-ngspice"
+    stub.write_text(f"#!{sys.executable}\n" + STUB)
+    stub.chmod(0o755)
+    with pytest.raises(PathError, match="path_delay: measure failed"):
+        timed.paths(SAMPLE, sides_file, BUS, CORNER, tmp_path / "run", count=1, workers=1, simulator=str(stub))
+
+
+def test_missing_simulator_fails(tmp_path, sides_file):
+    with pytest.raises(PathError, match="nospice: not found"):
+        timed.paths(SAMPLE, sides_file, BUS, CORNER, tmp_path / "run", count=1, workers=1, simulator="nospice")
+
+
+def test_enable_path_within_the_limit(tmp_path, sides_file):
+    """One real run: the bus path, through an enable arc with the other driver off."""
+    result = timed.paths(SAMPLE, sides_file, BUS, load().corner(CORNER), tmp_path / "run", count=1, workers=1)
+    judged, = result.paths
+    assert [stage.arc for stage in judged.path.stages] == ["default", "enable", "default"]
+    deck = next((tmp_path / "run" / "runs").glob("worker-*/*.sp")).read_text()
+    assert "XD" in deck and "SHOLD1" in deck
+    assert abs(judged.error) <= LIMIT, f"error {100 * judged.error:+.2f} %"
+    assert len(judged.arrivals) == 3 and judged.arrivals[-1] == pytest.approx(judged.spice, abs=1e-6)
