@@ -497,18 +497,63 @@ def _lookup(table, slew, load):
     return value, max(abs(m - value) for m in moved) + DIGIT + PRECISION
 
 
-# OpenSTA times every arc of a pin pair, default and when alike, and a
-# path takes the largest delay. The arc is found again by looking up each
-# table at the printed slew and load. The tolerance covers the rounding of
-# all three printed figures.
+# ----------------------------------------------------------------------
+# Default arcs beside when arcs
+# ----------------------------------------------------------------------
+# A default arc holds the slowest of all side states, and a non-unate one
+# the slower input edge as well, so it times a path through an edge that
+# its state cannot give. Where the when arcs of a pin pair cover every
+# sensitising side state, they time each state exactly and the default
+# adds only that pessimism. OpenSTA then runs with
+# sta_cond_default_arcs_enabled 0, which drops such default arcs. Where any
+# pair of a used cell leaves a state without a when arc, dropping them
+# would be optimistic (design review, R6), so they stay.
 
-def worst_arc(model, stage):
+def uncovered_pairs(library, cells):
+    """Pin pairs of the used cells whose when arcs leave a sensitising side state without an arc."""
+    found = []
+    for name in sorted(cells):
+        if name not in library:
+            raise PathError(f"cell {name} of the netlist is not in the library")
+        model = library[name]
+        pairs = {}
+        for timing in model.timings:
+            if timing.kind == COMBINATIONAL:
+                pairs.setdefault((timing.output, timing.related), []).append(timing)
+        for (output, related), timings in sorted(pairs.items()):
+            conditions = [Expression(t.when) for t in timings if t.when]
+            if not conditions:
+                continue
+            function = model.functions[output]
+            others = [pin for pin in model.inputs if pin != related]
+            for side in assignments(others):
+                if function({**side, related: 0}) == function({**side, related: 1}):
+                    continue
+                if not any(condition({**side, related: 0}) for condition in conditions):
+                    found.append((name, output, related, _literal(side)))
+    return found
+
+
+def default_arcs_used(timings, default_arcs):
+    """The arcs OpenSTA times for one pin pair."""
+    if default_arcs or not any(t.when for t in timings):
+        return list(timings)
+    return [t for t in timings if t.when or t.kind != COMBINATIONAL]
+
+
+# OpenSTA times every arc of a pin pair that is enabled, and a path takes
+# the largest delay. The arc is found again by looking up each table at
+# the printed slew and load. The tolerance covers the rounding of all
+# three printed figures.
+
+def worst_arc(model, stage, default_arcs=True):
     """The arc whose delay OpenSTA reported: the largest of the stage's arcs, matched to the figure."""
     where = f"{stage.instance} ({stage.cell}) {stage.input} -> {stage.output}"
     table = "cell_rise" if stage.output_edge == "rise" else "cell_fall"
     candidates = []
-    for timing in model.timings:
-        if timing.output != stage.output or timing.related != stage.input or not _admits(timing, stage):
+    pair = [t for t in model.timings if t.output == stage.output and t.related == stage.input]
+    for timing in default_arcs_used(pair, default_arcs):
+        if not _admits(timing, stage):
             continue
         if table not in timing.tables:
             raise PathError(f"{where}: {timing.kind} arc {timing.when or 'default'} has no {table}")
@@ -587,7 +632,7 @@ def side_state(model, stage, timing, table, sides):
     return fitting[0], how + f" gives {winners[i][j]!r}, of the other input edge; the path's edges fix the state"
 
 
-def resolve(path, library, sides):
+def resolve(path, library, sides, default_arcs=True):
     """Fill in each stage's worst arc and side state."""
     for stage in path.stages:
         if stage.cell not in library:
@@ -595,7 +640,7 @@ def resolve(path, library, sides):
         model = library[stage.cell]
         if stage.output not in model.functions or stage.input not in model.inputs:
             raise PathError(f"{stage.instance}: {stage.cell} has no arc {stage.input} -> {stage.output}")
-        timing, table = worst_arc(model, stage)
+        timing, table = worst_arc(model, stage, default_arcs)
         stage.kind = timing.kind
         stage.arc = f"when {timing.when}" if timing.when else ("enable" if timing.kind == ENABLE else "default")
         stage.side, stage.how = side_state(model, stage, timing, table, sides)
@@ -789,8 +834,9 @@ class PathsResult:
     worst:    PathResult
     missed:   list
     wall:     float             # s, the whole check
-    cpu:      float             # s, ngspice
-    report:   Path
+    cpu:       float            # s, ngspice
+    report:    Path
+    uncovered: list = field(default_factory=list)    # pin pairs that keep default arcs on
 
 
 def judge(path, spice, arrivals=()):
@@ -827,8 +873,10 @@ def paths(liberty_path, sides_path, netlist_path, corner, folder, count=COUNT, w
     if receiver is None:
         receiver = config.load().capacitance.load
 
+    uncovered = uncovered_pairs(library, {cell for cell, _ in netlist.instances.values()})
+    default_arcs = bool(uncovered)
     variables = dict(liberty=Path(liberty_path).resolve(), netlist=Path(netlist_path).resolve(), top=TOP,
-                     sdc=SDC, count=REPORTED)
+                     sdc=SDC, count=REPORTED, default_arcs=int(default_arcs))
     try:
         report_text = sta.run(SCRIPT, variables, folder)
     except sta.StaError as error:
@@ -841,7 +889,7 @@ def paths(liberty_path, sides_path, netlist_path, corner, folder, count=COUNT, w
     for number, path in enumerate(chosen, 1):
         if path.start_slew != input_slew:
             raise PathError(f"path {path.label()}: start slew {path.start_slew} ns, not the sdc's {input_slew} ns")
-        resolve(path, library, sides)
+        resolve(path, library, sides, default_arcs)
         parts = circuit(path, library, netlist, output_load)
 
         def render(only=None, fallback=False, path=path, parts=parts):
@@ -865,7 +913,7 @@ def paths(liberty_path, sides_path, netlist_path, corner, folder, count=COUNT, w
         results.append(judge(path, values["delay"] * 1e9, arrivals))
     return PathsResult(corner=corner.name, run=run, paths=results, worst=worst(results),
                        missed=[r for r in results if not r.passed], wall=time.monotonic() - begun,
-                       cpu=sum(result.cpu for result in found), report=report)
+                       cpu=sum(result.cpu for result in found), report=report, uncovered=uncovered)
 
 
 # ----------------------------------------------------------------------
@@ -875,6 +923,12 @@ def paths(liberty_path, sides_path, netlist_path, corner, folder, count=COUNT, w
 def lines(result):
     """Every path with its stages, both delays and the error, then the worst."""
     out = ["slews, delays and arrivals in ns, loads in pF; error (OpenSTA - SPICE) / SPICE"]
+    if result.uncovered:
+        shown = ", ".join(f"{cell} {related}>{output} {side}" for cell, output, related, side in result.uncovered)
+        out.append(f"default arcs enabled in OpenSTA: when arcs leave side states without an arc ({shown})")
+    else:
+        out.append("default arcs disabled in OpenSTA (sta_cond_default_arcs_enabled 0): the when arcs of every "
+                   "used pin pair cover all its side states")
     for number, judged in enumerate(result.paths, 1):
         path = judged.path
         out.append(f"path {number}: {path.label()}, {len(path.stages)} stages")

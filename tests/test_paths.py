@@ -3,6 +3,7 @@
 # Timed paths against OpenSTA, with one real run
 # ----------------------------------------------------------------------
 
+import dataclasses
 import json
 import sys
 
@@ -249,6 +250,58 @@ def test_winner_that_does_not_fit_fails(library, winner, message):
 def test_when_arc_takes_its_condition(library):
     model, stage, timing, sides = xnor_stage(library, "unused", when="!A")
     assert timed.side_state(model, stage, timing, "cell_fall", {}) == ({"A": 0}, "its condition")
+
+
+# ----------------------------------------------------------------------
+# Default arcs beside when arcs
+# ----------------------------------------------------------------------
+
+def test_when_arcs_of_the_ci_cells_cover_every_state(library):
+    assert timed.uncovered_pairs(library, set(library)) == []
+
+
+def test_a_state_without_a_when_arc_keeps_default_arcs(library):
+    model = library["sg13g2_xnor2_1"]
+    timings = [t for t in model.timings if not (t.related == "B" and t.when == "!A")]
+    short = {"sg13g2_xnor2_1": dataclasses.replace(model, timings=timings)}
+    assert timed.uncovered_pairs(short, {"sg13g2_xnor2_1"}) == [("sg13g2_xnor2_1", "Y", "B", "!A")]
+
+
+def test_unknown_cell_fails(library):
+    with pytest.raises(PathError, match="nokit_inv"):
+        timed.uncovered_pairs(library, {"nokit_inv"})
+
+
+def stage_at(library, delay_of):
+    """xnor2_1 B rising and Y falling, OpenSTA's delay taken from one arc's lookup."""
+    model = library["sg13g2_xnor2_1"]
+    stage = Stage(instance="u9", cell="sg13g2_xnor2_1", input="B", output="Y", input_edge="rise",
+                  output_edge="fall", input_slew=0.1, slew=0.05, load=0.005, fanout=1, delay=0.0, arrival=0.1,
+                  net="n9")
+    timing = next(t for t in model.timings if t.related == "B" and t.when == delay_of)
+    stage.delay = timed._lookup(timing.tables["cell_fall"], stage.input_slew, stage.load)[0]
+    return model, stage
+
+
+def test_default_arcs_off_take_the_when_arc_of_the_path_edge(library):
+    model, stage = stage_at(library, "!A")
+    timing, table = timed.worst_arc(model, stage, default_arcs=False)
+    assert (timing.when, table) == ("!A", "cell_fall")
+
+
+def test_default_arcs_on_take_the_slower_default(library):
+    model, stage = stage_at(library, "")
+    timing, _ = timed.worst_arc(model, stage, default_arcs=True)
+    assert timing.when == ""
+    # the default holds the slower input edge, so it lies above the when arc of the path's edge
+    _, when_stage = stage_at(library, "!A")
+    assert stage.delay > when_stage.delay
+
+
+def test_default_arcs_off_refuse_a_default_figure(library):
+    model, stage = stage_at(library, "")
+    with pytest.raises(PathError, match="not the largest arc's lookup"):
+        timed.worst_arc(model, stage, default_arcs=False)
 
 
 def test_nearest_entry_takes_the_lower_point_on_a_tie():
