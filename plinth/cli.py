@@ -161,9 +161,8 @@ def command_plots(arguments):
 
 def command_paths(arguments):
     from pathlib import Path
-    from .map import MapError, map_design
-    from .paths import CORNERS, PathError, lines, paths
-    from .sheet import RUNS, liberty_path, run_name
+    from .paths import CORNERS, PathError, lines, paths, summary
+    from .sheet import RUNS, SHEETS, liberty_path, run_name
     corners = arguments.corner or list(CORNERS)
     given = [arguments.liberty, arguments.sides, arguments.netlist]
     if any(given) and len(corners) != 1:
@@ -171,26 +170,30 @@ def command_paths(arguments):
         return 2
     library = config.load()
     run = run_name("paths")
-    failed = []
+    failed, record = [], {"run": run, "corners": {}}
     for name in corners:
         corner = library.corner(name)
         folder = RUNS / run / name
         liberty = Path(arguments.liberty) if arguments.liberty else liberty_path(corner)
         sides = Path(arguments.sides) if arguments.sides else liberty.with_suffix(".sides.json")
+        netlist = Path(arguments.netlist) if arguments.netlist else SHEETS / name / "map" / "sample.v"
         print(f"plinth paths: {name}, run {run}, the {arguments.count} longest paths, one an endpoint", flush=True)
         try:
-            netlist = Path(arguments.netlist) if arguments.netlist else map_design(liberty, folder / "map").netlist
             result = paths(liberty, sides, netlist, corner, folder, arguments.count, arguments.jobs, run)
-        except (MapError, PathError) as error:
+        except PathError as error:
             print(f"plinth paths: {name}: {error}", file=sys.stderr)
+            record["corners"][name] = {"error": str(error)}
             failed.append(name)
             continue
         for line in lines(result):
             print(line)
         print(f"plinth paths: {name}: {len(result.missed)} of {len(result.paths)} paths miss the limit; "
               f"{result.wall:.1f} s wall, {result.cpu:.1f} s ngspice CPU; report {result.report}", flush=True)
+        record["corners"][name] = summary(result)
         if result.missed:
             failed.append(name)
+    if not any(given):
+        (SHEETS / "paths.json").write_text(json.dumps(record, indent=1) + "\n")
     print(f"plinth paths: {'failed at ' + ', '.join(failed) if failed else 'every path within the limit'}")
     return 1 if failed else 0
 
@@ -265,7 +268,8 @@ def main(argv=None):
                        "and slow_1p08V_125C)")
     timed.add_argument("--liberty", default=None, help="written Liberty (default build/sheets/CORNER)")
     timed.add_argument("--sides", default=None, help="sides record (default beside the Liberty)")
-    timed.add_argument("--netlist", default=None, help="mapped netlist (default: map designs/sample.v afresh)")
+    timed.add_argument("--netlist", default=None, help="mapped netlist (default: the sheet run's, in "
+                       "build/sheets/CORNER/map)")
     timed.add_argument("--count", type=int, default=5, help="longest paths, one an endpoint (default 5)")
     timed.add_argument("--jobs", type=int, default=None, help="worker count (default: one per core)")
     timed.set_defaults(handler=command_paths)

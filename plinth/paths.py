@@ -920,6 +920,15 @@ def paths(liberty_path, sides_path, netlist_path, corner, folder, count=COUNT, w
 # Printout
 # ----------------------------------------------------------------------
 
+def summary(result):
+    """Figures of one corner's check, for the run report."""
+    return {"run": result.run, "default_arcs": bool(result.uncovered), "limit_pct": 100 * LIMIT,
+            "paths": [{"path": judged.path.label(), "stages": len(judged.path.stages),
+                       "opensta_ns": judged.path.arrival, "spice_ns": judged.spice,
+                       "error_pct": 100 * judged.error, "passed": judged.passed} for judged in result.paths],
+            "worst": result.paths.index(result.worst), "wall_s": result.wall, "cpu_s": result.cpu}
+
+
 def lines(result):
     """Every path with its stages, both delays and the error, then the worst."""
     out = ["slews, delays and arrivals in ns, loads in pF; error (OpenSTA - SPICE) / SPICE"]
