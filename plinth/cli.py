@@ -50,6 +50,33 @@ def command_recheck(arguments):
     return 1 if missed else 0
 
 
+def command_playback(arguments):
+    from .playback import PlaybackError, lines, playback, worst
+    from .sheet import RUNS, SHEETS, corner_template, run_name
+    library = config.load()
+    corner = library.corner(arguments.corner)
+    cells = library.set("ci")["cells"]
+    run = run_name("playback")
+    try:
+        found = playback(SHEETS / corner.name, corner, corner_template(library, corner, {}), cells, run,
+                         RUNS / run, arguments.jobs)
+    except PlaybackError as error:
+        print(f"plinth playback: {error}", file=sys.stderr)
+        return 1
+    for line in lines(found):
+        print(line)
+    played = [r for r in found if r.ok is not None]
+    missed = [r for r in played if not r.ok]
+    print(f"plinth playback: run {run}, {len(played)} delays played, {len(missed)} missed or failed, "
+          f"{len(found) - len(played)} not played")
+    largest = worst(found)
+    if largest:
+        print(f"plinth playback: worst {largest.cell} {largest.path} {largest.transition}: model "
+              f"{largest.model * 1e3:.2f} ps, SPICE {largest.spice * 1e3:.2f} ps, error {largest.error * 1e3:+.2f} ps "
+              f"of {largest.bound * 1e3:.2f} ps allowed")
+    return 1 if missed or not played else 0
+
+
 def command_refine(arguments):
     from .characterise.refine import RefineError, figure, refine, refine_again, report
     try:
@@ -194,6 +221,12 @@ def main(argv=None):
     recheck.add_argument("--report", default="build/signoff/sg13g2/report.json", help="signoff's report.json")
     recheck.add_argument("--jobs", type=int, default=None, help="worker count (default: one per core)")
     recheck.set_defaults(handler=command_recheck)
+
+    playback = commands.add_parser("playback", help="play the Verilog models back beside the cell netlists")
+    playback.add_argument("--corner", default="typ_1p20V_25C", help="corner folder of build/sheets "
+                                                                     "(default typ_1p20V_25C)")
+    playback.add_argument("--jobs", type=int, default=None, help="worker count (default: one per core)")
+    playback.set_defaults(handler=command_playback)
 
     gate = commands.add_parser("gate", help="print signoff/pending and fail on accuracy rows")
     gate.set_defaults(handler=command_gate)
