@@ -26,10 +26,12 @@ setup: $(BIN)/plinth
 sheet: setup
 	$(BIN)/plinth sheet --jobs $(JOBS)
 
-# ---- tests: unit tests, characterisation, sign-off
+# ---- tests: unit tests, characterisation, own checks, sign-off
 test: setup
 	$(BIN)/python -m pytest -q tests
 	$(BIN)/plinth sheet --jobs $(JOBS)
+	$(BIN)/plinth playback --jobs $(JOBS)
+	$(BIN)/plinth paths --jobs $(JOBS)
 	signoff run signoff/sg13g2.toml
 
 clean:

@@ -74,6 +74,13 @@ def command_playback(arguments):
         print(f"plinth playback: worst {largest.cell} {largest.path} {largest.transition}: model "
               f"{largest.model * 1e3:.2f} ps, SPICE {largest.spice * 1e3:.2f} ps, error {largest.error * 1e3:+.2f} ps "
               f"of {largest.bound * 1e3:.2f} ps allowed")
+    record = {"run": run, "corner": corner.name, "played": len(played), "missed": len(missed),
+              "not_played": len(found) - len(played),
+              "worst": None if largest is None else {
+                  "cell": largest.cell, "path": largest.path, "transition": largest.transition,
+                  "model_ps": largest.model * 1e3, "spice_ps": largest.spice * 1e3,
+                  "error_ps": largest.error * 1e3, "bound_ps": largest.bound * 1e3}}
+    (SHEETS / "playback.json").write_text(json.dumps(record, indent=1) + "\n")
     return 1 if missed or not played else 0
 
 
@@ -161,7 +168,8 @@ def command_report(arguments):
                          config.ROOT / "build" / "signoff" / "sg13g2" / "report.json",
                          arguments.wall_seconds, arguments.cores, library=config.load(),
                          before=config.ROOT / arguments.before if arguments.before else None,
-                         pictures=(config.ROOT / arguments.out).parent)
+                         pictures=(config.ROOT / arguments.out).parent,
+                         datasheet=config.ROOT / "build" / "sheets")
     except ReportError as error:
         print(f"plinth report: {error}", file=sys.stderr)
         return 1

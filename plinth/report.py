@@ -99,7 +99,7 @@ def median_figure(signoff, corner):
     return figures[key]
 
 
-def ci_report(run_path, signoff_path, wall_seconds, cores, library=None, before=None, pictures=None):
+def ci_report(run_path, signoff_path, wall_seconds, cores, library=None, before=None, pictures=None, datasheet=None):
     summary = _load(run_path, "run summary")
     signoff = _load(signoff_path, "signoff report")
     if "verdict" not in signoff or "checks" not in signoff:
@@ -146,8 +146,11 @@ def ci_report(run_path, signoff_path, wall_seconds, cores, library=None, before=
         lines += comparison(summary, before)
     if library is not None:
         lines += projection(summary, library, wall_seconds, cores)
+    number = 3 + (before is not None) + (library is not None)
+    if datasheet is not None:
+        lines += datasheet_section(number, summary, Path(datasheet))
+        number += 1
     if pictures is not None:
-        number = 3 + (before is not None) + (library is not None)
         shipped = [c for c, entry in summary["corners"].items() if entry["shipped"] and entry["liberty"]]
         liberties = {c: config.ROOT / summary["corners"][c]["liberty"] for c in shipped}
         try:
@@ -156,6 +159,51 @@ def ci_report(run_path, signoff_path, wall_seconds, cores, library=None, before=
         except HistogramError as error:
             raise ReportError(f"histograms: {error}")
     return "\n".join(lines)
+
+
+# ----------------------------------------------------------------------
+# Datasheet set
+# ----------------------------------------------------------------------
+
+def datasheet_section(number, summary, folder):
+    """Mapped design, plots, playback and timed paths of the run."""
+    playback = _load(folder / "playback.json", "playback record")
+    timed = _load(folder / "paths.json", "timed paths record")
+    lines = [f"## {number}. Datasheet set", "",
+             "Each corner's folder holds the Verilog models, the sample design mapped by Yosys and the table "
+             "plots given in the table below.", "",
+             "| Corner | Verilog models | Mapped cells | Three-state bus | Plots |",
+             "|--------|----------------|--------------|-----------------|-------|"]
+    for corner, entry in summary["corners"].items():
+        mapped, plots = entry.get("map"), entry.get("plots")
+        if mapped is None or plots is None:
+            raise ReportError(f"run summary of {corner} has no map or plots entry")
+        cells = "failed" if mapped["error"] else str(sum(mapped["cells"].values()))
+        bus = "none" if mapped["error"] else ("three-state" if mapped["three_state"] else "logic")
+        count = "failed" if plots["error"] else str(plots["count"])
+        lines.append(f"| {corner} | {len(entry['verilog'])} | {cells} | {bus} | {count} |")
+
+    worst = playback.get("worst")
+    lines += ["", f"Playback run {playback['run']} played {playback['played']} specify delays of the models at "
+              f"{playback['corner']} beside the transistor netlists, of which {playback['missed']} missed "
+              f"5 % or 2 ps. {playback['not_played']} delays that no input edge can cause were not played."]
+    if worst:
+        lines.append(f"The largest error against its bound was {worst['cell']} {worst['path']} "
+                     f"{worst['transition']}, model {worst['model_ps']:.2f} ps against SPICE "
+                     f"{worst['spice_ps']:.2f} ps ({worst['error_ps']:+.2f} ps of {worst['bound_ps']:.2f} ps).")
+    lines += ["", f"Timed paths run {timed['run']} simulated the five longest paths of the mapped design whole and "
+              "set them against OpenSTA's arrival. The table below gives each corner's worst path.", "",
+              "| Corner | Paths | Worst path | OpenSTA (ns) | SPICE (ns) | Error (%) | Default arcs |",
+              "|--------|-------|------------|--------------|------------|-----------|--------------|"]
+    for corner, entry in timed["corners"].items():
+        if "error" in entry:
+            lines.append(f"| {corner} | failed | {entry['error']} | | | | |")
+            continue
+        path = entry["paths"][entry["worst"]]
+        lines.append(f"| {corner} | {len(entry['paths'])} | {path['path']} | {path['opensta_ns']:.6f} | "
+                     f"{path['spice_ns']:.6f} | {path['error_pct']:+.2f} | "
+                     f"{'on' if entry['default_arcs'] else 'off'} |")
+    return lines + [""]
 
 
 # ----------------------------------------------------------------------
@@ -215,7 +263,6 @@ def comparison(summary, before):
 
 PLAN    = "ci-plan"
 UNBUILT = (("inversion sweep for the generated corners", 2.0),
-           ("maps, SDF, specify playback, timed paths", 3.0),
            ("signoff, two more configurations", 4.0))
 LIMIT   = 50.0      # minutes; past this the closing note says where the time goes
 

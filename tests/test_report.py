@@ -118,7 +118,8 @@ def test_projection_by_hand(tmp_path):
     assert "| characterisation, 4 corners | 5.1 |" in text
     # 650 s of the run less 50 s of characterisation
     assert "| set-up, unit tests, signoff of this run | 10.0 | measured |" in text
-    assert "| total | 24.1 | |" in text and "within the 50 minutes" in text
+    # with 2 and 4 minutes of budget for the inversion sweep and two more signoff runs
+    assert "| total | 21.1 | |" in text and "within the 50 minutes" in text
 
 
 def test_projection_past_the_plan_limit_says_so(tmp_path):
@@ -131,3 +132,55 @@ def test_projection_without_a_rate_for_a_corner_fails(tmp_path):
     library = plan_library({"slow_1p08V_125C": 0.3})
     with pytest.raises(ReportError, match="no measured rate for fast_1p65V_m40C"):
         ci_report(*files(tmp_path), wall_seconds=650, cores=2, library=library)
+
+
+# ----------------------------------------------------------------------
+# Datasheet set
+# ----------------------------------------------------------------------
+
+MAPPED   = {"netlist": "build/sheets/typ_1p20V_25C/map/sample.v", "cells": {"sg13g2_inv_1": 3, "sg13g2_nand2_1": 4},
+            "three_state": False, "area": 30.0, "error": None}
+PLAYBACK = {"run": "case-playback", "corner": "typ_1p20V_25C", "played": 26, "missed": 0, "not_played": 2,
+            "worst": {"cell": "sg13g2_nand2_1", "path": "(A => Y)", "transition": "01", "model_ps": 195.0,
+                      "spice_ps": 195.48, "error_ps": -0.48, "bound_ps": 9.77}}
+TIMED    = {"run": "case-paths", "corners": {
+    "typ_1p20V_25C": {"default_arcs": False, "worst": 1, "paths": [
+        {"path": "a rise to y fall", "opensta_ns": 0.2, "spice_ns": 0.21, "error_pct": -4.76},
+        {"path": "b rise to y rise", "opensta_ns": 0.3, "spice_ns": 0.33, "error_pct": -9.09}]},
+    "slow_1p08V_125C": {"error": "no netlist"}}}
+
+
+def datasheet_files(tmp_path, playback=PLAYBACK, timed=TIMED):
+    run, report = files(tmp_path)
+    summary = json.loads(run.read_text())
+    summary["corners"]["typ_1p20V_25C"].update(map=MAPPED, plots={"count": 13, "folder": "x", "error": None},
+                                               verilog=["a.v", "b.v"])
+    run.write_text(json.dumps(summary))
+    for name, record in (("playback.json", playback), ("paths.json", timed)):
+        if record is not None:
+            (tmp_path / name).write_text(json.dumps(record))
+    return run, report
+
+
+def test_datasheet_section_gives_the_worst_figures_and_their_runs(tmp_path):
+    text = ci_report(*datasheet_files(tmp_path), wall_seconds=600, cores=2, datasheet=tmp_path)
+    assert "| typ_1p20V_25C | 2 | 7 | logic | 13 |" in text
+    assert "Playback run case-playback played 26" in text and "-0.48 ps of 9.77 ps" in text
+    assert "Timed paths run case-paths" in text
+    assert "| typ_1p20V_25C | 2 | b rise to y rise | 0.300000 | 0.330000 | -9.09 | off |" in text
+    assert "| slow_1p08V_125C | failed | no netlist |" in text
+
+
+@pytest.mark.parametrize("missing", ["playback", "timed"])
+def test_missing_check_record_fails(tmp_path, missing):
+    given = {"playback": PLAYBACK, "timed": TIMED, missing: None}
+    with pytest.raises(ReportError, match="no (playback|timed paths) record"):
+        ci_report(*datasheet_files(tmp_path, **given), wall_seconds=600, cores=2, datasheet=tmp_path)
+
+
+def test_corner_without_map_entry_fails(tmp_path):
+    run, report = files(tmp_path)
+    for name, record in (("playback.json", PLAYBACK), ("paths.json", TIMED)):
+        (tmp_path / name).write_text(json.dumps(record))
+    with pytest.raises(ReportError, match="no map or plots entry"):
+        ci_report(run, report, wall_seconds=600, cores=2, datasheet=tmp_path)
