@@ -35,7 +35,7 @@ The table below keeps the findings R1 to R13 of the plan's design review with th
      - high
      - ABC asserts on a library without a two-input NAND, so nothing maps.
      - nand2_1 is a support cell in every set.
-     - Pending row plinth:map. A probe in this project mapped a small design with ``abc -liberty`` on the written typ_1p20V_25C library: without nand2_1 ABC stopped on the giaNf.c assertion, with it the design mapped.
+     - tests/test_map.py (designs/sample.v maps to every CI cell with the sample library, and the same library without nand2_1 stops ABC on its assertion), and every sheet run, which maps the design to each written library and fails when a map fails.
    * - R4
      - high
      - Loading Z with the bare index value double-counts Z's own capacitance.
@@ -107,7 +107,7 @@ The second review of the plan raised the three cases below. Each held for the pl
    * - 2
      - A default arc names no side state, so timed paths and specify playback cannot set side inputs to the state that the arc's table assumes.
      - See section 3.
-     - The writer records the winning side state and input edge of every table entry in a .sides.json file beside each Liberty. Pending rows plinth:paths and plinth:verilog carry the rule that both read their side inputs from it.
+     - The writer records the winning side state and input edge of every table entry in a .sides.json file beside each Liberty. ``plinth playback`` and ``plinth paths`` set the side inputs of a default arc from it (tests/test_playback.py and tests/test_paths.py, with a missing entry and an entry of the wrong state failing). A non-unate default entry can come from the input edge that a path does not take, and the path then takes the one state that gives its edges.
    * - 3
      - A fallback CI sample without nand2_1 leaves a library that ABC cannot map, and saves about 10 % of the characterisation time.
      - The map probe of R3 above.

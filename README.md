@@ -8,8 +8,8 @@ Two commands do all set-up on a fresh machine. Each makes a Python 3.11 virtual 
 
 | Command      | What it does                                                                                   |
 |--------------|------------------------------------------------------------------------------------------------|
-| `make sheet` | characterises the default set (sheets/sg13g2.toml, set `ci`) at the six shipped corners into build/sheets |
-| `make test`  | runs the unit tests, characterises the default set and runs `signoff run signoff/sg13g2.toml`  |
+| `make sheet` | characterises the default set (sheets/sg13g2.toml, set `ci`) at the six shipped corners and writes each corner's datasheet set into build/sheets |
+| `make test`  | runs the unit tests, writes the default set's datasheets, plays the Verilog models back, checks the timed paths and runs `signoff run signoff/sg13g2.toml` |
 
 CI runs `.ci/run`. It calls `make test`, prints signoff/pending and writes the run report to build/reports/ci.md, with a histogram of the kit error per arc class for every corner beside it. It fails when signoff fails, and when a row of signoff/pending would excuse an accuracy check (signoff's reference and arcs, the generated-corner check, timed paths). The one exception is a row whose reason starts with 'tool:', which says that signoff itself is wrong there, and whose named stand-in check must pass. Two kinds of signoff item stand in such rows. signoff loads ebufn_2's Z with the whole index value, which already holds Z's own capacitance, and it judges an input's capacitance by the charge over the whole swing. Their stand-in, `plinth recheck`, simulates every failed item of these kinds again with the project's own decks, a Z item at the external load its table means and a capacitance item against the effective capacitance of section 4, and fails on a miss of 5 % or 2 ps, or of 5 %.
 
@@ -22,8 +22,9 @@ The project needs the tools in the table below on the machine. None of them is c
 | ngspice 45  | every simulation, with the kit's OSDI models                         |
 | ihp-sg13g2  | the kit under `$PDK_ROOT`: models, `.spiceinit`, cell netlists, shipped Liberty |
 | python3.11  | the package and its tests                                            |
-| OpenSTA     | `sta`, for the test of the three-state load axis                     |
-| Icarus 13   | `iverilog`, for the test that every Verilog model compiles           |
+| OpenSTA     | `sta`, for SDF, its read-back, the timed paths and the three-state load axis |
+| Icarus 13   | `iverilog`, which compiles the Verilog models for their playback in ngspice |
+| Yosys       | `yosys`, which maps the sample design to every written library     |
 | `signoff`   | the project's sign-off command                                       |
 
 `signoff` judges what the project builds and builds nothing itself. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that all that failed stands on signoff/pending, which lists every part of the specification not built or not met yet.
@@ -41,6 +42,8 @@ A run writes one folder per corner under build/sheets, as the table below shows.
 | report.md                              | cells written and left out, transients and CPU time of the run |
 | points/CELL.json                       | measured tables of every side state                            |
 | verilog/CELL.v                         | Verilog model with the cell's function and a specify block     |
+| map/sample.v                           | designs/sample.v mapped by Yosys to the corner's library       |
+| plots/CELL/ARC.png                     | delay and transition against load for each input slew, per arc |
 
 The repository holds one written library as a sample, samples/sg13g2_stdcell_typ_1p20V_25C.lib, the CI cells at typ_1p20V_25C as `make sheet` writes them. Signoff's rebuilt check compares it with the library of every CI run, and its figures must agree within 1 %. A change of method that moves the tables commits a new sample with it.
 
@@ -60,8 +63,16 @@ A transient's stop time and largest step come from a coarse scout or from the pr
 
 Grids are the shipped index vectors, refined by `plinth refine` at the fastest and the slowest shipped corner. Each round samples the midpoint and both quarter points of every interval that the round before touched, and inserts in each interval the sampled point where bilinear lookup misses worst, while the miss passes 1.25 % or 0.5 ps. The limits are counts, six rounds and 250 table points an output for the cells of the CI set (400 for the others). An output that still misses at a limit stands on signoff/pending while its miss lies within the whole bound of 5 % or 2 ps, and beyond it that arc is left out at the corner where it missed. The refined vectors are committed in sheets/sg13g2.toml, and reports/refine.md gives the run that made them. `plinth refine --again RUN` draws the verdict, grids and report again from a finished run's stored outputs without simulating. `plinth sweep` simulates one arc's rows at fine loads and reports their roughness and the lookup error along them. Its run of sg13g2_a221oi_1 C1 at fast_1p65V_m40C (Load sweep of sg13g2_a221oi_1 C1, section 2, run 20261221T002257Z-sweep, in reports/sweep-sg13g2_a221oi_1-C1.md) shows that the large miss of the earlier two-round grid there was the cell's own curve, smooth and passing through zero delay at slow inputs and light loads, which the refined grid now follows.
 
-A Verilog model (plinth/verilog.py) holds the cell's function as continuous assignments, with a `bufif0` primitive for the three-state sg13g2_ebufn_2, and a specify block under `timescale 1ns/1ps`. Each delay is the entry of the written table at 0.174 ns input slew and the third external load of the kit's shipped index_2 of that arc, both grid points of the committed grids, so no value is interpolated. A `when` arc becomes a path under `if` with the condition of its sdf_cond, and the default arc becomes the unconditional path. The path from TE_B to Z carries six delays in the order 01, 10, 0z, z1, 1z, z0. Its 0z and 1z delays are the disable arc's cell_rise and cell_fall, its z1 and z0 the enable arc's, and its 01 and 10 repeat the enable delays, because TE_B alone never takes Z from one level to the other. After writing, the run reads every specify block back and matches each path and delay to its entry in the written Liberty file. A missing, extra, repeated or unreadable path fails the run. The playback of the models in ngspice is not built yet.
+A Verilog model (plinth/verilog.py) holds the cell's function as continuous assignments, with a `bufif0` primitive for the three-state sg13g2_ebufn_2, and a specify block under `timescale 1ns/1ps`. Each delay is the entry of the written table at 0.174 ns input slew and the third external load of the kit's shipped index_2 of that arc, both grid points of the committed grids, so no value is interpolated. A `when` arc becomes a path under `if` with the condition of its sdf_cond, and the default arc becomes the unconditional path. The path from TE_B to Z carries six delays in the order 01, 10, 0z, z1, 1z, z0. Its 0z and 1z delays are the disable arc's cell_rise and cell_fall, its z1 and z0 the enable arc's, and its 01 and 10 repeat the enable delays, because TE_B alone never takes Z from one level to the other. After writing, the run reads every specify block back and matches each path and delay to its entry in the written Liberty file. A missing, extra, repeated or unreadable path fails the run.
 
-## 5. Liberty reader
+`plinth playback` runs each model of the CI cells at typ_1p20V_25C inside ngspice, through d_cosim and Icarus, beside the kit netlist of its cell. Both see the same input ramp at 0.174 ns, and the cell's output carries the external load of the specify delay. A conditional path is played with its condition's side state, the unconditional path with the state that the .sides.json record gives for that table entry, and the three-state paths with the enable and disable histories of the characterisation decks. Each model delay must agree with the transistor delay within 5 % or 2 ps. Icarus takes the smallest delay of all enabled paths from the input that changed, the unconditional one included. A default arc holds the slowest state, so it never undercuts the conditional path of the state played, and in the recorded state the two are equal. The 01 and 10 delays of TE_B to Z are not played, because TE_B alone never takes Z from one level to the other.
+
+## 5. Mapped design and timed paths
+
+Yosys maps designs/sample.v to every written library with `abc -liberty` (designs/map.tcl). The design compares and selects two 8-bit words and drives an internal bus from two three-state drivers with complementary enables. Its `tribuf` pass maps the bus to sg13g2_ebufn_2 where the library holds it. At corners where that cell is left out, the bus becomes logic through `tribuf -logic`, and the corner's report says so. ABC's delay target turns on its buffering, which places sg13g2_buf_8 on the wide select net. The map fails when Yosys fails, when its check reports any problem other than the bus's three-state drivers, when the netlist holds a cell that the library lacks, or when it leaves out a cell of the CI set that the library holds. Without sg13g2_nand2_1, ABC stops on an assertion and nothing maps, which a test keeps.
+
+`plinth paths` takes the five longest paths of the mapped design at typ_1p20V_25C and slow_1p08V_125C, one an endpoint, from OpenSTA with the input transition and output load of sta/sample.sdc. It simulates each path whole in ngspice (decks/path.sp) from the kit netlists of its cells, with every fanout cell of each path net present and each off-path input in the state of the arc that OpenSTA timed. The path delay from the start's 50 % crossing to the end's must lie within 10 % of OpenSTA's arrival. A default arc holds the slowest of all side states, and a non-unate one also the slower input edge, so OpenSTA times a path through an edge that its state cannot give. Where the `when` arcs of every pin pair of the used cells cover all side states, as on the CI cells, OpenSTA therefore runs with `sta_cond_default_arcs_enabled 0`, and each stage is timed by the `when` arc of its state. Where any pair leaves a state without a `when` arc, the default arcs stay on, because dropping them would time that state optimistically. Probe run 20261221T025621Z-paths kept the default arcs on with the libraries of sheet run 20261221T023731Z-ci. OpenSTA then timed the path from b[2] rising to parity falling at typ_1p20V_25C 11.56 % above its simulation, through the default B to Y arc of an xnor2_1, and every other path of both corners within 10 %.
+
+## 6. Liberty reader
 
 The shipped Liberty files are read with liberty-parser (PyPI). A Python process that only parses the shipped typ_1p20V_25C file of 1.7 MB took a median of 2.8 s of wall time over five runs (2.0 to 3.2 s), pinned to one core of the development machine while other simulations ran on the rest. A run reads one file per corner, so the reader is fast enough and no faster parser was written.
