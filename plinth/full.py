@@ -125,7 +125,7 @@ def full(workers=None):
     optional = set(library.set("full")["cells"]) - set(library.set("ci")["cells"])
     summary, failed = sheet("full", None, workers)
     if failed:
-        raise FullError("characterisation jobs failed; see the run summary")
+        raise FullError("characterisation, models, mapping or plots failed; see the run summary")
 
     report, verdict = run_signoff()
 
