@@ -145,6 +145,26 @@ def command_report(arguments):
     return 0
 
 
+def command_sdf(arguments):
+    from pathlib import Path
+    from .sdf import SDC, SdfError, SdfMismatch, sdf_corner
+    folder = Path(arguments.out) if arguments.out else Path(arguments.netlist).parent
+    try:
+        result = sdf_corner(arguments.liberty, arguments.netlist, folder, Path(arguments.sdc) if arguments.sdc else SDC)
+    except SdfMismatch as error:
+        for line in error.result.lines():
+            print(f"plinth sdf: {line}")
+        print(f"plinth sdf: {error}", file=sys.stderr)
+        return 1
+    except SdfError as error:
+        print(f"plinth sdf: {error}", file=sys.stderr)
+        return 1
+    for line in result.lines():
+        print(f"plinth sdf: {line}")
+    print(f"plinth sdf: {result.sdf} matched")
+    return 0
+
+
 def command_plan(arguments):
     from .characterise.plan import plan_cell
     from .liberty.reader import read_template
@@ -204,6 +224,13 @@ def main(argv=None):
     report.add_argument("--out", default="build/reports/ci.md")
     report.add_argument("--before", default=None, help="committed CI report to compare with")
     report.set_defaults(handler=command_report)
+
+    sdf = commands.add_parser("sdf", help="write the SDF of a mapped netlist with OpenSTA, read it back and match it")
+    sdf.add_argument("liberty", metavar="LIB", help="written Liberty file")
+    sdf.add_argument("netlist", metavar="NETLIST", help="netlist mapped to that library, one module")
+    sdf.add_argument("--out", metavar="DIR", default=None, help="folder of the SDF and logs (default: the netlist's)")
+    sdf.add_argument("--sdc", default=None, help="input transitions and loads (default sta/sample.sdc)")
+    sdf.set_defaults(handler=command_sdf)
 
     plan = commands.add_parser("plan", help="print the arc plan of one cell")
     plan.add_argument("cell")

@@ -1,0 +1,423 @@
+# ----------------------------------------------------------------------
+# test_sdf.py
+# SDF parse-back, matching and OpenSTA's read_sdf
+# ----------------------------------------------------------------------
+
+import re
+
+import pytest
+
+from plinth import sdf, sta
+from plinth.cli import main
+from plinth.config import ROOT
+from plinth.verilog import written_tables
+
+SAMPLE   = ROOT / "samples" / "sg13g2_stdcell_typ_1p20V_25C.lib"
+CASES    = ROOT / "tests" / "cases"
+INVERTER = CASES / "sdf_inverter.v"
+MIXED    = CASES / "sdf_mixed.v"
+GRID     = CASES / "sdf_grid.sdc"
+SLEWS    = CASES / "sdf_slews.sdc"
+
+# grid point of sdf_grid.sdc
+SLEW = 0.174
+LOAD = 0.039
+
+HEADER = '(DELAYFILE\n (SDFVERSION "3.0")\n (DESIGN "case")\n (DIVIDER /)\n (TIMESCALE 1ns)\n'
+
+
+def sdf_text(*entries, cell="sg13g2_xnor2_1", instance="compare", header=HEADER):
+    body = "\n".join(f"    {entry}" for entry in entries)
+    return (f'{header} (CELL\n  (CELLTYPE "{cell}")\n  (INSTANCE {instance})\n  (DELAY\n   (ABSOLUTE\n'
+            f"{body}\n   )\n  )\n )\n)\n")
+
+
+# ----------------------------------------------------------------------
+# Reader
+# ----------------------------------------------------------------------
+
+def test_cond_iopaths_are_told_apart():
+    text = sdf_text("(COND (B == 1'b0) (IOPATH A Y (0.093::0.095) (0.077::0.079)))",
+                    "(IOPATH A Y (0.102::0.103) (0.103::0.105))",
+                    "(COND (B == 1'b1) (IOPATH A Y (0.100::0.101) (0.105::0.108)))")
+    found = sdf.parse_sdf(text).iopaths
+    assert sorted(found) == [("compare", "A", "Y", ""), ("compare", "A", "Y", "(B==1'b0)"),
+                             ("compare", "A", "Y", "(B==1'b1)")]
+    assert found[("compare", "A", "Y", "(B==1'b0)")].values["01"].maximum == 0.095
+    assert found[("compare", "A", "Y", "")].values["01"].maximum == 0.103
+    assert found[("compare", "A", "Y", "(B==1'b1)")].values["10"].minimum == 0.105
+
+
+@pytest.mark.parametrize("second", [
+    "(IOPATH A Y (0.2::0.2) (0.2::0.2))",
+    "(COND (B==1'b1) (IOPATH A Y (0.2::0.2) (0.2::0.2)))",
+])
+def test_repeated_key_fails(second):
+    """Blanks in a condition do not tell two IOPATHs apart, as in OpenSTA's read_sdf (R7)."""
+    first = "(COND (B == 1'b1) (IOPATH A Y (0.1::0.1) (0.1::0.1)))" if "COND" in second else \
+        "(IOPATH A Y (0.1::0.1) (0.1::0.1))"
+    with pytest.raises(sdf.SdfError, match="given twice"):
+        sdf.parse_sdf(sdf_text(first, second))
+
+
+@pytest.mark.parametrize("values, expected", [
+    ("(0.1::0.1)", (0.1,) * 6),
+    ("(0.1::0.1) (0.2::0.2)", (0.1, 0.2, 0.1, 0.1, 0.2, 0.2)),
+    ("(0.1::0.1) (0.2::0.2) (0.3::0.3)", (0.1, 0.2, 0.3, 0.1, 0.3, 0.2)),
+    ("(0.1::0.1) (0.2::0.2) (0.3::0.3) (0.4::0.4) (0.5::0.5) (0.6::0.6)", (0.1, 0.2, 0.3, 0.4, 0.5, 0.6)),
+])
+def test_value_lists_fill_the_six_transitions(values, expected):
+    """IEEE 1364 14.3.1: 01, 10, 0z, z1, 1z, z0 from one, two, three or six values."""
+    (path,) = sdf.parse_sdf(sdf_text(f"(IOPATH TE_B Z {values})", cell="sg13g2_ebufn_2")).iopaths.values()
+    assert tuple(path.values[t].maximum for t in sdf.TRANSITIONS) == expected
+
+
+def test_single_number_and_timescale():
+    header = HEADER.replace("(TIMESCALE 1ns)", "(TIMESCALE 100ps)")
+    (path,) = sdf.parse_sdf(sdf_text("(IOPATH A Y (1.25) (1.5::2.5))", header=header)).iopaths.values()
+    rise, fall = path.values["01"], path.values["10"]
+    assert (rise.minimum, rise.maximum) == pytest.approx((0.125, 0.125))
+    assert (fall.minimum, fall.maximum) == pytest.approx((0.15, 0.25))
+    assert (rise.minimum_place, fall.maximum_place) == pytest.approx((0.001, 0.01))
+
+
+def test_empty_value_gives_no_transition():
+    (path,) = sdf.parse_sdf(sdf_text("(IOPATH A Y () (0.2::0.2))")).iopaths.values()
+    assert path.values["01"] is None and path.values["10"].maximum == 0.2
+
+
+GOOD = "(IOPATH A Y (0.1::0.1) (0.2::0.2))"
+
+
+@pytest.mark.parametrize("old, new, message", [
+    (GOOD, GOOD + ")", "closes nothing"),
+    (GOOD, "(IOPATH A Y (0.1::0.1) (0.2::0.2)", "never closed"),
+    (GOOD, "(PORT A (0.1::0.1))", r"\(PORT ...\) is not read"),
+    (GOOD, "(CONDELSE (IOPATH A Y (0.1::0.1)))", r"\(CONDELSE ...\) is not read"),
+    (GOOD, "(IOPATH (posedge A) Y (0.1::0.1))", "edge-specific"),
+    (GOOD, "(IOPATH A Y (0.1::0.1) (0.2::0.2) (0.1::0.1) (0.2::0.2))", "4 delay values"),
+    (GOOD, "(IOPATH A Y (0.1:0.2) (0.2::0.2))", "not a number or a triple"),
+    (GOOD, "(IOPATH A Y (0.1x::0.1) (0.2::0.2))", "is not a number"),
+    (GOOD, "(IOPATH A Y (0.1:0.1:0.1) (0.2::0.2))", "typ value"),
+    (GOOD, "(IOPATH A Y 0.1 (0.2::0.2))", "not all in parentheses"),
+    (GOOD, "(COND (IOPATH A Y (0.1::0.1)))", "COND without a condition"),
+    (GOOD, "(INTERCONNECT a compare/A (0.001::0.001))", "no parasitics"),
+    ("(ABSOLUTE", "(INCREMENT", "only ABSOLUTE"),
+    ("(DELAY\n", "(TIMINGCHECK\n", r"\(TIMINGCHECK ...\) in CELL"),
+    (" (TIMESCALE 1ns)\n", "", "no TIMESCALE"),
+    (" (DIVIDER /)\n", "", "no DIVIDER"),
+    ("(TIMESCALE 1ns)", "(TIMESCALE 2ns)", "not 1, 10 or 100"),
+    ("(DELAYFILE", "(DELAYFIL", "not one DELAYFILE"),
+    ('"sg13g2_xnor2_1"', "sg13g2_xnor2_1", "not a quoted name"),
+    ('(DESIGN "case")', '(DESIGN "case) extra', "cannot read"),
+])
+def test_garbled_sdf_fails(old, new, message):
+    text = sdf_text(GOOD)
+    assert old in text
+    with pytest.raises(sdf.SdfError, match=message):
+        sdf.parse_sdf(text.replace(old, new, 1))
+
+
+def test_empty_sdf_fails():
+    with pytest.raises(sdf.SdfError, match="DELAYFILE"):
+        sdf.parse_sdf("")
+
+
+def test_missing_sdf_file_fails(tmp_path):
+    with pytest.raises(sdf.SdfError, match="nothing.sdf"):
+        sdf.load_sdf(tmp_path / "nothing.sdf")
+
+
+# ----------------------------------------------------------------------
+# Limits and worst figures
+# ----------------------------------------------------------------------
+
+def test_tolerance_is_half_the_last_digit_and_the_floor():
+    """R8: a number printed to 1e-6 ns is good to 0.5 fs, plus 0.05 ps."""
+    assert sdf.limit(1e-6) == pytest.approx(0.5e-6 + 0.05e-3)
+    assert sdf.limit(1e-3) == pytest.approx(0.5e-3 + 0.05e-3)
+
+
+@pytest.mark.parametrize("offers", [
+    [(1e-3, "a"), (-2e-3, "b")],
+    [(-2e-3, "b"), (1e-3, "a")],
+])
+def test_worst_is_the_greatest_magnitude_in_either_order(offers):
+    worst = sdf.Worst()
+    for difference, where in offers:
+        worst.offer(difference, where)
+    assert (worst.difference, worst.where) == (-2e-3, "b")
+    assert worst.ps() == pytest.approx(-2.0)
+
+
+def test_worst_keeps_the_first_of_equal_magnitudes():
+    worst = sdf.Worst()
+    worst.offer(1e-3, "a")
+    worst.offer(-1e-3, "b")
+    assert worst.where == "a"
+
+
+def test_conditions_compare_by_truth_table():
+    assert sdf.same_condition("!A1&A2", "(A2*!A1)")
+    assert not sdf.same_condition("!A1&A2", "A1&!A2")
+    assert not sdf.same_condition("", "B")
+    assert sdf.same_condition("", "")
+
+
+# ----------------------------------------------------------------------
+# One inverter on a grid point, through OpenSTA
+# ----------------------------------------------------------------------
+
+@pytest.fixture(scope="module")
+def inverter(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("inverter")
+    return sdf.sdf_corner(SAMPLE, INVERTER, folder, GRID), folder
+
+
+def rematch(folder, sdf_source=None, written_source=None):
+    """Match again from the logs of a run, with the SDF or the write log replaced."""
+    result = sdf.Result(liberty=str(SAMPLE), netlist=str(INVERTER), sdf="case.sdf")
+    parsed = sdf.parse_sdf(sdf_source or (folder / "sdf_inverter.sdf").read_text())
+    written = sdf.dcalc_edges(written_source or (folder / "sdf.log").read_text(), "sdf.log")
+    read = sdf.dcalc_edges((folder / "read_sdf.log").read_text(), "read_sdf.log")
+    return sdf.match(parsed, written, read, sdf.liberty_tables(SAMPLE), result)
+
+
+def test_inverter_matches(inverter):
+    result, folder = inverter
+    assert result.problems == []
+    assert (result.iopaths, result.conditional, result.edges, result.arcs) == (1, 0, 1, 2)
+    assert result.interconnects == 2
+    for worst in (result.sdf_to_dcalc, result.dcalc_to_table, result.annotated):
+        assert abs(worst.ps()) <= result.tolerance_ps
+    assert set(result.seconds) == {"sdf.tcl", "read_sdf.tcl"}
+    assert (folder / "sdf_inverter.sdf").is_file()
+
+
+def test_grid_point_value_is_the_table_entry(inverter):
+    """Hand calculation: at 0.174 ns and 0.039 pF the SDF holds the table entries, rounded to 1e-6 ns."""
+    _, folder = inverter
+    tables = written_tables(SAMPLE)["sg13g2_inv_1"][("A", "Y", "combinational", "")]
+    source = SAMPLE.read_text()
+    (path,) = sdf.load_sdf(folder / "sdf_inverter.sdf").iopaths.values()
+    for name, transition in (("cell_rise", "01"), ("cell_fall", "10")):
+        slews, loads, values = tables[name]
+        entry = values[slews.index(SLEW)][loads.index(LOAD)]
+        assert f"{entry:.6g}" in source
+        value = path.values[transition]
+        assert abs(value.maximum - entry) <= 0.5e-6
+        assert abs(value.minimum - entry) <= 0.5e-6
+
+
+def test_sdf_repeats_run_to_run(inverter, tmp_path):
+    _, folder = inverter
+    sdf.sdf_corner(SAMPLE, INVERTER, tmp_path, GRID)
+    assert (tmp_path / "sdf_inverter.sdf").read_text() == (folder / "sdf_inverter.sdf").read_text()
+
+
+def edit_value(source, old, new):
+    assert source.count(old) >= 1
+    return source.replace(old, new, 1)
+
+
+def test_sdf_value_just_past_the_tolerance_fails(inverter):
+    """0.192715 ns is the rise delay; eight decimals give a tolerance of 0.050005 ps."""
+    _, folder = inverter
+    source = edit_value((folder / "sdf_inverter.sdf").read_text(), "(0.192715::0.192715)",
+                        "(0.192715::0.19276501)")
+    result = rematch(folder, sdf_source=source)
+    assert [p.kind for p in result.problems] == ["sdf"]
+    assert "01 max" in result.problems[0].text
+
+
+def test_sdf_value_just_inside_the_tolerance_passes(inverter):
+    _, folder = inverter
+    source = edit_value((folder / "sdf_inverter.sdf").read_text(), "(0.192715::0.192715)",
+                        "(0.192715::0.19276500)")
+    result = rematch(folder, sdf_source=source)
+    assert result.problems == []
+    assert result.sdf_to_dcalc.ps() == pytest.approx(0.05)
+
+
+def test_dcalc_just_past_the_table_fails(inverter):
+    """report_dcalc's rise delay moved off the table entry by just more than the tolerance."""
+    _, folder = inverter
+    written = edit_value((folder / "sdf.log").read_text(), "Delay = 0.192715", "Delay = 0.19276501")
+    result = rematch(folder, written_source=written)
+    assert [p.kind for p in result.problems] == ["lookup"]
+
+
+def test_dcalc_just_inside_the_table_passes(inverter):
+    _, folder = inverter
+    written = edit_value((folder / "sdf.log").read_text(), "Delay = 0.192715", "Delay = 0.19276500")
+    assert rematch(folder, written_source=written).problems == []
+
+
+def test_missing_iopath_fails(inverter):
+    _, folder = inverter
+    source = (folder / "sdf_inverter.sdf").read_text()
+    line = next(line for line in source.splitlines() if "IOPATH" in line)
+    result = rematch(folder, sdf_source=source.replace(line, ""))
+    assert [p.kind for p in result.problems] == ["sdf"]
+    assert "no IOPATH" in result.problems[0].text
+
+
+def test_extra_iopath_fails(inverter):
+    _, folder = inverter
+    source = (folder / "sdf_inverter.sdf").read_text()
+    line = next(line for line in source.splitlines() if "IOPATH" in line)
+    extra = line + "\n    (COND (A == 1'b1) (IOPATH A Y (0.1::0.1) (0.1::0.1)))"
+    result = rematch(folder, sdf_source=source.replace(line, extra))
+    assert [p.kind for p in result.problems] == ["sdf"]
+    assert "has no arc" in result.problems[0].text
+
+
+def test_missing_value_fails(inverter):
+    _, folder = inverter
+    source = edit_value((folder / "sdf_inverter.sdf").read_text(), "(0.192715::0.192715)", "()")
+    result = rematch(folder, sdf_source=source)
+    assert {p.kind for p in result.problems} == {"sdf"}
+    assert all("gives no value" in p.text for p in result.problems)
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("Delay = 0.192715", "Delay = 0.1927x5", "is not a number"),
+    ("Delay = 0.192715", "Dilay = 0.192715", "cannot read"),
+    ("Delay = 0.192715\n", "", "no Delay"),
+    ("Edges: 1", "Edges: 2", "the Edges line counts 2"),
+    ("Edges: 1\n", "", "stops before its Edges line"),
+    ("Arc type: combinational", "Arc type: tristate enable", "arc type"),
+])
+def test_garbled_dcalc_listing_fails(inverter, old, new, message):
+    _, folder = inverter
+    written = edit_value((folder / "sdf.log").read_text(), old, new)
+    with pytest.raises(sdf.SdfError, match=message):
+        rematch(folder, written_source=written)
+
+
+def test_annotation_count_must_add_up():
+    lines = ["cell arcs   3   2   0", "   3   2   0"]
+    with pytest.raises(sdf.SdfError, match="is not 2 \\+ 0"):
+        sdf.annotation_summary(lines, "case")
+
+
+def test_annotation_summary_lists_unannotated_arcs():
+    lines = ["cell arcs   3   2   1", "   3   2   1", "", "Unannotated Arcs", " delay   u1/A -> u1/Y "]
+    rows, missing = sdf.annotation_summary(lines, "case")
+    assert rows["cell arcs"] == (3, 2, 1)
+    assert missing == ["delay u1/A -> u1/Y"]
+
+
+# ----------------------------------------------------------------------
+# Failures of the run
+# ----------------------------------------------------------------------
+
+def test_missing_liberty_fails(tmp_path):
+    with pytest.raises(sdf.SdfError, match="no such file"):
+        sdf.sdf_corner(tmp_path / "none.lib", INVERTER, tmp_path)
+
+
+def test_missing_tool_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(sta, "STA", "nosta")
+    with pytest.raises(sdf.SdfError, match="nosta: not found"):
+        sdf.sdf_corner(SAMPLE, INVERTER, tmp_path, GRID)
+
+
+def test_read_sdf_warning_fails(inverter, tmp_path):
+    """An SDF naming an instance that the netlist lacks draws a read_sdf warning."""
+    _, folder = inverter
+    wrong = tmp_path / "wrong.sdf"
+    wrong.write_text((folder / "sdf_inverter.sdf").read_text().replace("(INSTANCE gate)", "(INSTANCE nothing)"))
+    variables = {"liberty": SAMPLE, "netlist": INVERTER, "top": "sdf_inverter", "sdc": GRID, "sdf": wrong}
+    with pytest.raises(sdf.SdfError, match="Warning"):
+        sdf.run_script(sdf.READ, variables, tmp_path, "read_sdf.log")
+
+
+def test_when_arcs_without_sdf_cond_fail(tmp_path):
+    """R7: without sdf_cond, OpenSTA writes the when arcs of one pin as repeated plain IOPATHs."""
+    library = tmp_path / "no_sdf_cond.lib"
+    library.write_text(re.sub(r"^\s*sdf_cond : .*\n", "", SAMPLE.read_text(), flags=re.M))
+    with pytest.raises(sdf.SdfError, match="given twice"):
+        sdf.sdf_corner(library, MIXED, tmp_path, SLEWS)
+
+
+def test_command_line(tmp_path, capsys):
+    assert main(["sdf", str(SAMPLE), str(INVERTER), "--out", str(tmp_path), "--sdc", str(GRID)]) == 0
+    assert "1 IOPATHs" in capsys.readouterr().out
+    assert (tmp_path / "sdf_inverter.sdf").is_file()
+
+
+def test_command_line_without_tool(tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(sta, "STA", "nosta")
+    assert main(["sdf", str(SAMPLE), str(INVERTER), "--out", str(tmp_path)]) == 1
+    assert "nosta: not found" in capsys.readouterr().err
+
+
+# ----------------------------------------------------------------------
+# Conditional and three-state IOPATHs, through OpenSTA
+# ----------------------------------------------------------------------
+# sdf_mixed.v with unequal rise and fall input slews. The matcher fails
+# this netlist on three causes of OpenSTA 3.1's write_sdf and read_sdf,
+# each a listed miss below with its figure at typ_1p20V_25C.
+
+@pytest.fixture(scope="module")
+def mixed(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("mixed")
+    try:
+        result = sdf.sdf_corner(SAMPLE, MIXED, folder, SLEWS)
+    except sdf.SdfMismatch as error:
+        result = error.result
+    return result, folder
+
+
+def problems(result, kind, pattern):
+    return [p.text for p in result.problems if p.kind == kind and re.search(pattern, p.text)]
+
+
+def test_mixed_netlist_is_read(mixed):
+    result, folder = mixed
+    assert (result.iopaths, result.conditional, result.edges, result.arcs) == (8, 4, 9, 22)
+    keys = sdf.load_sdf(folder / "sdf_mixed.sdf").iopaths
+    assert {key[3] for key in keys if key[1:3] == ("A", "Y")} == {"", "(B==1'b0)", "(B==1'b1)"}
+    assert abs(result.dcalc_to_table.ps()) <= result.tolerance_ps
+
+
+def test_cond_iopaths_match_their_own_when_arcs(mixed):
+    result, _ = mixed
+    assert problems(result, "sdf", "COND") == []
+
+
+def test_three_state_enable_values_match(mixed):
+    result, _ = mixed
+    assert problems(result, "sdf", r"TE_B Z z[01] ") == []
+
+
+@pytest.mark.xfail(strict=True, reason="OpenSTA writes one value per output edge for xnor2_1's non_unate default "
+                   "IOPATH A Y, from the later arc of the set: 10 is 0.103038 ns (A rising, 0.05 ns) where A v -> Y v "
+                   "is 0.180660 ns (0.3 ns), -77.6 ps; 01 +70.5 ps; B to Y -72.3 and +72.1 ps")
+def test_default_iopath_holds_both_input_edges(mixed):
+    result, _ = mixed
+    assert problems(result, "sdf", r"compare IOPATH [AB] Y ") == []
+
+
+@pytest.mark.xfail(strict=True, reason="read_sdf applies the plain IOPATH A Y, written after COND (B == 1'b0), "
+                   "to that when arc too: A ^ -> Y v annotated 0.103038 ns against its own 0.077142 ns, +25.9 ps; "
+                   "B ^ -> Y v +27.6 ps")
+def test_when_arcs_keep_their_values_after_read_sdf(mixed):
+    result, _ = mixed
+    assert problems(result, "annotation", r" when ") == []
+
+
+@pytest.mark.xfail(strict=True, reason="OpenSTA writes IOPATH TE_B Z with the two enable values only, so by the "
+                   "fill rule 0z and 1z take them: 0.091530 ns against the disable arc's 0.035377 ns (+56.2 ps), "
+                   "0.122946 ns against 0 ns (+122.9 ps)")
+def test_disable_arcs_are_carried_by_the_sdf(mixed):
+    result, _ = mixed
+    assert problems(result, "sdf", r"TE_B Z [01]z ") == []
+
+
+@pytest.mark.xfail(strict=True, reason="read_sdf takes z1, z0, 0z and 1z only from a six-value list, so the "
+                   "two-value IOPATH TE_B Z leaves both enable and both disable arcs unannotated, with no warning")
+def test_three_state_arcs_are_annotated(mixed):
+    result, _ = mixed
+    assert problems(result, "annotation", r"TE_B") == []
