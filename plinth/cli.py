@@ -275,7 +275,8 @@ def main(argv=None):
     report.add_argument("--before", default=None, help="committed CI report to compare with")
     report.set_defaults(handler=command_report)
 
-    sdf = commands.add_parser("sdf", help="write the SDF of a mapped netlist with OpenSTA, read it back and match it")
+    sdf = commands.add_parser("sdf", help="write the SDF of a mapped netlist with OpenSTA, rewrite the IOPATHs that "
+                                "read_sdf cannot return, read it back and match it")
     sdf.add_argument("liberty", metavar="LIB", help="written Liberty file")
     sdf.add_argument("netlist", metavar="NETLIST", help="netlist mapped to that library, one module")
     sdf.add_argument("--out", metavar="DIR", default=None, help="folder of the SDF and logs (default: the netlist's)")

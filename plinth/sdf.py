@@ -1,6 +1,6 @@
 # ----------------------------------------------------------------------
 # sdf.py
-# SDF from OpenSTA, read back and matched to the tables
+# SDF from OpenSTA, rewritten, read back and matched
 # ----------------------------------------------------------------------
 
 import re
@@ -19,6 +19,9 @@ from .liberty.reader import numbers, text
 WRITE  = sta.SCRIPTS / "sdf.tcl"
 READ   = sta.SCRIPTS / "read_sdf.tcl"
 SDC    = sta.SCRIPTS / "sample.sdc"
+
+# R8: decimals of write_sdf and report_dcalc, in ns
+DIGITS = 6
 
 # R8: half of the printed number's last digit, plus this floor
 FLOOR_NS = 0.05e-3
@@ -44,9 +47,11 @@ class SdfMismatch(SdfError):
 # SDF transitions of a delay list, IEEE 1364 14.3.1, and how each is
 # filled from a list of one, two or three values. A plain-port IOPATH
 # gives one value per output transition, so it stands for every arc of
-# its edge that ends in that transition, whatever the input edge.
+# its edge that ends in that transition, whatever the input edge. A
+# posedge or negedge IOPATH stands only for the arcs of that input edge.
 
 TRANSITIONS = ("01", "10", "0z", "z1", "1z", "z0")
+THREE_STATE = ("0z", "z1", "1z", "z0")
 FILL = {1: (0, 0, 0, 0, 0, 0),
         2: (0, 1, 0, 0, 1, 1),
         3: (0, 1, 2, 0, 2, 1),
@@ -65,6 +70,9 @@ OUTPUT_EDGES = {"^":  ("01", "cell_rise"),
                 "Z0": ("z0", "cell_fall"),
                 "0Z": ("0z", "cell_rise"),
                 "1Z": ("1z", "cell_fall")}
+
+# SDF port edge -> report_dcalc input edge
+EDGE_WORDS = {"posedge": "^", "negedge": "v"}
 
 TIME_UNITS = {"us": 1e3, "ns": 1.0, "ps": 1e-3}
 NUM        = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
@@ -113,7 +121,9 @@ def same_condition(first, second):
 # SDF reader
 # ----------------------------------------------------------------------
 
-TOKEN  = re.compile(r'\s*(?:(?P<open>\()|(?P<close>\))|(?P<quoted>"[^"]*")|(?P<word>(?:\\.|[^\s()"\\])+))')
+TOKEN  = re.compile(r'(?P<comment>//[^\n]*|/\*.*?\*/)|(?P<unclosed>/\*)|(?P<open>\()|(?P<close>\))|(?P<quoted>"[^"]*")|'
+                    r'(?P<word>(?:\\.|[^\s()"\\])+)', re.S)
+BLANKS = re.compile(r"\s*")
 
 HEADER = ("SDFVERSION", "DESIGN", "DATE", "VENDOR", "PROGRAM", "VERSION", "DIVIDER",
           "VOLTAGE", "PROCESS", "TEMPERATURE", "TIMESCALE")
@@ -123,6 +133,8 @@ HEADER = ("SDFVERSION", "DESIGN", "DATE", "VENDOR", "PROGRAM", "VERSION", "DIVID
 class Group:
     line:  int
     items: list                 # Word or Group
+    start: int = 0              # offset of its ( in the source
+    end:   int = 0              # offset after its )
 
     def keyword(self):
         first = self.items[0] if self.items else None
@@ -152,17 +164,24 @@ class Iopath:
     line:     int
     instance: str
     cell:     str
+    edge:     str                # posedge or negedge, "" for either
     source:   str
     output:   str
     cond:     str                # as written, "" without COND
     values:   dict               # SDF transition -> Value or None
+    group:    Group | None = None  # the IOPATH group as written
 
     def key(self):
+        return (self.instance, self.edge, self.source, self.output, condition_key(self.cond))
+
+    def pins(self):
+        """Instance, pins and COND: the arcs this IOPATH may stand for, by any edge."""
         return (self.instance, self.source, self.output, condition_key(self.cond))
 
     def label(self):
         cond = f"COND {self.cond} " if self.cond else ""
-        return f"{self.instance} {cond}IOPATH {self.source} {self.output}"
+        source = f"({self.edge} {self.source})" if self.edge else self.source
+        return f"{self.instance} {cond}IOPATH {source} {self.output}"
 
 
 @dataclass
@@ -173,31 +192,35 @@ class Sdf:
     divider:       str
     iopaths:       dict          # key -> Iopath
     interconnects: int = 0
+    body:          int = 0       # offset of the first CELL
+    blocks:        list = field(default_factory=list)   # per ABSOLUTE, its entries in order: (Group, Iopath or None)
 
 
 def _tree(source, where):
-    tokens, position, line = [], 0, 1
-    while source[position:].strip():
+    stack, position, counted, line = [Group(0, [])], 0, 0, 1
+    while True:
+        position = BLANKS.match(source, position).end()
+        if position == len(source):
+            break
+        line += source.count("\n", counted, position)
+        counted = position
         match = TOKEN.match(source, position)
-        start = len(source) - len(source[position:].lstrip()) if not match else match.start(match.lastgroup)
-        line += source.count("\n", position, start)
         if not match:
-            raise SdfError(f"{where}: line {line}: cannot read {source[start:start + 40]!r}")
-        position = match.end()
-        tokens.append((line, match.lastgroup, match.group(match.lastgroup)))
-
-    stack = [Group(0, [])]
-    for line, kind, word in tokens:
+            raise SdfError(f"{where}: line {line}: cannot read {source[position:position + 40]!r}")
+        kind = match.lastgroup
+        if kind == "unclosed":
+            raise SdfError(f"{where}: line {line}: a comment is never closed")
         if kind == "open":
-            group = Group(line, [])
+            group = Group(line, [], start=position)
             stack[-1].items.append(group)
             stack.append(group)
         elif kind == "close":
             if len(stack) == 1:
                 raise SdfError(f"{where}: line {line}: a ')' closes nothing")
-            stack.pop()
-        else:
-            stack[-1].items.append(Word(line, word))
+            stack.pop().end = match.end()
+        elif kind != "comment":
+            stack[-1].items.append(Word(line, match.group(kind)))
+        position = match.end()
     if len(stack) != 1:
         raise SdfError(f"{where}: the group opened on line {stack[-1].line} is never closed")
     top = stack[0].items
@@ -293,7 +316,8 @@ def parse_sdf(source, where="SDF"):
     if divider not in ("/", "."):
         raise SdfError(f"{where}: DIVIDER {divider!r} is not / or .")
 
-    sdf = Sdf(path=where, header=header, timescale=timescale, divider=divider, iopaths={})
+    sdf = Sdf(path=where, header=header, timescale=timescale, divider=divider, iopaths={},
+              body=cells[0].start if cells else delayfile.end - 1)
     for cell in cells:
         _cell(cell, sdf, where)
     return sdf
@@ -325,16 +349,26 @@ def _cell(cell, sdf, where):
         for block in delay.items[1:]:
             if not isinstance(block, Group) or block.keyword() != "ABSOLUTE":
                 raise SdfError(f"{where}: line {block.line}: only ABSOLUTE delays are read")
-            for entry in block.items[1:]:
-                _entry(entry, celltype, instance, sdf, where)
+            sdf.blocks.append([(entry, _entry(entry, celltype, instance, sdf, where))
+                               for entry in block.items[1:]])
+
+
+def _port(item, sdf, where, line):
+    """An IOPATH input port, plain or with an edge, as (edge, name)."""
+    if isinstance(item, Word):
+        return "", unescape(item.text, sdf.divider)
+    if item.keyword() in EDGE_WORDS and len(item.items) == 2 and isinstance(item.items[1], Word):
+        return item.keyword(), unescape(item.items[1].text, sdf.divider)
+    raise SdfError(f"{where}: line {line}: IOPATH input port is neither a name nor a posedge or negedge of one")
 
 
 def _entry(entry, celltype, instance, sdf, where):
+    """One IOPATH read into sdf.iopaths, or None for an INTERCONNECT."""
     keyword = entry.keyword() if isinstance(entry, Group) else None
     if keyword == "INTERCONNECT":
         _interconnect(entry, sdf, where)
-        return
-    cond = ""
+        return None
+    cond, group = "", entry
     if keyword == "COND":
         inner = entry.items[1:]
         if len(inner) < 2 or not isinstance(inner[-1], Group) or inner[-1].keyword() != "IOPATH":
@@ -342,7 +376,7 @@ def _entry(entry, celltype, instance, sdf, where):
         if any(isinstance(item, Word) and item.text.startswith('"') for item in inner[:-1]):
             raise SdfError(f"{where}: line {entry.line}: a named COND is not read")
         cond = _condition(inner[:-1])
-        entry = inner[-1]
+        group = inner[-1]
         keyword = "IOPATH"
     if keyword != "IOPATH":
         what = f"({keyword} ...)" if keyword else repr(getattr(entry, "text", entry))
@@ -350,22 +384,28 @@ def _entry(entry, celltype, instance, sdf, where):
     if instance == "":
         raise SdfError(f"{where}: line {entry.line}: IOPATH in the top cell")
 
-    ports = entry.items[1:3]
-    if len(ports) != 2 or not all(isinstance(port, Word) for port in ports):
-        raise SdfError(f"{where}: line {entry.line}: IOPATH ports are not two plain port names; "
-                       "an edge-specific IOPATH is not read")
-    path = Iopath(line=entry.line, instance=instance, cell=celltype,
-                  source=unescape(ports[0].text, sdf.divider), output=unescape(ports[1].text, sdf.divider),
-                  cond=cond, values={})
-    groups = entry.items[3:]
-    if not all(isinstance(group, Group) for group in groups):
-        raise SdfError(f"{where}: line {entry.line}: IOPATH values are not all in parentheses")
-    path.values = _values(groups, sdf.timescale, where, entry.line)
+    ports = group.items[1:3]
+    if len(ports) != 2 or not isinstance(ports[1], Word):
+        raise SdfError(f"{where}: line {group.line}: IOPATH without an input and an output port name")
+    edge, source = _port(ports[0], sdf, where, group.line)
+    path = Iopath(line=group.line, instance=instance, cell=celltype, edge=edge, source=source,
+                  output=unescape(ports[1].text, sdf.divider), cond=cond, values={}, group=group)
+    groups = group.items[3:]
+    if not all(isinstance(item, Group) for item in groups):
+        raise SdfError(f"{where}: line {group.line}: IOPATH values are not all in parentheses")
+    path.values = _values(groups, sdf.timescale, where, group.line)
     if path.key() in sdf.iopaths:
         first = sdf.iopaths[path.key()]
-        raise SdfError(f"{where}: line {entry.line}: {path.label()} is given twice (first on line {first.line}); "
+        raise SdfError(f"{where}: line {group.line}: {path.label()} is given twice (first on line {first.line}); "
                        "without a COND each, read_sdf would annotate both arcs with the later one (R7)")
+    others = ("posedge", "negedge") if not edge else ("",)
+    other = next((sdf.iopaths[key] for key in ((instance, word) + path.key()[2:] for word in others)
+                  if key in sdf.iopaths), None)
+    if other is not None:
+        raise SdfError(f"{where}: line {group.line}: {path.label()} and {other.label()} (line {other.line}) "
+                       "both stand for the same arcs, and read_sdf would keep the later one")
     sdf.iopaths[path.key()] = path
+    return path
 
 
 def _interconnect(entry, sdf, where):
@@ -677,10 +717,13 @@ def timing_of(library, edge):
 # An IOPATH with a COND stands for the when arc whose sdf_cond reads the
 # same, blanks ignored. One without stands for the arcs without
 # sdf_cond: the default arc, or the enable and disable arcs of a
-# three-state output. Its 01 and 10 values are the cell_rise and
+# three-state output. A posedge or negedge IOPATH stands only for the
+# arcs of that input edge. Its 01 and 10 values are the cell_rise and
 # cell_fall of a combinational arc, z1 and z0 those of the enable arc,
 # and 0z and 1z those of the disable arc. The first value of a triple is
-# matched to report_dcalc -min and the last to -max.
+# matched to report_dcalc -min and the last to -max. Every arc must have
+# an IOPATH, and no IOPATH without COND may follow a COND IOPATH of its
+# pins, which read_sdf would let overwrite the when arc.
 #
 # Three figures are taken: each IOPATH value against the delay of every
 # arc it stands for, each report_dcalc delay against a bilinear lookup
@@ -704,7 +747,7 @@ class Worst:
 
 @dataclass
 class Problem:
-    kind: str                    # sdf, annotation or lookup
+    kind: str                    # sdf, order, annotation or lookup
     text: str
 
 
@@ -722,6 +765,8 @@ class Result:
     sdf_to_dcalc:   Worst = field(default_factory=Worst)
     dcalc_to_table: Worst = field(default_factory=Worst)
     annotated:      Worst = field(default_factory=Worst)
+    opensta_sdf:    str = ""
+    rewrite:        object = None   # Rewrite that made the SDF
     seconds:        dict = field(default_factory=dict)
     problems:       list = field(default_factory=list)
 
@@ -740,8 +785,10 @@ class Result:
                  f"worst SDF to report_dcalc      {figure(self.sdf_to_dcalc)}",
                  f"worst report_dcalc to table    {figure(self.dcalc_to_table)}",
                  f"worst read_sdf to report_dcalc {figure(self.annotated)}",
-                 f"tolerance up to {self.tolerance_ps:.4f} ps",
-                 "OpenSTA " + ", ".join(f"{name} {seconds:.2f} s" for name, seconds in self.seconds.items())]
+                 f"tolerance up to {self.tolerance_ps:.4f} ps"]
+        if self.rewrite is not None:
+            lines.append(f"rewritten from {Path(self.opensta_sdf).name}: {self.rewrite.summary()}")
+        lines += ["OpenSTA " + ", ".join(f"{name} {seconds:.2f} s" for name, seconds in self.seconds.items())]
         counts = self.counts()
         if counts:
             lines.append("problems: " + ", ".join(f"{count} {kind}" for kind, count in sorted(counts.items())))
@@ -759,6 +806,17 @@ def _compare(result, worst, kind, value, place, reference, where):
                                              f"{difference * 1e3:+.4f} ps, beyond {tolerance * 1e3:.4f} ps"))
 
 
+def owners_of(written, library):
+    """Report_dcalc edges by the instance, pins and COND of the IOPATHs that stand for them."""
+    owners = {}
+    for edge in written.edges.values():
+        timing = timing_of(library, edge)
+        if timing.when and not timing.sdf_cond:
+            raise SdfError(f"{edge.label()}: a when arc without sdf_cond cannot be told apart in SDF (R7)")
+        owners.setdefault((edge.instance, edge.source, edge.output, condition_key(timing.sdf_cond)), []).append(edge)
+    return owners
+
+
 def match(sdf, written, read, library, result):
     """Every IOPATH value, dcalc delay and read_sdf annotation against its counterpart."""
     unit = library.time_unit
@@ -768,27 +826,25 @@ def match(sdf, written, read, library, result):
     result.interconnects = sdf.interconnects
     result.edges = len(written.edges)
     result.arcs = sum(1 for edge in written.edges.values() for key in edge.arcs if key[0] == "max")
-
-    # ---- edges to SDF keys and tables
-    owners, timings = {}, {}
-    for key, edge in written.edges.items():
-        timing = timing_of(library, edge)
-        timings[key] = timing
-        sdf_key = (edge.instance, edge.source, edge.output, condition_key(timing.sdf_cond))
-        if timing.when and not timing.sdf_cond:
-            raise SdfError(f"{edge.label()}: a when arc without sdf_cond cannot be told apart in SDF (R7)")
-        owners.setdefault(sdf_key, []).append(edge)
+    owners = owners_of(written, library)
 
     # ---- IOPATH values against report_dcalc
-    for sdf_key, path in paths.items():
-        if sdf_key not in owners:
+    covered = set()
+    for path in paths.values():
+        if path.pins() not in owners:
             result.problems.append(Problem("sdf", f"{path.label()} (line {path.line}) has no arc in the netlist"))
             continue
-        for edge in owners[sdf_key]:
+        stands = 0
+        for edge in owners[path.pins()]:
             if edge.cell != path.cell:
                 result.problems.append(Problem("sdf", f"{path.label()}: CELLTYPE {path.cell}, "
                                                       f"the netlist has {edge.cell}"))
-            for (analysis, _, output_edge), arc in edge.arcs.items():
+            for arc_key, arc in edge.arcs.items():
+                analysis, source_edge, output_edge = arc_key
+                if path.edge and EDGE_WORDS[path.edge] != source_edge:
+                    continue
+                stands += 1
+                covered.add((edge.key(), arc_key))
                 transition, _ = OUTPUT_EDGES[output_edge]
                 value = path.values[transition]
                 figure, place = (None, None) if value is None else value.of(analysis)
@@ -797,14 +853,33 @@ def match(sdf, written, read, library, result):
                     result.problems.append(Problem("sdf", f"{where}: the SDF gives no value"))
                     continue
                 _compare(result, result.sdf_to_dcalc, "sdf", figure, place, arc.delay * unit, where)
-    for sdf_key, edges in owners.items():
-        if sdf_key not in paths:
-            for edge in edges:
+        if not stands:
+            result.problems.append(Problem("sdf", f"{path.label()} (line {path.line}) stands for no arc of "
+                                                  f"its pins"))
+    for edges in owners.values():
+        for edge in edges:
+            left = [arc.label(edge.source, edge.output) for key, arc in edge.arcs.items()
+                    if key[0] == "max" and (edge.key(), key) not in covered]
+            if left and len(left) == sum(1 for key in edge.arcs if key[0] == "max"):
                 result.problems.append(Problem("sdf", f"{edge.label()}: no IOPATH in the SDF"))
+            elif left:
+                result.problems.append(Problem("sdf", f"{edge.label()}: no IOPATH for {', '.join(left)}"))
+
+    # ---- IOPATHs without COND after a COND one, in read_sdf's order
+    conditional = {}
+    for path in sorted(paths.values(), key=lambda path: path.line):
+        pins = (path.instance, path.source, path.output)
+        if path.cond:
+            conditional.setdefault(pins, path)
+        elif pins in conditional:
+            first = conditional[pins]
+            result.problems.append(Problem("order", f"{path.label()} (line {path.line}) follows {first.label()} "
+                                                    f"(line {first.line}), and read_sdf applies it to that when "
+                                                    "arc too"))
 
     # ---- report_dcalc against the Liberty table
-    for key, edge in written.edges.items():
-        timing = timings[key]
+    for edge in written.edges.values():
+        timing = timing_of(library, edge)
         for (analysis, _, output_edge), arc in edge.arcs.items():
             name = OUTPUT_EDGES[output_edge][1]
             where = f"{edge.label()} {analysis} {arc.label(edge.source, edge.output)} {name}"
@@ -836,6 +911,177 @@ def match(sdf, written, read, library, result):
 
 
 # ----------------------------------------------------------------------
+# Rewrite of OpenSTA's SDF
+# ----------------------------------------------------------------------
+# OpenSTA 3.1 writes a non_unate IOPATH with one value per output edge,
+# taken from whichever of the two arcs it met last, and a three-state
+# IOPATH with its two enable values only, which read_sdf does not apply
+# to z1 and z0 and which fill 0z and 1z by the rule above. read_sdf
+# also applies an IOPATH without COND to the when arcs of its pins, so
+# one written after a COND IOPATH overwrites that arc. The datasheet's
+# SDF writes such a non_unate IOPATH as a posedge and a negedge IOPATH
+# and such a three-state IOPATH with six values, both from report_dcalc
+# of the same run, and puts each instance's IOPATHs without COND ahead
+# of those with COND. Every other IOPATH is kept as OpenSTA wrote it.
+
+INPUT_EDGES = (("posedge", "^"), ("negedge", "v"))
+
+
+@dataclass
+class Rewrite:
+    text:        str
+    iopaths:     int             # in OpenSTA's file
+    non_unate:   list = field(default_factory=list)   # labels, written per input edge
+    three_state: list = field(default_factory=list)   # labels, written with six values
+    moved:       list = field(default_factory=list)   # instances whose IOPATHs were put in order
+
+    def counts(self):
+        return {"non_unate": len(self.non_unate), "three_state": len(self.three_state)}
+
+    def summary(self):
+        return (f"{counted(self.non_unate, 'non_unate IOPATH')} per input edge, "
+                f"{counted(self.three_state, 'three-state IOPATH')} with six values, "
+                f"{counted(self.moved, 'instance')} with COND IOPATHs put last")
+
+    def listing(self):
+        lines = [f"non_unate    {label}" for label in self.non_unate]
+        lines += [f"three_state  {label}" for label in self.three_state]
+        lines += [f"moved        {instance}" for instance in self.moved]
+        return "".join(f"{line}\n" for line in lines)
+
+
+def rewrite(source, written, library, where="SDF"):
+    """OpenSTA's SDF with its non_unate and three-state IOPATHs written again from report_dcalc."""
+    sdf = parse_sdf(source, where)
+    owners = owners_of(written, library)
+    scale = library.time_unit / sdf.timescale
+    done = Rewrite(text="", iopaths=len(sdf.iopaths))
+    pieces, cursor = [], 0
+    for block in sdf.blocks:
+        paths = [path for _, path in block if path is not None]
+        if not paths:
+            continue
+        spans = [_span(source, entry, where) for entry, _ in block]
+        for (_, end), (start, _) in zip(spans, spans[1:]):
+            if end != start:
+                line = source.count("\n", 0, start) + 1
+                raise SdfError(f"{where}: line {line}: text between two entries of one ABSOLUTE, "
+                               "which the rewrite would lose")
+        texts = [source[start:end] if path is None else
+                 _iopath_text(source, path, (start, end), owners.get(path.pins(), []), scale, done, where)
+                 for (_, path), (start, end) in zip(block, spans)]
+        order = sorted(range(len(block)), key=lambda index: bool(block[index][1] and block[index][1].cond))
+        if order != list(range(len(block))):
+            done.moved.append(paths[0].instance)
+        pieces += [source[cursor:spans[0][0]], *(texts[index] for index in order)]
+        cursor = spans[-1][1]
+    pieces.append(source[cursor:])
+    text = "".join(pieces)
+    if done.non_unate or done.three_state or done.moved:
+        body = source.rfind("\n", 0, sdf.body) + 1
+        text = text[:body] + _note(done) + text[body:]
+    done.text = text
+    return done
+
+
+def _span(source, group, where):
+    """The whole lines of one entry, which must hold nothing else."""
+    start = source.rfind("\n", 0, group.start) + 1
+    end = source.find("\n", group.end)
+    if source[start:group.start].strip() or end < 0 or source[group.end:end].strip():
+        raise SdfError(f"{where}: line {group.line}: an entry that does not stand on lines of its own")
+    return start, end + 1
+
+
+def counted(items, noun):
+    return f"{len(items)} {noun}" + ("" if len(items) == 1 else "s")
+
+
+def _note(done):
+    def verb(items, one, many):
+        return one if len(items) == 1 else many
+
+    lines = ["Some IOPATHs below are rewritten by plinth from report_dcalc of the same OpenSTA run,",
+             "so that read_sdf annotates each arc with its own delay."]
+    if done.non_unate:
+        lines.append(f"{counted(done.non_unate, 'non_unate IOPATH')} {verb(done.non_unate, 'is', 'are')} written "
+                     "per input edge, as write_sdf gives one value per output edge.")
+    if done.three_state:
+        lines.append(f"{counted(done.three_state, 'three-state IOPATH')} {verb(done.three_state, 'is', 'are')} "
+                     "written with six values, as read_sdf takes 0z, z1, 1z and z0 only from six.")
+    if done.moved:
+        lines.append(f"{counted(done.moved, 'instance')} {verb(done.moved, 'has its', 'have their')} IOPATHs without "
+                     "COND put first, as read_sdf applies them to the when arcs too.")
+    return "".join(f" // {line}\n" for line in lines)
+
+
+def _iopath_text(source, path, span, edges, scale, done, where):
+    """The lines of one IOPATH, kept or written again."""
+    text = source[span[0]:span[1]]
+    if not edges:
+        raise SdfError(f"{where}: {path.label()} (line {path.line}) has no report_dcalc edge, so the rewrite "
+                       "cannot tell whether OpenSTA wrote it right")
+    if path.edge:
+        return text
+    arcs = {}                    # (input edge, transition) -> analysis -> Arc
+    for edge in edges:
+        for (analysis, source_edge, output_edge), arc in edge.arcs.items():
+            slot = arcs.setdefault((source_edge, OUTPUT_EDGES[output_edge][0]), {})
+            if analysis in slot:
+                raise SdfError(f"{where}: {path.label()}: two arcs from {path.source} {source_edge} to "
+                               f"{OUTPUT_EDGES[output_edge][0]}, which no IOPATH can tell apart")
+            slot[analysis] = arc
+    transitions = {transition for _, transition in arcs}
+    non_unate = any(len({e for e, t in arcs if t == transition}) > 1 for transition in transitions)
+    three_state = bool(transitions & set(THREE_STATE))
+    if not non_unate and not three_state:
+        return text
+
+    label = f"{where}: {path.label()} (line {path.line})"
+    if three_state:
+        missing = [transition for transition in THREE_STATE if transition not in transitions]
+        if missing:
+            raise SdfError(f"{label}: report_dcalc gives no arc to {', '.join(missing)}, "
+                           "so its six values cannot be written")
+    if non_unate:
+        for _, source_edge in INPUT_EDGES:
+            missing = sorted(t for t in transitions if (source_edge, t) not in arcs)
+            if missing:
+                raise SdfError(f"{label}: report_dcalc gives no arc from {path.source} {source_edge} "
+                               f"to {', '.join(missing)}, so it cannot be written per input edge")
+    listed = TRANSITIONS if three_state else TRANSITIONS[:2]
+
+    def values(source_edges):
+        found = []
+        for transition in listed:
+            slot = next((arcs[(e, transition)] for e in source_edges if (e, transition) in arcs), None)
+            if slot is not None and set(slot) != {"min", "max"}:
+                raise SdfError(f"{label}: report_dcalc gives the arc to {transition} in {', '.join(slot)} "
+                               "analysis only")
+            found.append("()" if slot is None else
+                         f"({_printed(slot['min'], scale, label)}::{_printed(slot['max'], scale, label)})")
+        return " ".join(found)
+
+    port, output = path.group.items[1].text, path.group.items[2].text
+    prefix, suffix = source[span[0]:path.group.start], source[path.group.end:span[1]]
+    if non_unate:
+        written = [f"(IOPATH ({word} {port}) {output} {values((source_edge,))})" for word, source_edge in INPUT_EDGES]
+        done.non_unate.append(path.label())
+    else:
+        written = [f"(IOPATH {port} {output} {values(('^', 'v'))})"]
+    if three_state:
+        done.three_state.append(path.label())
+    return "".join(prefix + iopath + suffix for iopath in written)
+
+
+def _printed(arc, scale, label):
+    """A report_dcalc delay in SDF units, printed as write_sdf prints it."""
+    if arc.place * scale > 10.0 ** -DIGITS * (1 + 1e-9):
+        raise SdfError(f"{label}: report_dcalc prints {arc.delay} to fewer than {DIGITS} decimals of the SDF unit")
+    return f"{arc.delay * scale + 0.0:.{DIGITS}f}"
+
+
+# ----------------------------------------------------------------------
 # One corner
 # ----------------------------------------------------------------------
 
@@ -862,8 +1108,20 @@ def run_script(script, variables, folder, log):
     return output, seconds
 
 
-def sdf_corner(liberty_path, netlist_path, folder, sdc=SDC):
-    """Write FOLDER/TOP.sdf with OpenSTA, read it back, and match every value; raises SdfError."""
+@dataclass
+class Run:
+    """One write_sdf run: OpenSTA's SDF, its report_dcalc listing and the Liberty tables."""
+    variables: dict              # liberty, netlist, sdc, top and digits for the scripts
+    folder:    Path
+    opensta:   Path              # FOLDER/TOP.opensta.sdf, as write_sdf wrote it
+    sdf:       Path              # FOLDER/TOP.sdf, the datasheet's
+    written:   Dcalc
+    library:   Library
+    seconds:   dict
+
+
+def write_run(liberty_path, netlist_path, folder, sdc=SDC):
+    """OpenSTA's SDF of a netlist and the report_dcalc of every arc, from one run."""
     paths = {"liberty": Path(liberty_path), "netlist": Path(netlist_path), "sdc": Path(sdc)}
     for name, path in paths.items():
         if not path.is_file():
@@ -872,31 +1130,54 @@ def sdf_corner(liberty_path, netlist_path, folder, sdc=SDC):
     top = netlist_top(paths["netlist"])
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
-    sdf_path = folder / f"{top}.sdf"
-    sdf_path.unlink(missing_ok=True)
-    variables = dict(paths, top=top, sdf=sdf_path)
-    result = Result(liberty=str(paths["liberty"]), netlist=str(paths["netlist"]), sdf=str(sdf_path))
+    opensta, sdf_path = folder / f"{top}.opensta.sdf", folder / f"{top}.sdf"
+    for stale in (opensta, sdf_path, folder / "rewrite.log"):
+        stale.unlink(missing_ok=True)
+    variables = dict(paths, top=top, digits=DIGITS)
 
-    written_text, result.seconds[WRITE.name] = run_script(WRITE, variables, folder, "sdf.log")
-    sdf = load_sdf(sdf_path)
-    read_text, result.seconds[READ.name] = run_script(READ, variables, folder, "read_sdf.log")
-
-    written = dcalc_edges(written_text, "sdf.log")
+    text, seconds = run_script(WRITE, dict(variables, sdf=opensta), folder, "sdf.log")
+    written = dcalc_edges(text, "sdf.log")
     if any(line.strip() for line in written.head):
         raise SdfError(f"sdf.log: {written.head[0]!r} before the first edge")
-    read = dcalc_edges(read_text, "read_sdf.log")
-    check_annotation(read, written, result)
-    match(sdf, written, read, liberty_tables(paths["liberty"]), result)
+    return Run(variables=variables, folder=folder, opensta=opensta, sdf=sdf_path, written=written,
+               library=liberty_tables(paths["liberty"]), seconds={WRITE.name: seconds})
+
+
+def check(run, sdf_path, log):
+    """An SDF of the run read back with read_sdf and matched; the problems are kept in the result."""
+    variables = run.variables
+    result = Result(liberty=str(variables["liberty"]), netlist=str(variables["netlist"]), sdf=str(sdf_path),
+                    seconds=dict(run.seconds))
+    sdf = load_sdf(sdf_path)
+    text, result.seconds[READ.name] = run_script(READ, dict(variables, sdf=sdf_path), run.folder, log)
+    read = dcalc_edges(text, log)
+    check_annotation(read, run.written, result, log)
+    return match(sdf, run.written, read, run.library, result)
+
+
+def datasheet_sdf(run):
+    """FOLDER/TOP.sdf rewritten from OpenSTA's, read back and matched."""
+    done = rewrite(run.opensta.read_text(), run.written, run.library, run.opensta.name)
+    run.sdf.write_text(done.text)
+    (run.folder / "rewrite.log").write_text(done.listing())
+    result = check(run, run.sdf, "read_sdf.log")
+    result.opensta_sdf, result.rewrite = str(run.opensta), done
+    return result
+
+
+def sdf_corner(liberty_path, netlist_path, folder, sdc=SDC):
+    """FOLDER/TOP.opensta.sdf from OpenSTA and FOLDER/TOP.sdf rewritten from it, the latter matched; raises SdfError."""
+    result = datasheet_sdf(write_run(liberty_path, netlist_path, folder, sdc))
     if result.problems:
         raise SdfMismatch(failure(result), result)
     return result
 
 
-def check_annotation(read, written, result):
+def check_annotation(read, written, result, where="read_sdf.log"):
     """OpenSTA's own count: every cell and net arc annotated."""
-    rows, missing = annotation_summary(read.head, "read_sdf.log")
+    rows, missing = annotation_summary(read.head, where)
     if rows["cell arcs"][0] != written.listed:
-        raise SdfError(f"read_sdf.log: report_annotated_delay counts {rows['cell arcs'][0]} cell arcs, "
+        raise SdfError(f"{where}: report_annotated_delay counts {rows['cell arcs'][0]} cell arcs, "
                        f"the listing {written.listed} edges")
     for name, (total, _, unannotated) in rows.items():
         if unannotated and name != "total":

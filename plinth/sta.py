@@ -15,6 +15,7 @@ STA     = "sta"
 SCRIPTS = ROOT / "sta"
 
 ARC      = re.compile(r"^(\S+) ([\^v]) -> (\S+) ([\^v])$")
+HEADER   = re.compile(r"^\S+ \S+ -> \S+ \S+$")
 FIGURE   = re.compile(r"^\|?\s*(total_output_net_capacitance|Delay|Slew)\s*=\s*(\S+)\s*$")
 COMPLAIN = re.compile(r"^(Warning|Error)\b", re.IGNORECASE)
 EDGES    = {"^": "rise", "v": "fall"}
@@ -61,7 +62,7 @@ def run(script, variables, folder):
 # ----------------------------------------------------------------------
 
 def dcalc_arcs(text):
-    """Each arc of a report_dcalc, with its load, delay and slew."""
+    """Each rise or fall arc of a report_dcalc, with its load, delay and slew; any other arc fails."""
     sections, current = [], None
     for line in text.splitlines():
         arc = ARC.match(line.strip())
@@ -69,6 +70,9 @@ def dcalc_arcs(text):
             current = {"arc": arc.groups(), "figures": {}}
             sections.append(current)
             continue
+        if HEADER.match(line.strip()):
+            # a three-state arc such as TE_B v -> Z Z1 has no rise or fall
+            raise StaError(f"report_dcalc arc {line.strip()!r} is not a rise or fall arc")
         figure = FIGURE.match(line.strip())
         if figure and current is not None:
             current["figures"].setdefault(figure.group(1), figure.group(2))

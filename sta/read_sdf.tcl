@@ -12,4 +12,4 @@ read_sdf     $::env(PLINTH_SDF)
 report_annotated_delay -report_unannotated
 
 source [file join [file dirname [info script]] arcs.tcl]
-report_arcs 6
+report_arcs $::env(PLINTH_DIGITS)

@@ -9,7 +9,7 @@ link_design  $::env(PLINTH_TOP)
 read_sdc     $::env(PLINTH_SDC)
 
 # No timestamp, so that the file repeats run to run
-write_sdf -digits 6 -no_timestamp $::env(PLINTH_SDF)
+write_sdf -digits $::env(PLINTH_DIGITS) -no_timestamp $::env(PLINTH_SDF)
 
 source [file join [file dirname [info script]] arcs.tcl]
-report_arcs 6
+report_arcs $::env(PLINTH_DIGITS)

@@ -3,7 +3,9 @@
 # SDF parse-back, matching and OpenSTA's read_sdf
 # ----------------------------------------------------------------------
 
+import copy
 import re
+from collections import Counter
 
 import pytest
 
@@ -18,6 +20,7 @@ INVERTER = CASES / "sdf_inverter.v"
 MIXED    = CASES / "sdf_mixed.v"
 GRID     = CASES / "sdf_grid.sdc"
 SLEWS    = CASES / "sdf_slews.sdc"
+SWAPPED  = CASES / "sdf_slews_swapped.sdc"
 
 # grid point of sdf_grid.sdc
 SLEW = 0.174
@@ -41,11 +44,42 @@ def test_cond_iopaths_are_told_apart():
                     "(IOPATH A Y (0.102::0.103) (0.103::0.105))",
                     "(COND (B == 1'b1) (IOPATH A Y (0.100::0.101) (0.105::0.108)))")
     found = sdf.parse_sdf(text).iopaths
-    assert sorted(found) == [("compare", "A", "Y", ""), ("compare", "A", "Y", "(B==1'b0)"),
-                             ("compare", "A", "Y", "(B==1'b1)")]
-    assert found[("compare", "A", "Y", "(B==1'b0)")].values["01"].maximum == 0.095
-    assert found[("compare", "A", "Y", "")].values["01"].maximum == 0.103
-    assert found[("compare", "A", "Y", "(B==1'b1)")].values["10"].minimum == 0.105
+    assert sorted(found) == [("compare", "", "A", "Y", ""), ("compare", "", "A", "Y", "(B==1'b0)"),
+                             ("compare", "", "A", "Y", "(B==1'b1)")]
+    assert found[("compare", "", "A", "Y", "(B==1'b0)")].values["01"].maximum == 0.095
+    assert found[("compare", "", "A", "Y", "")].values["01"].maximum == 0.103
+    assert found[("compare", "", "A", "Y", "(B==1'b1)")].values["10"].minimum == 0.105
+
+
+def test_edge_iopaths_are_told_apart():
+    text = sdf_text("(IOPATH (posedge A) Y (0.101::0.102) (0.103::0.104))",
+                    "(IOPATH (negedge A) Y (0.201::0.202) (0.203::0.204))",
+                    "(COND (B == 1'b1) (IOPATH (posedge A) Y (0.301::0.302) (0.303::0.304)))")
+    found = sdf.parse_sdf(text).iopaths
+    assert sorted(found) == [("compare", "negedge", "A", "Y", ""), ("compare", "posedge", "A", "Y", ""),
+                             ("compare", "posedge", "A", "Y", "(B==1'b1)")]
+    assert found[("compare", "posedge", "A", "Y", "")].values["10"].maximum == 0.104
+    assert found[("compare", "negedge", "A", "Y", "")].values["01"].minimum == 0.201
+    assert found[("compare", "posedge", "A", "Y", "(B==1'b1)")].label() == \
+        "compare COND (B == 1'b1) IOPATH (posedge A) Y"
+
+
+@pytest.mark.parametrize("first, second", [
+    ("(IOPATH A Y (0.1::0.1) (0.1::0.1))", "(IOPATH (negedge A) Y (0.2::0.2) (0.2::0.2))"),
+    ("(IOPATH (posedge A) Y (0.2::0.2) (0.2::0.2))", "(IOPATH A Y (0.1::0.1) (0.1::0.1))"),
+])
+def test_plain_and_edge_iopath_of_one_arc_fail(first, second):
+    """read_sdf would keep whichever comes later for the arcs of that edge."""
+    with pytest.raises(sdf.SdfError, match="both stand for the same arcs"):
+        sdf.parse_sdf(sdf_text(first, second))
+
+
+def test_comments_are_skipped():
+    header = HEADER.replace(" (TIMESCALE 1ns)\n", " (TIMESCALE 1ns)\n // a note\n /* and\n another */\n")
+    text = sdf_text("(IOPATH A Y (0.1::0.1) (0.2::0.2)) // after", header=header)
+    (path,) = sdf.parse_sdf(text).iopaths.values()
+    assert path.values["10"].maximum == 0.2
+    assert path.line == text.splitlines().index("    (IOPATH A Y (0.1::0.1) (0.2::0.2)) // after") + 1
 
 
 @pytest.mark.parametrize("second", [
@@ -94,7 +128,10 @@ GOOD = "(IOPATH A Y (0.1::0.1) (0.2::0.2))"
     (GOOD, "(IOPATH A Y (0.1::0.1) (0.2::0.2)", "never closed"),
     (GOOD, "(PORT A (0.1::0.1))", r"\(PORT ...\) is not read"),
     (GOOD, "(CONDELSE (IOPATH A Y (0.1::0.1)))", r"\(CONDELSE ...\) is not read"),
-    (GOOD, "(IOPATH (posedge A) Y (0.1::0.1))", "edge-specific"),
+    (GOOD, "(IOPATH (rising A) Y (0.1::0.1))", "neither a name nor a posedge"),
+    (GOOD, "(IOPATH (posedge A B) Y (0.1::0.1))", "neither a name nor a posedge"),
+    (GOOD, "(IOPATH A (posedge Y) (0.1::0.1))", "without an input and an output port"),
+    (GOOD, "(IOPATH A Y (0.1::0.1) (0.2::0.2)) /* open", "never closed"),
     (GOOD, "(IOPATH A Y (0.1::0.1) (0.2::0.2) (0.1::0.1) (0.2::0.2))", "4 delay values"),
     (GOOD, "(IOPATH A Y (0.1:0.2) (0.2::0.2))", "not a number or a triple"),
     (GOOD, "(IOPATH A Y (0.1x::0.1) (0.2::0.2))", "is not a number"),
@@ -328,7 +365,8 @@ def test_read_sdf_warning_fails(inverter, tmp_path):
     _, folder = inverter
     wrong = tmp_path / "wrong.sdf"
     wrong.write_text((folder / "sdf_inverter.sdf").read_text().replace("(INSTANCE gate)", "(INSTANCE nothing)"))
-    variables = {"liberty": SAMPLE, "netlist": INVERTER, "top": "sdf_inverter", "sdc": GRID, "sdf": wrong}
+    variables = {"liberty": SAMPLE, "netlist": INVERTER, "top": "sdf_inverter", "sdc": GRID, "sdf": wrong,
+                 "digits": sdf.DIGITS}
     with pytest.raises(sdf.SdfError, match="Warning"):
         sdf.run_script(sdf.READ, variables, tmp_path, "read_sdf.log")
 
@@ -344,7 +382,7 @@ def test_when_arcs_without_sdf_cond_fail(tmp_path):
 def test_command_line(tmp_path, capsys):
     assert main(["sdf", str(SAMPLE), str(INVERTER), "--out", str(tmp_path), "--sdc", str(GRID)]) == 0
     assert "1 IOPATHs" in capsys.readouterr().out
-    assert (tmp_path / "sdf_inverter.sdf").is_file()
+    assert (tmp_path / "sdf_inverter.sdf").is_file() and (tmp_path / "sdf_inverter.opensta.sdf").is_file()
 
 
 def test_command_line_without_tool(tmp_path, monkeypatch, capsys):
@@ -354,20 +392,18 @@ def test_command_line_without_tool(tmp_path, monkeypatch, capsys):
 
 
 # ----------------------------------------------------------------------
-# Conditional and three-state IOPATHs, through OpenSTA
+# Conditional and three-state IOPATHs, OpenSTA's own SDF
 # ----------------------------------------------------------------------
 # sdf_mixed.v with unequal rise and fall input slews. The matcher fails
-# this netlist on three causes of OpenSTA 3.1's write_sdf and read_sdf,
-# each a listed miss below with its figure at typ_1p20V_25C.
+# OpenSTA's own file of this netlist on three causes of OpenSTA 3.1's
+# write_sdf and read_sdf, each a listed miss below with its figure at
+# typ_1p20V_25C.
 
 @pytest.fixture(scope="module")
 def mixed(tmp_path_factory):
     folder = tmp_path_factory.mktemp("mixed")
-    try:
-        result = sdf.sdf_corner(SAMPLE, MIXED, folder, SLEWS)
-    except sdf.SdfMismatch as error:
-        result = error.result
-    return result, folder
+    run = sdf.write_run(SAMPLE, MIXED, folder, SLEWS)
+    return sdf.check(run, run.opensta, "read_sdf.opensta.log"), folder
 
 
 def problems(result, kind, pattern):
@@ -377,8 +413,8 @@ def problems(result, kind, pattern):
 def test_mixed_netlist_is_read(mixed):
     result, folder = mixed
     assert (result.iopaths, result.conditional, result.edges, result.arcs) == (8, 4, 9, 22)
-    keys = sdf.load_sdf(folder / "sdf_mixed.sdf").iopaths
-    assert {key[3] for key in keys if key[1:3] == ("A", "Y")} == {"", "(B==1'b0)", "(B==1'b1)"}
+    keys = sdf.load_sdf(folder / "sdf_mixed.opensta.sdf").iopaths
+    assert {key[4] for key in keys if key[1:4] == ("", "A", "Y")} == {"", "(B==1'b0)", "(B==1'b1)"}
     assert abs(result.dcalc_to_table.ps()) <= result.tolerance_ps
 
 
@@ -390,6 +426,12 @@ def test_cond_iopaths_match_their_own_when_arcs(mixed):
 def test_three_state_enable_values_match(mixed):
     result, _ = mixed
     assert problems(result, "sdf", r"TE_B Z z[01] ") == []
+
+
+def test_plain_iopath_after_cond_is_an_order_problem(mixed):
+    result, _ = mixed
+    assert len(problems(result, "order", r"^compare IOPATH A Y .* follows compare COND \(B == 1'b0\)")) == 1
+    assert len(problems(result, "order", r"^compare IOPATH B Y .* follows compare COND \(A == 1'b0\)")) == 1
 
 
 @pytest.mark.xfail(strict=True, reason="OpenSTA writes one value per output edge for xnor2_1's non_unate default "
@@ -421,3 +463,179 @@ def test_disable_arcs_are_carried_by_the_sdf(mixed):
 def test_three_state_arcs_are_annotated(mixed):
     result, _ = mixed
     assert problems(result, "annotation", r"TE_B") == []
+
+
+# ----------------------------------------------------------------------
+# Conditional and three-state IOPATHs, the datasheet's SDF
+# ----------------------------------------------------------------------
+# The same netlist at both orders of the input slews, so that the slower
+# arc of each output edge lies on one input edge in the first order and
+# on the other in the second.
+
+ORDERS = {"rise fast": SLEWS, "fall fast": SWAPPED}
+
+
+@pytest.fixture(scope="module")
+def rewritten(tmp_path_factory):
+    found = {}
+    for name, sdc in ORDERS.items():
+        run = sdf.write_run(SAMPLE, MIXED, tmp_path_factory.mktemp("rewritten"), sdc)
+        found[name] = sdf.datasheet_sdf(run), run
+    return found
+
+
+def dcalc(run, source, output, edge, role="combinational", cond=""):
+    """report_dcalc delay of one arc of the run, max analysis, as printed."""
+    arcs = run.written.edges[("compare" if output == "Y" else "driver", source, output, role, cond)].arcs
+    return arcs[("max", *edge.split())].delay
+
+
+def rematch_run(run, source):
+    result = sdf.Result(liberty=str(SAMPLE), netlist=str(MIXED), sdf="case.sdf")
+    read = sdf.dcalc_edges((run.folder / "read_sdf.log").read_text(), "read_sdf.log")
+    return sdf.match(sdf.parse_sdf(source), run.written, read, run.library, result)
+
+
+@pytest.mark.parametrize("order", ORDERS)
+def test_rewritten_sdf_matches(rewritten, order):
+    result, run = rewritten[order]
+    assert result.problems == []
+    assert (result.iopaths, result.conditional, result.edges, result.arcs) == (10, 4, 9, 22)
+    assert result.rewrite.counts() == {"non_unate": 2, "three_state": 1}
+    assert result.rewrite.moved == ["compare"]
+    for worst in (result.sdf_to_dcalc, result.dcalc_to_table, result.annotated):
+        assert abs(worst.ps()) <= result.tolerance_ps
+    assert result.opensta_sdf == str(run.opensta) and result.sdf == str(run.sdf)
+
+
+@pytest.mark.parametrize("order", ORDERS)
+def test_rewritten_default_iopath_per_input_edge(rewritten, order):
+    """Fault 1: each input edge carries its own arcs' delays, the slower on either edge."""
+    _, run = rewritten[order]
+    paths = sdf.load_sdf(run.sdf).iopaths
+    for source in ("A", "B"):
+        values = {}
+        for word, edge in (("posedge", "^"), ("negedge", "v")):
+            path = paths[("compare", word, source, "Y", "")]
+            for transition, output_edge in (("01", "^"), ("10", "v")):
+                own = dcalc(run, source, "Y", f"{edge} {output_edge}")
+                assert (path.values[transition].minimum, path.values[transition].maximum) == (own, own)
+                values[(word, transition)] = own
+        slower = "negedge" if order == "rise fast" else "posedge"
+        faster = "posedge" if slower == "negedge" else "negedge"
+        for transition in ("01", "10"):
+            assert values[(slower, transition)] - values[(faster, transition)] > 0.05
+        assert ("compare", "", source, "Y", "") not in paths
+
+
+@pytest.mark.parametrize("order", ORDERS)
+def test_rewritten_when_arcs_keep_their_values(rewritten, order):
+    """Fault 2: read_sdf annotates each when arc with its own delay, not the default's."""
+    _, run = rewritten[order]
+    read = sdf.dcalc_edges((run.folder / "read_sdf.log").read_text(), "read_sdf.log")
+    whens = [edge for edge in read.edges.values() if edge.cond]
+    assert len(whens) == 4
+    for edge in whens:
+        for key, arc in edge.arcs.items():
+            assert arc.annotated == run.written.edges[edge.key()].arcs[key].delay
+    lines = run.sdf.read_text().splitlines()
+    plain = max(i for i, line in enumerate(lines) if "(IOPATH (" in line)
+    assert plain < min(i for i, line in enumerate(lines) if "(COND" in line)
+
+
+@pytest.mark.parametrize("order", ORDERS)
+def test_rewritten_three_state_iopath_has_six_values(rewritten, order):
+    """Fault 3: 0z and 1z from the disable arc, z1 and z0 from the enable arc, all annotated."""
+    _, run = rewritten[order]
+    (path,) = [p for p in sdf.load_sdf(run.sdf).iopaths.values() if p.source == "TE_B"]
+    assert path.values["01"] is None and path.values["10"] is None
+    roles = {"0z": ("tristate disable", "^ 0Z"), "1z": ("tristate disable", "^ 1Z"),
+             "z1": ("tristate enable", "v Z1"), "z0": ("tristate enable", "v Z0")}
+    for transition, (role, edge) in roles.items():
+        assert path.values[transition].maximum == dcalc(run, "TE_B", "Z", edge, role)
+    assert path.values["0z"].maximum != path.values["z1"].maximum
+    read = sdf.dcalc_edges((run.folder / "read_sdf.log").read_text(), "read_sdf.log")
+    for role in ("tristate enable", "tristate disable"):
+        for key, arc in read.edges[("driver", "TE_B", "Z", role, "")].arcs.items():
+            assert arc.annotated == run.written.edges[("driver", "TE_B", "Z", role, "")].arcs[key].delay
+
+
+def test_other_iopaths_are_kept_byte_for_byte(rewritten):
+    result, run = rewritten["rise fast"]
+    opensta, datasheet = run.opensta.read_text().splitlines(), run.sdf.read_text().splitlines()
+    replaced = [line for line in opensta if re.match(r"    \(IOPATH (A Y|B Y|TE_B Z) ", line)]
+    added = [line for line in datasheet if "(IOPATH (" in line or "IOPATH TE_B Z ()" in line or "//" in line]
+    assert len(replaced) == 3 and len(added) == 4 + 1 + 5
+    assert Counter(opensta) - Counter(replaced) == Counter(datasheet) - Counter(added)
+    assert " // 2 non_unate IOPATHs are written per input edge, as write_sdf gives one value per output edge." \
+        in datasheet
+    listed = (run.folder / "rewrite.log").read_text().splitlines()
+    assert [line.split(None, 1)[0] for line in listed] == ["non_unate", "non_unate", "three_state", "moved"]
+
+
+def test_sdf_without_faults_is_kept_as_written(inverter):
+    result, folder = inverter
+    assert (folder / "sdf_inverter.sdf").read_text() == (folder / "sdf_inverter.opensta.sdf").read_text()
+    assert result.rewrite.counts() == {"non_unate": 0, "three_state": 0} and result.rewrite.moved == []
+
+
+@pytest.mark.parametrize("edge, message", [
+    (("driver", "TE_B", "Z", "tristate disable", ""), "driver IOPATH TE_B Z .*no arc to 0z, 1z"),
+    (("compare", "A", "Y", "combinational", ""), "compare IOPATH A Y .*has no report_dcalc edge"),
+])
+def test_rewrite_without_a_report_dcalc_edge_fails(rewritten, edge, message):
+    _, run = rewritten["rise fast"]
+    written = copy.deepcopy(run.written)
+    del written.edges[edge]
+    with pytest.raises(sdf.SdfError, match=message):
+        sdf.rewrite(run.opensta.read_text(), written, run.library)
+
+
+def test_rewrite_without_one_input_edge_arc_fails(rewritten):
+    _, run = rewritten["rise fast"]
+    written = copy.deepcopy(run.written)
+    arcs = written.edges[("compare", "A", "Y", "combinational", "")].arcs
+    for analysis in ("max", "min"):
+        del arcs[(analysis, "^", "^")]
+    with pytest.raises(sdf.SdfError, match="compare IOPATH A Y .*no arc from A \\^ to 01"):
+        sdf.rewrite(run.opensta.read_text(), written, run.library)
+
+
+@pytest.mark.parametrize("offset, passes", [("0.00005001", False), ("0.00005000", True)])
+def test_six_value_disable_value_at_the_tolerance(rewritten, offset, passes):
+    """The 0z value moved by just past, or just inside, 0.050005 ps of eight decimals."""
+    _, run = rewritten["rise fast"]
+    own = dcalc(run, "TE_B", "Z", "^ 0Z", "tristate disable")
+    source = run.sdf.read_text()
+    line = next(line for line in source.splitlines() if "IOPATH TE_B Z" in line)
+    printed = f"({own:.6f}::{own:.6f})"
+    assert line.count(printed) == 1
+    moved = line.replace(printed, f"({own:.6f}::{own + float(offset):.8f})")
+    result = rematch_run(run, source.replace(line, moved))
+    if passes:
+        assert result.problems == []
+    else:
+        assert [p.kind for p in result.problems] == ["sdf"]
+        assert "TE_B Z 0z max for TE_B ^ -> Z 0Z" in result.problems[0].text
+
+
+def test_edge_iopath_stands_only_for_its_input_edge(rewritten):
+    _, run = rewritten["rise fast"]
+    source = run.sdf.read_text()
+    swapped = source.replace("(posedge A)", "(swap A)").replace("(negedge A)", "(posedge A)") \
+        .replace("(swap A)", "(negedge A)")
+    result = rematch_run(run, swapped)
+    assert len(problems(result, "sdf", r"^compare IOPATH \((pos|neg)edge A\) Y ")) == 8
+    line = next(line for line in source.splitlines() if "(negedge A)" in line)
+    result = rematch_run(run, source.replace(line + "\n", ""))
+    assert [p.text for p in result.problems] == \
+        ["compare A -> Y combinational: no IOPATH for A v -> Y v, A v -> Y ^"]
+
+
+def test_rewrite_of_a_shared_line_fails(rewritten):
+    _, run = rewritten["rise fast"]
+    source = run.opensta.read_text()
+    joined = re.sub(r"\)\n\s*\(IOPATH TE_B Z", ") (IOPATH TE_B Z", source)
+    assert joined != source
+    with pytest.raises(sdf.SdfError, match="does not stand on lines of its own"):
+        sdf.rewrite(joined, run.written, run.library)

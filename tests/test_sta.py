@@ -57,6 +57,15 @@ def test_garbled_report_fails(old, new, message):
             sta.dcalc_arcs(text)
 
 
+@pytest.mark.parametrize("header", ["TE_B v -> Z Z1", "TE_B ^ -> Z 0Z", "A ^ -> Z x"])
+def test_three_state_or_unknown_arc_fails(header):
+    """An arc header other than rise or fall is never skipped."""
+    text = REPORT.replace("A v -> Z v", header)
+    assert text != REPORT
+    with pytest.raises(sta.StaError, match="is not a rise or fall arc"):
+        sta.dcalc_arcs(text)
+
+
 def test_report_without_arcs_fails():
     with pytest.raises(sta.StaError, match="no arc"):
         sta.dcalc_arcs("Library: case\n")
