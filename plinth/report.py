@@ -59,7 +59,26 @@ def corner_report(corner, entry, run):
         lines.append("No point aborted, so no point was rerun with gear integration.")
     if "map" in entry:
         lines += ["", *map_section(entry["map"])]
+    if "sdf" in entry:
+        lines += ["", *sdf_section(entry["sdf"])]
     return "\n".join(lines) + "\n"
+
+
+def sdf_section(delays):
+    lines = ["## 5. SDF", ""]
+    if delays["error"]:
+        return lines + [f"The SDF of the mapped design did not pass: {delays['error']}."]
+    rewritten = delays["rewritten"]
+    lines += [f"OpenSTA wrote the SDF of the mapped design with {delays['iopaths']} IOPATHs, "
+              f"{delays['conditional']} of them with COND, and {delays['sdf']} rewrites "
+              f"{rewritten['non_unate']} non-unate IOPATHs per input edge and {rewritten['three_state']} "
+              "three-state IOPATHs with six values. The largest differences found are given in the table below, "
+              f"against a tolerance of at most {delays['tolerance_ps']:.4f} ps.", "",
+              "| Comparison | Difference (ps) | Where |", "|------------|-----------------|-------|"]
+    for key, name in (("sdf_to_dcalc", "SDF value to report_dcalc"), ("dcalc_to_table", "report_dcalc to table"),
+                      ("annotated", "read_sdf value to report_dcalc")):
+        lines.append(f"| {name} | {_ps(delays[key]['ps'])} | {delays[key]['where']} |")
+    return lines
 
 
 def map_section(mapped):
@@ -165,23 +184,37 @@ def ci_report(run_path, signoff_path, wall_seconds, cores, library=None, before=
 # Datasheet set
 # ----------------------------------------------------------------------
 
+def _ps(value):
+    return "none" if value is None else f"{value:+.4f}"
+
+
 def datasheet_section(number, summary, folder):
     """Mapped design, plots, playback and timed paths of the run."""
     playback = _load(folder / "playback.json", "playback record")
     timed = _load(folder / "paths.json", "timed paths record")
     lines = [f"## {number}. Datasheet set", "",
-             "Each corner's folder holds the Verilog models, the sample design mapped by Yosys and the table "
-             "plots given in the table below.", "",
-             "| Corner | Verilog models | Mapped cells | Three-state bus | Plots |",
-             "|--------|----------------|--------------|-----------------|-------|"]
+             "Each corner's folder holds the Verilog models, the sample design mapped by Yosys, its SDF and the "
+             "table plots given in the table below. The SDF columns give the largest difference of an SDF value "
+             "from OpenSTA's report_dcalc, and of a report_dcalc delay from the bilinear lookup of its Liberty "
+             "table.", "",
+             "| Corner | Verilog models | Mapped cells | Three-state bus | IOPATHs | SDF to dcalc (ps) "
+             "| dcalc to table (ps) | Plots |",
+             "|--------|----------------|--------------|-----------------|---------|-------------------"
+             "|---------------------|-------|"]
     for corner, entry in summary["corners"].items():
-        mapped, plots = entry.get("map"), entry.get("plots")
-        if mapped is None or plots is None:
-            raise ReportError(f"run summary of {corner} has no map or plots entry")
+        mapped, plots, delays = entry.get("map"), entry.get("plots"), entry.get("sdf")
+        if mapped is None or plots is None or delays is None:
+            raise ReportError(f"run summary of {corner} has no map, SDF or plots entry")
         cells = "failed" if mapped["error"] else str(sum(mapped["cells"].values()))
         bus = "none" if mapped["error"] else ("three-state" if mapped["three_state"] else "logic")
         count = "failed" if plots["error"] else str(plots["count"])
-        lines.append(f"| {corner} | {len(entry['verilog'])} | {cells} | {bus} | {count} |")
+        if delays["error"]:
+            iopaths = written = looked = "failed"
+        else:
+            iopaths = str(delays["iopaths"])
+            written, looked = (_ps(delays[key]["ps"]) for key in ("sdf_to_dcalc", "dcalc_to_table"))
+        lines.append(f"| {corner} | {len(entry['verilog'])} | {cells} | {bus} | {iopaths} | {written} | {looked} "
+                     f"| {count} |")
 
     worst = playback.get("worst")
     lines += ["", f"Playback run {playback['run']} played {playback['played']} specify delays of the models at "

@@ -17,6 +17,7 @@ from .liberty.reader import read_template
 from .liberty.writer import write
 from .map import MapError, map_design
 from .plots import PlotError, plot_corner
+from .sdf import SdfError, SdfMismatch, sdf_corner
 from .report import corner_report
 from .run import run_jobs
 from .verilog import VerilogError, write_models
@@ -137,6 +138,26 @@ def map_corner(path, written, required, folder):
             "three_state": mapped.three_state, "area": mapped.area, "error": None}
 
 
+def sdf_of_corner(path, mapped, folder):
+    """SDF of the mapped design, read back and matched; returns its entry."""
+    if mapped["netlist"] is None:
+        return {"sdf": None, "error": "no mapped netlist"}
+    try:
+        result = sdf_corner(path, config.ROOT / mapped["netlist"], folder)
+    except SdfMismatch as error:
+        return {"sdf": None, "error": str(error), "lines": error.result.lines()}
+    except SdfError as error:
+        return {"sdf": None, "error": str(error)}
+
+    def worst(figure):
+        return {"ps": figure.ps(), "where": figure.where}
+
+    return {"sdf": shown(result.sdf), "iopaths": result.iopaths, "conditional": result.conditional,
+            "arcs": result.arcs, "tolerance_ps": result.tolerance_ps,
+            "sdf_to_dcalc": worst(result.sdf_to_dcalc), "dcalc_to_table": worst(result.dcalc_to_table),
+            "annotated": worst(result.annotated), "rewritten": result.rewrite.counts(), "error": None}
+
+
 def plot_corner_tables(path, written, folder):
     """Delay and transition plots of a written Liberty file; returns its entry."""
     if not written:
@@ -177,13 +198,14 @@ def sheet(set_name="ci", corner_names=None, workers=None, out=SHEETS):
         models, model_error = write_corner_models(corner, templates[corner.name], path, written, run)
         mapped = map_corner(path, written, library.set("ci")["cells"], Path(out) / corner.name / "map")
         plots = plot_corner_tables(path, written, Path(out) / corner.name / "plots")
+        delays = sdf_of_corner(path, mapped, Path(out) / corner.name / "sdf")
         mine = [r for r in results if r.name.startswith(corner.name + "/")]
         summary["corners"][corner.name] = {
             "shipped": corner.shipped,
             "liberty": str(path.relative_to(config.ROOT)) if written else None,
             "written": written, "left_out": left_out,
             "verilog": [str(m.relative_to(config.ROOT)) for m in models], "verilog_error": model_error,
-            "map": mapped, "plots": plots,
+            "map": mapped, "plots": plots, "sdf": delays,
             "jobs": len(mine), "failed_jobs": [r.name for r in mine if not r.ok],
             "reruns": {r.name: r.reruns for r in mine if r.reruns},
             "transients": sum(r.transients for r in mine),
@@ -214,15 +236,20 @@ def sheet(set_name="ci", corner_names=None, workers=None, out=SHEETS):
             print(f"  plots FAILED: {entry['plots']['error']}")
         else:
             print(f"  {entry['plots']['count']} plots in {entry['plots']['folder']}")
+        if entry["sdf"]["error"]:
+            print(f"  SDF FAILED: {entry['sdf']['error']}")
+        else:
+            lookup = entry["sdf"]["dcalc_to_table"]["ps"]
+            print(f"  SDF {entry['sdf']['sdf']}: {entry['sdf']['iopaths']} IOPATHs read back and matched, "
+                  f"worst table lookup " + ("none" if lookup is None else f"{lookup:+.4f} ps"))
         if entry["map"]["error"]:
-            print(f"  mapping FAILED: {entry['map']['error']}")
         else:
             bus = "three-state bus" if entry["map"]["three_state"] else "bus as logic, no three-state cell"
             print(f"  mapped {entry['map']['netlist']}: {sum(entry['map']['cells'].values())} cells, {bus}")
     for cell, reason in not_built.items():
         print(f"  left out {cell}: {reason}")
     failed = any(c["failed_jobs"] or c["verilog_error"] or c["map"]["error"] or c["plots"]["error"]
-                 for c in summary["corners"].values())
+                 or c["sdf"]["error"] for c in summary["corners"].values())
     print(f"plinth sheet: {total_transients} transients, {summary['wall_s']:.0f} s wall, "
           f"{summary['seconds_per_transient'] or 0:.3f} s per transient", flush=True)
     return summary, failed

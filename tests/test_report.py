@@ -143,6 +143,9 @@ MAPPED   = {"netlist": "build/sheets/typ_1p20V_25C/map/sample.v", "cells": {"sg1
 PLAYBACK = {"run": "case-playback", "corner": "typ_1p20V_25C", "played": 26, "missed": 0, "not_played": 2,
             "worst": {"cell": "sg13g2_nand2_1", "path": "(A => Y)", "transition": "01", "model_ps": 195.0,
                       "spice_ps": 195.48, "error_ps": -0.48, "bound_ps": 9.77}}
+DELAYS   = {"sdf": "x/sample.sdf", "iopaths": 362, "conditional": 60, "arcs": 500, "tolerance_ps": 0.0505,
+            "sdf_to_dcalc": {"ps": 0.0, "where": "a"}, "dcalc_to_table": {"ps": -0.0032, "where": "b"},
+            "annotated": {"ps": 0.0, "where": "c"}, "rewritten": {"non_unate": 44, "three_state": 2}, "error": None}
 TIMED    = {"run": "case-paths", "corners": {
     "typ_1p20V_25C": {"default_arcs": False, "worst": 1, "paths": [
         {"path": "a rise to y fall", "opensta_ns": 0.2, "spice_ns": 0.21, "error_pct": -4.76},
@@ -154,7 +157,7 @@ def datasheet_files(tmp_path, playback=PLAYBACK, timed=TIMED):
     run, report = files(tmp_path)
     summary = json.loads(run.read_text())
     summary["corners"]["typ_1p20V_25C"].update(map=MAPPED, plots={"count": 13, "folder": "x", "error": None},
-                                               verilog=["a.v", "b.v"])
+                                               verilog=["a.v", "b.v"], sdf=DELAYS)
     run.write_text(json.dumps(summary))
     for name, record in (("playback.json", playback), ("paths.json", timed)):
         if record is not None:
@@ -164,7 +167,7 @@ def datasheet_files(tmp_path, playback=PLAYBACK, timed=TIMED):
 
 def test_datasheet_section_gives_the_worst_figures_and_their_runs(tmp_path):
     text = ci_report(*datasheet_files(tmp_path), wall_seconds=600, cores=2, datasheet=tmp_path)
-    assert "| typ_1p20V_25C | 2 | 7 | logic | 13 |" in text
+    assert "| typ_1p20V_25C | 2 | 7 | logic | 362 | +0.0000 | -0.0032 | 13 |" in text
     assert "Playback run case-playback played 26" in text and "-0.48 ps of 9.77 ps" in text
     assert "Timed paths run case-paths" in text
     assert "| typ_1p20V_25C | 2 | b rise to y rise | 0.300000 | 0.330000 | -9.09 | off |" in text
@@ -182,5 +185,5 @@ def test_corner_without_map_entry_fails(tmp_path):
     run, report = files(tmp_path)
     for name, record in (("playback.json", PLAYBACK), ("paths.json", TIMED)):
         (tmp_path / name).write_text(json.dumps(record))
-    with pytest.raises(ReportError, match="no map or plots entry"):
+    with pytest.raises(ReportError, match="no map, SDF or plots entry"):
         ci_report(run, report, wall_seconds=600, cores=2, datasheet=tmp_path)
