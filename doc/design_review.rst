@@ -55,12 +55,12 @@ The table below keeps the findings R1 to R13 of the plan's design review with th
      - high
      - Without sdf_cond, read_sdf annotates six conditional C1 paths with the last one.
      - The template reader and the writer carry sdf_cond and sdf_edges.
-     - tests/test_reader.py and tests/test_writer.py read them back. The SDF parse-back is pending row plinth:sdf.
+     - tests/test_reader.py and tests/test_writer.py read them back. tests/test_sdf.py tells two IOPATHs of the same pins by their COND, fails a repeated key, and checks that every ``when`` arc of xnor2_1 is annotated with its own delay after ``read_sdf``. OpenSTA 3.1 writes the plain IOPATH after the COND ones, so its own file gives the ``when`` arcs the default's values. The datasheet SDF puts plain IOPATHs first, and the test keeps OpenSTA's file as an expected failure. The a221oi_1 parse-back named in the finding is not run, because no CI library holds a221oi_1.
    * - R8
      - medium
      - Three decimals in ns spend the whole SDF tolerance on rounding.
      - ``write_sdf -digits 6`` and ``report_dcalc -digits 6``.
-     - Pending row plinth:sdf.
+     - tests/test_sdf.py: a value just past half of the last digit plus 0.05 ps fails and one just inside passes, and with the input slew and load at a grid point the SDF value of an inv_1 arc equals its table entry. Every sheet run matches each SDF value to ``report_dcalc -digits 6`` and each delay to the table lookup.
    * - R9
      - high
      - Corners on different grids cannot be lined up by position.

@@ -236,16 +236,17 @@ def sheet(set_name="ci", corner_names=None, workers=None, out=SHEETS):
             print(f"  plots FAILED: {entry['plots']['error']}")
         else:
             print(f"  {entry['plots']['count']} plots in {entry['plots']['folder']}")
+        if entry["map"]["error"]:
+            print(f"  mapping FAILED: {entry['map']['error']}")
+        else:
+            bus = "three-state bus" if entry["map"]["three_state"] else "bus as logic, no three-state cell"
+            print(f"  mapped {entry['map']['netlist']}: {sum(entry['map']['cells'].values())} cells, {bus}")
         if entry["sdf"]["error"]:
             print(f"  SDF FAILED: {entry['sdf']['error']}")
         else:
             lookup = entry["sdf"]["dcalc_to_table"]["ps"]
             print(f"  SDF {entry['sdf']['sdf']}: {entry['sdf']['iopaths']} IOPATHs read back and matched, "
                   f"worst table lookup " + ("none" if lookup is None else f"{lookup:+.4f} ps"))
-        if entry["map"]["error"]:
-        else:
-            bus = "three-state bus" if entry["map"]["three_state"] else "bus as logic, no three-state cell"
-            print(f"  mapped {entry['map']['netlist']}: {sum(entry['map']['cells'].values())} cells, {bus}")
     for cell, reason in not_built.items():
         print(f"  left out {cell}: {reason}")
     failed = any(c["failed_jobs"] or c["verilog_error"] or c["map"]["error"] or c["plots"]["error"]

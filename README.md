@@ -43,6 +43,7 @@ A run writes one folder per corner under build/sheets, as the table below shows.
 | points/CELL.json                       | measured tables of every side state                            |
 | verilog/CELL.v                         | Verilog model with the cell's function and a specify block     |
 | map/sample.v                           | designs/sample.v mapped by Yosys to the corner's library       |
+| sdf/sample.sdf                         | SDF of the mapped design, read back by OpenSTA and matched     |
 | plots/CELL/ARC.png                     | delay and transition against load for each input slew, per arc |
 
 The repository holds one written library as a sample, samples/sg13g2_stdcell_typ_1p20V_25C.lib, the CI cells at typ_1p20V_25C as `make sheet` writes them. Signoff's rebuilt check compares it with the library of every CI run, and its figures must agree within 1 %. A change of method that moves the tables commits a new sample with it.
@@ -67,9 +68,19 @@ A Verilog model (plinth/verilog.py) holds the cell's function as continuous assi
 
 `plinth playback` runs each model of the CI cells at typ_1p20V_25C inside ngspice, through d_cosim and Icarus, beside the kit netlist of its cell. Both see the same input ramp at 0.174 ns, and the cell's output carries the external load of the specify delay. A conditional path is played with its condition's side state, the unconditional path with the state that the .sides.json record gives for that table entry, and the three-state paths with the enable and disable histories of the characterisation decks. Each model delay must agree with the transistor delay within 5 % or 2 ps. Icarus takes the smallest delay of all enabled paths from the input that changed, the unconditional one included. A default arc holds the slowest state, so it never undercuts the conditional path of the state played, and in the recorded state the two are equal. The 01 and 10 delays of TE_B to Z are not played, because TE_B alone never takes Z from one level to the other.
 
-## 5. Mapped design and timed paths
+## 5. Mapped design, SDF and timed paths
 
 Yosys maps designs/sample.v to every written library with `abc -liberty` (designs/map.tcl). The design compares and selects two 8-bit words and drives an internal bus from two three-state drivers with complementary enables. Its `tribuf` pass maps the bus to sg13g2_ebufn_2 where the library holds it. At corners where that cell is left out, the bus becomes logic through `tribuf -logic`, and the corner's report says so. ABC's delay target turns on its buffering, which places sg13g2_buf_8 on the wide select net. The map fails when Yosys fails, when its check reports any problem other than the bus's three-state drivers, when the netlist holds a cell that the library lacks, or when it leaves out a cell of the CI set that the library holds. Without sg13g2_nand2_1, ABC stops on an assertion and nothing maps, which a test keeps.
+
+OpenSTA reads each corner's library, the mapped netlist and sta/sample.sdc, whose input transition of 0.1 ns and load of 5 fF lie off the grid, and writes the SDF with `write_sdf -digits 6` (sta/sdf.tcl). OpenSTA 3.1 writes or reads three kinds of IOPATH wrongly, as the table below gives. The datasheet's SDF, sdf/sample.sdf, is therefore OpenSTA's file with those IOPATHs rewritten from OpenSTA's own `report_dcalc -digits 6` delays of the same run, and every other line kept as written. OpenSTA's file stays beside it as sdf/sample.opensta.sdf, and the header of the rewritten file counts what was changed. The sizes are those seen on the libraries of sheet run 20261221T023731Z-ci.
+
+| IOPATH kind                 | OpenSTA's fault                                                                 | Rewrite                                  |
+|-----------------------------|---------------------------------------------------------------------------------|------------------------------------------|
+| non-unate default arc       | one value per output edge, from the later arc of the set, not the slower (up to 12.7 ps off) | one IOPATH per input edge, posedge and negedge |
+| plain beside COND           | read_sdf applies a plain IOPATH to the `when` arcs too, and it is written after them (up to +45.3 ps) | plain and edge IOPATHs first in each instance |
+| three-state enable and disable | two values, so read_sdf annotates no three-state arc and 0z and 1z take the enable values (up to +70.4 ps) | six values, 01 and 10 left empty |
+
+A second OpenSTA run (sta/read_sdf.tcl) reads the rewritten SDF with `read_sdf`. It must annotate every arc and print no warning. plinth/sdf.py keys each IOPATH by instance, input edge, pins and COND, and a repeated key fails. It matches each value to its arc's delay from `report_dcalc`, each such delay to the bilinear lookup of the Liberty table at the slew and load OpenSTA used, and each value that `read_sdf` annotated to its arc's own delay. The tolerance is half of the last printed digit plus 0.05 ps. OpenSTA's own file fails these checks, and tests/test_sdf.py keeps those failures as expected failures with their figures. Icarus 13 does not match an edge IOPATH to a plain specify path of the Verilog models, so the SDF serves STA and not the annotation of the models.
 
 `plinth paths` takes the five longest paths of the mapped design at typ_1p20V_25C and slow_1p08V_125C, one an endpoint, from OpenSTA with the input transition and output load of sta/sample.sdc. It simulates each path whole in ngspice (decks/path.sp) from the kit netlists of its cells, with every fanout cell of each path net present and each off-path input in the state of the arc that OpenSTA timed. The path delay from the start's 50 % crossing to the end's must lie within 10 % of OpenSTA's arrival. A default arc holds the slowest of all side states, and a non-unate one also the slower input edge, so OpenSTA times a path through an edge that its state cannot give. Where the `when` arcs of every pin pair of the used cells cover all side states, as on the CI cells, OpenSTA therefore runs with `sta_cond_default_arcs_enabled 0`, and each stage is timed by the `when` arc of its state. Where any pair leaves a state without a `when` arc, the default arcs stay on, because dropping them would time that state optimistically. Probe run 20261221T025621Z-paths kept the default arcs on with the libraries of sheet run 20261221T023731Z-ci. OpenSTA then timed the path from b[2] rising to parity falling at typ_1p20V_25C 11.56 % above its simulation, through the default B to Y arc of an xnor2_1, and every other path of both corners within 10 %.
 
