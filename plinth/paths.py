@@ -9,14 +9,13 @@ import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from liberty.parser import parse_liberty
 
 from . import config, kit, sta
 from .characterise.decks import NETLIST, START, environment, ramp
 from .config import ROOT
 from .liberty.function import Expression, ExpressionError, assignments
 from .liberty.lookup import TableLookupError, bilinear, interval
-from .liberty.reader import TemplateError, numbers, text
+from .liberty.reader import TemplateError, numbers, parse_file, text
 from .run import SIMULATOR, Job, run_jobs
 
 SCRIPT     = ROOT / "sta" / "paths.tcl"
@@ -235,12 +234,7 @@ class CellModel:
 
 def read_library(liberty_path):
     path = Path(liberty_path)
-    try:
-        library = parse_liberty(path.read_text())
-    except OSError as error:
-        raise PathError(f"{path}: {error.strerror}")
-    except Exception as error:
-        raise PathError(f"{path}: not a readable Liberty file ({type(error).__name__})")
+    library = parse_file(path, PathError)
 
     cells = {}
     try:

@@ -7,13 +7,12 @@ import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from liberty.parser import parse_liberty
 from matplotlib import colormaps
 from matplotlib.backends.backend_agg import FigureCanvasAgg
 from matplotlib.figure import Figure
 
 from .liberty.model import DELAY_TABLES
-from .liberty.reader import TemplateError, numbers, text
+from .liberty.reader import TemplateError, numbers, parse_file, text
 
 PREFIX    = "sg13g2_stdcell_"                  # written library name before the corner
 SLEW_AXIS = "input_net_transition"
@@ -79,12 +78,7 @@ class Library:
 def read_library(liberty_path):
     """Every timing arc of a written Liberty file with its four tables as written."""
     path = Path(liberty_path)
-    try:
-        library = parse_liberty(path.read_text())
-    except OSError as error:
-        raise PlotError(f"{path}: {error.strerror}")
-    except Exception as error:
-        raise PlotError(f"{path}: not a readable Liberty file ({type(error).__name__})")
+    library = parse_file(path, PlotError)
 
     name = text(library.args[0]) if library.args else ""
     if not name:

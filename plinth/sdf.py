@@ -9,12 +9,11 @@ from dataclasses import dataclass, field
 from decimal import Decimal
 from pathlib import Path
 
-from liberty.parser import parse_liberty
 
 from . import sta
 from .liberty.function import Expression, ExpressionError, assignments
 from .liberty.lookup import VARIABLES, TableLookupError, bilinear
-from .liberty.reader import numbers, text
+from .liberty.reader import numbers, parse_file, text
 
 WRITE  = sta.SCRIPTS / "sdf.tcl"
 READ   = sta.SCRIPTS / "read_sdf.tcl"
@@ -646,12 +645,7 @@ class Library:
 
 def liberty_tables(liberty_path):
     path = Path(liberty_path)
-    try:
-        library = parse_liberty(path.read_text())
-    except OSError as error:
-        raise SdfError(f"{path}: {error.strerror}")
-    except Exception as error:
-        raise SdfError(f"{path}: not a readable Liberty file ({type(error).__name__})")
+    library = parse_file(path, SdfError)
     unit = library.get("time_unit")
     if unit is None:
         raise SdfError(f"{path}: no time_unit")

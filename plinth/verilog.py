@@ -7,11 +7,10 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
-from liberty.parser import parse_liberty
 
 from .liberty.function import Expression, ExpressionError
 from .liberty.model import DELAY_TABLES, table_edge
-from .liberty.reader import numbers, text
+from .liberty.reader import numbers, parse_file, text
 from .liberty.writer import number, write_atomic
 
 SLEW          = 0.174        # ns, input slew of every specify delay
@@ -64,12 +63,7 @@ class SpecifyPath:
 def written_tables(liberty_path):
     """Cell -> (related, output, timing_type, when) -> table name -> (index_1, external loads, values)."""
     path = Path(liberty_path)
-    try:
-        library = parse_liberty(path.read_text())
-    except OSError as error:
-        raise VerilogError(f"{path}: {error.strerror}")
-    except Exception as error:
-        raise VerilogError(f"{path}: not a readable Liberty file ({type(error).__name__})")
+    library = parse_file(path, VerilogError)
 
     cells = {}
     for cell in library.get_groups("cell"):

@@ -201,6 +201,17 @@ def _lookup(group):
 # Reader
 # ----------------------------------------------------------------------
 
+def parse_file(path, error):
+    """A Liberty file as liberty-parser reads it; any failure raises error."""
+    path = Path(path)
+    try:
+        return parse_liberty(path.read_text())
+    except OSError as failure:
+        raise error(f"{path}: {failure.strerror}")
+    except Exception as failure:
+        raise error(f"{path}: not a readable Liberty file ({type(failure).__name__})")
+
+
 def read_template(path):
     path = Path(path)
     try:
