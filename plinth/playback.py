@@ -26,8 +26,19 @@ from .verilog import (DISABLE, ENABLE, LOAD_MATCH, SLEW, SLEW_MATCH, THREE_STATE
 BOUND = Bound(5.0, 2.0)         # the unseen-point bound: 5 % or 2 ps, whichever is larger
 
 COMPILER   = "iverilog"
-SIMULATION = Path("/usr/local/lib/ngspice/ivlng.so")
+SIMULATION = "ivlng.so"         # d_cosim's Icarus library, in ngspice's code model folder
 TOP        = "playback"
+
+def simulation_library():
+    """d_cosim's Icarus library beside the ngspice on PATH."""
+    found = shutil.which(SIMULATOR)
+    if found is None:
+        raise PlaybackError(f"{SIMULATOR}: not found")
+    path = Path(found).resolve().parent.parent / "lib" / "ngspice" / SIMULATION
+    if not path.is_file():
+        raise PlaybackError(f"{path}: not found, so d_cosim cannot run Icarus")
+    return path
+
 
 # ----------------------------------------------------------------------
 # Bridges and time
@@ -448,7 +459,7 @@ def render(case, corner, shares, run, vvp, ports, inputs, outputs, gate=None, fa
         run=run, load=case.load, netlist=NETLIST, fallback=fallback, vdd=vdd, mid=mid, ports=ports,
         related=case.related, ramp=corners, side={pin: level * vdd for pin, level in case.side.items()},
         output=case.output, hold=hold, threshold=mid - NUDGE if case.edge == "rise" else mid + NUDGE,
-        bridge=dict(input=INPUT_DELAY, ramp=OUTPUT_RAMP, cosim=COSIM_DELAY), simulation=SIMULATION,
+        bridge=dict(input=INPUT_DELAY, ramp=OUTPUT_RAMP, cosim=COSIM_DELAY), simulation=simulation_library(),
         vvp=vvp, inputs=inputs, outputs=outputs, point=POINT, step=STEP,
         stop=model_check + OUTPUT_RAMP + 10e-12, edge=case.edge, start=crossing - full / 2, target=target,
         target_edge=target_edge, echo=f"{case.related}_echo", event=event, event_edge=event_edge, data=data,
@@ -548,8 +559,7 @@ def playback(corner_folder, corner, template, cells, run, run_folder, workers=No
     liberty = folder / f"sg13g2_stdcell_{corner.name}.lib"
     if shutil.which(COMPILER) is None:
         raise PlaybackError(f"{COMPILER}: not found")
-    if not SIMULATION.is_file():
-        raise PlaybackError(f"{SIMULATION}: not found, so d_cosim cannot run Icarus")
+    simulation_library()
     if not liberty.is_file():
         raise PlaybackError(f"{liberty}: no written library")
     try:
