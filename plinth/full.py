@@ -14,6 +14,7 @@ from .histogram import HistogramError, section
 from .liberty.reader import read_template
 from .pending import replace_block
 from .recheck import RecheckError, lines as recheck_lines, recheck
+from .report import ReportError, datasheet_table
 from .sheet import RUNS, SHEETS, corner_template, plan, sheet, write_corner, write_corner_models
 
 SIGNOFF   = "signoff/sg13g2-full.toml"
@@ -218,10 +219,16 @@ def write_report(result, path=REPORT, pictures=PICTURES):
               f"effective capacitance. {len(missed)} of them missed. Its lines follow.", "", "```"]
     lines += recheck_lines(rechecked) + ["```"]
 
+    lines += ["", "## 6. Datasheet set", ""]
+    try:
+        lines += datasheet_table(summary)
+    except ReportError as error:
+        raise FullError(f"datasheet set: {error}")
+
     liberties = {c: config.ROOT / summary["corners"][c]["liberty"] for c in corners
                  if summary["corners"][c]["liberty"]}
     try:
-        lines += ["", *section(6, [c for c in corners if c in liberties], FOLDER, liberties, pictures, figures)]
+        lines += ["", *section(7, [c for c in corners if c in liberties], FOLDER, liberties, pictures, figures)]
     except HistogramError as error:
         raise FullError(f"histograms: {error}")
     path.parent.mkdir(parents=True, exist_ok=True)

@@ -188,12 +188,9 @@ def _ps(value):
     return "none" if value is None else f"{value:+.4f}"
 
 
-def datasheet_section(number, summary, folder):
-    """Mapped design, plots, playback and timed paths of the run."""
-    playback = _load(folder / "playback.json", "playback record")
-    timed = _load(folder / "paths.json", "timed paths record")
-    lines = [f"## {number}. Datasheet set", "",
-             "Each corner's folder holds the Verilog models, the sample design mapped by Yosys, its SDF and the "
+def datasheet_table(summary):
+    """Models, mapped design, SDF and plots of each corner."""
+    lines = ["Each corner's folder holds the Verilog models, the sample design mapped by Yosys, its SDF and the "
              "table plots given in the table below. The SDF columns give the largest difference of an SDF value "
              "from OpenSTA's report_dcalc, and of a report_dcalc delay from the bilinear lookup of its Liberty "
              "table.", "",
@@ -215,6 +212,14 @@ def datasheet_section(number, summary, folder):
             written, looked = (_ps(delays[key]["ps"]) for key in ("sdf_to_dcalc", "dcalc_to_table"))
         lines.append(f"| {corner} | {len(entry['verilog'])} | {cells} | {bus} | {iopaths} | {written} | {looked} "
                      f"| {count} |")
+    return lines
+
+
+def datasheet_section(number, summary, folder):
+    """Mapped design, SDF, plots, playback and timed paths of the run."""
+    playback = _load(folder / "playback.json", "playback record")
+    timed = _load(folder / "paths.json", "timed paths record")
+    lines = [f"## {number}. Datasheet set", "", *datasheet_table(summary)]
 
     worst = playback.get("worst")
     lines += ["", f"Playback run {playback['run']} played {playback['played']} specify delays of the models at "
