@@ -351,7 +351,7 @@ def projection(summary, library, wall_seconds, cores):
               "budget of the parts not built yet.", "",
               "| Step | Minutes | Figure |", "|------|---------|--------|",
               f"| characterisation, {len(plan['corners'])} corners | {characterisation:.1f} | projected |",
-              f"| set-up, unit tests, maps, SDF, playback, timed paths and signoff of this run | {rest:.1f} | measured |"]
+              f"| set-up, unit tests, playback, timed paths and signoff of this run | {rest:.1f} | measured |"]
     lines += [f"| {step} | {minutes:.1f} | budget, not built |" for step, minutes in UNBUILT]
     lines += [f"| total | {total:.1f} | |", "",
               f"The projected total is {total:.1f} minutes on {cores} cores, "

@@ -117,7 +117,7 @@ def test_projection_by_hand(tmp_path):
     assert "| slow_1p08V_125C | 400 | 0.300 | measured in the refine run | 120 |" in text
     assert "| characterisation, 4 corners | 5.1 |" in text
     # 650 s of the run less 50 s of characterisation
-    assert "| set-up, unit tests, maps, SDF, playback, timed paths and signoff of this run | 10.0 | measured |" in text
+    assert "| set-up, unit tests, playback, timed paths and signoff of this run | 10.0 | measured |" in text
     # with 2 and 4 minutes of budget for the inversion sweep and two more signoff runs
     assert "| total | 21.1 | |" in text and "within the 50 minutes" in text
 
