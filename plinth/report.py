@@ -159,8 +159,8 @@ def ci_report(run_path, signoff_path, wall_seconds, cores, library=None, before=
         per = entry["cpu_s"] / entry["transients"] if entry["transients"] else 0
         lines.append(f"| {corner} | {entry['transients']} | {entry['cpu_s']:.1f} | {per:.3f} |")
     lines += ["", f"The whole of `.ci/run` took {wall_seconds / 60:.1f} minutes of wall time on {cores} cores, "
-              f"set-up, tests and signoff included. Characterisation took {summary['wall_s'] / 60:.1f} minutes "
-              "of it.", ""]
+              f"set-up, tests and signoff included. The sheet run took {summary['wall_s'] / 60:.1f} minutes of it, "
+              "characterisation with the models, maps, SDF and plots that it writes.", ""]
     if before is not None:
         lines += comparison(summary, before)
     if library is not None:
