@@ -11,6 +11,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from .config import ROOT
+from .netlist import NetlistError, read_mapped
 
 YOSYS       = "yosys"
 DESIGNS     = ROOT / "designs"
@@ -23,8 +24,6 @@ DELAY_PS    = 2000              # ABC's delay target, which also turns on its bu
 THREE_STATE = "sg13g2_ebufn_2"
 
 CELL_NAME = re.compile(r'^\s*cell\s*\(\s*"?([A-Za-z_][\w]*)"?\s*\)', re.M)
-INSTANCE  = re.compile(r"^\s*(\\?\S+)\s+(\\?\S+)\s*\($")
-KEYWORDS  = {"module", "input", "output", "inout", "wire", "assign", "endmodule", "reg"}
 DRIVERS   = re.compile(r"^Warning: multiple conflicting drivers for (\S+):$")
 DRIVER    = re.compile(r"^\s+port (\S+) of cell (\S+) \((\S+)\)$")
 PROBLEMS  = re.compile(r"^Found and reported (\d+) problems\.$")
@@ -61,20 +60,11 @@ def library_cells(liberty_path):
 
 def netlist_cells(netlist_path, top=TOP):
     """Cell type of every instance in a written netlist."""
-    path = Path(netlist_path)
     try:
-        source = path.read_text()
-    except OSError as error:
-        raise MapError(f"{path}: {error.strerror}")
-    modules = re.findall(r"^module\s+(\S+?)\s*\(", source, re.M)
-    if modules != [top]:
-        raise MapError(f"{path.name}: modules {modules}, not the one module {top}")
-    cells = Counter()
-    for line in source.splitlines():
-        match = INSTANCE.match(line)
-        if match and match.group(1) not in KEYWORDS:
-            cells[match.group(1)] += 1
-    return cells
+        netlist = read_mapped(netlist_path, top)
+    except NetlistError as error:
+        raise MapError(str(error))
+    return Counter(cell for cell, _ in netlist.instances.values())
 
 
 # ----------------------------------------------------------------------

@@ -3,7 +3,6 @@
 # Timed paths: OpenSTA against whole-path ngspice runs
 # ----------------------------------------------------------------------
 
-import json
 import re
 import time
 from dataclasses import dataclass, field
@@ -15,8 +14,10 @@ from .characterise.decks import NETLIST, START, environment, ramp
 from .config import ROOT
 from .liberty.function import Expression, ExpressionError, assignments
 from .liberty.lookup import TableLookupError, bilinear, interval
-from .liberty.reader import TemplateError, numbers, parse_file, text
+from .liberty.reader import TemplateError, numbers, parse_file, table_rows, text
+from .netlist import NetlistError, read_mapped
 from .run import SIMULATOR, Job, run_jobs
+from .sides import SidesError, arc_winners, parse_winner, read_sides as read_record
 
 SCRIPT     = ROOT / "sta" / "paths.tcl"
 SDC        = ROOT / "sta" / "sample.sdc"
@@ -256,10 +257,8 @@ def read_library(liberty_path):
                     tables = {}
                     for table in timing.groups:
                         if table.group_name in ("cell_rise", "cell_fall"):
-                            rows = table.get("values")
-                            rows = rows if isinstance(rows, list) else [rows]
                             tables[table.group_name] = (numbers(table.get("index_1")), numbers(table.get("index_2")),
-                                                        [numbers(row) for row in rows])
+                                                        table_rows(table))
                     model.timings.append(Timing(related=text(timing.get("related_pin")), output=pin_name,
                                                 kind=text(timing.get("timing_type") or COMBINATIONAL),
                                                 sense=text(timing.get("timing_sense")),
@@ -275,87 +274,12 @@ def read_library(liberty_path):
 # ----------------------------------------------------------------------
 # Mapped netlist
 # ----------------------------------------------------------------------
-# Yosys writes one flat module: port and wire declarations and instances
-# with named single-bit connections. Anything else fails.
-
-NAME       = r"(?:\\\S+|[A-Za-z_][\w$]*)"
-BIT        = rf"{NAME}(?:\[\d+\])?"
-MODULE     = re.compile(rf"^module\s+({NAME})\s*\((.*)\)$", re.S)
-DECLARE    = re.compile(rf"^(input|output|inout|wire)\s+(?:\[(\d+):(\d+)\]\s+)?({NAME}(?:\s*,\s*{NAME})*)$", re.S)
-INSTANCE   = re.compile(rf"^({NAME})\s+({NAME})\s*\((.*)\)$", re.S)
-CONNECTION = re.compile(rf"\s*\.(\w+)\s*\(\s*({BIT})\s*\)\s*(?:,|$)")
-
-
-@dataclass
-class Netlist:
-    top:       str
-    ports:     dict             # port bit -> input or output
-    instances: dict             # name -> (cell, {pin: net})
-
-    def on(self, net):
-        """(instance, pin) of every cell pin on a net, in netlist order."""
-        return [(name, pin) for name, (_, pins) in self.instances.items()
-                for pin, found in pins.items() if found == net]
-
-
-def _bits(name, high, low):
-    if high is None:
-        return [name]
-    high, low = int(high), int(low)
-    step = 1 if high >= low else -1
-    return [f"{name}[{index}]" for index in range(low, high + step, step)]
-
 
 def read_netlist(netlist_path, top=TOP):
-    path = Path(netlist_path)
     try:
-        source = path.read_text()
-    except OSError as error:
-        raise PathError(f"{path}: {error.strerror}")
-    source = re.sub(r"/\*.*?\*/", " ", source, flags=re.S)
-    source = re.sub(r"//[^\n]*", " ", source)
-    statements = [s.strip() for s in source.split(";")]
-    if not statements or statements[-1] != "endmodule":
-        raise PathError(f"{path.name}: does not end with endmodule")
-
-    module, ports, instances = None, {}, {}
-    for statement in statements[:-1]:
-        match = MODULE.match(statement)
-        if match:
-            if module is not None:
-                raise PathError(f"{path.name}: more than one module")
-            module = match.group(1)
-            continue
-        match = DECLARE.match(statement)
-        if match:
-            kind, high, low, names = match.groups()
-            if kind == "inout":
-                raise PathError(f"{path.name}: inout ports are not read")
-            if kind != "wire":
-                for name in (n.strip() for n in names.split(",")):
-                    for bit in _bits(name, high, low):
-                        ports[bit] = kind
-            continue
-        match = INSTANCE.match(statement)
-        if match and module is not None:
-            cell, name, body = match.groups()
-            pins, position = {}, 0
-            while position < len(body.strip()):
-                connection = CONNECTION.match(body, position)
-                if not connection:
-                    raise PathError(f"{path.name}: instance {name}: cannot read {body[position:].strip()[:40]!r}")
-                pins[connection.group(1)] = connection.group(2)
-                position = connection.end()
-            if name in instances:
-                raise PathError(f"{path.name}: instance {name} twice")
-            instances[name] = (cell, pins)
-            continue
-        raise PathError(f"{path.name}: cannot read {' '.join(statement.split())[:60]!r}")
-    if module != top:
-        raise PathError(f"{path.name}: module {module}, not {top}")
-    if not instances:
-        raise PathError(f"{path.name}: no instance")
-    return Netlist(top=module, ports=ports, instances=instances)
+        return read_mapped(netlist_path, top)
+    except NetlistError as error:
+        raise PathError(str(error))
 
 
 # ----------------------------------------------------------------------
@@ -400,46 +324,27 @@ def read_sdc(sdc_path=SDC):
 # ----------------------------------------------------------------------
 
 def read_sides(sides_path):
-    path = Path(sides_path)
     try:
-        record = json.loads(path.read_text())
-    except OSError as error:
-        raise PathError(f"{path}: {error.strerror}")
-    except json.JSONDecodeError as error:
-        raise PathError(f"{path}: not JSON ({error.msg})")
-    if not isinstance(record, dict):
-        raise PathError(f"{path}: not a sides record")
-    return record
+        return read_record(sides_path)
+    except SidesError as error:
+        raise PathError(str(error))
 
 
 def side_winners(sides, cell, timing, table):
     """Winner rows of one table of a default arc in the sides record."""
-    entries = [entry for entry in sides.get(cell, []) if isinstance(entry, dict)
-               and entry.get("pin") == timing.output and entry.get("related_pin") == timing.related
-               and entry.get("timing_type") == timing.kind and entry.get("when", "") == timing.when]
-    if len(entries) != 1:
-        found = "no" if not entries else f"{len(entries)}"
-        raise PathError(f"sides record: {found} entry for {cell} {timing.related} -> {timing.output} "
-                        f"{timing.kind} default arc")
-    winners = entries[0].get("winners", {}).get(table)
-    if not winners:
-        raise PathError(f"sides record: {cell} {timing.related} -> {timing.output} has no {table} winners")
-    return winners
+    try:
+        return arc_winners(sides, cell, timing.output, timing.related, timing.kind, timing.when, table)
+    except SidesError as error:
+        raise PathError(str(error))
 
 
 def read_winner(label, side_pins, related, where):
     """Side state and input edge of a winner label, 'B&!C, A rise'."""
     try:
-        state, rest = label.split(", ")
-        pin, edge = rest.split(" ")
-    except (AttributeError, ValueError):
-        raise PathError(f"{where}: winner {label!r} is not 'state, pin edge'")
-    side = {}
-    if state != "-":
-        for literal in state.split("&"):
-            name = literal.removeprefix("!")
-            side[name] = 0 if literal.startswith("!") else 1
-    if pin != related or edge not in ("rise", "fall") or sorted(side) != sorted(side_pins):
+        side, edge = parse_winner(label, related)
+    except SidesError as error:
+        raise PathError(f"{where}: {error}")
+    if sorted(side) != sorted(side_pins):
         raise PathError(f"{where}: winner {label!r} does not fit related pin {related} and side pins {side_pins}")
     return side, edge
 

@@ -3,7 +3,6 @@
 # Verilog models played back beside the cell netlists
 # ----------------------------------------------------------------------
 
-import json
 import math
 import os
 import re
@@ -19,8 +18,9 @@ from .characterise.refine import Bound
 from .characterise.switches import SwitchError, probe_node, turning_off
 from .liberty.function import Expression, ExpressionError
 from .run import SIMULATOR, Job, run_jobs
+from .sides import SidesError, arc_winners, parse_winner, read_sides
 from .verilog import (DISABLE, ENABLE, LOAD_MATCH, SLEW, SLEW_MATCH, THREE_STATE_ORDER, TWO_STATE_ORDER,
-                      VerilogError, condition, model_path, parse_specify, position, shipped_load,
+                      VerilogError, condition, model_path, module_head, parse_specify, position, shipped_load,
                       written_tables)
 
 BOUND = Bound(5.0, 2.0)         # the unseen-point bound: 5 % or 2 ps, whichever is larger
@@ -148,40 +148,18 @@ def worst(results):
 # Sides
 # ----------------------------------------------------------------------
 
-WINNER = re.compile(r"^(?P<state>\S+), (?P<pin>\w+) (?P<edge>rise|fall)$")
-
-
-def read_sides(path):
-    path = Path(path)
-    try:
-        return json.loads(path.read_text())
-    except OSError as error:
-        raise PlaybackError(f"{path}: {error.strerror}")
-    except json.JSONDecodeError as error:
-        raise PlaybackError(f"{path}: not JSON ({error})")
-
-
 def winner(sides, cell, related, output, kind, when, table, i, j, where):
     """Side levels and input edge that .sides.json records for one table entry."""
-    arcs = [a for a in sides.get(cell, []) if (a.get("pin"), a.get("related_pin"), a.get("timing_type"),
-                                               a.get("when")) == (output, related, kind, when or "")]
-    if len(arcs) != 1:
-        raise PlaybackError(f"{where}: .sides.json holds {len(arcs)} entries for this arc, not one")
     try:
-        label = arcs[0]["winners"][table][i][j]
-    except (KeyError, IndexError, TypeError):
-        raise PlaybackError(f"{where}: .sides.json has no {table} entry at slew {i + 1}, load {j + 1}")
-    match = WINNER.match(label) if isinstance(label, str) else None
-    if not match or match["pin"] != related:
-        raise PlaybackError(f"{where}: .sides.json entry {label!r} is not a state and an edge of {related}")
-    side = {}
-    if match["state"] != "-":
-        for word in match["state"].split("&"):
-            pin = word.removeprefix("!")
-            if not re.fullmatch(r"\w+", pin) or pin in side:
-                raise PlaybackError(f"{where}: .sides.json entry {label!r} is not a state")
-            side[pin] = 0 if word.startswith("!") else 1
-    return side, match["edge"]
+        rows = arc_winners(sides, cell, output, related, kind, when, table)
+        try:
+            label = rows[i][j]
+        except (IndexError, TypeError):
+            raise SidesError(f"sides record: {cell} {related} -> {output} has no {table} entry at slew {i + 1}, "
+                             f"load {j + 1}")
+        return parse_winner(label, related)
+    except SidesError as error:
+        raise PlaybackError(f"{where}: {error}")
 
 
 # ----------------------------------------------------------------------
@@ -348,18 +326,8 @@ def wrapper_outputs(cell_template):
 
 def wrapper(cell_template):
     inputs, outputs = cell_template.inputs(), wrapper_outputs(cell_template)
-    lines = [
-        "// " + "-" * 70,
-        f"// {TOP}.v",
-        f"// Top of {cell_template.name} under d_cosim",
-        "// " + "-" * 70,
-        "",
-        "`timescale 1ns/1fs",
-        f"module {TOP} ({', '.join(inputs + outputs)});",
-    ]
-    lines += [f"  input  {pin};" for pin in inputs]
-    lines += [f"  output {pin};" for pin in outputs]
-    lines.append("")
+    ports = [("input", pin) for pin in inputs] + [("output", pin) for pin in outputs]
+    lines = module_head(TOP, f"Top of {cell_template.name} under d_cosim", [], ["`timescale 1ns/1fs"], ports)
     connections = ", ".join(f".{p.name}({p.name})" for p in cell_template.outputs())
     connections += "".join(f", .{pin}({pin})" for pin in inputs)
     lines.append(f"  {cell_template.name} model ({connections});")
@@ -566,7 +534,10 @@ def playback(corner_folder, corner, template, cells, run, run_folder, workers=No
         written = written_tables(liberty)
     except VerilogError as error:
         raise PlaybackError(str(error))
-    sides = read_sides(liberty.with_suffix(".sides.json"))
+    try:
+        sides = read_sides(liberty.with_suffix(".sides.json"))
+    except SidesError as error:
+        raise PlaybackError(str(error))
     shares = thresholds(template)
     run_folder = Path(run_folder)
 

@@ -12,7 +12,7 @@ from matplotlib.backends.backend_agg import FigureCanvasAgg
 from matplotlib.figure import Figure
 
 from .liberty.model import DELAY_TABLES
-from .liberty.reader import TemplateError, numbers, parse_file, text
+from .liberty.reader import TemplateError, numbers, parse_file, table_rows, template_axes, text
 
 PREFIX    = "sg13g2_stdcell_"                  # written library name before the corner
 SLEW_AXIS = "input_net_transition"
@@ -83,10 +83,7 @@ def read_library(liberty_path):
     name = text(library.args[0]) if library.args else ""
     if not name:
         raise PlotError(f"{path}: the library has no name")
-    templates = {}
-    for template in library.get_groups("lu_table_template"):
-        axes = (template.get("variable_1"), template.get("variable_2"))
-        templates[text(template.args[0])] = tuple(text(axis) if axis is not None else None for axis in axes)
+    templates = template_axes(library)
 
     arcs = []
     try:
@@ -130,9 +127,8 @@ def _arc(cell, pin, timing, templates, path):
         for index in ("index_1", "index_2", "values"):
             if group.get(index) is None:
                 raise PlotError(f"{where}: {name} has no {index}")
-        values = group.get("values")
         table = Table(name=name, slews=numbers(group.get("index_1")), loads=numbers(group.get("index_2")),
-                      values=[numbers(row) for row in (values if isinstance(values, list) else [values])])
+                      values=table_rows(group))
         if len(table.values) != len(table.slews) or any(len(row) != len(table.loads) for row in table.values):
             raise PlotError(f"{where}: {name} values are not {len(table.slews)} rows of {len(table.loads)}")
         arc.tables[name] = table

@@ -13,7 +13,8 @@ from pathlib import Path
 from . import sta
 from .liberty.function import Expression, ExpressionError, assignments
 from .liberty.lookup import VARIABLES, TableLookupError, bilinear
-from .liberty.reader import numbers, parse_file, text
+from .liberty.reader import numbers, parse_file, table_rows, template_axes, text
+from .netlist import NetlistError, read_mapped
 
 WRITE  = sta.SCRIPTS / "sdf.tcl"
 READ   = sta.SCRIPTS / "read_sdf.tcl"
@@ -649,11 +650,7 @@ def liberty_tables(liberty_path):
     unit = library.get("time_unit")
     if unit is None:
         raise SdfError(f"{path}: no time_unit")
-    variables = {}
-    for template in library.get_groups("lu_table_template"):
-        one, two = template.get("variable_1"), template.get("variable_2")
-        variables[text(template.args[0])] = (text(one) if one is not None else None,
-                                             text(two) if two is not None else None)
+    variables = template_axes(library)
 
     cells = {}
     for cell in library.get_groups("cell"):
@@ -684,9 +681,8 @@ def _timing(group, cell, output, variables, path):
                            f"{VARIABLES[0]} and {VARIABLES[1]}")
         if table.get("index_1") is None or table.get("index_2") is None:
             raise SdfError(f"{where}: {table.group_name} without its own index_1 and index_2")
-        values = table.get("values")
-        rows = [numbers(row) for row in (values if isinstance(values, list) else [values])]
-        timing.tables[table.group_name] = (numbers(table.get("index_1")), numbers(table.get("index_2")), rows)
+        timing.tables[table.group_name] = (numbers(table.get("index_1")), numbers(table.get("index_2")),
+                                           table_rows(table))
     return timing
 
 
@@ -1080,15 +1076,10 @@ def _printed(arc, scale, label):
 # ----------------------------------------------------------------------
 
 def netlist_top(netlist_path):
-    path = Path(netlist_path)
     try:
-        source = path.read_text()
-    except OSError as error:
-        raise SdfError(f"{path}: {error.strerror}")
-    modules = re.findall(r"^\s*module\s+\\?([^\s(]+)", source, re.M)
-    if len(modules) != 1:
-        raise SdfError(f"{path.name}: {len(modules)} modules, not one")
-    return modules[0]
+        return read_mapped(netlist_path).top
+    except NetlistError as error:
+        raise SdfError(str(error))
 
 
 def run_script(script, variables, folder, log):

@@ -10,7 +10,7 @@ from pathlib import Path
 
 from .liberty.function import Expression, ExpressionError
 from .liberty.model import DELAY_TABLES, table_edge
-from .liberty.reader import numbers, parse_file, text
+from .liberty.reader import numbers, parse_file, table_rows, text
 from .liberty.writer import number, write_atomic
 
 SLEW          = 0.174        # ns, input slew of every specify delay
@@ -90,16 +90,9 @@ def written_tables(liberty_path):
                     loads = numbers(table.get("index_2"))
                     if own:
                         loads = tuple(load - own[table_edge(table.group_name)] for load in loads)
-                    values = [numbers(row) for row in _rows(table.get("values"))]
-                    tables[table.group_name] = (numbers(table.get("index_1")), loads, values)
+                    tables[table.group_name] = (numbers(table.get("index_1")), loads, table_rows(table))
                 arcs[key] = tables
     return cells
-
-
-def _rows(values):
-    if isinstance(values, list):
-        return values
-    return [values]
 
 
 def position(axis, value, tolerance):
@@ -222,25 +215,23 @@ def verilog_expression(function):
 # Model
 # ----------------------------------------------------------------------
 
+def module_head(module, description, notes, directives, ports):
+    """Banner, directives and port declarations of a written module; ports are (direction, name)."""
+    lines = ["// " + "-" * 70, f"// {module}.v", f"// {description}", "// " + "-" * 70,
+             *(f"// {note}" for note in notes), "", *directives,
+             f"module {module} ({', '.join(name for _, name in ports)});"]
+    lines += [f"  {direction:6s} {name};" for direction, name in ports]
+    return lines + [""]
+
+
 def render_model(cell_template, specify, corner, liberty_name, run):
     name = cell_template.name
-    outputs = [p.name for p in cell_template.outputs()]
     inputs = cell_template.inputs()
-    lines = [
-        "// " + "-" * 70,
-        f"// {name}.v",
-        f"// Verilog model of {name} at {corner}",
-        "// " + "-" * 70,
-        f"// Delays are entries of {liberty_name}, run {run},",
-        f"// at {SLEW} ns input slew and the third shipped external load of each arc.",
-        "",
-        "`timescale 1ns/1ps",
-        "`celldefine",
-        f"module {name} ({', '.join(outputs + inputs)});",
-    ]
-    lines += [f"  output {pin};" for pin in outputs]
-    lines += [f"  input  {pin};" for pin in inputs]
-    lines.append("")
+    ports = [("output", p.name) for p in cell_template.outputs()] + [("input", pin) for pin in inputs]
+    lines = module_head(name, f"Verilog model of {name} at {corner}",
+                        [f"Delays are entries of {liberty_name}, run {run},",
+                         f"at {SLEW} ns input slew and the third shipped external load of each arc."],
+                        ["`timescale 1ns/1ps", "`celldefine"], ports)
 
     for pin in cell_template.outputs():
         data = verilog_expression(pin.function)

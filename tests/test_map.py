@@ -108,7 +108,7 @@ def test_netlist_cells_are_counted(tmp_path):
 def test_netlist_of_two_modules_fails(tmp_path):
     path = tmp_path / "sample.v"
     path.write_text(NETLIST + NETLIST.replace("module sample", "module other"))
-    with pytest.raises(mapping.MapError, match="not the one module"):
+    with pytest.raises(mapping.MapError, match="cannot read .endmodule module other"):
         mapping.netlist_cells(path)
 
 

@@ -163,42 +163,21 @@ def test_table_without_index_2_fails(tmp_path):
         plot_corner(path, tmp_path / "plots")
 
 
-def test_missing_table_fails(tmp_path):
-    path = variant(tmp_path, "fall_transition (delay_3x4)", "fall_power (delay_3x4)")
-    with pytest.raises(PlotError, match="when B: no fall_transition table"):
-        read_library(path)
-
-
-def test_values_of_the_wrong_shape_fail(tmp_path):
-    path = variant(tmp_path, '"0.1111, 0.1112, 0.1113, 0.1114", ', "")
-    with pytest.raises(PlotError, match="cell_rise values are not 3 rows of 4"):
-        read_library(path)
-
-
-def test_garbled_number_fails(tmp_path):
-    path = variant(tmp_path, "0.1111,", "0.11x1,")
-    with pytest.raises(PlotError, match="not a number list"):
-        read_library(path)
-
-
-def test_template_with_other_axes_fails(tmp_path):
-    path = variant(tmp_path, "    variable_1 : input_net_transition;\n    variable_2 : total_output_net_capacitance;",
-                   "    variable_1 : total_output_net_capacitance;\n    variable_2 : input_net_transition;")
-    with pytest.raises(PlotError, match="template delay_3x4 has axes"):
-        read_library(path)
-
-
-def test_tables_of_one_arc_on_other_slews_fail(tmp_path):
-    old = 'rise_transition (delay_3x4) {\n          index_1 ("0.02, 0.15, 0.9");'
-    path = variant(tmp_path, old, old.replace("0.9", "0.8"))
-    with pytest.raises(PlotError, match="when B: the tables' index_1 differ"):
-        read_library(path)
-
-
-def test_missing_time_unit_fails(tmp_path):
-    path = variant(tmp_path, '  time_unit : "1ns";\n', "")
-    with pytest.raises(PlotError, match="no time_unit"):
-        read_library(path)
+@pytest.mark.parametrize("old, new, message", [
+    ("fall_transition (delay_3x4)", "fall_power (delay_3x4)", "when B: no fall_transition table"),
+    ('"0.1111, 0.1112, 0.1113, 0.1114", ', "", "cell_rise values are not 3 rows of 4"),
+    ("0.1111,", "0.11x1,", "not a number list"),
+    ("    variable_1 : input_net_transition;\n    variable_2 : total_output_net_capacitance;",
+     "    variable_1 : total_output_net_capacitance;\n    variable_2 : input_net_transition;",
+     "template delay_3x4 has axes"),
+    ('rise_transition (delay_3x4) {\n          index_1 ("0.02, 0.15, 0.9");',
+     'rise_transition (delay_3x4) {\n          index_1 ("0.02, 0.15, 0.8");', "when B: the tables' index_1 differ"),
+    ('  time_unit : "1ns";\n', "", "no time_unit"),
+    ("capacitive_load_unit (1,pf);", "capacitive_load_unit (1,farad);", "capacitive_load_unit"),
+])
+def test_garbled_table_or_header_fails(tmp_path, old, new, message):
+    with pytest.raises(PlotError, match=message):
+        read_library(variant(tmp_path, old, new))
 
 
 def test_other_units_are_shown_with_their_scale(tmp_path):
@@ -206,12 +185,6 @@ def test_other_units_are_shown_with_their_scale(tmp_path):
     path.write_text(path.read_text().replace("capacitive_load_unit (1,pf);", "capacitive_load_unit (1,ff);"))
     library = read_library(path)
     assert (library.time_unit, library.load_unit) == ("10 ps", "fF")
-
-
-def test_unknown_unit_fails(tmp_path):
-    path = variant(tmp_path, "capacitive_load_unit (1,pf);", "capacitive_load_unit (1,farad);")
-    with pytest.raises(PlotError, match="capacitive_load_unit"):
-        read_library(path)
 
 
 def test_two_arcs_on_one_file_name_fail(tmp_path):

@@ -9,7 +9,7 @@ import re
 import pytest
 
 from conftest import CASES
-from plinth.liberty.reader import TemplateError, read_template
+from plinth.liberty.reader import TemplateError, parse_file, read_template, table_rows, template_axes
 
 SMALL = CASES / "small.lib"
 
@@ -145,3 +145,57 @@ def test_garbled_file_raises_naming_the_file(tmp_path, label, good, bad):
     path.write_text(text.replace(good, bad, 1))
     with pytest.raises(TemplateError, match="garbled.lib"):
         read_template(path)
+
+
+# ----------------------------------------------------------------------
+# Tables of a written file
+# ----------------------------------------------------------------------
+
+WRITTEN = """\
+library (case) {
+  lu_table_template (delay_2x2) {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+  }
+  lu_table_template (slew_1) {
+    variable_1 : input_net_transition;
+  }
+  cell (one) {
+    pin (Y) {
+      timing () {
+        cell_rise (delay_2x2) {
+          index_1 ("0.1, 0.2");
+          index_2 ("0.01, 0.02");
+          values ("0.11, 0.12", "0.21, 0.22");
+        }
+        cell_fall (delay_2x2) {
+          index_1 ("0.1");
+          index_2 ("0.01, 0.02");
+          values ("0.31, 0.32");
+        }
+      }
+    }
+  }
+}
+"""
+
+
+def test_table_rows_and_template_axes(tmp_path):
+    path = tmp_path / "written.lib"
+    path.write_text(WRITTEN)
+    library = parse_file(path, TemplateError)
+    timing = library.get_group("cell", "one").get_group("pin", "Y").get_groups("timing")[0]
+    rise, fall = (next(t for t in timing.groups if t.group_name == name) for name in ("cell_rise", "cell_fall"))
+    assert table_rows(rise) == [(0.11, 0.12), (0.21, 0.22)]
+    assert table_rows(fall) == [(0.31, 0.32)]
+    assert template_axes(library) == {"delay_2x2": ("input_net_transition", "total_output_net_capacitance"),
+                                      "slew_1": ("input_net_transition", None)}
+
+
+def test_parse_file_fails_with_the_callers_error(tmp_path):
+    with pytest.raises(KeyError, match="No such file"):
+        parse_file(tmp_path / "absent.lib", KeyError)
+    garbled = tmp_path / "garbled.lib"
+    garbled.write_text(WRITTEN[:120])
+    with pytest.raises(KeyError, match="not a readable Liberty file"):
+        parse_file(garbled, KeyError)

@@ -201,6 +201,22 @@ def _lookup(group):
 # Reader
 # ----------------------------------------------------------------------
 
+def table_rows(group):
+    """Values of a table group, one number list per index_1 point."""
+    values = group.get("values")
+    return [numbers(row) for row in (values if isinstance(values, list) else [values])]
+
+
+def template_axes(library):
+    """lu_table_template name -> (variable_1, variable_2) of a parsed library."""
+    axes = {}
+    for template in library.get_groups("lu_table_template"):
+        one, two = template.get("variable_1"), template.get("variable_2")
+        axes[text(template.args[0])] = (text(one) if one is not None else None,
+                                        text(two) if two is not None else None)
+    return axes
+
+
 def parse_file(path, error):
     """A Liberty file as liberty-parser reads it; any failure raises error."""
     path = Path(path)
