@@ -35,7 +35,7 @@ def command_full(arguments):
 
 
 def command_recheck(arguments):
-    from .recheck import RecheckError, lines, recheck
+    from .studies.recheck import RecheckError, lines, recheck
     from .sheet import RUNS, run_name
     run = run_name("recheck")
     try:
@@ -51,7 +51,7 @@ def command_recheck(arguments):
 
 
 def command_playback(arguments):
-    from .playback import PlaybackError, lines, playback, worst
+    from .datasheet.playback import PlaybackError, lines, playback, worst
     from .sheet import RUNS, SHEETS, corner_template, run_name
     library = config.load()
     corner = library.corner(arguments.corner)
@@ -106,7 +106,7 @@ def command_refine(arguments):
 
 
 def command_capstudy(arguments):
-    from .capstudy import (CORNER, StudyError, misses, pending_rows, report, study, update_pending)
+    from .studies.capstudy import (CORNER, StudyError, misses, pending_rows, report, study, update_pending)
     from .sheet import RUNS, run_name
     library = config.load()
     cells = arguments.cell or library.set("ci")["cells"]
@@ -128,7 +128,7 @@ def command_capstudy(arguments):
 def command_sweep(arguments):
     from .sheet import RUNS, run_name
     from .characterise.refine import Bound
-    from .sweep import SweepError, load_steps, report, sweep
+    from .studies.sweep import SweepError, load_steps, report, sweep
     run = run_name("sweep")
     try:
         slews = tuple(float(x) for x in arguments.slews.split(","))
@@ -182,7 +182,7 @@ def command_report(arguments):
 
 def command_sdf(arguments):
     from pathlib import Path
-    from .sdf import SDC, SdfError, SdfMismatch, sdf_corner
+    from .datasheet.sdf import SDC, SdfError, SdfMismatch, sdf_corner
     folder = Path(arguments.out) if arguments.out else Path(arguments.netlist).parent
     try:
         result = sdf_corner(arguments.liberty, arguments.netlist, folder, Path(arguments.sdc) if arguments.sdc else SDC)
@@ -202,7 +202,7 @@ def command_sdf(arguments):
 
 def command_plots(arguments):
     from pathlib import Path
-    from .plots import PlotError, plot_corner
+    from .datasheet.plots import PlotError, plot_corner
     liberty = Path(arguments.lib)
     out = Path(arguments.out) if arguments.out else liberty.parent / "plots"
     try:
@@ -216,7 +216,7 @@ def command_plots(arguments):
 
 def command_paths(arguments):
     from pathlib import Path
-    from .paths import CORNERS, PathError, lines, paths, summary
+    from .datasheet.paths import CORNERS, PathError, lines, paths, summary
     from .sheet import RUNS, SHEETS, liberty_path, run_name
     corners = arguments.corner or list(CORNERS)
     given = [arguments.liberty, arguments.sides, arguments.netlist]

@@ -10,12 +10,12 @@ import time
 from pathlib import Path
 
 from . import config, kit
-from .histogram import HistogramError, section
 from .liberty.reader import read_template
 from .pending import replace_block
-from .recheck import RecheckError, lines as recheck_lines, recheck
 from .report import ReportError, datasheet_table
 from .sheet import RUNS, SHEETS, corner_template, plan, sheet, write_corner, write_corner_models
+from .studies.histogram import HistogramError, section
+from .studies.recheck import RecheckError, lines as recheck_lines, recheck
 
 SIGNOFF   = "signoff/sg13g2-full.toml"
 FOLDER    = config.ROOT / "build" / "signoff" / "sg13g2-full"

@@ -14,7 +14,7 @@ from pathlib import Path
 # project accuracy check may stand only as a part not built, while the
 # module that would hold it does not exist.
 SIGNOFF_ACCURACY = ("reference", "arcs")
-PROJECT_ACCURACY = {"generated": "plinth/generate.py", "paths": "plinth/paths.py"}
+PROJECT_ACCURACY = {"generated": "plinth/products/generate.py", "paths": "plinth/datasheet/paths.py"}
 STAND_INS = {"plinth": "plinth.cli", "pytest": "pytest"}
 KEY = re.compile(r"^[A-Za-z0-9_*.-]+(:[A-Za-z0-9_*./~-]+){1,2}$")
 STAND_IN = re.compile(r"stand-in:\s*`([^`]+)`")

@@ -8,7 +8,7 @@ import re
 from pathlib import Path
 
 from . import config
-from .histogram import HistogramError, section
+from .studies.histogram import HistogramError, section
 
 
 class ReportError(Exception):

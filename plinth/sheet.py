@@ -13,14 +13,14 @@ from . import config, kit
 from .characterise.jobs import cell_jobs, cell_points
 from .characterise.plan import NotBuilt, PlanError, plan_cell
 from .characterise.tables import assemble
+from .datasheet.map import MapError, map_design
+from .datasheet.plots import PlotError, plot_corner
+from .datasheet.sdf import SdfError, SdfMismatch, sdf_corner
+from .datasheet.verilog import VerilogError, write_models
 from .liberty.reader import read_template
 from .liberty.writer import write
-from .map import MapError, map_design
-from .plots import PlotError, plot_corner
-from .sdf import SdfError, SdfMismatch, sdf_corner
 from .report import corner_report
 from .run import run_jobs
-from .verilog import VerilogError, write_models
 
 BUILD  = config.ROOT / "build"
 SHEETS = BUILD / "sheets"

@@ -9,11 +9,11 @@ link_design  $::env(PLINTH_TOP)
 read_sdc     $::env(PLINTH_SDC)
 
 # ---- default arcs beside when arcs
-# plinth/paths.py turns them off only where the when arcs cover every side state.
+# plinth/datasheet/paths.py turns them off only where the when arcs cover every side state.
 set sta_cond_default_arcs_enabled $::env(PLINTH_DEFAULT_ARCS)
 
 # ---- one path an endpoint, the worst of its edges
-# The design has no clock, so every path is unconstrained. plinth/paths.py
+# The design has no clock, so every path is unconstrained. plinth/datasheet/paths.py
 # ranks the endpoints by arrival and keeps the longest.
 report_checks -unconstrained -path_delay max \
     -group_path_count $::env(PLINTH_COUNT) -endpoint_path_count 1 \

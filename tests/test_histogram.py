@@ -8,8 +8,8 @@ from pathlib import Path
 
 import pytest
 
-from plinth.histogram import (AGREEMENT, COLUMNS, HistogramError, class_figures, classify, corner_histogram,
-                              overall_median, read_reference, section, senses)
+from plinth.studies.histogram import (AGREEMENT, COLUMNS, HistogramError, class_figures, classify,
+                                      corner_histogram, overall_median, read_reference, section, senses)
 
 CASES = Path(__file__).parent / "cases"
 

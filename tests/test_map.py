@@ -7,8 +7,8 @@ import re
 
 import pytest
 
-from plinth import map as mapping
 from plinth.config import ROOT
+from plinth.datasheet import map as mapping
 
 SAMPLE   = ROOT / "samples" / "sg13g2_stdcell_typ_1p20V_25C.lib"
 CI_CELLS = ("sg13g2_inv_1", "sg13g2_nand2_1", "sg13g2_xnor2_1", "sg13g2_ebufn_2", "sg13g2_buf_8")

@@ -10,10 +10,10 @@ import sys
 import pytest
 
 from conftest import CASES
-from plinth import paths as timed
 from plinth.characterise.measure import PointResult
 from plinth.config import ROOT, load
-from plinth.paths import LIMIT, PathError, Stage, TimedPath
+from plinth.datasheet import paths as timed
+from plinth.datasheet.paths import LIMIT, PathError, Stage, TimedPath
 
 SAMPLE = ROOT / "samples" / "sg13g2_stdcell_typ_1p20V_25C.lib"
 BUS    = CASES / "paths_bus.v"

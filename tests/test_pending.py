@@ -7,6 +7,7 @@ import subprocess
 
 import pytest
 
+from plinth.config import ROOT
 from plinth.pending import PendingError, gate, read
 
 PART_ROWS = """\
@@ -77,11 +78,20 @@ def test_accuracy_row_fails(tmp_path, row):
     assert len(problems) == 1 and "accuracy check" in problems[0]
 
 
-def test_part_row_of_a_built_accuracy_check_fails(tmp_path):
-    (tmp_path / "plinth").mkdir()
-    (tmp_path / "plinth" / "paths.py").write_text("")
-    problems = gate(write(tmp_path, PART_ROWS), tmp_path)
-    assert len(problems) == 1 and "plinth:paths" in problems[0]
+@pytest.mark.parametrize("module, row", [
+    ("plinth/datasheet/paths.py",   "plinth:paths        not built: timed paths"),
+    ("plinth/products/generate.py", "plinth:generated    not built: generated-corner check"),
+])
+def test_part_row_of_a_built_accuracy_check_fails(tmp_path, module, row):
+    (tmp_path / module).parent.mkdir(parents=True)
+    (tmp_path / module).write_text("")
+    problems = gate(write(tmp_path, row + "\n"), tmp_path)
+    assert len(problems) == 1 and row.split()[0] in problems[0]
+
+
+def test_timed_paths_row_is_refused_in_this_project(tmp_path):
+    problems = gate(write(tmp_path, "plinth:paths   not built: timed paths\n"), ROOT)
+    assert len(problems) == 1 and "accuracy check" in problems[0]
 
 
 PASSING = "tests/test_case.py::test_passes"

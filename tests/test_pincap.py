@@ -10,7 +10,7 @@ import pytest
 from liberty.parser import parse_liberty
 
 from conftest import CASES, distinct_rows as rows, points
-from plinth import capstudy, config
+from plinth import config
 from plinth.characterise import effective
 from plinth.characterise.decks import render_capacitance
 from plinth.characterise.jobs import capacitance_job, charges
@@ -22,6 +22,7 @@ from plinth.liberty.reader import read_template
 from plinth.liberty.writer import WriterError, render
 from plinth.pending import gate, read
 from plinth.run import run_job
+from plinth.studies import capstudy
 
 CORNER     = Corner(name="typ_1p20V_25C", models="mos_tt", vdd=1.2, temp=25)
 THRESHOLDS = (0.2, 0.8)

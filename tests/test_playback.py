@@ -10,10 +10,11 @@ import sys
 
 import pytest
 
-from plinth import config, kit, playback
+from plinth import config, kit
+from plinth.datasheet import playback
+from plinth.datasheet.verilog import SpecifyPath, write_models, written_tables
 from plinth.liberty.model import DELAY_TABLES
 from plinth.liberty.reader import read_template
-from plinth.verilog import SpecifyPath, write_models, written_tables
 
 CORNER  = "typ_1p20V_25C"
 SAMPLE  = config.ROOT / "samples" / f"sg13g2_stdcell_{CORNER}.lib"

@@ -14,7 +14,7 @@ from plinth.config import ROOT
 os.environ.setdefault("MPLCONFIGDIR", str(ROOT / "build" / "matplotlib"))
 
 from plinth.cli import main
-from plinth.plots import PlotError, condition_name, figures, plot_corner, read_library
+from plinth.datasheet.plots import PlotError, condition_name, figures, plot_corner, read_library
 
 LIBRARY = Path(__file__).parent / "cases" / "plots.lib"
 TABLES  = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")

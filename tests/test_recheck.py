@@ -7,9 +7,10 @@ import json
 
 import pytest
 
-from plinth import config, kit, recheck
+from plinth import config, kit
 from plinth.characterise.refine import Bound
 from plinth.liberty.reader import read_template
+from plinth.studies import recheck
 
 WHOLE = Bound(5.0, 2.0)
 

@@ -9,10 +9,10 @@ from collections import Counter
 
 import pytest
 
-from plinth import sdf, sta
 from plinth.cli import main
 from plinth.config import ROOT
-from plinth.verilog import written_tables
+from plinth.datasheet import sdf, sta
+from plinth.datasheet.verilog import written_tables
 
 SAMPLE   = ROOT / "samples" / "sg13g2_stdcell_typ_1p20V_25C.lib"
 CASES    = ROOT / "tests" / "cases"

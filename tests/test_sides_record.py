@@ -7,7 +7,7 @@ import json
 
 import pytest
 
-from plinth.sides import SidesError, arc_winners, parse_winner, read_sides
+from plinth.datasheet.sides import SidesError, arc_winners, parse_winner, read_sides
 
 ENTRY  = {"pin": "Y", "related_pin": "B", "timing_type": "combinational", "when": "",
           "winners": {"cell_fall": [["A, B fall", "!A, B rise"]]}}

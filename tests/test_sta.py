@@ -5,7 +5,7 @@
 
 import pytest
 
-from plinth import sta
+from plinth.datasheet import sta
 
 REPORT = """\
 Library: case

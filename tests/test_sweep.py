@@ -6,7 +6,7 @@
 import pytest
 
 from plinth.characterise.refine import Bound
-from plinth.sweep import SweepError, grid_error, load_steps, report, roughness
+from plinth.studies.sweep import SweepError, grid_error, load_steps, report, roughness
 
 LOADS = load_steps("0.001:0.005:0.0005")
 

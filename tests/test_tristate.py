@@ -10,10 +10,11 @@ import subprocess
 
 import pytest
 
-from plinth import config, kit, sta
+from plinth import config, kit
 from plinth.characterise import jobs
 from plinth.characterise.plan import COMBINATIONAL, DISABLE, plan_cell
 from plinth.characterise.tables import assemble
+from plinth.datasheet import sta
 from plinth.liberty.reader import read_template
 from plinth.liberty.writer import write
 from plinth.run import run_jobs

@@ -11,9 +11,9 @@ import pytest
 
 from plinth import kit
 from plinth.config import ROOT
+from plinth.datasheet.verilog import (DELAY_MATCH, SLEW, VerilogError, check_model, entry, parse_specify,
+                                      paths, verilog_expression, write_models, written_tables)
 from plinth.liberty.reader import read_template
-from plinth.verilog import (DELAY_MATCH, SLEW, VerilogError, check_model, entry, parse_specify, paths,
-                            verilog_expression, write_models, written_tables)
 
 SAMPLE = ROOT / "samples" / "sg13g2_stdcell_typ_1p20V_25C.lib"
 CELLS  = ["sg13g2_inv_1", "sg13g2_nand2_1", "sg13g2_xnor2_1", "sg13g2_ebufn_2", "sg13g2_buf_8"]

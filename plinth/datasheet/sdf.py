@@ -9,11 +9,10 @@ from dataclasses import dataclass, field
 from decimal import Decimal
 from pathlib import Path
 
-
+from ..liberty.function import Expression, ExpressionError, assignments
+from ..liberty.lookup import VARIABLES, TableLookupError, bilinear
+from ..liberty.reader import numbers, parse_file, table_rows, template_axes, text
 from . import sta
-from .liberty.function import Expression, ExpressionError, assignments
-from .liberty.lookup import VARIABLES, TableLookupError, bilinear
-from .liberty.reader import numbers, parse_file, table_rows, template_axes, text
 from .netlist import NetlistError, read_mapped
 
 WRITE  = sta.SCRIPTS / "sdf.tcl"

@@ -11,13 +11,13 @@ import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import kit
-from .characterise.decks import HISTORY, NETLIST, SETTLED, environment, ramp
-from .characterise.jobs import thresholds
-from .characterise.refine import Bound
-from .characterise.switches import SwitchError, probe_node, turning_off
-from .liberty.function import Expression, ExpressionError
-from .run import SIMULATOR, Job, run_jobs
+from .. import kit
+from ..characterise.decks import HISTORY, NETLIST, SETTLED, environment, ramp
+from ..characterise.jobs import thresholds
+from ..characterise.refine import Bound
+from ..characterise.switches import SwitchError, probe_node, turning_off
+from ..liberty.function import Expression, ExpressionError
+from ..run import SIMULATOR, Job, run_jobs
 from .sides import SidesError, arc_winners, parse_winner, read_sides
 from .verilog import (DISABLE, ENABLE, LOAD_MATCH, SLEW, SLEW_MATCH, THREE_STATE_ORDER, TWO_STATE_ORDER,
                       VerilogError, condition, model_path, module_head, parse_specify, position, shipped_load,

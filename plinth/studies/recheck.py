@@ -9,14 +9,14 @@ import statistics
 from dataclasses import replace
 from pathlib import Path
 
-from . import config, kit
-from .characterise.effective import EffectiveError, effective_cases, effective_job, effective_values
-from .characterise.jobs import cell_points, pin_jobs, thresholds
-from .characterise.plan import DISABLE, plan_cell
-from .characterise.refine import Bound
-from .liberty.reader import read_template
-from .run import run_jobs
-from .sheet import liberty_path
+from .. import config, kit
+from ..characterise.effective import EffectiveError, effective_cases, effective_job, effective_values
+from ..characterise.jobs import cell_points, pin_jobs, thresholds
+from ..characterise.plan import DISABLE, plan_cell
+from ..characterise.refine import Bound
+from ..liberty.reader import read_template
+from ..run import run_jobs
+from ..sheet import liberty_path
 
 CAPACITANCE_PCT = 5.0      # written against effective capacitance (architecture, section 6)
 MIDDLE_SLEW     = 0.3294   # ns, the middle driver slew of the capacitance study

@@ -9,9 +9,9 @@ import statistics
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import config
-from .liberty.function import Expression, ExpressionError
-from .liberty.reader import read_template
+from .. import config
+from ..liberty.function import Expression, ExpressionError
+from ..liberty.reader import read_template
 
 # arc classes, delay and transition apart
 SENSES  = {"positive_unate": "positive", "negative_unate": "negative", "non_unate": "non-unate"}

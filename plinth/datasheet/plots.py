@@ -11,8 +11,8 @@ from matplotlib import colormaps
 from matplotlib.backends.backend_agg import FigureCanvasAgg
 from matplotlib.figure import Figure
 
-from .liberty.model import DELAY_TABLES
-from .liberty.reader import TemplateError, numbers, parse_file, table_rows, template_axes, text
+from ..liberty.model import DELAY_TABLES
+from ..liberty.reader import TemplateError, numbers, parse_file, table_rows, template_axes, text
 
 PREFIX    = "sg13g2_stdcell_"                  # written library name before the corner
 SLEW_AXIS = "input_net_transition"

@@ -7,11 +7,10 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
-
-from .liberty.function import Expression, ExpressionError
-from .liberty.model import DELAY_TABLES, table_edge
-from .liberty.reader import numbers, parse_file, table_rows, text
-from .liberty.writer import number, write_atomic
+from ..liberty.function import Expression, ExpressionError
+from ..liberty.model import DELAY_TABLES, table_edge
+from ..liberty.reader import numbers, parse_file, table_rows, text
+from ..liberty.writer import number, write_atomic
 
 SLEW          = 0.174        # ns, input slew of every specify delay
 LOAD_POSITION = 2            # the third shipped external load of each arc

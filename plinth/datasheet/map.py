@@ -10,7 +10,7 @@ from collections import Counter
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from .config import ROOT
+from ..config import ROOT
 from .netlist import NetlistError, read_mapped
 
 YOSYS       = "yosys"

@@ -9,7 +9,7 @@ import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
-from .config import ROOT
+from ..config import ROOT
 
 STA     = "sta"
 SCRIPTS = ROOT / "sta"

@@ -8,15 +8,15 @@ import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
-
-from . import config, kit, sta
-from .characterise.decks import NETLIST, START, environment, ramp
-from .config import ROOT
-from .liberty.function import Expression, ExpressionError, assignments
-from .liberty.lookup import TableLookupError, bilinear, interval
-from .liberty.reader import TemplateError, numbers, parse_file, table_rows, text
+from .. import config, kit
+from ..characterise.decks import NETLIST, START, environment, ramp
+from ..config import ROOT
+from ..liberty.function import Expression, ExpressionError, assignments
+from ..liberty.lookup import TableLookupError, bilinear, interval
+from ..liberty.reader import TemplateError, numbers, parse_file, table_rows, text
+from ..run import SIMULATOR, Job, run_jobs
+from . import sta
 from .netlist import NetlistError, read_mapped
-from .run import SIMULATOR, Job, run_jobs
 from .sides import SidesError, arc_winners, parse_winner, read_sides as read_record
 
 SCRIPT     = ROOT / "sta" / "paths.tcl"

@@ -7,11 +7,11 @@ import json
 
 import numpy
 
-from . import config, kit
-from .characterise.jobs import cell_points, pin_jobs, thresholds
-from .characterise.plan import plan_cell
-from .liberty.lookup import linear
-from .liberty.reader import read_template
+from .. import config, kit
+from ..characterise.jobs import cell_points, pin_jobs, thresholds
+from ..characterise.plan import plan_cell
+from ..liberty.lookup import linear
+from ..liberty.reader import read_template
 
 FIT_DEGREE = 5      # smooth curve a row is judged against
 
@@ -43,7 +43,7 @@ def roughness(loads, values):
 
 def sweep(cell, related, corner_name, slews, loads, table, run, folder, workers=None):
     """Rows of one table of one related pin in every sensitising state, at fine loads."""
-    from .run import run_jobs
+    from ..run import run_jobs
 
     library = config.load()
     corner = library.corner(corner_name)

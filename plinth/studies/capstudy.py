@@ -9,14 +9,14 @@ from pathlib import Path
 
 from liberty.parser import parse_liberty
 
-from . import config, kit
-from .pending import replace_block
-from .characterise.effective import DRIVER, EffectiveError, effective_cases, effective_job, effective_values
-from .characterise.decks import output_cases
-from .characterise.jobs import CapacitanceError, capacitance_job, capacitance_of, charges, thresholds
-from .characterise.plan import plan_cell
-from .liberty.reader import read_template
-from .run import run_jobs
+from .. import config, kit
+from ..pending import replace_block
+from ..characterise.effective import DRIVER, EffectiveError, effective_cases, effective_job, effective_values
+from ..characterise.decks import output_cases
+from ..characterise.jobs import CapacitanceError, capacitance_job, capacitance_of, charges, thresholds
+from ..characterise.plan import plan_cell
+from ..liberty.reader import read_template
+from ..run import run_jobs
 
 CORNER    = "typ_1p20V_25C"
 LIMIT_PCT = 5.0            # written against effective capacitance at the middle slew

@@ -64,7 +64,7 @@ A transient's stop time and largest step come from a coarse scout or from the pr
 
 Grids are the shipped index vectors, refined by `plinth refine` at the fastest and the slowest shipped corner. Each round samples the midpoint and both quarter points of every interval that the round before touched, and inserts in each interval the sampled point where bilinear lookup misses worst, while the miss passes 1.25 % or 0.5 ps. The limits are counts, six rounds and 250 table points an output for the cells of the CI set (400 for the others). An output that still misses at a limit stands on signoff/pending while its miss lies within the whole bound of 5 % or 2 ps, and beyond it that arc is left out at the corner where it missed. The refined vectors are committed in sheets/sg13g2.toml, and reports/refine.md gives the run that made them. `plinth refine --again RUN` draws the verdict, grids and report again from a finished run's stored outputs without simulating. `plinth sweep` simulates one arc's rows at fine loads and reports their roughness and the lookup error along them. Its run of sg13g2_a221oi_1 C1 at fast_1p65V_m40C (Load sweep of sg13g2_a221oi_1 C1, section 2, run 20261221T002257Z-sweep, in reports/sweep-sg13g2_a221oi_1-C1.md) shows that the large miss of the earlier two-round grid there was the cell's own curve, smooth and passing through zero delay at slow inputs and light loads, which the refined grid now follows.
 
-A Verilog model (plinth/verilog.py) holds the cell's function as continuous assignments, with a `bufif0` primitive for the three-state sg13g2_ebufn_2, and a specify block under `timescale 1ns/1ps`. Each delay is the entry of the written table at 0.174 ns input slew and the third external load of the kit's shipped index_2 of that arc, both grid points of the committed grids, so no value is interpolated. A `when` arc becomes a path under `if` with the condition of its sdf_cond, and the default arc becomes the unconditional path. The path from TE_B to Z carries six delays in the order 01, 10, 0z, z1, 1z, z0. Its 0z and 1z delays are the disable arc's cell_rise and cell_fall, its z1 and z0 the enable arc's, and its 01 and 10 repeat the enable delays, because TE_B alone never takes Z from one level to the other. After writing, the run reads every specify block back and matches each path and delay to its entry in the written Liberty file. A missing, extra, repeated or unreadable path fails the run.
+A Verilog model (plinth/datasheet/verilog.py) holds the cell's function as continuous assignments, with a `bufif0` primitive for the three-state sg13g2_ebufn_2, and a specify block under `timescale 1ns/1ps`. Each delay is the entry of the written table at 0.174 ns input slew and the third external load of the kit's shipped index_2 of that arc, both grid points of the committed grids, so no value is interpolated. A `when` arc becomes a path under `if` with the condition of its sdf_cond, and the default arc becomes the unconditional path. The path from TE_B to Z carries six delays in the order 01, 10, 0z, z1, 1z, z0. Its 0z and 1z delays are the disable arc's cell_rise and cell_fall, its z1 and z0 the enable arc's, and its 01 and 10 repeat the enable delays, because TE_B alone never takes Z from one level to the other. After writing, the run reads every specify block back and matches each path and delay to its entry in the written Liberty file. A missing, extra, repeated or unreadable path fails the run.
 
 `plinth playback` runs each model of the CI cells at typ_1p20V_25C inside ngspice, through d_cosim and Icarus, beside the kit netlist of its cell. Both see the same input ramp at 0.174 ns, and the cell's output carries the external load of the specify delay. A conditional path is played with its condition's side state, the unconditional path with the state that the .sides.json record gives for that table entry, and the three-state paths with the enable and disable histories of the characterisation decks. Each model delay must agree with the transistor delay within 5 % or 2 ps. Icarus takes the smallest delay of all enabled paths from the input that changed, the unconditional one included. A default arc holds the slowest state, so it never undercuts the conditional path of the state played, and in the recorded state the two are equal. The 01 and 10 delays of TE_B to Z are not played, because TE_B alone never takes Z from one level to the other.
 
@@ -80,10 +80,23 @@ OpenSTA reads each corner's library, the mapped netlist and sta/sample.sdc, whos
 | plain beside COND           | read_sdf applies a plain IOPATH to the `when` arcs too, and it is written after them (up to +45.3 ps) | plain and edge IOPATHs first in each instance |
 | three-state enable and disable | two values, so read_sdf annotates no three-state arc and 0z and 1z take the enable values (up to +70.4 ps) | six values, 01 and 10 left empty |
 
-A second OpenSTA run (sta/read_sdf.tcl) reads the rewritten SDF with `read_sdf`. It must annotate every arc and print no warning. plinth/sdf.py keys each IOPATH by instance, input edge, pins and COND, and a repeated key fails. It matches each value to its arc's delay from `report_dcalc`, each such delay to the bilinear lookup of the Liberty table at the slew and load OpenSTA used, and each value that `read_sdf` annotated to its arc's own delay. The tolerance is half of the last printed digit plus 0.05 ps. OpenSTA's own file fails these checks, and tests/test_sdf.py keeps those failures as expected failures with their figures. Icarus 13 does not match an edge IOPATH to a plain specify path of the Verilog models, so the SDF serves STA and not the annotation of the models.
+A second OpenSTA run (sta/read_sdf.tcl) reads the rewritten SDF with `read_sdf`. It must annotate every arc and print no warning. plinth/datasheet/sdf.py keys each IOPATH by instance, input edge, pins and COND, and a repeated key fails. It matches each value to its arc's delay from `report_dcalc`, each such delay to the bilinear lookup of the Liberty table at the slew and load OpenSTA used, and each value that `read_sdf` annotated to its arc's own delay. The tolerance is half of the last printed digit plus 0.05 ps. OpenSTA's own file fails these checks, and tests/test_sdf.py keeps those failures as expected failures with their figures. Icarus 13 does not match an edge IOPATH to a plain specify path of the Verilog models, so the SDF serves STA and not the annotation of the models.
 
 `plinth paths` takes the five longest paths of the mapped design at typ_1p20V_25C and slow_1p08V_125C, one an endpoint, from OpenSTA with the input transition and output load of sta/sample.sdc. It simulates each path whole in ngspice (decks/path.sp) from the kit netlists of its cells, with every fanout cell of each path net present and each off-path input in the state of the arc that OpenSTA timed. The path delay from the start's 50 % crossing to the end's must lie within 10 % of OpenSTA's arrival. A default arc holds the slowest of all side states, and a non-unate one also the slower input edge, so OpenSTA times a path through an edge that its state cannot give. Where the `when` arcs of every pin pair of the used cells cover all side states, as on the CI cells, OpenSTA therefore runs with `sta_cond_default_arcs_enabled 0`, and each stage is timed by the `when` arc of its state. Where any pair leaves a state without a `when` arc, the default arcs stay on, because dropping them would time that state optimistically. Probe run 20261221T025621Z-paths kept the default arcs on with the libraries of sheet run 20261221T023731Z-ci. OpenSTA then timed the path from b[2] rising to parity falling at typ_1p20V_25C 11.56 % above its simulation, through the default B to Y arc of an xnor2_1, and every other path of both corners within 10 %.
 
 ## 6. Liberty reader
 
 The shipped Liberty files are read with liberty-parser (PyPI). A Python process that only parses the shipped typ_1p20V_25C file of 1.7 MB took a median of 2.8 s of wall time over five runs (2.0 to 3.2 s), pinned to one core of the development machine while other simulations ran on the rest. A run reads one file per corner, so the reader is fast enough and no faster parser was written.
+
+## 7. Package layout
+
+The package is laid out by stage, as the table below shows. A stage reads the files that the stage before it wrote, and everything after characterisation reads the written Liberty files, never the runs.
+
+| Folder               | Content                                                                            |
+|----------------------|------------------------------------------------------------------------------------|
+| plinth/              | configuration, kit facts, worker pool, pending list, sheet and full-set runs, reports, the `plinth` command |
+| plinth/liberty/      | reader of the shipped files, object model, writer and table lookup                 |
+| plinth/characterise/ | arc plan, deck rendering, measurement, grid refinement and table assembly          |
+| plinth/datasheet/    | what a corner's folder holds beside its Liberty: Verilog models, mapped design, SDF, plots, playback, timed paths and the sides record |
+| plinth/studies/      | studies that choose or check a method: capacitance windows, load sweeps, rechecks of signoff items and kit error histograms |
+| plinth/products/     | the comparison report, the index-range averager and corner generation, none built yet |
