@@ -12,8 +12,9 @@ import pytest
 from conftest import CASES
 from plinth.characterise.measure import PointResult
 from plinth.config import ROOT, load
-from plinth.datasheet import paths as timed
-from plinth.datasheet.paths import LIMIT, PathError, Stage, TimedPath
+from plinth.datasheet import path_report, paths as timed
+from plinth.datasheet.path_report import PathError, Stage, TimedPath
+from plinth.datasheet.paths import LIMIT
 
 SAMPLE = ROOT / "samples" / "sg13g2_stdcell_typ_1p20V_25C.lib"
 BUS    = CASES / "paths_bus.v"
@@ -110,7 +111,7 @@ def garble(old, new):
 # ----------------------------------------------------------------------
 
 def test_report_gives_every_stage():
-    first, second = timed.read_report(REPORT)
+    first, second = path_report.read_report(REPORT)
     assert (first.start, first.start_edge, first.start_slew, first.end, first.end_edge, first.arrival) == \
         ("en", "rise", 0.1, "y", "rise", 0.175393)
     assert [stage.instance for stage in first.stages] == ["u1", "u2", "u4"]
@@ -134,7 +135,7 @@ def test_report_gives_every_stage():
 ])
 def test_garbled_report_fails(text, message):
     with pytest.raises(PathError, match=message):
-        timed.read_report(text)
+        path_report.read_report(text)
 
 
 def path_of(end, arrival):
@@ -146,12 +147,12 @@ def path_of(end, arrival):
                                             ((0.4, 0.4, 0.5), ["c", "a"])])
 def test_longest_keeps_the_largest_arrivals(arrivals, kept):
     found = [path_of(end, arrival) for end, arrival in zip("abc", arrivals)]
-    assert [path.end for path in timed.longest(found, 2)] == kept
+    assert [path.end for path in path_report.longest(found, 2)] == kept
 
 
 def test_too_few_paths_fail():
     with pytest.raises(PathError, match="fewer than the 4"):
-        timed.longest([path_of(end, 0.1) for end in "abc"], 4)
+        path_report.longest([path_of(end, 0.1) for end in "abc"], 4)
 
 
 # ----------------------------------------------------------------------
@@ -193,20 +194,20 @@ def test_no_result_has_no_worst():
 # ----------------------------------------------------------------------
 
 def test_stages_take_their_arcs_and_states(library):
-    first, second = (timed.resolve(path, library, record(library)) for path in timed.read_report(REPORT))
+    first, second = (timed.resolve(path, library, record(library)) for path in path_report.read_report(REPORT))
     assert [(stage.arc, stage.side) for stage in first.stages] == \
         [("default", {}), ("enable", {"A": 0}), ("default", {})]
     assert (second.stages[1].arc, second.stages[1].side) == ("default", {"B": 1})
 
 
 def test_missing_sides_entry_fails(library):
-    _, second = timed.read_report(REPORT)
+    _, second = path_report.read_report(REPORT)
     with pytest.raises(PathError, match="no entry for sg13g2_nand2_1 A -> Y"):
         timed.resolve(second, library, record(library, leave={("sg13g2_nand2_1", "A")}))
 
 
 def test_delay_of_no_arc_fails(library):
-    _, second = timed.read_report(REPORT)
+    _, second = path_report.read_report(REPORT)
     second.stages[1].delay += 0.001
     with pytest.raises(PathError, match="not the largest arc's lookup"):
         timed.resolve(second, library, record(library))
@@ -345,7 +346,7 @@ def test_sdc_gives_slew_and_load(tmp_path):
 
 @pytest.mark.parametrize("share, failed", [(0.0199, False), (0.0201, True)])
 def test_net_must_reach_its_rail(share, failed):
-    path = timed.read_report(REPORT)[1]
+    path = path_report.read_report(REPORT)[1]
     values = {f"{moment}_{index}": level for index, (first, last) in enumerate([(1.2, 0), (0, 1.2), (1.2, 0)])
               for moment, level in (("first", first), ("last", last))}
     values["last_1"] = 1.2 * (1 - share)

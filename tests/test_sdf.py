@@ -11,7 +11,7 @@ import pytest
 
 from plinth.cli import main
 from plinth.config import ROOT
-from plinth.datasheet import sdf, sta
+from plinth.datasheet import readback, sdf, sta
 from plinth.datasheet.verilog import written_tables
 
 SAMPLE   = ROOT / "samples" / "sg13g2_stdcell_typ_1p20V_25C.lib"
@@ -43,7 +43,7 @@ def test_cond_iopaths_are_told_apart():
     text = sdf_text("(COND (B == 1'b0) (IOPATH A Y (0.093::0.095) (0.077::0.079)))",
                     "(IOPATH A Y (0.102::0.103) (0.103::0.105))",
                     "(COND (B == 1'b1) (IOPATH A Y (0.100::0.101) (0.105::0.108)))")
-    found = sdf.parse_sdf(text).iopaths
+    found = readback.parse_sdf(text).iopaths
     assert sorted(found) == [("compare", "", "A", "Y", ""), ("compare", "", "A", "Y", "(B==1'b0)"),
                              ("compare", "", "A", "Y", "(B==1'b1)")]
     assert found[("compare", "", "A", "Y", "(B==1'b0)")].values["01"].maximum == 0.095
@@ -55,7 +55,7 @@ def test_edge_iopaths_are_told_apart():
     text = sdf_text("(IOPATH (posedge A) Y (0.101::0.102) (0.103::0.104))",
                     "(IOPATH (negedge A) Y (0.201::0.202) (0.203::0.204))",
                     "(COND (B == 1'b1) (IOPATH (posedge A) Y (0.301::0.302) (0.303::0.304)))")
-    found = sdf.parse_sdf(text).iopaths
+    found = readback.parse_sdf(text).iopaths
     assert sorted(found) == [("compare", "negedge", "A", "Y", ""), ("compare", "posedge", "A", "Y", ""),
                              ("compare", "posedge", "A", "Y", "(B==1'b1)")]
     assert found[("compare", "posedge", "A", "Y", "")].values["10"].maximum == 0.104
@@ -70,14 +70,14 @@ def test_edge_iopaths_are_told_apart():
 ])
 def test_plain_and_edge_iopath_of_one_arc_fail(first, second):
     """read_sdf would keep whichever comes later for the arcs of that edge."""
-    with pytest.raises(sdf.SdfError, match="both stand for the same arcs"):
-        sdf.parse_sdf(sdf_text(first, second))
+    with pytest.raises(readback.SdfError, match="both stand for the same arcs"):
+        readback.parse_sdf(sdf_text(first, second))
 
 
 def test_comments_are_skipped():
     header = HEADER.replace(" (TIMESCALE 1ns)\n", " (TIMESCALE 1ns)\n // a note\n /* and\n another */\n")
     text = sdf_text("(IOPATH A Y (0.1::0.1) (0.2::0.2)) // after", header=header)
-    (path,) = sdf.parse_sdf(text).iopaths.values()
+    (path,) = readback.parse_sdf(text).iopaths.values()
     assert path.values["10"].maximum == 0.2
     assert path.line == text.splitlines().index("    (IOPATH A Y (0.1::0.1) (0.2::0.2)) // after") + 1
 
@@ -90,8 +90,8 @@ def test_repeated_key_fails(second):
     """Blanks in a condition do not tell two IOPATHs apart, as in OpenSTA's read_sdf (R7)."""
     first = "(COND (B == 1'b1) (IOPATH A Y (0.1::0.1) (0.1::0.1)))" if "COND" in second else \
         "(IOPATH A Y (0.1::0.1) (0.1::0.1))"
-    with pytest.raises(sdf.SdfError, match="given twice"):
-        sdf.parse_sdf(sdf_text(first, second))
+    with pytest.raises(readback.SdfError, match="given twice"):
+        readback.parse_sdf(sdf_text(first, second))
 
 
 @pytest.mark.parametrize("values, expected", [
@@ -102,13 +102,13 @@ def test_repeated_key_fails(second):
 ])
 def test_value_lists_fill_the_six_transitions(values, expected):
     """IEEE 1364 14.3.1: 01, 10, 0z, z1, 1z, z0 from one, two, three or six values."""
-    (path,) = sdf.parse_sdf(sdf_text(f"(IOPATH TE_B Z {values})", cell="sg13g2_ebufn_2")).iopaths.values()
-    assert tuple(path.values[t].maximum for t in sdf.TRANSITIONS) == expected
+    (path,) = readback.parse_sdf(sdf_text(f"(IOPATH TE_B Z {values})", cell="sg13g2_ebufn_2")).iopaths.values()
+    assert tuple(path.values[t].maximum for t in readback.TRANSITIONS) == expected
 
 
 def test_single_number_and_timescale():
     header = HEADER.replace("(TIMESCALE 1ns)", "(TIMESCALE 100ps)")
-    (path,) = sdf.parse_sdf(sdf_text("(IOPATH A Y (1.25) (1.5::2.5))", header=header)).iopaths.values()
+    (path,) = readback.parse_sdf(sdf_text("(IOPATH A Y (1.25) (1.5::2.5))", header=header)).iopaths.values()
     rise, fall = path.values["01"], path.values["10"]
     assert (rise.minimum, rise.maximum) == pytest.approx((0.125, 0.125))
     assert (fall.minimum, fall.maximum) == pytest.approx((0.15, 0.25))
@@ -116,7 +116,7 @@ def test_single_number_and_timescale():
 
 
 def test_empty_value_gives_no_transition():
-    (path,) = sdf.parse_sdf(sdf_text("(IOPATH A Y () (0.2::0.2))")).iopaths.values()
+    (path,) = readback.parse_sdf(sdf_text("(IOPATH A Y () (0.2::0.2))")).iopaths.values()
     assert path.values["01"] is None and path.values["10"].maximum == 0.2
 
 
@@ -151,18 +151,18 @@ GOOD = "(IOPATH A Y (0.1::0.1) (0.2::0.2))"
 def test_garbled_sdf_fails(old, new, message):
     text = sdf_text(GOOD)
     assert old in text
-    with pytest.raises(sdf.SdfError, match=message):
-        sdf.parse_sdf(text.replace(old, new, 1))
+    with pytest.raises(readback.SdfError, match=message):
+        readback.parse_sdf(text.replace(old, new, 1))
 
 
 def test_empty_sdf_fails():
-    with pytest.raises(sdf.SdfError, match="DELAYFILE"):
-        sdf.parse_sdf("")
+    with pytest.raises(readback.SdfError, match="DELAYFILE"):
+        readback.parse_sdf("")
 
 
 def test_missing_sdf_file_fails(tmp_path):
-    with pytest.raises(sdf.SdfError, match="nothing.sdf"):
-        sdf.load_sdf(tmp_path / "nothing.sdf")
+    with pytest.raises(readback.SdfError, match="nothing.sdf"):
+        readback.load_sdf(tmp_path / "nothing.sdf")
 
 
 # ----------------------------------------------------------------------
@@ -214,9 +214,9 @@ def inverter(tmp_path_factory):
 def rematch(folder, sdf_source=None, written_source=None):
     """Match again from the logs of a run, with the SDF or the write log replaced."""
     result = sdf.Result(liberty=str(SAMPLE), netlist=str(INVERTER), sdf="case.sdf")
-    parsed = sdf.parse_sdf(sdf_source or (folder / "sdf_inverter.sdf").read_text())
-    written = sdf.dcalc_edges(written_source or (folder / "sdf.log").read_text(), "sdf.log")
-    read = sdf.dcalc_edges((folder / "read_sdf.log").read_text(), "read_sdf.log")
+    parsed = readback.parse_sdf(sdf_source or (folder / "sdf_inverter.sdf").read_text())
+    written = readback.dcalc_edges(written_source or (folder / "sdf.log").read_text(), "sdf.log")
+    read = readback.dcalc_edges((folder / "read_sdf.log").read_text(), "read_sdf.log")
     return sdf.match(parsed, written, read, sdf.liberty_tables(SAMPLE), result)
 
 
@@ -236,7 +236,7 @@ def test_grid_point_value_is_the_table_entry(inverter):
     _, folder = inverter
     tables = written_tables(SAMPLE)["sg13g2_inv_1"][("A", "Y", "combinational", "")]
     source = SAMPLE.read_text()
-    (path,) = sdf.load_sdf(folder / "sdf_inverter.sdf").iopaths.values()
+    (path,) = readback.load_sdf(folder / "sdf_inverter.sdf").iopaths.values()
     for name, transition in (("cell_rise", "01"), ("cell_fall", "10")):
         slews, loads, values = tables[name]
         entry = values[slews.index(SLEW)][loads.index(LOAD)]
@@ -334,13 +334,13 @@ def test_garbled_dcalc_listing_fails(inverter, old, new, message):
 
 def test_annotation_count_must_add_up():
     lines = ["cell arcs   3   2   0", "   3   2   0"]
-    with pytest.raises(sdf.SdfError, match="is not 2 \\+ 0"):
-        sdf.annotation_summary(lines, "case")
+    with pytest.raises(readback.SdfError, match="is not 2 \\+ 0"):
+        readback.annotation_summary(lines, "case")
 
 
 def test_annotation_summary_lists_unannotated_arcs():
     lines = ["cell arcs   3   2   1", "   3   2   1", "", "Unannotated Arcs", " delay   u1/A -> u1/Y "]
-    rows, missing = sdf.annotation_summary(lines, "case")
+    rows, missing = readback.annotation_summary(lines, "case")
     assert rows["cell arcs"] == (3, 2, 1)
     assert missing == ["delay u1/A -> u1/Y"]
 
@@ -413,7 +413,7 @@ def problems(result, kind, pattern):
 def test_mixed_netlist_is_read(mixed):
     result, folder = mixed
     assert (result.iopaths, result.conditional, result.edges, result.arcs) == (8, 4, 9, 22)
-    keys = sdf.load_sdf(folder / "sdf_mixed.opensta.sdf").iopaths
+    keys = readback.load_sdf(folder / "sdf_mixed.opensta.sdf").iopaths
     assert {key[4] for key in keys if key[1:4] == ("", "A", "Y")} == {"", "(B==1'b0)", "(B==1'b1)"}
     assert abs(result.dcalc_to_table.ps()) <= result.tolerance_ps
 
@@ -492,8 +492,8 @@ def dcalc(run, source, output, edge, role="combinational", cond=""):
 
 def rematch_run(run, source):
     result = sdf.Result(liberty=str(SAMPLE), netlist=str(MIXED), sdf="case.sdf")
-    read = sdf.dcalc_edges((run.folder / "read_sdf.log").read_text(), "read_sdf.log")
-    return sdf.match(sdf.parse_sdf(source), run.written, read, run.library, result)
+    read = readback.dcalc_edges((run.folder / "read_sdf.log").read_text(), "read_sdf.log")
+    return sdf.match(readback.parse_sdf(source), run.written, read, run.library, result)
 
 
 @pytest.mark.parametrize("order", ORDERS)
@@ -512,7 +512,7 @@ def test_rewritten_sdf_matches(rewritten, order):
 def test_rewritten_default_iopath_per_input_edge(rewritten, order):
     """Fault 1: each input edge carries its own arcs' delays, the slower on either edge."""
     _, run = rewritten[order]
-    paths = sdf.load_sdf(run.sdf).iopaths
+    paths = readback.load_sdf(run.sdf).iopaths
     for source in ("A", "B"):
         values = {}
         for word, edge in (("posedge", "^"), ("negedge", "v")):
@@ -532,7 +532,7 @@ def test_rewritten_default_iopath_per_input_edge(rewritten, order):
 def test_rewritten_when_arcs_keep_their_values(rewritten, order):
     """Fault 2: read_sdf annotates each when arc with its own delay, not the default's."""
     _, run = rewritten[order]
-    read = sdf.dcalc_edges((run.folder / "read_sdf.log").read_text(), "read_sdf.log")
+    read = readback.dcalc_edges((run.folder / "read_sdf.log").read_text(), "read_sdf.log")
     whens = [edge for edge in read.edges.values() if edge.cond]
     assert len(whens) == 4
     for edge in whens:
@@ -547,14 +547,14 @@ def test_rewritten_when_arcs_keep_their_values(rewritten, order):
 def test_rewritten_three_state_iopath_has_six_values(rewritten, order):
     """Fault 3: 0z and 1z from the disable arc, z1 and z0 from the enable arc, all annotated."""
     _, run = rewritten[order]
-    (path,) = [p for p in sdf.load_sdf(run.sdf).iopaths.values() if p.source == "TE_B"]
+    (path,) = [p for p in readback.load_sdf(run.sdf).iopaths.values() if p.source == "TE_B"]
     assert path.values["01"] is None and path.values["10"] is None
     roles = {"0z": ("tristate disable", "^ 0Z"), "1z": ("tristate disable", "^ 1Z"),
              "z1": ("tristate enable", "v Z1"), "z0": ("tristate enable", "v Z0")}
     for transition, (role, edge) in roles.items():
         assert path.values[transition].maximum == dcalc(run, "TE_B", "Z", edge, role)
     assert path.values["0z"].maximum != path.values["z1"].maximum
-    read = sdf.dcalc_edges((run.folder / "read_sdf.log").read_text(), "read_sdf.log")
+    read = readback.dcalc_edges((run.folder / "read_sdf.log").read_text(), "read_sdf.log")
     for role in ("tristate enable", "tristate disable"):
         for key, arc in read.edges[("driver", "TE_B", "Z", role, "")].arcs.items():
             assert arc.annotated == run.written.edges[("driver", "TE_B", "Z", role, "")].arcs[key].delay
