@@ -128,17 +128,20 @@ def command_capstudy(arguments):
 def command_sweep(arguments):
     from .sheet import RUNS, run_name
     from .characterise.refine import Bound
-    from .studies.sweep import SweepError, load_steps, report, sweep
+    from .studies.sweep import SweepError, load_steps, report, report_name, sweep
     run = run_name("sweep")
+    tables = tuple(arguments.table.split(","))
     try:
         slews = tuple(float(x) for x in arguments.slews.split(","))
         grid, loads, rows = sweep(arguments.cell, arguments.related, arguments.corner, slews,
-                                  load_steps(arguments.loads), arguments.table, run, RUNS / run, arguments.jobs)
-        out = config.ROOT / "reports" / f"sweep-{arguments.cell}-{arguments.related}.md"
+                                  load_steps(arguments.loads), tables, run, RUNS / run, arguments.jobs,
+                                  kind=arguments.type)
+        out = config.ROOT / "reports" / report_name(arguments.cell, arguments.related, arguments.corner,
+                                                    arguments.type)
         settings = config.load().refine
-        report(out, arguments.cell, arguments.related, arguments.corner, arguments.table, run, grid, slews,
+        report(out, arguments.cell, arguments.related, arguments.corner, tables, run, grid, slews,
                loads, rows, Bound(settings["bound_pct"], settings["bound_ps"]),
-               Bound(settings["whole_pct"], settings["whole_ps"]))
+               Bound(settings["whole_pct"], settings["whole_ps"]), kind=arguments.type)
     except (SweepError, ValueError) as error:
         print(f"plinth sweep: {error}", file=sys.stderr)
         return 1
@@ -294,7 +297,8 @@ def main(argv=None):
     sweep.add_argument("corner")
     sweep.add_argument("--slews", required=True, help="slews in ns, comma separated")
     sweep.add_argument("--loads", required=True, help="START:STOP:STEP in pF")
-    sweep.add_argument("--table", default="cell_fall", help="table name (default cell_fall)")
+    sweep.add_argument("--table", default="cell_fall", help="table names, comma separated (default cell_fall)")
+    sweep.add_argument("--type", default=None, help="timing type, where the related pin has several arcs")
     sweep.add_argument("--jobs", type=int, default=None, help="worker count (default: one per core)")
     sweep.set_defaults(handler=command_sweep)
 

@@ -3,6 +3,7 @@
 # Datasheet run: plan, characterise, write per corner
 # ----------------------------------------------------------------------
 
+import itertools
 import json
 import os
 import time
@@ -27,8 +28,22 @@ SHEETS = BUILD / "sheets"
 RUNS   = BUILD / "runs"
 
 
-def run_name(set_name):
-    return datetime.now(timezone.utc).strftime("%Y%m%dT%H%M%SZ") + f"-{set_name}"
+def run_name(set_name, runs=None):
+    """A new run's name, whose folder it claims.
+
+    Two runs started within one second would otherwise share a folder and
+    its worker folders, so a name already taken gets a count.
+    """
+    runs = RUNS if runs is None else Path(runs)
+    stamp = datetime.now(timezone.utc).strftime("%Y%m%dT%H%M%SZ") + f"-{set_name}"
+    runs.mkdir(parents=True, exist_ok=True)
+    for count in itertools.count(1):
+        name = stamp if count == 1 else f"{stamp}-{count}"
+        try:
+            (runs / name).mkdir()
+        except FileExistsError:
+            continue
+        return name
 
 
 def corner_template(library, corner, cache):

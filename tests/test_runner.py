@@ -155,3 +155,23 @@ def test_missing_or_garbled_run_log_fails(tmp_path, text, message):
         log.write_text(text)
     with pytest.raises(JobError, match=message):
         rates([log], ["fast", "slow"])
+
+
+# ----------------------------------------------------------------------
+# Run names
+# ----------------------------------------------------------------------
+
+def test_runs_started_within_one_second_get_their_own_folders(tmp_path, monkeypatch):
+    from datetime import datetime, timezone
+
+    from plinth import sheet
+
+    class Frozen(datetime):
+        @classmethod
+        def now(cls, tz=None):
+            return datetime(2026, 1, 2, 3, 4, 5, tzinfo=timezone.utc)
+
+    monkeypatch.setattr(sheet, "datetime", Frozen)
+    first, second = sheet.run_name("case", tmp_path), sheet.run_name("case", tmp_path)
+    assert (first, second) == ("20260102T030405Z-case", "20260102T030405Z-case-2")
+    assert (tmp_path / first).is_dir() and (tmp_path / second).is_dir()

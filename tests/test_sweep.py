@@ -63,12 +63,12 @@ def test_report_reads_zero_crossing_and_bound_shares(tmp_path):
     grid = ((0.1, 0.2), (0.001, 0.003, 0.005))
     straight = [1e-3 * (c - 0.003) / 0.001 for c in LOADS]
     bent = [1000 * c * c for c in LOADS]
-    rows = {"A": [straight], "B": [bent]}
+    rows = {("A", "cell_fall"): [straight], ("B", "cell_fall"): [bent]}
     path = tmp_path / "sweep.md"
-    report(path, "cell", "A", "corner", "cell_fall", "run-1", grid, (0.1,), LOADS, rows,
+    report(path, "cell", "A", "corner", ("cell_fall",), "run-1", grid, (0.1,), LOADS, rows,
            Bound(1.25, 0.5), Bound(5.0, 2.0))
     text = path.read_text()
-    assert "| A | 0.1 | -2.00 | 2.00 | 0.00 | +0.00 | 0.00 |" in text
-    assert "| B | 0.1 | 1.00 | 25.00 |" in text and "| +1.00 | 2.00 |" in text
+    assert "| A | cell_fall | 0.1 | -2.00 | 2.00 | 0.00 | +0.00 | 0.00 |" in text
+    assert "| B | cell_fall | 0.1 | 1.00 | 25.00 |" in text and "| +1.00 | 2.00 |" in text
     assert "1 of the 2 rows pass through zero delay" in text
     assert "at most 2.00 times the quarter bound and 0.50 times the whole bound" in text
