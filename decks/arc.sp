@@ -49,6 +49,10 @@ let t_step     = (window + {{ point.ramp | number }}) / {{ steps }}
 {% if guide %}
 {{ step.crossing(guide) }}
 {% endif %}
+{% if split != 1 %}
+* study deck: the largest step divided, to show what the step moves
+let t_step     = t_step / {{ split }}
+{% endif %}
 {% for time in ("t_rise", "t_rise_end", "t_fall", "t_fall_end", "t_stop", "t_check", "t_step") %}
 set {{ time }} = "$&{{ time }}"
 {% endfor %}

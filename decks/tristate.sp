@@ -74,6 +74,10 @@ if fine < t_step
   let t_step = fine
 end
 {% endif %}
+{% if split != 1 %}
+* study deck: the largest step divided, to show what the step moves
+let t_step     = t_step / {{ split }}
+{% endif %}
 {% for time in times %}
 set {{ time }} = "$&{{ time }}"
 {% endfor %}

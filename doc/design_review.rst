@@ -165,8 +165,6 @@ An independent ngspice deck simulated sg13g2_a221oi_1 from C1 to Y at typ_1p20V_
 The nine fall delays lie within 0.7 % of each other, so at this point a check to 1 % cannot tell the fall winner apart. The record's own test, tests/test_sides.py, runs on sg13g2_xnor2_1 at the same point, where the two states differ by 23 % (rise) and 14 % (fall). There, the state and input edge that the .sides.json record names agree with a second, independent deck, and the default entries agree with it within 0.2 %.
 
 
-The review of the grid and capacitance change raised the averager and capacitance findings below. The table gives the fix in the design and the test, run or pending row that covers each.
-=======
 4. Findings of the grid and capacitance review
 ==============================================
 
@@ -206,3 +204,18 @@ The review of the grid and capacitance plan raised the findings below. The table
      - A judge at one slew and edge could pick a different window per pin, edge or corner, and comparison and extrapolation would report the change of definition as a change of capacitance.
      - One window for the whole library, the first half of each edge, chosen by the least RMS error against the effective capacitance over three driver slews and both edges, and the same at every corner. rise_capacitance_range and fall_capacitance_range are written as the kit writes them, a three-state output's at its own value at both ends.
      - The Pin capacitance study (``plinth capstudy``, reports/pincap.md, run 20261220T233956Z-capstudy) and tests/test_pincap.py (the choice, the ranges in both orders, a range whose least value exceeds its greatest, the effective capacitance of a plain 5 fF input and of a plain 4 fF three-state output on both edges, rise and fall on a case whose edges differ by 50 %, a bracket that fails, and the 5 % listing). The study also judged Z of ebufn_2, which lies 9.5 % above its effective capacitance and stands in pending row plinth:pincap:sg13g2_ebufn_2/Z. The generated-corner check on capacitances is pending row plinth:generated.
+   * - G6
+     - high
+     - Refine run 20261220T231039Z-refine stopped ebufn_2's shared Z grid at 240 of 250 points with the enable arc at 12.16 times the quarter bound (-21.02 %, -6.08 ps at 2.5074 ns and 2.43 fF, slow_1p08V_125C), so the cell was left out at two shipped corners.
+     - Every arc (related pin, output and timing type) has its own grid, refined and counted on its own, and the Liberty writer gives a grid that differs from the shipped template a lu_table_template of its own.
+     - The report Grid refinement, section 2, of refine run 20261221T084435Z-refine, where ebufn_2's A-Z and disable arcs met the quarter bound on 156 and 91 points and the enable arc ended within the whole bound. ebufn_2 is written at all six shipped corners in signoff's liberty check of the CI run named in the CI run report. tests/test_arc_grids.py refines two arcs of one output that bend along different axes into different vectors, writes each with its own template, and has OpenSTA's report_dcalc on each arc match the lookup on that arc's own axes off the grid and in the last interval.
+   * - G9
+     - high
+     - At 250 points an arc, the enable arc would need another round of lines that cannot fit, and would again miss by about 20 %.
+     - A three-state enable arc may take 625 points. Its worst rows are swept finely at both refinement corners before points are spent, so that a cause in the measurement is fixed first.
+     - The load sweeps of sg13g2_ebufn_2 TE_B enable at fast_1p65V_m40C and slow_1p08V_125C (``plinth sweep``, section 2 of each) and the enable arc's 621 points in the report Grid refinement, section 2, of refine run 20261221T084435Z-refine. tests/test_arc_grids.py takes each limit one line past (252 of 250, 627 of 625) and just inside (250, 625), and counts two arcs of one cell apart. The CI projection is section 4 of the CI run report.
+   * - G10
+     - high
+     - fast_1p65V_m40C is a refinement corner and a generated corner. The neighbours keep arcs that the direct library leaves out there, so a generated library could hold tables on a grid known to miss, with no direct arc to compare.
+     - Generation leaves out, and lists, every cell or arc that the direct library or the committed refine verdict leaves out at the same corner, and the generated-corner check fails where the direct library lacks an arc that the generated one holds.
+     - Pending rows plinth:generate and plinth:generated, which carry the rule until generation lands. No test or run covers it yet.

@@ -97,10 +97,10 @@ def command_refine(arguments):
         print(f"plinth refine: {error}", file=sys.stderr)
         return 1
     report(config.ROOT / "reports" / "refine.md", result)
-    for output, sample in result["found"].pending:
-        print(f"plinth refine: pending {output.cell} {output.pin}: {figure(sample)} at {sample.describe()}")
-    for output, arc, corner, sample in result["found"].left_out:
-        print(f"plinth refine: left out {output.cell} {arc} at {corner}: {figure(sample)}")
+    for grid, sample in result["found"].pending:
+        print(f"plinth refine: pending {grid.cell} {grid.arc}: {figure(sample)} at {sample.describe()}")
+    for grid, arc, corner, sample in result["found"].left_out:
+        print(f"plinth refine: left out {grid.cell} {arc} at {corner}: {figure(sample)}")
     print("plinth refine: grids written to sheets/sg13g2.toml, report to reports/refine.md")
     return 0
 
@@ -133,15 +133,16 @@ def command_sweep(arguments):
     tables = tuple(arguments.table.split(","))
     try:
         slews = tuple(float(x) for x in arguments.slews.split(","))
-        grid, loads, rows = sweep(arguments.cell, arguments.related, arguments.corner, slews,
-                                  load_steps(arguments.loads), tables, run, RUNS / run, arguments.jobs,
-                                  kind=arguments.type)
+        grid, loads, rows, finer = sweep(arguments.cell, arguments.related, arguments.corner, slews,
+                                         load_steps(arguments.loads), tables, run, RUNS / run, arguments.jobs,
+                                         kind=arguments.type, split=arguments.step_split)
         out = config.ROOT / "reports" / report_name(arguments.cell, arguments.related, arguments.corner,
                                                     arguments.type)
         settings = config.load().refine
         report(out, arguments.cell, arguments.related, arguments.corner, tables, run, grid, slews,
                loads, rows, Bound(settings["bound_pct"], settings["bound_ps"]),
-               Bound(settings["whole_pct"], settings["whole_ps"]), kind=arguments.type)
+               Bound(settings["whole_pct"], settings["whole_ps"]), kind=arguments.type, finer=finer,
+               split=arguments.step_split)
     except (SweepError, ValueError) as error:
         print(f"plinth sweep: {error}", file=sys.stderr)
         return 1
@@ -299,6 +300,8 @@ def main(argv=None):
     sweep.add_argument("--loads", required=True, help="START:STOP:STEP in pF")
     sweep.add_argument("--table", default="cell_fall", help="table names, comma separated (default cell_fall)")
     sweep.add_argument("--type", default=None, help="timing type, where the related pin has several arcs")
+    sweep.add_argument("--step-split", type=int, default=None,
+                       help="simulate the rows again with every largest step divided by this")
     sweep.add_argument("--jobs", type=int, default=None, help="worker count (default: one per core)")
     sweep.set_defaults(handler=command_sweep)
 

@@ -48,7 +48,7 @@ class Library:
     cells:    dict = field(default_factory=dict)
     corners:  dict = field(default_factory=dict)
     sets:     dict = field(default_factory=dict)
-    grids:    dict = field(default_factory=dict)     # (cell, output pin) -> (slews, loads)
+    grids:    dict = field(default_factory=dict)     # (cell, arc key) -> (slews, loads)
     left_out: dict = field(default_factory=dict)     # (cell, corner) -> {arc key: reason}
     refine:   dict = field(default_factory=dict)
     rates:    dict = field(default_factory=dict)     # corner -> CPU seconds per transient
@@ -77,9 +77,10 @@ class Library:
 CELL_KEYS   = {"name", "kind", "support"}
 CORNER_KEYS = {"name", "models", "vdd", "temp", "shipped", "generated"}
 SET_KEYS    = {"cells", "corners"}
-GRID_KEYS   = {"cell", "pin", "slews", "loads", "status", "worst", "left_out"}
-LEFT_KEYS   = {"arc", "corner", "error"}
-REFINE_KEYS = {"corners", "rounds", "points", "points_ci", "bound_pct", "bound_ps", "whole_pct", "whole_ps"}
+GRID_KEYS   = {"cell", "arc", "slews", "loads", "status", "worst", "left_out"}
+LEFT_KEYS   = {"corner", "error"}
+REFINE_KEYS = {"corners", "rounds", "points", "points_ci", "points_enable", "bound_pct", "bound_ps", "whole_pct",
+               "whole_ps"}
 CAPACITANCE_KEYS = ("slew", "load")
 
 
@@ -142,16 +143,22 @@ def load(path=SHEET):
     for entry in data.get("grid", []):
         _check_keys(entry, GRID_KEYS, f"{path} grid")
         library.cell(entry["cell"])
+        where = f"{path} grid {entry['cell']}/{entry.get('arc')}"
+        if not isinstance(entry.get("arc"), str) or not entry["arc"]:
+            raise ConfigError(f"{where}: no arc")
+        key = (entry["cell"], entry["arc"])
+        if key in library.grids:
+            raise ConfigError(f"{where}: listed twice")
         slews, loads = tuple(entry["slews"]), tuple(entry["loads"])
         for name, axis in (("slews", slews), ("loads", loads)):
             if len(axis) < 2 or any(b <= a for a, b in zip(axis, axis[1:])):
-                raise ConfigError(f"{path} grid {entry['cell']}/{entry['pin']}: {name} must increase")
-        library.grids[(entry["cell"], entry["pin"])] = (slews, loads)
+                raise ConfigError(f"{where}: {name} must increase")
+        library.grids[key] = (slews, loads)
         for miss in entry.get("left_out", []):
-            _check_keys(miss, LEFT_KEYS, f"{path} grid {entry['cell']}/{entry['pin']} left_out")
+            _check_keys(miss, LEFT_KEYS, f"{where} left_out")
             library.corner(miss["corner"])
             reason = f"grid misses the unseen-point bound by {miss['error']} after refinement"
-            library.left_out.setdefault((entry["cell"], miss["corner"]), {})[miss["arc"]] = reason
+            library.left_out.setdefault((entry["cell"], miss["corner"]), {})[entry["arc"]] = reason
 
     library.capacitance = conditions(data.get("capacitance"), path)
 

@@ -45,7 +45,7 @@ def test_two_corners_share_every_slew_and_load(written):
     library, cells, _ = written
     first, second = (vectors(cells[name]) for name in CORNERS)
     assert first and first == second
-    slews, loads = library.grids[(CELL, "Y")]
+    slews, loads = library.grids[(CELL, "A-Y")]
     assert set(first.values()) == {(tuple(slews), tuple(loads))}
 
 

@@ -36,13 +36,13 @@ Fanout         Cap        Slew       Delay        Time   Description
      2    0.007651    0.039980    0.067292    0.067292 v u1/Y (sg13g2_inv_1)
                                                          enable (net)
                       0.039980    0.000000    0.067292 v u2/TE_B (sg13g2_ebufn_2)
-     1    0.011934    0.033363    0.070794    0.138086 v u2/Z (sg13g2_ebufn_2)
+     1    0.011934    0.033233    0.071321    0.138612 v u2/Z (sg13g2_ebufn_2)
                                                          bus (net)
-                      0.033363    0.000000    0.138086 v u4/A (sg13g2_inv_1)
-     1    0.005000    0.027253    0.037307    0.175393 ^ u4/Y (sg13g2_inv_1)
+                      0.033233    0.000000    0.138612 v u4/A (sg13g2_inv_1)
+     1    0.005000    0.027240    0.037253    0.175865 ^ u4/Y (sg13g2_inv_1)
                                                          y (net)
-                      0.027253    0.000000    0.175393 ^ y (out)
-                                              0.175393   data arrival time
+                      0.027240    0.000000    0.175865 ^ y (out)
+                                              0.175865   data arrival time
 ---------------------------------------------------------------------------------------------
 (Path is unconstrained)
 
@@ -61,9 +61,9 @@ Fanout         Cap        Slew       Delay        Time   Description
      2    0.008719    0.051970    0.075199    0.075199 ^ u1/Y (sg13g2_inv_1)
                                                          enable (net)
                       0.051970    0.000000    0.075199 ^ u5/A (sg13g2_nand2_1)
-     1    0.005000    0.045338    0.058732    0.133931 v u5/Y (sg13g2_nand2_1)
+     1    0.005000    0.045424    0.058732    0.133931 v u5/Y (sg13g2_nand2_1)
                                                          spare (net)
-                      0.045338    0.000000    0.133931 v spare (out)
+                      0.045424    0.000000    0.133931 v spare (out)
                                               0.133931   data arrival time
 ---------------------------------------------------------------------------------------------
 (Path is unconstrained)
@@ -113,22 +113,22 @@ def garble(old, new):
 def test_report_gives_every_stage():
     first, second = path_report.read_report(REPORT)
     assert (first.start, first.start_edge, first.start_slew, first.end, first.end_edge, first.arrival) == \
-        ("en", "rise", 0.1, "y", "rise", 0.175393)
+        ("en", "rise", 0.1, "y", "rise", 0.175865)
     assert [stage.instance for stage in first.stages] == ["u1", "u2", "u4"]
     enable = first.stages[1]
     assert (enable.cell, enable.input, enable.output, enable.input_edge, enable.output_edge) == \
         ("sg13g2_ebufn_2", "TE_B", "Z", "fall", "fall")
     assert (enable.input_slew, enable.slew, enable.load, enable.fanout, enable.delay, enable.arrival, enable.net) == \
-        (0.03998, 0.033363, 0.011934, 1, 0.070794, 0.138086, "bus")
+        (0.03998, 0.033233, 0.011934, 1, 0.071321, 0.138612, "bus")
     assert (second.end, second.end_edge, len(second.stages)) == ("spare", "fall", 2)
 
 
 @pytest.mark.parametrize("text, message", [
-    (garble("0.070794", "0.07O794"), "line 15"),
+    (garble("0.071321", "0.07I321"), "line 15"),
     (garble("                                                         bus (net)\n", ""), "is not a net line"),
     (garble("(Path is unconstrained)\n", "(Path is unconstrained)\nWarning: stray\n"), "'Warning: stray'"),
     (garble("@end\n", ""), "no end mark"),
-    (garble("0.070794    0.138086", "0.070794    0.148086"), "not the 0.138086 ns"),
+    (garble("0.071321    0.138612", "0.071321    0.148612"), "not the 0.138613 ns"),
     (garble("Endpoint: y (output port)", "Endpoint: y (register)"), "is not an Endpoint line"),
     ("", "no end mark"),
     ("@end\n", "holds no path"),

@@ -11,9 +11,9 @@ import pytest
 
 from plinth import config
 from plinth.characterise.plan import PlanError, _refined
-from plinth.characterise.refine import (MET, OPEN, POINT_LIMIT, ROUND_LIMIT, Bound, Output, RefineError, Sample,
-                                        grid_blocks, insertions, judge, lattices, quarter_points,
-                                        load_outputs, refine_outputs, sample_points, store_grids, verdict)
+from plinth.characterise.refine import (MET, OPEN, POINT_LIMIT, ROUND_LIMIT, ArcGrid, Bound, RefineError, Sample,
+                                        grid_blocks, insertions, judge, lattices, load_grids, point_limit,
+                                        quarter_points, refine_grids, sample_points, store_grids, verdict)
 
 QUARTER = Bound(1.25, 0.5)
 WHOLE   = Bound(5.0, 2.0)
@@ -35,8 +35,8 @@ def simulator(surface, seen=None):
     return simulate
 
 
-def output(limit=400, slews=SLEWS, loads=LOADS):
-    return Output("cell", "Y", slews, loads, limit)
+def arc_grid(limit=400, slews=SLEWS, loads=LOADS):
+    return ArcGrid("cell", "A-Y", slews, loads, limit)
 
 
 def sample(simulated, table_value, table=TABLE, interval=("slew", 0.3, 0.7), slew=0.5):
@@ -59,7 +59,7 @@ def test_larger_of_percent_and_picoseconds():
 # ----------------------------------------------------------------------
 
 def test_first_round_samples_quarter_points_of_every_interval_the_last_included():
-    points = sample_points(output())
+    points = sample_points(arc_grid())
     slews = sorted({s for s, c in points if s not in SLEWS})
     loads = sorted({c for s, c in points if c not in LOADS})
     assert slews == pytest.approx([0.15, 0.2, 0.25, 0.4, 0.5, 0.6])
@@ -76,7 +76,7 @@ def test_lattices_group_rows_that_share_their_loads():
 
 
 def test_plane_is_met_in_one_round_without_a_point():
-    result, = refine_outputs([output()], simulator(plane), 6, QUARTER)
+    result, = refine_grids([arc_grid()], simulator(plane), 6, QUARTER)
     assert (result.status, result.slews, result.loads) == (MET, SLEWS, LOADS)
     assert result.worst == [pytest.approx(0.0, abs=1e-9)]
 
@@ -91,10 +91,10 @@ def bend(height):
 
 def test_quarter_point_miss_gains_a_point_where_the_midpoint_is_exact():
     seen = {}
-    result, = refine_outputs([output()], simulator(bend(0.05), seen), 1, QUARTER)
+    result, = refine_grids([arc_grid()], simulator(bend(0.05), seen), 1, QUARTER)
     midpoint = [s for s in result.misses if s.slew == pytest.approx(0.5)]
     assert midpoint == []
-    result, = refine_outputs([output()], simulator(bend(0.05)), 6, QUARTER)
+    result, = refine_grids([arc_grid()], simulator(bend(0.05)), 6, QUARTER)
     assert result.status == MET
     assert any(s in quarter_points(0.3, 0.7) and s != 0.5 for s in result.slews)
 
@@ -104,12 +104,12 @@ def test_sample_just_past_the_quarter_bound_gains_a_point(error, inserted):
     # lookup misses by error / (1 + error) of the simulated value at slew 0.4, above 40 ps
     def surface(slew, load):
         return plane(slew, load) * (1 + error if abs(slew - 0.4) < 1e-9 else 1.0)
-    result, = refine_outputs([output()], simulator(surface), 2, QUARTER)
+    result, = refine_grids([arc_grid()], simulator(surface), 2, QUARTER)
     assert (0.4 in result.slews) == inserted
 
 
 def test_refined_grid_keeps_every_shipped_point():
-    result, = refine_outputs([output()], simulator(lambda s, c: math.exp(-s / 0.05) + c), 6, QUARTER)
+    result, = refine_grids([arc_grid()], simulator(lambda s, c: math.exp(-s / 0.05) + c), 6, QUARTER)
     assert set(SLEWS) <= set(result.slews) and set(LOADS) <= set(result.loads)
     assert len(result.slews) > len(SLEWS)
 
@@ -123,19 +123,19 @@ def steep(slew, load):
 
 
 def rounds_needed():
-    result, = refine_outputs([output()], simulator(steep), 20, QUARTER)
+    result, = refine_grids([arc_grid()], simulator(steep), 20, QUARTER)
     assert result.status == MET
     return len(result.worst)
 
 
-def test_output_missing_in_round_two_is_sampled_in_round_three():
+def test_arc_missing_in_round_two_is_sampled_in_round_three():
     seen = {}
-    result, = refine_outputs([output()], simulator(steep, seen), 6, QUARTER)
+    result, = refine_grids([arc_grid()], simulator(steep, seen), 6, QUARTER)
     assert len(seen) >= 3
     inserted_in_two = result.added[1][0]
     assert inserted_in_two
     grid = sorted(set(SLEWS) | set(result.added[0][0]) | set(inserted_in_two))
-    third = {s for s, c in seen[3][("cell", "Y")]}
+    third = {s for s, c in seen[3][("cell", "A-Y")]}
     for value in inserted_in_two:
         index = grid.index(value)
         for low, high in ((grid[index - 1], value), (value, grid[index + 1])):
@@ -145,20 +145,20 @@ def test_output_missing_in_round_two_is_sampled_in_round_three():
 def test_round_limit_stops_a_case_one_past_it():
     needed = rounds_needed()
     assert needed >= 3
-    stopped, = refine_outputs([output()], simulator(steep), needed - 1, QUARTER)
+    stopped, = refine_grids([arc_grid()], simulator(steep), needed - 1, QUARTER)
     assert stopped.status == ROUND_LIMIT and stopped.misses
     # the last round inserts nothing, so the committed grid is the judged one
     assert len(stopped.added) == needed - 2
-    inside, = refine_outputs([output()], simulator(steep), needed, QUARTER)
+    inside, = refine_grids([arc_grid()], simulator(steep), needed, QUARTER)
     assert inside.status == MET
 
 
 def test_point_limit_stops_a_case_one_past_it():
     # one slew insertion takes the 3 by 2 grid to 8 points
-    stopped, = refine_outputs([output(limit=7)], simulator(bend(0.05)), 6, QUARTER)
+    stopped, = refine_grids([arc_grid(limit=7)], simulator(bend(0.05)), 6, QUARTER)
     assert stopped.status == POINT_LIMIT and stopped.misses
     assert (stopped.slews, stopped.loads) == (SLEWS, LOADS)
-    inside, = refine_outputs([output(limit=8)], simulator(bend(0.05)), 6, QUARTER)
+    inside, = refine_grids([arc_grid(limit=8)], simulator(bend(0.05)), 6, QUARTER)
     assert inside.size == 8 and len(inside.worst) >= 2
 
 
@@ -166,15 +166,15 @@ def test_point_limit_takes_the_largest_misses_that_fit():
     small = sample(1.0, 1.02, interval=("slew", 0.1, 0.3), slew=0.2)
     large = sample(1.0, 1.05, interval=("slew", 0.3, 0.7), slew=0.5)
     for order in ([small, large], [large, small]):
-        assert insertions(output(limit=8), order) == ([0.5], [], 1)
-        assert insertions(output(limit=10), order) == ([0.2, 0.5], [], 0)
+        assert insertions(arc_grid(limit=8), order) == ([0.5], [], 1)
+        assert insertions(arc_grid(limit=10), order) == ([0.2, 0.5], [], 0)
 
 
 def test_worst_sample_of_an_interval_is_inserted_in_either_order():
     quarter = sample(1.0, 1.02, slew=0.4)
     three   = sample(1.0, 1.05, slew=0.6)
     for order in ([quarter, three], [three, quarter]):
-        assert insertions(output(), order) == ([0.6], [], 0)
+        assert insertions(arc_grid(), order) == ([0.6], [], 0)
 
 
 # ----------------------------------------------------------------------
@@ -182,7 +182,7 @@ def test_worst_sample_of_an_interval_is_inserted_in_either_order():
 # ----------------------------------------------------------------------
 
 def stopped_with(*misses):
-    result = output()
+    result = arc_grid()
     result.status, result.misses = ROUND_LIMIT, list(misses)
     return result
 
@@ -231,8 +231,8 @@ def test_only_arc_left_out_leaves_no_pending_figure():
     assert found.pending == [] and len(found.left_out) == 1
 
 
-def test_met_output_leaves_nothing():
-    result = output()
+def test_met_arc_leaves_nothing():
+    result = arc_grid()
     result.status = MET
     assert verdict([result], WHOLE).pending == [] and verdict([result], WHOLE).left_out == []
 
@@ -242,7 +242,7 @@ def test_met_output_leaves_nothing():
 # ----------------------------------------------------------------------
 
 def test_missing_simulated_point_fails():
-    result = output()
+    result = arc_grid()
     samples = sample_points(result)
     values = {p: plane(*p) for p in samples}
     with pytest.raises(RefineError, match="not simulated"):
@@ -251,9 +251,9 @@ def test_missing_simulated_point_fails():
 
 def test_round_without_tables_fails():
     with pytest.raises(RefineError, match="no simulated table"):
-        refine_outputs([output()], lambda number, requests: {key: {} for key in requests}, 6, QUARTER)
+        refine_grids([arc_grid()], lambda number, requests: {key: {} for key in requests}, 6, QUARTER)
     with pytest.raises(RefineError, match="returned no tables"):
-        refine_outputs([output()], lambda number, requests: {}, 6, QUARTER)
+        refine_grids([arc_grid()], lambda number, requests: {}, 6, QUARTER)
 
 
 # ----------------------------------------------------------------------
@@ -263,14 +263,15 @@ def test_round_without_tables_fails():
 def test_refined_grid_of_the_plan_keeps_every_shipped_point():
     shipped = (SLEWS, LOADS)
     grown = ((0.1, 0.2, 0.3, 0.7), (0.01, 0.02, 0.03))
-    assert _refined("cell", "Y", shipped, {("cell", "Y"): grown}) == grown
+    assert _refined("cell", "A-Y", shipped, {("cell", "A-Y"): grown}) == grown
+    assert _refined("cell", "B-Y", shipped, {("cell", "A-Y"): grown}) == shipped
     with pytest.raises(PlanError, match="lack shipped points"):
-        _refined("cell", "Y", shipped, {("cell", "Y"): ((0.1, 0.7), LOADS)})
+        _refined("cell", "A-Y", shipped, {("cell", "A-Y"): ((0.1, 0.7), LOADS)})
 
 
-def test_store_keeps_grids_of_outputs_not_refined(tmp_path):
+def test_store_keeps_grids_of_arcs_not_refined(tmp_path):
     path = tmp_path / "sheet.toml"
-    first = [Output("a", "Y", SLEWS, LOADS, 250), Output("b", "X", SLEWS, LOADS, 250)]
+    first = [ArcGrid("a", "A-Y", SLEWS, LOADS, 250), ArcGrid("b", "A-X", SLEWS, LOADS, 250)]
     path.write_text("[library]\n\n")
     store_grids(path, first, "first", verdict([], WHOLE))
     again = stopped_with(sample(1.0, 1.06))
@@ -278,11 +279,11 @@ def test_store_keeps_grids_of_outputs_not_refined(tmp_path):
     store_grids(path, [again], "second", verdict([again], WHOLE))
     text = path.read_text()
     assert "run second" in text and "run first" not in text
-    grids = {(g["cell"], g["pin"]): g for g in tomllib.loads(text)["grid"]}
-    assert grids[("a", "Y")]["slews"] == [0.1, 0.2, 0.3, 0.7]
-    assert grids[("a", "Y")]["left_out"] == [{"arc": "A-Y", "corner": "fast", "error": "+6.00 % (+60.00 ps)"}]
-    assert grids[("b", "X")]["slews"] == list(SLEWS) and grids[("b", "X")]["status"] == OPEN
-    assert set(grid_blocks(text)) == {("a", "Y"), ("b", "X")}
+    grids = {(g["cell"], g["arc"]): g for g in tomllib.loads(text)["grid"]}
+    assert grids[("a", "A-Y")]["slews"] == [0.1, 0.2, 0.3, 0.7]
+    assert grids[("a", "A-Y")]["left_out"] == [{"corner": "fast", "error": "+6.00 % (+60.00 ps)"}]
+    assert grids[("b", "A-X")]["slews"] == list(SLEWS) and grids[("b", "A-X")]["status"] == OPEN
+    assert set(grid_blocks(text)) == {("a", "A-Y"), ("b", "A-X")}
 
 
 def test_committed_limits_stand_on_the_pending_list():
@@ -294,7 +295,7 @@ def test_committed_limits_stand_on_the_pending_list():
     if within:
         budget = next(line for line in rows.splitlines() if line.startswith("plinth:grid-budget"))
         for grid in within:
-            assert f"{grid['cell']} {grid['pin']}" in budget
+            assert f"{grid['cell']} {grid['arc']}" in budget
     else:
         assert "plinth:grid-budget" not in rows
     for grid in library["grid"]:
@@ -304,9 +305,9 @@ def test_committed_limits_stand_on_the_pending_list():
 
 def test_left_out_arc_reaches_the_library_description(tmp_path):
     text = config.SHEET.read_text().split("# Grids written by plinth refine")[0]
-    text += ('[[grid]]\ncell = "sg13g2_inv_1"\npin = "Y"\nslews = [0.1, 0.2]\nloads = [0.01, 0.02]\n'
+    text += ('[[grid]]\ncell = "sg13g2_inv_1"\narc = "A-Y"\nslews = [0.1, 0.2]\nloads = [0.01, 0.02]\n'
              'status = "round limit"\nworst = 4.2\n'
-             'left_out = [{ arc = "A-Y", corner = "fast_1p65V_m40C", error = "+5.25 % (+2.10 ps)" }]\n')
+             'left_out = [{ corner = "fast_1p65V_m40C", error = "+5.25 % (+2.10 ps)" }]\n')
     path = tmp_path / "sheet.toml"
     path.write_text(text)
     library = config.load(path)
@@ -317,14 +318,14 @@ def test_left_out_arc_reaches_the_library_description(tmp_path):
 @pytest.mark.parametrize("slews, refused", [([0.1], True), ([0.1, 0.2], False)])
 def test_grid_check_refuses_a_one_point_axis(tmp_path, slews, refused):
     text = config.SHEET.read_text().split("# Grids written by plinth refine")[0]
-    text += f'[[grid]]\ncell = "sg13g2_inv_1"\npin = "Y"\nslews = {slews}\nloads = [0.01, 0.02]\n'
+    text += f'[[grid]]\ncell = "sg13g2_inv_1"\narc = "A-Y"\nslews = {slews}\nloads = [0.01, 0.02]\n'
     path = tmp_path / "sheet.toml"
     path.write_text(text)
     if refused:
         with pytest.raises(config.ConfigError, match="slews must increase"):
             config.load(path)
     else:
-        assert config.load(path).grids[("sg13g2_inv_1", "Y")] == (tuple(slews), (0.01, 0.02))
+        assert config.load(path).grids[("sg13g2_inv_1", "A-Y")] == (tuple(slews), (0.01, 0.02))
 
 
 @pytest.mark.parametrize("rates, message", [('nokit_corner = 0.1', "unknown corner"),
@@ -341,24 +342,24 @@ def test_rates_name_a_corner_and_hold_seconds(tmp_path, rates, message):
 
 
 # ----------------------------------------------------------------------
-# A finished run's stored outputs
+# A finished run's stored grids
 # ----------------------------------------------------------------------
 
 def stored(tmp_path, entries):
-    path = tmp_path / "outputs.json"
+    path = tmp_path / "grids.json"
     path.write_text(json.dumps(entries))
     return path
 
 
-def entry(cell="cell", pin="Y", misses=()):
-    return {"cell": cell, "pin": pin, "status": ROUND_LIMIT, "slews": [0.1, 0.2, 0.7], "loads": list(LOADS),
+def entry(cell="cell", arc="A-Y", misses=()):
+    return {"cell": cell, "arc": arc, "status": ROUND_LIMIT, "slews": [0.1, 0.2, 0.7], "loads": list(LOADS),
             "worst": [3.0, 2.0], "added": [], "dropped": 0,
             "misses": [dict(vars(m), error_pct=m.error_pct, error_ps=m.error_ps) for m in misses]}
 
 
-def test_stored_outputs_give_the_same_verdict(tmp_path):
+def test_stored_grids_give_the_same_verdict(tmp_path):
     miss = sample(1.0, 1.09)
-    (loaded,) = load_outputs(stored(tmp_path, [entry(misses=[miss])]), {("cell", "Y"): output(limit=250)})
+    (loaded,) = load_grids(stored(tmp_path, [entry(misses=[miss])]), {("cell", "A-Y"): arc_grid(limit=250)})
     assert loaded.limit == 250 and loaded.slews == (0.1, 0.2, 0.7)
     assert loaded.misses == [miss]
     (_, arc, corner, worst), = verdict([loaded], WHOLE).left_out
@@ -366,11 +367,23 @@ def test_stored_outputs_give_the_same_verdict(tmp_path):
 
 
 @pytest.mark.parametrize("entries, message", [
-    (None, "no outputs"),
-    ([], "no entry for cell Y"),
-    ([{"cell": "cell", "pin": "Y"}], "garbled"),
-    ([{"cell": "other", "pin": "X"}], "not an output")])
-def test_missing_or_garbled_stored_outputs_fail(tmp_path, entries, message):
-    path = tmp_path / "outputs.json" if entries is None else stored(tmp_path, entries)
+    (None, "no grids"),
+    ([], "no entry for cell A-Y"),
+    ([{"cell": "cell", "arc": "A-Y"}], "garbled"),
+    ([{"cell": "other", "arc": "A-X"}], "not an arc")])
+def test_missing_or_garbled_stored_grids_fail(tmp_path, entries, message):
+    path = tmp_path / "grids.json" if entries is None else stored(tmp_path, entries)
     with pytest.raises(RefineError, match=message):
-        load_outputs(path, {("cell", "Y"): output()})
+        load_grids(path, {("cell", "A-Y"): arc_grid()})
+
+
+@pytest.mark.parametrize("entries, message", [
+    ('[[grid]]\ncell = "sg13g2_inv_1"\nslews = [0.1, 0.2]\nloads = [0.01, 0.02]\n', "no arc"),
+    ('[[grid]]\ncell = "sg13g2_inv_1"\npin = "Y"\nslews = [0.1, 0.2]\nloads = [0.01, 0.02]\n', "unknown keys pin"),
+    ('[[grid]]\ncell = "sg13g2_inv_1"\narc = "A-Y"\nslews = [0.1, 0.2]\nloads = [0.01, 0.02]\n' * 2, "listed twice")])
+def test_grid_without_one_arc_is_refused(tmp_path, entries, message):
+    text = config.SHEET.read_text().split("# Grids written by plinth refine")[0]
+    path = tmp_path / "sheet.toml"
+    path.write_text(text + entries)
+    with pytest.raises(config.ConfigError, match=message):
+        config.load(path)

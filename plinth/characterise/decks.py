@@ -151,7 +151,7 @@ NETLIST = "sg13g2_stdcell.spice"      # found through the kit's sourcepath
 
 
 def render_arc(cell, ports, pin_plan, corner, thresholds, run, only=None, fallback=False, netlist=NETLIST,
-               states=None):
+               states=None, split=1):
     states = arc_points(pin_plan, thresholds, only, states)
     for state in states:
         state["edges"] = edges(state["sense"], corner.vdd, thresholds)
@@ -160,7 +160,7 @@ def render_arc(cell, ports, pin_plan, corner, thresholds, run, only=None, fallba
         cell=cell, ports=ports, netlist=netlist, related=pin_plan.related, output=pin_plan.output,
         side_pins=side_pins, corner=corner, vdd=corner.vdd, run=run,
         states=[s for s in states if s["points"]], mid=0.5 * corner.vdd,
-        start=START, steps=STEPS, fallback=fallback)
+        start=START, steps=STEPS, fallback=fallback, split=split)
 
 
 # ----------------------------------------------------------------------
@@ -220,7 +220,7 @@ def disable_points(pin_plan, thresholds, only=None, states=None):
 
 
 def render_tristate(cell, ports, pin_plan, corner, thresholds, run, gates=None, only=None, fallback=False,
-                    netlist=NETLIST, states=None):
+                    netlist=NETLIST, states=None, split=1):
     if pin_plan.kind == ENABLE:
         states = arc_points(pin_plan, thresholds, only, states)
     else:
@@ -235,7 +235,7 @@ def render_tristate(cell, ports, pin_plan, corner, thresholds, run, gates=None, 
         output=pin_plan.output, side_pins=side_pins, corner=corner, vdd=corner.vdd, run=run,
         states=[s for s in states if s["points"]], mid=0.5 * corner.vdd, history=HISTORY,
         times=ENABLE_TIMES if pin_plan.kind == ENABLE else DISABLE_TIMES,
-        start=START, steps=STEPS, fallback=fallback)
+        start=START, steps=STEPS, fallback=fallback, split=split)
 
 
 # ----------------------------------------------------------------------

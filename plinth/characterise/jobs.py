@@ -38,14 +38,14 @@ def thresholds(template):
     return lower / 100, upper / 100
 
 
-def arc_job(cell, ports, pin_plan, corner, shares, run, netlist=NETLIST, states=None, name=None):
+def arc_job(cell, ports, pin_plan, corner, shares, run, netlist=NETLIST, states=None, name=None, split=1):
     states = list(range(len(pin_plan.states))) if states is None else states
     names = [f"p{s}_{i}_{j}" for s in states
              for i in range(len(pin_plan.slews)) for j in range(len(pin_plan.loads))]
 
     def render(only=None, fallback=False):
         return render_arc(cell, ports, pin_plan, corner, shares, run, only=only, fallback=fallback,
-                          netlist=netlist, states=states)
+                          netlist=netlist, states=states, split=split)
 
     def check(result):
         state = pin_plan.states[int(POINT.match(result.name).group(1))]
@@ -56,10 +56,10 @@ def arc_job(cell, ports, pin_plan, corner, shares, run, netlist=NETLIST, states=
                expected=ARC_QUANTITIES, check=check)
 
 
-def arc_jobs(cell, ports, pin_plan, corner, shares, run, netlist=NETLIST):
+def arc_jobs(cell, ports, pin_plan, corner, shares, run, netlist=NETLIST, split=1):
     """One job for each side state, so that a pool of workers ends together."""
     return [arc_job(cell, ports, pin_plan, corner, shares, run, netlist, states=[index],
-                    name=f"{corner.name}/{cell}/{pin_plan.key()}/state-{index}")
+                    name=f"{corner.name}/{cell}/{pin_plan.key()}/state-{index}", split=split)
             for index in range(len(pin_plan.states))]
 
 
@@ -81,7 +81,8 @@ def disable_gates(cell, devices, pin_plan):
     return gates
 
 
-def tristate_job(cell, ports, devices, pin_plan, corner, shares, run, netlist=NETLIST, states=None, name=None):
+def tristate_job(cell, ports, devices, pin_plan, corner, shares, run, netlist=NETLIST, states=None, name=None,
+                 split=1):
     states = list(range(len(pin_plan.states))) if states is None else states
     names = [f"p{s}_{i}_{j}" for s in states
              for i in range(len(pin_plan.slews)) for j in range(len(pin_plan.loads))]
@@ -91,7 +92,7 @@ def tristate_job(cell, ports, devices, pin_plan, corner, shares, run, netlist=NE
 
     def render(only=None, fallback=False):
         return render_tristate(cell, ports, pin_plan, corner, shares, run, gates=gates, only=only,
-                               fallback=fallback, netlist=netlist, states=states)
+                               fallback=fallback, netlist=netlist, states=states, split=split)
 
     def check(result):
         index = int(POINT.match(result.name).group(1))
@@ -108,14 +109,18 @@ def tristate_job(cell, ports, devices, pin_plan, corner, shares, run, netlist=NE
                scouted=ENABLE_SCOUT if enable else None)
 
 
-def pin_jobs(cell, ports, devices, pin_plan, corner, shares, run, netlist=NETLIST):
-    """Jobs of one pin plan: one per state, but a disable arc's states share one job."""
+def pin_jobs(cell, ports, devices, pin_plan, corner, shares, run, netlist=NETLIST, split=1):
+    """Jobs of one pin plan: one per state, but a disable arc's states share one job.
+
+    split divides every transient's largest step, for a study of what the
+    step moves; characterisation leaves it at 1.
+    """
     if pin_plan.kind == COMBINATIONAL:
-        return arc_jobs(cell, ports, pin_plan, corner, shares, run, netlist)
+        return arc_jobs(cell, ports, pin_plan, corner, shares, run, netlist, split)
     if pin_plan.kind == DISABLE:
-        return [tristate_job(cell, ports, devices, pin_plan, corner, shares, run, netlist)]
+        return [tristate_job(cell, ports, devices, pin_plan, corner, shares, run, netlist, split=split)]
     return [tristate_job(cell, ports, devices, pin_plan, corner, shares, run, netlist, states=[index],
-                         name=f"{corner.name}/{cell}/{pin_plan.key()}/state-{index}")
+                         name=f"{corner.name}/{cell}/{pin_plan.key()}/state-{index}", split=split)
             for index in range(len(pin_plan.states))]
 
 

@@ -182,15 +182,15 @@ def _grid(cell, timing):
     return rise.index_1, rise.index_2
 
 
-def _refined(cell, output, shipped, grids):
-    """The committed grid of an output where there is one; it keeps every shipped point."""
-    grid = (grids or {}).get((cell, output))
+def _refined(cell, arc, shipped, grids):
+    """The committed grid of an arc where there is one; it keeps every shipped point."""
+    grid = (grids or {}).get((cell, arc))
     if grid is None:
         return shipped
     for name, mine, theirs in (("slews", grid[0], shipped[0]), ("loads", grid[1], shipped[1])):
         missing = [x for x in theirs if not any(abs(x - y) <= 1e-9 * max(1.0, abs(x)) for y in mine)]
         if missing:
-            raise PlanError(f"{cell}/{output}: committed {name} lack shipped points {missing}")
+            raise PlanError(f"{cell}/{arc}: committed {name} lack shipped points {missing}")
     return grid
 
 
@@ -250,7 +250,7 @@ def plan_cell(template, grids=None):
             grids_of_pin = {_grid(cell, t) for t in timings}
             if len(grids_of_pin) != 1:
                 raise NotBuilt(f"{cell}: arcs from {related} use more than one grid")
-            slews, loads = _refined(cell, output.name, grids_of_pin.pop(), grids)
+            slews, loads = _refined(cell, arc_key(related, output.name, kind), grids_of_pin.pop(), grids)
             pin_plan = PinPlan(output=output.name, related=related, slews=slews, loads=loads, states=states,
                                kind=kind)
 
@@ -276,6 +276,12 @@ def plan_cell(template, grids=None):
     for pin in inputs:
         if not plan.capacitance.get(pin):
             raise PlanError(f"{cell}: input {pin} sensitises no output")
+
+    # a committed grid that names no arc of the cell would be ignored unseen
+    arcs = {p.key() for p in plan.pins}
+    stray = sorted(arc for (name, arc) in (grids or {}) if name == cell and arc not in arcs)
+    if stray:
+        raise PlanError(f"{cell}: committed grids name no arc of the cell: {', '.join(stray)}")
     return plan
 
 

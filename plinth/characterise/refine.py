@@ -14,7 +14,7 @@ from ..liberty.model import arc_key
 QUARTERS = (0.25, 0.5, 0.75)
 AXES     = ("slew", "load")
 
-# statuses of an output
+# statuses of an arc's grid
 OPEN        = "open"
 MET         = "met"
 ROUND_LIMIT = "round limit"
@@ -64,10 +64,10 @@ class Sample:
 
 
 @dataclass
-class Output:
-    """Refinement state of one output's grid."""
+class ArcGrid:
+    """Refinement state of one arc's grid (related pin, output and timing type)."""
     cell:    str
-    pin:     str
+    arc:     str
     slews:   tuple
     loads:   tuple
     limit:   int                                   # table points
@@ -88,7 +88,7 @@ class Output:
 
     @property
     def key(self):
-        return (self.cell, self.pin)
+        return (self.cell, self.arc)
 
     @property
     def size(self):
@@ -115,7 +115,7 @@ def quarter_points(low, high):
     return [rounded(low + share * (high - low)) for share in QUARTERS]
 
 
-def sample_points(output):
+def sample_points(grid):
     """Off-grid points to simulate, each with the interval it samples.
 
     Every touched interval is sampled at its quarter points on every grid
@@ -124,18 +124,18 @@ def sample_points(output):
     """
     points = {}
     for name, other in (("slew", "load"), ("load", "slew")):
-        for low, high in intervals(output.axis(name)):
-            every = (low, high) in output.touched[name]
+        for low, high in intervals(grid.axis(name)):
+            every = (low, high) in grid.touched[name]
             for value in quarter_points(low, high):
-                for line in output.axis(other):
-                    if every or line in output.new[other]:
+                for line in grid.axis(other):
+                    if every or line in grid.new[other]:
                         point = (value, line) if name == "slew" else (line, value)
                         points[point] = (name, low, high)
     return points
 
 
-def grid_points(output):
-    return {(s, c) for s in output.slews for c in output.loads}
+def grid_points(grid):
+    return {(s, c) for s in grid.slews for c in grid.loads}
 
 
 def lattices(points):
@@ -153,29 +153,29 @@ def lattices(points):
 # Judging a round
 # ----------------------------------------------------------------------
 
-def judge(output, samples, tables, bound):
+def judge(grid, samples, tables, bound):
     """Every sample of every table, judged against bilinear lookup on the grid.
 
     tables maps a table key to its simulated values by (slew, load); each
     must hold every grid point and every sample.
     """
     if not tables:
-        raise RefineError(f"{output.cell}/{output.pin}: no simulated table")
+        raise RefineError(f"{grid.cell}/{grid.arc}: no simulated table")
     judged = []
     for key, values in sorted(tables.items()):
-        missing = [p for p in list(grid_points(output)) + list(samples) if p not in values]
+        missing = [p for p in list(grid_points(grid)) + list(samples) if p not in values]
         if missing:
-            raise RefineError(f"{output.cell}/{output.pin} {key}: {len(missing)} points not simulated, "
+            raise RefineError(f"{grid.cell}/{grid.arc} {key}: {len(missing)} points not simulated, "
                               f"first {missing[0]}")
-        grid = [[values[(s, c)] for c in output.loads] for s in output.slews]
+        rows = [[values[(s, c)] for c in grid.loads] for s in grid.slews]
         for (slew, load), interval in samples.items():
-            value = bilinear(output.slews, output.loads, grid, slew, load).value
+            value = bilinear(grid.slews, grid.loads, rows, slew, load).value
             simulated = values[(slew, load)]
             judged.append(Sample(key, slew, load, interval, value, simulated, bound.share(value, simulated)))
     return judged
 
 
-def insertions(output, misses):
+def insertions(grid, misses):
     """Per missing interval its worst sample, largest first, while the point limit allows.
 
     Returns the slews and loads to insert and the count refused by the limit.
@@ -188,8 +188,8 @@ def insertions(output, misses):
     refused = 0
     for sample in sorted(worst.values(), key=lambda s: (-s.share, s.interval)):
         name = sample.interval[0]
-        grown = {axis: len(output.axis(axis)) + len(add[axis]) + (axis == name) for axis in AXES}
-        if grown["slew"] * grown["load"] <= output.limit:
+        grown = {axis: len(grid.axis(axis)) + len(add[axis]) + (axis == name) for axis in AXES}
+        if grown["slew"] * grown["load"] <= grid.limit:
             add[name].append(sample.slew if name == "slew" else sample.load)
         else:
             refused += 1
@@ -206,47 +206,47 @@ def split(axis, inserted):
     return grown, touched
 
 
-def advance(output, judged, number, rounds):
-    """Grow one output after its sampled round, or close it."""
-    output.misses = [s for s in judged if s.share > 1]
-    output.worst.append(max((s.share for s in judged), default=0.0))
-    if not output.misses:
-        output.status = MET
+def advance(grid, judged, number, rounds):
+    """Grow one arc's grid after its sampled round, or close it."""
+    grid.misses = [s for s in judged if s.share > 1]
+    grid.worst.append(max((s.share for s in judged), default=0.0))
+    if not grid.misses:
+        grid.status = MET
         return
     if number >= rounds:
         # points inserted now would never be sampled, so the grid stays as judged
-        output.status = ROUND_LIMIT
+        grid.status = ROUND_LIMIT
         return
-    add_slews, add_loads, refused = insertions(output, output.misses)
-    output.dropped = refused
+    add_slews, add_loads, refused = insertions(grid, grid.misses)
+    grid.dropped = refused
     if not add_slews and not add_loads:
-        output.status = POINT_LIMIT
+        grid.status = POINT_LIMIT
         return
-    output.slews, output.touched["slew"] = split(output.slews, add_slews)
-    output.loads, output.touched["load"] = split(output.loads, add_loads)
-    output.new = {"slew": set(add_slews), "load": set(add_loads)}
-    output.added.append((add_slews, add_loads))
+    grid.slews, grid.touched["slew"] = split(grid.slews, add_slews)
+    grid.loads, grid.touched["load"] = split(grid.loads, add_loads)
+    grid.new = {"slew": set(add_slews), "load": set(add_loads)}
+    grid.added.append((add_slews, add_loads))
 
 
-def refine_outputs(outputs, simulate, rounds, bound):
-    """Rounds of sampling and insertion until every output is met or at a limit.
+def refine_grids(grids, simulate, rounds, bound):
+    """Rounds of sampling and insertion until every arc is met or at a limit.
 
-    simulate(number, requests) takes {output key: points} and returns
-    {output key: {table key: {(slew, load): value}}}.
+    simulate(number, requests) takes {(cell, arc): points} and returns
+    {(cell, arc): {table key: {(slew, load): value}}}.
     """
     for number in range(1, rounds + 1):
-        active = [o for o in outputs if o.status == OPEN]
+        active = [o for o in grids if o.status == OPEN]
         if not active:
             break
         samples = {o.key: sample_points(o) for o in active}
         requests = {o.key: grid_points(o) | set(samples[o.key]) for o in active}
         values = simulate(number, requests)
-        for output in active:
-            if output.key not in values:
-                raise RefineError(f"{output.cell}/{output.pin}: round {number} returned no tables")
-            judged = judge(output, samples[output.key], values[output.key], bound)
-            advance(output, judged, number, rounds)
-    return outputs
+        for grid in active:
+            if grid.key not in values:
+                raise RefineError(f"{grid.cell}/{grid.arc}: round {number} returned no tables")
+            judged = judge(grid, samples[grid.key], values[grid.key], bound)
+            advance(grid, judged, number, rounds)
+    return grids
 
 
 # ----------------------------------------------------------------------
@@ -256,16 +256,16 @@ def refine_outputs(outputs, simulate, rounds, bound):
 @dataclass
 class Verdict:
     """What a limit leaves: figures for the pending list and arcs left out."""
-    pending:  list = field(default_factory=list)   # (output, worst sample within the whole bound)
-    left_out: list = field(default_factory=list)   # (output, arc key, corner, worst sample beyond it)
+    pending:  list = field(default_factory=list)   # (grid, worst sample within the whole bound)
+    left_out: list = field(default_factory=list)   # (grid, arc key, corner, worst sample beyond it)
 
 
-def verdict(outputs, whole):
+def verdict(grids, whole):
     found = Verdict()
-    for output in outputs:
-        if output.status not in LIMITS or not output.misses:
+    for grid in grids:
+        if grid.status not in LIMITS or not grid.misses:
             continue
-        beyond = [s for s in output.misses if whole.share(s.table_value, s.simulated) > 1]
+        beyond = [s for s in grid.misses if whole.share(s.table_value, s.simulated) > 1]
         by_arc = {}
         for sample in beyond:
             arc, _, _, corner = sample.table
@@ -273,10 +273,10 @@ def verdict(outputs, whole):
                 by_arc[(arc, corner)] = sample
 
         # an arc left out at a corner has no miss left to stand pending there
-        within = [s for s in output.misses if s not in beyond and (s.table[0], s.table[3]) not in by_arc]
+        within = [s for s in grid.misses if s not in beyond and (s.table[0], s.table[3]) not in by_arc]
         if within:
-            found.pending.append((output, max(within, key=lambda s: s.share)))
-        found.left_out += [(output, arc, corner, sample) for (arc, corner), sample in sorted(by_arc.items())]
+            found.pending.append((grid, max(within, key=lambda s: s.share)))
+        found.left_out += [(grid, arc, corner, sample) for (arc, corner), sample in sorted(by_arc.items())]
     return found
 
 
@@ -291,7 +291,7 @@ def figure(sample):
 GRID_MARKER = "# Grids written by plinth refine"
 
 
-def grid_section(outputs, run, found, kept=(), rates=None):
+def grid_section(grids, run, found, kept=(), rates=None):
     lines = [GRID_MARKER + f", run {run}. Rerun it to change them.", ""]
     if rates:
         width = max(len(corner) for corner in rates)
@@ -299,40 +299,39 @@ def grid_section(outputs, run, found, kept=(), rates=None):
         lines += [f"{corner:{width}s} = {rate:.4f}" for corner, rate in sorted(rates.items())] + [""]
     for block in kept:
         lines += [block, ""]
-    for output in sorted(outputs, key=lambda o: o.key):
+    for grid in sorted(grids, key=lambda o: o.key):
         lines += ["[[grid]]",
-                  f'cell   = "{output.cell}"',
-                  f'pin    = "{output.pin}"',
-                  "slews  = [" + ", ".join(f"{x:.6g}" for x in output.slews) + "]",
-                  "loads  = [" + ", ".join(f"{x:.6g}" for x in output.loads) + "]",
-                  f'status = "{output.status}"',
-                  f"worst  = {output.worst[-1] if output.worst else 0.0:.3f}"]
-        mine = [(arc, corner, sample) for o, arc, corner, sample in found.left_out if o is output]
+                  f'cell   = "{grid.cell}"',
+                  f'arc    = "{grid.arc}"',
+                  "slews  = [" + ", ".join(f"{x:.6g}" for x in grid.slews) + "]",
+                  "loads  = [" + ", ".join(f"{x:.6g}" for x in grid.loads) + "]",
+                  f'status = "{grid.status}"',
+                  f"worst  = {grid.worst[-1] if grid.worst else 0.0:.3f}"]
+        mine = [(corner, sample) for o, arc, corner, sample in found.left_out if o is grid]
         if mine:
-            entries = [f'{{ arc = "{arc}", corner = "{corner}", error = "{figure(sample)}" }}'
-                       for arc, corner, sample in mine]
+            entries = [f'{{ corner = "{corner}", error = "{figure(sample)}" }}' for corner, sample in mine]
             lines.append("left_out = [" + ", ".join(entries) + "]")
         lines.append("")
     return "\n".join(lines)
 
 
 def grid_blocks(text):
-    """The committed [[grid]] entries as text, by cell and pin."""
+    """The committed [[grid]] entries as text, by cell and arc."""
     blocks = {}
     for block in text.split("[[grid]]")[1:]:
         body = "[[grid]]" + block.split("\n\n")[0].rstrip("\n")
         entry = tomllib.loads(body)["grid"][0]
-        blocks[(entry["cell"], entry["pin"])] = body
+        blocks[(entry["cell"], entry["arc"])] = body
     return blocks
 
 
-def store_grids(path, outputs, run, found, rates=None):
-    """Write the refined grids; grids of outputs this run did not refine stay as they were."""
+def store_grids(path, grids, run, found, rates=None):
+    """Write the refined grids; grids of arcs this run did not refine stay as they were."""
     text = path.read_text()
     head, marker, section = text.partition(GRID_MARKER)
-    refined = {o.key for o in outputs}
+    refined = {o.key for o in grids}
     kept = [body for key, body in sorted(grid_blocks(section).items()) if key not in refined]
-    path.write_text(head.rstrip("\n") + "\n\n" + grid_section(outputs, run, found, kept, rates))
+    path.write_text(head.rstrip("\n") + "\n\n" + grid_section(grids, run, found, kept, rates))
 
 
 # ----------------------------------------------------------------------
@@ -364,22 +363,22 @@ def simulator(plans, corners, shares, run, workers):
 
     def simulate(number, requests):
         jobs, parts = [], []
-        for (cell, pin), points in sorted(requests.items()):
+        for (cell, arc), points in sorted(requests.items()):
             ports, devices = kit.subckt(cell)
             for index, (slews, loads) in enumerate(lattices(points)):
-                tag = f"{cell}/{pin}/lattice-{index}"
+                tag = f"{cell}/{arc}/lattice-{index}"
                 wide = copy.deepcopy(plans[cell])
-                wide.pins = [p for p in wide.pins if p.output == pin]
+                wide.pins = [p for p in wide.pins if p.key() == arc]
                 for pin_plan in wide.pins:
                     pin_plan.slews, pin_plan.loads = slews, loads
-                parts.append(((cell, pin), tag, wide))
+                parts.append(((cell, arc), tag, wide))
                 for corner in corners:
                     for pin_plan in wide.pins:
                         for job in pin_jobs(cell, ports, devices, pin_plan, corner, shares, run):
                             job.name = f"{tag}/{job.name}"
                             jobs.append(job)
         jobs.sort(key=lambda j: -len(j.points))
-        print(f"round {number}: {len(requests)} outputs, {len(jobs)} jobs, "
+        print(f"round {number}: {len(requests)} arcs, {len(jobs)} jobs, "
               f"{sum(len(j.points) for j in jobs)} points", flush=True)
         results = run_jobs(jobs, RUNS / run / f"round-{number}", workers=workers)
         failed = [r for r in results if not r.ok]
@@ -409,28 +408,28 @@ def refine(set_name="full", corner_names=None, rounds=None, workers=None, cell_n
     print(f"plinth refine: run {run}, corners {', '.join(c.name for c in setting['corners'])}, "
           f"at most {setting['rounds']} rounds", flush=True)
 
-    outputs = setting["outputs"]
+    grids = setting["grids"]
     simulate = simulator(setting["plans"], setting["corners"], thresholds(setting["base"]), run, workers)
-    refine_outputs(list(outputs.values()), simulate, setting["rounds"], setting["bound"])
+    refine_grids(list(grids.values()), simulate, setting["rounds"], setting["bound"])
 
     folder = RUNS / run
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "outputs.json").write_text(json.dumps([
-        {"cell": o.cell, "pin": o.pin, "status": o.status, "slews": o.slews, "loads": o.loads,
+    (folder / "grids.json").write_text(json.dumps([
+        {"cell": o.cell, "arc": o.arc, "status": o.status, "slews": o.slews, "loads": o.loads,
          "worst": o.worst, "added": o.added, "dropped": o.dropped,
          "misses": [dict(vars(s), error_pct=s.error_pct, error_ps=s.error_ps) for s in o.misses]}
-        for o in outputs.values()], indent=0) + "\n")
+        for o in grids.values()], indent=0) + "\n")
     return conclude(setting, run, folder)
 
 
 def refine_again(run, set_name="full", corner_names=None, rounds=None, cell_names=None):
-    """Verdict, grids and report again from a finished run's outputs, with no simulation."""
+    """Verdict, grids and report again from a finished run's stored grids, with no simulation."""
     from ..sheet import RUNS
 
     setting = setting_up(set_name, corner_names, rounds, cell_names)
     folder = RUNS / run
-    for output in load_outputs(folder / "outputs.json", setting["outputs"]):
-        setting["outputs"][output.key] = output
+    for grid in load_grids(folder / "grids.json", setting["grids"]):
+        setting["grids"][grid.key] = grid
     return dict(conclude(setting, run, folder), again=True)
 
 
@@ -446,39 +445,46 @@ def setting_up(set_name, corner_names, rounds, cell_names):
 
     # refinement starts from the shipped vectors, never from committed grids
     plans, not_built = plan(library, cell_names or library.set(set_name)["cells"], base, grids={})
-    outputs = {}
+    grids = {}
     for cell, cell_plan in plans.items():
-        limit = settings["points_ci"] if cell in ci_cells else settings["points"]
         for pin_plan in cell_plan.pins:
-            outputs.setdefault((cell, pin_plan.output),
-                               Output(cell, pin_plan.output, pin_plan.slews, pin_plan.loads, limit))
+            limit = point_limit(settings, pin_plan.kind, cell in ci_cells)
+            grids[(cell, pin_plan.key())] = ArcGrid(cell, pin_plan.key(), pin_plan.slews, pin_plan.loads, limit)
     return dict(library=library, ci_cells=ci_cells, base=base, plans=plans, not_built=not_built,
-                outputs=outputs, shipped={key: (o.slews, o.loads) for key, o in outputs.items()},
+                grids=grids, shipped={key: (o.slews, o.loads) for key, o in grids.items()},
                 corners=[library.corner(c) for c in (corner_names or settings["corners"])],
                 rounds=rounds or settings["rounds"],
                 bound=Bound(settings["bound_pct"], settings["bound_ps"]),
                 whole=Bound(settings["whole_pct"], settings["whole_ps"]))
 
 
-def load_outputs(path, expected):
-    """Outputs of a finished run, one for each output the setting expects."""
+def point_limit(settings, kind, ci_cell):
+    """Table points an arc may reach: a three-state enable arc has its own limit."""
+    from .plan import ENABLE
+    if kind == ENABLE:
+        return settings["points_enable"]
+    return settings["points_ci"] if ci_cell else settings["points"]
+
+
+def load_grids(path, expected):
+    """Arcs of a finished run, one for each arc the setting expects."""
     if not path.is_file():
-        raise RefineError(f"{path}: no outputs of a finished run")
+        raise RefineError(f"{path}: no grids of a finished run")
     try:
         entries = json.loads(path.read_text())
         loaded = []
         for entry in entries:
-            key = (entry["cell"], entry["pin"])
+            key = (entry["cell"], entry["arc"])
             if key not in expected:
-                raise RefineError(f"{path}: {key[0]} {key[1]} is not an output of this set")
+                raise RefineError(f"{path}: {key[0]} {key[1]} is not an arc of this set")
             misses = [Sample(table=tuple(m["table"]), slew=m["slew"], load=m["load"],
                              interval=tuple(m["interval"]), table_value=m["table_value"],
                              simulated=m["simulated"], share=m["share"]) for m in entry["misses"]]
-            loaded.append(Output(key[0], key[1], entry["slews"], entry["loads"], expected[key].limit,
+            loaded.append(ArcGrid(key[0], key[1], entry["slews"], entry["loads"], expected[key].limit,
                                  status=entry["status"], worst=entry["worst"], added=entry["added"],
                                  misses=misses, dropped=entry["dropped"]))
     except (KeyError, TypeError, ValueError) as error:
-        raise RefineError(f"{path}: garbled outputs ({error!r})")
+        raise RefineError(f"{path}: garbled grids ({error!r})")
     missing = set(expected) - {o.key for o in loaded}
     if missing:
         raise RefineError(f"{path}: no entry for {', '.join(' '.join(k) for k in sorted(missing))}")
@@ -489,13 +495,13 @@ def conclude(setting, run, folder):
     from .. import config
     from ..run import rates as run_rates
 
-    outputs, corners = setting["outputs"], setting["corners"]
-    found = verdict(outputs.values(), setting["whole"])
+    grids, corners = setting["grids"], setting["corners"]
+    found = verdict(grids.values(), setting["whole"])
     measured = run_rates(sorted(folder.glob("round-*/run.log")), [c.name for c in corners], setting["ci_cells"])
     rates = {corner: entry["cpu_s"] / entry["transients"] for corner, entry in measured.items()
              if entry["transients"]} or setting["library"].rates
-    store_grids(config.SHEET, outputs.values(), run, found, rates)
-    return dict(run=run, corners=corners, shipped=setting["shipped"], outputs=list(outputs.values()),
+    store_grids(config.SHEET, grids.values(), run, found, rates)
+    return dict(run=run, corners=corners, shipped=setting["shipped"], grids=list(grids.values()),
                 found=found, not_built=setting["not_built"], bound=setting["bound"], whole=setting["whole"],
                 rounds=setting["rounds"])
 
@@ -506,57 +512,59 @@ def conclude(setting, run, folder):
 
 def report(path, result):
     run, bound, whole = result["run"], result["bound"], result["whole"]
-    outputs, found, shipped = result["outputs"], result["found"], result["shipped"]
-    most = max((len(o.worst) for o in outputs), default=0)
+    grids, found, shipped = result["grids"], result["found"], result["shipped"]
+    most = max((len(o.worst) for o in grids), default=0)
     lines = [
         "# Grid refinement",
         "",
         f"Generated by `plinth refine` in run {run}. Do not edit; run it again."
-        + (f" This verdict was drawn again from that run's stored outputs by `plinth refine --again {run}`, "
+        + (f" This verdict was drawn again from that run's stored grids by `plinth refine --again {run}`, "
            "with no new simulation." if result.get("again") else ""),
         "",
         "## 1. Method",
         "",
         f"The run started from the shipped vectors at {', '.join(c.name for c in result['corners'])}. "
+        "Every arc (related pin, output and timing type) has its own grid, which its `when` arcs share. "
         "Each round simulated the grid and, in every interval touched by the round before (every interval "
         "in round 1), the midpoint and both quarter points along each axis, the last interval included. A "
         "line inserted in the round before was sampled in all its intervals. In each interval where bilinear "
         f"lookup on the grid missed a sampled delay or transition by more than {bound.pct} % or {bound.ps} ps, "
         "whichever is larger, the sampled point with the largest miss was inserted. Shipped points were kept.",
         "",
-        f"The limits are {result['rounds']} rounds and a count of table points per output. A round at the "
+        f"The limits are {result['rounds']} rounds and a count of table points per arc, given for each arc in "
+        "the table below. A round at the "
         "round limit inserts nothing, so every committed grid is the one its last round judged. At the point "
         "limit the largest misses are inserted while they fit.",
         "",
         "## 2. Grids",
         "",
-        "The table below gives each output's grid before and after, its point count and limit, and the worst "
+        "The table below gives each arc's grid before and after, its point count and limit, and the worst "
         "lookup error of each round as a share of the quarter bound (above 1 is a miss).",
         "",
-        "| Cell | Pin | Shipped | Refined | Points | Limit | Status | "
+        "| Cell | Arc | Shipped | Refined | Points | Limit | Status | "
         + " | ".join(f"Round {n}" for n in range(1, most + 1)) + " |",
         "|------|-----|---------|---------|--------|-------|--------|" + "|".join("-" * 9 for _ in range(most)) + "|",
     ]
-    for output in sorted(outputs, key=lambda o: o.key):
-        before = shipped[output.key]
-        worst = [f"{w:.2f}" for w in output.worst] + [""] * (most - len(output.worst))
-        lines.append(f"| {output.cell} | {output.pin} | {len(before[0])}x{len(before[1])} | "
-                     f"{len(output.slews)}x{len(output.loads)} | {output.size} | {output.limit} | "
-                     f"{output.status} | " + " | ".join(worst) + " |")
+    for grid in sorted(grids, key=lambda o: o.key):
+        before = shipped[grid.key]
+        worst = [f"{w:.2f}" for w in grid.worst] + [""] * (most - len(grid.worst))
+        lines.append(f"| {grid.cell} | {grid.arc} | {len(before[0])}x{len(before[1])} | "
+                     f"{len(grid.slews)}x{len(grid.loads)} | {grid.size} | {grid.limit} | "
+                     f"{grid.status} | " + " | ".join(worst) + " |")
 
-    stopped = [o for o in outputs if o.status in LIMITS]
-    lines += ["", "## 3. Outputs at a limit", ""]
+    stopped = [o for o in grids if o.status in LIMITS]
+    lines += ["", "## 3. Arcs at a limit", ""]
     if not stopped:
-        lines.append("Every output met the quarter bound within the limits.")
+        lines.append("Every arc met the quarter bound within the limits.")
     else:
-        lines += ["The outputs below still missed the quarter bound when a limit stopped them. The figure is "
+        lines += ["The arcs below still missed the quarter bound when a limit stopped them. The figure is "
                   "the worst miss of the last round, which judged the committed grid.", "",
-                  "| Cell | Pin | Status | Tables missing | Worst share | Its error | Where |",
+                  "| Cell | Arc | Status | Tables missing | Worst share | Its error | Where |",
                   "|------|-----|--------|----------------|-------------|-----------|-------|"]
-        for output in sorted(stopped, key=lambda o: o.key):
-            worst = max(output.misses, key=lambda s: s.share)
-            tables = len({s.table for s in output.misses})
-            lines.append(f"| {output.cell} | {output.pin} | {output.status} | {tables} | {worst.share:.2f} | "
+        for grid in sorted(stopped, key=lambda o: o.key):
+            worst = max(grid.misses, key=lambda s: s.share)
+            tables = len({s.table for s in grid.misses})
+            lines.append(f"| {grid.cell} | {grid.arc} | {grid.status} | {tables} | {worst.share:.2f} | "
                          f"{figure(worst)} | {worst.describe()} |")
 
     lines += ["", "## 4. What the misses leave", ""]
@@ -565,7 +573,7 @@ def report(path, result):
     if found.pending:
         lines += [f"The misses below lie within the whole bound ({whole.pct} % or {whole.ps} ps). They stand "
                   "on signoff/pending under plinth:grid-budget.", ""]
-        lines += [f"- {o.cell} {o.pin}: {figure(s)} at {s.describe()}" for o, s in found.pending]
+        lines += [f"- {o.cell} {o.arc}: {figure(s)} at {s.describe()}" for o, s in found.pending]
     if found.left_out:
         lines += ["", f"The arcs below miss beyond the whole bound ({whole.pct} % or {whole.ps} ps), so the "
                   "library leaves them out at that corner. An arc that is not a disable arc takes its whole cell out "

@@ -62,7 +62,9 @@ An enable arc (TE_B falling) first lets the cell drive Z at the level it will dr
 
 A transient's stop time and largest step come from a coarse scout or from the previous loads of its row. The step is also held to what the 50 % crossing needs. A measure finds a crossing by linear interpolation, whose error grows with the step squared over the output slew, and a delay near zero is held to the bound in ps, so such points get a finer step. A measure that is missing, failed or not finite fails the point, and an output that has not settled fails it too. A point whose transient aborts is run once more with gear integration, and the rerun is recorded in the run log. A second failure fails the job. A cell with any failed job is left out of the Liberty file whole and named in the corner's report, because an input without arcs would let STA drop its paths unseen. Disable arcs time no path, so where only they fail the cell is written without them and the report names them.
 
-Grids are the shipped index vectors, refined by `plinth refine` at the fastest and the slowest shipped corner. Each round samples the midpoint and both quarter points of every interval that the round before touched, and inserts in each interval the sampled point where bilinear lookup misses worst, while the miss passes 1.25 % or 0.5 ps. The limits are counts, six rounds and 250 table points an output for the cells of the CI set (400 for the others). An output that still misses at a limit stands on signoff/pending while its miss lies within the whole bound of 5 % or 2 ps, and beyond it that arc is left out at the corner where it missed. The refined vectors are committed in sheets/sg13g2.toml, and reports/refine.md gives the run that made them. `plinth refine --again RUN` draws the verdict, grids and report again from a finished run's stored outputs without simulating. `plinth sweep` simulates one arc's rows at fine loads and reports their roughness and the lookup error along them. Its run of sg13g2_a221oi_1 C1 at fast_1p65V_m40C (Load sweep of sg13g2_a221oi_1 C1, section 2, run 20261221T002257Z-sweep, in reports/sweep-sg13g2_a221oi_1-C1.md) shows that the large miss of the earlier two-round grid there was the cell's own curve, smooth and passing through zero delay at slow inputs and light loads, which the refined grid now follows.
+Every arc, meaning a related pin with its output and timing type, has its own grid, and the `when` arcs of that pin share it. Grids are the shipped index vectors, refined by `plinth refine` at the fastest and the slowest shipped corner. Each round samples the midpoint and both quarter points of every interval that the round before touched, and inserts in each interval the sampled point where bilinear lookup misses worst, while the miss passes 1.25 % or 0.5 ps. The limits are counts, six rounds and 250 table points an arc for the cells of the CI set (400 for the others). A three-state enable arc may take 625, because its bends at slow slews and light loads need more lines than the other arcs. An arc that still misses at a limit stands on signoff/pending while its miss lies within the whole bound of 5 % or 2 ps, and beyond it that arc is left out at the corner where it missed. The refined vectors are committed in sheets/sg13g2.toml, and reports/refine.md gives the run that made them. The Liberty writer gives every grid that differs from the shipped template a lu_table_template of its own. `plinth refine --again RUN` draws the verdict, grids and report again from a finished run's stored grids without simulating.
+
+`plinth sweep` simulates one arc's rows at fine loads, from the grid load at or below the first load asked for to the one at or above the last. For each row it reports the roughness, which is the largest distance of a point from the parabola through its two neighbouring loads on each side, and the lookup error on the committed grid. With `--step-split N` it simulates the rows again with every transient's largest step divided by N, and sets the change beside what the step rule allows a crossing. Its runs on the enable arc of sg13g2_ebufn_2 (Load sweep of sg13g2_ebufn_2 TE_B enable at fast_1p65V_m40C and at slow_1p08V_125C, section 2 of each, runs 20261221T102830Z-sweep and 20261221T102831Z-sweep) show why one grid for Z missed by about 20 %. The rows are smooth, with no point more than 0.41 ps from the parabola through its neighbours, and the enable arc's own grid now follows them within 0.52 of the whole bound. The miss was under-sampling of a curve that bends hard at slow slews and light loads. The measurement moves too, by less. With the step divided by 10, the cell_rise rows at slow_1p08V_125C moved by up to 0.65 ps, and near zero delay by 3.57 times what the step rule allows, which stands in signoff/pending as plinth:step-rule. Its run on sg13g2_a221oi_1 C1 at fast_1p65V_m40C (Load sweep of sg13g2_a221oi_1 C1, cell_fall, at fast_1p65V_m40C, section 2, run 20261221T105239Z-sweep) shows rows that pass through zero delay at slow inputs and light loads, smooth to 0.20 ps, which the arc's refined grid follows within 0.61 of the quarter bound. A study there with the step divided by 10 (run 20261221T102832Z-sweep) aborted on "Timestep too small" at one point, so that report has no step column.
 
 A Verilog model (plinth/datasheet/verilog.py) holds the cell's function as continuous assignments, with a `bufif0` primitive for the three-state sg13g2_ebufn_2, and a specify block under `timescale 1ns/1ps`. Each delay is the entry of the written table at 0.174 ns input slew and the third external load of the kit's shipped index_2 of that arc, both grid points of the committed grids, so no value is interpolated. A `when` arc becomes a path under `if` with the condition of its sdf_cond, and the default arc becomes the unconditional path. The path from TE_B to Z carries six delays in the order 01, 10, 0z, z1, 1z, z0. Its 0z and 1z delays are the disable arc's cell_rise and cell_fall, its z1 and z0 the enable arc's, and its 01 and 10 repeat the enable delays, because TE_B alone never takes Z from one level to the other. After writing, the run reads every specify block back and matches each path and delay to its entry in the written Liberty file. A missing, extra, repeated or unreadable path fails the run.
 
