@@ -76,7 +76,7 @@ class Library:
 
 CELL_KEYS   = {"name", "kind", "support"}
 CORNER_KEYS = {"name", "models", "vdd", "temp", "shipped", "generated"}
-SET_KEYS    = {"cells", "corners"}
+SET_KEYS    = {"cells", "corners", "fallback"}
 GRID_KEYS   = {"cell", "arc", "slews", "loads", "status", "worst", "left_out"}
 LEFT_KEYS   = {"corner", "error"}
 REFINE_KEYS = {"corners", "rounds", "points", "points_ci", "points_enable", "bound_pct", "bound_ps", "whole_pct",
@@ -138,6 +138,13 @@ def load(path=SHEET):
             library.cell(cell)
         for corner in entry["corners"]:
             library.corner(corner)
+        fallback = entry.get("fallback")
+        if fallback is not None:
+            _check_keys(fallback, {"cells", "corners"}, f"{path} set {name} fallback")
+            for key in ("cells", "corners"):
+                stray = sorted(set(fallback.get(key, [])) - set(entry[key]))
+                if not fallback.get(key) or stray:
+                    raise ConfigError(f"{path} set {name} fallback: {key} must be some of the set's, not {stray}")
         library.sets[name] = entry
 
     for entry in data.get("grid", []):

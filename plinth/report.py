@@ -322,6 +322,20 @@ def corner_rate(name, library, summary):
     raise ReportError(f"no measured rate for {name} or a corner of its models {models}")
 
 
+def fallback_share(name, library, summary, cells):
+    """Share of a planned corner's CPU that some cells took, from this run's corner of its models."""
+    corners = summary["corners"]
+    models = library.corner(name).models
+    like = [name] if name in corners and corners[name]["transients"] else \
+        [other for other, entry in corners.items() if library.corner(other).models == models and entry["transients"]]
+    if not like:
+        raise ReportError(f"no corner of this run to take the share of {', '.join(cells)} at {name} from")
+    entry = corners[like[0]]
+    if "cpu_by_cell" not in entry:
+        raise ReportError(f"{like[0]}: the run gives no CPU per cell")
+    return sum(entry["cpu_by_cell"].get(cell, 0.0) for cell in cells) / entry["cpu_s"]
+
+
 def projection(summary, library, wall_seconds, cores):
     plan = library.set(PLAN)
     corners = summary["corners"]
@@ -337,12 +351,13 @@ def projection(summary, library, wall_seconds, cores):
              f"projection assumes the same on {cores} cores.", "",
              "| Corner | Transients | CPU per transient (s) | Rate from | CPU (s) |",
              "|--------|------------|-----------------------|-----------|---------|"]
-    total_cpu = 0.0
+    total_cpu, cpu = 0.0, {}
     for name in plan["corners"]:
         transients = corners[name]["transients"] if name in corners else round(typical)
         rate, source = corner_rate(name, library, summary)
-        total_cpu += transients * rate
-        lines.append(f"| {name} | {transients} | {rate:.3f} | {source} | {transients * rate:.0f} |")
+        cpu[name] = transients * rate
+        total_cpu += cpu[name]
+        lines.append(f"| {name} | {transients} | {rate:.3f} | {source} | {cpu[name]:.0f} |")
     characterisation = total_cpu / (cores * busy) / 60
     rest = max(wall_seconds - summary["wall_s"], 0.0) / 60
     unbuilt = sum(minutes for _, minutes in UNBUILT)
@@ -357,4 +372,15 @@ def projection(summary, library, wall_seconds, cores):
               f"The projected total is {total:.1f} minutes on {cores} cores, "
               + ("within" if total <= LIMIT else "over") + f" the {LIMIT:.0f} minutes the plan allows itself "
               "below the 60-minute limit.", ""]
+    fallback = plan.get("fallback")
+    if total > LIMIT and fallback:
+        saved = sum(cpu[name] * fallback_share(name, library, summary, fallback["cells"])
+                    for name in fallback["corners"])
+        reduced = (total_cpu - saved) / (cores * busy) / 60 + rest + unbuilt
+        lines += [f"Past {LIMIT:.0f} minutes the fallback of the architecture (section 14) applies. "
+                  f"{' and '.join(fallback['cells'])} leave the corners that generation does not use, "
+                  f"{', '.join(fallback['corners'])}, and run at the other "
+                  f"{len(plan['corners']) - len(fallback['corners'])}. Their share of those corners' CPU in this "
+                  f"run, {saved:.0f} CPU s, comes off, which gives a projected total of {reduced:.1f} minutes, "
+                  + ("within" if reduced <= LIMIT else "over") + f" the {LIMIT:.0f} minutes.", ""]
     return lines

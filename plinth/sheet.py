@@ -28,6 +28,15 @@ SHEETS = BUILD / "sheets"
 RUNS   = BUILD / "runs"
 
 
+def cpu_by_cell(results):
+    """CPU seconds of a corner's jobs by cell; a job is named CORNER/CELL/..."""
+    found = {}
+    for result in results:
+        cell = result.name.split("/")[1]
+        found[cell] = found.get(cell, 0.0) + result.cpu
+    return found
+
+
 def run_name(set_name, runs=None):
     """A new run's name, whose folder it claims.
 
@@ -226,6 +235,7 @@ def sheet(set_name="ci", corner_names=None, workers=None, out=SHEETS):
             "transients": sum(r.transients for r in mine),
             "simulated_ns": sum(r.simulated for r in mine) * 1e9,
             "cpu_s": sum(r.cpu for r in mine),
+            "cpu_by_cell": cpu_by_cell(mine),
             "wall_s": sum(r.wall for r in mine),
         }
     for corner in corners:

@@ -387,3 +387,20 @@ def test_grid_without_one_arc_is_refused(tmp_path, entries, message):
     path.write_text(text + entries)
     with pytest.raises(config.ConfigError, match=message):
         config.load(path)
+
+
+@pytest.mark.parametrize("fallback, message", [
+    ('cells = ["sg13g2_inv_1"]\ncorners = ["typ_1p20V_25C"]\n', None),
+    ('cells = ["sg13g2_a221oi_1"]\ncorners = ["typ_1p20V_25C"]\n', "cells must be some of the set's"),
+    ('cells = ["sg13g2_inv_1"]\ncorners = []\n', "corners must be some of the set's"),
+    ('cells = ["sg13g2_inv_1"]\ncorners = ["typ_1p20V_25C"]\nreason = "x"\n', "unknown keys reason")])
+def test_fallback_of_a_set_takes_some_of_its_cells_and_corners(tmp_path, fallback, message):
+    text = config.SHEET.read_text().split("# Grids written by plinth refine")[0]
+    path = tmp_path / "sheet.toml"
+    path.write_text(text + '[set.case]\ncells = ["sg13g2_inv_1"]\ncorners = ["typ_1p20V_25C", "typ_1p50V_25C"]\n'
+                    + "[set.case.fallback]\n" + fallback)
+    if message is None:
+        assert config.load(path).set("case")["fallback"]["cells"] == ["sg13g2_inv_1"]
+    else:
+        with pytest.raises(config.ConfigError, match=message):
+            config.load(path)

@@ -13,9 +13,11 @@ ENTRY = {"shipped": True, "transients": 400, "cpu_s": 48.0, "written": [], "left
          "jobs": 10, "failed_jobs": [], "reruns": {}, "simulated_ns": 1000.0, "wall_s": 50.0}
 
 
-def files(tmp_path, figures=None, checks=None, shipped=True):
-    summary = {"run": "case-run", "workers": 2, "wall_s": 50.0,
-               "corners": {"typ_1p20V_25C": dict(ENTRY, shipped=shipped)}}
+def files(tmp_path, figures=None, checks=None, shipped=True, by_cell=None):
+    entry = dict(ENTRY, shipped=shipped)
+    if by_cell is not None:
+        entry["cpu_by_cell"] = by_cell
+    summary = {"run": "case-run", "workers": 2, "wall_s": 50.0, "corners": {"typ_1p20V_25C": entry}}
     signoff = {"verdict": "OPEN", "checks": checks if checks is not None else {"arcs": {"status": "pass"}},
                "figures": figures if figures is not None else {"kit_median_error_typ_1p20V_25C_plain_pct": 2.55}}
     (tmp_path / "run.json").write_text(json.dumps(summary))
@@ -120,6 +122,33 @@ def test_projection_by_hand(tmp_path):
     assert "| set-up, unit tests, playback, timed paths and signoff of this run | 10.0 | measured |" in text
     # with 2 and 4 minutes of budget for the inversion sweep and two more signoff runs
     assert "| total | 21.1 | |" in text and "within the 50 minutes" in text
+
+
+def test_fallback_past_the_plan_limit_by_hand(tmp_path):
+    # typ_1p50V_25C takes typ_1p20V_25C's share of inv_1, 12 of 48 CPU s, so 12 of its 48 s come off.
+    # 12176 CPU s over 2 x 0.48 workers is 211.39 min, and 12164 s is 211.18 min; with the 10.0 minutes
+    # of the run and 6.0 of budget the totals are 227.4 and 227.2 minutes.
+    library = plan_library({"slow_1p08V_125C": 30.0, "fast_1p65V_m40C": 0.2})
+    library.sets["ci-plan"]["fallback"] = {"cells": ["sg13g2_inv_1"], "corners": ["typ_1p50V_25C"]}
+    text = ci_report(*files(tmp_path, by_cell={"sg13g2_inv_1": 12.0, "sg13g2_nand2_1": 36.0}), wall_seconds=650,
+                     cores=2, library=library)
+    assert "| total | 227.4 | |" in text
+    assert "sg13g2_inv_1 leave the corners that generation does not use, typ_1p50V_25C, and run at the other 3" in text
+    assert "12 CPU s, comes off, which gives a projected total of 227.2 minutes, over the 50 minutes" in text
+
+
+def test_fallback_without_cpu_per_cell_fails(tmp_path):
+    library = plan_library({"slow_1p08V_125C": 30.0, "fast_1p65V_m40C": 0.2})
+    library.sets["ci-plan"]["fallback"] = {"cells": ["sg13g2_inv_1"], "corners": ["typ_1p50V_25C"]}
+    with pytest.raises(ReportError, match="no CPU per cell"):
+        ci_report(*files(tmp_path), wall_seconds=650, cores=2, library=library)
+
+
+def test_fallback_within_the_limit_is_not_printed(tmp_path):
+    library = plan_library({"slow_1p08V_125C": 0.3, "fast_1p65V_m40C": 0.2})
+    library.sets["ci-plan"]["fallback"] = {"cells": ["sg13g2_inv_1"], "corners": ["typ_1p50V_25C"]}
+    text = ci_report(*files(tmp_path, by_cell={"sg13g2_inv_1": 12.0}), wall_seconds=650, cores=2, library=library)
+    assert "fallback" not in text
 
 
 def test_projection_past_the_plan_limit_says_so(tmp_path):

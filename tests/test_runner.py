@@ -175,3 +175,13 @@ def test_runs_started_within_one_second_get_their_own_folders(tmp_path, monkeypa
     first, second = sheet.run_name("case", tmp_path), sheet.run_name("case", tmp_path)
     assert (first, second) == ("20260102T030405Z-case", "20260102T030405Z-case-2")
     assert (tmp_path / first).is_dir() and (tmp_path / second).is_dir()
+
+
+def test_cpu_of_a_corner_by_cell():
+    from types import SimpleNamespace
+
+    from plinth.sheet import cpu_by_cell
+    results = [SimpleNamespace(name="typ/sg13g2_inv_1/A-Y/state-0", cpu=1.5),
+               SimpleNamespace(name="typ/sg13g2_ebufn_2/TE_B-Z-enable/state-1", cpu=4.0),
+               SimpleNamespace(name="typ/sg13g2_inv_1/capacitance", cpu=0.25)]
+    assert cpu_by_cell(results) == {"sg13g2_inv_1": 1.75, "sg13g2_ebufn_2": 4.0}

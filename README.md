@@ -13,6 +13,8 @@ Two commands do all set-up on a fresh machine. Each makes a Python 3.11 virtual 
 
 CI runs `.ci/run`. It calls `make test`, prints signoff/pending and writes the run report to build/reports/ci.md, with a histogram of the kit error per arc class for every corner beside it. It fails when signoff fails, and when a row of signoff/pending would excuse an accuracy check (signoff's reference and arcs, the generated-corner check, timed paths). The one exception is a row whose reason starts with 'tool:', which says that signoff itself is wrong there, and whose named stand-in check must pass. Two kinds of signoff item stand in such rows. signoff loads ebufn_2's Z with the whole index value, which already holds Z's own capacitance, and it judges an input's capacitance by the charge over the whole swing. Their stand-in, `plinth recheck`, simulates every failed item of these kinds again with the project's own decks, a Z item at the external load its table means and a capacitance item against the effective capacitance of section 4, and fails on a miss of 5 % or 2 ps, or of 5 %.
 
+The run report also projects the whole CI plan of the architecture (section 14), ten corners, from the run's own CPU seconds per transient. Where that projection passes 50 minutes on two cores, it gives the plan again with the fallback of `[set.ci-plan.fallback]` in sheets/sg13g2.toml, in which sg13g2_xnor2_1 and sg13g2_ebufn_2 leave typ_1p50V_25C, slow_1p08V_125C and slow_1p35V_125C, the corners that generation does not use. Today's CI characterises the six shipped corners, and every CI cell runs at all six.
+
 ## 2. Machine
 
 The project needs the tools in the table below on the machine. None of them is copied into the repository.
