@@ -30,6 +30,7 @@ sheet: setup
 test: setup
 	$(BIN)/python -m pytest -q tests
 	$(BIN)/plinth sheet --jobs $(JOBS)
+	$(BIN)/plinth pincap --jobs $(JOBS)
 	$(BIN)/plinth playback --jobs $(JOBS)
 	$(BIN)/plinth paths --jobs $(JOBS)
 	signoff run signoff/sg13g2.toml

@@ -29,8 +29,14 @@ V{{ pin }} {{ pin }} 0 DC {{ level | number }}
 * ---- time points next to the model's input and expected output events
 VMARKS marks 0 PWL( 0 0{% for time in marks %} {{ time | time }} 0{% endfor %} {{ stop | time }} 0 )
 
+{% if held %}
+* ---- output held at the other rail by a second driver on the bus
+* An ideal source takes the cell's whole current, so no load enters.
+VHOLD {{ output }} 0 DC {{ held.level | number }}
+{% else %}
 * ---- external load
 CLOAD {{ output }} 0 {{ load | number }}p
+{% endif %}
 {% if hold %}
 
 * ---- hold of the floating output at the other rail, as another driver on the bus
@@ -62,10 +68,20 @@ echo "@plot $curplot"
 let reached = time[length(time) - 1] - {{ stop | time }} * 0.999999
 echo "@reached $&reached"
 meas tran {{ point }}_input when v({{ related }})={{ mid | number }} {{ edge }}=1 td={{ start | time }}
+{% if held %}
+* the cell's event is its release: the current into the held output falls to the share
+meas tran {{ point }}_before find i(VHOLD) at={{ start | time }}
+let release = abs(i(VHOLD))
+let target  = {{ held.share | number }} * abs({{ point }}_before)
+set target  = "$&target"
+meas tran {{ point }}_cell when release=$target fall=1 td={{ start | time }}
+meas tran {{ point }}_after find release at={{ cell_check | time }}
+{% else %}
 meas tran {{ point }}_cell when v({{ target }})={{ mid | number }} {{ target_edge }}=1 td={{ start | time }}
+meas tran {{ point }}_cell_end find v({{ target }}) at={{ cell_check | time }}
+{% endif %}
 meas tran {{ point }}_echo when v(model_{{ echo }})={{ mid | number }} {{ edge }}=1 td={{ model_start | time }}
 meas tran {{ point }}_model when v(model_{{ event }})={{ mid | number }} {{ event_edge }}=1 td={{ model_start | time }}
-meas tran {{ point }}_cell_end find v({{ target }}) at={{ cell_check | time }}
 meas tran {{ point }}_model_end find v(model_{{ event }}) at={{ model_check | time }}
 {% if data %}
 meas tran {{ point }}_data_end find v(model_{{ data }}) at={{ model_check | time }}

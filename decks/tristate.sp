@@ -24,9 +24,9 @@ V{{ related }} {{ related }} 0 PWL(0 0 1n 0)
 V{{ pin }} {{ pin }} 0 DC 0
 {% endfor %}
 
+{% if kind == "three_state_enable" %}
 * ---- external load
 CLOAD {{ output }} 0 1f
-{% if kind == "three_state_enable" %}
 
 * ---- hold of the floating output at the other rail, as another driver on the bus
 * The switch has no capacitance of its own, so the load stays the table's.
@@ -34,14 +34,19 @@ VHOLD hold 0 DC 0
 VCLOSED closed 0 PWL(0 0 1n 0)
 SHOLD {{ output }} hold closed 0 hold_switch
 .model hold_switch sw vt=0.5 vh=0.1 ron=1 roff=1e15
+{% else %}
+* ---- output held at the other rail by a second driver on the bus
+* An ideal source takes the cell's whole current, so no load enters.
+VHOLD {{ output }} 0 DC 0
 {% endif %}
 
 {% import "step.inc" as step with context %}
 
-{#- One transient. A disable arc's related pin moves once, from on to off. An
-    enable arc's first drives the output at its level, turns it off, holds it
-    at the other rail and releases it as the measured ramp starts, so the
-    cell's inner nodes hold the charge that such a history leaves. #}
+{#- One transient. A disable arc's related pin moves once, from on to off,
+    while the output is held at the other rail. An enable arc's first drives
+    the output at its level, turns it off, holds it at the other rail and
+    releases it as the measured ramp starts, so the cell's inner nodes hold
+    the charge that such a history leaves. #}
 {% macro transient(name, point, state, window, guide, fine) %}
 destroy all
 let window     = {{ window }}
@@ -85,10 +90,11 @@ set {{ time }} = "$&{{ time }}"
 alter @V{{ related }}[pwl] = [ 0 {{ state.after }} $t_off {{ state.after }} $t_off_end {{ state.before }} $t_edge {{ state.before }} $t_edge_end {{ state.after }} ]
 alter VHOLD dc = {{ state.hold }}
 alter @VCLOSED[pwl] = [ 0 0 $t_close 0 $t_closed 1 $t_release 1 $t_open 0 ]
+alter CLOAD c = {{ point.load | number }}p
 {% else %}
 alter @V{{ related }}[pwl] = [ 0 {{ state.before }} $t_edge {{ state.before }} $t_edge_end {{ state.after }} ]
+alter VHOLD dc = {{ state.hold }}
 {% endif %}
-alter CLOAD c = {{ point.load | number }}p
 tran $t_step $t_stop 0 $t_step
 echo "@span $t_stop"
 echo "@plot $curplot"
@@ -106,10 +112,13 @@ set slew_{{ name }} = "$&slew"
 let delay = abs({{ name }}_delay)
 set delay_{{ name }} = "$&delay"
 {% else %}
-* a disabled output floats, so the delay ends at the gate of its device that turns off
-meas tran {{ name }}_delay trig v({{ related }}) val={{ mid | number }} {{ state.input }}=1 td=$t_edge targ v({{ state.gate }}) val={{ mid | number }} {{ state.gate_edge }}=1 td=$t_edge
-meas tran {{ name }}_settle_first find v({{ output }}) at=$t_edge
-meas tran {{ name }}_settle_last find v({{ state.gate }}) at=$t_check
+* the delay ends where the cell's current into the held output falls to the release share
+meas tran {{ name }}_before find i(VHOLD) at=$t_edge
+let release    = abs(i(VHOLD))
+let target     = {{ release_share | number }} * abs({{ name }}_before)
+set target     = "$&target"
+meas tran {{ name }}_delay trig v({{ related }}) val={{ mid | number }} {{ state.input }}=1 td=$t_edge targ release val=$target fall=1 td=$t_edge
+meas tran {{ name }}_after find release at=$t_check
 {% endif %}
 {% endmacro %}
 
@@ -123,7 +132,7 @@ alter V{{ pin }} dc = {{ vdd if value else 0 }}
 {% endfor %}
 {% for point in state.points %}
 
-* ---- point {{ point.name }}: slew {{ point.slew }} ns, load {{ point.load }} pF
+* ---- point {{ point.name }}: slew {{ point.slew }} ns{{ (", load %s pF" % point.load) if kind == "three_state_enable" else "" }}
 {% if point.scout %}
 echo "@scout {{ point.name }}"
 {{ transient("scout_" ~ point.name, point, state, point.scout, none, none) -}}

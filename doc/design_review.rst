@@ -208,7 +208,17 @@ The review of the grid and capacitance plan raised the findings below. The table
      - high
      - Refine run 20261220T231039Z-refine stopped ebufn_2's shared Z grid at 240 of 250 points with the enable arc at 12.16 times the quarter bound (-21.02 %, -6.08 ps at 2.5074 ns and 2.43 fF, slow_1p08V_125C), so the cell was left out at two shipped corners.
      - Every arc (related pin, output and timing type) has its own grid, refined and counted on its own, and the Liberty writer gives a grid that differs from the shipped template a lu_table_template of its own.
-     - The report Grid refinement, section 2, of refine run 20261221T084435Z-refine, where ebufn_2's A-Z and disable arcs met the quarter bound on 156 and 91 points and the enable arc ended within the whole bound. ebufn_2 is written at all six shipped corners in signoff's liberty check of the CI run named in the CI run report. tests/test_arc_grids.py refines two arcs of one output that bend along different axes into different vectors, writes each with its own template, and has OpenSTA's report_dcalc on each arc match the lookup on that arc's own axes off the grid and in the last interval.
+     - The report Grid refinement, section 2, of refine run 20261221T084435Z-refine, where ebufn_2's A-Z arc met the quarter bound on 156 points and the enable arc ended within the whole bound. The disable arc, refined again on the release measure of G7 in run 20261221T131934Z-refine, met it on 119 points. ebufn_2 is written at all six shipped corners in signoff's liberty check of the CI run named in the CI run report. tests/test_arc_grids.py refines two arcs of one output that bend along different axes into different vectors, writes each with its own template, and has OpenSTA's report_dcalc on each arc match the lookup on that arc's own axes off the grid and in the last interval.
+   * - G7
+     - high
+     - For 1 to Z the device that turns off is driven by TE_B itself, so the disable delay taken at its gate was 0 ps at every slew against the kit's 27.6 to 95.6 ps at typ_1p20V_25C.
+     - The disable delay is the driver's release with Z held by an ideal source at the opposite rail, from TE_B's 50 % crossing to the cell's current into Z falling to 10 % of its value before the edge. The share is set by value in sheets/sg13g2.toml, chosen over 50, 20, 10 and 5 % by its agreement with the kit. A current that never falls to the share within the window, or rises above it again before the window closes, fails the point. The disable class joins the kit error histograms, compared by the project with the kit's disable tables.
+     - The Disable release study (``plinth release``, run 20261221T131735Z-release), where 10 % lay within -16.0 to +7.7 % of the kit on both edges. Because the share was chosen on the kit, the independent check is tests/test_tristate.py, whose plain second deck in tests/cases meets the written tables within 2 % on both edges at 0.6408 ns and fails on a swapped edge. tests/test_release.py takes a switch whose release comes just inside the window, between the window's close and the stop, and past the stop. The disable class of the kit error histograms in the CI run report at every shipped corner, with its cases in tests/test_histogram.py.
+   * - G8
+     - medium
+     - A wildcard 'tool:' row excused every capacitance item of signoff, and ``plinth recheck`` judged only the items that signoff failed, so a pin that passed signoff's whole-swing factor was never set beside its effective capacitance in CI.
+     - signoff/sg13g2.toml and signoff/sg13g2-full.toml declare the first-half window with signoff's ``differs`` key, and the project's capacitance check judges every input pin and three-state output of every written cell, in each state and edge, at every CI corner against its effective capacitance.
+     - ``plinth pincap`` in the test command, with the worst pin per corner in the CI run report. tests/test_pincheck.py takes a value at 4.9 and 5.1 % from its effective capacitance and at a factor of 1.36 either way, the worst of two pins in both orders, a missing or garbled effective result, library or points file, a pending row missing or stale, and signoff printing capacitance as not compared with no pending row covering it.
    * - G9
      - high
      - At 250 points an arc, the enable arc would need another round of lines that cannot fit, and would again miss by about 20 %.
@@ -219,3 +229,13 @@ The review of the grid and capacitance plan raised the findings below. The table
      - fast_1p65V_m40C is a refinement corner and a generated corner. The neighbours keep arcs that the direct library leaves out there, so a generated library could hold tables on a grid known to miss, with no direct arc to compare.
      - Generation leaves out, and lists, every cell or arc that the direct library or the committed refine verdict leaves out at the same corner, and the generated-corner check fails where the direct library lacks an arc that the generated one holds.
      - Pending rows plinth:generate and plinth:generated, which carry the rule until generation lands. No test or run covers it yet.
+   * - G11
+     - medium
+     - With ``differs`` in every configuration, a221oi_1, mux2_2 and nand3b_1, characterised only in the full set, would lose their only capacitance judge.
+     - The full-set run runs the same capacitance check on every written cell at every corner, with the same rules.
+     - The capacitance section of the report Full set, which ``plinth sheet --set full`` writes from the same check on set full, and tests/test_full.py.
+   * - G12
+     - medium
+     - A pin-level mean hides the rise and fall difference within each state. Swapping Z's written rise and fall gives +21.8 % and -1.7 % against the effective means, both inside a factor of 1.35.
+     - The check judges each state and edge of the deck's values against that state's effective capacitance, and requires the written rise and fall to keep the effective order wherever the effective means differ by more than 5 %.
+     - tests/test_pincheck.py, where Z with its written rise and fall swapped fails and as written passes, and the order is judged only where the effective means lie more than 5 % apart.

@@ -29,9 +29,13 @@ def command_full(arguments):
     for (cell, corner), why in sorted(result["leave"].items()):
         print(f"plinth sheet: left out {cell} at {corner}: {why}")
     print(f"plinth sheet: {result['verdict']}")
+    pincap = result["pincap"]
+    print(f"plinth sheet: capacitance check run {pincap['run']}, {len(pincap['listed'])} pins past "
+          f"{pincap['limit_pct']:g} %, {len(pincap['failures'])} failed")
     print("plinth sheet: report to reports/full.md")
     passed = result["verdict"].startswith(("SIGNOFF PASS", "SIGNOFF OPEN"))
-    return 0 if passed and not result["kept"] and all(e["ok"] for e in result["rechecked"]) else 1
+    return 0 if (passed and not result["kept"] and all(e["ok"] for e in result["rechecked"])
+                 and result["pincap"]["passed"]) else 1
 
 
 def command_recheck(arguments):
@@ -50,6 +54,26 @@ def command_recheck(arguments):
     return 1 if missed else 0
 
 
+def command_pincap(arguments):
+    from .studies.pincheck import PinError, lines, pincheck
+
+    def progress(result):
+        print(f"  {result.name:52s} {'ok' if result.ok else 'FAILED':6s} {result.transients:4d} transients "
+              f"{result.wall:7.1f} s", flush=True)
+
+    try:
+        found = pincheck(arguments.set, arguments.jobs, write=arguments.write_pending, progress=progress)
+    except PinError as error:
+        print(f"plinth pincap: {error}", file=sys.stderr)
+        return 1
+    for line in lines(found):
+        print(line)
+    print(f"plinth pincap: run {found['run']}, {len(found['pins'])} pins, {len(found['listed'])} past "
+          f"{found['limit_pct']:g} %, {len(found['failures'])} failed, {len(found['pending'])} pending rows "
+          f"disagree; {found['wall_s']:.0f} s wall; report to build/sheets/pincap.md")
+    return 0 if found["passed"] else 1
+
+
 def command_playback(arguments):
     from .datasheet.playback import PlaybackError, lines, playback, worst
     from .sheet import RUNS, SHEETS, corner_template, run_name
@@ -59,7 +83,7 @@ def command_playback(arguments):
     run = run_name("playback")
     try:
         found = playback(SHEETS / corner.name, corner, corner_template(library, corner, {}), cells, run,
-                         RUNS / run, arguments.jobs)
+                         RUNS / run, library.release, arguments.jobs)
     except PlaybackError as error:
         print(f"plinth playback: {error}", file=sys.stderr)
         return 1
@@ -89,24 +113,26 @@ def command_refine(arguments):
     try:
         if arguments.again:
             result = refine_again(arguments.again, arguments.set, arguments.corner or None, arguments.rounds,
-                                  arguments.cell or None)
+                                  arguments.cell or None, arguments.arc or None)
         else:
             result = refine(arguments.set, arguments.corner or None, arguments.rounds, arguments.jobs,
-                            arguments.cell or None)
+                            arguments.cell or None, arguments.arc or None)
     except RefineError as error:
         print(f"plinth refine: {error}", file=sys.stderr)
         return 1
-    report(config.ROOT / "reports" / "refine.md", result)
+    # a run of some arcs has a report of its own beside the whole plan's
+    name = "-".join(["refine"] + (arguments.cell or []) + arguments.arc) if arguments.arc else "refine"
+    report(config.ROOT / "reports" / f"{name}.md", result)
     for grid, sample in result["found"].pending:
         print(f"plinth refine: pending {grid.cell} {grid.arc}: {figure(sample)} at {sample.describe()}")
     for grid, arc, corner, sample in result["found"].left_out:
         print(f"plinth refine: left out {grid.cell} {arc} at {corner}: {figure(sample)}")
-    print("plinth refine: grids written to sheets/sg13g2.toml, report to reports/refine.md")
+    print(f"plinth refine: grids written to sheets/sg13g2.toml, report to reports/{name}.md")
     return 0
 
 
 def command_capstudy(arguments):
-    from .studies.capstudy import (CORNER, StudyError, misses, pending_rows, report, study, update_pending)
+    from .studies.capstudy import CORNER, StudyError, misses, report, study
     from .sheet import RUNS, run_name
     library = config.load()
     cells = arguments.cell or library.set("ci")["cells"]
@@ -119,7 +145,6 @@ def command_capstudy(arguments):
         return 1
     report(found, config.ROOT / "reports" / "pincap.md")
     missed = misses(found["pins"])
-    update_pending(config.ROOT / "signoff" / "pending", pending_rows(missed, found["slews"][1], run), run)
     print(f"plinth capstudy: chosen window {found['chosen']}, deck window {found['deck']}, "
           f"{len(missed)} pins beyond the limit; report to reports/pincap.md")
     return 0 if found["deck"] == found["chosen"] else 1
@@ -150,6 +175,22 @@ def command_sweep(arguments):
     return 0
 
 
+def command_release(arguments):
+    from .sheet import RUNS, run_name
+    from .studies.release import StudyError, report, study
+    run = run_name("release")
+    try:
+        found = study(arguments.cell, arguments.jobs, run, RUNS / run)
+    except StudyError as error:
+        print(f"plinth release: {error}", file=sys.stderr)
+        return 1
+    out = config.ROOT / "reports" / "release.md"
+    report(found, out)
+    print(f"plinth release: run {run}, least RMS error at a share of {found['chosen']:g}, "
+          f"report {out.relative_to(config.ROOT)}")
+    return 0
+
+
 def command_gate(arguments):
     from .pending import PendingError, gate
     path = config.ROOT / "signoff" / "pending"
@@ -173,7 +214,8 @@ def command_report(arguments):
                          arguments.wall_seconds, arguments.cores, library=config.load(),
                          before=config.ROOT / arguments.before if arguments.before else None,
                          pictures=(config.ROOT / arguments.out).parent,
-                         datasheet=config.ROOT / "build" / "sheets")
+                         datasheet=config.ROOT / "build" / "sheets",
+                         pincap=config.ROOT / "build" / "sheets" / "pincap.json")
     except ReportError as error:
         print(f"plinth report: {error}", file=sys.stderr)
         return 1
@@ -283,6 +325,7 @@ def main(argv=None):
     refine.add_argument("--corner", action="append", help="only this corner (repeatable)")
     refine.add_argument("--rounds", type=int, default=None, help="at most this many rounds")
     refine.add_argument("--cell", action="append", help="only this cell (repeatable)")
+    refine.add_argument("--arc", action="append", help="only this arc, such as TE_B-Z-disable (repeatable)")
     refine.add_argument("--jobs", type=int, default=None, help="worker count (default: one per core)")
     refine.add_argument("--again", metavar="RUN", default=None,
                         help="verdict, grids and report again from a finished run, with no simulation")
@@ -304,6 +347,18 @@ def main(argv=None):
                        help="simulate the rows again with every largest step divided by this")
     sweep.add_argument("--jobs", type=int, default=None, help="worker count (default: one per core)")
     sweep.set_defaults(handler=command_sweep)
+
+    pincap = commands.add_parser("pincap", help="judge every pin's capacitance against its effective capacitance")
+    pincap.add_argument("--set", default="ci", help="cell and corner set of sheets/sg13g2.toml (default ci)")
+    pincap.add_argument("--jobs", type=int, default=None, help="worker count (default: one per core)")
+    pincap.add_argument("--write-pending", action="store_true",
+                        help="rewrite the plinth:pincap: rows of signoff/pending instead of comparing them")
+    pincap.set_defaults(handler=command_pincap)
+
+    release = commands.add_parser("release", help="study the disable delay's current share against the kit")
+    release.add_argument("--cell", default="sg13g2_ebufn_2", help="three-state cell")
+    release.add_argument("--jobs", type=int, default=None, help="worker count (default: one per core)")
+    release.set_defaults(handler=command_release)
 
     recheck = commands.add_parser("recheck", help="judge again the signoff items that signoff cannot serve")
     recheck.add_argument("--report", default="build/signoff/sg13g2/report.json", help="signoff's report.json")

@@ -53,6 +53,7 @@ class Library:
     refine:   dict = field(default_factory=dict)
     rates:    dict = field(default_factory=dict)     # corner -> CPU seconds per transient
     capacitance: Conditions | None = None
+    release:  float | None = None                 # disable delay's current share
 
     def corner(self, name):
         if name not in self.corners:
@@ -77,11 +78,12 @@ class Library:
 CELL_KEYS   = {"name", "kind", "support"}
 CORNER_KEYS = {"name", "models", "vdd", "temp", "shipped", "generated"}
 SET_KEYS    = {"cells", "corners", "fallback"}
-GRID_KEYS   = {"cell", "arc", "slews", "loads", "status", "worst", "left_out"}
+GRID_KEYS   = {"cell", "arc", "slews", "loads", "status", "worst", "left_out", "run"}
 LEFT_KEYS   = {"corner", "error"}
 REFINE_KEYS = {"corners", "rounds", "points", "points_ci", "points_enable", "bound_pct", "bound_ps", "whole_pct",
                "whole_ps"}
 CAPACITANCE_KEYS = ("slew", "load")
+DISABLE_KEYS     = {"release"}
 
 
 def _check_keys(table, allowed, where):
@@ -104,6 +106,17 @@ def conditions(table, where):
             raise ConfigError(f"{where} capacitance: {key} must be a positive number, not {value!r}")
         values[key] = float(value)
     return Conditions(**values)
+
+
+def release(table, where):
+    """Share of the driving current at which a disable delay ends."""
+    if table is None:
+        raise ConfigError(f"{where}: no [disable] table")
+    _check_keys(table, DISABLE_KEYS, f"{where} disable")
+    value = table.get("release")
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not (math.isfinite(value) and 0 < value < 1):
+        raise ConfigError(f"{where} disable: release must be a share between 0 and 1, not {value!r}")
+    return float(value)
 
 
 def load(path=SHEET):
@@ -168,6 +181,7 @@ def load(path=SHEET):
             library.left_out.setdefault((entry["cell"], miss["corner"]), {})[entry["arc"]] = reason
 
     library.capacitance = conditions(data.get("capacitance"), path)
+    library.release = release(data.get("disable"), path)
 
     refine = data.get("refine", {})
     _check_keys(refine, REFINE_KEYS, f"{path} refine")

@@ -15,6 +15,7 @@ from .pending import replace_block
 from .report import ReportError, datasheet_table
 from .sheet import RUNS, SHEETS, corner_template, plan, sheet, write_corner, write_corner_models
 from .studies.histogram import HistogramError, section
+from .studies.pincheck import PinError, pincheck, worst_section
 from .studies.recheck import RecheckError, lines as recheck_lines, recheck
 
 SIGNOFF   = "signoff/sg13g2-full.toml"
@@ -145,14 +146,31 @@ def full(workers=None):
                             RUNS / (summary["run"] + "-recheck"), workers)
     except RecheckError as error:
         raise FullError(f"recheck: {error}")
+
+    # every written cell's pins against their effective capacitance (design review, G11)
+    try:
+        pincap = pincheck("full", workers, write=True, command="plinth sheet --set full")
+    except PinError as error:
+        raise FullError(f"capacitance check: {error}")
     summary["wall_s_with_signoff"] = time.monotonic() - started
     return dict(summary=summary, report=report, verdict=verdict, leave=leave, kept=misses(report),
-                rechecked=rechecked)
+                rechecked=rechecked, pincap=pincap)
 
 
 # ----------------------------------------------------------------------
 # Report
 # ----------------------------------------------------------------------
+
+def pincap_section(number, record):
+    """The capacitance check of every written cell at every corner."""
+    try:
+        return [f"## {number}. Pin capacitance", "",
+                "signoff does not compare pin capacitance, which the configuration declares as taken over the "
+                "first half of each edge, so the project's capacitance check judges it. It ran on every written "
+                "cell at every corner with the rules of the CI run.", "", *worst_section(record)]
+    except PinError as error:
+        raise FullError(f"capacitance check: {error}")
+
 
 def write_report(result, path=REPORT, pictures=PICTURES):
     summary, report = result["summary"], result["report"]
@@ -213,13 +231,14 @@ def write_report(result, path=REPORT, pictures=PICTURES):
     rechecked = result["rechecked"]
     missed = [entry for entry in rechecked if not entry["ok"]]
     lines += ["", "## 5. Items signoff cannot serve", "",
-              f"signoff loads a three-state output with the whole index value, and judges input capacitance by "
-              f"the charge over the whole swing. `plinth recheck` simulated the {len(rechecked)} failed items of "
-              f"these two kinds again with this project's decks, each on the load the table means and against the "
-              f"effective capacitance. {len(missed)} of them missed. Its lines follow.", "", "```"]
+              f"signoff loads a three-state output with the whole index value. `plinth recheck` simulated the "
+              f"{len(rechecked)} failed items on such an output again with this project's decks, each on the load "
+              f"the table means. {len(missed)} of them missed. Its lines follow.", "", "```"]
     lines += recheck_lines(rechecked) + ["```"]
 
-    lines += ["", "## 6. Datasheet set", ""]
+    lines += ["", *pincap_section(6, result["pincap"])]
+
+    lines += ["", "## 7. Datasheet set", ""]
     try:
         lines += datasheet_table(summary)
     except ReportError as error:
@@ -228,7 +247,7 @@ def write_report(result, path=REPORT, pictures=PICTURES):
     liberties = {c: config.ROOT / summary["corners"][c]["liberty"] for c in corners
                  if summary["corners"][c]["liberty"]}
     try:
-        lines += ["", *section(7, [c for c in corners if c in liberties], FOLDER, liberties, pictures, figures)]
+        lines += ["", *section(8, [c for c in corners if c in liberties], FOLDER, liberties, pictures, figures)]
     except HistogramError as error:
         raise FullError(f"histograms: {error}")
     path.parent.mkdir(parents=True, exist_ok=True)

@@ -11,8 +11,40 @@ from . import config
 from .studies.histogram import HistogramError, section
 
 
+REASON_LENGTH = 160             # characters of a failure text quoted in a sentence
+
+
 class ReportError(Exception):
     pass
+
+
+def shortened(text, length=REASON_LENGTH):
+    """A failure text on one line, cut after a whole word to at most length characters."""
+    text = " ".join(str(text).split())
+    if len(text) <= length:
+        return text
+    cut = text[:length - 4]
+    if text[length - 4] != " ":
+        cut = cut.rsplit(" ", 1)[0]
+    return cut.rstrip() + " ..."
+
+
+def disable_lines(entry):
+    """Sentences on the disable arcs left out of written cells, why, and what the models and SDF hold."""
+    lines = []
+    delays = entry.get("sdf") or {}
+    for arc in entry.get("disable_left_out", []):
+        path = f"{arc['related']} to {arc['output']}"
+        text = (f"The disable arc of {arc['cell']} from {path} is left out of the Liberty file, because its job "
+                f"failed with \"{shortened(arc['reason'])}\". The cell is written with its other arcs.")
+        models = [Path(model).name for model in entry.get("verilog", [])]
+        if not entry.get("verilog_error") and f"{arc['cell']}.v" in models:
+            text += f" Its Verilog model gives {path} the enable delays alone."
+        count = delays.get("rewritten", {}).get("no_disable") if delays.get("error") is None else None
+        if count:
+            text += f" The SDF gives 0z and 1z no value on {count} three-state IOPATH{'' if count == 1 else 's'}."
+        lines += [text, ""]
+    return lines
 
 
 def corner_report(corner, entry, run):
@@ -40,6 +72,7 @@ def corner_report(corner, entry, run):
                   "| Part | Reason |", "|------|--------|"]
         lines += [f"| {part} | {reason} |" for part, reason in entry["left_out"].items()]
         lines.append("")
+    lines += disable_lines(entry)
     lines += [
         "## 3. Simulation",
         "",
@@ -72,7 +105,10 @@ def sdf_section(delays):
     lines += [f"OpenSTA wrote the SDF of the mapped design with {delays['iopaths']} IOPATHs, "
               f"{delays['conditional']} of them with COND, and {delays['sdf']} rewrites "
               f"{rewritten['non_unate']} non-unate IOPATHs per input edge and {rewritten['three_state']} "
-              "three-state IOPATHs with six values. The largest differences found are given in the table below, "
+              "three-state IOPATHs with six values. "
+              + (f"{rewritten['no_disable']} of those give 0z and 1z no value, as the Liberty file has no disable "
+                 "arc for them. " if rewritten["no_disable"] else "")
+              + "The largest differences found are given in the table below, "
               f"against a tolerance of at most {delays['tolerance_ps']:.4f} ps.", "",
               "| Comparison | Difference (ps) | Where |", "|------------|-----------------|-------|"]
     for key, name in (("sdf_to_dcalc", "SDF value to report_dcalc"), ("dcalc_to_table", "report_dcalc to table"),
@@ -118,7 +154,8 @@ def median_figure(signoff, corner):
     return figures[key]
 
 
-def ci_report(run_path, signoff_path, wall_seconds, cores, library=None, before=None, pictures=None, datasheet=None):
+def ci_report(run_path, signoff_path, wall_seconds, cores, library=None, before=None, pictures=None, datasheet=None,
+              pincap=None):
     summary = _load(run_path, "run summary")
     signoff = _load(signoff_path, "signoff report")
     if "verdict" not in signoff or "checks" not in signoff:
@@ -168,6 +205,9 @@ def ci_report(run_path, signoff_path, wall_seconds, cores, library=None, before=
     number = 3 + (before is not None) + (library is not None)
     if datasheet is not None:
         lines += datasheet_section(number, summary, Path(datasheet))
+        number += 1
+    if pincap is not None:
+        lines += pincap_section(number, Path(pincap))
         number += 1
     if pictures is not None:
         shipped = [c for c, entry in summary["corners"].items() if entry["shipped"] and entry["liberty"]]
@@ -242,6 +282,20 @@ def datasheet_section(number, summary, folder):
                      f"{path['spice_ns']:.6f} | {path['error_pct']:+.2f} | "
                      f"{'on' if entry['default_arcs'] else 'off'} |")
     return lines + [""]
+
+
+# ----------------------------------------------------------------------
+# Pin capacitance
+# ----------------------------------------------------------------------
+
+def pincap_section(number, path):
+    """Worst pin of each corner in the capacitance check's record."""
+    from .studies.pincheck import PinError, worst_section
+    record = _load(path, "capacitance check record")
+    try:
+        return [f"## {number}. Pin capacitance", "", *worst_section(record), ""]
+    except PinError as error:
+        raise ReportError(f"{path}: {error}")
 
 
 # ----------------------------------------------------------------------
@@ -366,7 +420,8 @@ def projection(summary, library, wall_seconds, cores):
               "budget of the parts not built yet.", "",
               "| Step | Minutes | Figure |", "|------|---------|--------|",
               f"| characterisation, {len(plan['corners'])} corners | {characterisation:.1f} | projected |",
-              f"| set-up, unit tests, playback, timed paths and signoff of this run | {rest:.1f} | measured |"]
+              f"| set-up, unit tests, capacitance check, playback, timed paths and signoff of this run | {rest:.1f} "
+              "| measured |"]
     lines += [f"| {step} | {minutes:.1f} | budget, not built |" for step, minutes in UNBUILT]
     lines += [f"| total | {total:.1f} | |", "",
               f"The projected total is {total:.1f} minutes on {cores} cores, "

@@ -6,6 +6,7 @@
 import json
 import os
 import shutil
+import signal
 import subprocess
 import threading
 import time
@@ -40,17 +41,18 @@ class Job:
 
 @dataclass
 class JobResult:
-    name:       str
-    values:     dict = field(default_factory=dict)     # point -> quantity -> value
-    failures:   list = field(default_factory=list)
-    reruns:     list = field(default_factory=list)     # points rerun with the fallback
-    transients: int = 0
-    simulated:  float = 0.0                            # simulated seconds
-    wall:       float = 0.0
-    cpu:        float = 0.0
-    deck:       str = ""
-    log_tail:   str = ""
-    worker:     int = 0
+    name:          str
+    values:        dict = field(default_factory=dict)   # point -> quantity -> value
+    failures:      list = field(default_factory=list)
+    reruns:        list = field(default_factory=list)   # points rerun with the fallback
+    signal_losses: list = field(default_factory=list)   # signal number of each lost run
+    transients:    int = 0
+    simulated:     float = 0.0                          # simulated seconds
+    wall:          float = 0.0
+    cpu:           float = 0.0
+    deck:          str = ""
+    log_tail:      str = ""
+    worker:        int = 0
 
     @property
     def ok(self):
@@ -93,21 +95,47 @@ def _attempt(job, folder, simulator, only, fallback, result):
     return points, errors, code
 
 
+def _run(job, folder, simulator, result):
+    """The job once from the start; aborted points get one rerun with gear integration."""
+    points, errors, code = _attempt(job, folder, simulator, None, False, result)
+    aborted = [name for name, point in points.items() if point.aborted]
+    if code < 0 or not aborted:
+        return points, errors, code, []
+
+    # ngspice exits with 1 after an aborted transient; the rerun's status decides
+    again, errors_again, code = _attempt(job, folder, simulator, aborted, True, result)
+    points.update(again)
+    errors += errors_again
+    return points, errors, code, aborted
+
+
+def signal_name(number):
+    try:
+        return signal.Signals(number).name
+    except ValueError:
+        return f"signal {number}"
+
+
 def run_job(job, folder, simulator=SIMULATOR):
-    """Run a job; aborted points get one rerun with gear integration."""
+    """Run a job, once more where its simulator is ended by a signal."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     shutil.copy(kit.spiceinit(), folder / ".spiceinit")
     result = JobResult(name=job.name)
 
-    points, errors, code = _attempt(job, folder, simulator, None, False, result)
-    aborted = [name for name, point in points.items() if point.aborted]
-    if aborted:
-        # ngspice exits with 1 after an aborted transient; the rerun's status decides
-        result.reruns = aborted
-        again, errors_again, code = _attempt(job, folder, simulator, aborted, True, result)
-        points.update(again)
-        errors += errors_again
+    # A signal comes from outside the deck, as from the kernel's memory
+    # killer, so the whole job runs once more. ngspice's own error status
+    # belongs to the deck and gets no such rerun.
+    points, errors, code, result.reruns = _run(job, folder, simulator, result)
+    if code < 0:
+        result.signal_losses.append(-code)
+        points, errors, code, result.reruns = _run(job, folder, simulator, result)
+    if code < 0:
+        result.signal_losses.append(-code)
+        first, second = (signal_name(number) for number in result.signal_losses)
+        again = " again" if first == second else ""
+        result.failures.append(f"{simulator} ended by {first}, and by {second}{again} on the rerun")
+        return result
 
     for name, point in points.items():
         if point.ok:
@@ -148,7 +176,8 @@ def run_jobs(jobs, run_folder, workers=None, simulator=SIMULATOR, progress=None)
         with lock:
             with log_path.open("a") as log:
                 log.write(json.dumps(dict(job=result.name, worker=result.worker, ok=result.ok,
-                                          reruns=result.reruns, failures=result.failures[:10],
+                                          reruns=result.reruns, signal_losses=result.signal_losses,
+                                          failures=result.failures[:10],
                                           transients=result.transients,
                                           simulated_ns=round(result.simulated * 1e9, 3),
                                           wall_s=round(result.wall, 3), cpu_s=round(result.cpu, 3),

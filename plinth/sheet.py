@@ -12,7 +12,7 @@ from pathlib import Path
 
 from . import config, kit
 from .characterise.jobs import cell_jobs, cell_points
-from .characterise.plan import NotBuilt, PlanError, plan_cell
+from .characterise.plan import DISABLE, NotBuilt, PlanError, plan_cell
 from .characterise.tables import assemble
 from .datasheet.map import MapError, map_design
 from .datasheet.plots import PlotError, plot_corner
@@ -83,11 +83,11 @@ def plan(library, cells, template, grids=None):
     return plans, left_out
 
 
-def characterise(plans, corners, templates, conditions, run, workers, out):
+def characterise(plans, corners, templates, conditions, run, workers, out, release):
     jobs, owners = [], {}
     for corner in corners:
         for name, cell_plan in plans.items():
-            for job in cell_jobs(cell_plan, corner, templates[corner.name], run, conditions):
+            for job in cell_jobs(cell_plan, corner, templates[corner.name], run, conditions, release):
                 jobs.append(job)
                 owners[job.name] = (corner.name, name)
 
@@ -132,6 +132,18 @@ def write_corner(corner, template, plans, points, run, out, grid_misses=None):
     if written:
         write(path, template, corner, written, run)
     return path, [t.cell for t in written], left_out
+
+
+def disable_left_out(plans, written, left_out):
+    """Disable arcs of written cells that write_corner left out, each with its reason."""
+    found = []
+    for name in written:
+        for pin_plan in plans[name].pins:
+            part = f"{name} {pin_plan.key()}"
+            if pin_plan.kind == DISABLE and part in left_out:
+                found.append({"cell": name, "related": pin_plan.related, "output": pin_plan.output,
+                              "reason": left_out[part]})
+    return found
 
 
 def write_corner_models(corner, template, path, written, run):
@@ -212,7 +224,8 @@ def sheet(set_name="ci", corner_names=None, workers=None, out=SHEETS):
     templates = {c.name: corner_template(library, c, cache) for c in corners}
     plans, not_built = plan(library, chosen["cells"], base)
 
-    results, points = characterise(plans, corners, templates, library.capacitance, run, workers, out)
+    results, points = characterise(plans, corners, templates, library.capacitance, run, workers, out,
+                                    library.release)
 
     summary = {"run": run, "set": set_name, "workers": workers or os.cpu_count(),
                "cells": chosen["cells"], "corners": {}, "not_built": not_built}
@@ -228,6 +241,7 @@ def sheet(set_name="ci", corner_names=None, workers=None, out=SHEETS):
             "shipped": corner.shipped,
             "liberty": str(path.relative_to(config.ROOT)) if written else None,
             "written": written, "left_out": left_out,
+            "disable_left_out": disable_left_out(plans, written, left_out),
             "verilog": [str(m.relative_to(config.ROOT)) for m in models], "verilog_error": model_error,
             "map": mapped, "plots": plots, "sdf": delays,
             "jobs": len(mine), "failed_jobs": [r.name for r in mine if not r.ok],

@@ -67,3 +67,28 @@ def distinct_rows(pin_plan, state, name):
     """Nine significant digits, different in every entry, table and state."""
     return [[0.0123456789 * (1 + i) + 0.00345678912 * j * (1 + ORDER[name]) + 0.00101010101 * state
              for j in range(len(pin_plan.loads))] for i in range(len(pin_plan.slews))]
+
+
+# ----------------------------------------------------------------------
+# Liberty text edited in the test
+# ----------------------------------------------------------------------
+
+def without_timing(text, cell, timing_type):
+    """Liberty text with the one timing group of that type in the cell removed, as a failed job leaves it."""
+    lines = text.splitlines(keepends=True)
+    start = next(i for i, line in enumerate(lines) if line.strip() == f"cell ({cell}) {{")
+    found, depth, group = [], 0, None
+    for index in range(start, len(lines)):
+        if lines[index].strip() == "timing () {":
+            group = index
+        if group is not None and lines[index].strip() == f"timing_type : {timing_type};":
+            found.append(group)
+        depth += lines[index].count("{") - lines[index].count("}")
+        if depth == 0:
+            break
+    assert len(found) == 1, f"{cell} has {len(found)} {timing_type} groups"
+    depth = 0
+    for end in range(found[0], len(lines)):
+        depth += lines[end].count("{") - lines[end].count("}")
+        if depth == 0:
+            return "".join(lines[:found[0]] + lines[end + 1:])

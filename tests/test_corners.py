@@ -23,7 +23,8 @@ def written(tmp_path_factory):
     templates = {c.name: sheet.corner_template(library, c, cache) for c in corners}
     plans, _ = sheet.plan(library, [CELL], base)
     run = sheet.run_name("corners-test")
-    _, points = sheet.characterise(plans, corners, templates, library.capacitance, run, 2, out)
+    _, points = sheet.characterise(plans, corners, templates, library.capacitance, run, 2, out,
+                                     library.release)
     paths = {}
     for corner in corners:
         path, cells, left_out = sheet.write_corner(corner, templates[corner.name], plans, points, run, out)

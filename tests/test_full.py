@@ -118,3 +118,43 @@ def test_left_out_rows_are_written_and_removed_again(tmp_path):
     assert [row.key for row in read(path)][1] == "sg13g2-full:liberty:sg13g2_mux2_2/slow_1p08V_125C/present"
     replace_block(path, *full.LEFT, [], "# Rows written by run-b.")
     assert path.read_text() == PENDING
+
+
+# ----------------------------------------------------------------------
+# Capacitance check of the full set (design review, G11)
+# ----------------------------------------------------------------------
+
+WORST  = {"corner": "typ_1p20V_25C", "cell": "sg13g2_nand3b_1", "pin": "A_N", "state": "B&C", "edge": "rise",
+          "value_ff": 3.1, "effective_ff": 2.9, "error_pct": 6.9}
+RECORD = {"run": "case-pincap", "driver": "sg13g2_inv_1", "limit_pct": 5.0, "factor": 1.35, "order_pct": 5.0,
+          "corners": {"typ_1p20V_25C": {"pins": {"sg13g2_nand3b_1/A_N": {"worst": WORST}}, "worst": WORST}},
+          "pins": {"sg13g2_nand3b_1/A_N": WORST}, "listed": {"sg13g2_nand3b_1/A_N": "row"}, "failures": [],
+          "pending": [], "passed": True}
+
+
+def test_full_run_checks_every_pin_of_the_set(monkeypatch):
+    calls = []
+
+    def check(set_name, workers, **options):
+        calls.append((set_name, workers, options))
+        return RECORD
+    monkeypatch.setattr(full, "sheet", lambda *args: ({"run": "case-full", "cells": [], "corners": {}}, False))
+    monkeypatch.setattr(full, "run_signoff", lambda: (report(), "SIGNOFF OPEN sg13g2-full"))
+    monkeypatch.setattr(full, "replace_block", lambda *args: None)
+    monkeypatch.setattr(full, "recheck", lambda *args: [])
+    monkeypatch.setattr(full, "pincheck", check)
+    result = full.full(2)
+    assert calls == [("full", 2, {"write": True, "command": "plinth sheet --set full"})]
+    assert result["pincap"] is RECORD
+
+
+def test_full_report_section_gives_each_corners_worst_pin():
+    text = "\n".join(full.pincap_section(6, RECORD))
+    assert text.startswith("## 6. Pin capacitance")
+    assert "| typ_1p20V_25C | 1 | nand3b_1 A_N | B&C | rise | 3.100 | 2.900 | +6.9 |" in text
+    assert "sg13g2_nand3b_1/A_N, and must stand in signoff/pending" in text
+
+
+def test_full_report_section_of_a_garbled_record_fails():
+    with pytest.raises(full.FullError, match="capacitance check"):
+        full.pincap_section(6, dict(RECORD, corners={"typ_1p20V_25C": {"pins": {}}}))

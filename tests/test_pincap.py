@@ -20,7 +20,6 @@ from plinth.characterise.tables import assemble
 from plinth.config import ConfigError, Conditions, Corner
 from plinth.liberty.reader import read_template
 from plinth.liberty.writer import WriterError, render
-from plinth.pending import gate, read
 from plinth.run import run_job
 from plinth.studies import capstudy
 
@@ -389,7 +388,7 @@ def test_pin_without_states_is_left_out(small):
 
 
 # ----------------------------------------------------------------------
-# Pins beyond 5 % stand in signoff/pending
+# Pins beyond 5 % of their effective capacitance
 # ----------------------------------------------------------------------
 
 def pins(*offsets):
@@ -400,28 +399,6 @@ def pins(*offsets):
 def test_limit_of_the_listing():
     missed = capstudy.misses(pins(0.051, 0.049, -0.051, -0.049))
     assert sorted(pin for _, pin in missed) == ["P0", "P2"]
-
-
-def test_pending_rows_parse_and_pass_the_gate(tmp_path):
-    path = tmp_path / "pending"
-    path.write_text("# ---- head\nplinth:compare   not built: comparison report\n\n"
-                    "# ---- datasheet set (section 4)\nplinth:verilog   not built: specify models\n")
-    rows_found = capstudy.pending_rows(capstudy.misses(pins(0.051, 0.049)), 0.3294, "run-a")
-    capstudy.update_pending(path, rows_found, "run-a")
-    keys = [row.key for row in read(path)]
-    assert keys == ["plinth:compare", "plinth:pincap:sg13g2_inv_1/P0", "plinth:verilog"]
-    row = read(path)[1]
-    assert row.reason.startswith("not met: written capacitance 3.153 fF lies +5.1 % from its effective "
-                                 "capacitance 3.000 fF")
-    assert gate(path, tmp_path) == []
-
-    # a second run replaces the block, and with no row leaves none
-    capstudy.update_pending(path, capstudy.pending_rows(capstudy.misses(pins(-0.06)), 0.3294, "run-b"), "run-b")
-    assert [row.key for row in read(path)] == ["plinth:compare", "plinth:pincap:sg13g2_inv_1/P0", "plinth:verilog"]
-    assert "run-b" in path.read_text() and "run-a" not in path.read_text()
-    capstudy.update_pending(path, [], "run-c")
-    assert [row.key for row in read(path)] == ["plinth:compare", "plinth:verilog"]
-    assert "capstudy" not in path.read_text()
 
 
 # ----------------------------------------------------------------------
@@ -501,7 +478,7 @@ def test_report_says_when_the_deck_holds_another_window(tmp_path):
     capstudy.report(study_result(written=0.0028, deck="whole"), path)
     text = path.read_text()
     assert "reproduces the whole window, not the half window that this study chose" in text
-    assert "signoff/pending holds no row for it" in text
+    assert "No pin's written capacitance lies more than 5 %" in text
 
 
 def test_report_gives_a_three_state_output_against_its_judge(tmp_path):
@@ -521,12 +498,11 @@ def test_report_gives_a_three_state_output_against_its_judge(tmp_path):
 
 
 # ----------------------------------------------------------------------
-# Stand-in for signoff's capacitance items
+# The study's written capacitance against its effective capacitance
 # ----------------------------------------------------------------------
 # signoff judges an input's capacitance by its charge over the whole
 # swing, which counts Miller charge that does not slow the driving net.
-# Its items on these pins stand in 'tool:' rows of signoff/pending, and
-# this check holds each edge's written value to its effective capacitance.
+# This check holds each edge's written value to its effective capacitance.
 
 STAND_IN = [("sg13g2_inv_1", "A"), ("sg13g2_ebufn_2", "A")]
 

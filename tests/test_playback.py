@@ -10,6 +10,7 @@ import sys
 
 import pytest
 
+from conftest import without_timing
 from plinth import config, kit
 from plinth.datasheet import playback
 from plinth.datasheet.verilog import SpecifyPath, write_models, written_tables
@@ -54,9 +55,9 @@ def folder(tmp_path, template):
 
 
 def play(folder, template, tmp_path, simulator=playback.SIMULATOR):
-    corner = config.load().corner(CORNER)
-    return playback.playback(folder, corner, template, [INVERTER], "test", tmp_path / "run", workers=2,
-                             simulator=simulator)
+    library = config.load()
+    return playback.playback(folder, library.corner(CORNER), template, [INVERTER], "test", tmp_path / "run",
+                             library.release, workers=2, simulator=simulator)
 
 
 def result(ok, error=None, bound=None, cell="c"):
@@ -143,6 +144,93 @@ def test_garbled_ngspice_output_fails(folder, template, tmp_path):
     assert all(r.ok is False and r.model is None and r.error is None for r in found)
     assert "pb_cell: not a finite number" in found[0].reason
     assert playback.worst(found) is None
+
+
+# ----------------------------------------------------------------------
+# A corner without ebufn_2's disable arc
+# ----------------------------------------------------------------------
+# The sample with its disable group taken out, as a failed disable job
+# leaves the written file. Cases are planned without ngspice.
+
+THREE_STATE = "sg13g2_ebufn_2"
+
+# The state and edge of each arc's tables, as .sides.json records them
+THREE_STATE_EDGES = {
+    ("A", "combinational"):         {"cell_rise": "!TE_B, A rise", "rise_transition": "!TE_B, A rise",
+                                     "cell_fall": "!TE_B, A fall", "fall_transition": "!TE_B, A fall"},
+    ("TE_B", "three_state_enable"): {"cell_rise": "A, TE_B fall", "rise_transition": "A, TE_B fall",
+                                     "cell_fall": "!A, TE_B fall", "fall_transition": "!A, TE_B fall"},
+}
+
+
+@pytest.fixture
+def enable_only(tmp_path, template):
+    """A corner folder of the sample without ebufn_2's disable arc, with ebufn_2's model."""
+    corner = tmp_path / CORNER
+    corner.mkdir()
+    liberty = corner / SAMPLE.name
+    liberty.write_text(without_timing(SAMPLE.read_text(), THREE_STATE, "three_state_disable"))
+    write_models(corner / "verilog", template, [THREE_STATE], liberty, CORNER, "test")
+    return corner
+
+
+def three_state_sides(liberty):
+    record = []
+    for (related, output, kind, when), tables in written_tables(liberty)[THREE_STATE].items():
+        edges = THREE_STATE_EDGES[(related, kind)]
+        record.append({"pin": output, "related_pin": related, "timing_type": kind, "when": when,
+                       "winners": {name: [[edges[name]] * len(loads) for _ in slews]
+                                   for name, (slews, loads, _) in tables.items() if name in DELAY_TABLES}})
+    return {THREE_STATE: record}
+
+
+def enable_only_cases(folder, template):
+    liberty = folder / SAMPLE.name
+    return playback.model_cases(template.cell(THREE_STATE), folder / "verilog" / f"{THREE_STATE}.v",
+                                written_tables(liberty), three_state_sides(liberty))
+
+
+def test_without_disable_arc_0z_and_1z_are_not_played(enable_only, template):
+    cases = enable_only_cases(enable_only, template)
+    three_state = [case for case in cases if case.related == "TE_B"]
+    assert [case.transition for case in three_state] == ["01", "10", "0z", "z1", "1z", "z0"]
+    for case in three_state:
+        if case.transition in ("0z", "1z"):
+            assert case.reason == ("the corner's Liberty file has no disable arc from TE_B to Z, so the model has "
+                                   f"no {case.transition} delay of its own")
+            assert case.side is None and case.taken is None
+    assert [case.transition for case in cases if not case.reason] == ["01", "10", "z1", "z0"]
+
+
+def test_without_disable_arc_enable_cases_take_the_pair(enable_only, template):
+    """z1 is played at the first value of the two-value path and z0 at the second."""
+    cases = {case.transition: case for case in enable_only_cases(enable_only, template) if case.related == "TE_B"}
+    model = (enable_only / "verilog" / f"{THREE_STATE}.v").read_text()
+    found = playback.parse_specify(model, "model")[("TE_B", "Z", "")]
+    assert len(found.delays) == 2 and found.delays[0] != found.delays[1]
+    for transition, index in (("z1", 0), ("z0", 1)):
+        case = cases[transition]
+        assert case.kind == "three_state_enable" and case.via == ("(TE_B => Z)",)
+        assert case.taken == pytest.approx(playback.ticks(found.delays[index]) * playback.TICK)
+    assert (cases["z1"].side, cases["z1"].edge) == ({"A": 1}, "fall")
+    assert (cases["z0"].side, cases["z0"].edge) == ({"A": 0}, "fall")
+
+
+def test_without_disable_arc_six_values_fail(enable_only, template):
+    model = enable_only / "verilog" / f"{THREE_STATE}.v"
+    text = model.read_text()
+    line = next(line for line in text.splitlines() if "(TE_B => Z) = (" in line)
+    rise, fall = line.split("(TE_B => Z) = (")[1].split(")")[0].split(", ")
+    model.write_text(text.replace(f"({rise}, {fall})", f"({rise}, {fall}, {rise}, {rise}, {fall}, {fall})"))
+    with pytest.raises(playback.PlaybackError, match=r"\(TE_B => Z\) has 6 delays, not 2"):
+        enable_only_cases(enable_only, template)
+
+
+def test_with_disable_arc_two_values_fail(enable_only, template):
+    """The enable pair of a corner without the disable arc, played against the sample that has it."""
+    with pytest.raises(playback.PlaybackError, match=r"\(TE_B => Z\) has 2 delays, not 6"):
+        playback.model_cases(template.cell(THREE_STATE), enable_only / "verilog" / f"{THREE_STATE}.v",
+                             written_tables(SAMPLE), three_state_sides(enable_only / SAMPLE.name))
 
 
 # ----------------------------------------------------------------------

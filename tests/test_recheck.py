@@ -24,8 +24,6 @@ OTHER  = {"name": "sg13g2_inv_1/typ_1p50V_25C/delay/A-Y/fall", "status": "fail",
           "text": "the table gives 10.0 ps at slew 329.4 ps (a straight ramp), load 8.9 fF; ngspice 13.0 ps (-23%)"}
 CAP    = {"name": "sg13g2_inv_1/slow_1p08V_125C/capacitance/A", "status": "fail",
           "text": "capacitance is 2.586 fF; charge over swing in ngspice is 3.555 to 3.556 fF"}
-CAP_FALL = {"name": "sg13g2_ebufn_2/typ_1p20V_25C/capacitance/A", "status": "fail",
-            "text": "fall_capacitance is 2.422 fF; charge over swing in ngspice is 3.298 to 3.299 fF"}
 PASSED = dict(Z_ITEM, status="pass")
 
 
@@ -44,17 +42,22 @@ def report(tmp_path, *items):
 # Reading
 # ----------------------------------------------------------------------
 
-def test_items_on_three_state_loads_and_capacitance_are_taken(tmp_path, template):
-    loads, capacitances = recheck.load_items(report(tmp_path, Z_ITEM, ENABLE, OTHER, CAP, CAP_FALL, PASSED),
-                                             template)
+def test_items_on_three_state_loads_are_taken(tmp_path, template):
+    loads = recheck.load_items(report(tmp_path, Z_ITEM, ENABLE, OTHER, PASSED), template)
     assert [item["name"] for item in loads] == [Z_ITEM["name"], ENABLE["name"]]
     first, enable = loads
     assert (first["related"], first["output"], first["edge"], first["kind"]) == ("A", "Z", "fall", "delay")
     assert first["slew"] == pytest.approx(0.3294) and first["load"] == pytest.approx(0.008903)
     assert first["table"] == pytest.approx(0.1085) and first["ngspice"] == pytest.approx(0.1183)
     assert (enable["related"], enable["kind"], enable["edge"]) == ("TE_B", "slew", "rise")
-    assert [(c["pin"], c["edge"], c["written"]) for c in capacitances] == [
-        ("A", None, pytest.approx(0.002586)), ("A", "fall", pytest.approx(0.002422))]
+
+
+def test_failed_capacitance_item_fails(tmp_path, template):
+    # the configurations declare capacitance with differs, so signoff failing one is a fault
+    with pytest.raises(recheck.RecheckError, match="capacitance/A: signoff failed a capacitance item"):
+        recheck.load_items(report(tmp_path, Z_ITEM, CAP), template)
+    assert recheck.load_items(report(tmp_path, Z_ITEM, dict(CAP, status="pass")), template)[0]["name"] == \
+        Z_ITEM["name"]
 
 
 def test_missing_report_fails(tmp_path, template):
@@ -69,11 +72,9 @@ def test_report_without_arcs_fails(tmp_path, template):
         recheck.load_items(path, template)
 
 
-@pytest.mark.parametrize("item", [dict(Z_ITEM, text="the table gives a lot"),
-                                  dict(CAP, text="capacitance is large")])
-def test_garbled_item_fails(tmp_path, template, item):
+def test_garbled_item_fails(tmp_path, template):
     with pytest.raises(recheck.RecheckError, match="not understood"):
-        recheck.load_items(report(tmp_path, item), template)
+        recheck.load_items(report(tmp_path, dict(Z_ITEM, text="the table gives a lot")), template)
 
 
 # ----------------------------------------------------------------------
@@ -96,19 +97,6 @@ def test_table_against_own_deck_at_its_external_load(table, ok):
 def test_signoff_figure_against_own_deck_at_the_whole_index(own_whole, ok):
     # 2 ps rules below 40 ps
     assert load_case(0.020, 0.030, 0.020, own_whole)["ok"] == ok
-
-
-@pytest.mark.parametrize("written, ok", [(2.0 * 1.0499, True), (2.0 * 1.0501, False),
-                                         (2.0 * 0.9501, True), (2.0 * 0.9499, False)])
-def test_capacitance_within_five_percent_of_effective(written, ok):
-    item = dict(name="x", edge="fall", written=written)
-    assert recheck.judge_capacitance(item, {"rise": 3.0, "fall": 2.0})["ok"] == ok
-
-
-@pytest.mark.parametrize("edge, effective", [("rise", 3.0), ("fall", 2.0), (None, 2.5)])
-def test_capacitance_takes_the_edge_signoff_names(edge, effective):
-    item = dict(name="x", edge=edge, written=2.5)
-    assert recheck.judge_capacitance(item, {"rise": 3.0, "fall": 2.0})["effective"] == effective
 
 
 def test_simulated_item_at_one_point_against_a_second_simulation(tmp_path):

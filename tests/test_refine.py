@@ -273,13 +273,17 @@ def test_store_keeps_grids_of_arcs_not_refined(tmp_path):
     path = tmp_path / "sheet.toml"
     first = [ArcGrid("a", "A-Y", SLEWS, LOADS, 250), ArcGrid("b", "A-X", SLEWS, LOADS, 250)]
     path.write_text("[library]\n\n")
-    store_grids(path, first, "first", verdict([], WHOLE))
+    store_grids(path, first, "first", verdict([], WHOLE), {"fast": 0.125})
     again = stopped_with(sample(1.0, 1.06))
     again.cell, again.slews = "a", (0.1, 0.2, 0.3, 0.7)
     store_grids(path, [again], "second", verdict([again], WHOLE))
     text = path.read_text()
-    assert "run second" in text and "run first" not in text
-    grids = {(g["cell"], g["arc"]): g for g in tomllib.loads(text)["grid"]}
+    data = tomllib.loads(text)
+    grids = {(g["cell"], g["arc"]): g for g in data["grid"]}
+    assert grids[("a", "A-Y")]["run"] == "second" and grids[("b", "A-X")]["run"] == "first"
+    # a run without rates of its own keeps those of the run that had them
+    assert data["rates"] == {"fast": 0.125} and "rates of run first" not in text
+    assert "per transient of run first" in text
     assert grids[("a", "A-Y")]["slews"] == [0.1, 0.2, 0.3, 0.7]
     assert grids[("a", "A-Y")]["left_out"] == [{"corner": "fast", "error": "+6.00 % (+60.00 ps)"}]
     assert grids[("b", "A-X")]["slews"] == list(SLEWS) and grids[("b", "A-X")]["status"] == OPEN

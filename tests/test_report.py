@@ -119,7 +119,8 @@ def test_projection_by_hand(tmp_path):
     assert "| slow_1p08V_125C | 400 | 0.300 | measured in the refine run | 120 |" in text
     assert "| characterisation, 4 corners | 5.1 |" in text
     # 650 s of the run less 50 s of characterisation
-    assert "| set-up, unit tests, playback, timed paths and signoff of this run | 10.0 | measured |" in text
+    assert ("| set-up, unit tests, capacitance check, playback, timed paths and signoff of this run | 10.0 "
+            "| measured |") in text
     # with 2 and 4 minutes of budget for the inversion sweep and two more signoff runs
     assert "| total | 21.1 | |" in text and "within the 50 minutes" in text
 
@@ -216,3 +217,32 @@ def test_corner_without_map_entry_fails(tmp_path):
         (tmp_path / name).write_text(json.dumps(record))
     with pytest.raises(ReportError, match="no map, SDF or plots entry"):
         ci_report(run, report, wall_seconds=600, cores=2, datasheet=tmp_path)
+
+
+# ----------------------------------------------------------------------
+# Pin capacitance
+# ----------------------------------------------------------------------
+
+WORST  = {"corner": "typ_1p20V_25C", "cell": "sg13g2_ebufn_2", "pin": "Z", "state": "!A&TE_B", "edge": "fall",
+          "value_ff": 2.578, "effective_ff": 2.319, "error_pct": 11.2}
+PINCAP = {"run": "case-pincap", "driver": "sg13g2_inv_1", "limit_pct": 5.0, "factor": 1.35, "order_pct": 5.0,
+          "corners": {"typ_1p20V_25C": {"pins": {"sg13g2_ebufn_2/Z": {"worst": WORST}}, "worst": WORST}},
+          "pins": {"sg13g2_ebufn_2/Z": WORST}, "listed": {"sg13g2_ebufn_2/Z": "row"}, "failures": [], "pending": []}
+
+
+def test_pincap_section_gives_each_corners_worst_pin(tmp_path):
+    (tmp_path / "pincap.json").write_text(json.dumps(PINCAP))
+    text = ci_report(*files(tmp_path), wall_seconds=600, cores=2, pincap=tmp_path / "pincap.json")
+    assert "## 3. Pin capacitance" in text
+    assert "Capacitance check run case-pincap set 1 pin at 1 corner" in text
+    assert "| typ_1p20V_25C | 1 | ebufn_2 Z | !A&TE_B | fall | 2.578 | 2.319 | +11.2 |" in text
+
+
+@pytest.mark.parametrize("text, message", [(None, "no capacitance check record"), ("{ not", "not JSON"),
+                                           (json.dumps(dict(PINCAP, corners={"x": {}})), "garbled")])
+def test_missing_or_garbled_pincap_record_fails(tmp_path, text, message):
+    if text is not None:
+        (tmp_path / "pincap.json").write_text(text)
+    with pytest.raises(ReportError, match=message):
+        ci_report(*files(tmp_path), wall_seconds=600, cores=2, pincap=tmp_path / "pincap.json")
+

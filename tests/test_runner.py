@@ -1,10 +1,12 @@
 # ----------------------------------------------------------------------
 # test_runner.py
-# Runner with a stub simulator: reruns, failures, run log
+# Runner with a stub simulator: reruns, signal losses, run log
 # ----------------------------------------------------------------------
 
 import json
+import math
 import sys
+from pathlib import Path
 
 import pytest
 
@@ -44,12 +46,48 @@ sys.exit(status)
 """
 
 
-@pytest.fixture
-def stub(tmp_path):
-    path = tmp_path / "stub-ngspice"
-    path.write_text(f"#!{sys.executable}\n" + STUB)
+# Put ahead of STUB. Counts its calls in a file beside it. On the calls in
+# lost it prints one transient, spends 0.2 s of CPU and ends itself by
+# SIGKILL; on the calls in failed it exits with its own error status.
+CALLS = """\
+import os, signal, sys, time
+from pathlib import Path
+calls = Path(__file__).with_name("calls")
+with calls.open("a") as record:
+    record.write("call\\n")
+call = len(calls.read_text().splitlines())
+if call in {lost}:
+    print("@point p0_0_0", "@span 4e-10", sep="\\n", flush=True)
+    end = time.process_time() + 0.2
+    while time.process_time() < end:
+        pass
+    os.kill(os.getpid(), signal.SIGKILL)
+if call in {failed}:
+    print("Error: stub's own error")
+    sys.exit(1)
+"""
+
+
+def simulator(folder, prologue=""):
+    path = folder / "stub-ngspice"
+    path.write_text(f"#!{sys.executable}\n" + prologue + STUB)
     path.chmod(0o755)
     return str(path)
+
+
+def calls(stub):
+    return len((Path(stub).parent / "calls").read_text().splitlines())
+
+
+@pytest.fixture
+def stub(tmp_path):
+    return simulator(tmp_path)
+
+
+@pytest.fixture
+def losing(tmp_path):
+    """A stub that is killed on the calls in lost or fails on those in failed."""
+    return lambda lost=(), failed=(): simulator(tmp_path, CALLS.format(lost=set(lost), failed=set(failed)))
 
 
 def job(first=(), again=()):
@@ -69,7 +107,7 @@ def job(first=(), again=()):
 
 def test_all_points_fine(stub, tmp_path):
     result = run_job(job(), tmp_path / "worker-0", stub)
-    assert result.ok and result.reruns == []
+    assert result.ok and result.reruns == [] and result.signal_losses == []
     assert set(result.values) == set(POINTS)
     assert result.values["p0_0_1"] == {"cr": 2.5e-11, "cf": 1.5e-11}
     assert result.transients == 3
@@ -120,6 +158,82 @@ def test_missing_simulator_fails_the_job(tmp_path):
     assert result.failures == [f"{missing}: not found"]
     record = json.loads((tmp_path / "run" / "run.log").read_text())
     assert record["ok"] is False
+
+
+# ----------------------------------------------------------------------
+# Runs ended by a signal
+# ----------------------------------------------------------------------
+
+def test_job_lost_to_a_signal_runs_once_more(losing, tmp_path):
+    stub = losing(lost={1})
+    (result,) = run_jobs([job()], tmp_path / "run", workers=1, simulator=stub)
+    assert result.ok, result.failures
+    assert (calls(stub), result.signal_losses, result.transients) == (2, [9], 4)
+    assert result.cpu >= 0.2 and result.wall >= 0.2
+    record = json.loads((tmp_path / "run" / "run.log").read_text())
+    assert (record["ok"], record["signal_losses"], record["transients"]) == (True, [9], 4)
+
+
+def test_job_lost_in_the_fallback_runs_once_more_from_the_start(losing, tmp_path):
+    stub = losing(lost={2})
+    result = run_job(job(first=["p0_0_1"]), tmp_path / "worker-0", stub)
+    assert result.ok, result.failures
+    assert (calls(stub), result.signal_losses, result.reruns) == (4, [9], ["p0_0_1"])
+    assert result.transients == 3 + 1 + 3 + 1
+
+
+def test_job_lost_twice_fails_naming_the_signal(losing, tmp_path):
+    stub = losing(lost={1, 2})
+    (result,) = run_jobs([job()], tmp_path / "run", workers=1, simulator=stub)
+    message = f"{stub} ended by SIGKILL, and by SIGKILL again on the rerun"
+    assert (calls(stub), result.ok, result.failures, result.values) == (2, False, [message], {})
+    record = json.loads((tmp_path / "run" / "run.log").read_text())
+    assert (record["ok"], record["signal_losses"], record["failures"]) == (False, [9, 9], [message])
+
+
+def test_own_error_status_is_not_rerun(losing, tmp_path):
+    stub = losing(failed={1})
+    result = run_job(job(), tmp_path / "worker-0", stub)
+    assert (calls(stub), result.signal_losses) == (1, [])
+    assert f"{stub} exited with 1" in result.failures
+
+
+# A plain RC deck whose ngspice kills itself once, after its transient.
+# ngspice reads $PPID in a shell command as a variable of its own and
+# fails on it, but puts its own pid for "$$". It also splits the command
+# at ';' and mangles '&&', so mkdir's failure on the rerun is the guard.
+# ngspice 45 flushes its output before the shell command, so the lost
+# run's transient is in its log.
+SIGNAL_DECK = """\
+* RC delay, ngspice ends itself by SIGKILL on the first run
+V1 in  0 pwl(0 0 1n 0 1.1n 1)
+R1 in  out 1k
+C1 out 0   1p
+
+.control
+destroy all
+echo "@point p0"
+tran 10p 5n
+echo "@span 5e-9"
+echo "@plot $curplot"
+let reached = time[length(time) - 1] - 5e-9 * 0.999999
+echo "@reached $&reached"
+meas tran p0_delay trig v(in) val=0.5 rise=1 targ v(out) val=0.5 rise=1
+shell ! mkdir lost || kill -KILL "$$"
+echo "@done p0"
+.endc
+.end
+"""
+
+
+def test_ngspice_ending_itself_by_a_signal_runs_once_more(tmp_path):
+    deck = Job(name="typ_1p20V_25C/rc/signal", render=lambda only=None, fallback=False: SIGNAL_DECK,
+               points=["p0"], expected=("delay",))
+    result = run_job(deck, tmp_path)
+    assert result.ok, (result.failures, result.log_tail)
+    assert (result.signal_losses, result.transients) == ([9], 2)
+    assert (tmp_path / "lost").is_dir()
+    assert result.values["p0"]["delay"] == pytest.approx(math.log(2) * 1e3 * 1e-12, rel=0.01)
 
 
 # ----------------------------------------------------------------------

@@ -9,6 +9,7 @@ from collections import Counter
 
 import pytest
 
+from conftest import without_timing
 from plinth.cli import main
 from plinth.config import ROOT
 from plinth.datasheet import readback, sdf, sta
@@ -501,7 +502,7 @@ def test_rewritten_sdf_matches(rewritten, order):
     result, run = rewritten[order]
     assert result.problems == []
     assert (result.iopaths, result.conditional, result.edges, result.arcs) == (10, 4, 9, 22)
-    assert result.rewrite.counts() == {"non_unate": 2, "three_state": 1}
+    assert result.rewrite.counts() == {"non_unate": 2, "three_state": 1, "no_disable": 0}
     assert result.rewrite.moved == ["compare"]
     for worst in (result.sdf_to_dcalc, result.dcalc_to_table, result.annotated):
         assert abs(worst.ps()) <= result.tolerance_ps
@@ -576,11 +577,13 @@ def test_other_iopaths_are_kept_byte_for_byte(rewritten):
 def test_sdf_without_faults_is_kept_as_written(inverter):
     result, folder = inverter
     assert (folder / "sdf_inverter.sdf").read_text() == (folder / "sdf_inverter.opensta.sdf").read_text()
-    assert result.rewrite.counts() == {"non_unate": 0, "three_state": 0} and result.rewrite.moved == []
+    assert result.rewrite.counts() == {"non_unate": 0, "three_state": 0, "no_disable": 0}
+    assert result.rewrite.moved == []
 
 
 @pytest.mark.parametrize("edge, message", [
-    (("driver", "TE_B", "Z", "tristate disable", ""), "driver IOPATH TE_B Z .*no arc to 0z, 1z"),
+    (("driver", "TE_B", "Z", "tristate disable", ""), "driver IOPATH TE_B Z .*no arc to 0z, 1z, though "
+                                                       "sg13g2_stdcell_typ_1p20V_25C.lib has the disable arc"),
     (("compare", "A", "Y", "combinational", ""), "compare IOPATH A Y .*has no report_dcalc edge"),
 ])
 def test_rewrite_without_a_report_dcalc_edge_fails(rewritten, edge, message):
@@ -639,3 +642,84 @@ def test_rewrite_of_a_shared_line_fails(rewritten):
     assert joined != source
     with pytest.raises(sdf.SdfError, match="does not stand on lines of its own"):
         sdf.rewrite(joined, run.written, run.library)
+
+
+def test_disable_value_left_empty_where_the_liberty_has_the_arc_fails(rewritten):
+    _, run = rewritten["rise fast"]
+    own = dcalc(run, "TE_B", "Z", "^ 0Z", "tristate disable")
+    source = run.sdf.read_text()
+    printed = f"({own:.6f}::{own:.6f})"
+    assert source.count(printed) == 1
+    result = rematch_run(run, source.replace(printed, "()"))
+    assert [(p.kind, p.text.split(" for ")[0]) for p in result.problems] == \
+        [("sdf", "driver IOPATH TE_B Z 0z max"), ("sdf", "driver IOPATH TE_B Z 0z min")]
+    assert all(p.text.endswith("the SDF gives no value") for p in result.problems)
+
+
+# ----------------------------------------------------------------------
+# A corner without ebufn_2's disable arc
+# ----------------------------------------------------------------------
+# The sample with its disable group taken out, as a failed disable job
+# leaves the written file. The three-state IOPATH then has its enable
+# arcs alone, and 0z and 1z are written as ().
+
+@pytest.fixture(scope="module")
+def enable_only(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("enable_only")
+    liberty = folder / SAMPLE.name
+    liberty.write_text(without_timing(SAMPLE.read_text(), "sg13g2_ebufn_2", "three_state_disable"))
+    run = sdf.write_run(liberty, MIXED, folder / "sdf", SLEWS)
+    return sdf.datasheet_sdf(run), run
+
+
+def test_enable_only_iopath_leaves_0z_and_1z_empty(enable_only):
+    result, run = enable_only
+    assert result.problems == []
+    assert result.rewrite.counts() == {"non_unate": 2, "three_state": 1, "no_disable": 1}
+    assert not [key for key in run.written.edges if key[3] == "tristate disable"]
+    (path,) = [p for p in readback.load_sdf(run.sdf).iopaths.values() if p.source == "TE_B"]
+    assert path.count == 6
+    assert [t for t in readback.TRANSITIONS if path.values[t] is None] == ["01", "10", "0z", "1z"]
+    for transition, edge in (("z1", "v Z1"), ("z0", "v Z0")):
+        own = dcalc(run, "TE_B", "Z", edge, "tristate enable")
+        assert (path.values[transition].minimum, path.values[transition].maximum) == (own, own)
+    text = run.sdf.read_text()
+    assert " // 1 three-state IOPATH gives 0z and 1z no value, as the Liberty file has no disable arc for it." \
+        in text
+    assert "0z and 1z () as the Liberty file has no disable arc" in (run.folder / "rewrite.log").read_text()
+
+
+def test_enable_only_iopath_is_annotated_on_its_enable_arcs(enable_only):
+    """read_sdf annotates the enable arcs and has no disable arc to annotate or to leave out."""
+    _, run = enable_only
+    read = readback.dcalc_edges((run.folder / "read_sdf.log").read_text(), "read_sdf.log")
+    key = ("driver", "TE_B", "Z", "tristate enable", "")
+    assert len(read.edges[key].arcs) == 4
+    for arc_key, arc in read.edges[key].arcs.items():
+        assert arc.annotated == run.written.edges[key].arcs[arc_key].delay
+    rows, missing = readback.annotation_summary(read.head, "read_sdf.log")
+    assert rows["cell arcs"][2] == 0 and missing == []
+
+
+def test_value_for_a_transition_without_arc_fails(enable_only):
+    """A six-value list claims each value as an arc's: a 0z value where the Liberty file has no disable arc."""
+    _, run = enable_only
+    source = run.sdf.read_text()
+    line = next(line for line in source.splitlines() if "IOPATH TE_B Z" in line)
+    words = line.split("IOPATH TE_B Z ")[1]
+    assert words.startswith("() () () (")
+    moved = line.replace("IOPATH TE_B Z () () () (", "IOPATH TE_B Z () () (0.100000::0.100000) (")
+    result = rematch_run(run, source.replace(line, moved))
+    assert [p.text for p in result.problems] == \
+        [f"driver IOPATH TE_B Z (line {source[:source.index(line)].count(chr(10)) + 1}) gives 0z a value, "
+         "and no arc of its pins ends in it"]
+
+
+def test_enable_only_rewrite_without_an_enable_arc_fails(enable_only):
+    _, run = enable_only
+    written = copy.deepcopy(run.written)
+    arcs = written.edges[("driver", "TE_B", "Z", "tristate enable", "")].arcs
+    for analysis in ("max", "min"):
+        del arcs[(analysis, "v", "Z1")]
+    with pytest.raises(sdf.SdfError, match="driver IOPATH TE_B Z .*no arc to 0z, z1, 1z,"):
+        sdf.rewrite(run.opensta.read_text(), written, run.library)

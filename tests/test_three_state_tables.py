@@ -14,7 +14,8 @@ from plinth.characterise.tables import assemble
 from plinth.config import Corner
 from plinth.liberty.reader import TemplateError, read_template
 from plinth.liberty.writer import WriterError, render
-from plinth.sheet import write_corner
+from plinth.report import REASON_LENGTH, corner_report, shortened
+from plinth.sheet import disable_left_out, write_corner
 
 CORNER   = Corner(name="typ_1p20V_25C", models="mos_tt", vdd=1.2, temp=25.0)
 CELL     = "case_ebufn"
@@ -147,6 +148,65 @@ def test_other_failure_leaves_the_cell_out(template, plan, tmp_path, leave):
     assert written == []
     assert list(left_out) == [CELL]
     assert not path.exists()
+    assert disable_left_out({CELL: plan}, written, left_out) == []
+
+
+# ----------------------------------------------------------------------
+# The corner report on a disable arc left out
+# ----------------------------------------------------------------------
+
+LOST = "ngspice ended by SIGKILL, and by SIGKILL again on the rerun"
+REPORT_ENTRY = {"jobs": 1, "failed_jobs": [f"{CORNER.name}/{CELL}/TE_B-Z-disable"], "transients": 1,
+                "simulated_ns": 1.0, "cpu_s": 1.0, "reruns": {}}
+
+
+LEFT_OUT = (f"The disable arc of {CELL} from TE_B to Z is left out of the Liberty file, because its job failed "
+            f"with \"{LOST}\". The cell is written with its other arcs.")
+MODELS   = f"build/sheets/{CORNER.name}/verilog/{CELL}.v"
+WORST    = {"ps": 0.01, "where": "case"}
+SDF      = {"error": None, "sdf": "case.sdf", "iopaths": 4, "conditional": 0, "tolerance_ps": 0.05,
+            "rewritten": {"non_unate": 0, "three_state": 2, "no_disable": 2},
+            "sdf_to_dcalc": WORST, "dcalc_to_table": WORST, "annotated": WORST}
+
+
+@pytest.mark.parametrize("products, said", [
+    ({}, ""),
+    ({"verilog": [MODELS], "verilog_error": None, "sdf": SDF},
+     " Its Verilog model gives TE_B to Z the enable delays alone. The SDF gives 0z and 1z no value on 2 "
+     "three-state IOPATHs."),
+    ({"verilog": [], "verilog_error": "a failure", "sdf": dict(SDF, error="a failure")}, ""),
+])
+def test_report_names_the_disable_arc_left_out_and_why(template, plan, tmp_path, products, said):
+    """What the report says of the Verilog model and the SDF follows what was written and checked."""
+    _, written, left_out = corner_write(template, plan, tmp_path, "TE_B-Z-disable", LOST)
+    found = disable_left_out({CELL: plan}, written, left_out)
+    assert found == [{"cell": CELL, "related": "TE_B", "output": "Z", "reason": LOST}]
+    entry = dict(REPORT_ENTRY, written=written, left_out=left_out, disable_left_out=found, **products)
+    lines = corner_report(CORNER, entry, "case").splitlines()
+    assert LEFT_OUT + said in lines
+
+
+def test_report_without_a_disable_arc_left_out_says_nothing_of_it(template, plan, tmp_path):
+    _, written, left_out = corner_write(template, plan, tmp_path, "A-Z", LOST)
+    text = corner_report(CORNER, dict(REPORT_ENTRY, written=written, left_out=left_out,
+                                      disable_left_out=disable_left_out({CELL: plan}, written, left_out)), "case")
+    assert "disable arc" not in text
+
+
+@pytest.mark.parametrize("length, shown", [
+    (REASON_LENGTH, "x" * (REASON_LENGTH - 10) + " abcdefghi"),        # at the limit, kept whole
+    (REASON_LENGTH + 1, "x" * (REASON_LENGTH - 10) + " ..."),          # one past, cut after a word
+])
+def test_failure_text_is_shortened_past_its_limit(length, shown):
+    text = "x" * (REASON_LENGTH - 10) + " abcdefghi" + "j" * (length - REASON_LENGTH)
+    assert len(text) == length
+    assert shortened(text) == shown
+    assert len(shortened(text)) <= REASON_LENGTH
+
+
+def test_failure_text_is_put_on_one_line():
+    assert shortened("p0_1_delay: measure failed\n  target not reached") == \
+        "p0_1_delay: measure failed target not reached"
 
 
 def test_writer_still_refuses_when_arc_without_default(template, plan):
@@ -157,58 +217,86 @@ def test_writer_still_refuses_when_arc_without_default(template, plan):
 
 
 # ----------------------------------------------------------------------
-# Settle checks of the three-state decks
+# Settle checks of the enable deck
 # ----------------------------------------------------------------------
 # The limit is 2 % of the supply, 24 mV at 1.2 V.
 
-def settle_check(kind, first, last):
+def three_state_job(kind, release=None):
     from plinth import kit
     template = read_template(kit.shipped_liberty("typ_1p20V_25C"))
     pin_plan = next(p for p in plan_cell(template.cell("sg13g2_ebufn_2")).pins if p.kind == kind)
-    ports, devices = kit.subckt("sg13g2_ebufn_2")
-    job = jobs.tristate_job("sg13g2_ebufn_2", ports, devices, pin_plan, CORNER, (0.2, 0.8), "case")
+    ports, _ = kit.subckt("sg13g2_ebufn_2")
+    job = jobs.tristate_job("sg13g2_ebufn_2", ports, pin_plan, CORNER, (0.2, 0.8), "case", release=release)
+    return job, pin_plan
+
+
+def settle_check(first, last):
+    job, pin_plan = three_state_job(ENABLE)
     index = next(i for i, state in enumerate(pin_plan.states) if state.level == 1)
     point = PointResult(name=f"p{index}_0_0", values={"settle_first": first, "settle_last": last})
     return job.check(point).failures
 
 
-# In the state of level 1 an enable holds Z at 0 and drives it to 1.2 V,
-# and a disable finds Z at 1.2 V and its gate TE_B at 1.2 V.
-@pytest.mark.parametrize("kind, first, last", [
-    (ENABLE, 0.0239, 1.1761),
-    (DISABLE, 1.1761, 1.1761),
-])
-def test_settle_within_limit(kind, first, last):
-    assert settle_check(kind, first, last) == []
+# In the state of level 1 an enable holds Z at 0 and drives it to 1.2 V.
+def test_settle_within_limit():
+    assert settle_check(0.0239, 1.1761) == []
 
 
-@pytest.mark.parametrize("kind, first, last, quantity", [
-    (ENABLE, 0.0241, 1.2, "settle_first"),
-    (ENABLE, 0.0, 1.1759, "settle_last"),
-    (DISABLE, 1.1759, 1.2, "settle_first"),
-    (DISABLE, 1.2, 1.1759, "settle_last"),
+@pytest.mark.parametrize("first, last, quantity", [
+    (0.0241, 1.2, "settle_first"),
+    (0.0, 1.1759, "settle_last"),
 ])
-def test_settle_just_past_limit(kind, first, last, quantity):
-    (failure,) = settle_check(kind, first, last)
+def test_settle_just_past_limit(first, last, quantity):
+    (failure,) = settle_check(first, last)
     assert quantity in failure
 
 
-def test_disable_gate_of_the_kit_ebufn_2():
-    from plinth import kit
-    template = read_template(kit.shipped_liberty("typ_1p20V_25C"))
-    pin_plan = next(p for p in plan_cell(template.cell("sg13g2_ebufn_2")).pins if p.kind == DISABLE)
-    _, devices = kit.subckt("sg13g2_ebufn_2")
-    gates = jobs.disable_gates("sg13g2_ebufn_2", devices, pin_plan)
-    assert [(state.level, g.gate, g.edge) for state, g in zip(pin_plan.states, gates)] == \
-        [(0, "net3", "fall"), (1, "TE_B", "rise")]
+# ----------------------------------------------------------------------
+# Release checks of the disable deck
+# ----------------------------------------------------------------------
+# The hold source's current is positive while the cell drives 1 against
+# a hold at 0, and negative while it drives 0 against a hold at 1.2 V.
+
+RELEASE = 0.1
 
 
-def test_disable_gate_not_found_fails_the_plan(template, plan):
-    pin_plan = next(p for p in plan.pins if p.kind == DISABLE)
-    # an inverter's output never floats, so nothing turns Z off
-    devices = ["XN0 Z TE_B VSS VSS sg13_lv_nmos w=1u l=130n", "XP0 Z TE_B VDD VDD sg13_lv_pmos w=1u l=130n"]
-    with pytest.raises(PlanError, match="disable arc from TE_B"):
-        jobs.disable_gates(CELL, devices, pin_plan)
+def release_check(level, before, after):
+    job, pin_plan = three_state_job(DISABLE, RELEASE)
+    index = next(i for i, state in enumerate(pin_plan.states) if state.level == level)
+    point = PointResult(name=f"p{index}_0", values={"delay": 5e-11, "before": before, "after": after})
+    return job.check(point).failures
+
+
+@pytest.mark.parametrize("level, before, after", [
+    (1, 2.2e-4, 2.19e-5),
+    (0, -3.1e-4, 3.09e-5),
+    (1, 1.001e-6, 0.0),
+])
+def test_release_within_limits(level, before, after):
+    assert release_check(level, before, after) == []
+
+
+@pytest.mark.parametrize("level, before, after, words", [
+    (1, 2.2e-4, 2.21e-5, "back at"),
+    (0, -3.1e-4, 3.11e-5, "back at"),
+    (1, 0.999e-6, 0.0, "not at least"),
+    (1, -2.2e-4, 0.0, "not at least"),
+    (0, 2.2e-4, 0.0, "not at least"),
+])
+def test_release_just_past_limits(level, before, after, words):
+    (failure,) = release_check(level, before, after)
+    assert words in failure
+
+
+def test_disable_job_needs_a_release_share():
+    with pytest.raises(PlanError, match="without a release share"):
+        three_state_job(DISABLE)
+
+
+def test_disable_job_has_one_point_for_each_slew():
+    job, pin_plan = three_state_job(DISABLE, RELEASE)
+    assert job.points == [f"p{s}_{i}" for s in range(len(pin_plan.states)) for i in range(len(pin_plan.slews))]
+    assert "CLOAD" not in job.render()
 
 
 # ----------------------------------------------------------------------
@@ -224,3 +312,11 @@ def test_grid_miss_leaves_the_cell_out_at_its_corner_only(template, plan, tmp_pa
     elsewhere = {(CELL, "fast_1p65V_m40C"): {"A-Z": reason}}
     path, written, left_out = write_corner(CORNER, template, {CELL: plan}, record, "case", tmp_path, elsewhere)
     assert written == [CELL] and left_out == {}
+
+
+def test_sdf_section_names_the_iopaths_without_disable_values():
+    entry = dict(REPORT_ENTRY, written=[CELL], left_out={}, sdf=SDF)
+    assert "2 of those give 0z and 1z no value, as the Liberty file has no disable arc for them." in \
+        corner_report(CORNER, entry, "case")
+    entry = dict(entry, sdf=dict(SDF, rewritten=dict(SDF["rewritten"], no_disable=0)))
+    assert "no disable arc" not in corner_report(CORNER, entry, "case")

@@ -29,9 +29,9 @@ LOADS  = (0.001, 0.0468)       # pF, external
 SLEW   = 0.174
 LOAD   = 0.001
 
-# disable check point, and the pull of the second simulation
-DISABLE_SLEW = 0.0966          # ns
-PULL         = 5e3             # ohm
+# disable slews: the plain deck's, and the largest shipped
+DISABLE_SLEWS = (0.6408, 2.5074)   # ns
+DISABLE_MATCH = 2.0                # % between the tables and the plain deck
 
 BOUND_PCT = 5.0
 BOUND_PS  = 2.0
@@ -47,22 +47,22 @@ def within(value, reference, pct=BOUND_PCT, ps=BOUND_PS):
 
 @pytest.fixture(scope="module")
 def product(tmp_path_factory):
-    """Data arc on a small grid, disable arc at one point, and every capacitance."""
+    """Data arc on a small grid, disable arc at two slews, and every capacitance."""
     folder = tmp_path_factory.mktemp("product")
     library = config.load()
     corner = library.corner(CORNER)
     conditions = library.capacitance
     template = read_template(kit.shipped_liberty(CORNER))
     plan = plan_cell(template.cell(CELL))
-    ports, devices = kit.subckt(CELL)
+    ports, _ = kit.subckt(CELL)
     shares = jobs.thresholds(template)
 
     data = dataclasses.replace(next(p for p in plan.pins if p.kind == COMBINATIONAL), slews=SLEWS, loads=LOADS)
     disable = dataclasses.replace(next(p for p in plan.pins if p.kind == DISABLE),
-                                  slews=(DISABLE_SLEW,), loads=(LOAD,))
+                                  slews=DISABLE_SLEWS, loads=LOADS)
     small = dataclasses.replace(plan, pins=[data])
-    work = (jobs.pin_jobs(CELL, ports, devices, data, corner, shares, "tristate")
-            + jobs.pin_jobs(CELL, ports, devices, disable, corner, shares, "tristate")
+    work = (jobs.pin_jobs(CELL, ports, data, corner, shares, "tristate")
+            + jobs.pin_jobs(CELL, ports, disable, corner, shares, "tristate", release=library.release)
             + [jobs.capacitance_job(CELL, ports, small, corner, shares, conditions, "tristate"),
                jobs.capacitance_job(CELL, ports, small, corner, shares, conditions, "tristate", outputs=True)])
     results = {r.name: r for r in run_jobs(work, folder / "runs", workers=2)}
@@ -75,9 +75,12 @@ def product(tmp_path_factory):
     liberty = folder / "ebufn.lib"
     write(liberty, template, corner, [tables], "tristate")
 
-    disabled = results[f"{CORNER}/{CELL}/{disable.key()}"].values
-    gates = {state.level: disabled[f"p{index}_0_0"]["delay"] * 1e9 for index, state in enumerate(disable.states)}
-    return dict(folder=folder, liberty=liberty, tables=tables, capacitance=points["capacitance"], gates=gates)
+    released = jobs.cell_points(dataclasses.replace(plan, pins=[disable]), corner, list(results.values()),
+                                "tristate")
+    assert not released["failed"], released["failed"]
+    disables = {name: rows for state in released["pins"][0]["states"] for name, rows in state["tables"].items()}
+    return dict(folder=folder, liberty=liberty, tables=tables, capacitance=points["capacitance"],
+                disables=disables, release=library.release)
 
 
 def simulate(folder, name, deck):
@@ -150,67 +153,66 @@ def test_load_offset_delay_against_ngspice(product, dcalc, edge):
 
 
 # ----------------------------------------------------------------------
-# Disable delay: Z pulled toward the other rail through a resistor
+# Disable delay against a plain second deck
 # ----------------------------------------------------------------------
-# Once the output device is off, the pull moves Z with the time constant
-# of the resistor and Z's capacitance with its 1 fF, so Z departs by 10 %
-# of the supply within about that time of the gate's crossing. At this
-# point a doubled 0-to-Z delay or the two edges swapped falls outside.
-# A halved delay does not, so this check cannot catch that.
+# The plain deck in tests/cases holds each output at the other rail and
+# writes the currents out; the release is found here, from TE_B's 50 %
+# crossing to the current's first fall to the share of its value before
+# the edge. 0 to Z is cell_rise and 1 to Z cell_fall.
 
-PULL_DECK = """\
-* sg13g2_ebufn_2 disabled with Z pulled to the other rail
-.lib cornerMOSlv.lib mos_tt
-.include sg13g2_stdcell.spice
-.temp 25
-VDD   VDD  0 1.2
-VSS   VSS  0 0
-VTE   TE_B 0 PWL(0 0 0.5n 0 {end}n 1.2)
-VA0   A0   0 0
-VA1   A1   0 1.2
-XLOW  Z0 A0 TE_B VDD VSS sg13g2_ebufn_2
-XHIGH Z1 A1 TE_B VDD VSS sg13g2_ebufn_2
-CLOW  Z0   0 1f
-CHIGH Z1   0 1f
-RLOW  Z0   VDD {pull}
-RHIGH Z1   0   {pull}
-.option num_threads=1
-.control
-tran 0.1p 4n 0 0.1p
-meas tran start_low  find v(Z0) at=0.45n
-meas tran start_high find v(Z1) at=0.45n
-let away_low  = start_low + 0.12
-let away_high = start_high - 0.12
-meas tran depart_low  trig v(TE_B) val=0.6 rise=1 targ v(Z0) val=$&away_low rise=1
-meas tran depart_high trig v(TE_B) val=0.6 rise=1 targ v(Z1) val=$&away_high fall=1
-.endc
-.end
-"""
+PLAIN_EDGE = 0.5e-9            # s, TE_B's ramp starts
+
+
+def release_time(times, values, share):
+    """First time after the edge at which the magnitude falls to the share of its value at the edge."""
+    start = next(k for k, t in enumerate(times) if t >= PLAIN_EDGE)
+    level = share * abs(values[start])
+    for k in range(start, len(values) - 1):
+        a, b = abs(values[k]), abs(values[k + 1])
+        if a > level >= b:
+            return times[k] + (a - level) / (a - b) * (times[k + 1] - times[k])
+    raise AssertionError("the current never fell to the share")
 
 
 @pytest.fixture(scope="module")
-def departures(product):
-    log = simulate(product["folder"], "pull", PULL_DECK.format(end=0.5 + DISABLE_SLEW / 0.6, pull=PULL))
-    departs = {0: measured(log, "depart_low") * 1e9, 1: measured(log, "depart_high") * 1e9}
-    # Z leaves 0 upward and 1 downward, through its own rise and fall capacitance
-    own = product["capacitance"]["Z"]
-    rc = {0: PULL * (own["rise"] + LOAD) * 1e-3, 1: PULL * (own["fall"] + LOAD) * 1e-3}
-    return departs, rc
+def plain(product):
+    folder = product["folder"] / "plain"
+    folder.mkdir()
+    simulate(folder, "plain", (config.ROOT / "tests" / "cases" / "disable_release.sp").read_text())
+    rows = [[float(x) for x in line.split()] for line in (folder / "release.txt").read_text().splitlines()
+            if line.strip()]
+    times = [row[0] for row in rows]
+    te_b = [row[1] for row in rows]
+    crossing = next(times[k] + (VDD / 2 - te_b[k]) / (te_b[k + 1] - te_b[k]) * (times[k + 1] - times[k])
+                    for k in range(len(rows) - 1) if te_b[k] < VDD / 2 <= te_b[k + 1])
+    low, high = [row[3] for row in rows], [row[5] for row in rows]
+    return {"cell_rise": (release_time(times, low, product["release"]) - crossing) * 1e9,
+            "cell_fall": (release_time(times, high, product["release"]) - crossing) * 1e9}
 
 
-@pytest.mark.parametrize("level", [0, 1])
-def test_disable_delay_against_pull(product, departures, level):
-    departs, rc = departures
-    assert abs(departs[level] - product["gates"][level]) <= rc[level], (departs[level], product["gates"][level],
-                                                                        rc[level])
+def off_pct(value, reference):
+    return abs(value / reference - 1) * 100
 
 
-def test_disable_pull_catches_double_and_swap(product, departures):
-    departs, rc = departures
-    gates = product["gates"]
-    assert abs(departs[0] - 2 * gates[0]) > rc[0]
-    assert abs(departs[0] - gates[1]) > rc[0]
-    assert abs(departs[1] - gates[0]) > rc[1]
+@pytest.mark.parametrize("table", ["cell_rise", "cell_fall"])
+def test_disable_delay_against_plain_deck(product, plain, table):
+    for value in product["disables"][table][0]:
+        assert off_pct(value, plain[table]) <= DISABLE_MATCH, (table, value, plain[table])
+
+
+def test_disable_plain_deck_catches_a_swapped_edge(product, plain):
+    rise, fall = product["disables"]["cell_rise"], product["disables"]["cell_fall"]
+    assert off_pct(rise[0][0], plain["cell_fall"]) > DISABLE_MATCH
+    assert off_pct(fall[0][0], plain["cell_rise"]) > DISABLE_MATCH
+    assert off_pct(rise[1][0], fall[1][0]) > DISABLE_MATCH
+
+
+def test_disable_delay_takes_no_load_and_its_transition_repeats_it(product):
+    tables = product["disables"]
+    for edge in ("rise", "fall"):
+        for row in tables[f"cell_{edge}"]:
+            assert row[0] > 0 and len(set(row)) == 1
+        assert tables[f"{edge}_transition"] == tables[f"cell_{edge}"]
 
 
 # ----------------------------------------------------------------------

@@ -3,12 +3,14 @@
 # Verilog specify models: table entries and parse-back
 # ----------------------------------------------------------------------
 
+import copy
 import shutil
 import subprocess
 from pathlib import Path
 
 import pytest
 
+from conftest import without_timing
 from plinth import kit
 from plinth.config import ROOT
 from plinth.datasheet.verilog import (DELAY_MATCH, SLEW, VerilogError, check_model, entry, parse_specify,
@@ -179,6 +181,127 @@ def test_missing_model_fails(tmp_path, template, written):
 def test_no_specify_block_fails():
     with pytest.raises(VerilogError, match="0 specify blocks"):
         parse_specify("module m (Y, A); assign Y = A; endmodule", "case")
+
+
+# ----------------------------------------------------------------------
+# A corner without ebufn_2's disable arc
+# ----------------------------------------------------------------------
+# The sample with its disable group taken out, as a failed disable job
+# leaves the written file.
+
+THREE_STATE = "sg13g2_ebufn_2"
+ENABLE_KEY  = ("TE_B", "Z", "three_state_enable", "")
+DISABLE_KEY = ("TE_B", "Z", "three_state_disable", "")
+
+# Takes Z through z1, 1z, z0 and 0z; each change prints its delay in ps
+BENCH = """\
+`timescale 1ps/1ps
+module bench;
+  reg A, TE_B;
+  wire Z;
+  sg13g2_ebufn_2 unit (Z, A, TE_B);
+  initial begin
+    A = 1; TE_B = 1; #5000;
+    TE_B = 0; #5000;
+    TE_B = 1; #5000;
+    A = 0; #5000;
+    TE_B = 0; #5000;
+    TE_B = 1; #5000;
+    $finish;
+  end
+  always @(Z) if ($time > 5000) $display("%b %0t", Z, $time % 5000);
+endmodule
+"""
+
+
+@pytest.fixture
+def enable_only(tmp_path):
+    liberty = tmp_path / SAMPLE.name
+    liberty.write_text(without_timing(SAMPLE.read_text(), THREE_STATE, "three_state_disable"))
+    return liberty
+
+
+def test_path_without_disable_arc_gives_the_enable_pair(tmp_path, template, enable_only):
+    written = written_tables(enable_only)
+    assert DISABLE_KEY not in written[THREE_STATE] and ENABLE_KEY in written[THREE_STATE]
+    (model,) = write_models(tmp_path / "verilog", template, [THREE_STATE], enable_only, "typ_1p20V_25C", "case")
+    (path,) = [p for p in expected(template, written, THREE_STATE) if p.source == "TE_B"]
+    load = template.cell(THREE_STATE).pin("Z").timing[0].tables["cell_rise"].index_2[2]
+    enable = written[THREE_STATE][ENABLE_KEY]
+    assert path.enable_only
+    assert [(t, v) for t, v, _ in path.delays] == [("z1", entry(enable, "cell_rise", load, "e")),
+                                                  ("z0", entry(enable, "cell_fall", load, "e"))]
+    assert check_model(model, expected(template, written, THREE_STATE)) == 2
+    source = model.read_text()
+    assert "no disable arc from TE_B to Z" in source
+    assert "Verilog gives 0z the first and 1z the second" in source
+    line = next(line for line in source.splitlines() if "(TE_B => Z) = (" in line)
+    assert line.endswith("// z1,z0")
+
+
+def test_enable_pair_gives_0z_the_first_and_1z_the_second_in_icarus(tmp_path, template, enable_only):
+    """The rule the model's comment states, played by Icarus: 0z takes z1's delay and 1z takes z0's."""
+    (model,) = write_models(tmp_path / "verilog", template, [THREE_STATE], enable_only, "typ_1p20V_25C", "case")
+    (path,) = [p for p in expected(template, written_tables(enable_only), THREE_STATE) if p.source == "TE_B"]
+    rise, fall = (round(value * 1e3) for _, value, _ in path.delays)
+    assert rise != fall
+    bench = tmp_path / "bench.v"
+    bench.write_text(BENCH)
+    subprocess.run(["iverilog", "-gspecify", "-s", "bench", "-o", str(tmp_path / "bench.vvp"), str(bench),
+                    str(model)], check=True)
+    printed = subprocess.run(["vvp", "-n", str(tmp_path / "bench.vvp")], capture_output=True, text=True,
+                             check=True).stdout
+    changes = [line for line in printed.splitlines() if line[:1] in "01z"]
+    assert changes == [f"1 {rise}", f"z {fall}", f"0 {fall}", f"z {rise}"]
+
+
+def test_six_values_without_disable_arc_fail(tmp_path, template, enable_only):
+    (model,) = write_models(tmp_path / "verilog", template, [THREE_STATE], enable_only, "typ_1p20V_25C", "case")
+    line = next(line for line in model.read_text().splitlines() if "(TE_B => Z) = (" in line)
+    rise, fall = line.split("= (")[1].split(")")[0].split(", ")
+    edit(model, f"({rise}, {fall})", f"({rise}, {fall}, {rise}, {rise}, {fall}, {fall})")
+    with pytest.raises(VerilogError, match="has 6 delays, not 2"):
+        check_model(model, expected(template, written_tables(enable_only), THREE_STATE))
+
+
+def test_enable_pair_where_the_disable_arc_is_written_fails(tmp_path, template, written, enable_only):
+    """A model of the corner without the disable arc, checked against a file that has it."""
+    (model,) = write_models(tmp_path / "verilog", template, [THREE_STATE], enable_only, "typ_1p20V_25C", "case")
+    with pytest.raises(VerilogError, match="has 2 delays, not 6"):
+        check_model(model, expected(template, written, THREE_STATE))
+
+
+def template_without(template, timing_type):
+    cell = copy.deepcopy(template.cell(THREE_STATE))
+    pin = cell.pin("Z")
+    pin.timing = [t for t in pin.timing if t.timing_type != timing_type]
+    return cell
+
+
+def test_template_without_enable_arc_fails(template, enable_only):
+    with pytest.raises(VerilogError, match="needs one enable arc and at most one disable arc"):
+        paths(template_without(template, "three_state_enable"), written_tables(enable_only))
+
+
+@pytest.mark.parametrize("kind", ["three_state_enable", "three_state_disable"])
+def test_three_state_arc_with_when_fails(template, enable_only, kind):
+    cell = copy.deepcopy(template.cell(THREE_STATE))
+    (timing,) = [t for t in cell.pin("Z").timing if t.timing_type == kind]
+    timing.when = "A"
+    with pytest.raises(VerilogError, match="none with a when"):
+        paths(cell, written_tables(enable_only))
+
+
+def test_written_disable_arc_the_template_lacks_fails(template, written):
+    with pytest.raises(VerilogError, match="has a disable arc from TE_B to Z, the template none"):
+        paths(template_without(template, "three_state_disable"), written)
+
+
+def test_written_file_without_enable_arc_fails(template, written):
+    arcs = copy.deepcopy(written)
+    del arcs[THREE_STATE][ENABLE_KEY]
+    with pytest.raises(VerilogError, match="the written file has no three_state_enable arc"):
+        paths(template.cell(THREE_STATE), arcs)
 
 
 # ----------------------------------------------------------------------

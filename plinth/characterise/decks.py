@@ -172,9 +172,14 @@ def render_arc(cell, ports, pin_plan, corner, thresholds, run, only=None, fallba
 # The cell's inner nodes then hold the charge of that history. Held at
 # DC instead, the node between ebufn_2's two pull-up devices sat at 0.19
 # V rather than 0.37 V in a probe deck, and the delay at 2.507 ns and
-# 6.1 fF moved from -44 ps to -27 ps. A disable transient ends its delay
-# at the gate of the output device that turns off (gates[state index]
-# gives its probe name and edge), because a disabled output floats.
+# 6.1 fF moved from -44 ps to -27 ps.
+#
+# A disabled output floats, so a disable transient holds it by an ideal
+# source at the rail opposite to the level the cell drives, as a second
+# driver on the bus would, and ends the delay where the cell's current
+# into it falls to the release share of its value before the edge. The
+# source takes the whole current, so no load enters and one transient
+# serves every load of its slew.
 
 HISTORY = dict(ramp=50e-12,    # turning the output off (s)
                gap=100e-12,    # before the hold closes (s)
@@ -183,8 +188,13 @@ ENABLE_TIMES  = ("t_off", "t_off_end", "t_close", "t_closed", "t_edge", "t_relea
                  "t_edge_end", "t_stop", "t_check", "t_step")
 DISABLE_TIMES = ("t_edge", "t_edge_end", "t_stop", "t_check", "t_step")
 
+# The release is read between time points on a current that falls over
+# the ramp. At STEPS it came 1.2 % late at 0.6408 ns (typ_1p20V_25C)
+# against the same deck with every step divided by ten.
+DISABLE_STEPS = 2000
 
-def tristate_state(state, kind, vdd, thresholds, gate=None):
+
+def tristate_state(state, kind, vdd, thresholds):
     lower, upper = thresholds
     rising = state.sense == POSITIVE
     entry = dict(input="rise" if rising else "fall", before=0 if rising else vdd, after=vdd if rising else 0)
@@ -194,48 +204,53 @@ def tristate_state(state, kind, vdd, thresholds, gate=None):
                      slew_from=(lower if output == "rise" else upper) * vdd,
                      slew_to=(upper if output == "rise" else lower) * vdd)
     else:
-        node, edge = gate
-        entry.update(gate=node, gate_edge=edge, description=f"leaves {state.level} when turned off, gate {node} {edge}s")
+        hold = 0 if state.level else vdd
+        entry.update(hold=hold, description=f"drives {state.level} against {number(hold)} V until released")
     return entry
 
 
+def disable_name(state, slew):
+    return f"p{state}_{slew}"
+
+
 def disable_points(pin_plan, thresholds, only=None, states=None):
-    """Points of a disable arc, each with a fixed window; no output settles to be waited for."""
+    """One point for each slew of a disable arc, with a fixed window."""
     chosen_states = range(len(pin_plan.states)) if states is None else states
     found = []
     for index in chosen_states:
         points = []
         for i, slew in enumerate(pin_plan.slews):
             full = ramp(slew * 1e-9, thresholds)
-            for j, load in enumerate(pin_plan.loads):
-                name = point_name(index, i, j)
-                if only is None or name in only:
-                    points.append(dict(name=name, state=index, i=i, j=j, slew=slew, load=load, ramp=full,
-                                       lower=None, scout=None, needs=[], guide=None,
-                                       window=number(first_window(slew * 1e-9, thresholds)),
-                                       fine=number(full / RESOLVE)))
+            name = disable_name(index, i)
+            if only is None or name in only:
+                points.append(dict(name=name, state=index, i=i, slew=slew, ramp=full,
+                                   lower=None, scout=None, needs=[], guide=None,
+                                   window=number(first_window(slew * 1e-9, thresholds)),
+                                   fine=number(full / RESOLVE)))
         state = pin_plan.states[index]
         found.append(dict(index=index, label=state.label(), side=state.side, sense=state.sense, points=points))
     return found
 
 
-def render_tristate(cell, ports, pin_plan, corner, thresholds, run, gates=None, only=None, fallback=False,
+def render_tristate(cell, ports, pin_plan, corner, thresholds, run, release=None, only=None, fallback=False,
                     netlist=NETLIST, states=None, split=1):
+    """Three-state deck; release is the disable delay's share of the driving current."""
     if pin_plan.kind == ENABLE:
         states = arc_points(pin_plan, thresholds, only, states)
     else:
+        if not (release is not None and 0 < release < 1):
+            raise ValueError(f"a disable deck needs a release share between 0 and 1, not {release!r}")
         states = disable_points(pin_plan, thresholds, only, states)
     for state in states:
         plan_state = pin_plan.states[state["index"]]
-        gate = None if pin_plan.kind == ENABLE else gates[state["index"]]
-        state.update(tristate_state(plan_state, pin_plan.kind, corner.vdd, thresholds, gate))
+        state.update(tristate_state(plan_state, pin_plan.kind, corner.vdd, thresholds))
     side_pins = [p for p in ports if p not in (pin_plan.related, pin_plan.output, "VDD", "VSS")]
     return environment().get_template("tristate.sp").render(
         cell=cell, ports=ports, netlist=netlist, kind=pin_plan.kind, related=pin_plan.related,
         output=pin_plan.output, side_pins=side_pins, corner=corner, vdd=corner.vdd, run=run,
         states=[s for s in states if s["points"]], mid=0.5 * corner.vdd, history=HISTORY,
-        times=ENABLE_TIMES if pin_plan.kind == ENABLE else DISABLE_TIMES,
-        start=START, steps=STEPS, fallback=fallback, split=split)
+        times=ENABLE_TIMES if pin_plan.kind == ENABLE else DISABLE_TIMES, release_share=release,
+        start=START, steps=STEPS if pin_plan.kind == ENABLE else DISABLE_STEPS, fallback=fallback, split=split)
 
 
 # ----------------------------------------------------------------------

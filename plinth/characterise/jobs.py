@@ -7,14 +7,13 @@ import re
 
 from .. import kit
 from ..run import Job, JobResult
-from .decks import (NETLIST, SETTLED, capacitance_cases, output_cases, render_arc, render_capacitance,
-                    render_tristate)
+from .decks import (NETLIST, SETTLED, capacitance_cases, disable_name, output_cases, render_arc,
+                    render_capacitance, render_tristate)
 from .measure import (ARC_QUANTITIES, CAP_QUANTITIES, DISABLE_QUANTITIES, ENABLE_QUANTITIES, ENABLE_SCOUT,
-                      OUTPUT_QUANTITIES, check_settled)
-from .plan import COMBINATIONAL, DISABLE, ENABLE, POSITIVE, NotBuilt, PlanError
-from .switches import SwitchError, probe_node, turning_off
+                      OUTPUT_QUANTITIES, check_released, check_settled)
+from .plan import COMBINATIONAL, DISABLE, ENABLE, NotBuilt, PlanError
 
-POINT = re.compile(r"^p(\d+)_(\d+)_(\d+)$")
+POINT = re.compile(r"^p(\d+)_(\d+)(?:_(\d+))?$")
 
 
 class CapacitanceError(Exception):
@@ -67,41 +66,27 @@ def arc_jobs(cell, ports, pin_plan, corner, shares, run, netlist=NETLIST, split=
 # Three-state jobs
 # ----------------------------------------------------------------------
 
-def disable_gates(cell, devices, pin_plan):
-    """Probe name and edge of the gate that cuts the output, per disable state."""
-    gates = []
-    for state in pin_plan.states:
-        on = 0 if state.sense == POSITIVE else 1
-        try:
-            found = turning_off(devices, pin_plan.output, {**state.side, pin_plan.related: on},
-                                {**state.side, pin_plan.related: 1 - on})
-        except SwitchError as error:
-            raise PlanError(f"{cell}: disable arc from {pin_plan.related} in {state.label()}: {error}")
-        gates.append(found)
-    return gates
-
-
-def tristate_job(cell, ports, devices, pin_plan, corner, shares, run, netlist=NETLIST, states=None, name=None,
-                 split=1):
+def tristate_job(cell, ports, pin_plan, corner, shares, run, release=None, netlist=NETLIST, states=None,
+                 name=None, split=1):
     states = list(range(len(pin_plan.states))) if states is None else states
-    names = [f"p{s}_{i}_{j}" for s in states
-             for i in range(len(pin_plan.slews)) for j in range(len(pin_plan.loads))]
-    gates = None
     if pin_plan.kind == DISABLE:
-        gates = [(probe_node(g.gate, ports), g.edge) for g in disable_gates(cell, devices, pin_plan)]
+        if release is None:
+            raise PlanError(f"{cell}: disable arc from {pin_plan.related} without a release share")
+        names = [disable_name(s, i) for s in states for i in range(len(pin_plan.slews))]
+    else:
+        names = [f"p{s}_{i}_{j}" for s in states
+                 for i in range(len(pin_plan.slews)) for j in range(len(pin_plan.loads))]
 
     def render(only=None, fallback=False):
-        return render_tristate(cell, ports, pin_plan, corner, shares, run, gates=gates, only=only,
+        return render_tristate(cell, ports, pin_plan, corner, shares, run, release=release, only=only,
                                fallback=fallback, netlist=netlist, states=states, split=split)
 
     def check(result):
-        index = int(POINT.match(result.name).group(1))
-        level = pin_plan.states[index].level * corner.vdd
+        state = pin_plan.states[int(POINT.match(result.name).group(1))]
+        level = state.level * corner.vdd
         if pin_plan.kind == ENABLE:
-            first, last = corner.vdd - level, level
-        else:
-            first, last = level, corner.vdd if gates[index][1] == "rise" else 0.0
-        return check_settled(result, first, last, corner.vdd, SETTLED)
+            return check_settled(result, corner.vdd - level, level, corner.vdd, SETTLED)
+        return check_released(result, state.level, release)
 
     enable = pin_plan.kind == ENABLE
     return Job(name=name or f"{corner.name}/{cell}/{pin_plan.key()}", render=render, points=names,
@@ -109,17 +94,18 @@ def tristate_job(cell, ports, devices, pin_plan, corner, shares, run, netlist=NE
                scouted=ENABLE_SCOUT if enable else None)
 
 
-def pin_jobs(cell, ports, devices, pin_plan, corner, shares, run, netlist=NETLIST, split=1):
+def pin_jobs(cell, ports, pin_plan, corner, shares, run, netlist=NETLIST, split=1, release=None):
     """Jobs of one pin plan: one per state, but a disable arc's states share one job.
 
     split divides every transient's largest step, for a study of what the
-    step moves; characterisation leaves it at 1.
+    step moves; characterisation leaves it at 1. release is the disable
+    delay's share of the driving current.
     """
     if pin_plan.kind == COMBINATIONAL:
         return arc_jobs(cell, ports, pin_plan, corner, shares, run, netlist, split)
     if pin_plan.kind == DISABLE:
-        return [tristate_job(cell, ports, devices, pin_plan, corner, shares, run, netlist, split=split)]
-    return [tristate_job(cell, ports, devices, pin_plan, corner, shares, run, netlist, states=[index],
+        return [tristate_job(cell, ports, pin_plan, corner, shares, run, release, netlist, split=split)]
+    return [tristate_job(cell, ports, pin_plan, corner, shares, run, netlist=netlist, states=[index],
                          name=f"{corner.name}/{cell}/{pin_plan.key()}/state-{index}", split=split)
             for index in range(len(pin_plan.states))]
 
@@ -155,11 +141,11 @@ def capacitance_job(cell, ports, plan, corner, shares, conditions, run, netlist=
                check=check)
 
 
-def cell_jobs(plan, corner, template, run, conditions):
-    ports, devices = kit.subckt(plan.cell)
+def cell_jobs(plan, corner, template, run, conditions, release):
+    ports, _ = kit.subckt(plan.cell)
     shares = thresholds(template)
     jobs = [job for pin_plan in plan.pins
-            for job in pin_jobs(plan.cell, ports, devices, pin_plan, corner, shares, run)]
+            for job in pin_jobs(plan.cell, ports, pin_plan, corner, shares, run, release=release)]
     jobs.append(capacitance_job(plan.cell, ports, plan, corner, shares, conditions, run))
     if plan.off_states:
         jobs.append(capacitance_job(plan.cell, ports, plan, corner, shares, conditions, run, outputs=True))
@@ -198,8 +184,9 @@ def cell_points(plan, corner, results, run):
         if not result.ok:
             points["failed"][pin_plan.key()] = result.failures
             continue
-        missing = [f"p{s}_{i}_{j}" for s in range(len(pin_plan.states)) for i in range(len(pin_plan.slews))
-                   for j in range(len(pin_plan.loads)) if f"p{s}_{i}_{j}" not in result.values]
+        names = {(s, i, j): point_key(pin_plan.kind, s, i, j) for s in range(len(pin_plan.states))
+                 for i in range(len(pin_plan.slews)) for j in range(len(pin_plan.loads))}
+        missing = sorted({name for name in names.values() if name not in result.values})
         if missing:
             points["failed"][pin_plan.key()] = [f"{len(missing)} points not measured, first {missing[0]}"]
             continue
@@ -207,7 +194,7 @@ def cell_points(plan, corner, results, run):
         for s, state in enumerate(pin_plan.states):
             tables = {}
             for name, quantity in state_quantities(pin_plan.kind, state):
-                tables[name] = [[result.values[f"p{s}_{i}_{j}"][quantity] * 1e9
+                tables[name] = [[result.values[names[(s, i, j)]][quantity] * 1e9
                                  for j in range(len(pin_plan.loads))]
                                 for i in range(len(pin_plan.slews))]
             states.append({"side": state.side, "sense": state.sense, "level": state.level,
@@ -233,6 +220,11 @@ def cell_points(plan, corner, results, run):
         except CapacitanceError as error:
             points["failed"][suffix] = [str(error)]
     return points
+
+
+def point_key(kind, state, slew, load):
+    """Point that measured one table entry; a disable point serves every load of its slew."""
+    return disable_name(state, slew) if kind == DISABLE else f"p{state}_{slew}_{load}"
 
 
 def state_quantities(kind, state):

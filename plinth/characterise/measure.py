@@ -156,7 +156,7 @@ ARC_QUANTITIES     = ("cr", "cf", "tr", "tf", "settle_first", "settle_last")
 SCOUT_QUANTITIES   = ("cr", "cf", "tr", "tf")
 ENABLE_QUANTITIES  = ("delay", "slew", "settle_first", "settle_last")
 ENABLE_SCOUT       = ("delay", "slew")
-DISABLE_QUANTITIES = ("delay", "settle_first", "settle_last")
+DISABLE_QUANTITIES = ("delay", "before", "after")
 CAP_QUANTITIES     = ("charge_rise", "level_rise", "charge_fall", "level_fall", "settle_first", "settle_last")
 OUTPUT_QUANTITIES  = ("charge_rise", "level_rise", "charge_fall", "level_fall")
 
@@ -171,4 +171,28 @@ def check_settled(result, first, last, vdd, share):
         if value is not None and level is not None and abs(value - level) > share * vdd:
             result.failures.append(f"{result.name}: output at {value:.4g} V, not settled at "
                                    f"{level:.4g} V when the window closed ({quantity})")
+    return result
+
+
+# A driver fighting a rail draws hundreds of microamperes and a cell that
+# drives nothing leaks nanoamperes, so this floor tells them apart.
+DRIVE_FLOOR = 1e-6         # A
+
+
+def check_released(result, level, share):
+    """A disable point: the cell drove its held output before the edge and stayed released.
+
+    The hold source's current is positive while the cell drives high
+    against a low hold, and negative while it drives low against a high one.
+    """
+    before, after = result.values.get("before"), result.values.get("after")
+    if before is None or after is None:
+        return result
+    sign = 1 if level else -1
+    if sign * before < DRIVE_FLOOR:
+        result.failures.append(f"{result.name}: the cell drew {before:.4g} A from the hold before the edge, "
+                               f"not at least {DRIVE_FLOOR:.3g} A driving {level}")
+    elif abs(after) > share * abs(before):
+        result.failures.append(f"{result.name}: the current was back at {abs(after):.4g} A when the window "
+                               f"closed, above {share:g} of {abs(before):.4g} A")
     return result

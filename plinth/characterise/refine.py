@@ -291,12 +291,15 @@ def figure(sample):
 GRID_MARKER = "# Grids written by plinth refine"
 
 
-def grid_section(grids, run, found, kept=(), rates=None):
-    lines = [GRID_MARKER + f", run {run}. Rerun it to change them.", ""]
+def grid_section(grids, run, found, kept=(), rates=None, kept_rates=None):
+    """Committed grids; rates of this run, or kept_rates as text where it refined only some arcs."""
+    lines = [GRID_MARKER + ". Each grid names its run; rerun it to change them.", ""]
     if rates:
         width = max(len(corner) for corner in rates)
-        lines += ["# CPU seconds per transient of that run on the cells of the CI set", "[rates]"]
+        lines += [f"# CPU seconds per transient of run {run} on the cells of the CI set", "[rates]"]
         lines += [f"{corner:{width}s} = {rate:.4f}" for corner, rate in sorted(rates.items())] + [""]
+    elif kept_rates:
+        lines += [kept_rates, ""]
     for block in kept:
         lines += [block, ""]
     for grid in sorted(grids, key=lambda o: o.key):
@@ -306,7 +309,8 @@ def grid_section(grids, run, found, kept=(), rates=None):
                   "slews  = [" + ", ".join(f"{x:.6g}" for x in grid.slews) + "]",
                   "loads  = [" + ", ".join(f"{x:.6g}" for x in grid.loads) + "]",
                   f'status = "{grid.status}"',
-                  f"worst  = {grid.worst[-1] if grid.worst else 0.0:.3f}"]
+                  f"worst  = {grid.worst[-1] if grid.worst else 0.0:.3f}",
+                  f'run    = "{run}"']
         mine = [(corner, sample) for o, arc, corner, sample in found.left_out if o is grid]
         if mine:
             entries = [f'{{ corner = "{corner}", error = "{figure(sample)}" }}' for corner, sample in mine]
@@ -325,13 +329,31 @@ def grid_blocks(text):
     return blocks
 
 
+def rates_block(section):
+    """The committed [rates] table with its comment, as text, or None."""
+    lines = section.split("\n")
+    if "[rates]" not in lines:
+        return None
+    start = lines.index("[rates]")
+    if start > 0 and lines[start - 1].startswith("#"):
+        start -= 1
+    end = start
+    while end < len(lines) and lines[end].strip():
+        end += 1
+    return "\n".join(lines[start:end])
+
+
 def store_grids(path, grids, run, found, rates=None):
-    """Write the refined grids; grids of arcs this run did not refine stay as they were."""
+    """Write the refined grids; grids of arcs this run did not refine stay as they were.
+
+    Without rates of its own, the run keeps the committed rates.
+    """
     text = path.read_text()
     head, marker, section = text.partition(GRID_MARKER)
     refined = {o.key for o in grids}
     kept = [body for key, body in sorted(grid_blocks(section).items()) if key not in refined]
-    path.write_text(head.rstrip("\n") + "\n\n" + grid_section(grids, run, found, kept, rates))
+    path.write_text(head.rstrip("\n") + "\n\n" + grid_section(grids, run, found, kept, rates,
+                                                               rates_block(section)))
 
 
 # ----------------------------------------------------------------------
@@ -354,7 +376,7 @@ def table_values(plan, points, corner, into):
                     values[(slew, load)] = rows[i][j]
 
 
-def simulator(plans, corners, shares, run, workers):
+def simulator(plans, corners, shares, run, workers, release):
     """A simulate callback that runs each round's lattices in one pool."""
     from .. import kit
     from ..run import run_jobs
@@ -364,7 +386,7 @@ def simulator(plans, corners, shares, run, workers):
     def simulate(number, requests):
         jobs, parts = [], []
         for (cell, arc), points in sorted(requests.items()):
-            ports, devices = kit.subckt(cell)
+            ports, _ = kit.subckt(cell)
             for index, (slews, loads) in enumerate(lattices(points)):
                 tag = f"{cell}/{arc}/lattice-{index}"
                 wide = copy.deepcopy(plans[cell])
@@ -374,7 +396,7 @@ def simulator(plans, corners, shares, run, workers):
                 parts.append(((cell, arc), tag, wide))
                 for corner in corners:
                     for pin_plan in wide.pins:
-                        for job in pin_jobs(cell, ports, devices, pin_plan, corner, shares, run):
+                        for job in pin_jobs(cell, ports, pin_plan, corner, shares, run, release=release):
                             job.name = f"{tag}/{job.name}"
                             jobs.append(job)
         jobs.sort(key=lambda j: -len(j.points))
@@ -399,17 +421,18 @@ def simulator(plans, corners, shares, run, workers):
 # Refinement run
 # ----------------------------------------------------------------------
 
-def refine(set_name="full", corner_names=None, rounds=None, workers=None, cell_names=None):
+def refine(set_name="full", corner_names=None, rounds=None, workers=None, cell_names=None, arc_names=None):
     from ..sheet import RUNS, run_name
     from .jobs import thresholds
 
-    setting = setting_up(set_name, corner_names, rounds, cell_names)
+    setting = setting_up(set_name, corner_names, rounds, cell_names, arc_names)
     run = run_name("refine")
     print(f"plinth refine: run {run}, corners {', '.join(c.name for c in setting['corners'])}, "
           f"at most {setting['rounds']} rounds", flush=True)
 
     grids = setting["grids"]
-    simulate = simulator(setting["plans"], setting["corners"], thresholds(setting["base"]), run, workers)
+    simulate = simulator(setting["plans"], setting["corners"], thresholds(setting["base"]), run, workers,
+                         setting["library"].release)
     refine_grids(list(grids.values()), simulate, setting["rounds"], setting["bound"])
 
     folder = RUNS / run
@@ -422,18 +445,18 @@ def refine(set_name="full", corner_names=None, rounds=None, workers=None, cell_n
     return conclude(setting, run, folder)
 
 
-def refine_again(run, set_name="full", corner_names=None, rounds=None, cell_names=None):
+def refine_again(run, set_name="full", corner_names=None, rounds=None, cell_names=None, arc_names=None):
     """Verdict, grids and report again from a finished run's stored grids, with no simulation."""
     from ..sheet import RUNS
 
-    setting = setting_up(set_name, corner_names, rounds, cell_names)
+    setting = setting_up(set_name, corner_names, rounds, cell_names, arc_names)
     folder = RUNS / run
     for grid in load_grids(folder / "grids.json", setting["grids"]):
         setting["grids"][grid.key] = grid
     return dict(conclude(setting, run, folder), again=True)
 
 
-def setting_up(set_name, corner_names, rounds, cell_names):
+def setting_up(set_name, corner_names, rounds, cell_names, arc_names=None):
     from .. import config, kit
     from ..liberty.reader import read_template
     from ..sheet import plan
@@ -445,12 +468,19 @@ def setting_up(set_name, corner_names, rounds, cell_names):
 
     # refinement starts from the shipped vectors, never from committed grids
     plans, not_built = plan(library, cell_names or library.set(set_name)["cells"], base, grids={})
+    if arc_names:
+        unknown = set(arc_names) - {p.key() for cell_plan in plans.values() for p in cell_plan.pins}
+        if unknown:
+            raise RefineError(f"no arc {', '.join(sorted(unknown))} in the cells refined")
     grids = {}
     for cell, cell_plan in plans.items():
+        if arc_names:
+            cell_plan.pins = [p for p in cell_plan.pins if p.key() in arc_names]
         for pin_plan in cell_plan.pins:
             limit = point_limit(settings, pin_plan.kind, cell in ci_cells)
             grids[(cell, pin_plan.key())] = ArcGrid(cell, pin_plan.key(), pin_plan.slews, pin_plan.loads, limit)
     return dict(library=library, ci_cells=ci_cells, base=base, plans=plans, not_built=not_built,
+                partial=bool(arc_names),
                 grids=grids, shipped={key: (o.slews, o.loads) for key, o in grids.items()},
                 corners=[library.corner(c) for c in (corner_names or settings["corners"])],
                 rounds=rounds or settings["rounds"],
@@ -499,8 +529,9 @@ def conclude(setting, run, folder):
     found = verdict(grids.values(), setting["whole"])
     measured = run_rates(sorted(folder.glob("round-*/run.log")), [c.name for c in corners], setting["ci_cells"])
     rates = {corner: entry["cpu_s"] / entry["transients"] for corner, entry in measured.items()
-             if entry["transients"]} or setting["library"].rates
-    store_grids(config.SHEET, grids.values(), run, found, rates)
+             if entry["transients"]}
+    # a run of some arcs only keeps the committed rates of the whole plan
+    store_grids(config.SHEET, grids.values(), run, found, None if setting["partial"] else rates)
     return dict(run=run, corners=corners, shipped=setting["shipped"], grids=list(grids.values()),
                 found=found, not_built=setting["not_built"], bound=setting["bound"], whole=setting["whole"],
                 rounds=setting["rounds"])

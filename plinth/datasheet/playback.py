@@ -14,14 +14,14 @@ from pathlib import Path
 from .. import kit
 from ..characterise.decks import HISTORY, NETLIST, SETTLED, environment, ramp
 from ..characterise.jobs import thresholds
+from ..characterise.measure import check_released
 from ..characterise.refine import Bound
-from ..characterise.switches import SwitchError, probe_node, turning_off
 from ..liberty.function import Expression, ExpressionError
 from ..run import SIMULATOR, Job, run_jobs
 from .sides import SidesError, arc_winners, parse_winner, read_sides
-from .verilog import (DISABLE, ENABLE, LOAD_MATCH, SLEW, SLEW_MATCH, THREE_STATE_ORDER, TWO_STATE_ORDER,
-                      VerilogError, condition, model_path, module_head, parse_specify, position, shipped_load,
-                      written_tables)
+from .verilog import (DISABLE, ENABLE, ENABLE_ORDER, LOAD_MATCH, SLEW, SLEW_MATCH, THREE_STATE_ORDER,
+                      TWO_STATE_ORDER, VerilogError, condition, model_path, module_head, parse_specify, position,
+                      shipped_load, three_state_order, written_tables)
 
 BOUND = Bound(5.0, 2.0)         # the unseen-point bound: 5 % or 2 ps, whichever is larger
 
@@ -69,8 +69,9 @@ FLOOR  = 0.3e-9                 # s, added to every window
 STEP   = 1e-12                  # s, largest transient step
 
 POINT = "pb"
-QUANTITIES       = ("input", "cell", "echo", "model", "cell_end", "model_end")
-THREE_QUANTITIES = QUANTITIES + ("data_end",)
+QUANTITIES         = ("input", "cell", "echo", "model", "cell_end", "model_end")
+ENABLE_QUANTITIES  = QUANTITIES + ("data_end",)
+DISABLE_QUANTITIES = ("input", "cell", "echo", "model", "before", "after", "model_end")
 
 # Failures of the co-simulation that ngspice only prints
 COSIM_TROUBLE = ("cannot open", "unable to open", "d_cosim failed", "icarus shim failed",
@@ -166,8 +167,12 @@ def winner(sides, cell, related, output, kind, when, table, i, j, where):
 # Cases of one model
 # ----------------------------------------------------------------------
 
-def template_paths(cell_template):
-    """Specify paths the Liberty arcs give: key -> (delay order, timings by kind)."""
+def template_paths(cell_template, arcs):
+    """Specify paths the Liberty arcs give: key -> (delay order, timings by kind).
+
+    arcs are the cell's arcs in the written file, which tell whether a
+    three-state path has its disable delays.
+    """
     found = {}
     for pin in cell_template.outputs():
         by_related = {}
@@ -178,9 +183,12 @@ def template_paths(cell_template):
                 if timing.timing_type == "combinational":
                     cond = condition(timing.sdf_cond) if timing.when else None
                     found[(related, pin.name, cond or "")] = (TWO_STATE_ORDER, {"combinational": timing})
-            three_state = {t.timing_type: t for t in timings if t.timing_type in (ENABLE, DISABLE)}
-            if three_state:
-                found[(related, pin.name, "")] = (THREE_STATE_ORDER, three_state)
+            if any(t.timing_type in (ENABLE, DISABLE) for t in timings):
+                try:
+                    found[(related, pin.name, "")] = three_state_order(cell_template.name, pin.name, related,
+                                                                       timings, arcs)
+                except VerilogError as error:
+                    raise PlaybackError(str(error))
     return found
 
 
@@ -256,7 +264,7 @@ def model_cases(cell_template, model_file, written, sides):
     if cell not in written:
         raise PlaybackError(f"{cell}: not in the written Liberty file")
 
-    arcs = template_paths(cell_template)
+    arcs = template_paths(cell_template, written[cell])
     missing = [k for k in arcs if k not in found]
     extra = [found[k].label() for k in found if k not in arcs]
     if missing or extra:
@@ -272,7 +280,10 @@ def model_cases(cell_template, model_file, written, sides):
         if len(path.delays) != len(order):
             raise PlaybackError(f"{model_file.name}: {path.label()} has {len(path.delays)} delays, not {len(order)}")
         related, output, _ = key
-        for index, (transition, kind, table) in enumerate(order):
+        # a two-value path still times all six transitions
+        listed = THREE_STATE_ORDER if order is ENABLE_ORDER else order
+        positions = {transition: index for index, (transition, _, _) in enumerate(order)}
+        for transition, kind, table in listed:
             case = Case(cell=cell, label=path.label(), transition=transition, kind=kind, table=table,
                         related=related, output=output)
             where = f"{cell} {path.label()} {transition}"
@@ -281,6 +292,12 @@ def model_cases(cell_template, model_file, written, sides):
                                "has no change of this kind to time")
                 cases.append(case)
                 continue
+            if kind == DISABLE and order is ENABLE_ORDER:
+                case.reason = (f"the corner's Liberty file has no disable arc from {related} to {output}, so the "
+                               f"model has no {transition} delay of its own")
+                cases.append(case)
+                continue
+            index = positions[transition]
             timing = timings[kind]
             try:
                 case.load = shipped_load(timing, table, where)
@@ -400,8 +417,8 @@ def stimulus(case, vdd, full):
     return corners, crossing, hold
 
 
-def render(case, corner, shares, run, vvp, ports, inputs, outputs, gate=None, fallback=False):
-    """The deck of one case; gate is the probe and edge of a disable delay's turning-off gate."""
+def render(case, corner, shares, run, vvp, ports, inputs, outputs, release=None, fallback=False):
+    """The deck of one case; release is a disable delay's share of the driving current."""
     vdd, mid = corner.vdd, 0.5 * corner.vdd
     full = ramp(SLEW * 1e-9, shares)
     corners, crossing, hold = stimulus(case, vdd, full)
@@ -409,10 +426,13 @@ def render(case, corner, shares, run, vvp, ports, inputs, outputs, gate=None, fa
     model_check = cell_check + COSIM_DELAY
     arrival = crossing + INPUT_DELAY
     marks = (arrival - MARK, arrival + case.taken + MARK)
+    target, target_edge = case.output, "rise" if case.transition.endswith("1") else "fall"
+    held = None
     if case.kind == DISABLE:
-        target, target_edge = gate
-    else:
-        target, target_edge = case.output, "rise" if case.transition.endswith("1") else "fall"
+        if not (release is not None and 0 < release < 1):
+            raise PlaybackError(f"{case.cell} {case.label} {case.transition}: no release share")
+        # the cell drove the level it leaves, against a hold at the other rail
+        held = dict(level=vdd if case.transition == "0z" else 0.0, share=release)
     if case.kind == "combinational":
         event, event_edge, data = case.output, target_edge, None
     else:
@@ -426,7 +446,7 @@ def render(case, corner, shares, run, vvp, ports, inputs, outputs, gate=None, fa
         cell=case.cell, label=case.label, transition=case.transition, state=case.state(), corner=corner,
         run=run, load=case.load, netlist=NETLIST, fallback=fallback, vdd=vdd, mid=mid, ports=ports,
         related=case.related, ramp=corners, side={pin: level * vdd for pin, level in case.side.items()},
-        output=case.output, hold=hold, threshold=mid - NUDGE if case.edge == "rise" else mid + NUDGE,
+        output=case.output, hold=hold, held=held, threshold=mid - NUDGE if case.edge == "rise" else mid + NUDGE,
         bridge=dict(input=INPUT_DELAY, ramp=OUTPUT_RAMP, cosim=COSIM_DELAY), simulation=simulation_library(),
         vvp=vvp, inputs=inputs, outputs=outputs, point=POINT, step=STEP,
         stop=model_check + OUTPUT_RAMP + 10e-12, edge=case.edge, start=crossing - full / 2, target=target,
@@ -438,43 +458,31 @@ def render(case, corner, shares, run, vvp, ports, inputs, outputs, gate=None, fa
 # Jobs
 # ----------------------------------------------------------------------
 
-def disable_gate(case, devices, ports):
-    """Probe name and edge of the gate of the output device that turns off."""
-    before = {**case.side, case.related: 0 if case.edge == "rise" else 1}
-    after = {**case.side, case.related: 1 - before[case.related]}
-    try:
-        found = turning_off(devices, case.output, before, after)
-    except SwitchError as error:
-        raise PlaybackError(f"{case.cell} {case.label} {case.transition}: {error}")
-    return probe_node(found.gate, ports), found.edge
-
-
-def levels(case, gate, vdd):
-    """Levels at the end of the window: the cell's measured node, the model's event node and Z."""
-    if case.kind == DISABLE:
-        cell = vdd if gate[1] == "rise" else 0.0
-    else:
-        cell = vdd if case.transition.endswith("1") else 0.0
+def levels(case, vdd):
+    """Levels at the end of the window: the cell's output, the model's event node and Z."""
+    cell = vdd if case.transition.endswith("1") else 0.0
     if case.kind == "combinational":
         return cell, cell, None
     if case.kind == ENABLE:
         return cell, 0.0, cell
-    return cell, vdd, None
+    return None, vdd, None
 
 
-def case_job(case, corner, shares, run, vvp, ports, inputs, outputs, gate, name):
+def case_job(case, corner, shares, run, vvp, ports, inputs, outputs, release, name):
     def render_deck(only=None, fallback=False):
-        return render(case, corner, shares, run, vvp, ports, inputs, outputs, gate, fallback)
+        return render(case, corner, shares, run, vvp, ports, inputs, outputs, release, fallback)
 
     def check(result):
-        for quantity, level in zip(("cell_end", "model_end", "data_end"), levels(case, gate, corner.vdd)):
+        for quantity, level in zip(("cell_end", "model_end", "data_end"), levels(case, corner.vdd)):
             value = result.values.get(quantity)
             if level is not None and value is not None and abs(value - level) > SETTLED * corner.vdd:
                 result.failures.append(f"{result.name}: {quantity} at {value:.4g} V, not settled at {level:.4g} V")
+        if case.kind == DISABLE:
+            check_released(result, 0 if case.transition == "0z" else 1, release)
         return result
 
-    return Job(name=name, render=render_deck, points=[POINT], check=check,
-               expected=THREE_QUANTITIES if case.kind == ENABLE else QUANTITIES)
+    expected = {ENABLE: ENABLE_QUANTITIES, DISABLE: DISABLE_QUANTITIES}.get(case.kind, QUANTITIES)
+    return Job(name=name, render=render_deck, points=[POINT], check=check, expected=expected)
 
 
 def job_name(corner, case, number):
@@ -521,7 +529,7 @@ def failed(case, reason):
                   via=case.via, model=None, spice=None, error=None, bound=None, ok=False, reason=reason)
 
 
-def playback(corner_folder, corner, template, cells, run, run_folder, workers=None, simulator=SIMULATOR):
+def playback(corner_folder, corner, template, cells, run, run_folder, release, workers=None, simulator=SIMULATOR):
     """Every delay of every model of the cells, played beside the cell netlist; a list of Result."""
     folder = Path(corner_folder)
     liberty = folder / f"sg13g2_stdcell_{corner.name}.lib"
@@ -552,14 +560,13 @@ def playback(corner_folder, corner, template, cells, run, run_folder, workers=No
             raise PlaybackError(f"{model}: no model file")
         cases = model_cases(cell_template, model, written, sides)
         vvp = reference(compile_model(cell_template, model, run_folder / "models" / cell), run_folder)
-        ports, devices = kit.subckt(cell)
+        ports, _ = kit.subckt(cell)
         inputs, outputs = cell_template.inputs(), wrapper_outputs(cell_template)
         for case in cases:
             if case.reason:
                 planned.append((case, None))
                 continue
-            gate = disable_gate(case, devices, ports) if case.kind == DISABLE else None
-            job = case_job(case, corner, shares, run, vvp, ports, inputs, outputs, gate,
+            job = case_job(case, corner, shares, run, vvp, ports, inputs, outputs, release,
                            job_name(corner, case, len(planned)))
             planned.append((case, job.name))
             jobs.append(job)

@@ -111,6 +111,7 @@ class Iopath:
     cond:     str                # as written, "" without COND
     values:   dict               # SDF transition -> Value or None
     group:    Group | None = None  # the IOPATH group as written
+    count:    int = 0            # values as written, () included
 
     def key(self):
         return (self.instance, self.edge, self.source, self.output, condition_key(self.cond))
@@ -335,6 +336,7 @@ def _entry(entry, celltype, instance, sdf, where):
     if not all(isinstance(item, Group) for item in groups):
         raise SdfError(f"{where}: line {group.line}: IOPATH values are not all in parentheses")
     path.values = _values(groups, sdf.timescale, where, group.line)
+    path.count = len(groups)
     if path.key() in sdf.iopaths:
         first = sdf.iopaths[path.key()]
         raise SdfError(f"{where}: line {group.line}: {path.label()} is given twice (first on line {first.line}); "

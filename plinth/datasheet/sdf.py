@@ -164,7 +164,10 @@ def timing_of(library, edge):
 # and 0z and 1z those of the disable arc. The first value of a triple is
 # matched to report_dcalc -min and the last to -max. Every arc must have
 # an IOPATH, and no IOPATH without COND may follow a COND IOPATH of its
-# pins, which read_sdf would let overwrite the when arc.
+# pins, which read_sdf would let overwrite the when arc. A list of six
+# gives every transition by itself, so a value there must stand for an
+# arc, and () stands for none: the 01 and 10 of a three-state IOPATH, and
+# its 0z and 1z where the Liberty file has no disable arc.
 #
 # Three figures are taken: each IOPATH value against the delay of every
 # arc it stands for, each report_dcalc delay against a bilinear lookup
@@ -297,6 +300,14 @@ def match(sdf, written, read, library, result):
         if not stands:
             result.problems.append(Problem("sdf", f"{path.label()} (line {path.line}) stands for no arc of "
                                                   f"its pins"))
+        if path.count == len(TRANSITIONS):
+            ends = {OUTPUT_EDGES[output_edge][0] for edge in owners[path.pins()]
+                    for _, source_edge, output_edge in edge.arcs
+                    if not path.edge or EDGE_WORDS[path.edge] == source_edge}
+            for transition in TRANSITIONS:
+                if path.values[transition] is not None and transition not in ends:
+                    result.problems.append(Problem("sdf", f"{path.label()} (line {path.line}) gives {transition} "
+                                                          "a value, and no arc of its pins ends in it"))
     for edges in owners.values():
         for edge in edges:
             left = [arc.label(edge.source, edge.output) for key, arc in edge.arcs.items()
@@ -364,6 +375,9 @@ def match(sdf, written, read, library, result):
 # and such a three-state IOPATH with six values, both from report_dcalc
 # of the same run, and puts each instance's IOPATHs without COND ahead
 # of those with COND. Every other IOPATH is kept as OpenSTA wrote it.
+# Where the Liberty file has no disable arc of a three-state IOPATH (its
+# disable job failed), its 0z and 1z are written as (), which annotates
+# nothing. A disable arc that report_dcalc lacks fails anywhere else.
 
 INPUT_EDGES = (("posedge", "^"), ("negedge", "v"))
 
@@ -374,19 +388,23 @@ class Rewrite:
     iopaths:     int             # in OpenSTA's file
     non_unate:   list = field(default_factory=list)   # labels, written per input edge
     three_state: list = field(default_factory=list)   # labels, written with six values
+    no_disable:  list = field(default_factory=list)   # labels of those with 0z and 1z as ()
     moved:       list = field(default_factory=list)   # instances whose IOPATHs were put in order
 
     def counts(self):
-        return {"non_unate": len(self.non_unate), "three_state": len(self.three_state)}
+        return {"non_unate": len(self.non_unate), "three_state": len(self.three_state),
+                "no_disable": len(self.no_disable)}
 
     def summary(self):
         return (f"{counted(self.non_unate, 'non_unate IOPATH')} per input edge, "
-                f"{counted(self.three_state, 'three-state IOPATH')} with six values, "
+                f"{counted(self.three_state, 'three-state IOPATH')} with six values "
+                f"({len(self.no_disable)} without a disable arc), "
                 f"{counted(self.moved, 'instance')} with COND IOPATHs put last")
 
     def listing(self):
         lines = [f"non_unate    {label}" for label in self.non_unate]
-        lines += [f"three_state  {label}" for label in self.three_state]
+        lines += [f"three_state  {label}" + (", 0z and 1z () as the Liberty file has no disable arc"
+                                             if label in self.no_disable else "") for label in self.three_state]
         lines += [f"moved        {instance}" for instance in self.moved]
         return "".join(f"{line}\n" for line in lines)
 
@@ -409,7 +427,8 @@ def rewrite(source, written, library, where="SDF"):
                 raise SdfError(f"{where}: line {line}: text between two entries of one ABSOLUTE, "
                                "which the rewrite would lose")
         texts = [source[start:end] if path is None else
-                 _iopath_text(source, path, (start, end), owners.get(path.pins(), []), scale, done, where)
+                 _iopath_text(source, path, (start, end), owners.get(path.pins(), []), library, scale, done,
+                              where)
                  for (_, path), (start, end) in zip(block, spans)]
         order = sorted(range(len(block)), key=lambda index: bool(block[index][1] and block[index][1].cond))
         if order != list(range(len(block))):
@@ -450,13 +469,25 @@ def _note(done):
     if done.three_state:
         lines.append(f"{counted(done.three_state, 'three-state IOPATH')} {verb(done.three_state, 'is', 'are')} "
                      "written with six values, as read_sdf takes 0z, z1, 1z and z0 only from six.")
+    if done.no_disable:
+        lines.append(f"{counted(done.no_disable, 'three-state IOPATH')} {verb(done.no_disable, 'gives', 'give')} "
+                     "0z and 1z no value, as the Liberty file has no disable arc for "
+                     f"{verb(done.no_disable, 'it', 'them')}.")
     if done.moved:
         lines.append(f"{counted(done.moved, 'instance')} {verb(done.moved, 'has its', 'have their')} IOPATHs without "
                      "COND put first, as read_sdf applies them to the when arcs too.")
     return "".join(f" // {line}\n" for line in lines)
 
 
-def _iopath_text(source, path, span, edges, scale, done, where):
+def disable_written(library, cell, source, output):
+    """Whether the Liberty file has a disable arc of a cell from source to output."""
+    if cell not in library.cells:
+        raise SdfError(f"cell {cell} is not in {Path(library.path).name}")
+    return any(t.timing_type == ROLES["tristate disable"] and source in t.related.split() and t.output == output
+               for t in library.cells[cell])
+
+
+def _iopath_text(source, path, span, edges, library, scale, done, where):
     """The lines of one IOPATH, kept or written again."""
     text = source[span[0]:span[1]]
     if not edges:
@@ -479,9 +510,16 @@ def _iopath_text(source, path, span, edges, scale, done, where):
         return text
 
     label = f"{where}: {path.label()} (line {path.line})"
+    unwritten = False
     if three_state:
         missing = [transition for transition in THREE_STATE if transition not in transitions]
-        if missing:
+        if missing == ["0z", "1z"]:
+            # a corner whose disable job failed; 0z and 1z are then written as ()
+            if disable_written(library, edges[0].cell, path.source, path.output):
+                raise SdfError(f"{label}: report_dcalc gives no arc to 0z, 1z, though "
+                               f"{Path(library.path).name} has the disable arc, so its six values cannot be written")
+            unwritten = True
+        elif missing:
             raise SdfError(f"{label}: report_dcalc gives no arc to {', '.join(missing)}, "
                            "so its six values cannot be written")
     if non_unate:
@@ -512,6 +550,8 @@ def _iopath_text(source, path, span, edges, scale, done, where):
         written = [f"(IOPATH {port} {output} {values(('^', 'v'))})"]
     if three_state:
         done.three_state.append(path.label())
+    if unwritten:
+        done.no_disable.append(path.label())
     return "".join(prefix + iopath + suffix for iopath in written)
 
 

@@ -32,6 +32,12 @@ THREE_STATE_ORDER = (("01", ENABLE, "cell_rise"), ("10", ENABLE, "cell_fall"),
                      ("1z", DISABLE, "cell_fall"), ("z0", ENABLE, "cell_fall"))
 TWO_STATE_ORDER   = (("01", "combinational", "cell_rise"), ("10", "combinational", "cell_fall"))
 
+# A corner whose disable job failed keeps the enable arc alone. A list of
+# six cannot leave 0z and 1z out, so such a path gives two values, and by
+# Table 14-3 of IEEE 1364-2005 01, 0z and z1 take the first and 10, 1z
+# and z0 the second.
+ENABLE_ORDER      = (("z1", ENABLE, "cell_rise"), ("z0", ENABLE, "cell_fall"))
+
 
 class VerilogError(Exception):
     pass
@@ -39,10 +45,11 @@ class VerilogError(Exception):
 
 @dataclass
 class SpecifyPath:
-    source:    str
-    output:    str
-    condition: str | None
-    delays:    tuple              # (transition, value in ns, where it came from)
+    source:      str
+    output:      str
+    condition:   str | None
+    delays:      tuple            # (transition, value in ns, where it came from)
+    enable_only: bool = False     # a three-state path of a corner without its disable arc
 
     def key(self):
         return (self.source, self.output, self.condition or "")
@@ -143,6 +150,27 @@ def shipped_load(timing, name, where):
     return table.index_2[LOAD_POSITION]
 
 
+def three_state_order(cell, output, related, timings, arcs):
+    """Delay order and timings by kind of a three-state path, by the arcs the written file holds.
+
+    The template must give one enable arc and at most one disable arc,
+    none with a when. Where the written file has no disable arc, the
+    path gives the enable delays alone.
+    """
+    three_state = [t for t in timings if t.timing_type in (ENABLE, DISABLE)]
+    kinds = [t.timing_type for t in three_state]
+    if kinds.count(ENABLE) != 1 or kinds.count(DISABLE) > 1 or any(t.when for t in three_state):
+        raise VerilogError(f"{cell}: {related} to {output} needs one enable arc and at most one disable arc, "
+                           "none with a when")
+    by_kind = {t.timing_type: t for t in three_state}
+    if (related, output, DISABLE, "") not in arcs:
+        return ENABLE_ORDER, by_kind
+    if DISABLE not in by_kind:
+        raise VerilogError(f"{cell}: the written file has a disable arc from {related} to {output}, "
+                           "the template none")
+    return THREE_STATE_ORDER, by_kind
+
+
 def paths(cell_template, written):
     """Specify paths of one cell: the template's arcs with their written table entries."""
     cell = cell_template.name
@@ -156,15 +184,14 @@ def paths(cell_template, written):
             by_related.setdefault(timing.related_pin, []).append(timing)
         for related, timings in by_related.items():
             combinational = [t for t in timings if t.timing_type == "combinational"]
-            three_state = {t.timing_type: t for t in timings if t.timing_type in (ENABLE, DISABLE)}
             for timing in combinational:
                 found.append(_path(cell, pin.name, related, TWO_STATE_ORDER, {"combinational": timing}, arcs,
                                    timing.sdf_cond if timing.when else None, timing.when))
-            if three_state:
-                if set(three_state) != {ENABLE, DISABLE} or any(t.when for t in three_state.values()):
-                    raise VerilogError(f"{cell}: {related} to {pin.name} needs one enable and one disable arc, "
-                                       "neither with a when")
-                found.append(_path(cell, pin.name, related, THREE_STATE_ORDER, three_state, arcs, None, None))
+            if any(t.timing_type in (ENABLE, DISABLE) for t in timings):
+                order, three_state = three_state_order(cell, pin.name, related, timings, arcs)
+                path = _path(cell, pin.name, related, order, three_state, arcs, None, None)
+                path.enable_only = order is ENABLE_ORDER
+                found.append(path)
     return found
 
 
@@ -251,6 +278,11 @@ def render_model(cell_template, specify, corner, liberty_name, run):
                   for path in specify]
     width = max((len(statement) for statement in statements), default=0)
     for path, statement in zip(specify, statements):
+        if path.enable_only:
+            lines += [f"    // This corner's Liberty file has no disable arc from {path.source} to {path.output},",
+                      "    // so this path gives its enable delays alone, z1 and z0. With two values",
+                      "    // Verilog gives 0z the first and 1z the second (IEEE 1364-2005, 14.3.1,",
+                      "    // Table 14-3), and those two delays are not table entries."]
         transitions = ",".join(transition for transition, _, _ in path.delays)
         lines.append(f"    {statement:{width}s}  // {transitions}")
     lines += ["  endspecify", "endmodule", "`endcelldefine", ""]

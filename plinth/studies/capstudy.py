@@ -10,7 +10,6 @@ from pathlib import Path
 from liberty.parser import parse_liberty
 
 from .. import config, kit
-from ..pending import replace_block
 from ..characterise.effective import DRIVER, EffectiveError, effective_cases, effective_job, effective_values
 from ..characterise.decks import output_cases
 from ..characterise.jobs import CapacitanceError, capacitance_job, capacitance_of, charges, thresholds
@@ -126,31 +125,6 @@ def misses(pins, limit_pct=LIMIT_PCT):
     """Pins whose written capacitance lies more than the limit from their effective capacitance."""
     return {key: entry for key, entry in pins.items()
             if abs(entry["written"] / entry["effective"] - 1) * 100 > limit_pct}
-
-
-# ----------------------------------------------------------------------
-# Pending rows
-# ----------------------------------------------------------------------
-
-PENDING_TITLE = "# ---- pin capacitance against effective capacitance (architecture, section 6)"
-PENDING_KEY   = "plinth:pincap:"
-PENDING_AFTER = "# ---- datasheet set"
-
-
-def pending_rows(missed, slew, run):
-    rows = []
-    for (cell, pin), entry in sorted(missed.items()):
-        off = (entry["written"] / entry["effective"] - 1) * 100
-        rows.append(f"{PENDING_KEY}{cell}/{pin}   not met: written capacitance {entry['written'] * 1e3:.3f} fF "
-                    f"lies {off:+.1f} % from its effective capacitance {entry['effective'] * 1e3:.3f} fF "
-                    f"(kit {DRIVER} driver at {slew} ns, {CORNER}, run {run})")
-    return rows
-
-
-def update_pending(path, rows, run):
-    """Replace the block of pin capacitance rows; no rows, no block."""
-    replace_block(path, PENDING_TITLE, PENDING_KEY, PENDING_AFTER, rows,
-                  f"# Rows written by plinth capstudy, run {run}. Rerun it to change them.")
 
 
 # ----------------------------------------------------------------------
@@ -466,13 +440,14 @@ def report(found, path):
     ]
     if missed:
         lines.append(f"The pins below lie more than {LIMIT_PCT:g} % from their effective capacitance at the "
-                     f"middle slew, and stand in signoff/pending.")
+                     f"middle slew. The rows of signoff/pending come from the project's capacitance check, "
+                     f"plinth pincap, which judges every state and edge at every corner.")
         lines.append("")
         lines += [f"- {cell}/{pin}: written {femto(entry['written'])} fF, effective {femto(entry['effective'])} fF"
                   for (cell, pin), entry in sorted(missed.items())]
     else:
         lines.append(f"No pin's written capacitance lies more than {LIMIT_PCT:g} % from its effective "
-                     f"capacitance at the middle slew, so signoff/pending holds no row for it.")
+                     f"capacitance at the middle slew.")
     lines += [
         "",
         "## 7. Simulation",

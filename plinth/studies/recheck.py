@@ -5,12 +5,10 @@
 
 import json
 import re
-import statistics
 from dataclasses import replace
 from pathlib import Path
 
 from .. import config, kit
-from ..characterise.effective import EffectiveError, effective_cases, effective_job, effective_values
 from ..characterise.jobs import cell_points, pin_jobs, thresholds
 from ..characterise.plan import DISABLE, plan_cell
 from ..characterise.refine import Bound
@@ -18,16 +16,12 @@ from ..liberty.reader import read_template
 from ..run import run_jobs
 from ..sheet import liberty_path
 
-CAPACITANCE_PCT = 5.0      # written against effective capacitance (architecture, section 6)
-MIDDLE_SLEW     = 0.3294   # ns, the middle driver slew of the capacitance study
-QUANTITIES      = {"delay": "cell_{edge}", "slew": "{edge}_transition"}
+QUANTITIES = {"delay": "cell_{edge}", "slew": "{edge}_transition"}
 
 ITEM  = re.compile(r"^(?P<cell>sg13g2_\w+)/(?P<corner>\w+)/(?P<kind>delay|slew)/(?P<arc>[\w~]+-[\w~]+)/"
                    r"(?P<edge>rise|fall)(?:/\w+)?$")
 TEXT  = re.compile(r"the table gives (?P<table>[-\d.]+) ps at slew (?P<slew>[\d.]+) ps \(a straight ramp\), "
                    r"load (?P<load>[\d.]+) fF.*?; ngspice (?P<ngspice>[-\d.]+) ps")
-CAP_ITEM = re.compile(r"^(?P<cell>sg13g2_\w+)/(?P<corner>\w+)/capacitance/(?P<pin>\w+)$")
-CAP_TEXT = re.compile(r"^(?:(?P<edge>rise|fall)_)?capacitance is (?P<written>[\d.]+) fF")
 
 
 class RecheckError(Exception):
@@ -43,7 +37,7 @@ def three_state_outputs(template, cell):
 
 
 def load_items(path, template):
-    """Failed arcs items on a three-state output's load, and failed capacitance items."""
+    """Failed arcs items on a three-state output's load."""
     path = Path(path)
     if not path.is_file():
         raise RecheckError(f"{path}: no signoff report")
@@ -51,17 +45,18 @@ def load_items(path, template):
         items = json.loads(path.read_text())["checks"]["arcs"]["items"]
     except (KeyError, TypeError, json.JSONDecodeError) as error:
         raise RecheckError(f"{path}: no arcs items ({error!r})")
-    loaded, capacitance = [], []
+    loaded = []
     for item in items:
         if item.get("status") != "fail":
             continue
+        # the configurations declare the capacitance with differs, so signoff compares none
         if "/capacitance/" in item["name"]:
-            capacitance.append(capacitance_item(item))
-            continue
+            raise RecheckError(f"{item['name']}: signoff failed a capacitance item, which the configuration "
+                               f"declares as not compared; the capacitance check is plinth pincap")
         match = ITEM.match(item["name"])
         if match and match["arc"].split("-")[1].split("~")[0] in three_state_outputs(template, match["cell"]):
             loaded.append(load_item(item, match))
-    return loaded, capacitance
+    return loaded
 
 
 def load_item(item, match):
@@ -75,14 +70,6 @@ def load_item(item, match):
                 ngspice=float(text["ngspice"]) * 1e-3)
 
 
-def capacitance_item(item):
-    match, text = CAP_ITEM.match(item["name"]), CAP_TEXT.match(item.get("text", ""))
-    if not match or not text:
-        raise RecheckError(f"{item['name']}: capacitance item not understood: {item.get('text')!r}")
-    return dict(name=item["name"], cell=match["cell"], corner=match["corner"], pin=match["pin"],
-                edge=text["edge"], written=float(text["written"]) * 1e-3)
-
-
 # ----------------------------------------------------------------------
 # Judging
 # ----------------------------------------------------------------------
@@ -94,15 +81,6 @@ def judge_load(item, own, external, whole):
     tool_share = whole.share(item["ngspice"], own[item["load"]])
     return dict(item, external=external, own_external=own[external], own_whole=own[item["load"]],
                 table_share=table_share, tool_share=tool_share, ok=table_share <= 1 and tool_share <= 1)
-
-
-def judge_capacitance(item, effective):
-    if item["edge"]:
-        value = effective[item["edge"]]
-    else:
-        value = statistics.fmean(effective.values())
-    off = 100 * (item["written"] / value - 1)
-    return dict(item, effective=value, off_pct=off, ok=abs(off) <= CAPACITANCE_PCT)
 
 
 # ----------------------------------------------------------------------
@@ -124,11 +102,11 @@ def simulate_loads(items, library, template, run, folder, workers, liberties=Non
                      and p.kind != DISABLE]
         if not plan.pins:
             raise RecheckError(f"{item['name']}: no arc from {item['related']}")
-        ports, devices = kit.subckt(item["cell"])
+        ports, _ = kit.subckt(item["cell"])
         for pin_plan in plan.pins:
             pin_plan.slews, pin_plan.loads = (item["slew"],), tuple(sorted((external, item["load"])))
             jobs += [replace(job, name=f"item-{number}/{job.name}")
-                     for job in pin_jobs(item["cell"], ports, devices, pin_plan, corner, thresholds(template), run)]
+                     for job in pin_jobs(item["cell"], ports, pin_plan, corner, thresholds(template), run)]
         owners.append((item, plan, corner, external))
     results = run_jobs(jobs, folder, workers=workers)
 
@@ -160,60 +138,20 @@ def own_capacitance(liberty, cell, pin, edge):
     return float(group[f"{edge}_capacitance"])
 
 
-def simulate_capacitance(items, library, template, run, folder, workers):
-    """Effective capacitance (pF) of every capacitance item's pin at its corner, by edge."""
-    jobs, cases = [], {}
-    for item in items:
-        corner = library.corner(item["corner"])
-        plan = plan_cell(template.cell(item["cell"]), library.grids)
-        ports, _ = kit.subckt(item["cell"])
-        for case in effective_cases(plan, (MIDDLE_SLEW,)):
-            if case["pin"] != item["pin"]:
-                continue
-            job = effective_job(item["cell"], ports, plan, case, corner, thresholds(template),
-                                library.capacitance.load, run)
-            jobs.append(job)
-            cases[job.name] = (item["name"], case)
-    results = {r.name: r for r in run_jobs(jobs, folder, workers=workers)}
-
-    measured = {}
-    for name, (item_name, case) in cases.items():
-        try:
-            values = effective_values(results[name], case)
-        except EffectiveError as error:
-            raise RecheckError(f"{item_name}: {error}")
-        for edge in ("rise", "fall"):
-            measured.setdefault(item_name, {}).setdefault(edge, []).append(values[f"capacitance_delay_{edge}"])
-    found = []
-    for item in items:
-        if item["name"] not in measured:
-            raise RecheckError(f"{item['name']}: no sensitising state of {item['pin']}")
-        effective = {edge: statistics.fmean(values) for edge, values in measured[item["name"]].items()}
-        found.append(judge_capacitance(item, effective))
-    return found
-
-
 def recheck(report_path, run, folder, workers=None):
     library = config.load()
     template = read_template(kit.shipped_liberty(library.template))
-    loads, capacitances = load_items(report_path, template)
-    found = simulate_loads(loads, library, template, run, folder / "loads", workers) if loads else []
-    found += simulate_capacitance(capacitances, library, template, run, folder / "capacitance",
-                                  workers) if capacitances else []
-    return found
+    loads = load_items(report_path, template)
+    return simulate_loads(loads, library, template, run, folder / "loads", workers) if loads else []
 
 
 def lines(found):
     text = []
     for entry in found:
         state = "ok  " if entry["ok"] else "MISS"
-        if "effective" in entry:
-            text.append(f"{state} {entry['name']}: written {entry['written'] * 1e3:.3f} fF, effective "
-                        f"{entry['effective'] * 1e3:.3f} fF ({entry['off_pct']:+.1f} %, limit {CAPACITANCE_PCT} %)")
-        else:
-            text.append(f"{state} {entry['name']}: table {entry['table'] * 1e3:.2f} ps, this deck "
-                        f"{entry['own_external'] * 1e3:.2f} ps at {entry['external'] * 1e3:.3f} fF external "
-                        f"(share {entry['table_share']:.2f}); signoff {entry['ngspice'] * 1e3:.2f} ps, this deck "
-                        f"{entry['own_whole'] * 1e3:.2f} ps at {entry['load'] * 1e3:.3f} fF "
-                        f"(share {entry['tool_share']:.2f})")
+        text.append(f"{state} {entry['name']}: table {entry['table'] * 1e3:.2f} ps, this deck "
+                    f"{entry['own_external'] * 1e3:.2f} ps at {entry['external'] * 1e3:.3f} fF external "
+                    f"(share {entry['table_share']:.2f}); signoff {entry['ngspice'] * 1e3:.2f} ps, this deck "
+                    f"{entry['own_whole'] * 1e3:.2f} ps at {entry['load'] * 1e3:.3f} fF "
+                    f"(share {entry['tool_share']:.2f})")
     return text

@@ -102,8 +102,9 @@ def swept_loads(loads, grid_loads):
 def simulated_rows(plan, corner, base, tables, run, folder, workers, split):
     from ..run import run_jobs
 
-    ports, devices = kit.subckt(plan.cell)
-    jobs = pin_jobs(plan.cell, ports, devices, plan.pins[0], corner, thresholds(base), run, split=split)
+    ports, _ = kit.subckt(plan.cell)
+    jobs = pin_jobs(plan.cell, ports, plan.pins[0], corner, thresholds(base), run, split=split,
+                    release=config.load().release)
     results = run_jobs(jobs, folder, workers=workers)
     points = cell_points(plan, corner, results, run)
     if points["failed"]:

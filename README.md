@@ -9,9 +9,11 @@ Two commands do all set-up on a fresh machine. Each makes a Python 3.11 virtual 
 | Command      | What it does                                                                                   |
 |--------------|------------------------------------------------------------------------------------------------|
 | `make sheet` | characterises the default set (sheets/sg13g2.toml, set `ci`) at the six shipped corners and writes each corner's datasheet set into build/sheets |
-| `make test`  | runs the unit tests, writes the default set's datasheets, plays the Verilog models back, checks the timed paths and runs `signoff run signoff/sg13g2.toml` |
+| `make test`  | runs the unit tests, writes the default set's datasheets, checks every pin's capacitance, plays the Verilog models back, checks the timed paths and runs `signoff run signoff/sg13g2.toml` |
 
-CI runs `.ci/run`. It calls `make test`, prints signoff/pending and writes the run report to build/reports/ci.md, with a histogram of the kit error per arc class for every corner beside it. It fails when signoff fails, and when a row of signoff/pending would excuse an accuracy check (signoff's reference and arcs, the generated-corner check, timed paths). The one exception is a row whose reason starts with 'tool:', which says that signoff itself is wrong there, and whose named stand-in check must pass. Two kinds of signoff item stand in such rows. signoff loads ebufn_2's Z with the whole index value, which already holds Z's own capacitance, and it judges an input's capacitance by the charge over the whole swing. Their stand-in, `plinth recheck`, simulates every failed item of these kinds again with the project's own decks, a Z item at the external load its table means and a capacitance item against the effective capacitance of section 4, and fails on a miss of 5 % or 2 ps, or of 5 %.
+CI runs `.ci/run`. It calls `make test`, prints signoff/pending and writes the run report to build/reports/ci.md, with a histogram of the kit error per arc class for every corner beside it. The classes take signoff's reference table, except the three-state disable class, which that table lacks. The project compares the written disable tables with the kit's itself, at every point of the kit's tables, and that class has a median of its own that does not enter the corner's kit median. It fails when signoff fails, and when a row of signoff/pending would excuse an accuracy check (signoff's reference and arcs, the generated-corner check, timed paths). The one exception is a row whose reason starts with 'tool:', which says that signoff itself is wrong there, and whose named stand-in check must pass. One kind of signoff item stands in such a row. signoff loads ebufn_2's Z with the whole index value, which already holds Z's own capacitance. Its stand-in, `plinth recheck`, simulates every failed item of this kind again with the project's own decks at the external load its table means, and fails on a miss of 5 % or 2 ps.
+
+The written pin capacitance is taken by another definition than signoff's whole-swing charge (section 4), so signoff/sg13g2.toml and signoff/sg13g2-full.toml declare it with signoff's `differs` key, and signoff prints capacitance as not compared. The project's own check, `plinth pincap`, then judges every pin. It simulates the effective capacitance of every input pin and three-state output of every written cell at every corner of the set, with the kit's sg13g2_inv_1 driver at its middle shipped slew, and sets each state and edge of the capacitance deck, and each written rise and fall capacitance, beside it. A pin more than 5 % away must stand in signoff/pending as `plinth:pincap:CELL/PIN` with its worst figure, and a row for a pin within 5 % must go. A value more than a factor of 1.35 away fails the test command, and so does a written rise and fall in the wrong order where the effective ones lie more than 5 % apart. `plinth pincap --write-pending` rewrites those rows. The run report gives the check's worst pin per corner.
 
 The run report also projects the whole CI plan of the architecture (section 14), ten corners, from the run's own CPU seconds per transient. Where that projection passes 50 minutes on two cores, it gives the plan again with the fallback of `[set.ci-plan.fallback]` in sheets/sg13g2.toml, in which sg13g2_xnor2_1 and sg13g2_ebufn_2 leave typ_1p50V_25C, slow_1p08V_125C and slow_1p35V_125C, the corners that generation does not use. Today's CI characterises the six shipped corners, and every CI cell runs at all six.
 
@@ -31,7 +33,7 @@ The project needs the tools in the table below on the machine. None of them is c
 
 `signoff` judges what the project builds and builds nothing itself. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that all that failed stands on signoff/pending, which lists every part of the specification not built or not met yet.
 
-The full set of all eight cells at the six shipped corners is run apart from CI, with `.venv/bin/plinth sheet --set full`. It characterises the set, runs `signoff run signoff/sg13g2-full.toml`, and leaves a cell outside the CI set out of a corner's library where signoff's arcs check misses it there. Such a cell stands in signoff/pending with its worst miss, written there by the same command, and signoff then judges the libraries again. Its report, reports/full.md, gives the kit median per corner, the cells left out, the worst arcs items, seconds per transient, the wall time and the histograms of the kit error per arc class (reports/full/).
+The full set of all eight cells at the six shipped corners is run apart from CI, with `.venv/bin/plinth sheet --set full`. It characterises the set, runs `signoff run signoff/sg13g2-full.toml`, and leaves a cell outside the CI set out of a corner's library where signoff's arcs check misses it there. Such a cell stands in signoff/pending with its worst miss, written there by the same command, and signoff then judges the libraries again. The same capacitance check then judges every written cell at every corner. Its report, reports/full.md, gives the kit median per corner, the cells left out, the worst arcs items, the capacitance check, seconds per transient, the wall time and the histograms of the kit error per arc class (reports/full/).
 
 ## 3. Outputs
 
@@ -58,19 +60,19 @@ The shipped SG13G2 Liberty files hold no pg_pin group, so the written files hold
 
 Each related pin of a cell is one job. Its deck (decks/arc.sp) runs one transient per table point in every sensitising side state, with a straight input ramp whose 20 to 80 % time is the slew index. A `when` arc takes the tables of the state its `when` fixes. A default arc takes the entry-by-entry maximum over all sensitising states, including states that have no `when` arc of their own. Input capacitance (decks/pincap.sp) is the charge that an ideal source draws over the first half of each edge, from a quiet instant before the ramp to the input's 50 % point, divided by the swing within that window. This window came closest of the windows tried to the effective capacitance, the plain capacitor that gives a kit sg13g2_inv_1 driving the pin the same 50 % delay as the real receiver, because the Miller charge that flows once the input has passed its midpoint does not slow that delay. In the study report (Pin capacitance study, section 2, run 20261220T233956Z-capstudy) its RMS error over all 66 cases of the CI cells' inputs was 5.1 %, against 29.2 % for the whole swing. The window is the same at every corner. Rise and fall capacitance are each the mean over the pin's sensitising states, `capacitance` is their mean, and `rise_capacitance_range` and `fall_capacitance_range` hold the least and greatest value over those states. The deck's ramp time and the load on every output of the cell are set by value in the `[capacitance]` table of sheets/sg13g2.toml, so grid refinement never moves them. `plinth capstudy` runs the study again and rewrites its report.
 
-The three-state buffer sg13g2_ebufn_2 follows the kit's convention for Z's load axis. Its index_2 is the total net capacitance, the external load plus Z's own capacitance for that edge at that corner, as OpenSTA also counts it. The reader takes the kit's Z capacitance off the shipped axis once, so every table is kept and simulated on external load. The writer adds the corner's measured Z capacitance back, so rise and fall tables of Z carry different index_2 vectors. Z's capacitance is taken with the same window from an ideal source on Z with TE_B high, averaged over both levels of A. The same window serves Z, because a cell that drives a shared net reaches its 50 % point against the charge that the disabled Z draws up to mid-rail, and that charge differs by a factor of 2.1 to 2.4 between rise and fall in each level of A. In the study (reports/pincap.md, section 5) this window lay 7.6 to 11.2 % above Z's effective capacitance in every level of A and edge, and the whole swing up to 131 % off, so Z stands in signoff/pending at +9.5 % as a figure not met. For the tables of ebufn_2 itself the value cancels, because the writer adds to index_2 the same capacitance that OpenSTA adds to the net. Z's ranges hold its rise or fall capacitance at both ends, as in the kit's files, because OpenSTA loads a net with a range's ends in min and max analysis while Z's index_2 holds one value.
+The three-state buffer sg13g2_ebufn_2 follows the kit's convention for Z's load axis. Its index_2 is the total net capacitance, the external load plus Z's own capacitance for that edge at that corner, as OpenSTA also counts it. The reader takes the kit's Z capacitance off the shipped axis once, so every table is kept and simulated on external load. The writer adds the corner's measured Z capacitance back, so rise and fall tables of Z carry different index_2 vectors. Z's capacitance is taken with the same window from an ideal source on Z with TE_B high, averaged over both levels of A. The same window serves Z, because a cell that drives a shared net reaches its 50 % point against the charge that the disabled Z draws up to mid-rail, and that charge differs by a factor of 2.1 to 2.4 between rise and fall in each level of A. In the Pin capacitance study (section 5, run 20261220T233956Z-capstudy) this window lay 7.6 to 11.2 % above Z's effective capacitance in every level of A and edge, and the whole swing up to 131 % off, and the capacitance check found the deck's value of one state and edge up to 31.8 % above it at typ_1p50V_25C (run 20261221T132404Z-pincap), so Z stands in signoff/pending as a figure not met. For the tables of ebufn_2 itself the value cancels, because the writer adds to index_2 the same capacitance that OpenSTA adds to the net. Z's ranges hold its rise or fall capacitance at both ends, as in the kit's files, because OpenSTA loads a net with a range's ends in min and max analysis while Z's index_2 holds one value.
 
-An enable arc (TE_B falling) first lets the cell drive Z at the level it will drive again, turns it off, holds Z at the other rail through an ideal switch for 1 ns and releases it as the measured ramp starts. The cell's inner nodes so keep the charge of a real bus history. A disabled Z floats, so a disable delay runs from TE_B's 50 % crossing to the 50 % crossing of the gate of the output device that turns off. That device is found by a switch-level reading of the kit netlist as the one between Z and the rail that Z leaves. For ebufn_2 it is the n-device driven by the inverted TE_B when Z leaves 0, and the p-device driven by TE_B itself when Z leaves 1, whose delay is therefore zero at every slew. The transition tables of a disable arc repeat its delay, as the kit's do. Disable arcs are a job of their own.
+An enable arc (TE_B falling) first lets the cell drive Z at the level it will drive again, turns it off, holds Z at the other rail through an ideal switch for 1 ns and releases it as the measured ramp starts. The cell's inner nodes so keep the charge of a real bus history. A disabled Z floats, so the disable delay is the driver's release in the contention case. Z is held by an ideal source at the rail opposite to the level the cell drives, as if a second driver already held the bus, and the delay runs from TE_B's 50 % crossing to the time the cell's current into Z falls to 10 % of its value before the edge. The source takes the whole current, so the delay takes no load, and one transient at each slew serves every load of the table, as the kit's flat rows also show. A current that never falls to 10 % within the window, or rises above it again before the window closes, fails the point. The 10 % share is set by value in the `[disable]` table of sheets/sg13g2.toml. It was chosen by its agreement with the kit's disable tables at typ_1p20V_25C over 50, 20, 10 and 5 % (Disable release study, section 2, run 20261221T131735Z-release), where 10 % came within -16.0 to +7.7 % of the kit on both edges at every shipped slew. The disable class's error against the kit is therefore no independent check of the share. The independent check is a plain second deck in tests/cases, written apart from the template, whose delays at 0.6408 ns the written tables must meet within 2 % on both edges. A disable transient takes 2000 steps, because the release is read between time points on a falling current, and at the usual step count it came 1.2 % late at 0.6408 ns. The transition tables of a disable arc repeat its delay, as the kit's do. Disable arcs are a job of their own. The disable arc's grid was refined again on this measure by `plinth refine --cell sg13g2_ebufn_2 --arc TE_B-Z-disable` (Grid refinement, section 2, run 20261221T131934Z-refine, with a report of its own). It placed four of its ten new slews between 0.0448 and 0.0549 ns. A probe at slow_1p08V_125C showed why, as the 1 to Z current reaches 10 % on a shoulder of its fall there, so the delay turns from rising to falling with slew.
 
 A transient's stop time and largest step come from a coarse scout or from the previous loads of its row. The step is also held to what the 50 % crossing needs. A measure finds a crossing by linear interpolation, whose error grows with the step squared over the output slew, and a delay near zero is held to the bound in ps, so such points get a finer step. A measure that is missing, failed or not finite fails the point, and an output that has not settled fails it too. A point whose transient aborts is run once more with gear integration, and the rerun is recorded in the run log. A second failure fails the job. A cell with any failed job is left out of the Liberty file whole and named in the corner's report, because an input without arcs would let STA drop its paths unseen. Disable arcs time no path, so where only they fail the cell is written without them and the report names them.
 
-Every arc, meaning a related pin with its output and timing type, has its own grid, and the `when` arcs of that pin share it. Grids are the shipped index vectors, refined by `plinth refine` at the fastest and the slowest shipped corner. Each round samples the midpoint and both quarter points of every interval that the round before touched, and inserts in each interval the sampled point where bilinear lookup misses worst, while the miss passes 1.25 % or 0.5 ps. The limits are counts, six rounds and 250 table points an arc for the cells of the CI set (400 for the others). A three-state enable arc may take 625, because its bends at slow slews and light loads need more lines than the other arcs. An arc that still misses at a limit stands on signoff/pending while its miss lies within the whole bound of 5 % or 2 ps, and beyond it that arc is left out at the corner where it missed. The refined vectors are committed in sheets/sg13g2.toml, and reports/refine.md gives the run that made them. The Liberty writer gives every grid that differs from the shipped template a lu_table_template of its own. `plinth refine --again RUN` draws the verdict, grids and report again from a finished run's stored grids without simulating.
+Every arc, meaning a related pin with its output and timing type, has its own grid, and the `when` arcs of that pin share it. Grids are the shipped index vectors, refined by `plinth refine` at the fastest and the slowest shipped corner. Each round samples the midpoint and both quarter points of every interval that the round before touched, and inserts in each interval the sampled point where bilinear lookup misses worst, while the miss passes 1.25 % or 0.5 ps. The limits are counts, six rounds and 250 table points an arc for the cells of the CI set (400 for the others). A three-state enable arc may take 625, because its bends at slow slews and light loads need more lines than the other arcs. An arc that still misses at a limit stands on signoff/pending while its miss lies within the whole bound of 5 % or 2 ps, and beyond it that arc is left out at the corner where it missed. The refined vectors are committed in sheets/sg13g2.toml, each grid with the run that made it, and reports/refine.md gives the run of the whole plan. `plinth refine --arc ARC` refines the named arcs alone, keeps the committed CPU rates of the whole plan and writes a report of its own. The Liberty writer gives every grid that differs from the shipped template a lu_table_template of its own. `plinth refine --again RUN` draws the verdict, grids and report again from a finished run's stored grids without simulating.
 
 `plinth sweep` simulates one arc's rows at fine loads, from the grid load at or below the first load asked for to the one at or above the last. For each row it reports the roughness, which is the largest distance of a point from the parabola through its two neighbouring loads on each side, and the lookup error on the committed grid. With `--step-split N` it simulates the rows again with every transient's largest step divided by N, and sets the change beside what the step rule allows a crossing. Its runs on the enable arc of sg13g2_ebufn_2 (Load sweep of sg13g2_ebufn_2 TE_B enable at fast_1p65V_m40C and at slow_1p08V_125C, section 2 of each, runs 20261221T102830Z-sweep and 20261221T102831Z-sweep) show why one grid for Z missed by about 20 %. The rows are smooth, with no point more than 0.41 ps from the parabola through its neighbours, and the enable arc's own grid now follows them within 0.52 of the whole bound. The miss was under-sampling of a curve that bends hard at slow slews and light loads. The measurement moves too, by less. With the step divided by 10, the cell_rise rows at slow_1p08V_125C moved by up to 0.65 ps, and near zero delay by 3.57 times what the step rule allows, which stands in signoff/pending as plinth:step-rule. Its run on sg13g2_a221oi_1 C1 at fast_1p65V_m40C (Load sweep of sg13g2_a221oi_1 C1, cell_fall, at fast_1p65V_m40C, section 2, run 20261221T105239Z-sweep) shows rows that pass through zero delay at slow inputs and light loads, smooth to 0.20 ps, which the arc's refined grid follows within 0.61 of the quarter bound. A study there with the step divided by 10 (run 20261221T102832Z-sweep) aborted on "Timestep too small" at one point, so that report has no step column.
 
-A Verilog model (plinth/datasheet/verilog.py) holds the cell's function as continuous assignments, with a `bufif0` primitive for the three-state sg13g2_ebufn_2, and a specify block under `timescale 1ns/1ps`. Each delay is the entry of the written table at 0.174 ns input slew and the third external load of the kit's shipped index_2 of that arc, both grid points of the committed grids, so no value is interpolated. A `when` arc becomes a path under `if` with the condition of its sdf_cond, and the default arc becomes the unconditional path. The path from TE_B to Z carries six delays in the order 01, 10, 0z, z1, 1z, z0. Its 0z and 1z delays are the disable arc's cell_rise and cell_fall, its z1 and z0 the enable arc's, and its 01 and 10 repeat the enable delays, because TE_B alone never takes Z from one level to the other. After writing, the run reads every specify block back and matches each path and delay to its entry in the written Liberty file. A missing, extra, repeated or unreadable path fails the run.
+A Verilog model (plinth/datasheet/verilog.py) holds the cell's function as continuous assignments, with a `bufif0` primitive for the three-state sg13g2_ebufn_2, and a specify block under `timescale 1ns/1ps`. Each delay is the entry of the written table at 0.174 ns input slew and the third external load of the kit's shipped index_2 of that arc, both grid points of the committed grids, so no value is interpolated. A `when` arc becomes a path under `if` with the condition of its sdf_cond, and the default arc becomes the unconditional path. The path from TE_B to Z carries six delays in the order 01, 10, 0z, z1, 1z, z0. Its 0z and 1z delays are the disable arc's cell_rise and cell_fall, its z1 and z0 the enable arc's, and its 01 and 10 repeat the enable delays, because TE_B alone never takes Z from one level to the other. Where a corner's disable job failed, ebufn_2 is written without its disable arc. Its model then gives TE_B to Z the two enable delays alone, which Verilog also applies to 0z and 1z (IEEE 1364-2005, section 14.3.1), and the model's comment says so. Its SDF leaves 0z and 1z empty, playback leaves them unplayed, and the corner's report names the arc and the failure. After writing, the run reads every specify block back and matches each path and delay to its entry in the written Liberty file. A missing, extra, repeated or unreadable path fails the run.
 
-`plinth playback` runs each model of the CI cells at typ_1p20V_25C inside ngspice, through d_cosim and Icarus, beside the kit netlist of its cell. Both see the same input ramp at 0.174 ns, and the cell's output carries the external load of the specify delay. A conditional path is played with its condition's side state, the unconditional path with the state that the .sides.json record gives for that table entry, and the three-state paths with the enable and disable histories of the characterisation decks. Each model delay must agree with the transistor delay within 5 % or 2 ps. Icarus takes the smallest delay of all enabled paths from the input that changed, the unconditional one included. A default arc holds the slowest state, so it never undercuts the conditional path of the state played, and in the recorded state the two are equal. The 01 and 10 delays of TE_B to Z are not played, because TE_B alone never takes Z from one level to the other.
+`plinth playback` runs each model of the CI cells at typ_1p20V_25C inside ngspice, through d_cosim and Icarus, beside the kit netlist of its cell. Both see the same input ramp at 0.174 ns, and the cell's output carries the external load of the specify delay. A conditional path is played with its condition's side state, the unconditional path with the state that the .sides.json record gives for that table entry, the enable paths with the history of the characterisation deck, and the disable paths with Z held at the other rail, where the cell's delay is its release as in characterisation. Each model delay must agree with the transistor delay within 5 % or 2 ps. Icarus takes the smallest delay of all enabled paths from the input that changed, the unconditional one included. A default arc holds the slowest state, so it never undercuts the conditional path of the state played, and in the recorded state the two are equal. The 01 and 10 delays of TE_B to Z are not played, because TE_B alone never takes Z from one level to the other.
 
 ## 5. Mapped design, SDF and timed paths
 
@@ -102,5 +104,5 @@ The package is laid out by stage, as the table below shows. A stage reads the fi
 | plinth/liberty/      | reader of the shipped files, object model, writer and table lookup                 |
 | plinth/characterise/ | arc plan, deck rendering, measurement, grid refinement and table assembly          |
 | plinth/datasheet/    | what a corner's folder holds beside its Liberty: Verilog models, mapped design, SDF, plots, playback, timed paths and the sides record |
-| plinth/studies/      | studies that choose or check a method: capacitance windows, load sweeps, rechecks of signoff items and kit error histograms |
+| plinth/studies/      | studies that choose or check a method: capacitance windows, the capacitance check, the disable release share, load sweeps, rechecks of signoff items and kit error histograms |
 | plinth/products/     | the comparison report, the index-range averager and corner generation, none built yet |
