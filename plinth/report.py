@@ -269,18 +269,20 @@ def datasheet_section(number, summary, folder):
         lines.append(f"The largest error against its bound was {worst['cell']} {worst['path']} "
                      f"{worst['transition']}, model {worst['model_ps']:.2f} ps against SPICE "
                      f"{worst['spice_ps']:.2f} ps ({worst['error_ps']:+.2f} ps of {worst['bound_ps']:.2f} ps).")
-    lines += ["", f"Timed paths run {timed['run']} simulated the five longest paths of the mapped design whole and "
-              "set them against OpenSTA's arrival. The table below gives each corner's worst path.", "",
-              "| Corner | Paths | Worst path | OpenSTA (ns) | SPICE (ns) | Error (%) | Default arcs |",
-              "|--------|-------|------------|--------------|------------|-----------|--------------|"]
+    lines += ["", f"Timed paths run {timed['run']} simulated the five longest paths of the mapped design whole, one "
+              "an endpoint, and set them against OpenSTA's arrival. A path through a disable arc ends on a "
+              "floating net and has no end crossing, so it is passed over, counted in the table, and its "
+              "endpoint takes its longest other path. The table below gives each corner's worst path.", "",
+              "| Corner | Paths | Worst path | OpenSTA (ns) | SPICE (ns) | Error (%) | Default arcs | Passed over |",
+              "|--------|-------|------------|--------------|------------|-----------|--------------|-------------|"]
     for corner, entry in timed["corners"].items():
         if "error" in entry:
-            lines.append(f"| {corner} | failed | {entry['error']} | | | | |")
+            lines.append(f"| {corner} | failed | {entry['error']} | | | | | |")
             continue
         path = entry["paths"][entry["worst"]]
         lines.append(f"| {corner} | {len(entry['paths'])} | {path['path']} | {path['opensta_ns']:.6f} | "
                      f"{path['spice_ns']:.6f} | {path['error_pct']:+.2f} | "
-                     f"{'on' if entry['default_arcs'] else 'off'} |")
+                     f"{'on' if entry['default_arcs'] else 'off'} | {len(entry['released'])} |")
     return lines + [""]
 
 

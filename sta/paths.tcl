@@ -12,11 +12,11 @@ read_sdc     $::env(PLINTH_SDC)
 # plinth/datasheet/paths.py turns them off only where the when arcs cover every side state.
 set sta_cond_default_arcs_enabled $::env(PLINTH_DEFAULT_ARCS)
 
-# ---- one path an endpoint, the worst of its edges
+# ---- the longest paths of every endpoint
 # The design has no clock, so every path is unconstrained. plinth/datasheet/paths.py
-# ranks the endpoints by arrival and keeps the longest.
+# ranks the endpoints by arrival and keeps the longest path of each that it can simulate.
 report_checks -unconstrained -path_delay max \
-    -group_path_count $::env(PLINTH_COUNT) -endpoint_path_count 1 \
+    -group_path_count $::env(PLINTH_COUNT) -endpoint_path_count $::env(PLINTH_ENDPOINT_PATHS) \
     -fields {input_pin slew capacitance fanout net} -digits 6 -format full -no_line_splits
 
 puts "@end"

@@ -155,6 +155,60 @@ def test_too_few_paths_fail():
         path_report.longest([path_of(end, 0.1) for end in "abc"], 4)
 
 
+def test_longest_takes_one_path_an_endpoint():
+    found = [path_of("a", 0.5), path_of("b", 0.3), path_of("a", 0.4)]
+    found[2].start = "c"
+    assert [(path.start, path.end) for path in path_report.longest(found, 2)] == [("a", "a"), ("a", "b")]
+
+
+def test_a_path_given_twice_fails():
+    report = REPORT.replace("\n@end", "\n" + REPORT.split("\n\n\n")[0] + "\n\n\n@end")
+    with pytest.raises(PathError, match="gives a path twice"):
+        path_report.read_report(report)
+
+
+# ----------------------------------------------------------------------
+# Paths through a disable arc
+# ----------------------------------------------------------------------
+# The longest path of an endpoint may pass a disable arc, whose net then
+# floats; the endpoint takes its longest other path.
+
+def released_at(*names):
+    def resolve_path(path):
+        if path.start in names:
+            raise timed.DisablePath(f"{path.start}: a disable arc")
+    return resolve_path
+
+
+def paths_of(*entries):
+    found = []
+    for start, end, arrival in entries:
+        path = path_of(end, arrival)
+        path.start = start
+        found.append(path)
+    return found
+
+
+@pytest.mark.parametrize("order", [(0, 1, 2), (2, 1, 0)])
+def test_disable_path_is_passed_over_for_the_next_of_its_endpoint(order):
+    entries = [("d", "y", 0.5), ("e", "y", 0.4), ("f", "z", 0.3)]
+    chosen, released = timed.choose(paths_of(*(entries[k] for k in order)), 2, released_at("d"))
+    assert [(path.start, path.end) for path in chosen] == [("e", "y"), ("f", "z")]
+    assert [(path.start, reason) for path, reason in released] == [("d", "d: a disable arc")]
+
+
+def test_endpoint_with_only_disable_paths_leaves_too_few():
+    with pytest.raises(PathError, match="paths to 1 endpoints that can be simulated, fewer than the 2"):
+        timed.choose(paths_of(("d", "y", 0.5), ("f", "z", 0.3)), 2, released_at("d"))
+
+
+def test_other_resolve_faults_still_fail():
+    def resolve_path(path):
+        raise PathError("no arc")
+    with pytest.raises(PathError, match="no arc"):
+        timed.choose(paths_of(("a", "y", 0.5)), 1, resolve_path)
+
+
 # ----------------------------------------------------------------------
 # Verdict
 # ----------------------------------------------------------------------
@@ -401,6 +455,10 @@ def test_enable_path_within_the_limit(tmp_path, sides_file):
     result = timed.paths(SAMPLE, sides_file, BUS, load().corner(CORNER), tmp_path / "run", count=1, workers=1)
     judged, = result.paths
     assert [stage.arc for stage in judged.path.stages] == ["default", "enable", "default"]
+    # OpenSTA's longest path to y leaves u2 through its disable arc
+    assert result.released and all("u2 (sg13g2_ebufn_2) TE_B -> Z: a disable arc" in reason
+                                    for _, reason in result.released)
+    assert result.released[0][0].arrival > judged.path.arrival
     deck = next((tmp_path / "run" / "runs").glob("worker-*/*.sp")).read_text()
     assert "XD" in deck and "SHOLD1" in deck
     assert abs(judged.error) <= LIMIT, f"error {100 * judged.error:+.2f} %"

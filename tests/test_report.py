@@ -177,7 +177,8 @@ DELAYS   = {"sdf": "x/sample.sdf", "iopaths": 362, "conditional": 60, "arcs": 50
             "sdf_to_dcalc": {"ps": 0.0, "where": "a"}, "dcalc_to_table": {"ps": -0.0032, "where": "b"},
             "annotated": {"ps": 0.0, "where": "c"}, "rewritten": {"non_unate": 44, "three_state": 2}, "error": None}
 TIMED    = {"run": "case-paths", "corners": {
-    "typ_1p20V_25C": {"default_arcs": False, "worst": 1, "paths": [
+    "typ_1p20V_25C": {"default_arcs": False, "worst": 1, "released": [
+        {"path": "en rise to y fall", "opensta_ns": 0.4, "reason": "u2 TE_B -> Z: a disable arc"}], "paths": [
         {"path": "a rise to y fall", "opensta_ns": 0.2, "spice_ns": 0.21, "error_pct": -4.76},
         {"path": "b rise to y rise", "opensta_ns": 0.3, "spice_ns": 0.33, "error_pct": -9.09}]},
     "slow_1p08V_125C": {"error": "no netlist"}}}
@@ -200,7 +201,7 @@ def test_datasheet_section_gives_the_worst_figures_and_their_runs(tmp_path):
     assert "| typ_1p20V_25C | 2 | 7 | logic | 362 | +0.0000 | -0.0032 | 13 |" in text
     assert "Playback run case-playback played 26" in text and "-0.48 ps of 9.77 ps" in text
     assert "Timed paths run case-paths" in text
-    assert "| typ_1p20V_25C | 2 | b rise to y rise | 0.300000 | 0.330000 | -9.09 | off |" in text
+    assert "| typ_1p20V_25C | 2 | b rise to y rise | 0.300000 | 0.330000 | -9.09 | off | 1 |" in text
     assert "| slow_1p08V_125C | failed | no netlist |" in text
 
 

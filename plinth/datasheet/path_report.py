@@ -75,6 +75,10 @@ class TimedPath:
     def label(self):
         return f"{self.start} {self.start_edge} to {self.end} {self.end_edge}"
 
+    def key(self):
+        return (self.start, self.start_edge, self.end, self.end_edge,
+                tuple((s.instance, s.input, s.input_edge, s.output_edge) for s in self.stages))
+
 
 class _Lines:
     """Non-blank report lines with their numbers, read one at a time."""
@@ -169,15 +173,25 @@ def read_report(report):
         raise PathError("OpenSTA report holds no path")
     if len(found) >= REPORTED:
         raise PathError(f"OpenSTA reported {len(found)} paths, the most it was allowed; some may be cut off")
-    ends = [path.end for path in found]
-    if len(set(ends)) != len(ends):
-        raise PathError("OpenSTA report gives an endpoint twice")
+    keys = [path.key() for path in found]
+    if len(set(keys)) != len(keys):
+        raise PathError("OpenSTA report gives a path twice")
     return found
 
 
-def longest(found, count):
-    """The count longest paths, the first reported first among equals."""
-    if len(found) < count:
-        raise PathError(f"OpenSTA reported {len(found)} paths, fewer than the {count} asked for")
+def by_arrival(found):
+    """Every path, the longest first, the first reported first among equals."""
     order = sorted(range(len(found)), key=lambda index: (-found[index].arrival, index))
-    return [found[index] for index in order[:count]]
+    return [found[index] for index in order]
+
+
+def longest(found, count):
+    """The count longest paths, one an endpoint, the first reported first among equals."""
+    kept, ends = [], set()
+    for path in by_arrival(found):
+        if path.end not in ends:
+            kept.append(path)
+            ends.add(path.end)
+    if len(kept) < count:
+        raise PathError(f"OpenSTA reported paths to {len(kept)} endpoints, fewer than the {count} asked for")
+    return kept[:count]

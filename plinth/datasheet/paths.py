@@ -17,7 +17,7 @@ from ..liberty.reader import TemplateError, numbers, parse_file, table_rows, tex
 from ..run import SIMULATOR, Job, run_jobs
 from . import sta
 from .netlist import NetlistError, read_mapped
-from .path_report import DIGIT, PRECISION, REPORTED, PathError, TimedPath, longest, read_report
+from .path_report import DIGIT, PRECISION, REPORTED, PathError, TimedPath, by_arrival, read_report
 from .sides import SidesError, arc_winners, parse_winner, read_sides as read_record
 
 SCRIPT     = ROOT / "sta" / "paths.tcl"
@@ -25,6 +25,10 @@ SDC        = ROOT / "sta" / "sample.sdc"
 TOP        = "sample"
 CORNERS    = ("typ_1p20V_25C", "slow_1p08V_125C")
 COUNT      = 5              # longest paths, one an endpoint
+# A path through a three-state driver's disable arc reaches its endpoint
+# on the edges of TE_B that turn the driver off, and the enable path on
+# the others, so OpenSTA reports four paths an endpoint to keep both.
+ENDPOINT_PATHS = 4
 LIMIT      = 0.10           # worst error over whole timed paths (specification 7)
 THRESHOLDS = (0.2, 0.8)     # of the input ramp, as the sdc's input transition means
 STEP       = 1e-12          # largest transient step (s)
@@ -272,6 +276,10 @@ def default_arcs_used(timings, default_arcs):
 # the printed slew and load. The tolerance covers the rounding of all
 # three printed figures.
 
+class DisablePath(PathError):
+    """A path whose worst arc at some stage is a disable arc."""
+
+
 def worst_arc(model, stage, default_arcs=True):
     """The arc whose delay OpenSTA reported: the largest of the stage's arcs, matched to the figure."""
     where = f"{stage.instance} ({stage.cell}) {stage.input} -> {stage.output}"
@@ -297,7 +305,7 @@ def worst_arc(model, stage, default_arcs=True):
     matched.sort(key=lambda pair: pair[1].when == "")
     timing = matched[0][1]
     if timing.kind == DISABLE:
-        raise PathError(f"{where}: a disable arc leaves its net floating, so the path has no end crossing")
+        raise DisablePath(f"{where}: a disable arc leaves its net floating, so the path has no end crossing")
     return timing, table
 
 
@@ -563,6 +571,7 @@ class PathsResult:
     cpu:       float            # s, ngspice
     report:    Path
     uncovered: list = field(default_factory=list)    # pin pairs that keep default arcs on
+    released:  list = field(default_factory=list)    # (path, reason) passed over for a disable arc
 
 
 def judge(path, spice, arrivals=()):
@@ -571,6 +580,32 @@ def judge(path, spice, arrivals=()):
         raise PathError(f"path {path.label()}: simulated delay {spice} ns is not positive")
     error = (path.arrival - spice) / spice
     return PathResult(path=path, spice=spice, arrivals=list(arrivals), error=error, passed=abs(error) <= LIMIT)
+
+
+def choose(found, count, resolve_path):
+    """The count longest paths that can be simulated, one an endpoint, and those passed over.
+
+    A path through a disable arc ends on a floating net, so it has no end
+    crossing to simulate. It is passed over and kept with its reason, and
+    the endpoint takes its longest path without one.
+    """
+    chosen, released, ends = [], [], set()
+    for path in by_arrival(found):
+        if len(chosen) == count:
+            break
+        if path.end in ends:
+            continue
+        try:
+            resolve_path(path)
+        except DisablePath as error:
+            released.append((path, str(error)))
+            continue
+        chosen.append(path)
+        ends.add(path.end)
+    if len(chosen) < count:
+        raise PathError(f"OpenSTA reported paths to {len(chosen)} endpoints that can be simulated, fewer than "
+                        f"the {count} asked for")
+    return chosen, released
 
 
 def worst(results):
@@ -602,20 +637,20 @@ def paths(liberty_path, sides_path, netlist_path, corner, folder, count=COUNT, w
     uncovered = uncovered_pairs(library, {cell for cell, _ in netlist.instances.values()})
     default_arcs = bool(uncovered)
     variables = dict(liberty=Path(liberty_path).resolve(), netlist=Path(netlist_path).resolve(), top=TOP,
-                     sdc=SDC, count=REPORTED, default_arcs=int(default_arcs))
+                     sdc=SDC, count=REPORTED, endpoint_paths=ENDPOINT_PATHS, default_arcs=int(default_arcs))
     try:
         report_text = sta.run(SCRIPT, variables, folder)
     except sta.StaError as error:
         raise PathError(str(error))
     report = folder / "paths.rpt"
     report.write_text(report_text)
-    chosen = longest(read_report(report_text), count)
+    chosen, released = choose(read_report(report_text), count,
+                              lambda path: resolve(path, library, sides, default_arcs))
 
     jobs = []
     for number, path in enumerate(chosen, 1):
         if path.start_slew != input_slew:
             raise PathError(f"path {path.label()}: start slew {path.start_slew} ns, not the sdc's {input_slew} ns")
-        resolve(path, library, sides, default_arcs)
         parts = circuit(path, library, netlist, output_load)
 
         def render(only=None, fallback=False, path=path, parts=parts):
@@ -639,7 +674,8 @@ def paths(liberty_path, sides_path, netlist_path, corner, folder, count=COUNT, w
         results.append(judge(path, values["delay"] * 1e9, arrivals))
     return PathsResult(corner=corner.name, run=run, paths=results, worst=worst(results),
                        missed=[r for r in results if not r.passed], wall=time.monotonic() - begun,
-                       cpu=sum(result.cpu for result in found), report=report, uncovered=uncovered)
+                       cpu=sum(result.cpu for result in found), report=report, uncovered=uncovered,
+                       released=released)
 
 
 # ----------------------------------------------------------------------
@@ -652,7 +688,9 @@ def summary(result):
             "paths": [{"path": judged.path.label(), "stages": len(judged.path.stages),
                        "opensta_ns": judged.path.arrival, "spice_ns": judged.spice,
                        "error_pct": 100 * judged.error, "passed": judged.passed} for judged in result.paths],
-            "worst": result.paths.index(result.worst), "wall_s": result.wall, "cpu_s": result.cpu}
+            "worst": result.paths.index(result.worst), "wall_s": result.wall, "cpu_s": result.cpu,
+            "released": [{"path": path.label(), "opensta_ns": path.arrival, "reason": reason}
+                         for path, reason in result.released]}
 
 
 def lines(result):
@@ -679,6 +717,8 @@ def lines(result):
                        f"{stage.load:>9.6f}{stage.slew:>10.6f}{stage.delay:>11.6f}{stage.arrival:>10.6f}"
                        f"{spice - before:>13.6f}{spice:>10.6f}  {_literal(stage.side)} ({stage.how})")
             before = spice
+    for path, reason in result.released:
+        out.append(f"not simulated: {path.label()}, OpenSTA {path.arrival:.6f} ns: {reason}")
     chosen = result.worst
     out.append(f"worst: path {result.paths.index(chosen) + 1}, {chosen.path.label()}, "
                f"error {100 * chosen.error:+.2f} % against a limit of {100 * LIMIT:.0f} %")

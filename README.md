@@ -88,7 +88,7 @@ OpenSTA reads each corner's library, the mapped netlist and sta/sample.sdc, whos
 
 A second OpenSTA run (sta/read_sdf.tcl) reads the rewritten SDF with `read_sdf`. It must annotate every arc and print no warning. The SDF and OpenSTA's listings are parsed back by plinth/datasheet/readback.py, which keys each IOPATH by instance, input edge, pins and COND, and a repeated key fails. plinth/datasheet/sdf.py matches each value to its arc's delay from `report_dcalc`, each such delay to the bilinear lookup of the Liberty table at the slew and load OpenSTA used, and each value that `read_sdf` annotated to its arc's own delay. The tolerance is half of the last printed digit plus 0.05 ps. OpenSTA's own file fails these checks, and tests/test_sdf.py keeps those failures as expected failures with their figures. Icarus 13 does not match an edge IOPATH to a plain specify path of the Verilog models, so the SDF serves STA and not the annotation of the models.
 
-`plinth paths` takes the five longest paths of the mapped design at typ_1p20V_25C and slow_1p08V_125C, one an endpoint, from OpenSTA with the input transition and output load of sta/sample.sdc. It simulates each path whole in ngspice (decks/path.sp) from the kit netlists of its cells, with every fanout cell of each path net present and each off-path input in the state of the arc that OpenSTA timed. The path delay from the start's 50 % crossing to the end's must lie within 10 % of OpenSTA's arrival. A default arc holds the slowest of all side states, and a non-unate one also the slower input edge, so OpenSTA times a path through an edge that its state cannot give. Where the `when` arcs of every pin pair of the used cells cover all side states, as on the CI cells, OpenSTA therefore runs with `sta_cond_default_arcs_enabled 0`, and each stage is timed by the `when` arc of its state. Where any pair leaves a state without a `when` arc, the default arcs stay on, because dropping them would time that state optimistically. Probe run 20261221T025621Z-paths kept the default arcs on with the libraries of sheet run 20261221T023731Z-ci. OpenSTA then timed the path from b[2] rising to parity falling at typ_1p20V_25C 11.56 % above its simulation, through the default B to Y arc of an xnor2_1, and every other path of both corners within 10 %.
+`plinth paths` takes the five longest paths of the mapped design at typ_1p20V_25C and slow_1p08V_125C, one an endpoint, from OpenSTA with the input transition and output load of sta/sample.sdc. It simulates each path whole in ngspice (decks/path.sp) from the kit netlists of its cells, with every fanout cell of each path net present and each off-path input in the state of the arc that OpenSTA timed. The path delay from the start's 50 % crossing to the end's must lie within 10 % of OpenSTA's arrival. OpenSTA also times paths through ebufn_2's disable arc, whose net then floats, so such a path has no end crossing to simulate. OpenSTA reports four paths an endpoint, the check passes over a path through a disable arc and takes the endpoint's longest other path, and the printout and the run report list and count the paths passed over. In tests/cases/paths_bus.v the longest path to y passes the disable arc, and the check times the enable path behind it. A default arc holds the slowest of all side states, and a non-unate one also the slower input edge, so OpenSTA times a path through an edge that its state cannot give. Where the `when` arcs of every pin pair of the used cells cover all side states, as on the CI cells, OpenSTA therefore runs with `sta_cond_default_arcs_enabled 0`, and each stage is timed by the `when` arc of its state. Where any pair leaves a state without a `when` arc, the default arcs stay on, because dropping them would time that state optimistically. Probe run 20261221T025621Z-paths kept the default arcs on with the libraries of sheet run 20261221T023731Z-ci. OpenSTA then timed the path from b[2] rising to parity falling at typ_1p20V_25C 11.56 % above its simulation, through the default B to Y arc of an xnor2_1, and every other path of both corners within 10 %.
 
 ## 6. Liberty reader
 
