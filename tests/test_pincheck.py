@@ -14,7 +14,7 @@ import pytest
 from plinth import config, kit
 from plinth.characterise.effective import MEASURES
 from plinth.characterise.plan import plan_cell
-from plinth.config import Corner
+from plinth.config import Conditions, Corner
 from plinth.liberty.reader import read_template
 from plinth.pending import gate, read
 from plinth.run import JobResult
@@ -24,6 +24,7 @@ from plinth.studies.pincheck import MEAN, Comparison, PinError
 CORNER  = "typ_1p20V_25C"
 RUN     = "20261221T000000Z-ci"
 CONFIGS = ("signoff/sg13g2.toml", "signoff/sg13g2-full.toml")
+CONDITIONS = Conditions(slew=0.3294, load=0.0234)
 
 
 def compared(ratio, pin="A", cell="sg13g2_inv_1", state="-", corner=CORNER):
@@ -448,3 +449,47 @@ def test_whole_check_on_one_pin(tmp_path, library):
     assert len(entry["comparisons"]) == 4
     assert record["jobs"] == 1 and record["transients"] == 19
     assert record["passed"] and not record["listed"] and not record["failures"]
+
+
+# ----------------------------------------------------------------------
+# Window of the effective decks
+# ----------------------------------------------------------------------
+# The conditions are 0.3294 ns and 0.0234 pF; each table below is flat,
+# so the lookup returns its one value.
+
+def flat(value):
+    return ((0.1, 1.0), (0.001, 0.1), ((value, value), (value, value)))
+
+
+def arcs_of(delay, transition, kind="combinational"):
+    return {("A", "Y", kind, ""): {"cell_rise": flat(delay), "cell_fall": flat(delay / 2),
+                                   "rise_transition": flat(transition), "fall_transition": flat(transition / 2)}}
+
+
+def test_window_of_a_fast_cell_is_the_fixed_one():
+    # 0.2 ns and four transitions of 0.19 ns end before 1 ns
+    assert pincheck.settle_window(arcs_of(0.2, 0.19), CONDITIONS, "case") == pytest.approx(1e-9)
+
+
+def test_window_of_a_slow_cell_follows_its_tables():
+    # 0.4 ns and four transitions of 0.6 ns
+    assert pincheck.settle_window(arcs_of(0.4, 0.6), CONDITIONS, "case") == pytest.approx(2.8e-9)
+
+
+def test_window_takes_the_slower_of_two_arcs_in_both_orders():
+    slow = arcs_of(0.4, 0.6)
+    fast = {("B", "Y", "combinational", ""): arcs_of(0.1, 0.1)[("A", "Y", "combinational", "")]}
+    for first, second in ((slow, fast), (fast, slow)):
+        assert pincheck.settle_window({**first, **second}, CONDITIONS, "case") == pytest.approx(2.8e-9)
+
+
+def test_window_leaves_a_disable_arc_out():
+    arcs = {**arcs_of(0.2, 0.1), **arcs_of(5.0, 5.0, kind="three_state_disable")}
+    assert pincheck.settle_window(arcs, CONDITIONS, "case") == pytest.approx(1e-9)
+
+
+def test_window_without_a_transition_table_fails():
+    arcs = arcs_of(0.2, 0.1)
+    del arcs[("A", "Y", "combinational", "")]["fall_transition"]
+    with pytest.raises(pincheck.PinError, match="no cell_fall or fall_transition"):
+        pincheck.settle_window(arcs, CONDITIONS, "case")

@@ -13,7 +13,8 @@ from .measure import check_settled
 # ----------------------------------------------------------------------
 # The bracket spans a factor of 1000, so 16 halvings of its logarithm
 # leave a factor of 1.0001. Each transient waits WINDOW after each ramp,
-# which also lets the greatest stand-in settle. The largest step is held
+# or longer where a caller knows the receiver to be slower, which also
+# lets the greatest stand-in settle. The largest step is held
 # to a share of the ramp and to STEP_CEILING, so that a receiver and a
 # stand-in of equal delay are resolved alike.
 
@@ -98,7 +99,7 @@ def measures(vdd, thresholds, ports):
 
 
 def render_effective(cell, ports, outputs, case, corner, thresholds, load, run, driver, netlist=NETLIST,
-                     fallback=False):
+                     fallback=False, window=WINDOW):
     """Deck of one case; driver is the driver's port list; load (pF) is on every output."""
     full = ramp(case["slew"] * 1e-9, thresholds)
     # the driver is a kit cell, whatever netlist holds the receiver
@@ -110,7 +111,7 @@ def render_effective(cell, ports, outputs, case, corner, thresholds, load, run, 
         netlists=netlists, fallback=fallback, load=load, mid=0.5 * corner.vdd,
         driver=dict(cell=DRIVER, ports=driver_ports(driver, case["pin"], "drive")),
         measures=measures(corner.vdd, thresholds, driver), low=LOW, high=HIGH, iterations=ITERATIONS,
-        start=START, ramp=full, window=WINDOW, step=min(full / STEP_SHARE, STEP_CEILING))
+        start=START, ramp=full, window=max(window, WINDOW), step=min(full / STEP_SHARE, STEP_CEILING))
 
 
 # ----------------------------------------------------------------------
@@ -130,12 +131,13 @@ def check_bracket(result):
     return result
 
 
-def effective_job(cell, ports, plan, case, corner, thresholds, load, run, netlist=NETLIST, driver=None):
+def effective_job(cell, ports, plan, case, corner, thresholds, load, run, netlist=NETLIST, driver=None,
+                  window=WINDOW):
     driver = driver or kit.subckt(DRIVER)[0]
 
     def render(only=None, fallback=False):
         return render_effective(cell, ports, plan.outputs, case, corner, thresholds, load, run, driver,
-                                netlist=netlist, fallback=fallback)
+                                netlist=netlist, fallback=fallback, window=window)
 
     def check(result):
         if case["settle"] is None:

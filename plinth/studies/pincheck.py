@@ -11,9 +11,12 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from .. import config, kit
-from ..characterise.effective import DRIVER, EffectiveError, effective_cases, effective_job, effective_values
+from ..characterise.effective import (DRIVER, WINDOW, EffectiveError, effective_cases, effective_job,
+                                     effective_values)
 from ..characterise.jobs import thresholds
-from ..characterise.plan import plan_cell
+from ..characterise.plan import DISABLE, plan_cell
+from ..datasheet.verilog import VerilogError, written_tables
+from ..liberty.lookup import TableLookupError, bilinear
 from ..liberty.reader import parse_file, read_template, text
 from ..pending import PendingError, read, replace_block
 from ..run import run_jobs
@@ -166,6 +169,31 @@ class Target:
     written: dict         # pin -> edge -> pF
     deck:    dict         # pin -> state -> edge -> pF
     cases:   list
+    window:  float = WINDOW   # s, after each ramp of its effective decks
+
+
+# The receiver's outputs must settle within 2 % of the rail before each
+# edge. An RC edge gets there 2.3 transitions past its midpoint, and the
+# slowest cells at slow_1p08V_125C were still 3 to 5 % short after the
+# fixed window, so a slow cell's window follows its own written tables.
+SETTLE = 4                 # transitions after the delay
+
+def settle_window(arcs, conditions, where):
+    """Window (s) after each ramp: the fixed one, or the cell's slowest delay and SETTLE transitions."""
+    longest = 0.0
+    for (related, output, kind, when), tables in arcs.items():
+        if kind == DISABLE:
+            continue
+        for edge in EDGES:
+            delay, transition = tables.get(f"cell_{edge}"), tables.get(f"{edge}_transition")
+            if delay is None or transition is None:
+                raise PinError(f"{where}: {related} to {output} {kind} has no cell_{edge} or {edge}_transition")
+            try:
+                found = [bilinear(*table, conditions.slew, conditions.load).value for table in (delay, transition)]
+            except TableLookupError as error:
+                raise PinError(f"{where}: {error}")
+            longest = max(longest, found[0] + SETTLE * found[1])
+    return max(WINDOW, longest * 1e-9)
 
 
 def gather(library, corners, out=SHEETS):
@@ -177,6 +205,10 @@ def gather(library, corners, out=SHEETS):
         template = corner_template(library, corner, cache)
         slew = driver_slews(template)[1]
         sheet_run, written = written_capacitances(liberty_path(corner, out))
+        try:
+            tables = written_tables(liberty_path(corner, out))
+        except VerilogError as error:
+            raise PinError(str(error))
         runs[corner.name] = dict(sheet_run=sheet_run, slew=slew, liberty=str(liberty_path(corner, out)))
         for cell, pins in written.items():
             plan = plan_cell(base.cell(cell), library.grids)
@@ -193,8 +225,10 @@ def gather(library, corners, out=SHEETS):
                     raise PinError(f"{corner.name} {cell}/{pin}: the points hold states {sorted(deck[pin])}, "
                                    f"the plan {sorted(simulated)}")
             ports, _ = kit.subckt(cell)
+            window = settle_window(tables[cell], library.capacitance, f"{corner.name} {cell}")
             targets.append(Target(corner=corner, cell=cell, plan=plan, ports=ports, shares=thresholds(template),
-                                  written={pin: pins[pin] for pin in judged}, deck=deck, cases=cases))
+                                  written={pin: pins[pin] for pin in judged}, deck=deck, cases=cases,
+                                  window=window))
     return targets, runs
 
 
@@ -208,7 +242,7 @@ def jobs_of(targets, load, run):
     for target in targets:
         for case in target.cases:
             job = effective_job(target.cell, target.ports, target.plan, case, target.corner, target.shares, load,
-                                run)
+                                run, window=target.window)
             jobs.append(job)
             owners[job.name] = (target, case)
     return jobs, owners
