@@ -335,6 +335,7 @@ def main(argv=None):
     capstudy.add_argument("--cell", action="append", help="only this cell (repeatable; default the CI set)")
     capstudy.add_argument("--jobs", type=int, default=None, help="worker count (default: one per core)")
     capstudy.set_defaults(handler=command_capstudy)
+
     sweep = commands.add_parser("sweep", help="sweep one arc's rows finely in load")
     sweep.add_argument("cell")
     sweep.add_argument("related", help="related pin")

@@ -12,7 +12,7 @@ import pytest
 from plinth import config
 from plinth.characterise.plan import PlanError, _refined
 from plinth.characterise.refine import (MET, OPEN, POINT_LIMIT, ROUND_LIMIT, ArcGrid, Bound, RefineError, Sample,
-                                        grid_blocks, insertions, judge, lattices, load_grids, point_limit,
+                                        grid_blocks, insertions, judge, lattices, load_grids,
                                         quarter_points, refine_grids, sample_points, store_grids, verdict)
 
 QUARTER = Bound(1.25, 0.5)

@@ -8,8 +8,8 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from ..liberty.function import Expression, ExpressionError, assignments
-from ..liberty.lookup import VARIABLES, TableLookupError, bilinear
-from ..liberty.reader import numbers, parse_file, table_rows, template_axes, text
+from ..liberty.lookup import TableLookupError, bilinear
+from ..liberty.reader import parse_file, slew_load_tables, template_axes, text
 from . import sta
 from .netlist import NetlistError, read_mapped
 from .readback import (EDGE_WORDS, THREE_STATE, TRANSITIONS, Dcalc, SdfError, annotation_summary, condition_key,
@@ -123,17 +123,7 @@ def _timing(group, cell, output, variables, path):
                     timing_type=attribute("timing_type") or "combinational",
                     when=attribute("when"), sdf_cond=attribute("sdf_cond"), tables={})
     where = f"{path.name}: {cell} {timing.related} -> {output} {timing.timing_type}"
-    for table in group.groups:
-        if table.group_name not in ("cell_rise", "cell_fall"):
-            continue
-        template = text(table.args[0]) if table.args else ""
-        if variables.get(template) != VARIABLES:
-            raise SdfError(f"{where}: {table.group_name} template {template!r} is not a table of "
-                           f"{VARIABLES[0]} and {VARIABLES[1]}")
-        if table.get("index_1") is None or table.get("index_2") is None:
-            raise SdfError(f"{where}: {table.group_name} without its own index_1 and index_2")
-        timing.tables[table.group_name] = (numbers(table.get("index_1")), numbers(table.get("index_2")),
-                                           table_rows(table))
+    timing.tables = slew_load_tables(group, ("cell_rise", "cell_fall"), variables, where, SdfError)
     return timing
 
 

@@ -9,6 +9,7 @@ from pathlib import Path
 from liberty.parser import parse_liberty
 from liberty.types import EscapedString
 
+from .lookup import VARIABLES
 from .model import (DELAY_TABLES, CellTemplate, LibraryTemplate, LookupTemplate, PinTemplate,
                     TableTemplate, TimingTemplate, table_edge)
 
@@ -215,6 +216,26 @@ def template_axes(library):
         axes[text(template.args[0])] = (text(one) if one is not None else None,
                                         text(two) if two is not None else None)
     return axes
+
+
+def slew_load_tables(group, names, variables, where, error):
+    """Tables of a timing group among names, each on a slew and load template with its own axes.
+
+    Returns name -> (index_1, index_2, rows); any other form raises error.
+    """
+    tables = {}
+    for table in group.groups:
+        if table.group_name not in names:
+            continue
+        template = text(table.args[0]) if table.args else ""
+        if variables.get(template) != VARIABLES:
+            raise error(f"{where}: {table.group_name} template {template!r} is not a table of "
+                        f"{VARIABLES[0]} and {VARIABLES[1]}")
+        if table.get("index_1") is None or table.get("index_2") is None:
+            raise error(f"{where}: {table.group_name} without its own index_1 and index_2")
+        tables[table.group_name] = (numbers(table.get("index_1")), numbers(table.get("index_2")),
+                                    table_rows(table))
+    return tables
 
 
 def parse_file(path, error):

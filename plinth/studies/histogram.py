@@ -12,8 +12,9 @@ from pathlib import Path
 from .. import config, kit
 from ..datasheet.readback import SdfError, unit_ns
 from ..liberty.function import Expression, ExpressionError
-from ..liberty.lookup import VARIABLES, TableLookupError, bilinear
-from ..liberty.reader import TemplateError, numbers, parse_file, read_template, table_rows, template_axes, text
+from ..liberty.lookup import TableLookupError, bilinear
+from ..liberty.reader import (TemplateError, parse_file, read_template, slew_load_tables, template_axes,
+                              text)
 
 # arc classes, delay and transition apart
 SENSES  = {"positive_unate": "positive", "negative_unate": "negative", "non_unate": "non-unate"}
@@ -191,19 +192,9 @@ def disable_library(path):
 
 
 def disable_tables(group, where, variables, to_ps):
-    tables = {}
-    for table in group.groups:
-        if table.group_name not in DISABLE_TABLES:
-            continue
-        template = text(table.args[0]) if table.args else ""
-        if variables.get(template) != VARIABLES:
-            raise HistogramError(f"{where}: {table.group_name} template {template!r} is not a table of "
-                                 f"{VARIABLES[0]} and {VARIABLES[1]}")
-        if table.get("index_1") is None or table.get("index_2") is None:
-            raise HistogramError(f"{where}: {table.group_name} without its own index_1 and index_2")
-        rows = [tuple(value * to_ps for value in row) for row in table_rows(table)]
-        tables[table.group_name] = (numbers(table.get("index_1")), numbers(table.get("index_2")), rows)
-    return tables
+    tables = slew_load_tables(group, DISABLE_TABLES, variables, where, HistogramError)
+    return {name: (index_1, index_2, [tuple(value * to_ps for value in row) for row in rows])
+            for name, (index_1, index_2, rows) in tables.items()}
 
 
 def arc_name(key):
