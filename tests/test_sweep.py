@@ -154,3 +154,12 @@ def test_sweep_takes_the_grid_loads_that_enclose_it():
     assert swept_loads((0.001, 0.004), grid) == (0.001, 0.004)
     # beyond the grid's ends there is nothing to take
     assert swept_loads((0.0005, 0.05), grid) == (0.0005, 0.001, 0.004, 0.01, 0.03, 0.05)
+
+
+@pytest.mark.parametrize("split", [0, 1, -2])
+def test_step_split_that_divides_nothing_fails_before_any_run(tmp_path, split):
+    from plinth.studies.sweep import sweep
+    with pytest.raises(SweepError, match=f"a step split of {split} divides nothing"):
+        sweep("sg13g2_inv_1", "A", "typ_1p20V_25C", (0.174,), (0.001, 0.002), ("cell_fall",), "case",
+              tmp_path / "run", split=split)
+    assert not (tmp_path / "run").exists()

@@ -63,6 +63,8 @@ def sweep(cell, related, corner_name, slews, loads, tables, run, folder, workers
     largest step divided by split. Without kind the related pin must have
     one arc.
     """
+    if split is not None and split <= 1:
+        raise SweepError(f"a step split of {split} divides nothing")
     library = config.load()
     corner = library.corner(corner_name)
     base = read_template(kit.shipped_liberty(library.template))
@@ -80,9 +82,7 @@ def sweep(cell, related, corner_name, slews, loads, tables, run, folder, workers
     pin_plan.slews, pin_plan.loads = tuple(slews), loads
     rows = simulated_rows(plan, corner, base, tables, run, folder, workers, 1)
     finer = None
-    if split:
-        if split <= 1:
-            raise SweepError(f"a step split of {split} divides nothing")
+    if split is not None:
         finer = simulated_rows(plan, corner, base, tables, run, folder / f"split-{split}", workers, split)
     return grid, loads, rows, finer
 
