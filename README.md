@@ -62,7 +62,7 @@ Each related pin of a cell is one job. Its deck (decks/arc.sp) runs one transien
 
 The three-state buffer sg13g2_ebufn_2 follows the kit's convention for Z's load axis. Its index_2 is the total net capacitance, the external load plus Z's own capacitance for that edge at that corner, as OpenSTA also counts it. The reader takes the kit's Z capacitance off the shipped axis once, so every table is kept and simulated on external load. The writer adds the corner's measured Z capacitance back, so rise and fall tables of Z carry different index_2 vectors. Z's capacitance is taken with the same window from an ideal source on Z with TE_B high, averaged over both levels of A. The same window serves Z, because a cell that drives a shared net reaches its 50 % point against the charge that the disabled Z draws up to mid-rail, and that charge differs by a factor of 2.1 to 2.4 between rise and fall in each level of A. In the Pin capacitance study (section 5, run 20261220T233956Z-capstudy) this window lay 7.6 to 11.2 % above Z's effective capacitance in every level of A and edge, and the whole swing up to 131 % off, and the capacitance check found the deck's value of one state and edge up to 31.8 % above it at typ_1p50V_25C (run 20261221T132404Z-pincap), so Z stands in signoff/pending as a figure not met. For the tables of ebufn_2 itself the value cancels, because the writer adds to index_2 the same capacitance that OpenSTA adds to the net. Z's ranges hold its rise or fall capacitance at both ends, as in the kit's files, because OpenSTA loads a net with a range's ends in min and max analysis while Z's index_2 holds one value.
 
-An enable arc (TE_B falling) first lets the cell drive Z at the level it will drive again, turns it off, holds Z at the other rail through an ideal switch for 1 ns and releases it as the measured ramp starts. The cell's inner nodes so keep the charge of a real bus history. A disabled Z floats, so the disable delay is the driver's release in the contention case. Z is held by an ideal source at the rail opposite to the level the cell drives, as if a second driver already held the bus, and the delay runs from TE_B's 50 % crossing to the time the cell's current into Z falls to 10 % of its value before the edge. The source takes the whole current, so the delay takes no load, and one transient at each slew serves every load of the table, as the kit's flat rows also show. A current that never falls to 10 % within the window, or rises above it again before the window closes, fails the point. The 10 % share is set by value in the `[disable]` table of sheets/sg13g2.toml. It was chosen by its agreement with the kit's disable tables at typ_1p20V_25C over 50, 20, 10 and 5 % (Disable release study, section 2, run 20261221T131735Z-release), where 10 % came within -16.0 to +7.7 % of the kit on both edges at every shipped slew. The disable class's error against the kit is therefore no independent check of the share. The independent check is a plain second deck in tests/cases, written apart from the template, whose delays at 0.6408 ns the written tables must meet within 2 % on both edges. A disable transient takes 2000 steps, because the release is read between time points on a falling current, and at the usual step count it came 1.2 % late at 0.6408 ns. The transition tables of a disable arc repeat its delay, as the kit's do. Disable arcs are a job of their own. The disable arc's grid was refined again on this measure by `plinth refine --cell sg13g2_ebufn_2 --arc TE_B-Z-disable` (Grid refinement, section 2, run 20261221T131934Z-refine, with a report of its own). It placed four of its ten new slews between 0.0448 and 0.0549 ns. A probe at slow_1p08V_125C showed why, as the 1 to Z current reaches 10 % on a shoulder of its fall there, so the delay turns from rising to falling with slew.
+An enable arc (TE_B falling) first lets the cell drive Z at the level it will drive again, turns it off, holds Z at the other rail through an ideal switch for 1 ns and releases it as the measured ramp starts. The cell's inner nodes so keep the charge of a real bus history. A disabled Z floats, so the disable delay is the driver's release in the contention case. Z is held by an ideal source at the rail opposite to the level the cell drives, as if a second driver already held the bus, and the delay runs from TE_B's 50 % crossing to the time the cell's current into Z falls to 10 % of its value before the edge. The source takes the whole current, so the delay takes no load, and one transient at each slew serves every load of the table, as the kit's flat rows also show. A current that never falls to 10 % within the window, or rises above it again before the window closes, fails the point. The 10 % share is set by value in the `[disable]` table of sheets/sg13g2.toml. It was chosen by its agreement with the kit's disable tables at typ_1p20V_25C over 50, 20, 10 and 5 % (Disable release study, section 2, run 20261221T131735Z-release), where 10 % came within -16.0 to +7.7 % of the kit on both edges at every shipped slew. The disable class's error against the kit is therefore no independent check of the share. In CI run 20261221T142412Z-ci its median at the six shipped corners lay between 4.95 and 12.36 %, and its worst entry was -25.51 %, 1 to Z at 2.5074 ns at slow_1p08V_125C (CI run, section 7). The independent check is a plain second deck in tests/cases, written apart from the template, whose delays at 0.6408 ns the written tables must meet within 2 % on both edges. A disable transient takes 2000 steps, because the release is read between time points on a falling current, and at the usual step count it came 1.2 % late at 0.6408 ns. The transition tables of a disable arc repeat its delay, as the kit's do. Disable arcs are a job of their own. The disable arc's grid was refined again on this measure by `plinth refine --cell sg13g2_ebufn_2 --arc TE_B-Z-disable` (Grid refinement, section 2, run 20261221T131934Z-refine, with a report of its own). It placed four of its ten new slews between 0.0448 and 0.0549 ns. A probe at slow_1p08V_125C showed why, as the 1 to Z current reaches 10 % on a shoulder of its fall there, so the delay turns from rising to falling with slew.
 
 A transient's stop time and largest step come from a coarse scout or from the previous loads of its row. The step is also held to what the 50 % crossing needs. A measure finds a crossing by linear interpolation, whose error grows with the step squared over the output slew, and a delay near zero is held to the bound in ps, so such points get a finer step. A measure that is missing, failed or not finite fails the point, and an output that has not settled fails it too. A point whose transient aborts is run once more with gear integration, and the rerun is recorded in the run log. A second failure fails the job. A cell with any failed job is left out of the Liberty file whole and named in the corner's report, because an input without arcs would let STA drop its paths unseen. Disable arcs time no path, so where only they fail the cell is written without them and the report names them.
 
