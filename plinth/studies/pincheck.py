@@ -21,7 +21,7 @@ from ..liberty.reader import parse_file, read_template, text
 from ..pending import PendingError, read, replace_block
 from ..run import run_jobs
 from ..sheet import RUNS, SHEETS, corner_template, liberty_path, run_name
-from .capstudy import driver_slews
+from .capstudy import driver_slews, short
 
 LIMIT_PCT = 5.0            # listed in signoff/pending past this
 FACTOR    = 1.35           # fails past this, either way
@@ -443,10 +443,6 @@ def pincheck(set_name="ci", workers=None, out=SHEETS, pending=PENDING, write=Fal
 # ----------------------------------------------------------------------
 # Reports
 # ----------------------------------------------------------------------
-
-def short(cell):
-    return cell.removeprefix("sg13g2_")
-
 
 def corner_table(record):
     """The worst pin of each corner, as lines of a Markdown table."""

@@ -13,6 +13,7 @@ from ..characterise.jobs import cell_points, pin_jobs, thresholds
 from ..characterise.plan import DISABLE, plan_cell
 from ..liberty.reader import numbers, parse_file, read_template, table_rows, text
 from ..run import run_jobs
+from .capstudy import percent
 
 CORNER = "typ_1p20V_25C"
 SHARES = (0.50, 0.20, 0.10, 0.05)
@@ -151,10 +152,6 @@ def study(cell, workers, run, runs):
 # ----------------------------------------------------------------------
 # Report
 # ----------------------------------------------------------------------
-
-def percent(value):
-    return f"{value * 100:+.1f}"
-
 
 def ps(value):
     return f"{value * 1e3:.2f}"

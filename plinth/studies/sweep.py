@@ -80,10 +80,11 @@ def sweep(cell, related, corner_name, slews, loads, tables, run, folder, workers
 
     loads = swept_loads(loads, grid[1])
     pin_plan.slews, pin_plan.loads = tuple(slews), loads
-    rows = simulated_rows(plan, corner, base, tables, run, folder, workers, 1)
+    rows = simulated_rows(plan, corner, base, tables, run, folder, workers, 1, library.release)
     finer = None
     if split is not None:
-        finer = simulated_rows(plan, corner, base, tables, run, folder / f"split-{split}", workers, split)
+        finer = simulated_rows(plan, corner, base, tables, run, folder / f"split-{split}", workers, split,
+                               library.release)
     return grid, loads, rows, finer
 
 
@@ -99,12 +100,12 @@ def swept_loads(loads, grid_loads):
     return tuple(sorted(set(loads) | {c for c in grid_loads if low <= c <= high}))
 
 
-def simulated_rows(plan, corner, base, tables, run, folder, workers, split):
+def simulated_rows(plan, corner, base, tables, run, folder, workers, split, release):
     from ..run import run_jobs
 
     ports, _ = kit.subckt(plan.cell)
     jobs = pin_jobs(plan.cell, ports, plan.pins[0], corner, thresholds(base), run, split=split,
-                    release=config.load().release)
+                    release=release)
     results = run_jobs(jobs, folder, workers=workers)
     points = cell_points(plan, corner, results, run)
     if points["failed"]:
