@@ -55,7 +55,7 @@ The table below keeps the findings R1 to R13 of the plan's design review with th
      - high
      - Without sdf_cond, read_sdf annotates six conditional C1 paths with the last one.
      - The template reader and the writer carry sdf_cond and sdf_edges.
-     - tests/test_reader.py and tests/test_writer.py read them back. tests/test_sdf.py tells two IOPATHs of the same pins by their COND, fails a repeated key, and checks that every ``when`` arc of xnor2_1 is annotated with its own delay after ``read_sdf``. OpenSTA 3.1 writes the plain IOPATH after the COND ones, so its own file gives the ``when`` arcs the default's values. The datasheet SDF puts plain IOPATHs first, and the test keeps OpenSTA's file as an expected failure. No CI library holds a221oi_1, so no test parses its SDF back. In full-set run 20261221T032209Z-full the design mapped to two a221oi_1 at every corner, and each corner's SDF was read back and matched, COND IOPATHs included.
+     - tests/test_reader.py and tests/test_writer.py read them back. tests/test_sdf.py tells two IOPATHs of the same pins by their COND, fails a repeated key, and checks that every ``when`` arc of xnor2_1 is annotated with its own delay after ``read_sdf``. OpenSTA 3.1 writes the plain IOPATH after the COND ones, so its own file gives the ``when`` arcs the default's values. The datasheet SDF puts plain IOPATHs first, and the test keeps OpenSTA's file as an expected failure. No CI library holds a221oi_1, so no test parses its SDF back. In the Full set report (section 7, run 20261221T141643Z-full) the design mapped to 91 cells of the full library at every corner, and each corner's SDF of 359 IOPATHs was read back and matched. That report gives neither the mapped cells by name nor the count of COND IOPATHs, so it does not show whether a221oi_1 was mapped.
    * - R8
      - medium
      - Three decimals in ns spend the whole SDF tolerance on rounding.
@@ -206,7 +206,7 @@ The review of the grid and capacitance plan raised the findings below. The table
      - The Pin capacitance study (``plinth capstudy``, reports/pincap.md, run 20261220T233956Z-capstudy) and tests/test_pincap.py (the choice, the ranges in both orders, a range whose least value exceeds its greatest, the effective capacitance of a plain 5 fF input and of a plain 4 fF three-state output on both edges, rise and fall on a case whose edges differ by 50 %, a bracket that fails, and the 5 % listing). The study also judged Z of ebufn_2, which lies 9.5 % above its effective capacitance and stands in pending row plinth:pincap:sg13g2_ebufn_2/Z. The generated-corner check on capacitances is pending row plinth:generated.
    * - G6
      - high
-     - Refine run 20261220T231039Z-refine stopped ebufn_2's shared Z grid at 240 of 250 points with the enable arc at 12.16 times the quarter bound (-21.02 %, -6.08 ps at 2.5074 ns and 2.43 fF, slow_1p08V_125C), so the cell was left out at two shipped corners.
+     - Refine run 20261220T231039Z-refine stopped ebufn_2's shared Z grid at 240 of 250 points with the enable arc at 12.16 times the quarter bound (-21.02 %, -6.08 ps at 2.5074 ns and 2.43 fF, slow_1p08V_125C), so the cell was left out at two shipped corners. Its report, Grid refinement, sections 2 and 3, is in the history of the repository, replaced by that of refine run 20261221T084435Z-refine.
      - Every arc (related pin, output and timing type) has its own grid, refined and counted on its own, and the Liberty writer gives a grid that differs from the shipped template a lu_table_template of its own.
      - The report Grid refinement, section 2, of refine run 20261221T084435Z-refine, where ebufn_2's A-Z arc met the quarter bound on 156 points and the enable arc ended within the whole bound. The disable arc, refined again on the release measure of G7 in run 20261221T131934Z-refine, met it on 119 points. ebufn_2 is written at all six shipped corners in signoff's liberty check of the CI run named in the CI run report. tests/test_arc_grids.py refines two arcs of one output that bend along different axes into different vectors, writes each with its own template, and has OpenSTA's report_dcalc on each arc match the lookup on that arc's own axes off the grid and in the last interval.
    * - G7
@@ -239,3 +239,53 @@ The review of the grid and capacitance plan raised the findings below. The table
      - A pin-level mean hides the rise and fall difference within each state. Swapping Z's written rise and fall gives +21.8 % and -1.7 % against the effective means, both inside a factor of 1.35.
      - The check judges each state and edge of the deck's values against that state's effective capacitance, and requires the written rise and fall to keep the effective order wherever the effective means differ by more than 5 %.
      - tests/test_pincheck.py, where Z with its written rise and fall swapped fails and as written passes, and the order is judged only where the effective means lie more than 5 % apart.
+
+5. Findings of the repair reading
+=================================
+
+A reading of the three changes before it and a mutation draw found the faults below. The table gives the fix and the test that covers each. Each test was tried against its fault applied to a copy of the project.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 28 28 30
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - F1
+     - medium
+     - The test library's written rise and fall capacitance equalled the points file's deck values, so with the written value taken from the points file instead of the library the capacitance tests still passed whole.
+     - The test library's written values differ from every deck value, and a library of ebufn_2 carries Z's rise and fall in either order.
+     - tests/test_pincheck.py, where exactly the file's values are gathered and judged, and Z written in swapped order fails the order rule when gathered from the file.
+   * - F2
+     - medium
+     - README and doc cited runs that no committed report or pending row names, among them Z's 31.8 % under a capacitance run whose pending rows were replaced.
+     - Each figure cites the committed report that holds it, by title, section and run. A figure with no record is dropped, and a record kept only in the history is named so.
+     - tests/test_citations.py, where every run named in README and doc must be named in a committed report, pending row, grid entry or sample, or stand with its reason on a short list of runs recorded only in the history.
+   * - F3
+     - medium
+     - The timed-path match tolerance could grow, with the moves of the load lookup read as (-1, 2), and every test still passed.
+     - The tolerance is pinned by a hand calculation on a table of one interval whose entries all differ.
+     - tests/test_paths.py, where the tolerance at the interval's centre is 4.600003125e-6 ns, and OpenSTA delays 4.55e-6 ns away match while 4.65e-6 ns away fail, both above and below.
+   * - F4
+     - low
+     - The effective-capacitance deck's fixed 1 ns window had no case at it or just past it.
+     - Two receivers of ideal switches whose output settles within 2 % of the rail just inside and just past the window.
+     - tests/test_pincap.py, where a 20 kohm pull-up with 12.4 fF settles in the window and with 13.0 fF fails as not settled.
+   * - F5
+     - low
+     - The limit of 400 points an arc for a cell outside the CI set had no refinement case just past it.
+     - A refinement whose next slew line would take the grid from 396 to 402 points stops at the limit, and one from 390 points grows to 396 and stops there.
+     - tests/test_refine.py, and the insertion cases at 400 and 402 points in tests/test_arc_grids.py.
+   * - F6
+     - low
+     - plinth/report.py imported the capacitance check, which imported the sheet run for the names of the build folders, and the sheet run imports the report.
+     - The build folders, run names and header templates live in plinth/folders.py, which the sheet run, the reports and the checks import.
+     - tests/test_imports.py, where the package's top-level imports hold no circle and no check or report module loads the sheet run.
+   * - F7
+     - medium
+     - A job that ran once more after its ngspice was killed printed only ``ok`` and its count, and the corner's report said that no point was rerun.
+     - The printout line and the corner's report name each job that ran once more after a signal, with the signal and the rerun's outcome.
+     - tests/test_runner.py (each line and report entry, a rerun that passed, failed or was ended again) and tests/test_signal_loss.py (a disable job killed once, and a sheet run in a copy whose disable job is killed twice).

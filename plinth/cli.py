@@ -40,7 +40,7 @@ def command_full(arguments):
 
 def command_recheck(arguments):
     from .studies.recheck import RecheckError, lines, recheck
-    from .sheet import RUNS, run_name
+    from .folders import RUNS, run_name
     run = run_name("recheck")
     try:
         found = recheck(config.ROOT / arguments.report, run, RUNS / run, arguments.jobs)
@@ -76,7 +76,7 @@ def command_pincap(arguments):
 
 def command_playback(arguments):
     from .datasheet.playback import PlaybackError, lines, playback, worst
-    from .sheet import RUNS, SHEETS, corner_template, run_name
+    from .folders import RUNS, SHEETS, corner_template, run_name
     library = config.load()
     corner = library.corner(arguments.corner)
     cells = library.set("ci")["cells"]
@@ -133,7 +133,7 @@ def command_refine(arguments):
 
 def command_capstudy(arguments):
     from .studies.capstudy import CORNER, StudyError, misses, report, study
-    from .sheet import RUNS, run_name
+    from .folders import RUNS, run_name
     library = config.load()
     cells = arguments.cell or library.set("ci")["cells"]
     run = run_name("capstudy")
@@ -151,7 +151,7 @@ def command_capstudy(arguments):
 
 
 def command_sweep(arguments):
-    from .sheet import RUNS, run_name
+    from .folders import RUNS, run_name
     from .characterise.refine import Bound
     from .studies.sweep import SweepError, load_steps, report, report_name, sweep
     run = run_name("sweep")
@@ -176,7 +176,7 @@ def command_sweep(arguments):
 
 
 def command_release(arguments):
-    from .sheet import RUNS, run_name
+    from .folders import RUNS, run_name
     from .studies.release import StudyError, report, study
     run = run_name("release")
     try:
@@ -263,7 +263,7 @@ def command_plots(arguments):
 def command_paths(arguments):
     from pathlib import Path
     from .datasheet.paths import CORNERS, PathError, lines, paths, summary
-    from .sheet import RUNS, SHEETS, liberty_path, run_name
+    from .folders import RUNS, SHEETS, liberty_path, run_name
     corners = arguments.corner or list(CORNERS)
     given = [arguments.liberty, arguments.sides, arguments.netlist]
     if any(given) and len(corners) != 1:

@@ -10,10 +10,11 @@ import time
 from pathlib import Path
 
 from . import config, kit
+from .folders import RUNS, SHEETS, corner_template
 from .liberty.reader import read_template
 from .pending import replace_block
 from .report import ReportError, datasheet_table
-from .sheet import RUNS, SHEETS, corner_template, plan, sheet, write_corner, write_corner_models
+from .sheet import plan, sheet, write_corner, write_corner_models
 from .studies.histogram import HistogramError, section
 from .studies.pincheck import PinError, pincheck, worst_section
 from .studies.recheck import RecheckError, lines as recheck_lines, recheck

@@ -9,6 +9,7 @@ from pathlib import Path
 
 from . import config
 from .studies.histogram import HistogramError, section
+from .studies.pincheck import PinError, worst_section
 
 
 REASON_LENGTH = 160             # characters of a failure text quoted in a sentence
@@ -90,11 +91,25 @@ def corner_report(corner, entry, run):
         lines += [f"- {job}: {', '.join(points)}" for job, points in entry["reruns"].items()]
     else:
         lines.append("No point aborted, so no point was rerun with gear integration.")
+    lines += ["", *signal_lines(entry["signal_reruns"])]
     if "map" in entry:
         lines += ["", *map_section(entry["map"])]
     if "sdf" in entry:
         lines += ["", *sdf_section(entry["sdf"])]
     return "\n".join(lines) + "\n"
+
+
+def signal_lines(reruns):
+    """Jobs that ran once more because a signal ended ngspice."""
+    if not reruns:
+        return ["No job was ended by a signal, so no job ran once more."]
+    lines = ["The jobs below were ended by a signal from outside the deck and ran once more in full.", ""]
+    for job, rerun in reruns.items():
+        first, *again = rerun["signals"]
+        outcome = "and the rerun passed" if rerun["ok"] else f"and the rerun was ended by {again[0]}" if again \
+            else "and the rerun failed"
+        lines.append(f"- {job}: ended by {first}, {outcome}")
+    return lines
 
 
 def sdf_section(delays):
@@ -229,15 +244,16 @@ def _ps(value):
 
 
 def datasheet_table(summary):
-    """Models, mapped design, SDF and plots of each corner."""
+    """Models, mapped design, SDF and plots of each corner, and the cells mapped."""
     lines = ["Each corner's folder holds the Verilog models, the sample design mapped by Yosys, its SDF and the "
-             "table plots given in the table below. The SDF columns give the largest difference of an SDF value "
-             "from OpenSTA's report_dcalc, and of a report_dcalc delay from the bilinear lookup of its Liberty "
-             "table.", "",
-             "| Corner | Verilog models | Mapped cells | Three-state bus | IOPATHs | SDF to dcalc (ps) "
+             "table plots given in the table below. The IOPATH column counts the SDF's IOPATHs, with those under "
+             "COND in brackets. The SDF columns give the largest difference of an SDF value from OpenSTA's "
+             "report_dcalc, and of a report_dcalc delay from the bilinear lookup of its Liberty table.", "",
+             "| Corner | Verilog models | Mapped cells | Three-state bus | IOPATHs (COND) | SDF to dcalc (ps) "
              "| dcalc to table (ps) | Plots |",
-             "|--------|----------------|--------------|-----------------|---------|-------------------"
+             "|--------|----------------|--------------|-----------------|----------------|-------------------"
              "|---------------------|-------|"]
+    mapped_by_corner = {}
     for corner, entry in summary["corners"].items():
         mapped, plots, delays = entry.get("map"), entry.get("plots"), entry.get("sdf")
         if mapped is None or plots is None or delays is None:
@@ -248,11 +264,28 @@ def datasheet_table(summary):
         if delays["error"]:
             iopaths = written = looked = "failed"
         else:
-            iopaths = str(delays["iopaths"])
+            iopaths = f"{delays['iopaths']} ({delays['conditional']})"
             written, looked = (_ps(delays[key]["ps"]) for key in ("sdf_to_dcalc", "dcalc_to_table"))
         lines.append(f"| {corner} | {len(entry['verilog'])} | {cells} | {bus} | {iopaths} | {written} | {looked} "
                      f"| {count} |")
-    return lines
+        if not mapped["error"]:
+            mapped_by_corner[corner] = mapped["cells"]
+    return lines + mapped_lines(mapped_by_corner)
+
+
+def mapped_lines(mapped_by_corner):
+    """The cells of the mapped design, once where every corner mapped the same."""
+    def listed(cells):
+        return ", ".join(f"{count} {cell}" for cell, count in sorted(cells.items()))
+
+    if not mapped_by_corner:
+        return ["", "No corner has a mapped design."]
+    kinds = {tuple(sorted(cells.items())) for cells in mapped_by_corner.values()}
+    if len(kinds) == 1:
+        (cells,) = kinds
+        return ["", f"The mapped design holds {listed(dict(cells))} at every corner that mapped it."]
+    return ["", "The mapped design holds the cells below at each corner.", ""] + \
+        [f"- {corner}: {listed(cells)}" for corner, cells in mapped_by_corner.items()]
 
 
 def datasheet_section(number, summary, folder):
@@ -292,7 +325,6 @@ def datasheet_section(number, summary, folder):
 
 def pincap_section(number, path):
     """Worst pin of each corner in the capacitance check's record."""
-    from .studies.pincheck import PinError, worst_section
     record = _load(path, "capacitance check record")
     try:
         return [f"## {number}. Pin capacitance", "", *worst_section(record), ""]

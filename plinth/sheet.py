@@ -3,11 +3,9 @@
 # Datasheet run: plan, characterise, write per corner
 # ----------------------------------------------------------------------
 
-import itertools
 import json
 import os
 import time
-from datetime import datetime, timezone
 from pathlib import Path
 
 from . import config, kit
@@ -18,14 +16,29 @@ from .datasheet.map import MapError, map_design
 from .datasheet.plots import PlotError, plot_corner
 from .datasheet.sdf import SdfError, SdfMismatch, sdf_corner
 from .datasheet.verilog import VerilogError, write_models
+from .folders import RUNS, SHEETS, corner_template, liberty_path, run_name
 from .liberty.reader import read_template
 from .liberty.writer import write
 from .report import corner_report
-from .run import run_jobs
+from .run import run_jobs, signal_name
 
-BUILD  = config.ROOT / "build"
-SHEETS = BUILD / "sheets"
-RUNS   = BUILD / "runs"
+
+def signal_reruns(results):
+    """Jobs that ran once more because a signal ended ngspice, with the signals and the rerun's outcome."""
+    return {result.name: {"signals": [signal_name(number) for number in result.signal_losses], "ok": result.ok}
+            for result in results if result.signal_losses}
+
+
+def progress_line(result):
+    state = "ok" if result.ok else "FAILED"
+    line = (f"  {result.name:44s} {state:6s} {result.transients:4d} transients "
+            f"{result.wall:7.1f} s  worker {result.worker}")
+    signals = [signal_name(number) for number in result.signal_losses]
+    if signals:
+        line += f", ran once more after {signals[0]}"
+    if len(signals) > 1:
+        line += f", and the rerun was ended by {signals[1]}"
+    return line
 
 
 def cpu_by_cell(results):
@@ -35,36 +48,6 @@ def cpu_by_cell(results):
         cell = result.name.split("/")[1]
         found[cell] = found.get(cell, 0.0) + result.cpu
     return found
-
-
-def run_name(set_name, runs=None):
-    """A new run's name, whose folder it claims.
-
-    Two runs started within one second would otherwise share a folder and
-    its worker folders, so a name already taken gets a count.
-    """
-    runs = RUNS if runs is None else Path(runs)
-    stamp = datetime.now(timezone.utc).strftime("%Y%m%dT%H%M%SZ") + f"-{set_name}"
-    runs.mkdir(parents=True, exist_ok=True)
-    for count in itertools.count(1):
-        name = stamp if count == 1 else f"{stamp}-{count}"
-        try:
-            (runs / name).mkdir()
-        except FileExistsError:
-            continue
-        return name
-
-
-def corner_template(library, corner, cache):
-    """Header template: the corner's own shipped file, else the library's."""
-    source = corner.name if corner.shipped else library.template
-    if source not in cache:
-        cache[source] = read_template(kit.shipped_liberty(source))
-    return cache[source]
-
-
-def liberty_path(corner, out=SHEETS):
-    return Path(out) / corner.name / f"sg13g2_stdcell_{corner.name}.lib"
 
 
 # ----------------------------------------------------------------------
@@ -92,9 +75,7 @@ def characterise(plans, corners, templates, conditions, run, workers, out, relea
                 owners[job.name] = (corner.name, name)
 
     def progress(result):
-        state = "ok" if result.ok else "FAILED"
-        print(f"  {result.name:44s} {state:6s} {result.transients:4d} transients "
-              f"{result.wall:7.1f} s  worker {result.worker}", flush=True)
+        print(progress_line(result), flush=True)
 
     # long decks first, so the pool ends together
     jobs.sort(key=lambda j: -len(j.points))
@@ -246,6 +227,7 @@ def sheet(set_name="ci", corner_names=None, workers=None, out=SHEETS):
             "map": mapped, "plots": plots, "sdf": delays,
             "jobs": len(mine), "failed_jobs": [r.name for r in mine if not r.ok],
             "reruns": {r.name: r.reruns for r in mine if r.reruns},
+            "signal_reruns": signal_reruns(mine),
             "transients": sum(r.transients for r in mine),
             "simulated_ns": sum(r.simulated for r in mine) * 1e9,
             "cpu_s": sum(r.cpu for r in mine),

@@ -168,7 +168,9 @@ def slew_miss(grid):
     (COMBINATIONAL, True, 24, 10, True),     # 250 of 250
     (COMBINATIONAL, True, 27, 9, False),     # 252 of 250
     (ENABLE, True, 24, 25, True),            # 625 of 625
-    (ENABLE, True, 18, 33, False)])          # 627 of 625
+    (ENABLE, True, 18, 33, False),           # 627 of 625
+    (COMBINATIONAL, False, 39, 10, True),    # 400 of 400, a cell outside the CI set
+    (COMBINATIONAL, False, 66, 6, False)])   # 402 of 400
 def test_point_limit_stops_just_past_it(kind, ci, slews, loads, grows):
     limit = point_limit(config.load().refine, kind, ci)
     grid = ArcGrid("cell", "A-Y", [0.01 * (k + 1) for k in range(slews)], [0.001 * (k + 1) for k in range(loads)],

@@ -5,7 +5,7 @@
 
 import pytest
 
-from plinth import config, kit, sheet
+from plinth import config, folders, kit, sheet
 from plinth.liberty.reader import read_template
 
 CELL    = "sg13g2_inv_1"
@@ -20,9 +20,9 @@ def written(tmp_path_factory):
     cache = {}
     base = read_template(kit.shipped_liberty(library.template))
     cache[library.template] = base
-    templates = {c.name: sheet.corner_template(library, c, cache) for c in corners}
+    templates = {c.name: folders.corner_template(library, c, cache) for c in corners}
     plans, _ = sheet.plan(library, [CELL], base)
-    run = sheet.run_name("corners-test")
+    run = folders.run_name("corners-test")
     _, points = sheet.characterise(plans, corners, templates, library.capacitance, run, 2, out,
                                      library.release)
     paths = {}

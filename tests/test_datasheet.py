@@ -14,7 +14,7 @@ from plinth.sheet import map_corner, plot_corner_tables, sdf_of_corner
 SAMPLE   = config.ROOT / "samples" / "sg13g2_stdcell_typ_1p20V_25C.lib"
 CI_CELLS = ["sg13g2_inv_1", "sg13g2_nand2_1", "sg13g2_xnor2_1", "sg13g2_ebufn_2", "sg13g2_buf_8"]
 ENTRY    = {"written": CI_CELLS, "left_out": {}, "jobs": 1, "failed_jobs": [], "transients": 1,
-            "simulated_ns": 1.0, "cpu_s": 1.0, "reruns": {}}
+            "simulated_ns": 1.0, "cpu_s": 1.0, "reruns": {}, "signal_reruns": {}}
 
 
 @pytest.fixture(scope="module")

@@ -73,7 +73,7 @@ Fanout         Cap        Slew       Delay        Time   Description
 """
 
 # Each of these arcs has one side state per output edge, so every entry of
-# a real record holds one label, as in the record of run 20261221T023731Z-ci.
+# a real record holds one label.
 LABELS = {
     ("sg13g2_inv_1", "A", "combinational"):         {"cell_rise": "-, A fall", "cell_fall": "-, A rise"},
     ("sg13g2_nand2_1", "A", "combinational"):       {"cell_rise": "B, A fall", "cell_fall": "B, A rise"},
@@ -357,6 +357,51 @@ def test_default_arcs_off_refuse_a_default_figure(library):
     model, stage = stage_at(library, "")
     with pytest.raises(PathError, match="not the largest arc's lookup"):
         timed.worst_arc(model, stage, default_arcs=False)
+
+
+# ----------------------------------------------------------------------
+# Match tolerance by hand
+# ----------------------------------------------------------------------
+# One interval, 0.1 to 0.5 ns by 0.01 to 0.05 pF, entries 0.10, 0.30,
+# 0.20 and 0.60 ns. At its centre (0.3 ns, 0.03 pF) the slopes are
+# 0.5 ns/ns and 7.5 ns/pF and the cross term is 12.5 ns/(ns pF), so a move
+# of one half digit d = 0.5e-6 on both axes changes the lookup by
+# 8 d + 12.5 d^2. The tolerance adds d and the precision 1e-7:
+# 4.0e-6 + 3.125e-12 + 0.5e-6 + 0.1e-6 = 4.600003125e-6 ns. The value
+# there is 0.3 ns, the mean of the four entries.
+
+HAND_TABLE     = ((0.1, 0.5), (0.01, 0.05), ((0.10, 0.30), (0.20, 0.60)))
+HAND_TOLERANCE = 4.600003125e-6
+
+
+def test_match_tolerance_by_hand():
+    value, tolerance = timed._lookup(HAND_TABLE, 0.3, 0.03)
+    assert value == pytest.approx(0.3, abs=1e-12)
+    assert tolerance == pytest.approx(HAND_TOLERANCE, abs=1e-12)
+
+
+def hand_stage(library, offset):
+    """inv_1 A rising and Y falling on the hand table, OpenSTA's delay offset from its lookup."""
+    model = library["sg13g2_inv_1"]
+    timing = next(t for t in model.timings if t.related == "A")
+    timing = dataclasses.replace(timing, tables={**timing.tables, "cell_fall": HAND_TABLE})
+    stage = Stage(instance="u1", cell="sg13g2_inv_1", input="A", output="Y", input_edge="rise",
+                  output_edge="fall", input_slew=0.3, slew=0.05, load=0.03, fanout=1, delay=0.3 + offset,
+                  arrival=0.3, net="n1")
+    return dataclasses.replace(model, timings=[timing]), stage
+
+
+@pytest.mark.parametrize("offset", [4.55e-6, -4.55e-6])
+def test_delay_within_the_tolerance_matches(library, offset):
+    model, stage = hand_stage(library, offset)
+    assert timed.worst_arc(model, stage)[1] == "cell_fall"
+
+
+@pytest.mark.parametrize("offset", [4.65e-6, -4.65e-6])
+def test_delay_just_past_the_tolerance_fails(library, offset):
+    model, stage = hand_stage(library, offset)
+    with pytest.raises(PathError, match="not the largest arc's lookup"):
+        timed.worst_arc(model, stage)
 
 
 def test_nearest_entry_takes_the_lower_point_on_a_tie():

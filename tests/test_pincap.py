@@ -135,10 +135,10 @@ def test_a_changed_grid_leaves_the_written_values_unchanged(tmp_path, small):
 
 RECEIVER_LOAD = 0.002      # pF
 
-def run_case(tmp_path, netlist, slew=0.0186):
+def run_case(tmp_path, netlist, slew=0.0186, load=RECEIVER_LOAD):
     plan = receiver(Path(netlist).stem)
     (case,) = effective.effective_cases(plan, [slew])
-    job = effective.effective_job(plan.cell, PORTS, plan, case, CORNER, THRESHOLDS, RECEIVER_LOAD, "case",
+    job = effective.effective_job(plan.cell, PORTS, plan, case, CORNER, THRESHOLDS, load, "case",
                                   netlist=str(netlist))
     return run_job(job, tmp_path), case
 
@@ -160,6 +160,22 @@ def test_receiver_beyond_the_bracket_fails(tmp_path):
     assert any("does not bracket" in failure for failure in result.failures), result.failures
     with pytest.raises(effective.EffectiveError):
         effective.effective_values(result, case)
+
+
+# The fixed window of 1 ns after each ramp, by hand. The pull-up of
+# 20 kohm takes Y within 2 % of the rail in 20 kohm x C x ln(50), from
+# about 12 ps after the falling ramp ends (the driver's delay less half
+# the ramp), and the deck looks at 0.999 of the window. That is 0.982 ns
+# with 12.4 fF, just inside, and 1.029 ns with 13.0 fF, just past.
+
+@pytest.mark.parametrize("load, settled", [(0.0124, True), (0.0130, False)])
+def test_receiver_output_settles_within_the_fixed_window(tmp_path, load, settled):
+    assert effective.WINDOW == 1e-9
+    result, _ = run_case(tmp_path, SWITCHES, load=load)
+    assert result.ok == settled, result.failures
+    if not settled:
+        assert any("not settled at 1.2 V when the window closed (settle_last)" in failure
+                   for failure in result.failures), result.failures
 
 
 def bracketed(target, low, high):

@@ -174,6 +174,9 @@ def test_missing_or_garbled_effective_result_fails(results, message):
 # Library and points
 # ----------------------------------------------------------------------
 
+# The written values differ from every value of the points file, so a
+# check that took the deck's values in place of the file's would show.
+
 LIBRARY = """\
 library (sg13g2_stdcell_typ_1p20V_25C) {
   comment : "plinth-sheets, run %(run)s";
@@ -181,9 +184,9 @@ library (sg13g2_stdcell_typ_1p20V_25C) {
     area : 5.4432;
     pin (A) {
       direction : "input";
-      capacitance : 0.00275553;
+      capacitance : 0.002725;
       rise_capacitance : %(rise)s;
-      fall_capacitance : 0.00270275;
+      fall_capacitance : %(fall)s;
     }
     pin (Y) {
       direction : "output";
@@ -192,14 +195,15 @@ library (sg13g2_stdcell_typ_1p20V_25C) {
   }
 }
 """
-DECK = {"A": {"rise": 0.0028083, "fall": 0.00270275,
-              "cases": [{"label": "-", "rise": 0.0028083, "fall": 0.00270275}]}}
+WRITTEN = {"rise": 0.00285, "fall": 0.0026}
+DECK    = {"A": {"rise": 0.0028083, "fall": 0.00270275,
+                 "cases": [{"label": "-", "rise": 0.0028083, "fall": 0.00270275}]}}
 
 
-def written_library(out, run=RUN, rise="0.0028083", capacitance=DECK, points_run=RUN):
+def written_library(out, run=RUN, rise="0.00285", fall="0.0026", capacitance=DECK, points_run=RUN):
     folder = out / CORNER
     (folder / "points").mkdir(parents=True, exist_ok=True)
-    (folder / f"sg13g2_stdcell_{CORNER}.lib").write_text(LIBRARY % dict(run=run, rise=rise))
+    (folder / f"sg13g2_stdcell_{CORNER}.lib").write_text(LIBRARY % dict(run=run, rise=rise, fall=fall))
     if capacitance is not None:
         (folder / "points" / "sg13g2_inv_1.json").write_text(
             json.dumps({"cell": "sg13g2_inv_1", "run": points_run, "capacitance": capacitance}))
@@ -216,9 +220,18 @@ def test_written_library_is_gathered(tmp_path, library):
     targets, runs = pincheck.gather(library, [library.corner(CORNER)], tmp_path)
     assert runs[CORNER]["sheet_run"] == RUN and runs[CORNER]["slew"] == 0.3294
     (target,) = targets
-    assert target.written == {"A": {"rise": 0.0028083, "fall": 0.00270275}}
+    assert target.written == {"A": WRITTEN}
     assert target.deck == {"A": {"-": {"rise": 0.0028083, "fall": 0.00270275}}}
     assert [(case["pin"], case["label"], case["slew"]) for case in target.cases] == [("A", "-", 0.3294)]
+
+
+def test_the_files_value_is_judged(tmp_path, library):
+    written_library(tmp_path)
+    targets, _ = pincheck.gather(library, [library.corner(CORNER)], tmp_path)
+    effective = {(CORNER, "sg13g2_inv_1", "A"): {"-": {"rise": 0.0028, "fall": 0.0027}}}
+    comparisons, _, _ = pincheck.judge(targets, effective)
+    judged = {c.edge: c.value for c in comparisons if c.state == MEAN}
+    assert judged == WRITTEN
 
 
 def test_missing_library_fails(tmp_path, library):
@@ -253,6 +266,67 @@ def test_points_that_are_not_json_fail(tmp_path, library):
     (folder / "points" / "sg13g2_inv_1.json").write_text("{ not json")
     with pytest.raises(PinError, match="garbled points"):
         pincheck.gather(library, [library.corner(CORNER)], tmp_path)
+
+
+# ebufn_2 with Z's written rise and fall in either order. A and TE_B are
+# written at their deck values and judged against those values.
+
+EBUFN = """\
+library (sg13g2_stdcell_typ_1p20V_25C) {
+  comment : "plinth-sheets, run %(run)s";
+  cell (sg13g2_ebufn_2) {
+    area : 14.5152;
+    pin (A) {
+      direction : "input";
+      capacitance : 0.0025;
+      rise_capacitance : 0.0025;
+      fall_capacitance : 0.0024;
+    }
+    pin (TE_B) {
+      direction : "input";
+      capacitance : 0.0062;
+      rise_capacitance : 0.0063;
+      fall_capacitance : 0.0061;
+    }
+    pin (Z) {
+      direction : "output";
+      function : "A";
+      three_state : "TE_B";
+      capacitance : 0.0043685;
+      rise_capacitance : %(rise)s;
+      fall_capacitance : %(fall)s;
+    }
+  }
+}
+"""
+EBUFN_DECK = {"A":    {"!TE_B": {"rise": 0.0025, "fall": 0.0024}},
+              "TE_B": {"!A": {"rise": 0.0063, "fall": 0.0061}, "A": {"rise": 0.0063, "fall": 0.0061}},
+              "Z":    Z_DECK}
+
+
+def ebufn_library(out, rise, fall):
+    folder = out / CORNER
+    (folder / "points").mkdir(parents=True, exist_ok=True)
+    (folder / f"sg13g2_stdcell_{CORNER}.lib").write_text(EBUFN % dict(run=RUN, rise=rise, fall=fall))
+    capacitance = {pin: {"cases": [{"label": label, **edges} for label, edges in states.items()]}
+                   for pin, states in EBUFN_DECK.items()}
+    (folder / "points" / "sg13g2_ebufn_2.json").write_text(
+        json.dumps({"cell": "sg13g2_ebufn_2", "run": RUN, "capacitance": capacitance}))
+
+
+@pytest.mark.parametrize("rise, fall, faults", [(Z_WRITTEN["rise"], Z_WRITTEN["fall"], 0),
+                                                (Z_WRITTEN["fall"], Z_WRITTEN["rise"], 1)])
+def test_z_order_is_judged_from_the_file(tmp_path, library, rise, fall, faults):
+    ebufn_library(tmp_path, rise, fall)
+    (target,) = pincheck.gather(library, [library.corner(CORNER)], tmp_path)[0]
+    assert target.written["Z"] == {"rise": rise, "fall": fall}
+    effective = {(CORNER, "sg13g2_ebufn_2", pin): states for pin, states in EBUFN_DECK.items() if pin != "Z"}
+    effective[(CORNER, "sg13g2_ebufn_2", "Z")] = Z_EFFECTIVE
+    comparisons, _, found = pincheck.judge([target], effective)
+    assert len(found) == faults
+    _, _, failures = pincheck.verdict(comparisons, found)
+    assert len(failures) == faults
+    assert all("sg13g2_ebufn_2/Z" in failure and "do not keep the order" in failure for failure in failures)
 
 
 # ----------------------------------------------------------------------

@@ -10,10 +10,11 @@ import tomllib
 import pytest
 
 from plinth import config
-from plinth.characterise.plan import PlanError, _refined
+from plinth.characterise.plan import COMBINATIONAL, PlanError, _refined
 from plinth.characterise.refine import (MET, OPEN, POINT_LIMIT, ROUND_LIMIT, ArcGrid, Bound, RefineError, Sample,
                                         grid_blocks, insertions, judge, lattices, load_grids,
-                                        quarter_points, refine_grids, sample_points, store_grids, verdict)
+                                        point_limit, quarter_points, refine_grids, sample_points, store_grids,
+                                        verdict)
 
 QUARTER = Bound(1.25, 0.5)
 WHOLE   = Bound(5.0, 2.0)
@@ -160,6 +161,26 @@ def test_point_limit_stops_a_case_one_past_it():
     assert (stopped.slews, stopped.loads) == (SLEWS, LOADS)
     inside, = refine_grids([arc_grid(limit=8)], simulator(bend(0.05)), 6, QUARTER)
     assert inside.size == 8 and len(inside.worst) >= 2
+
+
+# A cell outside the CI set may take 400 points an arc. The bend needs a
+# slew line, which adds one point per load; the padding slews lie on the
+# plane and need none.
+
+def outside_ci_grid(slews):
+    padding = tuple(0.8 + 0.1 * k for k in range(slews - len(SLEWS)))
+    loads = tuple(0.01 * (k + 1) for k in range(6))
+    return ArcGrid("cell", "A-Y", SLEWS + padding, loads, point_limit(config.load().refine, COMBINATIONAL, False))
+
+
+def test_limit_outside_the_ci_set_stops_a_case_just_past_it():
+    grid = outside_ci_grid(66)
+    assert (grid.limit, grid.size) == (400, 396)
+    stopped, = refine_grids([grid], simulator(bend(0.05)), 6, QUARTER)
+    assert stopped.status == POINT_LIMIT and stopped.misses
+    assert stopped.size == 396
+    inside, = refine_grids([outside_ci_grid(65)], simulator(bend(0.05)), 6, QUARTER)
+    assert inside.status == POINT_LIMIT and inside.size == 396
 
 
 def test_point_limit_takes_the_largest_misses_that_fit():

@@ -7,6 +7,7 @@ import json
 
 import pytest
 
+from plinth import report
 from plinth.report import ReportError, ci_report
 
 ENTRY = {"shipped": True, "transients": 400, "cpu_s": 48.0, "written": [], "left_out": {},
@@ -198,11 +199,19 @@ def datasheet_files(tmp_path, playback=PLAYBACK, timed=TIMED):
 
 def test_datasheet_section_gives_the_worst_figures_and_their_runs(tmp_path):
     text = ci_report(*datasheet_files(tmp_path), wall_seconds=600, cores=2, datasheet=tmp_path)
-    assert "| typ_1p20V_25C | 2 | 7 | logic | 362 | +0.0000 | -0.0032 | 13 |" in text
+    assert "| typ_1p20V_25C | 2 | 7 | logic | 362 (60) | +0.0000 | -0.0032 | 13 |" in text
+    assert "The mapped design holds 3 sg13g2_inv_1, 4 sg13g2_nand2_1 at every corner that mapped it." in text
     assert "Playback run case-playback played 26" in text and "-0.48 ps of 9.77 ps" in text
     assert "Timed paths run case-paths" in text
     assert "| typ_1p20V_25C | 2 | b rise to y rise | 0.300000 | 0.330000 | -9.09 | off | 1 |" in text
     assert "| slow_1p08V_125C | failed | no netlist |" in text
+
+
+def test_mapped_cells_that_differ_are_given_per_corner():
+    lines = report.mapped_lines({"typ_1p20V_25C": {"sg13g2_inv_1": 3}, "slow_1p08V_125C": {"sg13g2_inv_1": 2,
+                                                                                          "sg13g2_a221oi_1": 2}})
+    assert lines[-2:] == ["- typ_1p20V_25C: 3 sg13g2_inv_1", "- slow_1p08V_125C: 2 sg13g2_a221oi_1, 2 sg13g2_inv_1"]
+    assert report.mapped_lines({}) == ["", "No corner has a mapped design."]
 
 
 @pytest.mark.parametrize("missing", ["playback", "timed"])

@@ -278,15 +278,15 @@ def test_missing_or_garbled_run_log_fails(tmp_path, text, message):
 def test_runs_started_within_one_second_get_their_own_folders(tmp_path, monkeypatch):
     from datetime import datetime, timezone
 
-    from plinth import sheet
+    from plinth import folders
 
     class Frozen(datetime):
         @classmethod
         def now(cls, tz=None):
             return datetime(2026, 1, 2, 3, 4, 5, tzinfo=timezone.utc)
 
-    monkeypatch.setattr(sheet, "datetime", Frozen)
-    first, second = sheet.run_name("case", tmp_path), sheet.run_name("case", tmp_path)
+    monkeypatch.setattr(folders, "datetime", Frozen)
+    first, second = folders.run_name("case", tmp_path), folders.run_name("case", tmp_path)
     assert (first, second) == ("20260102T030405Z-case", "20260102T030405Z-case-2")
     assert (tmp_path / first).is_dir() and (tmp_path / second).is_dir()
 
@@ -299,3 +299,53 @@ def test_cpu_of_a_corner_by_cell():
                SimpleNamespace(name="typ/sg13g2_ebufn_2/TE_B-Z-enable/state-1", cpu=4.0),
                SimpleNamespace(name="typ/sg13g2_inv_1/capacitance", cpu=0.25)]
     assert cpu_by_cell(results) == {"sg13g2_inv_1": 1.75, "sg13g2_ebufn_2": 4.0}
+
+
+# ----------------------------------------------------------------------
+# Reruns after a signal, printed and reported
+# ----------------------------------------------------------------------
+
+def finished(losses, ok):
+    from plinth.run import JobResult
+    result = JobResult(name="typ/sg13g2_ebufn_2/TE_B-Z-disable", signal_losses=losses,
+                       failures=[] if ok else ["lost"])
+    result.worker = 1
+    return result
+
+
+@pytest.mark.parametrize("losses, ok, ending", [
+    ([], True, "worker 1"),
+    ([9], True, "worker 1, ran once more after SIGKILL"),
+    ([9, 15], False, "worker 1, ran once more after SIGKILL, and the rerun was ended by SIGTERM"),
+    ([99], True, "worker 1, ran once more after signal 99")])
+def test_progress_line_names_each_signal(losses, ok, ending):
+    from plinth.sheet import progress_line
+    line = progress_line(finished(losses, ok))
+    assert line.endswith(ending)
+    assert (" ok " in line) == ok and (" FAILED " in line) == (not ok)
+
+
+def test_corner_report_lists_jobs_run_once_more():
+    from plinth.report import signal_lines
+    from plinth.sheet import signal_reruns
+    results = [finished([9], True), finished([], True), finished([15, 9], False), finished([6], False)]
+    results[2].name, results[3].name = "typ/a/B-Y", "typ/a/C-Y"
+    reruns = signal_reruns(results)
+    assert list(reruns) == ["typ/sg13g2_ebufn_2/TE_B-Z-disable", "typ/a/B-Y", "typ/a/C-Y"]
+    assert signal_lines(reruns)[2:] == ["- typ/sg13g2_ebufn_2/TE_B-Z-disable: ended by SIGKILL, and the rerun passed",
+                                        "- typ/a/B-Y: ended by SIGTERM, and the rerun was ended by SIGKILL",
+                                        "- typ/a/C-Y: ended by SIGABRT, and the rerun failed"]
+    assert signal_lines({}) == ["No job was ended by a signal, so no job ran once more."]
+
+
+def test_corner_report_holds_the_signal_lines():
+    from plinth.config import Corner
+    from plinth.report import corner_report
+    entry = {"shipped": True, "written": [], "left_out": {}, "jobs": 1, "failed_jobs": [], "transients": 4,
+             "simulated_ns": 1.0, "cpu_s": 1.0, "reruns": {},
+             "signal_reruns": {"typ/a/B-Y": {"signals": ["SIGKILL"], "ok": True}}}
+    corner = Corner("typ_1p20V_25C", "mos_tt", 1.2, 25)
+    assert "- typ/a/B-Y: ended by SIGKILL, and the rerun passed" in corner_report(corner, entry, "case")
+    del entry["signal_reruns"]
+    with pytest.raises(KeyError):
+        corner_report(corner, entry, "case")

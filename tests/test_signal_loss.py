@@ -98,7 +98,9 @@ from plinth import config, kit
 from plinth.characterise.jobs import cell_jobs
 from plinth.characterise.plan import DISABLE, plan_cell
 from plinth.liberty.reader import read_template
+from plinth.report import signal_lines
 from plinth.run import run_jobs
+from plinth.sheet import progress_line, signal_reruns
 
 library = config.load()
 corner = library.corner("{corner}")
@@ -109,7 +111,8 @@ jobs = [job for job in cell_jobs(plan, corner, template, "signal-loss", library.
         if job.name == f"{{corner.name}}/{{plan.cell}}/{{pin.key()}}"]
 (result,) = run_jobs(jobs, Path(sys.argv[1]), workers=2)
 print(json.dumps(dict(root=str(config.ROOT), job=result.name, ok=result.ok, failures=result.failures,
-                      measured=sorted(result.values), points=sorted(jobs[0].points))))
+                      measured=sorted(result.values), points=sorted(jobs[0].points),
+                      printed=progress_line(result), reported=signal_lines(signal_reruns([result])))))
 """
 
 
@@ -122,6 +125,9 @@ def test_disable_job_lost_once_runs_again_and_passes(tmp_path):
     assert found["root"] == str(copy)
     assert (found["job"], found["ok"], found["failures"]) == (DISABLE, True, [])
     assert found["measured"] == found["points"] and len(found["points"]) > 0
+    assert found["printed"].startswith(f"  {DISABLE}") and " ok " in found["printed"]
+    assert found["printed"].endswith(", ran once more after SIGKILL")
+    assert f"- {DISABLE}: ended by SIGKILL, and the rerun passed" in found["reported"]
 
     (line,) = log_lines(folder)
     assert (line["job"], line["ok"], line["signal_losses"], line["reruns"]) == \
@@ -137,7 +143,7 @@ PLAYBACK = """\
 import json
 from plinth import config
 from plinth.datasheet.playback import playback
-from plinth.sheet import RUNS, SHEETS, corner_template, run_name
+from plinth.folders import RUNS, SHEETS, corner_template, run_name
 
 library = config.load()
 corner = library.corner("{corner}")
@@ -168,6 +174,16 @@ def test_sheet_fails_the_lost_job_and_writes_the_cell(lost_corner):
     assert entry["disable_left_out"] == [{"cell": CELL, "related": "TE_B", "output": "Z", "reason": LOST}]
     (line,) = [line for line in log_lines(copy / "build" / "runs" / summary["run"]) if line["job"] == DISABLE]
     assert (line["ok"], line["signal_losses"]) == (False, [signal.SIGKILL.value] * 2)
+
+
+def test_printout_and_corner_report_name_the_signal(lost_corner):
+    copy, done, summary = lost_corner
+    (line,) = [line for line in done.stdout.splitlines() if line.startswith(f"  {DISABLE} ")]
+    assert " FAILED " in line
+    assert line.endswith(", ran once more after SIGKILL, and the rerun was ended by SIGKILL")
+    report = (copy / "build" / "sheets" / CORNER / "report.md").read_text()
+    assert f"- {DISABLE}: ended by SIGKILL, and the rerun was ended by SIGKILL" in report
+    assert summary["corners"][CORNER]["signal_reruns"] == {DISABLE: {"signals": ["SIGKILL"] * 2, "ok": False}}
 
 
 def test_liberty_has_the_enable_arc_and_no_disable_arc(lost_corner):

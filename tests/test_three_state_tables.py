@@ -157,7 +157,7 @@ def test_other_failure_leaves_the_cell_out(template, plan, tmp_path, leave):
 
 LOST = "ngspice ended by SIGKILL, and by SIGKILL again on the rerun"
 REPORT_ENTRY = {"jobs": 1, "failed_jobs": [f"{CORNER.name}/{CELL}/TE_B-Z-disable"], "transients": 1,
-                "simulated_ns": 1.0, "cpu_s": 1.0, "reruns": {}}
+                "simulated_ns": 1.0, "cpu_s": 1.0, "reruns": {}, "signal_reruns": {}}
 
 
 LEFT_OUT = (f"The disable arc of {CELL} from TE_B to Z is left out of the Liberty file, because its job failed "

@@ -380,7 +380,7 @@ def simulator(plans, corners, shares, run, workers, release):
     """A simulate callback that runs each round's lattices in one pool."""
     from .. import kit
     from ..run import run_jobs
-    from ..sheet import RUNS
+    from ..folders import RUNS
     from .jobs import cell_points, pin_jobs
 
     def simulate(number, requests):
@@ -422,7 +422,7 @@ def simulator(plans, corners, shares, run, workers, release):
 # ----------------------------------------------------------------------
 
 def refine(set_name="full", corner_names=None, rounds=None, workers=None, cell_names=None, arc_names=None):
-    from ..sheet import RUNS, run_name
+    from ..folders import RUNS, run_name
     from .jobs import thresholds
 
     setting = setting_up(set_name, corner_names, rounds, cell_names, arc_names)
@@ -447,7 +447,7 @@ def refine(set_name="full", corner_names=None, rounds=None, workers=None, cell_n
 
 def refine_again(run, set_name="full", corner_names=None, rounds=None, cell_names=None, arc_names=None):
     """Verdict, grids and report again from a finished run's stored grids, with no simulation."""
-    from ..sheet import RUNS
+    from ..folders import RUNS
 
     setting = setting_up(set_name, corner_names, rounds, cell_names, arc_names)
     folder = RUNS / run

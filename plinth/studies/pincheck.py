@@ -20,7 +20,7 @@ from ..liberty.lookup import TableLookupError, bilinear
 from ..liberty.reader import parse_file, read_template, text
 from ..pending import PendingError, read, replace_block
 from ..run import run_jobs
-from ..sheet import RUNS, SHEETS, corner_template, liberty_path, run_name
+from ..folders import RUNS, SHEETS, corner_template, liberty_path, run_name
 from .capstudy import driver_slews, short
 
 LIMIT_PCT = 5.0            # listed in signoff/pending past this

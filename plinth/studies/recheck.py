@@ -14,7 +14,7 @@ from ..characterise.plan import DISABLE, plan_cell
 from ..characterise.refine import Bound
 from ..liberty.reader import read_template
 from ..run import run_jobs
-from ..sheet import liberty_path
+from ..folders import liberty_path
 
 QUANTITIES = {"delay": "cell_{edge}", "slew": "{edge}_transition"}
 
