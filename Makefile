@@ -33,6 +33,7 @@ test: setup
 	$(BIN)/plinth pincap --jobs $(JOBS)
 	$(BIN)/plinth playback --jobs $(JOBS)
 	$(BIN)/plinth paths --jobs $(JOBS)
+	$(BIN)/plinth compare --set ci
 	signoff run signoff/sg13g2.toml
 
 clean:

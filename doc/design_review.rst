@@ -80,7 +80,7 @@ The table below keeps the findings R1 to R13 of the plan's design review with th
      - medium
      - Negative enable delays turn a speed-up into a +786 % change.
      - Percent only where both values are at least 40 ps, ps elsewhere, negative entries listed apart.
-     - Pending row plinth:compare.
+     - tests/test_compare.py, where 39 ps against 50 ps is given in ps and 41 ps against 50 ps in per cent in both orders, a hand calculation gives the exact means in both orders of A and B, a negative enable entry is listed apart and left out of its mean, and a voltage series counts only the entries that qualify at every voltage.
    * - R13
      - medium
      - A fixed small step cap aborts ngspice, and one abort loses a whole pin.

@@ -39,8 +39,8 @@ def command_full(arguments):
 
 
 def command_recheck(arguments):
-    from .studies.recheck import RecheckError, lines, recheck
     from .folders import RUNS, run_name
+    from .studies.recheck import RecheckError, lines, recheck
     run = run_name("recheck")
     try:
         found = recheck(config.ROOT / arguments.report, run, RUNS / run, arguments.jobs)
@@ -132,8 +132,8 @@ def command_refine(arguments):
 
 
 def command_capstudy(arguments):
-    from .studies.capstudy import CORNER, StudyError, misses, report, study
     from .folders import RUNS, run_name
+    from .studies.capstudy import CORNER, StudyError, misses, report, study
     library = config.load()
     cells = arguments.cell or library.set("ci")["cells"]
     run = run_name("capstudy")
@@ -215,7 +215,8 @@ def command_report(arguments):
                          before=config.ROOT / arguments.before if arguments.before else None,
                          pictures=(config.ROOT / arguments.out).parent,
                          datasheet=config.ROOT / "build" / "sheets",
-                         pincap=config.ROOT / "build" / "sheets" / "pincap.json")
+                         pincap=config.ROOT / "build" / "sheets" / "pincap.json",
+                         compared=config.ROOT / "build" / "compare" / "compare.json")
     except ReportError as error:
         print(f"plinth report: {error}", file=sys.stderr)
         return 1
@@ -243,6 +244,42 @@ def command_sdf(arguments):
     for line in result.lines():
         print(f"plinth sdf: {line}")
     print(f"plinth sdf: {result.sdf} matched")
+    return 0
+
+
+def command_compare(arguments):
+    from pathlib import Path
+    from .folders import BUILD, SHEETS
+    from .products.compare import (CompareError, compare, compare_set, pair_name, read_library, trend,
+                                   write_comparison, write_trend)
+    out = Path(arguments.out) if arguments.out else BUILD / "compare"
+    try:
+        if arguments.set:
+            if arguments.libraries:
+                raise CompareError("give libraries or --set, not both")
+            found = compare_set(config.load(), arguments.set, SHEETS, out)
+            out.mkdir(parents=True, exist_ok=True)
+            (out / "compare.json").write_text(json.dumps(found, indent=1) + "\n")
+            pairs = [(entry["a"], entry["b"], entry["folder"]) for entry in found["pairs"]]
+            series = found["trend"]
+        else:
+            if len(arguments.libraries) < 2:
+                raise CompareError("give two libraries to compare, or three or more for a trend")
+            libraries = [read_library(path) for path in arguments.libraries]
+            first, pairs, series = libraries[0], [], None
+            for other in libraries[1:]:
+                folder = out if len(libraries) == 2 else out / pair_name(first.corner, other.corner)
+                write_comparison(compare(first, other), folder)
+                pairs.append((first.corner, other.corner, str(folder)))
+            if len(libraries) > 2:
+                series = dict(write_trend(trend(libraries), out / "trend"), folder=str(out / "trend"))
+    except CompareError as error:
+        print(f"plinth compare: {error}", file=sys.stderr)
+        return 1
+    for first, second, folder in pairs:
+        print(f"plinth compare: {first} to {second} in {folder}")
+    if series:
+        print(f"plinth compare: trend over {series['range']} in {series['folder']}")
     return 0
 
 
@@ -389,6 +426,13 @@ def main(argv=None):
     sdf.add_argument("--out", metavar="DIR", default=None, help="folder of the SDF and logs (default: the netlist's)")
     sdf.add_argument("--sdc", default=None, help="input transitions and loads (default sta/sample.sdc)")
     sdf.set_defaults(handler=command_sdf)
+
+    comparison = commands.add_parser("compare", help="change of every table between corners, and its voltage trend")
+    comparison.add_argument("libraries", nargs="*", help="written Liberty files, A first; three or more add a trend")
+    comparison.add_argument("--set", default=None, help="the comparisons a set of sheets/sg13g2.toml names, on "
+                            "build/sheets")
+    comparison.add_argument("--out", default=None, help="output folder (default build/compare)")
+    comparison.set_defaults(handler=command_compare)
 
     plots = commands.add_parser("plots", help="plot every table arc of a written Liberty file")
     plots.add_argument("lib", help="written Liberty file")

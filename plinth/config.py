@@ -49,6 +49,7 @@ class Library:
     corners:  dict = field(default_factory=dict)
     sets:     dict = field(default_factory=dict)
     grids:    dict = field(default_factory=dict)     # (cell, arc key) -> (slews, loads)
+    grid_runs: dict = field(default_factory=dict)    # (cell, arc key) -> refine run of the grid
     left_out: dict = field(default_factory=dict)     # (cell, corner) -> {arc key: reason}
     refine:   dict = field(default_factory=dict)
     rates:    dict = field(default_factory=dict)     # corner -> CPU seconds per transient
@@ -77,7 +78,7 @@ class Library:
 
 CELL_KEYS   = {"name", "kind", "support"}
 CORNER_KEYS = {"name", "models", "vdd", "temp", "shipped", "generated"}
-SET_KEYS    = {"cells", "corners", "fallback"}
+SET_KEYS    = {"cells", "corners", "fallback", "compare", "trend"}
 GRID_KEYS   = {"cell", "arc", "slews", "loads", "status", "worst", "left_out", "run"}
 LEFT_KEYS   = {"corner", "error"}
 REFINE_KEYS = {"corners", "rounds", "points", "points_ci", "points_enable", "bound_pct", "bound_ps", "whole_pct",
@@ -158,6 +159,12 @@ def load(path=SHEET):
                 stray = sorted(set(fallback.get(key, [])) - set(entry[key]))
                 if not fallback.get(key) or stray:
                     raise ConfigError(f"{path} set {name} fallback: {key} must be some of the set's, not {stray}")
+        for pair in entry.get("compare", []):
+            if len(pair) != 2 or pair[0] == pair[1] or not set(pair) <= set(entry["corners"]):
+                raise ConfigError(f"{path} set {name} compare: {pair} is not two of the set's corners")
+        series = entry.get("trend", [])
+        if series and (len(series) < 3 or len(set(series)) != len(series) or not set(series) <= set(entry["corners"])):
+            raise ConfigError(f"{path} set {name} trend: {series} is not three or more of the set's corners")
         library.sets[name] = entry
 
     for entry in data.get("grid", []):
@@ -174,6 +181,7 @@ def load(path=SHEET):
             if len(axis) < 2 or any(b <= a for a, b in zip(axis, axis[1:])):
                 raise ConfigError(f"{where}: {name} must increase")
         library.grids[key] = (slews, loads)
+        library.grid_runs[key] = entry.get("run")
         for miss in entry.get("left_out", []):
             _check_keys(miss, LEFT_KEYS, f"{where} left_out")
             library.corner(miss["corner"])

@@ -43,3 +43,9 @@ def corner_template(library, corner, cache):
 
 def liberty_path(corner, out=SHEETS):
     return Path(out) / corner.name / f"sg13g2_stdcell_{corner.name}.lib"
+
+
+def shown(path):
+    """A path relative to the project where it lies inside it."""
+    path = Path(path).resolve()
+    return str(path.relative_to(config.ROOT) if path.is_relative_to(config.ROOT) else path)

@@ -1,18 +1,20 @@
 # ----------------------------------------------------------------------
 # full.py
-# Full set: every cell, every shipped corner, signed off
+# Full set: every cell, every corner of the set, signed off
 # ----------------------------------------------------------------------
 
 import json
 import re
+import shutil
 import subprocess
 import time
 from pathlib import Path
 
 from . import config, kit
-from .folders import RUNS, SHEETS, corner_template
+from .folders import BUILD, RUNS, SHEETS, corner_template
 from .liberty.reader import read_template
 from .pending import replace_block
+from .products.compare import CompareError, compare_set, set_lines
 from .report import ReportError, datasheet_table
 from .sheet import plan, sheet, write_corner, write_corner_models
 from .studies.histogram import HistogramError, section
@@ -23,6 +25,8 @@ SIGNOFF   = "signoff/sg13g2-full.toml"
 FOLDER    = config.ROOT / "build" / "signoff" / "sg13g2-full"
 REPORT    = config.ROOT / "reports" / "full.md"
 PICTURES  = config.ROOT / "reports" / "full"
+COMPARED  = BUILD / "compare-full"
+TREND     = config.ROOT / "reports" / "trend"
 WORST     = 8          # arcs items listed in the report
 PENDING   = config.ROOT / "signoff" / "pending"
 LEFT      = ("# ---- signoff rows: cells of the full set left out where they missed", "sg13g2-full:liberty:",
@@ -153,14 +157,43 @@ def full(workers=None):
         pincap = pincheck("full", workers, write=True, command="plinth sheet --set full")
     except PinError as error:
         raise FullError(f"capacitance check: {error}")
+
+    # the pairs and the voltage trend of the set, the trend's files kept in the reports
+    try:
+        compared = compare_set(library, "full", SHEETS, COMPARED)
+    except CompareError as error:
+        raise FullError(f"comparison: {error}")
+    keep_trend(compared)
     summary["wall_s_with_signoff"] = time.monotonic() - started
     return dict(summary=summary, report=report, verdict=verdict, leave=leave, kept=misses(report),
-                rechecked=rechecked, pincap=pincap)
+                rechecked=rechecked, pincap=pincap, compared=compared)
+
+
+def keep_trend(compared, folder=TREND):
+    """The trend's report, tables and plots, copied where they are committed."""
+    series = compared.get("trend")
+    if series is None:
+        raise FullError("the full set names no voltage trend")
+    shutil.rmtree(folder, ignore_errors=True)
+    shutil.copytree(series["folder"], folder)
+    folder = Path(folder).resolve()
+    series["kept"] = str(folder.relative_to(config.ROOT) if folder.is_relative_to(config.ROOT) else folder)
 
 
 # ----------------------------------------------------------------------
 # Report
 # ----------------------------------------------------------------------
+
+def compare_lines(compared):
+    try:
+        lines = set_lines(compared)
+    except CompareError as error:
+        raise FullError(f"comparison: {error}")
+    kept = compared["trend"].get("kept")
+    if kept:
+        lines.append(f"Its report, tables and plots are kept in {kept} (Voltage trend of typ at 25 C).")
+    return lines
+
 
 def pincap_section(number, record):
     """The capacitance check of every written cell at every corner."""
@@ -177,6 +210,8 @@ def write_report(result, path=REPORT, pictures=PICTURES):
     summary, report = result["summary"], result["report"]
     run = summary["run"]
     corners = list(summary["corners"])
+    shipped = [c for c in corners if summary["corners"][c]["shipped"]]
+    others = [c for c in corners if c not in shipped]
     transients = sum(c["transients"] for c in summary["corners"].values())
     cpu = sum(c["cpu_s"] for c in summary["corners"].values())
     figures = report.get("figures", {})
@@ -187,9 +222,13 @@ def write_report(result, path=REPORT, pictures=PICTURES):
         "",
         "## 1. Run",
         "",
-        f"The run characterised {len(summary['cells'])} cells at {len(corners)} shipped corners on the "
-        f"committed grids with {summary['workers']} workers, and signoff judged the written libraries with "
-        f"{SIGNOFF}. It made {transients} transients in {cpu:.0f} CPU seconds, {cpu / transients:.3f} s per "
+        f"The run characterised {len(summary['cells'])} cells at {len(corners)} corners on the committed grids "
+        f"with {summary['workers']} workers, and signoff judged the written libraries of the {len(shipped)} "
+        f"shipped corners with {SIGNOFF}. "
+        + (f"The corners {', '.join(others)} are not shipped by the kit, so signoff's reference check has no "
+           "table to judge them by, and signoff/pending row plinth:grid-corners holds their configuration as "
+           "not built. " if others else "")
+        + f"It made {transients} transients in {cpu:.0f} CPU seconds, {cpu / transients:.3f} s per "
         f"transient. Characterisation took {summary['wall_s'] / 60:.1f} minutes of wall time, and the whole "
         f"run with signoff {summary['wall_s_with_signoff'] / 60:.1f} minutes. Signoff's last line was "
         f"`{result['verdict']}`.",
@@ -203,7 +242,7 @@ def write_report(result, path=REPORT, pictures=PICTURES):
     ]
     for corner, entry in summary["corners"].items():
         key = f"kit_median_error_{corner}_plain_pct"
-        median = f"{figures[key]:.2f}" if key in figures else "not judged"
+        median = f"{figures[key]:.2f}" if key in figures else ("not judged" if entry["shipped"] else "not shipped")
         per = entry["cpu_s"] / entry["transients"] if entry["transients"] else 0
         lines.append(f"| {corner} | {median} | {entry['transients']} | {per:.3f} | {len(entry['written'])} |")
 
@@ -239,16 +278,18 @@ def write_report(result, path=REPORT, pictures=PICTURES):
 
     lines += ["", *pincap_section(6, result["pincap"])]
 
-    lines += ["", "## 7. Datasheet set", ""]
+    lines += ["", "## 7. Comparison between corners", "", *compare_lines(result["compared"])]
+
+    lines += ["", "## 8. Datasheet set", ""]
     try:
         lines += datasheet_table(summary)
     except ReportError as error:
         raise FullError(f"datasheet set: {error}")
 
     liberties = {c: config.ROOT / summary["corners"][c]["liberty"] for c in corners
-                 if summary["corners"][c]["liberty"]}
+                 if summary["corners"][c]["liberty"] and summary["corners"][c]["shipped"]}
     try:
-        lines += ["", *section(8, [c for c in corners if c in liberties], FOLDER, liberties, pictures, figures)]
+        lines += ["", *section(9, [c for c in corners if c in liberties], FOLDER, liberties, pictures, figures)]
     except HistogramError as error:
         raise FullError(f"histograms: {error}")
     path.parent.mkdir(parents=True, exist_ok=True)

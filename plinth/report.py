@@ -8,6 +8,7 @@ import re
 from pathlib import Path
 
 from . import config
+from .products.compare import CompareError, set_lines
 from .studies.histogram import HistogramError, section
 from .studies.pincheck import PinError, worst_section
 
@@ -170,7 +171,7 @@ def median_figure(signoff, corner):
 
 
 def ci_report(run_path, signoff_path, wall_seconds, cores, library=None, before=None, pictures=None, datasheet=None,
-              pincap=None):
+              pincap=None, compared=None):
     summary = _load(run_path, "run summary")
     signoff = _load(signoff_path, "signoff report")
     if "verdict" not in signoff or "checks" not in signoff:
@@ -223,6 +224,9 @@ def ci_report(run_path, signoff_path, wall_seconds, cores, library=None, before=
         number += 1
     if pincap is not None:
         lines += pincap_section(number, Path(pincap))
+        number += 1
+    if compared is not None:
+        lines += compare_section(number, Path(compared))
         number += 1
     if pictures is not None:
         shipped = [c for c, entry in summary["corners"].items() if entry["shipped"] and entry["liberty"]]
@@ -317,6 +321,18 @@ def datasheet_section(number, summary, folder):
                      f"{path['spice_ns']:.6f} | {path['error_pct']:+.2f} | "
                      f"{'on' if entry['default_arcs'] else 'off'} | {len(entry['released'])} |")
     return lines + [""]
+
+
+# ----------------------------------------------------------------------
+# Comparison between corners
+# ----------------------------------------------------------------------
+
+def compare_section(number, path):
+    record = _load(path, "comparison record")
+    try:
+        return [f"## {number}. Comparison between corners", "", *set_lines(record), ""]
+    except CompareError as error:
+        raise ReportError(f"{path}: {error}")
 
 
 # ----------------------------------------------------------------------

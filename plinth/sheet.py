@@ -16,7 +16,7 @@ from .datasheet.map import MapError, map_design
 from .datasheet.plots import PlotError, plot_corner
 from .datasheet.sdf import SdfError, SdfMismatch, sdf_corner
 from .datasheet.verilog import VerilogError, write_models
-from .folders import RUNS, SHEETS, corner_template, liberty_path, run_name
+from .folders import RUNS, SHEETS, corner_template, liberty_path, run_name, shown
 from .liberty.reader import read_template
 from .liberty.writer import write
 from .report import corner_report
@@ -135,12 +135,6 @@ def write_corner_models(corner, template, path, written, run):
         return write_models(path.parent / "verilog", template, written, path, corner.name, run), None
     except VerilogError as error:
         return [], str(error)
-
-
-def shown(path):
-    """A path relative to the project where it lies inside it."""
-    path = Path(path).resolve()
-    return str(path.relative_to(config.ROOT)) if path.is_relative_to(config.ROOT) else str(path)
 
 
 def map_corner(path, written, required, folder):

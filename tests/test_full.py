@@ -143,9 +143,35 @@ def test_full_run_checks_every_pin_of_the_set(monkeypatch):
     monkeypatch.setattr(full, "replace_block", lambda *args: None)
     monkeypatch.setattr(full, "recheck", lambda *args: [])
     monkeypatch.setattr(full, "pincheck", check)
+    monkeypatch.setattr(full, "compare_set", lambda *args: calls.append(args[1:2]) or COMPARED)
+    monkeypatch.setattr(full, "keep_trend", lambda found: None)
     result = full.full(2)
-    assert calls == [("full", 2, {"write": True, "command": "plinth sheet --set full"})]
-    assert result["pincap"] is RECORD
+    assert calls == [("full", 2, {"write": True, "command": "plinth sheet --set full"}), ("full",)]
+    assert result["pincap"] is RECORD and result["compared"] is COMPARED
+
+
+TREND    = {"corners": ["typ_1p08V_25C", "typ_1p20V_25C", "typ_1p32V_25C"], "reference": "typ_1p20V_25C",
+            "range": "1.08 to 1.32 V", "unfitted": [], "missing": [], "folder": "build/compare-full/trend"}
+COMPARED = {"set": "full", "pairs": [], "trend": TREND}
+
+
+def test_trend_is_kept_in_the_reports(tmp_path):
+    source = tmp_path / "trend"
+    source.mkdir()
+    (source / "trend.md").write_text("# Voltage trend\n")
+    found = {"pairs": [], "trend": dict(TREND, folder=str(source))}
+    kept = tmp_path / "reports" / "trend"
+    full.keep_trend(found, kept)
+    assert (kept / "trend.md").read_text() == "# Voltage trend\n"
+    assert found["trend"]["kept"] == str(kept.resolve())
+    text = "\n".join(full.compare_lines(found))
+    assert "fitted from 1.08 to 1.32 V against typ_1p20V_25C" in text
+    assert f"kept in {kept.resolve()} (Voltage trend of typ at 25 C)" in text
+
+
+def test_full_set_without_a_trend_fails(tmp_path):
+    with pytest.raises(full.FullError, match="names no voltage trend"):
+        full.keep_trend({"pairs": [], "trend": None}, tmp_path / "kept")
 
 
 def test_full_report_section_gives_each_corners_worst_pin():

@@ -256,3 +256,29 @@ def test_missing_or_garbled_pincap_record_fails(tmp_path, text, message):
     with pytest.raises(ReportError, match=message):
         ci_report(*files(tmp_path), wall_seconds=600, cores=2, pincap=tmp_path / "pincap.json")
 
+
+
+# ----------------------------------------------------------------------
+# Comparison between corners
+# ----------------------------------------------------------------------
+
+def test_compare_section_gives_each_pair(tmp_path):
+    from conftest import CASES
+    from plinth.products import compare
+    found = compare.write_comparison(compare.compare(compare.read_library(CASES / "compare_a.lib"),
+                                                     compare.read_library(CASES / "compare_b.lib")), tmp_path)
+    path = tmp_path / "compare.json"
+    path.write_text(json.dumps({"set": "ci", "pairs": [dict(found, folder="build/compare/x")], "trend": None}))
+    text = "\n".join(report.compare_section(9, path))
+    assert text.startswith("## 9. Comparison between corners")
+    assert "the largest mean change was -22.67 % on sg13g2_inv_1 A to Y combinational cell_rise" in text
+
+
+@pytest.mark.parametrize("content, message", [(None, "no comparison record"), ("{", "not JSON"),
+                                              ('{"pairs": [{}]}', "garbled comparison record")])
+def test_missing_or_garbled_compare_record_fails(tmp_path, content, message):
+    path = tmp_path / "compare.json"
+    if content is not None:
+        path.write_text(content)
+    with pytest.raises(ReportError, match=message):
+        report.compare_section(9, path)

@@ -8,8 +8,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from ..liberty.function import Expression, ExpressionError
-from ..liberty.model import DELAY_TABLES, table_edge
-from ..liberty.reader import numbers, parse_file, table_rows, text
+from ..liberty.reader import parse_file, text, written_arcs
 from ..liberty.writer import number, write_atomic
 
 SLEW          = 0.174        # ns, input slew of every specify delay
@@ -62,43 +61,11 @@ class SpecifyPath:
 # ----------------------------------------------------------------------
 # Written tables
 # ----------------------------------------------------------------------
-# Read from the written Liberty file itself, so that a model holds what
-# STA reads. A three-state output's index_2 is the total net capacitance,
-# so its printed capacitance for the table's edge is taken off again.
 
 def written_tables(liberty_path):
     """Cell -> (related, output, timing_type, when) -> table name -> (index_1, external loads, values)."""
     path = Path(liberty_path)
-    library = parse_file(path, VerilogError)
-
-    cells = {}
-    for cell in library.get_groups("cell"):
-        arcs = cells.setdefault(text(cell.args[0]), {})
-        for pin in cell.get_groups("pin"):
-            output = text(pin.args[0])
-            own = {}
-            if pin.get("three_state") is not None:
-                for edge in ("rise", "fall"):
-                    value = pin.get(f"{edge}_capacitance")
-                    if value is None:
-                        raise VerilogError(f"{path}: three-state {output} has no {edge}_capacitance")
-                    own[edge] = float(text(value))
-            for timing in pin.get_groups("timing"):
-                when = timing.get("when")
-                key = (text(timing.get("related_pin")), output,
-                       text(timing.get("timing_type") or "combinational"), text(when) if when is not None else "")
-                tables = {}
-                for table in timing.groups:
-                    if table.group_name not in DELAY_TABLES:
-                        continue
-                    if table.get("index_1") is None or table.get("index_2") is None:
-                        raise VerilogError(f"{path}: {key} {table.group_name} is not a table of slew and load")
-                    loads = numbers(table.get("index_2"))
-                    if own:
-                        loads = tuple(load - own[table_edge(table.group_name)] for load in loads)
-                    tables[table.group_name] = (numbers(table.get("index_1")), loads, table_rows(table))
-                arcs[key] = tables
-    return cells
+    return written_arcs(parse_file(path, VerilogError), path, VerilogError)
 
 
 def position(axis, value, tolerance):

@@ -238,6 +238,67 @@ def slew_load_tables(group, names, variables, where, error):
     return tables
 
 
+# ----------------------------------------------------------------------
+# Written tables
+# ----------------------------------------------------------------------
+# Read from a written Liberty file itself, so that a consumer holds what
+# STA reads. A three-state output's index_2 is the total net capacitance,
+# so its printed capacitance for the table's edge is taken off again.
+
+def written_arcs(library, path, error, names=DELAY_TABLES):
+    """Cell -> (related, output, timing_type, when) -> table name -> (index_1, external loads, values).
+
+    A delay table must have two axes. Any other table named may have one,
+    which is given as (index_1, None, values).
+    """
+    cells = {}
+    try:
+        for cell in library.get_groups("cell"):
+            arcs = cells.setdefault(text(cell.args[0]), {})
+            for pin in cell.get_groups("pin"):
+                output = text(pin.args[0])
+                own = {}
+                if pin.get("three_state") is not None:
+                    for edge in ("rise", "fall"):
+                        value = pin.get(f"{edge}_capacitance")
+                        if value is None:
+                            raise error(f"{path}: three-state {output} has no {edge}_capacitance")
+                        own[edge] = number(value, f"{output} {edge}_capacitance")
+                for timing in pin.get_groups("timing"):
+                    when = timing.get("when")
+                    key = (text(timing.get("related_pin")), output,
+                           text(timing.get("timing_type") or "combinational"),
+                           text(when) if when is not None else "")
+                    if key in arcs:
+                        raise error(f"{path}: {text(cell.args[0])} {key} is given twice")
+                    tables = {}
+                    for table in timing.groups:
+                        name = table.group_name
+                        if name not in names:
+                            continue
+                        if name in tables:
+                            raise error(f"{path}: {text(cell.args[0])} {key} {name} is given twice")
+                        if table.get("index_1") is None or (name in DELAY_TABLES and table.get("index_2") is None):
+                            raise error(f"{path}: {key} {name} is not a table of slew and load")
+                        index_1, rows = numbers(table.get("index_1")), table_rows(table)
+                        if table.get("index_2") is None:
+                            if len(rows) != 1 or len(rows[0]) != len(index_1):
+                                raise error(f"{path}: {key} {name} is not one row of {len(index_1)} values")
+                            tables[name] = (index_1, None, rows[0])
+                            continue
+                        loads = numbers(table.get("index_2"))
+                        if own and name in DELAY_TABLES:
+                            loads = tuple(load - own[table_edge(name)] for load in loads)
+                        if len(rows) != len(index_1) or any(len(values) != len(loads) for values in rows):
+                            raise error(f"{path}: {text(cell.args[0])} {key} {name} is not {len(index_1)} rows "
+                                        f"of {len(loads)}")
+                        tables[name] = (index_1, loads, rows)
+                    arcs[key] = tables
+    except TemplateError as failure:
+        raise error(f"{path}: {failure}")
+    return cells
+
+
 def parse_file(path, error):
     """A Liberty file as liberty-parser reads it; any failure raises error."""
     path = Path(path)

@@ -9,7 +9,7 @@ Two commands do all set-up on a fresh machine. Each makes a Python 3.11 virtual 
 | Command      | What it does                                                                                   |
 |--------------|------------------------------------------------------------------------------------------------|
 | `make sheet` | characterises the default set (sheets/sg13g2.toml, set `ci`) at the six shipped corners and writes each corner's datasheet set into build/sheets |
-| `make test`  | runs the unit tests, writes the default set's datasheets, checks every pin's capacitance, plays the Verilog models back, checks the timed paths and runs `signoff run signoff/sg13g2.toml` |
+| `make test`  | runs the unit tests, writes the default set's datasheets, checks every pin's capacitance, plays the Verilog models back, checks the timed paths, compares corners and runs `signoff run signoff/sg13g2.toml` |
 
 CI runs `.ci/run`. It calls `make test`, prints signoff/pending and writes the run report to build/reports/ci.md, with a histogram of the kit error per arc class for every corner beside it. The classes take signoff's reference table, except the three-state disable class, which that table lacks. The project compares the written disable tables with the kit's itself, at every point of the kit's tables, and that class has a median of its own that does not enter the corner's kit median. It fails when signoff fails, and when a row of signoff/pending would excuse an accuracy check (signoff's reference and arcs, the generated-corner check, timed paths). The one exception is a row whose reason starts with 'tool:', which says that signoff itself is wrong there, and whose named stand-in check must pass. One kind of signoff item stands in such a row. signoff loads ebufn_2's Z with the whole index value, which already holds Z's own capacitance. Its stand-in, `plinth recheck`, simulates every failed item of this kind again with the project's own decks at the external load its table means, and fails on a miss of 5 % or 2 ps.
 
@@ -33,7 +33,7 @@ The project needs the tools in the table below on the machine. None of them is c
 
 `signoff` judges what the project builds and builds nothing itself. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that all that failed stands on signoff/pending, which lists every part of the specification not built or not met yet.
 
-The full set of all eight cells at the six shipped corners is run apart from CI, with `.venv/bin/plinth sheet --set full`. It characterises the set, runs `signoff run signoff/sg13g2-full.toml`, and leaves a cell outside the CI set out of a corner's library where signoff's arcs check misses it there. Such a cell stands in signoff/pending with its worst miss, written there by the same command, and signoff then judges the libraries again. The same capacitance check then judges every written cell at every corner. Its report, reports/full.md, gives the kit median per corner, the cells left out, the worst arcs items, the capacitance check, seconds per transient, the wall time and the histograms of the kit error per arc class (reports/full/).
+The full set of all eight cells at the six shipped corners and at typ_1p08V_25C and typ_1p32V_25C is run apart from CI, with `.venv/bin/plinth sheet --set full`. It characterises the set, runs `signoff run signoff/sg13g2-full.toml`, and leaves a cell outside the CI set out of a corner's library where signoff's arcs check misses it there. Such a cell stands in signoff/pending with its worst miss, written there by the same command, and signoff then judges the libraries again. The same capacitance check then judges every written cell at every corner, and the set's comparisons and voltage trend of section 6 are written. Its report, reports/full.md, gives the kit median per corner, the cells left out, the worst arcs items, the capacitance check, the comparisons, seconds per transient, the wall time and the histograms of the kit error per arc class (reports/full/). The trend's report, tables and plots are kept in reports/trend/. signoff judges only the six shipped corners, because the kit ships no tables for the other two.
 
 ## 3. Outputs
 
@@ -90,11 +90,31 @@ A second OpenSTA run (sta/read_sdf.tcl) reads the rewritten SDF with `read_sdf`.
 
 `plinth paths` takes the five longest paths of the mapped design at typ_1p20V_25C and slow_1p08V_125C, one an endpoint, from OpenSTA with the input transition and output load of sta/sample.sdc. It simulates each path whole in ngspice (decks/path.sp) from the kit netlists of its cells, with every fanout cell of each path net present and each off-path input in the state of the arc that OpenSTA timed. The path delay from the start's 50 % crossing to the end's must lie within 10 % of OpenSTA's arrival. OpenSTA also times paths through ebufn_2's disable arc, whose net then floats, so such a path has no end crossing to simulate. OpenSTA reports four paths an endpoint, the check passes over a path through a disable arc and takes the endpoint's longest other path, and the printout and the run report list and count the paths passed over. In tests/cases/paths_bus.v the longest path to y passes the disable arc, and the check times the enable path behind it. A default arc holds the slowest of all side states, and a non-unate one also the slower input edge, so OpenSTA times a path through an edge that its state cannot give. Where the `when` arcs of every pin pair of the used cells cover all side states, as on the CI cells, OpenSTA therefore runs with `sta_cond_default_arcs_enabled 0`, and each stage is timed by the `when` arc of its state. Where any pair leaves a state without a `when` arc, the default arcs stay on, because dropping them would time that state optimistically.
 
-## 6. Liberty reader
+## 6. Comparison between corners
+
+`plinth compare A.lib B.lib` sets every table of library B beside the same table of library A, per cell, arc (related pin, pin and timing_type) and `when`. For cell_rise, cell_fall, rise_transition and fall_transition it gives the mean, least and greatest change over all entries, and it gives the change of every pin's rise and fall capacitance. Tables are set side by side on slews and external loads, so that ebufn_2's Z axis, which holds Z's own capacitance of each corner, lines up. Where the grids of A and B differ, B is looked up bilinearly on A's points. A cell, arc or table present in one library only is listed and never dropped. The two libraries must be of one kit and in one set of units, and each library's name must give its corner as the kit does.
+
+A change is given in per cent of abs(A) only where both values are at least 40 ps. Elsewhere it is given in ps, because below 40 ps the 2 ps term is the larger part of the bound of the specification (section 7). An entry where either value is negative, as enable delays at slow input slews are, is listed apart and kept out of every mean, extreme and fit. Otherwise a cell that got faster would read as one that slowed down many times over.
+
+The command writes the files in the table below into `--out` (build/compare by default).
+
+| File              | Content                                                                          |
+|-------------------|----------------------------------------------------------------------------------|
+| changes.csv       | one row per cell, arc, `when` and table, with the entries in per cent and in ps  |
+| capacitance.csv   | each pin's rise and fall capacitance in A and B and its change                  |
+| negative.csv      | every entry where either value is negative                                       |
+| summary.md        | the change by table kind, the largest changes, pin capacitance and what is in one library only |
+| change-CELL.png   | each arc's and table's mean, least and greatest change in per cent               |
+
+Given three or more libraries of one process and temperature, the first being the reference, the command also fits a least-squares line to each table's change against voltage and writes trend.csv, trend_capacitance.csv, trend.md and a plot per cell into a trend folder. A table's change at each voltage is the mean over the entries that are at least 40 ps and not negative in every library, so that every voltage's mean is over the same entries. Its slope is in per cent per volt, its residual is the RMS distance of the changes from the line, and the report names the voltage range it was fitted on. The plots hold the default and three-state arcs, and trend.csv holds the `when` arcs as well.
+
+`plinth compare --set NAME` runs the pairs and the trend that a set of sheets/sg13g2.toml names, on the libraries in build/sheets, and writes build/compare/compare.json for the run report. The test command compares typ_1p20V_25C with typ_1p50V_25C and slow_1p08V_125C with slow_1p35V_125C for the CI cells, and the run report gives both. The full set adds fast_1p32V_m40C against fast_1p65V_m40C and the trend of typ at 25 C over 1.08, 1.20, 1.32 and 1.50 V from typ_1p20V_25C.
+
+## 7. Liberty reader
 
 The shipped Liberty files are read with liberty-parser (PyPI). A Python process that only parses the shipped typ_1p20V_25C file of 1.7 MB took a median of 2.8 s of wall time over five runs (2.0 to 3.2 s), pinned to one core of the development machine while other simulations ran on the rest. A run reads one file per corner, so the reader is fast enough and no faster parser was written.
 
-## 7. Package layout
+## 8. Package layout
 
 The package is laid out by stage, as the table below shows. A stage reads the files that the stage before it wrote, and everything after characterisation reads the written Liberty files, never the runs.
 
@@ -105,4 +125,4 @@ The package is laid out by stage, as the table below shows. A stage reads the fi
 | plinth/characterise/ | arc plan, deck rendering, measurement, grid refinement and table assembly          |
 | plinth/datasheet/    | what a corner's folder holds beside its Liberty: Verilog models, mapped design, SDF, plots, playback, timed paths and the sides record |
 | plinth/studies/      | studies that choose or check a method: capacitance windows, the capacitance check, the disable release share, load sweeps, rechecks of signoff items and kit error histograms |
-| plinth/products/     | the comparison report, the index-range averager and corner generation, none built yet |
+| plinth/products/     | the comparison report and its voltage trend; the index-range averager and corner generation are not built yet |
