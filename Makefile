@@ -34,6 +34,7 @@ test: setup
 	$(BIN)/plinth playback --jobs $(JOBS)
 	$(BIN)/plinth paths --jobs $(JOBS)
 	$(BIN)/plinth compare --set ci
+	$(BIN)/plinth average --set ci
 	signoff run signoff/sg13g2.toml
 
 clean:

@@ -102,8 +102,8 @@ The second review of the plan raised the three cases below. Each held for the pl
      - State
    * - 1
      - A voltage trend whose mean drops entries below 40 ps at some voltages averages a different set of entries at each voltage, and can show a slow-down where every entry speeds up.
-     - Nothing could be run, because the comparison report is not built.
-     - The rule (means and fits of a voltage series only from entries that qualify at every voltage, with their count, and the others in ps) stands in pending row plinth:compare.
+     - tests/test_compare.py on a series of three libraries, in which one entry falls below 40 ps at one voltage.
+     - The trend takes only the entries that qualify at every voltage, and gives their count beside the table's entries (3 of 4 in the test). The pairs give the other entries in ps.
    * - 2
      - A default arc names no side state, so timed paths and specify playback cannot set side inputs to the state that the arc's table assumes.
      - See section 3.
@@ -193,7 +193,7 @@ The review of the grid and capacitance plan raised the findings below. The table
      - high
      - Averager positions count on the written grid, so a range such as ``--index-1 3:7`` covers other slews once a refine run changes the grid, and other slews from cell to cell. A designer's check would silently average another region.
      - A range is also given by value. Every row gives the index values covered, the library's grid run, the mean of the entries and the area mean of the bilinear surface over the range, which does not depend on where the grid points lie.
-     - Pending row plinth:average, which carries these rules. The averager is not built yet, so no test or run covers this finding. Its test on two grids of the same surface lands with it.
+     - tests/test_average.py, where one bilinear surface on two grids gives the same area mean over a range by value, 0.365 ns, with different grid points covered and different entry means, where ranges past the axis by value or by position fail, and where each row names its grid by the committed refine run, or says that the table is not on the committed grid.
    * - G4
      - medium
      - The capacitance decks took their slew and load at the grid's middle position, which refinement moved, so each refine run would change the written capacitances.

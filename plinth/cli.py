@@ -283,6 +283,31 @@ def command_compare(arguments):
     return 0
 
 
+def command_average(arguments):
+    from pathlib import Path
+    from .folders import BUILD, SHEETS, shown
+    from .products.average import AverageError, average_set, rows, write_rows
+    try:
+        if arguments.set:
+            if arguments.libraries or arguments.table:
+                raise AverageError("give libraries and --table, or --set, not both")
+            written = average_set(config.load(), arguments.set, SHEETS, BUILD / "average")
+            for table, path in written.items():
+                print(f"plinth average: {table} of set {arguments.set} in {shown(path)}")
+            return 0
+        if not arguments.libraries or not arguments.table:
+            raise AverageError("give libraries and --table, or --set")
+        found = rows(arguments.libraries, arguments.table, index_1=arguments.index_1, index_2=arguments.index_2,
+                     slew=arguments.slew, load=arguments.load, cells=arguments.cell)
+    except AverageError as error:
+        print(f"plinth average: {error}", file=sys.stderr)
+        return 1
+    out = write_rows(found, Path(arguments.out) if arguments.out else BUILD / "average" / f"{arguments.table}.csv")
+    print(f"plinth average: {len(found)} rows of {arguments.table} from {len(arguments.libraries)} libraries "
+          f"in {out}")
+    return 0
+
+
 def command_plots(arguments):
     from pathlib import Path
     from .datasheet.plots import PlotError, plot_corner
@@ -433,6 +458,19 @@ def main(argv=None):
                             "build/sheets")
     comparison.add_argument("--out", default=None, help="output folder (default build/compare)")
     comparison.set_defaults(handler=command_compare)
+
+    average = commands.add_parser("average", help="mean of a table over an index range, a row per arc and when")
+    average.add_argument("libraries", nargs="*", help="written Liberty files")
+    average.add_argument("--table", default=None, help="table name, such as cell_rise")
+    average.add_argument("--set", default=None, help="the tables and ranges of [average] in sheets/sg13g2.toml for "
+                         "every corner of a set, on build/sheets")
+    average.add_argument("--index-1", default=None, help="positions I:J of index_1, counted from 1, inclusive")
+    average.add_argument("--index-2", default=None, help="positions K:L of index_2, counted from 1, inclusive")
+    average.add_argument("--slew", default=None, help="index_1 range by value, LOW:HIGH in library units")
+    average.add_argument("--load", default=None, help="index_2 range by value, LOW:HIGH of external load")
+    average.add_argument("--cell", action="append", help="only this cell, which must hold the table (repeatable)")
+    average.add_argument("--out", default=None, help="CSV file (default build/average/TABLE.csv)")
+    average.set_defaults(handler=command_average)
 
     plots = commands.add_parser("plots", help="plot every table arc of a written Liberty file")
     plots.add_argument("lib", help="written Liberty file")

@@ -55,6 +55,7 @@ class Library:
     rates:    dict = field(default_factory=dict)     # corner -> CPU seconds per transient
     capacitance: Conditions | None = None
     release:  float | None = None                 # disable delay's current share
+    average:  dict = field(default_factory=dict)     # tables and value ranges every run averages
 
     def corner(self, name):
         if name not in self.corners:
@@ -85,6 +86,7 @@ REFINE_KEYS = {"corners", "rounds", "points", "points_ci", "points_enable", "bou
                "whole_ps"}
 CAPACITANCE_KEYS = ("slew", "load")
 DISABLE_KEYS     = {"release"}
+AVERAGE_KEYS     = {"tables", "slew", "load"}
 
 
 def _check_keys(table, allowed, where):
@@ -118,6 +120,20 @@ def release(table, where):
     if isinstance(value, bool) or not isinstance(value, (int, float)) or not (math.isfinite(value) and 0 < value < 1):
         raise ConfigError(f"{where} disable: release must be a share between 0 and 1, not {value!r}")
     return float(value)
+
+
+def average(table, where):
+    """The tables and the ranges by value that every sheet run averages."""
+    if table is None:
+        raise ConfigError(f"{where}: no [average] table")
+    _check_keys(table, AVERAGE_KEYS, f"{where} average")
+    tables = table.get("tables")
+    if not isinstance(tables, list) or not tables or not all(isinstance(name, str) for name in tables):
+        raise ConfigError(f"{where} average: tables must be a list of table names, not {tables!r}")
+    for key in ("slew", "load"):
+        if not isinstance(table.get(key), str) or table[key].count(":") != 1:
+            raise ConfigError(f"{where} average: {key} must be LOW:HIGH, not {table.get(key)!r}")
+    return dict(table)
 
 
 def load(path=SHEET):
@@ -190,6 +206,7 @@ def load(path=SHEET):
 
     library.capacitance = conditions(data.get("capacitance"), path)
     library.release = release(data.get("disable"), path)
+    library.average = average(data.get("average"), path)
 
     refine = data.get("refine", {})
     _check_keys(refine, REFINE_KEYS, f"{path} refine")

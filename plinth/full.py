@@ -11,9 +11,10 @@ import time
 from pathlib import Path
 
 from . import config, kit
-from .folders import BUILD, RUNS, SHEETS, corner_template
+from .folders import BUILD, RUNS, SHEETS, corner_template, shown
 from .liberty.reader import read_template
 from .pending import replace_block
+from .products.average import AverageError, average_set
 from .products.compare import CompareError, compare_set, set_lines
 from .report import ReportError, datasheet_table
 from .sheet import plan, sheet, write_corner, write_corner_models
@@ -26,6 +27,7 @@ FOLDER    = config.ROOT / "build" / "signoff" / "sg13g2-full"
 REPORT    = config.ROOT / "reports" / "full.md"
 PICTURES  = config.ROOT / "reports" / "full"
 COMPARED  = BUILD / "compare-full"
+AVERAGED  = BUILD / "average-full"
 TREND     = config.ROOT / "reports" / "trend"
 WORST     = 8          # arcs items listed in the report
 PENDING   = config.ROOT / "signoff" / "pending"
@@ -164,9 +166,13 @@ def full(workers=None):
     except CompareError as error:
         raise FullError(f"comparison: {error}")
     keep_trend(compared)
+    try:
+        averaged = average_set(library, "full", SHEETS, AVERAGED)
+    except AverageError as error:
+        raise FullError(f"averages: {error}")
     summary["wall_s_with_signoff"] = time.monotonic() - started
     return dict(summary=summary, report=report, verdict=verdict, leave=leave, kept=misses(report),
-                rechecked=rechecked, pincap=pincap, compared=compared)
+                rechecked=rechecked, pincap=pincap, compared=compared, averaged=averaged)
 
 
 def keep_trend(compared, folder=TREND):
@@ -279,6 +285,10 @@ def write_report(result, path=REPORT, pictures=PICTURES):
     lines += ["", *pincap_section(6, result["pincap"])]
 
     lines += ["", "## 7. Comparison between corners", "", *compare_lines(result["compared"])]
+    averaged = result.get("averaged") or {}
+    lines += ["", f"The averages of {', '.join(averaged) or 'no table'} over the ranges of the library "
+              f"description's [average] table were written for every corner of the set into "
+              f"{', '.join(shown(path) for path in averaged.values()) or 'no file'}."]
 
     lines += ["", "## 8. Datasheet set", ""]
     try:

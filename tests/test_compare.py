@@ -352,3 +352,12 @@ def test_set_without_comparisons_fails(tmp_path):
 def test_garbled_set_record_fails():
     with pytest.raises(CompareError, match="garbled comparison record"):
         compared.set_lines({"pairs": [{"a": "typ_1p20V_25C"}]})
+
+
+def test_command_line_with_a_series(tmp_path, series, capsys):
+    paths = [str(library.path) for library in series]
+    assert main(["compare", *paths, "--out", str(tmp_path / "out")]) == 0
+    printed = capsys.readouterr().out
+    assert "typ_1p20V_25C to typ_1p08V_25C" in printed and "trend over 1.08 to 1.32 V" in printed
+    assert (tmp_path / "out" / "typ_1p20V_25C-typ_1p32V_25C" / "changes.csv").is_file()
+    assert (tmp_path / "out" / "trend" / "trend.md").is_file()

@@ -145,8 +145,10 @@ def test_full_run_checks_every_pin_of_the_set(monkeypatch):
     monkeypatch.setattr(full, "pincheck", check)
     monkeypatch.setattr(full, "compare_set", lambda *args: calls.append(args[1:2]) or COMPARED)
     monkeypatch.setattr(full, "keep_trend", lambda found: None)
+    monkeypatch.setattr(full, "average_set", lambda *args: calls.append(("average",) + args[1:2]) or {})
     result = full.full(2)
-    assert calls == [("full", 2, {"write": True, "command": "plinth sheet --set full"}), ("full",)]
+    assert calls == [("full", 2, {"write": True, "command": "plinth sheet --set full"}), ("full",),
+                     ("average", "full")]
     assert result["pincap"] is RECORD and result["compared"] is COMPARED
 
 

@@ -15,7 +15,9 @@ from ..liberty.reader import TemplateError, number, parse_file, text, written_ar
 
 FLOOR_PS  = 40.0           # both values at least this for a percentage (specification, section 5)
 EDGES     = ("rise", "fall")
-SAME_AXIS = 1e-5           # relative; one grid's axes agree to the printed digits
+# An external load is a printed total less a printed capacitance, which
+# leaves up to 1e-5 of it from the grid's own value.
+SAME_AXIS = 5e-5           # relative; one grid's axes agree to the printed digits
 TOP       = 10             # rows of each largest-change table
 
 PS_PER_UNIT = {"1ns": 1000.0, "1ps": 1.0}

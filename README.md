@@ -110,11 +110,47 @@ Given three or more libraries of one process and temperature, the first being th
 
 `plinth compare --set NAME` runs the pairs and the trend that a set of sheets/sg13g2.toml names, on the libraries in build/sheets, and writes build/compare/compare.json for the run report. The test command compares typ_1p20V_25C with typ_1p50V_25C and slow_1p08V_125C with slow_1p35V_125C for the CI cells, and the run report gives both. The full set adds fast_1p32V_m40C against fast_1p65V_m40C and the trend of typ at 25 C over 1.08, 1.20, 1.32 and 1.50 V from typ_1p20V_25C.
 
-## 7. Liberty reader
+## 7. Averages over an index range
+
+`plinth average LIB... --table NAME --index-1 I:J --index-2 K:L` writes one row per corner, cell, arc (related pin, pin and timing_type) and `when` with the mean of the named table over the range, into `--out` (build/average/NAME.csv by default). Positions count from 1 and include both ends, as in the reference presentation (Liberty comparison, generation and data parser flows, Liberty data parser). A one-dimensional table takes `--index-1` alone. The same function is the Python interface, `plinth.average.rows(libraries, table, index_1=..., index_2=...)`, which returns the rows as objects whose fields are the columns below.
+
+Positions refer to the table as written. A refine run may move the grid of an arc, and arcs of one cell have grids of their own, so the same positions can cover other slews from one arc to the next. A range can therefore be given by value instead, `--slew LOW:HIGH` in library time units and `--load LOW:HIGH` in library capacitance units of external load, and every row gives what its range covered. The columns are given in the table below.
+
+| Column                   | Content                                                                      |
+|--------------------------|------------------------------------------------------------------------------|
+| corner, run              | the library's corner and the sheet run that wrote it                         |
+| cell, related_pin, pin, timing_type, when | the arc                                                     |
+| table                    | the table averaged                                                           |
+| area                     | the cell's area                                                              |
+| related_pin_capacitance  | the related pin's `capacitance`                                              |
+| grid                     | the refine run of the committed grid that the table lies on, or that it lies on no committed grid |
+| index_1, index_2         | the positions of the grid points the range covers                            |
+| index_1_values, index_2_values | their values, index_2 as external load                                 |
+| entries, mean            | the count and the mean of the table entries in the range                      |
+| area_mean                | the mean of the bilinear surface over the range, which does not move with the grid |
+
+A range outside a table, an unknown table name, and a library in which no arc holds the table fail with a message, and so does a cell named with `--cell` that holds no such table. The averaged tables are cell_rise, cell_fall, rise_transition and fall_transition, and rise_constraint and fall_constraint once sequential cells are written. A designer's own check is a few lines on the rows. The one below lists the arcs whose mean cell_rise grows by more than 5 % from typ_1p20V_25C to typ_1p50V_25C over the same range.
+
+```python
+from plinth.average import rows
+
+found = rows(["build/sheets/typ_1p20V_25C/sg13g2_stdcell_typ_1p20V_25C.lib",
+              "build/sheets/typ_1p50V_25C/sg13g2_stdcell_typ_1p50V_25C.lib"],
+             "cell_rise", slew="0.0966:0.3294", load="0.005:0.05")
+means = {(r.corner, r.cell, r.related_pin, r.timing_type, r.when): r.area_mean for r in found}
+for (corner, *arc), mean in means.items():
+    later = means.get(("typ_1p50V_25C", *arc))
+    if corner == "typ_1p20V_25C" and later is not None and later / mean - 1 > 0.05:
+        print(*arc, f"{(later / mean - 1) * 100:+.1f} %")
+```
+
+`plinth average --set NAME` averages each table of the `[average]` table of sheets/sg13g2.toml over its ranges by value, for every corner of the set, into build/average. The test command does so for the CI set, and the full set does so for all its corners into build/average-full. signoff/sg13g2.toml holds the planted fault of the specification (section 8), tests/faults/averager_transposed.patch, which swaps the slew and load axes inside the averager. signoff's faults check applies it to a copy of the project and requires the averager's hand calculation on a 7 by 5 table to fail there.
+
+## 8. Liberty reader
 
 The shipped Liberty files are read with liberty-parser (PyPI). A Python process that only parses the shipped typ_1p20V_25C file of 1.7 MB took a median of 2.8 s of wall time over five runs (2.0 to 3.2 s), pinned to one core of the development machine while other simulations ran on the rest. A run reads one file per corner, so the reader is fast enough and no faster parser was written.
 
-## 8. Package layout
+## 9. Package layout
 
 The package is laid out by stage, as the table below shows. A stage reads the files that the stage before it wrote, and everything after characterisation reads the written Liberty files, never the runs.
 
@@ -125,4 +161,4 @@ The package is laid out by stage, as the table below shows. A stage reads the fi
 | plinth/characterise/ | arc plan, deck rendering, measurement, grid refinement and table assembly          |
 | plinth/datasheet/    | what a corner's folder holds beside its Liberty: Verilog models, mapped design, SDF, plots, playback, timed paths and the sides record |
 | plinth/studies/      | studies that choose or check a method: capacitance windows, the capacitance check, the disable release share, load sweeps, rechecks of signoff items and kit error histograms |
-| plinth/products/     | the comparison report and its voltage trend; the index-range averager and corner generation are not built yet |
+| plinth/products/     | the comparison report with its voltage trend and the index-range averager; corner generation is not built yet |
