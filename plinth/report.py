@@ -324,28 +324,26 @@ def datasheet_section(number, summary, folder):
 
 
 # ----------------------------------------------------------------------
-# Comparison between corners
+# Sections from the records of other commands
 # ----------------------------------------------------------------------
 
-def compare_section(number, path):
-    record = _load(path, "comparison record")
+def record_section(number, title, path, what, lines_of, failure):
+    """A numbered section drawn from a JSON record; a missing or garbled record fails."""
+    record = _load(path, what)
     try:
-        return [f"## {number}. Comparison between corners", "", *set_lines(record), ""]
-    except CompareError as error:
+        return [f"## {number}. {title}", "", *lines_of(record), ""]
+    except failure as error:
         raise ReportError(f"{path}: {error}")
 
 
-# ----------------------------------------------------------------------
-# Pin capacitance
-# ----------------------------------------------------------------------
+def compare_section(number, path):
+    """Each pair of the comparisons of the run."""
+    return record_section(number, "Comparison between corners", path, "comparison record", set_lines, CompareError)
+
 
 def pincap_section(number, path):
     """Worst pin of each corner in the capacitance check's record."""
-    record = _load(path, "capacitance check record")
-    try:
-        return [f"## {number}. Pin capacitance", "", *worst_section(record), ""]
-    except PinError as error:
-        raise ReportError(f"{path}: {error}")
+    return record_section(number, "Pin capacitance", path, "capacitance check record", worst_section, PinError)
 
 
 # ----------------------------------------------------------------------
