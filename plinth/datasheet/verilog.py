@@ -8,7 +8,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from ..liberty.function import Expression, ExpressionError
-from ..liberty.reader import parse_file, text, written_arcs
+from ..liberty.reader import parse_file, written_arcs
 from ..liberty.writer import number, write_atomic
 
 SLEW          = 0.174        # ns, input slew of every specify delay
