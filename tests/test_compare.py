@@ -99,8 +99,14 @@ def test_three_state_axis_lines_up_on_external_load(libraries):
 
 def test_grid_that_differs_is_looked_up_on_a_points(libraries):
     change = change_of(compare(*libraries), "sg13g2_inv_1", INV, "cell_fall")
-    assert change.looked_up
+    assert change.looked_up and change.extrapolated == 0
     assert sorted(change.percent) == pytest.approx(sorted([20.0, 25.0, 21.875, 12.65625]))
+
+
+def test_points_past_b_grid_are_counted():
+    # B's 3 by 3 points set on A's grid: 0.4 ns lies past 0.35 ns, and 0.04 pF past 0.035 pF
+    change = change_of(compare(*reversed([read_library(A), read_library(B)])), "sg13g2_inv_1", INV, "cell_fall")
+    assert (change.looked_up, change.extrapolated, change.points) == (True, 5, 9)
 
 
 def test_pin_capacitance_change(libraries):

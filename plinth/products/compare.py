@@ -172,14 +172,25 @@ def same_axis(first, second):
                                              for x, y in zip(first, second))
 
 
+def beyond(axis, value):
+    slack = SAME_AXIS * max(abs(axis[0]), abs(axis[-1]))
+    return value < axis[0] - slack or value > axis[-1] + slack
+
+
 def on_points(table, reference, where):
-    """A table's values on the reference table's slews and loads, looked up where its grid differs."""
+    """A table's values on the reference table's slews and loads, looked up where its grid differs.
+
+    Also gives the count of reference points past the table's grid, which
+    the lookup extrapolates from the end interval, as OpenSTA does.
+    """
     index_1, loads, rows = table
     slews, points, _ = reference
     if same_axis(index_1, slews) and same_axis(loads, points):
-        return rows, False
+        return rows, False, 0
+    outside = sum(beyond(index_1, slew) or beyond(loads, load) for slew in slews for load in points)
     try:
-        return [[bilinear(index_1, loads, rows, slew, load).value for load in points] for slew in slews], True
+        return ([[bilinear(index_1, loads, rows, slew, load).value for load in points] for slew in slews], True,
+                outside)
     except TableLookupError as error:
         raise CompareError(f"{where}: {error}")
 
@@ -195,6 +206,7 @@ class TableChange:
     table:       str
     presence:    str = PRESENT
     looked_up:   bool = False
+    extrapolated: int = 0   # entries of A past B's grid
     points:      int = 0
     percent:     list = field(default_factory=list)    # per cent
     picoseconds: list = field(default_factory=list)    # ps
@@ -239,9 +251,10 @@ def statistics(values):
 
 def compare_table(cell, key, table, a_table, b_table, ps_per_unit):
     where = f"{cell} {label(key)} {table}"
-    b_rows, looked_up = on_points(b_table, a_table, where)
+    b_rows, looked_up, extrapolated = on_points(b_table, a_table, where)
     slews, loads, a_rows = a_table
-    change = TableChange(cell=cell, key=key, table=table, looked_up=looked_up, points=len(slews) * len(loads))
+    change = TableChange(cell=cell, key=key, table=table, looked_up=looked_up, extrapolated=extrapolated,
+                         points=len(slews) * len(loads))
     for i, slew in enumerate(slews):
         for j, load in enumerate(loads):
             a, b = a_rows[i][j], b_rows[i][j]
@@ -293,11 +306,12 @@ def table_row(change):
     percent, picoseconds = statistics(change.percent), statistics(change.picoseconds)
     return [change.cell, related, pin, timing_type, when, change.table, change.presence,
             "looked up" if change.looked_up else ("same" if change.presence == PRESENT else ""),
-            change.points, len(change.percent), *(figure(v) for v in (percent or (None,) * 3)),
+            change.extrapolated, change.points, len(change.percent), *(figure(v) for v in (percent or (None,) * 3)),
             len(change.picoseconds), *(figure(v) for v in (picoseconds or (None,) * 3)), len(change.negative)]
 
 
-TABLE_COLUMNS = ["cell", "related_pin", "pin", "timing_type", "when", "table", "presence", "grid", "points",
+TABLE_COLUMNS = ["cell", "related_pin", "pin", "timing_type", "when", "table", "presence", "grid", "extrapolated",
+                 "points",
                  "percent_points", "mean_pct", "min_pct", "max_pct", "ps_points", "mean_ps", "min_ps", "max_ps",
                  "negative_points"]
 PIN_COLUMNS   = ["cell", "pin", "edge", "presence", "a_ff", "b_ff", "change_ff", "change_pct"]
@@ -361,7 +375,8 @@ def record(comparison, plots):
                 + [f"{cell} ({presence})" for presence, cells in comparison.cells.items() for cell in cells]
                 + [f"{p.cell}/{p.pin} {p.edge}_capacitance ({p.presence})"
                    for p in comparison.pins if p.presence != PRESENT],
-                looked_up=sum(c.looked_up for c in comparison.tables), plots=[str(p.name) for p in plots])
+                looked_up=sum(c.looked_up for c in comparison.tables),
+                extrapolated=sum(c.extrapolated for c in comparison.tables), plots=[str(p.name) for p in plots])
 
 
 def summary(comparison, plots):
@@ -375,7 +390,9 @@ def summary(comparison, plots):
              "elsewhere. An entry where either value is negative is listed apart in negative.csv and kept out "
              "of every mean and extreme. "
              + (f"B was looked up on A's points in {sum(c.looked_up for c in comparison.tables)} tables whose "
-                "grids differ." if any(c.looked_up for c in comparison.tables)
+                f"grids differ, and {sum(c.extrapolated for c in comparison.tables)} of those points lay past B's "
+                "grid, where the lookup extrapolates from its end interval as OpenSTA does."
+                if any(c.looked_up for c in comparison.tables)
                 else "Every table of B lies on A's grid."), "",
              "## 2. Change by table", "",
              "The table below gives the change of every entry of each table kind over all cells and arcs.", "",

@@ -92,7 +92,7 @@ A second OpenSTA run (sta/read_sdf.tcl) reads the rewritten SDF with `read_sdf`.
 
 ## 6. Comparison between corners
 
-`plinth compare A.lib B.lib` sets every table of library B beside the same table of library A, per cell, arc (related pin, pin and timing_type) and `when`. For cell_rise, cell_fall, rise_transition and fall_transition it gives the mean, least and greatest change over all entries, and it gives the change of every pin's rise and fall capacitance. Tables are set side by side on slews and external loads, so that ebufn_2's Z axis, which holds Z's own capacitance of each corner, lines up. Where the grids of A and B differ, B is looked up bilinearly on A's points. A cell, arc or table present in one library only is listed and never dropped. The two libraries must be of one kit and in one set of units, and each library's name must give its corner as the kit does.
+`plinth compare A.lib B.lib` sets every table of library B beside the same table of library A, per cell, arc (related pin, pin and timing_type) and `when`. For cell_rise, cell_fall, rise_transition and fall_transition it gives the mean, least and greatest change over all entries, and it gives the change of every pin's rise and fall capacitance. Tables are set side by side on slews and external loads, so that ebufn_2's Z axis, which holds Z's own capacitance of each corner, lines up. Where the grids of A and B differ, B is looked up bilinearly on A's points, and a point of A past B's grid is extrapolated from B's end interval, as OpenSTA does, and counted in the extrapolated column of changes.csv. A cell, arc or table present in one library only is listed and never dropped. The two libraries must be of one kit and in one set of units, and each library's name must give its corner as the kit does.
 
 A change is given in per cent of abs(A) only where both values are at least 40 ps. Elsewhere it is given in ps, because below 40 ps the 2 ps term is the larger part of the bound of the specification (section 7). An entry where either value is negative, as enable delays at slow input slews are, is listed apart and kept out of every mean, extreme and fit. Otherwise a cell that got faster would read as one that slowed down many times over.
 
