@@ -270,3 +270,23 @@ def test_command_line_takes_a_set_or_libraries(capsys):
     assert "not both" in capsys.readouterr().err
     assert main(["average", "--index-1", "1:2"]) == 1
     assert "give libraries and --table, or --set" in capsys.readouterr().err
+
+
+# ----------------------------------------------------------------------
+# Three-state output and empty ranges
+# ----------------------------------------------------------------------
+
+@pytest.mark.parametrize("table", ["cell_rise", "cell_fall"])
+def test_three_state_loads_by_value_take_both_ends(table):
+    """Z's external loads are printed totals less Z's printed capacitance, a few 1e-8 pF off the grid."""
+    from plinth.config import ROOT
+    sample = ROOT / "samples" / "sg13g2_stdcell_typ_1p20V_25C.lib"
+    found = rows([sample], table, slew="0.0966:0.3294", load="0.0468:0.078", cells=["sg13g2_ebufn_2"])
+    (row,) = [r for r in found if (r.related_pin, r.timing_type) == ("A", "combinational")]
+    assert row.index_2_values == "0.0468 0.078"
+
+
+def test_value_range_between_grid_points_has_no_entries():
+    row = row_of(rows([TABLE], "cell_rise", slew="0.2:0.3", load="0.005:0.02"))
+    assert (row.index_1, row.entries, row.mean) == ("none", 0, None)
+    assert row.area_mean > 0

@@ -84,9 +84,10 @@ def test_negative_entry_is_listed_apart_and_out_of_the_mean(libraries):
     assert len(change.percent) == 3 and change.picoseconds == []
 
 
-def test_three_state_axis_lines_up_on_external_load(libraries):
-    # Z's index_2 is the total net capacitance, 4.0 fF and 4.5 fF of Z on the rise edge
-    change = change_of(compare(*libraries), "sg13g2_ebufn_2", ENABLE, "cell_fall")
+@pytest.mark.parametrize("table", ["cell_fall", "rise_transition", "fall_transition"])
+def test_three_state_axis_lines_up_on_external_load(libraries, table):
+    # Z's index_2 is the total net capacitance, with 4.0 and 4.5 fF of Z on the rise edge, 5.0 and 5.2 fF on fall
+    change = change_of(compare(*libraries), "sg13g2_ebufn_2", ENABLE, table)
     assert not change.looked_up
     assert statistics(change.percent) == pytest.approx((-10.0, -10.0, -10.0))
 
@@ -114,6 +115,32 @@ def test_pin_capacitance_change(libraries):
     assert pins[("sg13g2_inv_1", "A", "rise")].change_pct == pytest.approx(0.2 / 3.1 * 100)
     assert pins[("sg13g2_ebufn_2", "Z", "rise")].change_pct == pytest.approx(12.5)
     assert pins[("sg13g2_ebufn_2", "Z", "fall")].change_pct == pytest.approx(4.0)
+
+
+def test_pin_only_in_a_is_listed(tmp_path, libraries):
+    text = B.read_text()
+    start = text.index("    pin (TE_B) {")
+    end = text.index("    pin (Z) {")
+    path = tmp_path / "no_te_b.lib"
+    path.write_text(text[:start] + text[end:])
+    pins = {(p.cell, p.pin, p.edge): p for p in compare(libraries[0], read_library(path)).pins}
+    assert pins[("sg13g2_ebufn_2", "TE_B", "rise")].presence == ONLY_A
+    assert pins[("sg13g2_ebufn_2", "TE_B", "rise")].change_pct is None
+
+
+def test_pin_with_one_capacitance_gives_it_for_both_edges(tmp_path, libraries):
+    path = edited(tmp_path, B, "      rise_capacitance : 0.0033;\n      fall_capacitance : 0.0029;\n", "")
+    pins = {(p.cell, p.pin, p.edge): p for p in compare(libraries[0], read_library(path)).pins}
+    assert pins[("sg13g2_inv_1", "A", "rise")].b == pytest.approx(3.2)
+    assert pins[("sg13g2_inv_1", "A", "fall")].change_pct == pytest.approx(0.3 / 2.9 * 100)
+
+
+def test_pin_of_zero_capacitance_has_no_percent(tmp_path, libraries):
+    path = edited(tmp_path, A, "      rise_capacitance : 0.0031;", "      rise_capacitance : 0;")
+    comparison = compare(read_library(path), libraries[1])
+    pins = {(p.cell, p.pin, p.edge): p for p in comparison.pins}
+    assert pins[("sg13g2_inv_1", "A", "rise")].change_pct is None
+    assert "| sg13g2_inv_1 | A | rise |" not in compared.summary(comparison, [])
 
 
 def test_cell_only_in_a_and_arc_only_in_b_are_listed(libraries):
@@ -144,6 +171,9 @@ def test_files_are_written(tmp_path, libraries):
     assert (row["mean_pct"], row["min_pct"], row["max_pct"], row["mean_ps"]) == ("-22.67", "-25.00", "-18.00",
                                                                                    "-9.00")
     assert any(r["presence"] == ONLY_B for r in rows)
+    pins = {(r["cell"], r["pin"], r["edge"]): r for r in csv.DictReader((tmp_path / "capacitance.csv").open())}
+    row = pins[("sg13g2_inv_1", "A", "rise")]
+    assert (row["a_ff"], row["b_ff"], row["change_ff"], row["change_pct"]) == ("3.1000", "3.3000", "0.2000", "6.45")
     negative = list(csv.DictReader((tmp_path / "negative.csv").open()))
     assert [(r["cell"], r["table"], r["a"], r["b"]) for r in negative] == [("sg13g2_ebufn_2", "cell_rise",
                                                                             "-0.043", "-0.381")]
@@ -241,6 +271,36 @@ def test_trend_of_a_scaled_series(series):
     assert enable.qualifying == 3
     # capacitance is not scaled, so each pin's line is flat
     assert all(pin[4] == pytest.approx(0.0) for pin in result.pins)
+
+
+# inv_1 cell_rise (ns) and A's rise capacitance (pF) in a series whose
+# entries do not all scale alike:
+#   1.08 V   0.060 0.144 / 0.0462 0.240    0.0034
+#   1.20 V   0.050 0.120 / 0.042  0.200    0.0031
+#   1.32 V   0.045 0.108 / 0.0378 -0.010   0.0029
+# Only the first row is at least 40 ps and positive at every voltage, so
+# the changes are +20, 0 and -10 % over it alone. Taking each voltage's
+# own entries would give (20 + 20 + 10 + 20) / 4 = 17.5 % at 1.08 V.
+
+def varied(tmp_path, volts, rise, capacitance):
+    text = A.read_text().replace('values ("0.050, 0.120", "0.039, 0.200");', f"values ({rise});")
+    text = text.replace("rise_capacitance : 0.0031;", f"rise_capacitance : {capacitance};")
+    corner = f"typ_{volts.replace('.', 'p')}V_25C"
+    path = tmp_path / f"{corner}.lib"
+    path.write_text(text.replace("typ_1p20V_25C", corner).replace("voltage : 1.2;", f"voltage : {volts};"))
+    return read_library(path)
+
+
+def test_trend_takes_only_entries_that_qualify_at_every_voltage(tmp_path):
+    result = trend([varied(tmp_path, "1.20", '"0.050, 0.120", "0.042, 0.200"', "0.0031"),
+                    varied(tmp_path, "1.08", '"0.060, 0.144", "0.0462, 0.240"', "0.0034"),
+                    varied(tmp_path, "1.32", '"0.045, 0.108", "0.0378, -0.010"', "0.0029")])
+    rise = next(t for t in result.tables if (t.cell, t.key, t.table) == ("sg13g2_inv_1", INV, "cell_rise"))
+    assert (rise.qualifying, rise.changes) == (2, pytest.approx([20.0, 0.0, -10.0]))
+    (pin,) = [p for p in result.pins if p[:3] == ("sg13g2_inv_1", "A", "rise")]
+    assert pin[3] == pytest.approx([0.3 / 3.1 * 100, 0.0, -0.2 / 3.1 * 100])
+    # with voltages 0.12 V apart the slope is (last - first) / 0.24 V
+    assert pin[4] == pytest.approx(-0.5 / 3.1 * 100 / 0.24)
 
 
 def test_trend_files_are_written(tmp_path, series):

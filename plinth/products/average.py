@@ -14,7 +14,6 @@ from .compare import CompareError, read_library, same_axis
 
 CONSTRAINT_TABLES = ("rise_constraint", "fall_constraint")
 TABLES            = DELAY_TABLES + CONSTRAINT_TABLES
-ON_GRID           = 1e-9   # relative; a value this close to a grid point is that point
 
 
 class AverageError(Exception):
@@ -47,11 +46,16 @@ def values(low, high, axis, name, where):
     """A range of values in library units, which must lie within the axis."""
     if low > high:
         raise AverageError(f"{name} range {low:g}:{high:g} runs backwards")
-    slack = ON_GRID * max(abs(axis[0]), abs(axis[-1]))
-    if low < axis[0] - slack or high > axis[-1] + slack:
+    if not (at_least(low, axis[0]) and at_least(axis[-1], high)):
         raise AverageError(f"{name} range {low:g}:{high:g} lies outside {axis[0]:g} to {axis[-1]:g} of {where}")
-    inside = tuple(index + 1 for index, value in enumerate(axis) if low - slack <= value <= high + slack)
+    inside = tuple(index + 1 for index, value in enumerate(axis) if at_least(value, low) and at_least(high, value))
     return Span(low, high, inside)
+
+
+# A three-state output's external load is a printed total less a printed
+# capacitance, so it lies up to 1e-5 of itself from the value asked for.
+def at_least(value, bound):
+    return value >= bound or same_axis((value,), (bound,))
 
 
 def value_range(text_range, name):

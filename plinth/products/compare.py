@@ -116,7 +116,9 @@ def read_library(path):
         for cell in library.get_groups("cell"):
             pins = capacitance.setdefault(text(cell.args[0]), {})
             for pin in cell.get_groups("pin"):
+                # a pin without values per edge gives its one capacitance for both
                 values = {edge: pin.get(f"{edge}_capacitance") for edge in EDGES}
+                values = {edge: pin.get("capacitance") if value is None else value for edge, value in values.items()}
                 if None not in values.values():
                     pins[text(pin.args[0])] = {edge: number(value, f"{text(cell.args[0])}/{text(pin.args[0])} "
                                                            f"{edge}_capacitance")
@@ -230,7 +232,9 @@ class PinChange:
 
     @property
     def change_pct(self):
-        return (self.b - self.a) / abs(self.a) * 100 if self.presence == PRESENT else None
+        if self.presence != PRESENT or self.a == 0:
+            return None
+        return (self.b - self.a) / abs(self.a) * 100
 
 
 @dataclass
@@ -416,7 +420,7 @@ def summary(comparison, plots):
         lines.append(f"| {change.cell} | {label(change.key)} | {change.table} | {mean:+.2f} | {least:+.2f} | "
                      f"{greatest:+.2f} | {len(change.percent)} of {change.points} |")
 
-    present = [p for p in comparison.pins if p.presence == PRESENT]
+    present = [p for p in comparison.pins if p.change_pct is not None]
     lines += ["", "## 4. Pin capacitance", "",
               f"The table below gives the {min(TOP, len(present))} pin capacitances of largest change. "
               "capacitance.csv holds every pin and edge.", "",
@@ -456,6 +460,7 @@ class TableTrend:
     points:     int
     qualifying: int
     changes:    list       # mean per cent change at each voltage, or None where none qualifies
+    extrapolated: int = 0  # reference points past another library's grid, over all libraries
     slope:      float | None = None      # per cent per volt
     intercept:  float | None = None
     residual:   float | None = None      # RMS, per cent
@@ -534,6 +539,9 @@ def trend(libraries, reference=None):
                 continue
             base = reference.capacitance[cell][pin]
             for edge in EDGES:
+                if base[edge] == 0:
+                    missing.append(f"{cell}/{pin} {edge}_capacitance, which is 0 at {reference.corner}")
+                    continue
                 changes = [(value[edge] - base[edge]) / abs(base[edge]) * 100 for value in values]
                 pins.append((cell, pin, edge, changes, *fit(voltages, changes)))
     return Trend(libraries=ordered, reference=reference, tables=tables, pins=pins, missing=missing)
@@ -543,12 +551,13 @@ def table_trend(cell, key, table, libraries, tables, reference, voltages):
     where = f"{cell} {label(key)} {table}"
     base = tables[libraries.index(reference)]
     slews, loads, base_rows = base
-    rows = [on_points(item, base, where)[0] for item in tables]
+    looked = [on_points(item, base, where) for item in tables]
+    rows = [row for row, _, _ in looked]
     ps_per_unit = reference.ps_per_unit
     qualifying = [(i, j) for i in range(len(slews)) for j in range(len(loads))
                   if all(classify(base_rows[i][j], row[i][j], ps_per_unit)[0] == PERCENT for row in rows)]
     found = TableTrend(cell=cell, key=key, table=table, points=len(slews) * len(loads), qualifying=len(qualifying),
-                       changes=[None] * len(libraries))
+                       changes=[None] * len(libraries), extrapolated=sum(outside for _, _, outside in looked))
     if not qualifying:
         return found
     found.changes = [sum((row[i][j] - base_rows[i][j]) / abs(base_rows[i][j]) * 100 for i, j in qualifying)
@@ -557,7 +566,8 @@ def table_trend(cell, key, table, libraries, tables, reference, voltages):
     return found
 
 
-TREND_COLUMNS = ["cell", "related_pin", "pin", "timing_type", "when", "table", "points", "qualifying"]
+TREND_COLUMNS = ["cell", "related_pin", "pin", "timing_type", "when", "table", "points", "qualifying",
+                 "extrapolated"]
 
 
 def write_trend(result, out):
@@ -567,7 +577,7 @@ def write_trend(result, out):
     corners = [library.corner for library in result.libraries]
     write_csv(out / "trend.csv", TREND_COLUMNS + [f"change_pct_{c}" for c in corners]
               + ["slope_pct_per_v", "intercept_pct", "residual_pct"],
-              [[t.cell, *t.key, t.table, t.points, t.qualifying, *(figure(v, 3) for v in t.changes),
+              [[t.cell, *t.key, t.table, t.points, t.qualifying, t.extrapolated, *(figure(v, 3) for v in t.changes),
                 figure(t.slope, 3), figure(t.intercept, 3), figure(t.residual, 3)] for t in result.tables])
     write_csv(out / "trend_capacitance.csv", ["cell", "pin", "edge"] + [f"change_pct_{c}" for c in corners]
               + ["slope_pct_per_v", "intercept_pct", "residual_pct"],
@@ -617,7 +627,11 @@ def trend_summary(result, plots):
              f"same entries. A least-squares line is fitted to the changes against voltage from "
              f"{fitted_range(result)}, the reference included at 0 %. Its slope is in per cent per volt and its "
              "residual is the RMS distance of the changes from the line. trend.csv holds every table and "
-             "trend_capacitance.csv every pin and edge.", "",
+             "trend_capacitance.csv every pin and edge. "
+             + (f"{sum(t.extrapolated for t in result.tables)} reference points lay past another library's grid, "
+                "where its lookup extrapolates from the end interval as OpenSTA does."
+                if any(t.extrapolated for t in result.tables) else
+                "No reference point lay past another library's grid."), "",
              "## 2. Trend by cell", "",
              "The table below gives, for each cell and table kind, the tables fitted, their mean slope, the "
              "greatest residual, and the entries that qualify at every voltage.", "",

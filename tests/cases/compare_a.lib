@@ -117,6 +117,16 @@ library (sg13g2_stdcell_typ_1p20V_25C) {
           index_2 ("0.005, 0.014");
           values ("0.080, 0.100", "-0.043, 0.060");
         }
+        rise_transition (delay_2x2) {
+          index_1 ("0.1, 0.5");
+          index_2 ("0.005, 0.014");
+          values ("0.050, 0.090", "0.070, 0.110");
+        }
+        fall_transition (delay_2x2) {
+          index_1 ("0.1, 0.5");
+          index_2 ("0.006, 0.015");
+          values ("0.060, 0.100", "0.080, 0.120");
+        }
         cell_fall (delay_2x2) {
           index_1 ("0.1, 0.5");
           index_2 ("0.006, 0.015");

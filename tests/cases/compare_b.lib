@@ -88,6 +88,16 @@ library (sg13g2_stdcell_typ_1p50V_25C) {
           index_2 ("0.0055, 0.0145");
           values ("0.070, 0.090", "-0.381, 0.050");
         }
+        rise_transition (delay_2x2) {
+          index_1 ("0.1, 0.5");
+          index_2 ("0.0055, 0.0145");
+          values ("0.045, 0.081", "0.063, 0.099");
+        }
+        fall_transition (delay_2x2) {
+          index_1 ("0.1, 0.5");
+          index_2 ("0.0062, 0.0152");
+          values ("0.054, 0.090", "0.072, 0.108");
+        }
         cell_fall (delay_2x2) {
           index_1 ("0.1, 0.5");
           index_2 ("0.0062, 0.0152");

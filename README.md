@@ -106,7 +106,7 @@ The command writes the files in the table below into `--out` (build/compare by d
 | summary.md        | the change by table kind, the largest changes, pin capacitance and what is in one library only |
 | change-CELL.png   | each arc's and table's mean, least and greatest change in per cent               |
 
-Given three or more libraries of one process and temperature, the first being the reference, the command also fits a least-squares line to each table's change against voltage and writes trend.csv, trend_capacitance.csv, trend.md and a plot per cell into a trend folder. A table's change at each voltage is the mean over the entries that are at least 40 ps and not negative in every library, so that every voltage's mean is over the same entries. Its slope is in per cent per volt, its residual is the RMS distance of the changes from the line, and the report names the voltage range it was fitted on. The plots hold the default and three-state arcs, and trend.csv holds the `when` arcs as well.
+Given three or more libraries of one process and temperature, the first being the reference, the command also fits a least-squares line to each table's change against voltage and writes trend.csv, trend_capacitance.csv, trend.md and a plot per cell into a trend folder. A table's change at each voltage is the mean over the entries that are at least 40 ps and not negative in every library, so that every voltage's mean is over the same entries. trend.csv also counts the reference points that lay past another library's grid. Its slope is in per cent per volt, its residual is the RMS distance of the changes from the line, and the report names the voltage range it was fitted on. The plots hold the default and three-state arcs, and trend.csv holds the `when` arcs as well.
 
 In CI run 20261221T185813Z-ci (CI run, section 7) the mean change from typ_1p20V_25C to typ_1p50V_25C over the CI cells was -32.04 % for cell_rise and -29.80 % for cell_fall, and from slow_1p08V_125C to slow_1p35V_125C -33.45 % and -34.40 %. One table slows down at the higher voltage. The disable delay of ebufn_2 from 1 to Z rose by +197.18 % on mean from typ_1p20V_25C to typ_1p50V_25C, because the release comes later on a slow TE_B ramp. The kit's shipped tables of the two corners do the same, 95.6 ps and 338.1 ps at 2.5074 ns. The trend of typ at 25 C in the full set (Voltage trend of typ at 25 C, section 2, run 20261221T185219Z-full) gave each cell a mean delay slope between -115.11 and -143.27 % per volt against typ_1p20V_25C. Its greatest residual was 5.38 %, on ebufn_2's cell_fall, because the delay bends with voltage and the line is straight. The disable tables of ebufn_2 from 1 to Z have no entry of at least 40 ps at every voltage, so they have no line, and the report lists them.
 
