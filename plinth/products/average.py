@@ -3,14 +3,13 @@
 # Mean of a table over an index range
 # ----------------------------------------------------------------------
 
-import csv
 from dataclasses import dataclass, fields
 from pathlib import Path
 
 from ..liberty.lookup import TableLookupError, bilinear, linear
 from ..liberty.model import DELAY_TABLES, arc_key
-from ..liberty.reader import TemplateError, number, text, written_arcs
-from .compare import CompareError, read_library, same_axis
+from ..liberty.reader import written_arcs
+from .compare import CompareError, read_library, same_axis, write_csv
 
 CONSTRAINT_TABLES = ("rise_constraint", "fall_constraint")
 TABLES            = DELAY_TABLES + CONSTRAINT_TABLES
@@ -143,25 +142,6 @@ def shown_values(axis, span):
     return " ".join(f"{axis[index - 1]:g}" for index in span.positions)
 
 
-def cell_facts(library, path, error):
-    """Each cell's area and each pin's capacitance of a written library."""
-    facts = {}
-    try:
-        for cell in library.get_groups("cell"):
-            area = cell.get("area")
-            if area is None:
-                raise error(f"{path}: {text(cell.args[0])} has no area")
-            pins = {}
-            for pin in cell.get_groups("pin"):
-                value = pin.get("capacitance")
-                if value is not None:
-                    pins[text(pin.args[0])] = number(value, f"{text(cell.args[0])}/{text(pin.args[0])} capacitance")
-            facts[text(cell.args[0])] = (number(area, f"{text(cell.args[0])} area"), pins)
-    except TemplateError as failure:
-        raise error(f"{path}: {failure}")
-    return facts
-
-
 def grid_name(cell, key, table, grids, grid_runs):
     """The committed grid the table lies on, by the run that made it."""
     index_1, index_2, _ = table
@@ -197,7 +177,6 @@ def rows(libraries, table, index_1=None, index_2=None, slew=None, load=None, cel
             library = read_library(path)
         except CompareError as error:
             raise AverageError(str(error))
-        facts = cell_facts(library.group, library.path, AverageError)
         tables = written_arcs(library.group, library.path, AverageError, names=(table,))
         held = [(cell, key) for cell, arcs_of in tables.items() for key, named in arcs_of.items() if table in named]
         if not held:
@@ -208,12 +187,12 @@ def rows(libraries, table, index_1=None, index_2=None, slew=None, load=None, cel
         for cell, key in sorted(held):
             if cells and cell not in cells:
                 continue
-            found.append(row(library, facts, cell, key, table, tables[cell][key][table],
+            found.append(row(library, cell, key, table, tables[cell][key][table],
                              index_1, index_2, slew, load, description))
     return found
 
 
-def row(library, facts, cell, key, table, values_of, index_1, index_2, slew, load, description):
+def row(library, cell, key, table, values_of, index_1, index_2, slew, load, description):
     where = f"{library.corner} {cell} {key[0]} to {key[1]} {key[2]}" + (f" when {key[3]}" if key[3] else "") + \
         f" {table}"
     first_axis, second_axis, table_rows = values_of
@@ -229,7 +208,9 @@ def row(library, facts, cell, key, table, values_of, index_1, index_2, slew, loa
         second = positions(index_2, second_axis, "index_2", where) if index_2 is not None else \
             values(*value_range(load, "load"), second_axis, "load", where)
     mean, entries = entry_mean(table_rows, first, second)
-    area, pins = facts[cell]
+    area, pins = library.areas[cell], library.pin_capacitance[cell]
+    if area is None:
+        raise AverageError(f"{where}: the cell has no area")
     if key[0] not in pins:
         raise AverageError(f"{where}: related pin {key[0]} has no capacitance")
     return Row(corner=library.corner, run=library.run, cell=cell, related_pin=key[0], pin=key[1],
@@ -244,12 +225,8 @@ def row(library, facts, cell, key, table, values_of, index_1, index_2, slew, loa
 def write_rows(found, path):
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
-    with open(path, "w", newline="") as stream:
-        writer = csv.writer(stream, lineterminator="\n")
-        writer.writerow(COLUMNS)
-        for item in found:
-            writer.writerow(["" if value is None else (f"{value:.6g}" if isinstance(value, float) else value)
-                             for value in (getattr(item, name) for name in COLUMNS)])
+    write_csv(path, COLUMNS, [["" if value is None else (f"{value:.6g}" if isinstance(value, float) else value)
+                               for value in (getattr(item, name) for name in COLUMNS)] for item in found])
     return path
 
 

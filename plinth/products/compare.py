@@ -56,6 +56,8 @@ class Library:
     units:       dict
     arcs:        dict      # cell -> (related, pin, timing_type, when) -> table -> (index_1, loads, rows)
     capacitance: dict      # cell -> pin -> edge -> pF
+    areas:       dict      # cell -> area, or None where the cell gives none
+    pin_capacitance: dict  # cell -> pin -> its capacitance attribute
     group:       object    # the library as liberty-parser reads it
 
     @property
@@ -111,11 +113,18 @@ def read_library(path):
                            "ones this comparison reads")
 
     arcs = written_arcs(library, path, CompareError)
-    capacitance = {}
+    capacitance, areas, pin_capacitance = {}, {}, {}
     try:
         for cell in library.get_groups("cell"):
-            pins = capacitance.setdefault(text(cell.args[0]), {})
+            name_of = text(cell.args[0])
+            pins = capacitance.setdefault(name_of, {})
+            area = cell.get("area")
+            areas[name_of] = None if area is None else number(area, f"{name_of} area")
+            plain = pin_capacitance.setdefault(name_of, {})
             for pin in cell.get_groups("pin"):
+                if pin.get("capacitance") is not None:
+                    plain[text(pin.args[0])] = number(pin.get("capacitance"),
+                                                      f"{name_of}/{text(pin.args[0])} capacitance")
                 # a pin without values per edge gives its one capacitance for both
                 values = {edge: pin.get(f"{edge}_capacitance") for edge in EDGES}
                 values = {edge: pin.get("capacitance") if value is None else value for edge, value in values.items()}
@@ -130,7 +139,7 @@ def read_library(path):
     return Library(path=path, name=name, kit=match["kit"], corner=name[len(match["kit"]) + 1:],
                    process=match["process"], voltage=voltage, temperature=temperature,
                    run=found.group(1) if found else "not named", units=units, arcs=arcs, capacitance=capacitance,
-                   group=library)
+                   areas=areas, pin_capacitance=pin_capacitance, group=library)
 
 
 def check_alike(libraries):
