@@ -35,7 +35,11 @@ test: setup
 	$(BIN)/plinth paths --jobs $(JOBS)
 	$(BIN)/plinth compare --set ci
 	$(BIN)/plinth average --set ci
+	$(BIN)/plinth inversion --set ci --jobs $(JOBS)
+	$(BIN)/plinth generate --set ci
 	signoff run signoff/sg13g2.toml
+	signoff run signoff/sg13g2-grid.toml
+	signoff run signoff/sg13g2-generated.toml
 
 clean:
 	rm -rf build

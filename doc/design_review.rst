@@ -65,17 +65,17 @@ The table below keeps the findings R1 to R13 of the plan's design review with th
      - high
      - Corners on different grids cannot be lined up by position.
      - Grids come from the template corner and the committed refined vectors, for every corner alike, and tables are kept on external load.
-     - tests/test_refine.py (a committed grid must keep every shipped point) and tests/test_corners.py (two corners characterised in one run write the same slews and loads in every table). The generation test across corners is pending row plinth:generate.
+     - tests/test_refine.py (a committed grid must keep every shipped point) and tests/test_corners.py (two corners characterised in one run write the same slews and loads in every table). Generation refuses neighbours on other grids or with other states (tests/test_generate.py), and gives ebufn_2's Z axis the generated Z capacitance, which a unit case checks by hand. Every CI run generates typ_1p20V_105C and fast_1p65V_m40C, ebufn_2 included, and sets each beside its direct characterisation at every grid point.
    * - R10
      - medium
      - The wrong-neighbour fault can hide at 85 C near the inversion voltage.
      - CI generates typ_1p20V_105C, and a unit case uses neighbours 30 % apart.
-     - Pending rows plinth:generate and plinth:fault-neighbour.
+     - tests/faults/wrong_neighbour.patch, a [[fault]] of signoff/sg13g2-generated.toml whose command is the generated-corner check on typ_1p20V_105C, and tests/test_generate.py, where neighbours 30 % apart put the swapped weight 14.5 % off and the right one on the line.
    * - R11
      - medium
      - Linear interpolation to 85 C and bilinear lookup together can pass 5 %.
      - A quadratic through three temperatures, grids refined to a quarter of the bound, and a split error budget.
-     - The refinement bound of 1.25 % or 0.5 ps in sheets/sg13g2.toml and tests/test_refine.py. The generated-corner check is pending row plinth:generated.
+     - The refinement bound of 1.25 % or 0.5 ps in sheets/sg13g2.toml and tests/test_refine.py, and the generated-corner check of every CI run and of the full set (reports/generated.md), which sets every entry beside its direct run. Voltage extrapolation takes a parabola in 1/V through three voltages, because a least-squares line in 1/V missed at fast_1p65V_m40C. Arcs that still miss are left out by a committed verdict and stand in signoff/pending with their error.
    * - R12
      - medium
      - Negative enable delays turn a speed-up into a +786 % change.

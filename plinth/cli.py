@@ -38,15 +38,22 @@ def command_full(arguments):
                  and result["pincap"]["passed"]) else 1
 
 
+# the signoff reports of the CI run's three configurations
+REPORTS = ["build/signoff/sg13g2/report.json", "build/signoff/sg13g2-grid/report.json",
+           "build/signoff/sg13g2-generated/report.json"]
+
+
 def command_recheck(arguments):
     from .folders import RUNS, run_name
     from .studies.recheck import RecheckError, lines, recheck
     run = run_name("recheck")
-    try:
-        found = recheck(config.ROOT / arguments.report, run, RUNS / run, arguments.jobs)
-    except RecheckError as error:
-        print(f"plinth recheck: {error}", file=sys.stderr)
-        return 1
+    found = []
+    for number, report in enumerate(arguments.report or REPORTS):
+        try:
+            found += recheck(config.ROOT / report, run, RUNS / run / f"report-{number}", arguments.jobs)
+        except RecheckError as error:
+            print(f"plinth recheck: {error}", file=sys.stderr)
+            return 1
     for line in lines(found):
         print(line)
     missed = [entry for entry in found if not entry["ok"]]
@@ -216,7 +223,8 @@ def command_report(arguments):
                          pictures=(config.ROOT / arguments.out).parent,
                          datasheet=config.ROOT / "build" / "sheets",
                          pincap=config.ROOT / "build" / "sheets" / "pincap.json",
-                         compared=config.ROOT / "build" / "compare" / "compare.json")
+                         compared=config.ROOT / "build" / "compare" / "compare.json",
+                         generated=config.ROOT / "build" / "generated" / "generated.json")
     except ReportError as error:
         print(f"plinth report: {error}", file=sys.stderr)
         return 1
@@ -361,6 +369,47 @@ def command_paths(arguments):
     return 1 if failed else 0
 
 
+def command_generate(arguments):
+    from .generated import generate
+    records, failed = generate(arguments.set, arguments.corner)
+    bad = [name for name, record in records.items() if record.get("error") or not record.get("check") or
+           not record["check"].get("passed")]
+    print(f"plinth generate: {len(records)} corners, " +
+          ("every one written and checked" if not failed and not bad else
+           "failed or unchecked at " + ", ".join(bad or sorted(records))))
+    return 1 if failed else 0
+
+
+def command_inversion(arguments):
+    from .products.inversion import InversionError, check_sentence, lines, sweep
+
+    def progress(result):
+        print(f"  {result.name:52s} {'ok' if result.ok else 'FAILED':6s} {result.transients:4d} transients "
+              f"{result.wall:7.1f} s", flush=True)
+
+    try:
+        records = sweep(arguments.set, arguments.jobs, progress=progress)
+    except InversionError as error:
+        print(f"plinth inversion: {error}", file=sys.stderr)
+        return 1
+    failed = False
+    for models, record in records.items():
+        print(f"plinth inversion: {models}, run {record['run']}, {len(record['arcs'])} arc curves")
+        for line in lines(record):
+            print(line)
+        for entry in record["left_out"]:
+            print(f"  left out {entry['cell']} {entry['arc'] or ''}: {entry['reason']}")
+        for name, failures in record["failed"].items():
+            print(f"  FAILED {name}: {failures[0] if failures else 'no reason given'}")
+        print(f"plinth inversion: {models}: {check_sentence(record['check'])}")
+        print(f"plinth inversion: {models}: {record['transients']} transients, {record['cpu_s']:.1f} s ngspice CPU; "
+              f"files {record['files']['sweep']}, {record['files']['csv']}, {record['files']['png']}")
+        failed = failed or bool(record["failed"]) or (record["check"]["ran"] and not record["check"]["passed"])
+    wall = next(iter(records.values()))["run_wall_s"]
+    print(f"plinth inversion: {wall:.1f} s wall for {', '.join(records)}; " + ("FAILED" if failed else "done"))
+    return 1 if failed else 0
+
+
 def command_plan(arguments):
     from .characterise.plan import plan_cell
     from .liberty.reader import read_template
@@ -424,7 +473,8 @@ def main(argv=None):
     release.set_defaults(handler=command_release)
 
     recheck = commands.add_parser("recheck", help="judge again the signoff items that signoff cannot serve")
-    recheck.add_argument("--report", default="build/signoff/sg13g2/report.json", help="signoff's report.json")
+    recheck.add_argument("--report", action="append", help="signoff's report.json (repeatable; default: those of "
+                         "signoff/sg13g2.toml, sg13g2-grid.toml and sg13g2-generated.toml)")
     recheck.add_argument("--jobs", type=int, default=None, help="worker count (default: one per core)")
     recheck.set_defaults(handler=command_recheck)
 
@@ -487,6 +537,21 @@ def main(argv=None):
     timed.add_argument("--count", type=int, default=5, help="longest paths, one an endpoint (default 5)")
     timed.add_argument("--jobs", type=int, default=None, help="worker count (default: one per core)")
     timed.set_defaults(handler=command_paths)
+
+    generate = commands.add_parser("generate", help="generate corners from characterised neighbours, and check "
+                                   "each against its direct characterisation")
+    generate.add_argument("--set", default="ci", help="cells, neighbours and corners of sheets/sg13g2.toml "
+                          "(default ci)")
+    generate.add_argument("--corner", action="append", help="only this corner (repeatable; default: the set's "
+                          "generate list)")
+    generate.set_defaults(handler=command_generate)
+
+    inversion = commands.add_parser("inversion", help="sweep delay across the supply at three temperatures and "
+                                    "find where its temperature slope flips")
+    inversion.add_argument("--set", default="ci", help="cells, and the models of the generated corners, of this set "
+                           "(default ci)")
+    inversion.add_argument("--jobs", type=int, default=None, help="worker count (default: one per core)")
+    inversion.set_defaults(handler=command_inversion)
 
     plan = commands.add_parser("plan", help="print the arc plan of one cell")
     plan.add_argument("cell")

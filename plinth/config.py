@@ -51,6 +51,7 @@ class Library:
     grids:    dict = field(default_factory=dict)     # (cell, arc key) -> (slews, loads)
     grid_runs: dict = field(default_factory=dict)    # (cell, arc key) -> refine run of the grid
     left_out: dict = field(default_factory=dict)     # (cell, corner) -> {arc key: reason}
+    generated_misses: dict = field(default_factory=dict)  # (set, cell, corner) -> {arc key: reason}
     refine:   dict = field(default_factory=dict)
     rates:    dict = field(default_factory=dict)     # corner -> CPU seconds per transient
     capacitance: Conditions | None = None
@@ -79,9 +80,10 @@ class Library:
 
 CELL_KEYS   = {"name", "kind", "support"}
 CORNER_KEYS = {"name", "models", "vdd", "temp", "shipped", "generated"}
-SET_KEYS    = {"cells", "corners", "fallback", "compare", "trend"}
+SET_KEYS    = {"cells", "corners", "fallback", "compare", "trend", "generate"}
 GRID_KEYS   = {"cell", "arc", "slews", "loads", "status", "worst", "left_out", "run"}
 LEFT_KEYS   = {"corner", "error"}
+MISS_KEYS   = {"set", "corner", "cell", "arc", "error", "run"}
 REFINE_KEYS = {"corners", "rounds", "points", "points_ci", "points_enable", "bound_pct", "bound_ps", "whole_pct",
                "whole_ps"}
 CAPACITANCE_KEYS = ("slew", "load")
@@ -181,6 +183,10 @@ def load(path=SHEET):
         series = entry.get("trend", [])
         if series and (len(series) < 3 or len(set(series)) != len(series) or not set(series) <= set(entry["corners"])):
             raise ConfigError(f"{path} set {name} trend: {series} is not three or more of the set's corners")
+        for corner in entry.get("generate", []):
+            library.corner(corner)
+        if len(set(entry.get("generate", []))) != len(entry.get("generate", [])):
+            raise ConfigError(f"{path} set {name} generate: a corner is listed twice")
         library.sets[name] = entry
 
     for entry in data.get("grid", []):
@@ -203,6 +209,21 @@ def load(path=SHEET):
             library.corner(miss["corner"])
             reason = f"grid misses the unseen-point bound by {miss['error']} after refinement"
             library.left_out.setdefault((entry["cell"], miss["corner"]), {})[entry["arc"]] = reason
+
+    for entry in data.get("generated_miss", []):
+        _check_keys(entry, MISS_KEYS, f"{path} generated_miss")
+        missing = sorted(MISS_KEYS - set(entry))
+        if missing:
+            raise ConfigError(f"{path} generated_miss: no {', '.join(missing)}")
+        library.cell(entry["cell"])
+        if entry["corner"] not in library.set(entry["set"]).get("generate", []):
+            raise ConfigError(f"{path} generated_miss: set {entry['set']} does not generate {entry['corner']}")
+        misses = library.generated_misses.setdefault((entry["set"], entry["cell"], entry["corner"]), {})
+        if entry["arc"] in misses:
+            raise ConfigError(f"{path} generated_miss: {entry['cell']} {entry['arc']} at {entry['corner']} "
+                              f"is listed twice in set {entry['set']}")
+        misses[entry["arc"]] = (f"generation misses the unseen-point bound by {entry['error']} "
+                                f"(run {entry['run']})")
 
     library.capacitance = conditions(data.get("capacitance"), path)
     library.release = release(data.get("disable"), path)

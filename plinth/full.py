@@ -15,7 +15,10 @@ from .folders import BUILD, RUNS, SHEETS, corner_template, shown
 from .liberty.reader import read_template
 from .pending import replace_block
 from .products.average import AverageError, average_set
+from .generated import generate
+from .products import inversion
 from .products.compare import CompareError, compare_set, set_lines
+from .products.inversion import InversionError
 from .report import ReportError, datasheet_table
 from .sheet import plan, sheet, write_corner, write_corner_models
 from .studies.histogram import HistogramError, section
@@ -29,6 +32,7 @@ PICTURES  = config.ROOT / "reports" / "full"
 COMPARED  = BUILD / "compare-full"
 AVERAGED  = BUILD / "average-full"
 TREND     = config.ROOT / "reports" / "trend"
+GENERATED_REPORT = config.ROOT / "reports" / "generated.md"
 WORST     = 8          # arcs items listed in the report
 PENDING   = config.ROOT / "signoff" / "pending"
 LEFT      = ("# ---- signoff rows: cells of the full set left out where they missed", "sg13g2-full:liberty:",
@@ -170,9 +174,92 @@ def full(workers=None):
         averaged = average_set(library, "full", SHEETS, AVERAGED)
     except AverageError as error:
         raise FullError(f"averages: {error}")
+
+    # the inversion sweep, then every generated corner beside its direct run (specification, section 5)
+    try:
+        swept = inversion.sweep("full", workers)
+    except InversionError as error:
+        raise FullError(f"inversion sweep: {error}")
+    generated, _ = generate("full")
+    write_generated(generated, swept, summary)
     summary["wall_s_with_signoff"] = time.monotonic() - started
     return dict(summary=summary, report=report, verdict=verdict, leave=leave, kept=misses(report),
-                rechecked=rechecked, pincap=pincap, compared=compared, averaged=averaged)
+                rechecked=rechecked, pincap=pincap, compared=compared, averaged=averaged, generated=generated)
+
+
+# ----------------------------------------------------------------------
+# Generated corners
+# ----------------------------------------------------------------------
+
+SHARE_CLASSES = [("combinational positive", "delay"), ("combinational positive", "transition"),
+                 ("combinational negative", "delay"), ("combinational negative", "transition"),
+                 ("combinational non-unate", "delay"), ("combinational non-unate", "transition"),
+                 ("three-state enable", "delay"), ("three-state enable", "transition"),
+                 ("three-state disable", "delay"), ("three-state disable", "transition"),
+                 ("pin capacitance", "capacitance")]
+COLUMNS = ["comb. pos. delay", "comb. pos. transition", "comb. neg. delay", "comb. neg. transition",
+           "non-unate delay", "non-unate transition", "enable delay", "enable transition", "disable delay",
+           "disable transition", "capacitance"]
+
+
+def generated_lines(records, swept, summary):
+    """Worst error per arc class and generated corner, the CPU ratio and the inversion sweeps."""
+    run = next((r["run"] for r in records.values() if "run" in r), "not run")
+    lines = [f"Generation run {run} of sheet run {summary['run']} wrote each corner below from its neighbours "
+             "and set it beside the corner's direct characterisation of the same sheet run at every grid point, "
+             "none of which the generation used. The table below gives the worst error of each arc class as its "
+             "share of the bound of 5 % or 2 ps, whichever is larger (5 % for a pin capacitance), so 1.00 is "
+             "the bound. An empty cell means the class has no entry in the written library.", "",
+             "| Corner | Method | " + " | ".join(COLUMNS) + " | Check | Generation CPU over direct CPU |",
+             "|--------|--------|" + "|".join("-" * (len(c) + 2) for c in COLUMNS) + "|-------|------|"]
+    worst_rows, notes = [], []
+    for corner, record in records.items():
+        if record.get("error") or record.get("check") is None or record["check"].get("error"):
+            why = record.get("error") or ("not characterised directly" if record.get("check") is None
+                                          else record["check"]["error"])
+            lines.append(f"| {corner} | | " + " | ".join("" for _ in COLUMNS) + f" | {why} | |")
+            continue
+        found = {(row["class"], row["kind"]): row for row in record["check"]["rows"]}
+        shares = []
+        for key in SHARE_CLASSES:
+            top = found.get(key, {}).get("worst")
+            shares.append("" if top is None else f"{top['share']:.2f}")
+        cpu = record.get("direct_cpu_s")
+        ratio = f"{record['cpu_s'] / cpu:.5f}" if cpu else "no direct CPU"
+        verdict = "passed" if record["check"]["passed"] else "FAILED"
+        lines.append(f"| {corner} | {record['method']} | " + " | ".join(shares) + f" | {verdict} | {ratio} |")
+        top = max((row for row in record["check"]["rows"] if row["worst"]), key=lambda row: row["worst"]["share"])
+        pct = "" if top["worst"]["error_pct"] is None else f"{top['worst']['error_pct']:+.2f}"
+        worst_rows.append(f"| {corner} | {top['worst']['where']} | {pct} | "
+                          + ("" if top["kind"] == "capacitance" else f"{top['worst']['difference_ps']:+.3f}")
+                          + f" | {top['worst']['share']:.2f} |")
+        for item in record["check"]["listed"]:
+            if item["worst"]:
+                notes.append(f"At {corner}, {item['cell']} {item['arc']} is left out by the committed verdict, "
+                             f"and generated it lies {item['worst']['difference_ps']:+.3f} ps from the direct run, "
+                             f"{item['worst']['share']:.2f} of the bound.")
+        for flag in record.get("flags", []):
+            notes.append(f"At {corner}: {flag}.")
+    lines += ["", "The worst entry of each corner is given in the table below.", "",
+              "| Corner | Entry | Error (%) | Difference (ps) | Share of bound |",
+              "|--------|-------|-----------|-----------------|----------------|", *worst_rows]
+    if notes:
+        lines += ["", *notes]
+    lines += ["", "Generation CPU is the Python process time of writing the corner and its unscreened copy, and "
+              "direct CPU the ngspice CPU of characterising the same cells at the corner in the sheet run."]
+    for models, record in swept.items():
+        lines += ["", f"Inversion sweep run {record['run']} on {models} made {record['transients']} transients in "
+                  f"{record['cpu_s']:.0f} CPU seconds. {inversion.check_sentence(record['check'])} Each generated "
+                  "corner's report in build/generated carries its plot and the voltage of each arc's flip."]
+    return lines
+
+
+def write_generated(records, swept, summary, path=GENERATED_REPORT):
+    lines = ["# Generated corners", "",
+             f"Generated by `plinth sheet --set full` in run {summary['run']}. The figures below are that run's "
+             "and no other's.", "", "## 1. Worst error per arc class", "", *generated_lines(records, swept, summary)]
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("\n".join(lines) + "\n")
 
 
 def keep_trend(compared, folder=TREND):

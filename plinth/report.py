@@ -171,7 +171,7 @@ def median_figure(signoff, corner):
 
 
 def ci_report(run_path, signoff_path, wall_seconds, cores, library=None, before=None, pictures=None, datasheet=None,
-              pincap=None, compared=None):
+              pincap=None, compared=None, generated=None):
     summary = _load(run_path, "run summary")
     signoff = _load(signoff_path, "signoff report")
     if "verdict" not in signoff or "checks" not in signoff:
@@ -217,7 +217,7 @@ def ci_report(run_path, signoff_path, wall_seconds, cores, library=None, before=
     if before is not None:
         lines += comparison(summary, before)
     if library is not None:
-        lines += projection(summary, library, wall_seconds, cores)
+        lines += plan_time(summary, library, wall_seconds, cores)
     number = 3 + (before is not None) + (library is not None)
     if datasheet is not None:
         lines += datasheet_section(number, summary, Path(datasheet))
@@ -227,6 +227,9 @@ def ci_report(run_path, signoff_path, wall_seconds, cores, library=None, before=
         number += 1
     if compared is not None:
         lines += compare_section(number, Path(compared))
+        number += 1
+    if generated is not None:
+        lines += generated_section(number, Path(generated), Path(signoff_path).parent)
         number += 1
     if pictures is not None:
         shipped = [c for c, entry in summary["corners"].items() if entry["shipped"] and entry["liberty"]]
@@ -346,6 +349,63 @@ def pincap_section(number, path):
     return record_section(number, "Pin capacitance", path, "capacitance check record", worst_section, PinError)
 
 
+def generated_lines(record, verdicts):
+    """Method, check and signoff verdict of each generated corner."""
+    lines = [f"Generation run {record['run']} wrote the corners below from the neighbours characterised in this run, "
+             "and set each beside its direct characterisation at every grid point, none of which the generation "
+             "used. The bound is 5 % or 2 ps, whichever is larger, and 5 % for a pin capacitance. The table "
+             "below gives the worst entry of each arc class as its share of that bound.", "",
+             "| Corner | Method | Class | Table | Entries | Worst (%) | Worst (ps) | Share of bound |",
+             "|--------|--------|-------|-------|---------|-----------|------------|----------------|"]
+    notes = []
+    for corner, entry in record["corners"].items():
+        if entry.get("error"):
+            lines.append(f"| {corner} | failed | {entry['error']} | | | | | |")
+            continue
+        figures = entry.get("check")
+        if figures is None or figures.get("error"):
+            reason = "no direct library" if figures is None else figures["error"]
+            lines.append(f"| {corner} | {entry['method']} | not checked, {reason} | | | | | |")
+            continue
+        for row in figures["rows"]:
+            top = row["worst"]
+            if top is None:
+                lines.append(f"| {corner} | {entry['method']} | {row['class']} | {row['kind']} | 0 | | | |")
+                continue
+            pct = "" if top["error_pct"] is None else f"{top['error_pct']:+.2f}"
+            ps = "" if row["kind"] == "capacitance" else f"{top['difference_ps']:+.3f}"
+            lines.append(f"| {corner} | {entry['method']} | {row['class']} | {row['kind']} | {row['entries']} | "
+                         f"{pct} | {ps} | {top['share']:.2f} |")
+        verdict = "passed" if figures["passed"] else "FAILED"
+        text = f"At {corner} the check {verdict}."
+        for item in figures["listed"]:
+            top = item["worst"]
+            if top is not None:
+                text += (f" {item['cell']} {item['arc']} is left out by the committed verdict, and generated it "
+                         f"lies {top['difference_ps']:+.3f} ps from the direct run, {top['share']:.2f} of the bound.")
+        for item in figures["stale"]:
+            text += f" The verdict on {item} is stale, which fails the check."
+        for flag in entry.get("flags", []):
+            text += f" Flag: {flag}."
+        notes.append(text)
+    lines += ["", *notes, ""]
+    for name, verdict in verdicts.items():
+        lines.append(f"signoff/{name}.toml ended {verdict}.")
+    return lines
+
+
+def generated_section(number, path, signoff_folder, names=("sg13g2-grid", "sg13g2-generated")):
+    """Generated corners of the run and the signoff verdicts on them; a missing record fails."""
+    verdicts = {}
+    for name in names:
+        report = _load(Path(signoff_folder) / name / "report.json", f"signoff report of {name}")
+        if "verdict" not in report:
+            raise ReportError(f"signoff report of {name} has no verdict")
+        verdicts[name] = report["verdict"]
+    return record_section(number, "Generated corners", path, "generation record",
+                          lambda record: generated_lines(record, verdicts), KeyError)
+
+
 # ----------------------------------------------------------------------
 # Before and after
 # ----------------------------------------------------------------------
@@ -396,32 +456,11 @@ def comparison(summary, before):
 
 
 # ----------------------------------------------------------------------
-# Projection of the CI plan
+# Time of the CI plan
 # ----------------------------------------------------------------------
-# Parts of the CI plan that are not built yet enter at their budget in
-# the architecture, section 14, and are not measured.
 
-PLAN    = "ci-plan"
-UNBUILT = (("inversion sweep for the generated corners", 2.0),
-           ("signoff, two more configurations", 4.0))
-LIMIT   = 50.0      # minutes; past this the closing note says where the time goes
-
-
-def corner_rate(name, library, summary):
-    """CPU seconds per transient of a planned corner, and where the figure comes from."""
-    corners = summary["corners"]
-    if name in corners and corners[name]["transients"]:
-        return corners[name]["cpu_s"] / corners[name]["transients"], "measured in this run"
-    if name in library.rates:
-        return library.rates[name], "measured in the refine run"
-    models = library.corner(name).models
-    for other, entry in corners.items():
-        if library.corner(other).models == models and entry["transients"]:
-            return entry["cpu_s"] / entry["transients"], f"as {other}, this run"
-    for other, rate in sorted(library.rates.items()):
-        if library.corner(other).models == models:
-            return rate, f"as {other}, refine run"
-    raise ReportError(f"no measured rate for {name} or a corner of its models {models}")
+PLAN  = "ci"
+LIMIT = 50.0      # minutes; past this the fallback of the architecture applies
 
 
 def fallback_share(name, library, summary, cells):
@@ -438,52 +477,33 @@ def fallback_share(name, library, summary, cells):
     return sum(entry["cpu_by_cell"].get(cell, 0.0) for cell in cells) / entry["cpu_s"]
 
 
-def projection(summary, library, wall_seconds, cores):
+def plan_time(summary, library, wall_seconds, cores):
     plan = library.set(PLAN)
     corners = summary["corners"]
-    counted = [entry["transients"] for entry in corners.values() if entry["transients"]]
-    if not counted:
-        raise ReportError("the run has no transients to project from")
-    typical = sum(counted) / len(counted)
-    busy = sum(e["cpu_s"] for e in corners.values()) / (summary["wall_s"] * summary["workers"])
-    lines = ["## 4. Projection of the whole CI plan", "",
-             f"The CI plan characterises {len(plan['cells'])} cells at {len(plan['corners'])} corners. Each "
-             "corner takes this run's transient count and the CPU seconds per transient given beside it. The "
-             f"workers of this run were busy {100 * busy:.0f} % of its characterisation wall time, and the "
-             f"projection assumes the same on {cores} cores.", "",
-             "| Corner | Transients | CPU per transient (s) | Rate from | CPU (s) |",
-             "|--------|------------|-----------------------|-----------|---------|"]
-    total_cpu, cpu = 0.0, {}
-    for name in plan["corners"]:
-        transients = corners[name]["transients"] if name in corners else round(typical)
-        rate, source = corner_rate(name, library, summary)
-        cpu[name] = transients * rate
-        total_cpu += cpu[name]
-        lines.append(f"| {name} | {transients} | {rate:.3f} | {source} | {cpu[name]:.0f} |")
-    characterisation = total_cpu / (cores * busy) / 60
+    if not any(entry["transients"] for entry in corners.values()):
+        raise ReportError("the run has no transients")
+    sheet_minutes = summary["wall_s"] / 60
     rest = max(wall_seconds - summary["wall_s"], 0.0) / 60
-    unbuilt = sum(minutes for _, minutes in UNBUILT)
-    total = characterisation + rest + unbuilt
-    lines += ["", "The table below adds the projected characterisation to the rest of this run and to the "
-              "budget of the parts not built yet.", "",
-              "| Step | Minutes | Figure |", "|------|---------|--------|",
-              f"| characterisation, {len(plan['corners'])} corners | {characterisation:.1f} | projected |",
-              f"| set-up, unit tests, capacitance check, playback, timed paths and signoff of this run | {rest:.1f} "
-              "| measured |"]
-    lines += [f"| {step} | {minutes:.1f} | budget, not built |" for step, minutes in UNBUILT]
-    lines += [f"| total | {total:.1f} | |", "",
-              f"The projected total is {total:.1f} minutes on {cores} cores, "
-              + ("within" if total <= LIMIT else "over") + f" the {LIMIT:.0f} minutes the plan allows itself "
-              "below the 60-minute limit.", ""]
+    total = wall_seconds / 60
+    lines = ["## 4. Time of the CI plan", "",
+             f"The CI set characterises {len(plan['cells'])} cells at {len(plan['corners'])} corners, the whole "
+             "plan of the architecture (section 14). The table below splits this run's wall time on "
+             f"{cores} cores.", "",
+             "| Step | Minutes |", "|------|---------|",
+             f"| sheet run: characterisation, models, maps, SDF and plots | {sheet_minutes:.1f} |",
+             "| set-up, unit tests, capacitance check, playback, timed paths, comparison, averages, inversion "
+             f"sweep, generation and signoff | {rest:.1f} |",
+             f"| total | {total:.1f} |", "",
+             f"The run took {total:.1f} minutes, " + ("within" if total <= LIMIT else "over") +
+             f" the {LIMIT:.0f} minutes the plan allows itself below the 60-minute limit.", ""]
     fallback = plan.get("fallback")
     if total > LIMIT and fallback:
-        saved = sum(cpu[name] * fallback_share(name, library, summary, fallback["cells"])
-                    for name in fallback["corners"])
-        reduced = (total_cpu - saved) / (cores * busy) / 60 + rest + unbuilt
+        cpu = {name: corners[name]["cpu_s"] for name in fallback["corners"] if name in corners}
+        saved = sum(cpu[name] * fallback_share(name, library, summary, fallback["cells"]) for name in cpu)
+        busy = sum(e["cpu_s"] for e in corners.values()) / (summary["wall_s"] * summary["workers"])
+        reduced = total - saved / (cores * busy) / 60
         lines += [f"Past {LIMIT:.0f} minutes the fallback of the architecture (section 14) applies. "
-                  f"{' and '.join(fallback['cells'])} leave the corners that generation does not use, "
-                  f"{', '.join(fallback['corners'])}, and run at the other "
-                  f"{len(plan['corners']) - len(fallback['corners'])}. Their share of those corners' CPU in this "
-                  f"run, {saved:.0f} CPU s, comes off, which gives a projected total of {reduced:.1f} minutes, "
-                  + ("within" if reduced <= LIMIT else "over") + f" the {LIMIT:.0f} minutes.", ""]
+                  f"{' and '.join(fallback['cells'])} would leave the corners that generation does not use, "
+                  f"{', '.join(fallback['corners'])}. Their share of those corners' CPU in this run, "
+                  f"{saved:.0f} CPU s, would come off, for about {reduced:.1f} minutes.", ""]
     return lines

@@ -411,8 +411,10 @@ def test_set_without_a_library_fails(tmp_path, monkeypatch):
 
 
 def test_set_without_comparisons_fails(tmp_path):
+    library = config.load()
+    library.sets["bare"] = {"cells": ["sg13g2_inv_1"], "corners": ["typ_1p20V_25C"]}
     with pytest.raises(CompareError, match="names no comparison"):
-        compared.compare_set(config.load(), "ci-plan", tmp_path, tmp_path)
+        compared.compare_set(library, "bare", tmp_path, tmp_path)
 
 
 def test_garbled_set_record_fails():

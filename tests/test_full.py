@@ -146,9 +146,12 @@ def test_full_run_checks_every_pin_of_the_set(monkeypatch):
     monkeypatch.setattr(full, "compare_set", lambda *args: calls.append(args[1:2]) or COMPARED)
     monkeypatch.setattr(full, "keep_trend", lambda found: None)
     monkeypatch.setattr(full, "average_set", lambda *args: calls.append(("average",) + args[1:2]) or {})
+    monkeypatch.setattr(full.inversion, "sweep", lambda *args: calls.append(("sweep",) + args) or {})
+    monkeypatch.setattr(full, "generate", lambda *args: calls.append(("generate",) + args) or ({}, False))
+    monkeypatch.setattr(full, "write_generated", lambda *args: calls.append(("report",)))
     result = full.full(2)
     assert calls == [("full", 2, {"write": True, "command": "plinth sheet --set full"}), ("full",),
-                     ("average", "full")]
+                     ("average", "full"), ("sweep", "full", 2), ("generate", "full"), ("report",)]
     assert result["pincap"] is RECORD and result["compared"] is COMPARED
 
 

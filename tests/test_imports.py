@@ -17,7 +17,7 @@ SHEET   = "plinth.sheet"
 # checks and reports that the sheet run calls, and which must not call it
 CHECKS  = ["plinth.report", "plinth.studies.pincheck", "plinth.studies.recheck", "plinth.studies.histogram",
            "plinth.datasheet.paths", "plinth.datasheet.playback", "plinth.datasheet.sdf",
-           "plinth.datasheet.verilog"]
+           "plinth.datasheet.verilog", "plinth.products.corner_check", "plinth.products.inversion"]
 
 
 def module_name(path):

@@ -117,3 +117,14 @@ def test_simulated_item_at_one_point_against_a_second_simulation(tmp_path):
     assert entry["own_whole"] == pytest.approx(0.1556, abs=0.0005)
     assert entry["own_external"] < entry["own_whole"] - 0.005
     assert entry["ok"]
+
+
+def test_each_configuration_names_its_libraries(tmp_path):
+    from plinth.studies.recheck import configured_liberties
+    generated = configured_liberties(tmp_path / "sg13g2-generated" / "report.json")
+    assert generated["typ_1p20V_105C"].parts[-3:] == ("generated", "typ_1p20V_105C",
+                                                      "sg13g2_stdcell_typ_1p20V_105C.lib")
+    shipped = configured_liberties(tmp_path / "sg13g2" / "report.json")
+    assert shipped["fast_1p65V_m40C"].parts[-3:-1] == ("sheets", "fast_1p65V_m40C")
+    with pytest.raises(recheck.RecheckError, match="no signoff configuration nokit.toml"):
+        configured_liberties(tmp_path / "nokit" / "report.json")

@@ -96,73 +96,51 @@ def test_missing_or_garbled_previous_report_fails(tmp_path, text, message):
 
 
 # ----------------------------------------------------------------------
-# Projection of the CI plan
+# Time of the CI plan
 # ----------------------------------------------------------------------
 
-def plan_library(rates):
+def plan_library():
     from plinth.config import Cell, Corner, Library
     library = Library(name="case", kit="ihp-sg13g2", template="typ_1p20V_25C")
-    for name, models in (("typ_1p20V_25C", "mos_tt"), ("typ_1p50V_25C", "mos_tt"),
-                         ("slow_1p08V_125C", "mos_ss"), ("fast_1p65V_m40C", "mos_ff")):
+    for name, models in (("typ_1p20V_25C", "mos_tt"), ("typ_1p50V_25C", "mos_tt")):
         library.corners[name] = Corner(name, models, 1.2, 25)
     library.cells["sg13g2_inv_1"] = Cell("sg13g2_inv_1", "inverter")
-    library.sets["ci-plan"] = {"cells": ["sg13g2_inv_1"], "corners": list(library.corners)}
-    library.rates = rates
+    library.sets["ci"] = {"cells": ["sg13g2_inv_1"], "corners": list(library.corners)}
     return library
 
 
-def test_projection_by_hand(tmp_path):
-    # 400 transients a corner: typ at 0.12 s twice, slow 0.3 s, fast 0.2 s gives 296 CPU s;
-    # the run kept 48 / (50 x 2) = 48 % of 2 workers busy, so 296 / (2 x 0.48) = 308.3 s = 5.14 min
-    library = plan_library({"slow_1p08V_125C": 0.3, "fast_1p65V_m40C": 0.2})
-    text = ci_report(*files(tmp_path), wall_seconds=650, cores=2, library=library)
-    assert "| typ_1p50V_25C | 400 | 0.120 | as typ_1p20V_25C, this run | 48 |" in text
-    assert "| slow_1p08V_125C | 400 | 0.300 | measured in the refine run | 120 |" in text
-    assert "| characterisation, 4 corners | 5.1 |" in text
-    # 650 s of the run less 50 s of characterisation
-    assert ("| set-up, unit tests, capacitance check, playback, timed paths and signoff of this run | 10.0 "
-            "| measured |") in text
-    # with 2 and 4 minutes of budget for the inversion sweep and two more signoff runs
-    assert "| total | 21.1 | |" in text and "within the 50 minutes" in text
-
-
-def test_fallback_past_the_plan_limit_by_hand(tmp_path):
-    # typ_1p50V_25C takes typ_1p20V_25C's share of inv_1, 12 of 48 CPU s, so 12 of its 48 s come off.
-    # 12176 CPU s over 2 x 0.48 workers is 211.39 min, and 12164 s is 211.18 min; with the 10.0 minutes
-    # of the run and 6.0 of budget the totals are 227.4 and 227.2 minutes.
-    library = plan_library({"slow_1p08V_125C": 30.0, "fast_1p65V_m40C": 0.2})
-    library.sets["ci-plan"]["fallback"] = {"cells": ["sg13g2_inv_1"], "corners": ["typ_1p50V_25C"]}
-    text = ci_report(*files(tmp_path, by_cell={"sg13g2_inv_1": 12.0, "sg13g2_nand2_1": 36.0}), wall_seconds=650,
-                     cores=2, library=library)
-    assert "| total | 227.4 | |" in text
-    assert "sg13g2_inv_1 leave the corners that generation does not use, typ_1p50V_25C, and run at the other 3" in text
-    assert "12 CPU s, comes off, which gives a projected total of 227.2 minutes, over the 50 minutes" in text
-
-
-def test_fallback_without_cpu_per_cell_fails(tmp_path):
-    library = plan_library({"slow_1p08V_125C": 30.0, "fast_1p65V_m40C": 0.2})
-    library.sets["ci-plan"]["fallback"] = {"cells": ["sg13g2_inv_1"], "corners": ["typ_1p50V_25C"]}
-    with pytest.raises(ReportError, match="no CPU per cell"):
-        ci_report(*files(tmp_path), wall_seconds=650, cores=2, library=library)
-
-
-def test_fallback_within_the_limit_is_not_printed(tmp_path):
-    library = plan_library({"slow_1p08V_125C": 0.3, "fast_1p65V_m40C": 0.2})
-    library.sets["ci-plan"]["fallback"] = {"cells": ["sg13g2_inv_1"], "corners": ["typ_1p50V_25C"]}
-    text = ci_report(*files(tmp_path, by_cell={"sg13g2_inv_1": 12.0}), wall_seconds=650, cores=2, library=library)
+def test_plan_time_by_hand(tmp_path):
+    # 50 s of sheet run in 650 s of the whole run
+    text = ci_report(*files(tmp_path), wall_seconds=650, cores=2, library=plan_library())
+    assert "| sheet run: characterisation, models, maps, SDF and plots | 0.8 |" in text
+    assert "sweep, generation and signoff | 10.0 |" in text
+    assert "| total | 10.8 |" in text and "within the 50 minutes" in text
     assert "fallback" not in text
 
 
-def test_projection_past_the_plan_limit_says_so(tmp_path):
-    library = plan_library({"slow_1p08V_125C": 30.0, "fast_1p65V_m40C": 0.2})
-    text = ci_report(*files(tmp_path), wall_seconds=650, cores=2, library=library)
+def test_fallback_past_the_plan_limit_by_hand(tmp_path):
+    # typ_1p20V_25C gives inv_1 12 of its 48 CPU s; the run kept 48 / (50 x 2) = 48 % of 2 workers
+    # busy, so 12 s come off as 12 / (2 x 0.48) = 12.5 s, from 3001 s (50.02 min) to 49.81 min
+    library = plan_library()
+    library.sets["ci"]["fallback"] = {"cells": ["sg13g2_inv_1"], "corners": ["typ_1p20V_25C"]}
+    text = ci_report(*files(tmp_path, by_cell={"sg13g2_inv_1": 12.0, "sg13g2_nand2_1": 36.0}), wall_seconds=3001,
+                     cores=2, library=library)
     assert "over the 50 minutes" in text
+    assert "12 CPU s, would come off, for about 49.8 minutes" in text
 
 
-def test_projection_without_a_rate_for_a_corner_fails(tmp_path):
-    library = plan_library({"slow_1p08V_125C": 0.3})
-    with pytest.raises(ReportError, match="no measured rate for fast_1p65V_m40C"):
-        ci_report(*files(tmp_path), wall_seconds=650, cores=2, library=library)
+def test_fallback_just_within_the_limit_is_not_printed(tmp_path):
+    library = plan_library()
+    library.sets["ci"]["fallback"] = {"cells": ["sg13g2_inv_1"], "corners": ["typ_1p20V_25C"]}
+    text = ci_report(*files(tmp_path, by_cell={"sg13g2_inv_1": 12.0}), wall_seconds=3000, cores=2, library=library)
+    assert "within the 50 minutes" in text and "fallback" not in text
+
+
+def test_fallback_without_cpu_per_cell_fails(tmp_path):
+    library = plan_library()
+    library.sets["ci"]["fallback"] = {"cells": ["sg13g2_inv_1"], "corners": ["typ_1p20V_25C"]}
+    with pytest.raises(ReportError, match="no CPU per cell"):
+        ci_report(*files(tmp_path), wall_seconds=3001, cores=2, library=library)
 
 
 # ----------------------------------------------------------------------
@@ -282,3 +260,53 @@ def test_missing_or_garbled_compare_record_fails(tmp_path, content, message):
         path.write_text(content)
     with pytest.raises(ReportError, match=message):
         report.compare_section(9, path)
+
+
+# ----------------------------------------------------------------------
+# Generated corners
+# ----------------------------------------------------------------------
+
+ROW = {"class": "combinational negative", "kind": "delay", "entries": 16, "misses": 0,
+       "worst": {"where": "sg13g2_inv_1 A to Y cell_rise at 2.5 ns and 0.001 pF", "generated": 0.103,
+                 "direct": 0.1, "error_pct": 3.0, "difference_ps": 3.0, "share": 0.6}}
+GENERATED = {"run": "case-generate", "set": "ci", "corners": {
+    "typ_1p20V_105C": {"method": "linear in temperature", "flags": [], "check": {
+        "rows": [ROW, {"class": "three-state enable", "kind": "delay", "entries": 0, "misses": 0, "worst": None}],
+        "passed": True, "misses": 0, "extra": [], "missing": [], "problems": [], "stale": [],
+        "listed": [{"cell": "sg13g2_ebufn_2", "arc": "TE_B-Z-enable", "entries": 4,
+                    "worst": {"where": "w", "error_pct": -29.75, "difference_ps": -6.046, "share": 3.02}}]}},
+    "fast_1p65V_m40C": {"method": "a polynomial in 1/V", "check": None, "flags": ["1.65 V lies outside"]}}}
+
+
+def generated_files(tmp_path, record=GENERATED, verdicts=("OPEN", "PASS")):
+    for name, verdict in zip(("sg13g2-grid", "sg13g2-generated"), verdicts):
+        (tmp_path / name).mkdir(exist_ok=True)
+        if verdict is not None:
+            (tmp_path / name / "report.json").write_text(json.dumps({"verdict": verdict}))
+    if record is not None:
+        (tmp_path / "generated.json").write_text(json.dumps(record))
+    return tmp_path / "generated.json"
+
+
+def test_generated_section_gives_each_class_and_verdict(tmp_path):
+    text = "\n".join(report.generated_section(9, generated_files(tmp_path), tmp_path))
+    assert text.startswith("## 9. Generated corners")
+    assert ("| typ_1p20V_105C | linear in temperature | combinational negative | delay | 16 | +3.00 | +3.000 "
+            "| 0.60 |") in text
+    assert "| typ_1p20V_105C | linear in temperature | three-state enable | delay | 0 | | | |" in text
+    assert "| fast_1p65V_m40C | a polynomial in 1/V | not checked, no direct library |" in text
+    assert "sg13g2_ebufn_2 TE_B-Z-enable is left out by the committed verdict" in text and "-6.046 ps" in text
+    assert "signoff/sg13g2-grid.toml ended OPEN." in text and "signoff/sg13g2-generated.toml ended PASS." in text
+
+
+def test_generated_section_without_its_record_or_a_signoff_report_fails(tmp_path):
+    with pytest.raises(ReportError, match="no generation record"):
+        report.generated_section(9, generated_files(tmp_path, record=None), tmp_path)
+    other = tmp_path / "other"
+    other.mkdir()
+    with pytest.raises(ReportError, match="no signoff report of sg13g2-generated"):
+        report.generated_section(9, generated_files(other, verdicts=("OPEN", None)), other)
+    path = generated_files(tmp_path)
+    path.write_text(json.dumps({"corners": {}}))
+    with pytest.raises(ReportError, match="generated.json"):
+        report.generated_section(9, path, tmp_path)

@@ -4,6 +4,7 @@
 # ----------------------------------------------------------------------
 
 import json
+import tomllib
 import re
 from dataclasses import replace
 from pathlib import Path
@@ -138,11 +139,24 @@ def own_capacitance(liberty, cell, pin, edge):
     return float(group[f"{edge}_capacitance"])
 
 
+def configured_liberties(report_path):
+    """Corner -> Liberty file of the signoff configuration that wrote a report, named by its folder."""
+    path = config.ROOT / "signoff" / f"{Path(report_path).parent.name}.toml"
+    if not path.is_file():
+        raise RecheckError(f"{report_path}: no signoff configuration {path.name} names its libraries")
+    try:
+        corners = tomllib.loads(path.read_text()).get("corner", [])
+    except tomllib.TOMLDecodeError as error:
+        raise RecheckError(f"{path}: {error}")
+    return {entry["name"]: config.ROOT / entry["lib"][0] for entry in corners if entry.get("lib")}
+
+
 def recheck(report_path, run, folder, workers=None):
     library = config.load()
     template = read_template(kit.shipped_liberty(library.template))
     loads = load_items(report_path, template)
-    return simulate_loads(loads, library, template, run, folder / "loads", workers) if loads else []
+    liberties = configured_liberties(report_path)
+    return simulate_loads(loads, library, template, run, folder / "loads", workers, liberties) if loads else []
 
 
 def lines(found):

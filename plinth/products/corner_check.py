@@ -1,0 +1,251 @@
+# ----------------------------------------------------------------------
+# corner_check.py
+# Generated corner against its direct characterisation
+# ----------------------------------------------------------------------
+
+from dataclasses import dataclass, field
+
+from ..liberty.model import arc_key
+from ..liberty.reader import text
+from .compare import CompareError, check_alike, read_library, same_axis
+
+BOUND_PCT = 5.0            # unseen points (specification, section 7)
+BOUND_PS  = 2.0            # whichever is larger
+DELAY     = ("cell_rise", "cell_fall")
+SLEW      = ("rise_transition", "fall_transition")
+CLASSES   = ("combinational positive", "combinational negative", "combinational non-unate",
+             "three-state enable", "three-state disable")
+SENSES    = {"positive_unate": "positive", "negative_unate": "negative", "non_unate": "non-unate"}
+CAPACITANCE = "pin capacitance"
+
+
+class CheckError(Exception):
+    pass
+
+
+@dataclass
+class Entry:
+    cell:      str
+    key:       tuple       # (related, pin, timing_type, when), or (pin, edge) for a capacitance
+    table:     str
+    slew:      float
+    load:      float
+    generated: float       # ns or pF
+    direct:    float
+
+    @property
+    def difference_ps(self):
+        return (self.generated - self.direct) * 1000.0
+
+    @property
+    def error_pct(self):
+        return (self.generated - self.direct) / abs(self.direct) * 100 if self.direct else None
+
+    @property
+    def share(self):
+        """Error over its bound; above 1 misses."""
+        if self.table == CAPACITANCE:
+            if self.direct == 0:
+                return 0.0 if self.generated == 0 else float("inf")
+            return abs(self.error_pct) / BOUND_PCT
+        bound = max(BOUND_PCT / 100 * abs(self.direct) * 1000.0, BOUND_PS)
+        return abs(self.difference_ps) / bound
+
+    def where(self):
+        if self.table == CAPACITANCE:
+            pin, edge = self.key
+            return f"{self.cell} {pin} {edge}_capacitance"
+        related, pin, timing_type, when = self.key
+        arc = f"{related} to {pin} {timing_type}" + (f" when {when}" if when else "")
+        return f"{self.cell} {arc} {self.table} at {self.slew:g} ns and {self.load:g} pF"
+
+
+@dataclass
+class Result:
+    generated: str
+    direct:    str
+    entries:   dict = field(default_factory=dict)    # class and kind -> entries
+    extra:     list = field(default_factory=list)    # arcs or pins only the generated library holds
+    missing:   list = field(default_factory=list)    # arcs or pins only the direct library holds
+    problems:  list = field(default_factory=list)    # grids that do not line up
+    listed:    dict = field(default_factory=dict)    # (cell, arc) of the verdict -> entries
+
+    def worst(self, klass):
+        return worst(self.entries.get(klass, []))
+
+    @property
+    def misses(self):
+        return [e for entries in self.entries.values() for e in entries if e.share > 1]
+
+    @property
+    def stale(self):
+        """Listed arcs that no longer miss, or that were not generated."""
+        return sorted(arc for arc, entries in self.listed.items() if not any(e.share > 1 for e in entries))
+
+    @property
+    def passed(self):
+        return (not self.misses and not self.extra and not self.problems and not self.stale
+                and any(self.entries.values()))
+
+
+def worst(entries):
+    """The entry of largest error over its bound; on a tie, the first."""
+    found = None
+    for entry in entries:
+        if found is None or entry.share > found.share:
+            found = entry
+    return found
+
+
+def arc_class(timing_type, sense):
+    if timing_type == "combinational":
+        if sense not in SENSES:
+            raise CheckError(f"unknown timing_sense {sense!r}")
+        return f"combinational {SENSES[sense]}"
+    if timing_type in ("three_state_enable", "three_state_disable"):
+        return "three-state " + timing_type.removeprefix("three_state_")
+    raise CheckError(f"no class for timing_type {timing_type!r}")
+
+
+def senses(library):
+    """(cell, related, pin, timing_type, when) -> timing_sense of a library read by read_library."""
+    found = {}
+    for cell in library.group.get_groups("cell"):
+        for pin in cell.get_groups("pin"):
+            for timing in pin.get_groups("timing"):
+                when = timing.get("when")
+                key = (text(cell.args[0]), text(timing.get("related_pin")), text(pin.args[0]),
+                       text(timing.get("timing_type") or "combinational"), text(when) if when is not None else "")
+                sense = timing.get("timing_sense")
+                found[key] = text(sense) if sense is not None else None
+    return found
+
+
+def kind_of(table):
+    if table in DELAY:
+        return "delay"
+    if table in SLEW:
+        return "transition"
+    raise CheckError(f"no kind for table {table}")
+
+
+def check(generated_path, direct_path, listed=()):
+    """Every entry and pin capacitance of a generated library beside its direct library.
+
+    listed holds (cell, arc key) of the committed verdict, arcs that the
+    written library leaves out. Their entries are set apart, and each must
+    still miss, or its verdict is stale.
+    """
+    try:
+        generated, direct = read_library(generated_path), read_library(direct_path)
+        check_alike([generated, direct])
+    except CompareError as error:
+        raise CheckError(str(error))
+    if generated.name != direct.name:
+        raise CheckError(f"{generated.path.name} is {generated.name} and {direct.path.name} is {direct.name}")
+    result = Result(generated=str(generated.path), direct=str(direct.path))
+    result.listed = {tuple(arc): [] for arc in listed}
+    found = senses(generated)
+    per_ns = 1000.0 / generated.ps_per_unit          # library time unit in ns
+    per_pf = generated.ff_per_unit / 1000.0          # library capacitance unit in pF
+
+    for cell, arcs in generated.arcs.items():
+        mine = direct.arcs.get(cell)
+        if mine is None:
+            result.extra.append(f"{cell}: the direct library lacks the cell")
+            continue
+        for key, tables in arcs.items():
+            if key not in mine:
+                result.extra.append(f"{cell} {key}: the direct library lacks the arc")
+                continue
+            klass = arc_class(key[2], found.get((cell, *key)))
+            for table, (slews, loads, rows) in tables.items():
+                if table not in mine[key]:
+                    result.extra.append(f"{cell} {key} {table}: the direct library lacks the table")
+                    continue
+                other_slews, other_loads, other_rows = mine[key][table]
+                if not (same_axis(slews, other_slews) and same_axis(loads, other_loads)):
+                    result.problems.append(f"{cell} {key} {table}: the two libraries are on other grids")
+                    continue
+                verdict = (cell, arc_key(key[0], key[1], key[2]))
+                bucket = result.listed[verdict] if verdict in result.listed else \
+                    result.entries.setdefault((klass, kind_of(table)), [])
+                for i, slew in enumerate(slews):
+                    for j, load in enumerate(loads):
+                        bucket.append(Entry(cell, key, table, slew * per_ns, load * per_pf,
+                                            rows[i][j] * per_ns, other_rows[i][j] * per_ns))
+        for key in mine:
+            if key not in arcs:
+                result.missing.append(f"{cell} {key}")
+    for cell in direct.arcs:
+        if cell not in generated.arcs:
+            result.missing.append(f"{cell}: the generated library leaves the cell out")
+
+    for cell, pins in generated.capacitance.items():
+        for pin, edges in pins.items():
+            other = direct.capacitance.get(cell, {}).get(pin)
+            if other is None:
+                result.extra.append(f"{cell} {pin}: the direct library gives no capacitance")
+                continue
+            bucket = result.entries.setdefault((CAPACITANCE, "capacitance"), [])
+            for edge, value in edges.items():
+                bucket.append(Entry(cell, (pin, edge), CAPACITANCE, 0.0, 0.0, value * per_pf, other[edge] * per_pf))
+    return result
+
+
+# ----------------------------------------------------------------------
+# Printout
+# ----------------------------------------------------------------------
+
+def rows(result):
+    """One row per class and kind: entries, worst error, its bound share and place."""
+    found = []
+    for klass in CLASSES + (CAPACITANCE,):
+        for kind in (("capacitance",) if klass == CAPACITANCE else ("delay", "transition")):
+            entries = result.entries.get((klass, kind), [])
+            top = worst(entries)
+            found.append({"class": klass, "kind": kind, "entries": len(entries),
+                          "worst": None if top is None else {
+                              "where": top.where(), "generated": top.generated, "direct": top.direct,
+                              "error_pct": top.error_pct, "difference_ps": top.difference_ps,
+                              "share": top.share},
+                          "misses": sum(1 for e in entries if e.share > 1)})
+    return found
+
+
+def lines(corner, result):
+    text_lines = []
+    for row in rows(result):
+        if row["worst"] is None:
+            text_lines.append(f"  {row['class']:24s} {row['kind']:11s} no entries")
+            continue
+        top = row["worst"]
+        pct = "n/a" if top["error_pct"] is None else f"{top['error_pct']:+7.2f} %"
+        ps = "" if row["class"] == CAPACITANCE else f" {top['difference_ps']:+8.3f} ps"
+        text_lines.append(f"  {row['class']:24s} {row['kind']:11s} {row['entries']:6d} entries, worst {pct}{ps}, "
+                          f"{top['share']:.2f} of the bound, {top['where']}")
+    for item in result.extra:
+        text_lines.append(f"  FAILED, only in the generated library: {item}")
+    for item in result.problems:
+        text_lines.append(f"  FAILED: {item}")
+    for item in result.missing:
+        text_lines.append(f"  left out of the generated library: {item}")
+    for (cell, arc), entries in sorted(result.listed.items()):
+        top = worst(entries)
+        if top is None:
+            text_lines.append(f"  FAILED, verdict stale: {cell} {arc} is listed as a miss and was not generated")
+        elif top.share <= 1:
+            text_lines.append(f"  FAILED, verdict stale: {cell} {arc} is listed as a miss and now passes, worst "
+                              f"{top.share:.2f} of the bound")
+        else:
+            pct = "n/a" if top.error_pct is None else f"{top.error_pct:+.2f} %"
+            text_lines.append(f"  listed miss, left out: {cell} {arc}, worst {pct} {top.difference_ps:+.3f} ps, "
+                              f"{top.share:.2f} of the bound, {top.where()}")
+    misses = result.misses
+    if misses:
+        top = worst(misses)
+        text_lines.append(f"{corner}: generated corner misses the bound at {len(misses)} entries, worst "
+                          f"{top.where()}")
+    elif not any(result.entries.values()):
+        text_lines.append(f"{corner}: FAILED, no entry to check")
+    return text_lines

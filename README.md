@@ -8,14 +8,14 @@ Two commands do all set-up on a fresh machine. Each makes a Python 3.11 virtual 
 
 | Command      | What it does                                                                                   |
 |--------------|------------------------------------------------------------------------------------------------|
-| `make sheet` | characterises the default set (sheets/sg13g2.toml, set `ci`) at the six shipped corners and writes each corner's datasheet set into build/sheets |
-| `make test`  | runs the unit tests, writes the default set's datasheets, checks every pin's capacitance, plays the Verilog models back, checks the timed paths, compares corners and runs `signoff run signoff/sg13g2.toml` |
+| `make sheet` | characterises the default set (sheets/sg13g2.toml, set `ci`) at its ten corners and writes each corner's datasheet set into build/sheets |
+| `make test`  | runs the unit tests, writes the default set's datasheets, checks every pin's capacitance, plays the Verilog models back, checks the timed paths, compares corners, averages tables, sweeps the inversion, generates and checks two corners, and runs `signoff run` on signoff/sg13g2.toml, signoff/sg13g2-grid.toml and signoff/sg13g2-generated.toml |
 
 CI runs `.ci/run`. It calls `make test`, prints signoff/pending and writes the run report to build/reports/ci.md, with a histogram of the kit error per arc class for every corner beside it. The classes take signoff's reference table, except the three-state disable class, which that table lacks. The project compares the written disable tables with the kit's itself, at every point of the kit's tables, and that class has a median of its own that does not enter the corner's kit median. It fails when signoff fails, and when a row of signoff/pending would excuse an accuracy check (signoff's reference and arcs, the generated-corner check, timed paths). The one exception is a row whose reason starts with 'tool:', which says that signoff itself is wrong there, and whose named stand-in check must pass. One kind of signoff item stands in such a row. signoff loads ebufn_2's Z with the whole index value, which already holds Z's own capacitance. Its stand-in, `plinth recheck`, simulates every failed item of this kind again with the project's own decks at the external load its table means, and fails on a miss of 5 % or 2 ps.
 
 The written pin capacitance is taken by another definition than signoff's whole-swing charge (section 4), so signoff/sg13g2.toml and signoff/sg13g2-full.toml declare it with signoff's `differs` key, and signoff prints capacitance as not compared. The project's own check, `plinth pincap`, then judges every pin. It simulates the effective capacitance of every input pin and three-state output of every written cell at every corner of the set, with the kit's sg13g2_inv_1 driver at its middle shipped slew, and sets each state and edge of the capacitance deck, and each written rise and fall capacitance, beside it. A pin more than 5 % away must stand in signoff/pending as `plinth:pincap:CELL/PIN` with its worst figure, and a row for a pin within 5 % must go. A value more than a factor of 1.35 away fails the test command, and so does a written rise and fall in the wrong order where the effective ones lie more than 5 % apart. `plinth pincap --write-pending` rewrites those rows. The run report gives the check's worst pin per corner.
 
-The run report also projects the whole CI plan of the architecture (section 14), ten corners, from the run's own CPU seconds per transient. Where that projection passes 50 minutes on two cores, it gives the plan again with the fallback of `[set.ci-plan.fallback]` in sheets/sg13g2.toml, in which sg13g2_xnor2_1 and sg13g2_ebufn_2 leave typ_1p50V_25C, slow_1p08V_125C and slow_1p35V_125C, the corners that generation does not use. Today's CI characterises the six shipped corners, and every CI cell runs at all six.
+The CI set is the whole plan of the architecture (section 14). It characterises the CI cells at the six shipped corners, at the neighbours typ_1p20V_125C, fast_1p20V_m40C and fast_1p50V_m40C, and directly at typ_1p20V_105C for the generated-corner check (section 8). signoff/sg13g2.toml judges the shipped corners, and signoff/sg13g2-grid.toml the other four, for which the kit ships no tables. The run report splits the run's wall time. Where it passes 50 minutes on two cores, the report gives the saving of the fallback of `[set.ci.fallback]` in sheets/sg13g2.toml, in which sg13g2_xnor2_1 and sg13g2_ebufn_2 leave typ_1p50V_25C, slow_1p08V_125C and slow_1p35V_125C, the corners that generation does not use.
 
 ## 2. Machine
 
@@ -49,6 +49,15 @@ A run writes one folder per corner under build/sheets, as the table below shows.
 | map/sample.v                           | designs/sample.v mapped by Yosys to the corner's library       |
 | sdf/sample.sdf                         | SDF of the mapped design, read back by OpenSTA and matched     |
 | plots/CELL/ARC.png                     | delay and transition against load for each input slew, per arc |
+
+A generated corner gets a folder of its own under build/generated, with the Liberty file, its sides record, points, Verilog models and plots as above, and the files in the table below (section 8).
+
+| File                                   | Content                                                        |
+|----------------------------------------|----------------------------------------------------------------|
+| unscreened/sg13g2_stdcell_CORNER.lib   | the same library with the arcs of the committed verdict kept, which the check reads |
+| check.csv                              | every entry and pin capacitance beside the direct run          |
+| inversion.png                          | the inversion plot of the corner's transistor models           |
+| report.md                              | neighbours and weights, flags, check per arc class, inversion voltages, CPU time |
 
 The repository holds one written library as a sample, samples/sg13g2_stdcell_typ_1p20V_25C.lib, the CI cells at typ_1p20V_25C as `make sheet` writes them. Signoff's rebuilt check compares it with the library of every CI run, and its figures must agree within 1 %. A change of method that moves the tables commits a new sample with it.
 
@@ -148,19 +157,31 @@ for (corner, *arc), mean in means.items():
 
 `plinth average --set NAME` averages each table of the `[average]` table of sheets/sg13g2.toml over its ranges by value, for every corner of the set, into build/average. The test command does so for the CI set, and the full set does so for all its corners into build/average-full. signoff/sg13g2.toml holds the planted fault of the specification (section 8), tests/faults/averager_transposed.patch, which swaps the slew and load axes inside the averager. signoff's faults check applies it to a copy of the project and requires the averager's hand calculation on a 7 by 5 table to fail there.
 
-## 8. Liberty reader
+## 8. Corner generation
+
+`plinth generate --corner NAME` writes a corner that the kit does not ship from corners the project has characterised, with the Liberty writer of every other corner, into build/generated/NAME. A temperature corner takes the corners of its process and voltage. Between two temperatures T1 and T2, each value is w times its value at T1 plus 1 - w times its value at T2, with w = (T2 - T) / (T2 - T1). Where three temperatures are characterised, the parabola through all three is used instead. A temperature outside them is extrapolated from the two nearest, and one outside -40 to 125 C is flagged in the corner's report as a model extrapolation. A corner with no neighbours at its voltage takes those at its temperature, and each value follows the parabola in 1/V through three voltages. fast_1p65V_m40C is so generated from fast_1p20V_m40C, fast_1p32V_m40C and fast_1p50V_m40C.
+
+The weights act on the measured points of every side state and on every state's pin capacitance, before the default arcs take their slowest state, so a default arc whose slowest state changes between neighbours takes the slowest at the generated corner, as a direct run does. ebufn_2's Z axis gets the generated Z capacitance from the writer. A cell or arc that the direct library of the corner, a neighbour, or the committed refine verdict leaves out is left out too. So is one that the committed verdict of generation, `[[generated_miss]]` in sheets/sg13g2.toml, lists for the corner, and its cell with it where the arc times a path.
+
+Each generated corner that was also characterised directly is checked. Every entry and pin capacitance of the generated library, written once more without the verdict's leave-outs, is set beside the direct library at every grid point, none of which the generation used. The worst error of each arc class is printed, and each must lie within 5 % or 2 ps, whichever is larger, and 5 % for a capacitance. A miss fails the command, and so does an arc that only the generated library holds. An arc of the verdict is measured again and must still miss, or its verdict is stale and fails the check. The folder holds the Liberty file, the Verilog models, the table plots, check.csv with every entry, and report.md, which gives the neighbours and weights, the check, the inversion plot and the generation CPU time.
+
+The test command generates typ_1p20V_105C from 25 and 125 C and fast_1p65V_m40C, checks both against the direct runs of the same CI run, and runs `signoff run signoff/sg13g2-generated.toml` on the generated libraries. fast_1p65V_m40C is a shipped corner, so signoff's reference check judges it by the kit's tables as well. signoff/sg13g2-generated.toml holds the planted fault of the specification (section 8), tests/faults/wrong_neighbour.patch, which gives w to T2 and 1 - w to T1. signoff's faults check applies it to a copy of the project and its build, and requires the generated-corner check on typ_1p20V_105C to fail there.
+
+`plinth inversion --set NAME` sweeps the delay of each arc at the centre of its grid from 0.80 to 1.65 V in 0.05 V steps at -40, 25 and 125 C (decks/sweep.sp), for the model section of every corner that the set generates, into build/inversion. For each pair of temperatures it gives the voltage at which the sign of the delay's slope against temperature flips, or says that it does not flip in the sweep. Each generated corner's report carries the plot and the table.
+
+## 9. Liberty reader
 
 The shipped Liberty files are read with liberty-parser (PyPI). A Python process that only parses the shipped typ_1p20V_25C file of 1.7 MB took a median of 2.8 s of wall time over five runs (2.0 to 3.2 s), pinned to one core of the development machine while other simulations ran on the rest. A run reads one file per corner, so the reader is fast enough and no faster parser was written.
 
-## 9. Package layout
+## 10. Package layout
 
-The package is laid out by stage, as the table below shows. A stage reads the files that the stage before it wrote, and everything after characterisation reads the written Liberty files, never the runs.
+The package is laid out by stage, as the table below shows. A stage reads the files that the stage before it wrote. Everything after characterisation reads the written Liberty files, except corner generation, which reads the measured points of every side state in points/CELL.json, never the runs.
 
 | Folder               | Content                                                                            |
 |----------------------|------------------------------------------------------------------------------------|
-| plinth/              | configuration, kit facts, worker pool, pending list, sheet and full-set runs, reports, the `plinth` command |
+| plinth/              | configuration, kit facts, worker pool, pending list, sheet, generation and full-set runs, reports, the `plinth` command |
 | plinth/liberty/      | reader of the shipped files, object model, writer and table lookup                 |
 | plinth/characterise/ | arc plan, deck rendering, measurement, grid refinement and table assembly          |
 | plinth/datasheet/    | what a corner's folder holds beside its Liberty: Verilog models, mapped design, SDF, plots, playback, timed paths and the sides record |
 | plinth/studies/      | studies that choose or check a method: capacitance windows, the capacitance check, the disable release share, load sweeps, rechecks of signoff items and kit error histograms |
-| plinth/products/     | the comparison report with its voltage trend and the index-range averager; corner generation is not built yet |
+| plinth/products/     | the comparison report with its voltage trend, the index-range averager, corner generation, the generated-corner check and the inversion sweep |
