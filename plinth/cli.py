@@ -32,10 +32,12 @@ def command_full(arguments):
     pincap = result["pincap"]
     print(f"plinth sheet: capacitance check run {pincap['run']}, {len(pincap['listed'])} pins past "
           f"{pincap['limit_pct']:g} %, {len(pincap['failures'])} failed")
+    print("plinth sheet: generated-corner check " + ("FAILED" if result["generation_failed"] else "passed") +
+          " at every generated corner; report to reports/generated.md")
     print("plinth sheet: report to reports/full.md")
     passed = result["verdict"].startswith(("SIGNOFF PASS", "SIGNOFF OPEN"))
     return 0 if (passed and not result["kept"] and all(e["ok"] for e in result["rechecked"])
-                 and result["pincap"]["passed"]) else 1
+                 and result["pincap"]["passed"] and not result["generation_failed"]) else 1
 
 
 # the signoff reports of the CI run's three configurations
@@ -195,6 +197,21 @@ def command_release(arguments):
     report(found, out)
     print(f"plinth release: run {run}, least RMS error at a share of {found['chosen']:g}, "
           f"report {out.relative_to(config.ROOT)}")
+    return 0
+
+
+def command_voltage_law(arguments):
+    from .studies.voltage_law import REPORT, StudyError, report, study
+    try:
+        found = study(arguments.set)
+    except StudyError as error:
+        print(f"plinth voltage-law: {error}", file=sys.stderr)
+        return 1
+    best = report(found)
+    for law in found["laws"]:
+        print(f"plinth voltage-law: {law['law']}: {law['misses']} of {law['entries']} entries past the bound")
+    print(f"plinth voltage-law: fewest past the bound with the {best['law']}; report "
+          f"{REPORT.relative_to(config.ROOT)}")
     return 0
 
 
@@ -372,12 +389,12 @@ def command_paths(arguments):
 def command_generate(arguments):
     from .generated import generate
     records, failed = generate(arguments.set, arguments.corner)
-    bad = [name for name, record in records.items() if record.get("error") or not record.get("check") or
-           not record["check"].get("passed")]
-    print(f"plinth generate: {len(records)} corners, " +
-          ("every one written and checked" if not failed and not bad else
-           "failed or unchecked at " + ", ".join(bad or sorted(records))))
-    return 1 if failed else 0
+    bad = [name for name, record in records.items() if record.get("error") or not record["check"].get("passed")]
+    if failed:
+        print(f"plinth generate: FAILED at {', '.join(bad) or 'a corner whose models, plots or sweep failed'}")
+        return 1
+    print(f"plinth generate: {len(records)} corners written, and each passed its check against its direct run")
+    return 0
 
 
 def command_inversion(arguments):
@@ -552,6 +569,10 @@ def main(argv=None):
                            "(default ci)")
     inversion.add_argument("--jobs", type=int, default=None, help="worker count (default: one per core)")
     inversion.set_defaults(handler=command_inversion)
+
+    law = commands.add_parser("voltage-law", help="set laws of the voltage extrapolation beside the direct run")
+    law.add_argument("--set", default="full", help="cells of this set, characterised in build/sheets (default full)")
+    law.set_defaults(handler=command_voltage_law)
 
     plan = commands.add_parser("plan", help="print the arc plan of one cell")
     plan.add_argument("cell")

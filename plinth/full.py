@@ -180,11 +180,12 @@ def full(workers=None):
         swept = inversion.sweep("full", workers)
     except InversionError as error:
         raise FullError(f"inversion sweep: {error}")
-    generated, _ = generate("full")
+    generated, generation_failed = generate("full", command="plinth sheet --set full")
     write_generated(generated, swept, summary)
     summary["wall_s_with_signoff"] = time.monotonic() - started
     return dict(summary=summary, report=report, verdict=verdict, leave=leave, kept=misses(report),
-                rechecked=rechecked, pincap=pincap, compared=compared, averaged=averaged, generated=generated)
+                rechecked=rechecked, pincap=pincap, compared=compared, averaged=averaged, generated=generated,
+                generation_failed=generation_failed)
 
 
 # ----------------------------------------------------------------------
@@ -215,9 +216,9 @@ def generated_lines(records, swept, summary):
     worst_rows, notes = [], []
     for corner, record in records.items():
         if record.get("error") or record.get("check") is None or record["check"].get("error"):
-            why = record.get("error") or ("not characterised directly" if record.get("check") is None
+            why = record.get("error") or ("no check record" if record.get("check") is None
                                           else record["check"]["error"])
-            lines.append(f"| {corner} | | " + " | ".join("" for _ in COLUMNS) + f" | {why} | |")
+            lines.append(f"| {corner} | | " + " | ".join("" for _ in COLUMNS) + f" | FAILED, {why} | |")
             continue
         found = {(row["class"], row["kind"]): row for row in record["check"]["rows"]}
         shares = []
@@ -228,7 +229,11 @@ def generated_lines(records, swept, summary):
         ratio = f"{record['cpu_s'] / cpu:.5f}" if cpu else "no direct CPU"
         verdict = "passed" if record["check"]["passed"] else "FAILED"
         lines.append(f"| {corner} | {record['method']} | " + " | ".join(shares) + f" | {verdict} | {ratio} |")
-        top = max((row for row in record["check"]["rows"] if row["worst"]), key=lambda row: row["worst"]["share"])
+        found_rows = [row for row in record["check"]["rows"] if row["worst"]]
+        if not found_rows:
+            worst_rows.append(f"| {corner} | no entry was checked, which fails the check | | | |")
+            continue
+        top = max(found_rows, key=lambda row: row["worst"]["share"])
         pct = "" if top["worst"]["error_pct"] is None else f"{top['worst']['error_pct']:+.2f}"
         worst_rows.append(f"| {corner} | {top['worst']['where']} | {pct} | "
                           + ("" if top["kind"] == "capacitance" else f"{top['worst']['difference_ps']:+.3f}")
@@ -245,8 +250,9 @@ def generated_lines(records, swept, summary):
               "|--------|-------|-----------|-----------------|----------------|", *worst_rows]
     if notes:
         lines += ["", *notes]
-    lines += ["", "Generation CPU is the Python process time of writing the corner and its unscreened copy, and "
-              "direct CPU the ngspice CPU of characterising the same cells at the corner in the sheet run."]
+    lines += ["", "Generation CPU is the Python process time of writing the corner's library, and direct CPU the "
+              "ngspice CPU of characterising the same cells at the corner in the sheet run. The check's "
+              "unscreened copy is not counted."]
     for models, record in swept.items():
         lines += ["", f"Inversion sweep run {record['run']} on {models} made {record['transients']} transients in "
                   f"{record['cpu_s']:.0f} CPU seconds. {inversion.check_sentence(record['check'])} Each generated "

@@ -229,7 +229,7 @@ def ci_report(run_path, signoff_path, wall_seconds, cores, library=None, before=
         lines += compare_section(number, Path(compared))
         number += 1
     if generated is not None:
-        lines += generated_section(number, Path(generated), Path(signoff_path).parent)
+        lines += generated_section(number, Path(generated), Path(signoff_path).parent.parent)
         number += 1
     if pictures is not None:
         shipped = [c for c, entry in summary["corners"].items() if entry["shipped"] and entry["liberty"]]
@@ -354,30 +354,38 @@ def generated_lines(record, verdicts):
     lines = [f"Generation run {record['run']} wrote the corners below from the neighbours characterised in this run, "
              "and set each beside its direct characterisation at every grid point, none of which the generation "
              "used. The bound is 5 % or 2 ps, whichever is larger, and 5 % for a pin capacitance. The table "
-             "below gives the worst entry of each arc class as its share of that bound.", "",
-             "| Corner | Method | Class | Table | Entries | Worst (%) | Worst (ps) | Share of bound |",
-             "|--------|--------|-------|-------|---------|-----------|------------|----------------|"]
+             "below gives the worst entry of each arc class as its share of that bound, and apart the worst of "
+             "the arcs that the committed verdict leaves out, which must still miss.", "",
+             "| Corner | Method | Class | Table | Entries | Worst (%) | Worst (ps) | Share of bound "
+             "| Listed misses, share of bound |",
+             "|--------|--------|-------|-------|---------|-----------|------------|----------------"
+             "|-------------------------------|"]
     notes = []
     for corner, entry in record["corners"].items():
         if entry.get("error"):
-            lines.append(f"| {corner} | failed | {entry['error']} | | | | | |")
+            lines.append(f"| {corner} | failed | {entry['error']} | | | | | | |")
             continue
         figures = entry.get("check")
         if figures is None or figures.get("error"):
-            reason = "no direct library" if figures is None else figures["error"]
-            lines.append(f"| {corner} | {entry['method']} | not checked, {reason} | | | | | |")
+            reason = "no check record" if figures is None else figures["error"]
+            lines.append(f"| {corner} | {entry['method']} | check FAILED, {reason} | | | | | | |")
             continue
         for row in figures["rows"]:
-            top = row["worst"]
+            top, listed = row["worst"], row.get("listed")
+            aside = "" if listed is None else f"{listed['share']:.2f}"
             if top is None:
-                lines.append(f"| {corner} | {entry['method']} | {row['class']} | {row['kind']} | 0 | | | |")
+                lines.append(f"| {corner} | {entry['method']} | {row['class']} | {row['kind']} | 0 | | | | {aside} |")
                 continue
             pct = "" if top["error_pct"] is None else f"{top['error_pct']:+.2f}"
             ps = "" if row["kind"] == "capacitance" else f"{top['difference_ps']:+.3f}"
             lines.append(f"| {corner} | {entry['method']} | {row['class']} | {row['kind']} | {row['entries']} | "
-                         f"{pct} | {ps} | {top['share']:.2f} |")
+                         f"{pct} | {ps} | {top['share']:.2f} | {aside} |")
         verdict = "passed" if figures["passed"] else "FAILED"
         text = f"At {corner} the check {verdict}."
+        for item in figures.get("extra", []) + figures.get("problems", []):
+            text += f" It failed on {item}."
+        for item in figures.get("unexplained", []):
+            text += f" The generated library leaves out {item} with no reason from generation, which fails it."
         for item in figures["listed"]:
             top = item["worst"]
             if top is not None:

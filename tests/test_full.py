@@ -147,7 +147,7 @@ def test_full_run_checks_every_pin_of_the_set(monkeypatch):
     monkeypatch.setattr(full, "keep_trend", lambda found: None)
     monkeypatch.setattr(full, "average_set", lambda *args: calls.append(("average",) + args[1:2]) or {})
     monkeypatch.setattr(full.inversion, "sweep", lambda *args: calls.append(("sweep",) + args) or {})
-    monkeypatch.setattr(full, "generate", lambda *args: calls.append(("generate",) + args) or ({}, False))
+    monkeypatch.setattr(full, "generate", lambda *args, **options: calls.append(("generate",) + args) or ({}, False))
     monkeypatch.setattr(full, "write_generated", lambda *args: calls.append(("report",)))
     result = full.full(2)
     assert calls == [("full", 2, {"write": True, "command": "plinth sheet --set full"}), ("full",),
@@ -189,3 +189,37 @@ def test_full_report_section_gives_each_corners_worst_pin():
 def test_full_report_section_of_a_garbled_record_fails():
     with pytest.raises(full.FullError, match="capacitance check"):
         full.pincap_section(6, dict(RECORD, corners={"typ_1p20V_25C": {"pins": {}}}))
+
+
+# ----------------------------------------------------------------------
+# Generated corners
+# ----------------------------------------------------------------------
+
+def generated_record(share, listed=()):
+    rows = [{"class": klass, "kind": kind, "entries": 4, "misses": 0,
+             "worst": {"where": f"{klass} {kind} entry", "generated": 0.1, "direct": 0.1,
+                       "error_pct": 2.0, "difference_ps": 1.0, "share": share if kind == "delay" else 0.1}}
+            for klass, kind in full.SHARE_CLASSES if klass != "three-state disable"]
+    return {"run": "case-generate", "method": "linear in temperature", "flags": [], "cpu_s": 0.5,
+            "direct_cpu_s": 100.0, "check": {"rows": rows, "passed": share <= 1, "listed": list(listed)}}
+
+
+def test_generated_report_by_hand():
+    records = {"typ_1p20V_105C": generated_record(0.6), "typ_1p20V_85C": generated_record(1.2),
+               "fast_1p65V_m40C": {"run": "case-generate", "error": "no neighbours"}}
+    text = "\n".join(full.generated_lines(records, {}, {"run": "case-full"}))
+    # 0.5 CPU s of generation against 100 CPU s of direct characterisation
+    assert ("| typ_1p20V_105C | linear in temperature | 0.60 | 0.10 | 0.60 | 0.10 | 0.60 | 0.10 | 0.60 | 0.10 "
+            "|  |  | 0.10 | passed | 0.00500 |") in text
+    assert "| typ_1p20V_85C | linear in temperature | 1.20 |" in text and "| FAILED | 0.00500 |" in text
+    assert "| fast_1p65V_m40C | |" in text and "no neighbours" in text
+    assert "Generation run case-generate of sheet run case-full" in text
+
+
+def test_generated_report_gives_the_worst_entry_in_either_order():
+    # within one corner the worst entry is the row of largest share, wherever it stands
+    for position in (0, 2):
+        record = generated_record(0.3)
+        record["check"]["rows"][position]["worst"].update(share=0.95, where="the worst entry")
+        text = "\n".join(full.generated_lines({"typ_1p20V_105C": record}, {}, {"run": "case-full"}))
+        assert "| typ_1p20V_105C | the worst entry | +2.00 | +1.000 | 0.95 |" in text

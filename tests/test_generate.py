@@ -395,3 +395,300 @@ def test_committed_sets_generate_the_corners_of_the_issue():
     assert sorted({library.corner(c).temp for c in full if c.startswith("typ")}) == [0, 85, 105]
     assert sorted({library.corner(c).vdd for c in full if c.startswith("typ")}) == [1.08, 1.20, 1.32, 1.50]
     assert set(full) <= set(library.set("full")["corners"])
+
+
+# ----------------------------------------------------------------------
+# Recipes in any listing
+# ----------------------------------------------------------------------
+
+def test_inverse_recipe_weights_follow_their_neighbours():
+    # value = 0.02 + 0.06 / V + 0.01 / V^2; at 1.65 V, 0.0600367
+    for available in (FAST + [FAST_TARGET], list(reversed(FAST))):
+        made = recipe(FAST_TARGET, available)
+        values = [0.02 + 0.06 / c.vdd + 0.01 / c.vdd ** 2 for c in made.neighbours]
+        assert made.method == INVERSE
+        assert weighted(made.weights, values) == pytest.approx(0.0600367309458, rel=1e-10)
+
+
+def test_quadratic_recipe_weights_follow_their_neighbours():
+    # value = T^2; at 85 C, 7225
+    made = recipe(corner("typ_1p20V_85C", 1.20, 85, generated=True), [TYP_125, TYP_M40, TYP_25])
+    assert made.method == QUADRATIC
+    assert weighted(made.weights, [c.temp ** 2 for c in made.neighbours]) == pytest.approx(7225, rel=1e-12)
+
+
+def test_quadratic_takes_the_three_nearest_of_four_in_either_listing():
+    colder = corner("typ_1p20V_m55C", 1.20, -55)
+    target = corner("typ_1p20V_85C", 1.20, 85, generated=True)
+    for available in ([colder, TYP_M40, TYP_25, TYP_125], [TYP_125, TYP_25, TYP_M40, colder]):
+        assert [c.temp for c in recipe(target, available).neighbours] == [-40, 25, 125]
+
+
+def test_a_generated_corner_never_serves_as_a_neighbour():
+    # typ_1p20V_105C, characterised directly for its check, keeps its generated flag
+    made = recipe(corner("typ_1p20V_85C", 1.20, 85, generated=True), [TYP_25, TYP_125, TYP_105])
+    assert made.method == LINEAR and [c.name for c in made.neighbours] == ["typ_1p20V_25C", "typ_1p20V_125C"]
+
+
+# ----------------------------------------------------------------------
+# Check cases
+# ----------------------------------------------------------------------
+
+ARC = ("A", "Y", "combinational", "")
+
+
+def test_exactly_at_the_bound_passes(tmp_path):
+    # 10 ps against 12 ps is the 2 ps floor
+    assert Entry("sg13g2_inv_1", ARC, "cell_rise", 0.1, 0.01, 0.012, 0.010).share == pytest.approx(1.0, abs=1e-12)
+    direct = write(tmp_path, "direct.lib", library([[0.010, 0.2], [0.15, 0.3]]))
+    assert check(write(tmp_path, "at.lib", library([[0.0119, 0.2], [0.15, 0.3]])), direct).passed
+
+
+def in_picoseconds(text):
+    """The same library in ps and fF."""
+    def scaled(values):
+        return ", ".join(f"{float(v) * 1000:g}" for v in values.split(","))
+
+    text = text.replace('time_unit : "1ns"', 'time_unit : "1ps"')
+    text = text.replace("capacitive_load_unit (1,pf)", "capacitive_load_unit (1,ff)")
+    text = re.sub(r'"([0-9., ]+)"', lambda m: f'"{scaled(m.group(1))}"', text)
+    return re.sub(r"capacitance : ([0-9.]+);", lambda m: f"capacitance : {float(m.group(1)) * 1000:g};", text)
+
+
+def test_ps_and_ff_libraries_give_the_same_entries(tmp_path):
+    # 0.3151 ns against 0.3 ns is 15.1 ps, whatever the library's units
+    for name, convert in (("ns", str), ("ps", in_picoseconds)):
+        folder = tmp_path / name
+        folder.mkdir()
+        direct = write(folder, "direct.lib", convert(library(DIRECT)))
+        result = check(write(folder, "generated.lib", convert(library([[0.1, 0.2], [0.15, 0.3151]]))), direct)
+        top = worst(result.misses)
+        assert (top.slew, top.load, top.generated, top.direct) == pytest.approx((0.5, 0.05, 0.3151, 0.3), rel=1e-9)
+        assert top.difference_ps == pytest.approx(15.1, rel=1e-6)
+        assert result.entries[("pin capacitance", "capacitance")][0].direct == pytest.approx(0.003, rel=1e-9)
+
+
+def test_a_miss_lands_in_its_class_and_its_place(tmp_path):
+    direct = write(tmp_path, "direct.lib", library(DIRECT))
+    result = check(write(tmp_path, "generated.lib", library([[0.1, 0.2], [0.15, 0.3151]])), direct)
+    assert [e.where() for e in result.misses] == ["sg13g2_inv_1 A to Y combinational cell_rise at 0.5 ns and 0.05 pF"]
+    assert result.misses[0] in result.entries[("combinational negative", "delay")]
+
+
+def test_a_cell_only_the_generated_library_holds_fails(tmp_path):
+    text = library(DIRECT)
+    lacking = text[:text.index("  cell (sg13g2_nand2_1)")] + text[text.rindex("}"):]
+    result = check(write(tmp_path, "generated.lib", text), write(tmp_path, "direct.lib", lacking))
+    assert not result.passed and any("lacks the cell" in item for item in result.extra)
+
+
+def test_a_cell_left_out_needs_a_reason_from_generation(tmp_path):
+    text = library(DIRECT)
+    lacking = text[:text.index("  cell (sg13g2_nand2_1)")] + text[text.rindex("}"):]
+    result = check(write(tmp_path, "generated.lib", lacking), write(tmp_path, "direct.lib", text))
+    assert result.missing == [("sg13g2_nand2_1", None)]
+    result.explain({})
+    assert not result.passed and result.unexplained == [("sg13g2_nand2_1", None)]
+    result.explain({"sg13g2_nand2_1": "A-Y: listed miss"})
+    assert result.passed
+
+
+def test_libraries_on_other_grids_fail(tmp_path):
+    direct = write(tmp_path, "direct.lib", library(DIRECT))
+    other = library(DIRECT).replace('index_2 ("0.01, 0.05");\n          values', 'index_2 ("0.01, 0.06");\n'
+                                    '          values', 1)
+    result = check(write(tmp_path, "generated.lib", other), direct)
+    assert result.problems and not result.passed
+
+
+def test_fall_capacitance_just_past_five_percent_fails(tmp_path):
+    direct = write(tmp_path, "direct.lib", library(DIRECT))
+    edges = "capacitance : 0.003;\n      rise_capacitance : 0.003;\n      fall_capacitance : {};"
+    for fall, passes in ((0.00314, True), (0.00316, False)):
+        text = library(DIRECT).replace("capacitance : 0.003;", edges.format(fall), 1)
+        assert check(write(tmp_path, f"{fall}.lib", text), direct).passed == passes
+
+
+def test_a_check_of_no_entry_fails():
+    from plinth.products.corner_check import Result, lines
+    empty = Result(generated="generated.lib", direct="direct.lib")
+    assert not empty.passed and lines("typ_1p20V_105C", empty)[-1] == "typ_1p20V_105C: FAILED, no entry to check"
+
+
+def test_a_value_that_is_no_number_fails_in_either_order(tmp_path):
+    direct = write(tmp_path, "direct.lib", library(DIRECT))
+    assert not check(write(tmp_path, "nan.lib", library([[0.1, 0.2], [0.15, "nan"]])), direct).passed
+    garbled = Entry("sg13g2_inv_1", ARC, "cell_rise", 0.1, 0.01, float("nan"), 0.1)
+    large = Entry("sg13g2_nand2_1", ARC, "cell_rise", 0.1, 0.01, 0.2, 0.1)
+    assert worst([garbled, large]) is garbled and worst([large, garbled]) is garbled
+
+
+def test_a_tie_goes_to_the_first_place_in_either_order():
+    first = Entry("sg13g2_inv_1", ARC, "cell_rise", 0.1, 0.01, 0.104, 0.1)
+    second = Entry("sg13g2_nand2_1", ARC, "cell_rise", 0.1, 0.01, 0.104, 0.1)
+    assert worst([first, second]) is first and worst([second, first]) is first
+
+
+# ----------------------------------------------------------------------
+# Cells and arcs left out
+# ----------------------------------------------------------------------
+
+from types import SimpleNamespace  # noqa: E402
+
+from plinth.characterise.plan import plan_cell  # noqa: E402
+from plinth.liberty.reader import read_template  # noqa: E402
+from plinth.products import generate as generation  # noqa: E402
+from plinth.products.generate import Recipe, generate_cell  # noqa: E402
+
+CASES      = config.ROOT / "tests" / "cases"
+LINEAR_105 = Recipe(TYP_105, LINEAR, [TYP_25, TYP_125], [0.2, 0.8])
+
+
+def points(plan, corner_name, scale):
+    """Measured points of a plan's every arc and input at one neighbour."""
+    pins = []
+    for pin in plan.pins:
+        rows = [[scale * (0.1 + 0.01 * i + 0.02 * j) for j in range(len(pin.loads))] for i in range(len(pin.slews))]
+        pins.append({"output": pin.output, "related": pin.related, "kind": pin.kind, "slews": list(pin.slews),
+                     "loads": list(pin.loads),
+                     "states": [{"side": s.side, "sense": s.sense, "level": s.level, "label": s.label(),
+                                 "tables": {name: rows for name in TABLES}} for s in pin.states]})
+    capacitance = {name: {"rise": 0.003 * scale, "fall": 0.002 * scale,
+                          "cases": [{"label": "all", "rise": 0.003 * scale, "fall": 0.002 * scale}]}
+                   for name in list(plan.inputs) + list(plan.off_states)}
+    return {"cell": plan.cell, "corner": corner_name, "vdd": 1.2, "temp": 25, "run": "case", "pins": pins,
+            "capacitance": capacitance, "failed": {}, "reruns": {}}
+
+
+def sheets_of(folder, plan):
+    for neighbour, scale in ((TYP_25, 1.0), (TYP_125, 1.3)):
+        points_folder = folder / neighbour.name / "points"
+        points_folder.mkdir(parents=True, exist_ok=True)
+        (points_folder / f"{plan.cell}.json").write_text(json.dumps(points(plan, neighbour.name, scale)))
+    return folder
+
+
+def nor2():
+    return plan_cell(read_template(CASES / "small.lib").cell("case_nor2"))
+
+
+def arcs_of(tables):
+    return {(group.timing.related_pin, group.output) for group in tables.groups}
+
+
+def test_an_arc_left_out_at_a_neighbour_is_left_out(tmp_path):
+    plan = nor2()
+    verdict = SimpleNamespace(left_out={("case_nor2", "typ_1p20V_125C"): {"A-Y": "refine verdict"}})
+    tables, _ = generate_cell(plan, LINEAR_105, sheets_of(tmp_path, plan), verdict, None, "case")
+    assert tables.left_out["A-Y"] == ["left out at neighbour typ_1p20V_125C: refine verdict"]
+    assert arcs_of(tables) == {("B", "Y")}
+
+
+def test_an_arc_the_direct_library_leaves_out_is_left_out(tmp_path):
+    plan = nor2()
+    summary = {"corners": {"typ_1p20V_105C": {"left_out": {"case_nor2 B-Y": "missed the bound"}}}}
+    tables, _ = generate_cell(plan, LINEAR_105, sheets_of(tmp_path, plan), SimpleNamespace(left_out={}), summary,
+                              "case")
+    assert "B-Y" in tables.left_out and arcs_of(tables) == {("A", "Y")}
+
+
+def corner_run(tmp_path, monkeypatch, cell, misses, screened=True):
+    # the writer is stubbed; small.lib and ebufn.lib serve as kit and template
+    base = read_template(CASES / ("ebufn.lib" if cell == "case_ebufn" else "small.lib"))
+    sheets = sheets_of(tmp_path / "sheets", plan_cell(base.cell(cell)))
+    monkeypatch.setattr("plinth.liberty.writer.write", lambda *args, **options: None)
+    monkeypatch.setattr(generation, "run_summary", lambda folder: None)
+    library = SimpleNamespace(corners={c.name: c for c in (TYP_25, TYP_125, TYP_105)}, grids=None, left_out={})
+    return generation.generate_corner(library, TYP_105, [cell], base, base, sheets, tmp_path / "out", "case",
+                                      misses, screened)
+
+
+def test_a_listed_miss_leaves_its_cell_out_and_the_unscreened_copy_keeps_it(tmp_path, monkeypatch):
+    misses = {"case_nor2": {"A-Y": "generation misses the bound"}}
+    screened = corner_run(tmp_path, monkeypatch, "case_nor2", misses)
+    assert screened.cells == [] and "A-Y: generation misses the bound" in screened.left_out["case_nor2"]
+    whole = corner_run(tmp_path, monkeypatch, "case_nor2", misses, screened=False)
+    assert [t.cell for t in whole.cells] == ["case_nor2"] and not whole.left_out
+
+
+def test_a_disable_miss_leaves_only_its_arc_out(tmp_path, monkeypatch):
+    made = corner_run(tmp_path, monkeypatch, "case_ebufn", {"case_ebufn": {"TE_B-Z-disable": "misses"}})
+    assert [t.cell for t in made.cells] == ["case_ebufn"]
+    assert made.left_out == {"case_ebufn TE_B-Z-disable": "misses"}
+
+
+# ----------------------------------------------------------------------
+# Run and reports
+# ----------------------------------------------------------------------
+
+from plinth import full, generated as run  # noqa: E402
+from plinth.generated import corner_report  # noqa: E402
+from plinth.products.corner_check import Result  # noqa: E402
+from plinth.products.generate import Generated  # noqa: E402
+from plinth.report import generated_lines as ci_lines  # noqa: E402
+
+
+def failing_result():
+    result = Result(generated="generated.lib", direct="direct.lib")
+    result.entries[("combinational negative", "delay")] = [Entry("sg13g2_inv_1", ARC, "cell_rise", 0.1, 0.01,
+                                                                 0.12, 0.1)]
+    return result
+
+
+def run_with(tmp_path, monkeypatch, result, direct=True):
+    """plinth generate on one corner, every step but the check's verdict stubbed."""
+    sets = {"ci": {"cells": ["sg13g2_inv_1"], "generate": ["typ_1p20V_105C"]}}
+    library = SimpleNamespace(set=sets.get, corner=lambda name: TYP_105, template="case", generated_misses={})
+    liberty = tmp_path / "out" / TYP_105.name / "generated.lib"
+    liberty.parent.mkdir(parents=True)
+    liberty.write_text("library")
+    made = Generated(corner=TYP_105, recipe=LINEAR_105, cells=[SimpleNamespace(cell="sg13g2_inv_1")], left_out={},
+                     liberty=liberty, cpu_s=0.1)
+    for name, stub in (("read_template", lambda path: None), ("corner_template", lambda *args: None),
+                       ("generate_corner", lambda *args, **options: made),
+                       ("write_corner_models", lambda *args: ([], None)),
+                       ("plot_corner_tables", lambda *args: {"count": 1, "folder": None, "error": None}),
+                       ("sweep_section", lambda corner, folder: (["swept"], True)), ("shown", str),
+                       ("run_summary", lambda folder: {"run": "case-sheet", "corners": {}}),
+                       ("check", lambda *args: result)):
+        monkeypatch.setattr(run, name, stub)
+    monkeypatch.setattr(run.config, "load", lambda: library)
+    monkeypatch.setattr(run.kit, "shipped_liberty", lambda name: name)
+    if direct:
+        folder = tmp_path / "sheets" / TYP_105.name
+        folder.mkdir(parents=True)
+        (folder / f"sg13g2_stdcell_{TYP_105.name}.lib").write_text("library")
+    return run.generate("ci", sheets=tmp_path / "sheets", out=tmp_path / "out")
+
+
+def test_a_failed_check_fails_the_run(tmp_path, monkeypatch):
+    records, failed = run_with(tmp_path, monkeypatch, failing_result())
+    assert failed and records["typ_1p20V_105C"]["check"]["passed"] is False
+
+
+def test_a_corner_without_its_direct_library_fails_the_run(tmp_path, monkeypatch):
+    records, failed = run_with(tmp_path, monkeypatch, failing_result(), direct=False)
+    assert failed and "no direct library" in records["typ_1p20V_105C"]["check"]["error"]
+
+
+STALE = {"rows": [], "passed": False, "misses": 0, "extra": [], "missing": [], "problems": [], "listed": [],
+         "unexplained": [], "unscreened": "unscreened.lib", "stale": ["sg13g2_inv_1 A-Y"]}
+
+
+def test_a_stale_verdict_is_in_both_reports():
+    text = "\n".join(ci_lines({"run": "case", "corners": {"typ_1p20V_105C": {"method": LINEAR, "check": STALE}}},
+                              {}))
+    assert "At typ_1p20V_105C the check FAILED. The verdict on sg13g2_inv_1 A-Y is stale" in text
+    record = {"run": "case", "command": "plinth generate", "liberty": None, "written": [], "left_out": {},
+              "direct_run": "case", "cpu_s": 1.0, "direct_cpu_s": None, "check": STALE}
+    text = corner_report(SimpleNamespace(corner=TYP_105, recipe=LINEAR_105), record, [])
+    assert "sg13g2_inv_1 A-Y is listed as a miss of generation, yet it now passes" in text
+
+
+def test_full_report_of_a_corner_with_no_entry_fails_in_its_row():
+    rows = [{"class": klass, "kind": kind, "entries": 0, "misses": 0, "worst": None}
+            for klass, kind in full.SHARE_CLASSES]
+    record = {"run": "case", "method": LINEAR, "flags": [], "cpu_s": 0.5, "direct_cpu_s": 100.0,
+              "check": {"rows": rows, "passed": False, "listed": []}}
+    text = "\n".join(full.generated_lines({"typ_1p20V_105C": record}, {}, {"run": "case-full"}))
+    assert "| FAILED |" in text and "no entry was checked, which fails the check" in text

@@ -292,9 +292,9 @@ def test_generated_section_gives_each_class_and_verdict(tmp_path):
     text = "\n".join(report.generated_section(9, generated_files(tmp_path), tmp_path))
     assert text.startswith("## 9. Generated corners")
     assert ("| typ_1p20V_105C | linear in temperature | combinational negative | delay | 16 | +3.00 | +3.000 "
-            "| 0.60 |") in text
-    assert "| typ_1p20V_105C | linear in temperature | three-state enable | delay | 0 | | | |" in text
-    assert "| fast_1p65V_m40C | a polynomial in 1/V | not checked, no direct library |" in text
+            "| 0.60 |  |") in text
+    assert "| typ_1p20V_105C | linear in temperature | three-state enable | delay | 0 | | | |  |" in text
+    assert "| fast_1p65V_m40C | a polynomial in 1/V | check FAILED, no check record |" in text
     assert "sg13g2_ebufn_2 TE_B-Z-enable is left out by the committed verdict" in text and "-6.046 ps" in text
     assert "signoff/sg13g2-grid.toml ended OPEN." in text and "signoff/sg13g2-generated.toml ended PASS." in text
 

@@ -3,6 +3,7 @@
 # Generated corner against its direct characterisation
 # ----------------------------------------------------------------------
 
+import math
 from dataclasses import dataclass, field
 
 from ..liberty.model import arc_key
@@ -43,13 +44,18 @@ class Entry:
 
     @property
     def share(self):
-        """Error over its bound; above 1 misses."""
+        """Error over its bound; above 1 misses, and a value that is no number misses."""
+        if not (math.isfinite(self.generated) and math.isfinite(self.direct)):
+            return math.inf
         if self.table == CAPACITANCE:
             if self.direct == 0:
                 return 0.0 if self.generated == 0 else float("inf")
             return abs(self.error_pct) / BOUND_PCT
         bound = max(BOUND_PCT / 100 * abs(self.direct) * 1000.0, BOUND_PS)
         return abs(self.difference_ps) / bound
+
+    def order(self):
+        return (self.cell, self.key, self.table, self.slew, self.load)
 
     def where(self):
         if self.table == CAPACITANCE:
@@ -66,9 +72,11 @@ class Result:
     direct:    str
     entries:   dict = field(default_factory=dict)    # class and kind -> entries
     extra:     list = field(default_factory=list)    # arcs or pins only the generated library holds
-    missing:   list = field(default_factory=list)    # arcs or pins only the direct library holds
+    missing:   list = field(default_factory=list)    # (cell, arc key or None for the cell) only the direct holds
     problems:  list = field(default_factory=list)    # grids that do not line up
     listed:    dict = field(default_factory=dict)    # (cell, arc) of the verdict -> entries
+    listed_by_class: dict = field(default_factory=dict)  # class and kind -> entries of listed arcs
+    unexplained: list = field(default_factory=list)  # missing arcs that generation gives no reason for
 
     def worst(self, klass):
         return worst(self.entries.get(klass, []))
@@ -85,14 +93,20 @@ class Result:
     @property
     def passed(self):
         return (not self.misses and not self.extra and not self.problems and not self.stale
-                and any(self.entries.values()))
+                and not self.unexplained and any(self.entries.values()))
+
+    def explain(self, left_out):
+        """Every arc the generated library lacks must have a reason in generation's left_out."""
+        self.unexplained = [(cell, key) for cell, key in self.missing
+                            if cell not in left_out and (key is None or f"{cell} {arc_key(*key[:3])}" not in left_out)]
 
 
 def worst(entries):
-    """The entry of largest error over its bound; on a tie, the first."""
+    """The entry of largest error over its bound; a tie goes to the first in cell, arc and point order."""
     found = None
     for entry in entries:
-        if found is None or entry.share > found.share:
+        if found is None or entry.share > found.share or (entry.share == found.share
+                                                          and entry.order() < found.order()):
             found = entry
     return found
 
@@ -146,7 +160,7 @@ def check(generated_path, direct_path, listed=()):
     result = Result(generated=str(generated.path), direct=str(direct.path))
     result.listed = {tuple(arc): [] for arc in listed}
     found = senses(generated)
-    per_ns = 1000.0 / generated.ps_per_unit          # library time unit in ns
+    per_ns = generated.ps_per_unit / 1000.0          # library time unit in ns
     per_pf = generated.ff_per_unit / 1000.0          # library capacitance unit in pF
 
     for cell, arcs in generated.arcs.items():
@@ -168,18 +182,23 @@ def check(generated_path, direct_path, listed=()):
                     result.problems.append(f"{cell} {key} {table}: the two libraries are on other grids")
                     continue
                 verdict = (cell, arc_key(key[0], key[1], key[2]))
-                bucket = result.listed[verdict] if verdict in result.listed else \
-                    result.entries.setdefault((klass, kind_of(table)), [])
+                if verdict in result.listed:
+                    buckets = [result.listed[verdict],
+                               result.listed_by_class.setdefault((klass, kind_of(table)), [])]
+                else:
+                    buckets = [result.entries.setdefault((klass, kind_of(table)), [])]
                 for i, slew in enumerate(slews):
                     for j, load in enumerate(loads):
-                        bucket.append(Entry(cell, key, table, slew * per_ns, load * per_pf,
-                                            rows[i][j] * per_ns, other_rows[i][j] * per_ns))
+                        entry = Entry(cell, key, table, slew * per_ns, load * per_pf, rows[i][j] * per_ns,
+                                      other_rows[i][j] * per_ns)
+                        for bucket in buckets:
+                            bucket.append(entry)
         for key in mine:
             if key not in arcs:
-                result.missing.append(f"{cell} {key}")
+                result.missing.append((cell, key))
     for cell in direct.arcs:
         if cell not in generated.arcs:
-            result.missing.append(f"{cell}: the generated library leaves the cell out")
+            result.missing.append((cell, None))
 
     for cell, pins in generated.capacitance.items():
         for pin, edges in pins.items():
@@ -204,32 +223,46 @@ def rows(result):
         for kind in (("capacitance",) if klass == CAPACITANCE else ("delay", "transition")):
             entries = result.entries.get((klass, kind), [])
             top = worst(entries)
-            found.append({"class": klass, "kind": kind, "entries": len(entries),
-                          "worst": None if top is None else {
-                              "where": top.where(), "generated": top.generated, "direct": top.direct,
-                              "error_pct": top.error_pct, "difference_ps": top.difference_ps,
-                              "share": top.share},
-                          "misses": sum(1 for e in entries if e.share > 1)})
+            listed = worst(result.listed_by_class.get((klass, kind), []))
+            found.append({"class": klass, "kind": kind, "entries": len(entries), "worst": figures(top),
+                          "misses": sum(1 for e in entries if e.share > 1), "listed": figures(listed)})
     return found
+
+
+def figures(entry):
+    if entry is None:
+        return None
+    return {"where": entry.where(), "generated": entry.generated, "direct": entry.direct,
+            "error_pct": entry.error_pct, "difference_ps": entry.difference_ps, "share": entry.share}
+
+
+def missing_text(item):
+    cell, key = item
+    if key is None:
+        return f"{cell}, the whole cell"
+    related, pin, timing_type, when = key
+    return f"{cell} {related} to {pin} {timing_type}" + (f" when {when}" if when else "")
 
 
 def lines(corner, result):
     text_lines = []
     for row in rows(result):
+        aside = "" if row["listed"] is None else f"; listed misses {row['listed']['share']:.2f} of the bound"
         if row["worst"] is None:
-            text_lines.append(f"  {row['class']:24s} {row['kind']:11s} no entries")
+            text_lines.append(f"  {row['class']:24s} {row['kind']:11s} no entries{aside}")
             continue
         top = row["worst"]
         pct = "n/a" if top["error_pct"] is None else f"{top['error_pct']:+7.2f} %"
         ps = "" if row["class"] == CAPACITANCE else f" {top['difference_ps']:+8.3f} ps"
         text_lines.append(f"  {row['class']:24s} {row['kind']:11s} {row['entries']:6d} entries, worst {pct}{ps}, "
-                          f"{top['share']:.2f} of the bound, {top['where']}")
+                          f"{top['share']:.2f} of the bound, {top['where']}{aside}")
     for item in result.extra:
         text_lines.append(f"  FAILED, only in the generated library: {item}")
     for item in result.problems:
         text_lines.append(f"  FAILED: {item}")
     for item in result.missing:
-        text_lines.append(f"  left out of the generated library: {item}")
+        state = "FAILED, left out with no reason" if item in result.unexplained else "left out"
+        text_lines.append(f"  {state}: {missing_text(item)}")
     for (cell, arc), entries in sorted(result.listed.items()):
         top = worst(entries)
         if top is None:

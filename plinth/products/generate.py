@@ -321,18 +321,19 @@ class Generated:
     cpu_s:    float
 
 
-def generate_corner(library, corner, cells, template, base, sheets, out, run, misses=None, screened=True):
+def generate_corner(library, corner, cells, template, base, sheets, out, run, misses=None, screened=True,
+                    made=None):
     """A corner's Liberty file generated from the neighbours characterised in sheets.
 
     misses holds cell -> {arc key: reason} of the committed verdict, which
     a screened library leaves out. Unscreened, it keeps them, so that the
-    check measures them again.
+    check measures them again. made is a recipe of a study's own.
     """
     from ..liberty.writer import write
 
     started = time.process_time()
     summary = run_summary(sheets)
-    made = recipe(corner, available_corners(library, sheets))
+    made = made or recipe(corner, available_corners(library, sheets))
     written, left_out = [], {}
     for name in cells:
         try:

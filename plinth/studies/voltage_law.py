@@ -1,0 +1,131 @@
+# ----------------------------------------------------------------------
+# voltage_law.py
+# Voltage laws of the extrapolated corner against direct runs
+# ----------------------------------------------------------------------
+
+from pathlib import Path
+
+from .. import config, kit
+from ..folders import BUILD, SHEETS, corner_template, liberty_path
+from ..liberty.reader import read_template
+from ..products.corner_check import CLASSES, CheckError, check, worst
+from ..products.generate import (INVERSE, GenerateError, Recipe, generate_corner, inverse_voltage_weights,
+                                  lagrange_weights, recipe, available_corners)
+
+TARGET = "fast_1p65V_m40C"
+OUT    = BUILD / "studies" / "voltage-law"
+REPORT = config.ROOT / "reports" / "voltage_law.md"
+
+
+class StudyError(Exception):
+    pass
+
+
+# ----------------------------------------------------------------------
+# Laws
+# ----------------------------------------------------------------------
+# Each law gives weights on the neighbours' values at the target voltage.
+
+def least_squares_weights(voltage, neighbours):
+    """The least-squares line of value against 1/V, evaluated at voltage."""
+    x = [1 / v for v in neighbours]
+    mean = sum(x) / len(x)
+    spread = sum((xi - mean) ** 2 for xi in x)
+    return [1 / len(x) + (1 / voltage - mean) * (xi - mean) / spread for xi in x]
+
+
+def parabola_in_voltage(voltage, neighbours):
+    return lagrange_weights(voltage, list(neighbours), "V")
+
+
+def line_through_the_upper_two(voltage, neighbours):
+    """The line in 1/V through the two highest voltages; the lowest takes no weight."""
+    upper = sorted(neighbours)[-2:]
+    weights = lagrange_weights(1 / voltage, [1 / v for v in upper], "1/V")
+    return [weights[upper.index(v)] if v in upper else 0.0 for v in neighbours]
+
+
+LAWS = [("parabola in 1/V through three voltages (the method)", inverse_voltage_weights),
+        ("least-squares line in 1/V through three voltages", least_squares_weights),
+        ("parabola in V through three voltages", parabola_in_voltage),
+        ("line in 1/V through the two highest voltages", line_through_the_upper_two)]
+
+
+# ----------------------------------------------------------------------
+# Study
+# ----------------------------------------------------------------------
+
+def study(set_name="full", sheets=SHEETS, out=OUT, laws=LAWS):
+    """Each law's generated corner, unscreened, set beside the direct run at every grid point."""
+    library = config.load()
+    chosen = library.set(set_name)
+    corner = library.corner(TARGET)
+    direct = liberty_path(corner, sheets)
+    if not direct.is_file():
+        raise StudyError(f"{direct}: no direct library of {TARGET}")
+    base = read_template(kit.shipped_liberty(library.template))
+    template = corner_template(library, corner, {library.template: base})
+    try:
+        method = recipe(corner, available_corners(library, sheets))
+    except GenerateError as error:
+        raise StudyError(str(error))
+    if method.method != INVERSE:
+        raise StudyError(f"{TARGET} is generated {method.method}, not in voltage")
+    voltages = [c.vdd for c in method.neighbours]
+
+    found = []
+    for number, (name, law) in enumerate(laws):
+        made = Recipe(corner, name, method.neighbours, law(corner.vdd, voltages))
+        try:
+            generated = generate_corner(library, corner, chosen["cells"], template, base, sheets,
+                                        Path(out) / f"law-{number}", "voltage-law", screened=False, made=made)
+            result = check(generated.liberty, direct)
+        except (GenerateError, CheckError) as error:
+            raise StudyError(f"{name}: {error}")
+        classes = {}
+        for klass in CLASSES:
+            for kind in ("delay", "transition"):
+                top = worst(result.entries.get((klass, kind), []))
+                classes[(klass, kind)] = None if top is None else top.share
+        found.append({"law": name, "weights": made.weights, "entries": sum(map(len, result.entries.values())),
+                      "misses": len(result.misses), "classes": classes,
+                      "worst": None if not result.misses else worst(result.misses).where()})
+    return {"set": set_name, "corner": TARGET, "neighbours": [c.name for c in method.neighbours],
+            "direct": str(direct.relative_to(config.ROOT)) if direct.is_relative_to(config.ROOT) else str(direct),
+            "run": read_run(direct), "laws": found}
+
+
+def read_run(path):
+    for line in Path(path).read_text().splitlines()[:12]:
+        if line.strip().startswith("comment"):
+            return line.split("run", 1)[1].strip(' ";')
+    raise StudyError(f"{path}: names no run")
+
+
+def report(found, path=REPORT):
+    heads = [f"{klass.replace('combinational ', 'comb. ')} {kind}" for klass in CLASSES
+             for kind in ("delay", "transition")]
+    lines = ["# Voltage law of the extrapolated corner", "",
+             f"Generated by `plinth voltage-law` from the libraries of run {found['run']}. The figures below are "
+             "that run's.", "",
+             "## 1. Study", "",
+             f"{found['corner']} is generated from {', '.join(found['neighbours'])} by a law of each table entry "
+             "against the supply, on the measured points of every side state, and set beside the direct run of "
+             f"{found['corner']} at every grid point, unscreened, so that no arc is left out. Each law below is "
+             "one set of weights on the three neighbours. The table gives the count of entries past the bound "
+             "of 5 % or 2 ps, whichever is larger, and the worst share of that bound in each arc class.", "",
+             "| Law | Weights | Entries | Past the bound | " + " | ".join(heads) + " |",
+             "|-----|---------|---------|----------------|" + "|".join("-" * (len(h) + 2) for h in heads) + "|"]
+    for law in found["laws"]:
+        shares = [("" if law["classes"][(klass, kind)] is None else f"{law['classes'][(klass, kind)]:.2f}")
+                  for klass in CLASSES for kind in ("delay", "transition")]
+        weights = ", ".join(f"{w:+.4f}" for w in law["weights"])
+        lines.append(f"| {law['law']} | {weights} | {law['entries']} | {law['misses']} | " + " | ".join(shares) + " |")
+    best = min(found["laws"], key=lambda law: (law["misses"], max(v or 0 for v in law["classes"].values())))
+    lines += ["", f"The fewest entries past the bound came from the {best['law']}."]
+    for law in found["laws"]:
+        if law["worst"]:
+            lines.append(f"The worst entry of the {law['law']} is {law['worst']}.")
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("\n".join(lines) + "\n")
+    return best
