@@ -55,7 +55,7 @@ The table below keeps the findings R1 to R13 of the plan's design review with th
      - high
      - Without sdf_cond, read_sdf annotates six conditional C1 paths with the last one.
      - The template reader and the writer carry sdf_cond and sdf_edges.
-     - tests/test_reader.py and tests/test_writer.py read them back. tests/test_sdf.py tells two IOPATHs of the same pins by their COND, fails a repeated key, and checks that every ``when`` arc of xnor2_1 is annotated with its own delay after ``read_sdf``. OpenSTA 3.1 writes the plain IOPATH after the COND ones, so its own file gives the ``when`` arcs the default's values. The datasheet SDF puts plain IOPATHs first, and the test keeps OpenSTA's file as an expected failure. No CI library holds a221oi_1, so no test parses its SDF back. In the Full set report (section 8, run 20261221T185219Z-full) the design mapped to 91 cells at every corner, two of them a221oi_1, and each corner's SDF of 359 IOPATHs, 136 of them under COND, was read back and matched.
+     - tests/test_reader.py and tests/test_writer.py read them back. tests/test_sdf.py tells two IOPATHs of the same pins by their COND, fails a repeated key, and checks that every ``when`` arc of xnor2_1 is annotated with its own delay after ``read_sdf``. OpenSTA 3.1 writes the plain IOPATH after the COND ones, so its own file gives the ``when`` arcs the default's values. The datasheet SDF puts plain IOPATHs first, and the test keeps OpenSTA's file as an expected failure. No CI library holds a221oi_1, so no test parses its SDF back. In the Full set report (section 8, run 20261221T211347Z-full) the design mapped to 91 cells at every corner, two of them a221oi_1, and each corner's SDF of 359 IOPATHs, 136 of them under COND, was read back and matched.
    * - R8
      - medium
      - Three decimals in ns spend the whole SDF tolerance on rounding.
@@ -65,7 +65,7 @@ The table below keeps the findings R1 to R13 of the plan's design review with th
      - high
      - Corners on different grids cannot be lined up by position.
      - Grids come from the template corner and the committed refined vectors, for every corner alike, and tables are kept on external load.
-     - tests/test_refine.py (a committed grid must keep every shipped point) and tests/test_corners.py (two corners characterised in one run write the same slews and loads in every table). Generation refuses neighbours on other grids or with other states (tests/test_generate.py), and gives ebufn_2's Z axis the generated Z capacitance, which a unit case checks by hand. Every CI run generates typ_1p20V_105C and fast_1p65V_m40C, ebufn_2 included, and sets each beside its direct characterisation at every grid point.
+     - tests/test_refine.py (a committed grid must keep every shipped point) and tests/test_corners.py (two corners characterised in one run write the same slews and loads in every table). Generation refuses neighbours on other grids or with other states (tests/test_generate.py), and gives ebufn_2's Z axis the generated Z capacitance, which a unit case sets beside a hand calculation. Every CI run generates typ_1p20V_105C and fast_1p65V_m40C, ebufn_2 included, and sets each beside its direct characterisation at every grid point.
    * - R10
      - medium
      - The wrong-neighbour fault can hide at 85 C near the inversion voltage.
@@ -183,7 +183,7 @@ The review of the grid and capacitance plan raised the findings below. The table
      - high
      - Refinement allowed 25 points an axis, so thirteen side states at ten corners would take 98 minutes on two cores.
      - A count limit of 250 table points per output of a CI cell and 400 for the others. The CI budget is projected from seconds per transient measured at each corner.
-     - The point counts of the report Grid refinement, section 2, and the two-core wall time and projection of the report CI run, sections 2 and 4.
+     - The point counts of the report Grid refinement, section 2, and the two-core wall time of the report CI run, sections 2 and 4, which now measure the whole CI plan of ten corners.
    * - G2
      - high
      - A passing midpoint does not bound its interval, and at the measured rate of convergence some outputs would stop far past the whole bound.
@@ -289,3 +289,48 @@ A reading of the three changes before it and a mutation draw found the faults be
      - A job that ran once more after its ngspice was killed printed only ``ok`` and its count, and the corner's report said that no point was rerun.
      - The printout line and the corner's report name each job that ran once more after a signal, with the signal and the rerun's outcome.
      - tests/test_runner.py (each line and report entry, a rerun that passed, failed or was ended again) and tests/test_signal_loss.py (a disable job killed once, and a sheet run in a copy whose disable job is killed twice).
+
+6. Findings of the generation code reading
+==========================================
+
+A reading of the generation code and its tests, with 37 faults planted one at a time in a copy, found the faults below. 19 of the planted faults passed the tests then. Planted again in a copy of the code as committed, every one of the 37 fails a case of tests/test_generate.py, tests/test_report.py or tests/test_full.py. The table gives each finding with its fix and the case that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 28 28 30
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - N1
+     - medium
+     - The check converted a library's time unit the wrong way, so a library in ps would be read 10\ :sup:`6` too large and the 2 ps floor would stop counting.
+     - The library's ps per unit over 1000 gives its unit in ns.
+     - test_ps_and_ff_libraries_give_the_same_entries, where the same library in ns and in ps gives 15.1 ps at the same point.
+   * - N2
+     - medium
+     - An entry that is no number passed the check, and the worst entry then depended on the order of the entries.
+     - Such an entry takes an infinite share of the bound, and a tie goes to the first place in cell, arc and point order.
+     - test_a_value_that_is_no_number_fails_in_either_order and test_a_tie_goes_to_the_first_place_in_either_order.
+   * - N3
+     - medium
+     - A generated corner with no direct library, or with no cell written, printed that it was not checked and passed.
+     - The check could not run, so it fails, and each report says why.
+     - test_a_corner_without_its_direct_library_fails_the_run and test_a_failed_check_fails_the_run.
+   * - N4
+     - medium
+     - The full set dropped generation's failure, so a failed check left the full run's exit status at 0, and a corner with no entry checked crashed its report.
+     - The full run fails on a failed generated-corner check, and a corner with no entry checked is a failed row of the report.
+     - tests/test_full.py, test_full_report_of_a_corner_with_no_entry_fails_in_its_row.
+   * - N5
+     - medium
+     - An arc that the generated library lacked passed the check whatever the reason, so a generation fault that dropped arcs could pass.
+     - Every arc or cell that the generated library lacks must have a reason in generation's own list of what it left out.
+     - test_a_cell_left_out_needs_a_reason_from_generation.
+   * - N6
+     - low
+     - A class whose every arc the committed verdict leaves out printed no worst entry, and the reports left out grid problems and extra arcs.
+     - Each class row also gives the worst share of the listed misses, and the reports list grid problems, extra arcs and arcs left out with no reason.
+     - tests/test_report.py, test_generated_section_gives_each_class_and_verdict, and test_a_stale_verdict_is_in_both_reports.

@@ -36,7 +36,11 @@ def command_full(arguments):
           " at every generated corner; report to reports/generated.md")
     print("plinth sheet: report to reports/full.md")
     passed = result["verdict"].startswith(("SIGNOFF PASS", "SIGNOFF OPEN"))
-    return 0 if (passed and not result["kept"] and all(e["ok"] for e in result["rechecked"])
+    for (cell, corner), items in sorted(result["grid_kept"].items()):
+        print(f"plinth sheet: {cell} at {corner} fails signoff/sg13g2-full-grid.toml with no pending row")
+    grid = result["grid_verdict"].startswith(("SIGNOFF PASS", "SIGNOFF OPEN"))
+    return 0 if (passed and grid and not result["kept"] and not result["grid_kept"]
+                 and all(e["ok"] for e in result["rechecked"] + result["grid_rechecked"])
                  and result["pincap"]["passed"] and not result["generation_failed"]) else 1
 
 
@@ -227,6 +231,8 @@ def command_gate(arguments):
         return 1
     for problem in problems:
         print(f"plinth gate: {problem}", file=sys.stderr)
+    if not problems:
+        print("plinth gate: no row excuses an accuracy check, and the stand-in of every 'tool:' row passed")
     return 1 if problems else 0
 
 
@@ -388,7 +394,24 @@ def command_paths(arguments):
 
 def command_generate(arguments):
     from .generated import generate
-    records, failed = generate(arguments.set, arguments.corner)
+    command = f"plinth generate --set {arguments.set}" + (f" --report {arguments.report}" if arguments.report else "")
+    records, failed = generate(arguments.set, arguments.corner, command=command)
+    if arguments.report:
+        from .full import write_generated
+        from .products.generate import run_summary
+        from .products.inversion import InversionError, load, sections
+        library = config.load()
+        try:
+            swept = {models: load(models) for models in sections(library, arguments.set)}
+        except InversionError as error:
+            print(f"plinth generate: no report, {error}", file=sys.stderr)
+            return 1
+        summary = run_summary(config.ROOT / "build" / "sheets")
+        if summary is None:
+            print("plinth generate: no report, build/sheets/run.json names no sheet run", file=sys.stderr)
+            return 1
+        write_generated(records, swept, summary, config.ROOT / arguments.report, command)
+        print(f"plinth generate: report {arguments.report}")
     bad = [name for name, record in records.items() if record.get("error") or not record["check"].get("passed")]
     if failed:
         print(f"plinth generate: FAILED at {', '.join(bad) or 'a corner whose models, plots or sweep failed'}")
@@ -421,7 +444,8 @@ def command_inversion(arguments):
         print(f"plinth inversion: {models}: {check_sentence(record['check'])}")
         print(f"plinth inversion: {models}: {record['transients']} transients, {record['cpu_s']:.1f} s ngspice CPU; "
               f"files {record['files']['sweep']}, {record['files']['csv']}, {record['files']['png']}")
-        failed = failed or bool(record["failed"]) or (record["check"]["ran"] and not record["check"]["passed"])
+        # a comparison that could not run is no pass
+        failed = failed or bool(record["failed"]) or not record["check"]["passed"]
     wall = next(iter(records.values()))["run_wall_s"]
     print(f"plinth inversion: {wall:.1f} s wall for {', '.join(records)}; " + ("FAILED" if failed else "done"))
     return 1 if failed else 0
@@ -561,6 +585,8 @@ def main(argv=None):
                           "(default ci)")
     generate.add_argument("--corner", action="append", help="only this corner (repeatable; default: the set's "
                           "generate list)")
+    generate.add_argument("--report", default=None, help="also write the short report of the set's generated "
+                          "corners to this file, such as reports/generated.md")
     generate.set_defaults(handler=command_generate)
 
     inversion = commands.add_parser("inversion", help="sweep delay across the supply at three temperatures and "

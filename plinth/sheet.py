@@ -11,7 +11,7 @@ from pathlib import Path
 from . import config, kit
 from .characterise.jobs import cell_jobs, cell_points
 from .characterise.plan import DISABLE, NotBuilt, PlanError, plan_cell
-from .characterise.tables import assemble
+from .characterise.tables import assemble, screen
 from .datasheet.map import MapError, map_design
 from .datasheet.plots import PlotError, plot_corner
 from .datasheet.sdf import SdfError, SdfMismatch, sdf_corner
@@ -100,15 +100,8 @@ def write_corner(corner, template, plans, points, run, out, grid_misses=None):
         tables = assemble(cell_plan, record)
         for arc, reason in (grid_misses or {}).get((name, corner.name), {}).items():
             tables.left_out.setdefault(arc, []).append(reason)
-        # a cell with an untimed input would let STA drop its paths, so it goes whole;
-        # disable arcs time no path, so only they go where only they failed
-        whole = {part: reasons for part, reasons in tables.left_out.items() if not part.endswith("-disable")}
-        if whole:
-            left_out[name] = "; ".join(f"{part}: {reasons[0]}" for part, reasons in tables.left_out.items())
-            continue
-        for part, reasons in tables.left_out.items():
-            left_out[f"{name} {part}"] = reasons[0]
-        written.append(tables)
+        if screen(tables, left_out):
+            written.append(tables)
     path = liberty_path(corner, out)
     if written:
         write(path, template, corner, written, run)

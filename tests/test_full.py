@@ -139,7 +139,8 @@ def test_full_run_checks_every_pin_of_the_set(monkeypatch):
         calls.append((set_name, workers, options))
         return RECORD
     monkeypatch.setattr(full, "sheet", lambda *args: ({"run": "case-full", "cells": [], "corners": {}}, False))
-    monkeypatch.setattr(full, "run_signoff", lambda: (report(), "SIGNOFF OPEN sg13g2-full"))
+    monkeypatch.setattr(full, "run_signoff", lambda *args: calls.append(("signoff",) + args[:1]) or
+                        (report(), "SIGNOFF OPEN sg13g2-full"))
     monkeypatch.setattr(full, "replace_block", lambda *args: None)
     monkeypatch.setattr(full, "recheck", lambda *args: [])
     monkeypatch.setattr(full, "pincheck", check)
@@ -150,7 +151,8 @@ def test_full_run_checks_every_pin_of_the_set(monkeypatch):
     monkeypatch.setattr(full, "generate", lambda *args, **options: calls.append(("generate",) + args) or ({}, False))
     monkeypatch.setattr(full, "write_generated", lambda *args: calls.append(("report",)))
     result = full.full(2)
-    assert calls == [("full", 2, {"write": True, "command": "plinth sheet --set full"}), ("full",),
+    assert calls == [("signoff",), ("signoff", "signoff/sg13g2-full-grid.toml"),
+                     ("full", 2, {"write": True, "command": "plinth sheet --set full"}), ("full",),
                      ("average", "full"), ("sweep", "full", 2), ("generate", "full"), ("report",)]
     assert result["pincap"] is RECORD and result["compared"] is COMPARED
 

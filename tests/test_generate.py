@@ -438,10 +438,10 @@ ARC = ("A", "Y", "combinational", "")
 
 
 def test_exactly_at_the_bound_passes(tmp_path):
-    # 10 ps against 12 ps is the 2 ps floor
-    assert Entry("sg13g2_inv_1", ARC, "cell_rise", 0.1, 0.01, 0.012, 0.010).share == pytest.approx(1.0, abs=1e-12)
+    # 12 ps against 10 ps is the 2 ps floor itself, and these two values give a share of exactly 1
+    assert Entry("sg13g2_inv_1", ARC, "cell_rise", 0.1, 0.01, 0.012, 0.010).share == 1.0
     direct = write(tmp_path, "direct.lib", library([[0.010, 0.2], [0.15, 0.3]]))
-    assert check(write(tmp_path, "at.lib", library([[0.0119, 0.2], [0.15, 0.3]])), direct).passed
+    assert check(write(tmp_path, "at.lib", library([[0.012, 0.2], [0.15, 0.3]])), direct).passed
 
 
 def in_picoseconds(text):
@@ -692,3 +692,15 @@ def test_full_report_of_a_corner_with_no_entry_fails_in_its_row():
               "check": {"rows": rows, "passed": False, "listed": []}}
     text = "\n".join(full.generated_lines({"typ_1p20V_105C": record}, {}, {"run": "case-full"}))
     assert "| FAILED |" in text and "no entry was checked, which fails the check" in text
+
+
+def test_every_committed_miss_stands_in_the_pending_list():
+    from plinth.pending import read
+    rows = read(config.ROOT / "signoff" / "pending")
+    library = config.load()
+    assert library.generated_misses
+    for (set_name, cell, corner_name), arcs in library.generated_misses.items():
+        named = [row for row in rows if cell in row.key and corner_name in row.key]
+        assert named, f"{cell} at {corner_name} of set {set_name} is left out with no pending row"
+        for arc in arcs:
+            assert any(arc in row.reason for row in named), f"{cell} {arc} at {corner_name}"

@@ -567,3 +567,16 @@ def test_window_without_a_transition_table_fails():
     del arcs[("A", "Y", "combinational", "")]["fall_transition"]
     with pytest.raises(pincheck.PinError, match="no cell_fall or fall_transition"):
         pincheck.settle_window(arcs, CONDITIONS, "case")
+
+
+def test_a_row_found_at_a_corner_this_run_did_not_check_stands(tmp_path):
+    text = PENDING.replace("written capacitance lies +9.5 % from its effective capacitance",
+                           "written capacitance lies +9.5 % from its effective capacitance at typ_1p08V_125C, the "
+                           "worst over corners (kit sg13g2_inv_1 driver at 0.3294 ns)")
+    path = pending_file(tmp_path, text)
+    assert pincheck.pending_problems(path, {}, CHECKED, ["typ_1p20V_25C", "fast_1p65V_m40C"]) == []
+    (problem,) = pincheck.pending_problems(path, {}, CHECKED, ["typ_1p20V_25C", "typ_1p08V_125C"])
+    assert "must be removed" in problem
+    # a row that names no corner is judged by every run
+    (problem,) = pincheck.pending_problems(pending_file(tmp_path), {}, CHECKED, ["typ_1p20V_25C"])
+    assert "must be removed" in problem

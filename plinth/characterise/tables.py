@@ -124,3 +124,18 @@ def assemble(plan, points):
             cell.capacitance[pin]["rise_capacitance_range"] = (rise, rise)
             cell.capacitance[pin]["fall_capacitance_range"] = (fall, fall)
     return cell
+
+
+def screen(cell_tables, left_out):
+    """Whether a cell is written, with what it leaves out entered in left_out.
+
+    A cell with an untimed input would let STA drop its paths, so it goes
+    whole. Disable arcs time no path, so only they go where only they failed.
+    """
+    name = cell_tables.cell
+    if any(not part.endswith("-disable") for part in cell_tables.left_out):
+        left_out[name] = "; ".join(f"{part}: {reasons[0]}" for part, reasons in cell_tables.left_out.items())
+        return False
+    for part, reasons in cell_tables.left_out.items():
+        left_out[f"{name} {part}"] = reasons[0]
+    return True

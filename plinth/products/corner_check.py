@@ -8,15 +8,13 @@ from dataclasses import dataclass, field
 
 from ..liberty.model import arc_key
 from ..liberty.reader import text
+from ..studies.histogram import CLASSES, HistogramError, arc_class as histogram_class
 from .compare import CompareError, check_alike, read_library, same_axis
 
 BOUND_PCT = 5.0            # unseen points (specification, section 7)
 BOUND_PS  = 2.0            # whichever is larger
 DELAY     = ("cell_rise", "cell_fall")
 SLEW      = ("rise_transition", "fall_transition")
-CLASSES   = ("combinational positive", "combinational negative", "combinational non-unate",
-             "three-state enable", "three-state disable")
-SENSES    = {"positive_unate": "positive", "negative_unate": "negative", "non_unate": "non-unate"}
 CAPACITANCE = "pin capacitance"
 
 
@@ -112,13 +110,10 @@ def worst(entries):
 
 
 def arc_class(timing_type, sense):
-    if timing_type == "combinational":
-        if sense not in SENSES:
-            raise CheckError(f"unknown timing_sense {sense!r}")
-        return f"combinational {SENSES[sense]}"
-    if timing_type in ("three_state_enable", "three_state_disable"):
-        return "three-state " + timing_type.removeprefix("three_state_")
-    raise CheckError(f"no class for timing_type {timing_type!r}")
+    try:
+        return histogram_class(timing_type, sense)
+    except HistogramError as error:
+        raise CheckError(str(error))
 
 
 def senses(library):

@@ -10,7 +10,7 @@ from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 from ..characterise.plan import NotBuilt, PlanError, plan_cell
-from ..characterise.tables import AssemblyError, assemble
+from ..characterise.tables import AssemblyError, assemble, screen
 from ..folders import liberty_path
 from ..liberty.model import arc_key
 
@@ -349,13 +349,8 @@ def generate_corner(library, corner, cells, template, base, sheets, out, run, mi
             points = Path(out) / corner.name / "points" / f"{name}.json"
             points.parent.mkdir(parents=True, exist_ok=True)
             points.write_text(json.dumps(record) + "\n")
-        whole = {part: reasons for part, reasons in tables.left_out.items() if not part.endswith("-disable")}
-        if whole:
-            left_out[name] = "; ".join(f"{part}: {reasons[0]}" for part, reasons in tables.left_out.items())
-            continue
-        for part, reasons in tables.left_out.items():
-            left_out[f"{name} {part}"] = reasons[0]
-        written.append(tables)
+        if screen(tables, left_out):
+            written.append(tables)
 
     path = liberty_path(corner, out) if screened else \
         Path(out) / corner.name / "unscreened" / liberty_path(corner, out).name

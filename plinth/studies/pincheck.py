@@ -31,6 +31,7 @@ MEAN      = "mean"         # state of a written value, set beside the mean over 
 
 PENDING   = config.ROOT / "signoff" / "pending"
 KEY       = "plinth:pincap:"
+ROW_CORNER = re.compile(r" at ([a-z]+_\d+p\d+V_m?\d+C)\b")
 TITLE     = "# ---- pin capacitance against effective capacitance (architecture, section 6)"
 AFTER     = "# ---- products"
 COMMENT   = re.compile(r"^plinth-sheets, run (\S+)$")
@@ -357,11 +358,22 @@ def standing(path):
     return found
 
 
-def pending_problems(path, listed, cells):
-    """Pins past the limit without a row, and rows of checked cells whose pin is within it."""
+def row_corner(reason):
+    """The corner at which a row's figure was found, or None where it names none."""
+    found = ROW_CORNER.search(reason)
+    return found.group(1) if found else None
+
+
+def pending_problems(path, listed, cells, corners=None):
+    """Pins past the limit without a row, and rows of checked cells whose pin is within it.
+
+    A row found at a corner this run did not check stands, because the run
+    cannot judge it, as when the full set's row names a corner of its own.
+    """
     rows = standing(path)
     missing = sorted(key for key in listed if key not in rows)
-    stale = sorted(key for key in rows if key.split("/")[0] in cells and key not in listed)
+    stale = sorted(key for key, row in rows.items() if key.split("/")[0] in cells and key not in listed
+                   and (corners is None or row_corner(row.reason) in (None, *corners)))
     return ([f"{key}: past {LIMIT_PCT:g} % with no row {KEY}{key} in signoff/pending" for key in missing]
             + [f"{key}: row {KEY}{key} stands in signoff/pending, but every value lies within {LIMIT_PCT:g} %, "
                f"so it must be removed" for key in stale])
@@ -399,7 +411,7 @@ def check(library, corners, out, run, folder, workers=None, pending=PENDING, wri
     rows = pending_rows(listed, slews, run)
     if write:
         write_pending(pending, rows, cells, command, run)
-    problems = pending_problems(pending, listed, cells)
+    problems = pending_problems(pending, listed, cells, [corner.name for corner in corners])
 
     record = dict(run=run, driver=DRIVER, limit_pct=LIMIT_PCT, factor=FACTOR, order_pct=ORDER_PCT,
                   cells=cells, corners={}, pins={key: c.record() for key, c in worst_of.items()},
