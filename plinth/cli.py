@@ -204,6 +204,23 @@ def command_release(arguments):
     return 0
 
 
+def command_charlib(arguments):
+    from .studies.charlib import REPORT, CharlibError, report, study
+    try:
+        found = study(arguments.jobs, again=arguments.again)
+    except CharlibError as error:
+        print(f"plinth charlib: {error}", file=sys.stderr)
+        return 1
+    report(found)
+    result = found["result"]
+    failed = [run.cell for run in found["runs"] if run.error]
+    print(f"plinth charlib: run {found['run']}, {len(result.points)} entries, {len(result.disagreements)} past "
+          f"5 % or 2 ps; report {REPORT.relative_to(config.ROOT)}")
+    if failed:
+        print(f"plinth charlib: CharLib FAILED on {', '.join(failed)}")
+    return 1 if failed else 0
+
+
 def command_voltage_law(arguments):
     from .studies.voltage_law import REPORT, StudyError, report, study
     try:
@@ -595,6 +612,14 @@ def main(argv=None):
                            "(default ci)")
     inversion.add_argument("--jobs", type=int, default=None, help="worker count (default: one per core)")
     inversion.set_defaults(handler=command_inversion)
+
+    charlib = commands.add_parser("charlib", help="run CharLib 1.0.0 on the full set's cells at typ_1p20V_25C and "
+                                  "set it beside this project's tables")
+    charlib.add_argument("--jobs", type=int, default=None, help="worker count (default: one per core)")
+    charlib.add_argument("--again", metavar="RUN", default=None,
+                         help="compare and report again from a finished run's folder in build/charlib, without "
+                         "simulating")
+    charlib.set_defaults(handler=command_charlib)
 
     law = commands.add_parser("voltage-law", help="set laws of the voltage extrapolation beside the direct run")
     law.add_argument("--set", default="full", help="cells of this set, characterised in build/sheets (default full)")

@@ -50,6 +50,14 @@ def cpu_by_cell(results):
     return found
 
 
+def transients_by_cell(results):
+    found = {}
+    for result in results:
+        cell = result.name.split("/")[1]
+        found[cell] = found.get(cell, 0) + result.transients
+    return found
+
+
 # ----------------------------------------------------------------------
 # Stages
 # ----------------------------------------------------------------------
@@ -219,6 +227,7 @@ def sheet(set_name="ci", corner_names=None, workers=None, out=SHEETS):
             "simulated_ns": sum(r.simulated for r in mine) * 1e9,
             "cpu_s": sum(r.cpu for r in mine),
             "cpu_by_cell": cpu_by_cell(mine),
+            "transients_by_cell": transients_by_cell(mine),
             "wall_s": sum(r.wall for r in mine),
         }
     for corner in corners:

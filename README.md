@@ -31,6 +31,8 @@ The project needs the tools in the table below on the machine. None of them is c
 | Yosys       | `yosys`, which maps the sample design to every written library     |
 | `signoff`   | the project's sign-off command                                       |
 
+`plinth charlib` alone installs charlib 1.0.0 and PySpice 1.5 from PyPI, into a virtual environment of their own in build/charlib/venv (section 9).
+
 `signoff` judges what the project builds and builds nothing itself. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that all that failed stands on signoff/pending, which lists every part of the specification not built or not met yet.
 
 The full set of all eight cells is run apart from CI, with `.venv/bin/plinth sheet --set full`, at 30 corners. They are the six shipped corners, the typical grid of 1.08, 1.20, 1.32 and 1.50 V at -40, 25 and 125 C, the fast neighbours fast_1p20V_m40C and fast_1p50V_m40C, and the twelve corners that the set generates at 0, 85 and 105 C, each characterised directly for its check. It characterises the set, runs `signoff run signoff/sg13g2-full.toml` on the shipped corners, and leaves a cell outside the CI set out of a corner's library where signoff's arcs check misses it there. Such a cell stands in signoff/pending with its worst miss, written there by the same command, and signoff then judges the libraries again. signoff/sg13g2-full-grid.toml judges the other 24 corners, for which the kit ships no tables, and `plinth recheck` judges again the items of either configuration that signoff cannot serve. The same capacitance check then judges every written cell at every corner, the set's comparisons and voltage trend of section 6 are written, and its corners are generated and checked (section 8). Its report, reports/full.md, gives the kit median per corner, the cells left out, the worst arcs items, the capacitance check, the comparisons, seconds per transient, the wall time and the histograms of the kit error per arc class (reports/full/). The trend's report, tables and plots are kept in reports/trend/, and the generated corners' report is reports/generated.md.
@@ -171,11 +173,21 @@ The full set generates 0, 85 and 105 C at every typical voltage from -40, 25 and
 
 `plinth inversion --set NAME` sweeps the delay of each arc at the centre of its grid from 0.80 to 1.65 V in 0.05 V steps at -40, 25 and 125 C (decks/sweep.sp), for the model section of every corner that the set generates, into build/inversion. For each pair of temperatures it gives the voltage at which the sign of the delay's slope against temperature flips, or says that it does not flip in the sweep. Each generated corner's report carries the plot and the table.
 
-## 9. Liberty reader
+## 9. CharLib beside plinth
+
+`plinth charlib` sets CharLib, the open characteriser that a library team would reach for instead of this project, beside this project's tables at typ_1p20V_25C, point by point. It installs charlib 1.0.0 and PySpice 1.5 from PyPI into their own virtual environment in build/charlib/venv, writes CharLib's configuration of each cell from the shipped template of the corner, and runs one CharLib process with one ngspice thread a cell, with the kit's .spiceinit in its working folder and PDK=ihp-sg13g2. PyPI serves no PySpice that CharLib 1.0.0 can use as it is, because PySpice 1.5 hands no `.meas` result back, and CharLib's own README asks for a fork that no registry serves. The smallest adapter that serves CharLib's harness, plinth/studies/charlib_adapter.py, reads each result from ngspice's output lines, lets ngspice's notes on stderr pass as warnings as PySpice passes its warnings, and records the state CharLib keeps for each arc. Nothing of CharLib's stimulus, thresholds, measures or state choice is changed. The same command characterises the same cells with this project in the same run, and the report gives each tool's CPU seconds per table point. `plinth charlib --again RUN` compares and reports again from a finished run's folder without simulating.
+
+CharLib's input ramp runs rail to rail over one index value, so its 20 to 80 % time is 0.6 times the index. It therefore gets the kit's shipped slews divided by 0.6, and the comparison relabels its index_1 with the kit's values, which are points of every committed grid. CharLib writes one timing group per pin from the state of largest mean delay, with no `when` and no timing_sense. Each of its entries is set beside this project's default arc and beside the `when` arc of the state CharLib kept, and a difference past 5 % or 2 ps is listed with its point. An arc or cell that only one side holds is listed. CharLib has no three-state support, so ebufn_2 is not compared. CharLib takes a function's operands from a Python set and then applies the stored test vectors of the function it recognises, so its hash seed is fixed to 0.
+
+In run 20261221T232716Z-charlib (CharLib beside plinth, sections 3 to 5) CharLib ran inv_1, nand2_1, xnor2_1, buf_8 and a221oi_1, 3332 entries in all, within the hour on 8 cores. It failed on mux2_2 and nand3b_1, in trials whose side inputs hold the output still, such as A0 rising with S at 1, so that its measure fails. Its test vectors are those of the stored function it recognises, applied to the cell's pins in another order. inv_1, nand2_1 and buf_8 agree within 0.66 of the bound at every point, with medians of 0.02 to 0.14 %. 106 entries differ by more than 5 % or 2 ps, and each is listed with its point. 66 of them lie on the default arcs of xnor2_1 and a221oi_1, where CharLib's one state agrees with this project's `when` arc of that state and the project's default arc holds another, slower state, as the specification (section 4) asks. The other 40 lie at a221oi_1's lightest load, 1 fF, on the rising output of A1, A2 and B1 in the state CharLib kept, default and `when` arc alike, up to +11.08 % in delay, and their cause is not known. CharLib took 0.40 to 11.52 CPU seconds a table point, and this project 0.016 to 0.294, 12 to 39 times less, with every sensitising state and both edges in each of its points.
+
+CharLib does not run in CI, because it costs several times CI's budget. tests/test_charlib.py runs the reader and the comparison on CharLib's own Liberty files of inv_1 and xnor2_1 in tests/fixtures/charlib, from the run that the comment of each names, and a plain deck (tests/cases/charlib_ramp.sp) drives inv_1 with CharLib's rail-to-rail ramp at 0.549 ns and 23.4 fF. Its delays must meet CharLib's entry and this project's table at 0.3294 ns within 1 % on both edges, which checks the ramp's 0.6 by a second simulation.
+
+## 10. Liberty reader
 
 The shipped Liberty files are read with liberty-parser (PyPI). A Python process that only parses the shipped typ_1p20V_25C file of 1.7 MB took a median of 2.8 s of wall time over five runs (2.0 to 3.2 s), pinned to one core of the development machine while other simulations ran on the rest. A run reads one file per corner, so the reader is fast enough and no faster parser was written.
 
-## 10. Package layout
+## 11. Package layout
 
 The package is laid out by stage, as the table below shows. A stage reads the files that the stage before it wrote. Everything after characterisation reads the written Liberty files, except corner generation, which reads the measured points of every side state in points/CELL.json, never the runs.
 
@@ -185,5 +197,5 @@ The package is laid out by stage, as the table below shows. A stage reads the fi
 | plinth/liberty/      | reader of the shipped files, object model, writer and table lookup                 |
 | plinth/characterise/ | arc plan, deck rendering, measurement, grid refinement and table assembly          |
 | plinth/datasheet/    | what a corner's folder holds beside its Liberty: Verilog models, mapped design, SDF, plots, playback, timed paths and the sides record |
-| plinth/studies/      | studies that choose or check a method: capacitance windows, the capacitance check, the disable release share, load sweeps, rechecks of signoff items, kit error histograms and the voltage law of the extrapolated corner |
+| plinth/studies/      | studies that choose or check a method: capacitance windows, the capacitance check, the disable release share, load sweeps, rechecks of signoff items, kit error histograms, the voltage law of the extrapolated corner and CharLib beside plinth |
 | plinth/products/     | the comparison report with its voltage trend, the index-range averager, corner generation, the generated-corner check and the inversion sweep |
