@@ -41,20 +41,12 @@ def progress_line(result):
     return line
 
 
-def cpu_by_cell(results):
-    """CPU seconds of a corner's jobs by cell; a job is named CORNER/CELL/..."""
+def by_cell(results, figure):
+    """A figure of a corner's jobs summed by cell; a job is named CORNER/CELL/..."""
     found = {}
     for result in results:
         cell = result.name.split("/")[1]
-        found[cell] = found.get(cell, 0.0) + result.cpu
-    return found
-
-
-def transients_by_cell(results):
-    found = {}
-    for result in results:
-        cell = result.name.split("/")[1]
-        found[cell] = found.get(cell, 0) + result.transients
+        found[cell] = found.get(cell, 0) + getattr(result, figure)
     return found
 
 
@@ -226,8 +218,8 @@ def sheet(set_name="ci", corner_names=None, workers=None, out=SHEETS):
             "transients": sum(r.transients for r in mine),
             "simulated_ns": sum(r.simulated for r in mine) * 1e9,
             "cpu_s": sum(r.cpu for r in mine),
-            "cpu_by_cell": cpu_by_cell(mine),
-            "transients_by_cell": transients_by_cell(mine),
+            "cpu_by_cell": by_cell(mine, "cpu"),
+            "transients_by_cell": by_cell(mine, "transients"),
             "wall_s": sum(r.wall for r in mine),
         }
     for corner in corners:

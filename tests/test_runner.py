@@ -291,14 +291,15 @@ def test_runs_started_within_one_second_get_their_own_folders(tmp_path, monkeypa
     assert (tmp_path / first).is_dir() and (tmp_path / second).is_dir()
 
 
-def test_cpu_of_a_corner_by_cell():
+def test_cpu_and_transients_of_a_corner_by_cell():
     from types import SimpleNamespace
 
-    from plinth.sheet import cpu_by_cell
-    results = [SimpleNamespace(name="typ/sg13g2_inv_1/A-Y/state-0", cpu=1.5),
-               SimpleNamespace(name="typ/sg13g2_ebufn_2/TE_B-Z-enable/state-1", cpu=4.0),
-               SimpleNamespace(name="typ/sg13g2_inv_1/capacitance", cpu=0.25)]
-    assert cpu_by_cell(results) == {"sg13g2_inv_1": 1.75, "sg13g2_ebufn_2": 4.0}
+    from plinth.sheet import by_cell
+    results = [SimpleNamespace(name="typ/sg13g2_inv_1/A-Y/state-0", cpu=1.5, transients=40),
+               SimpleNamespace(name="typ/sg13g2_ebufn_2/TE_B-Z-enable/state-1", cpu=4.0, transients=7),
+               SimpleNamespace(name="typ/sg13g2_inv_1/capacitance", cpu=0.25, transients=2)]
+    assert by_cell(results, "cpu") == {"sg13g2_inv_1": 1.75, "sg13g2_ebufn_2": 4.0}
+    assert by_cell(results, "transients") == {"sg13g2_inv_1": 42, "sg13g2_ebufn_2": 7}
 
 
 # ----------------------------------------------------------------------
