@@ -22,6 +22,18 @@ class CheckError(Exception):
     pass
 
 
+def allowance_ps(reference_ps):
+    """The unseen-point bound at a reference value, 5 % of it or 2 ps, whichever is larger."""
+    return max(BOUND_PCT / 100 * abs(reference_ps), BOUND_PS)
+
+
+def delay_share(value, reference):
+    """A time's difference from its reference over the bound, both in ns; a value that is no number misses."""
+    if not (math.isfinite(value) and math.isfinite(reference)):
+        return math.inf
+    return abs(value - reference) * 1000.0 / allowance_ps(reference * 1000.0)
+
+
 @dataclass
 class Entry:
     cell:      str
@@ -49,8 +61,7 @@ class Entry:
             if self.direct == 0:
                 return 0.0 if self.generated == 0 else float("inf")
             return abs(self.error_pct) / BOUND_PCT
-        bound = max(BOUND_PCT / 100 * abs(self.direct) * 1000.0, BOUND_PS)
-        return abs(self.difference_ps) / bound
+        return delay_share(self.generated, self.direct)
 
     def order(self):
         return (self.cell, self.key, self.table, self.slew, self.load)

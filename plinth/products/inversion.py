@@ -22,15 +22,13 @@ from ..folders import BUILD, RUNS, SHEETS, liberty_path, run_name, shown
 from ..liberty.reader import read_template
 from ..run import Job, run_jobs
 from .compare import CompareError, read_library, same_axis, write_csv
+from .corner_check import BOUND_PCT, BOUND_PS, allowance_ps
 
 VOLTAGES     = tuple(step / 100 for step in range(80, 166, 5))     # V, 0.80 to 1.65
 TEMPERATURES = (-40, 25, 125)                                      # C
 PAIRS        = ((-40, 25), (25, 125), (-40, 125))
 INVERSION    = BUILD / "inversion"
 
-# second simulation against the written table entry
-BOUND_PCT = 5.0
-BOUND_PS  = 2.0
 SAME_VDD  = 1e-9           # V
 
 # The disable delay is no crossing of the output, so the sweep leaves it out.
@@ -346,10 +344,6 @@ def coinciding(library, corner_names, models, voltages=VOLTAGES, temperatures=TE
         if near:
             found.append((corner, near[0]))
     return found
-
-
-def allowance_ps(reference_ps):
-    return max(BOUND_PCT / 100 * abs(reference_ps), BOUND_PS)
 
 
 def worst_entry(entries):

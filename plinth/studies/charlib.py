@@ -4,7 +4,6 @@
 # ----------------------------------------------------------------------
 
 import json
-import math
 import shutil
 import statistics
 import subprocess
@@ -16,8 +15,9 @@ from pathlib import Path
 from .. import config, kit
 from ..folders import BUILD, liberty_path, shown
 from ..liberty.function import Expression, ExpressionError
-from ..liberty.reader import TemplateError, parse_file, text, written_arcs
-from ..products.compare import CompareError, read_library, same_axis
+from ..liberty.reader import parse_file, text, written_arcs
+from ..products.compare import read_library
+from ..products.corner_check import delay_share
 
 CORNER   = "typ_1p20V_25C"
 PACKAGES = ("charlib==1.0.0", "PySpice==1.5")
@@ -28,8 +28,6 @@ REPORT   = config.ROOT / "reports" / "charlib.md"
 # CharLib ramps rail to rail over one index value, so its 20 to 80 % time
 # is this share of the index. It gets the kit's slews divided by it.
 RAMP      = 0.6
-BOUND_PCT = 5.0
-BOUND_PS  = 2.0
 TIME      = {"1ns": 1000.0, "1ps": 1.0}                    # ps per unit
 LOAD      = {"1pf": 1.0, "1ff": 1e-3, "1,pf": 1.0, "1,ff": 1e-3}   # pF per unit
 THREE_STATE = "CharLib 1.0.0 has no three-state support, so the cell's arcs are not compared"
@@ -250,9 +248,7 @@ class Point:
 
     @property
     def share(self):
-        if not (math.isfinite(self.charlib) and math.isfinite(self.plinth)):
-            return math.inf
-        return abs(self.difference_ps) / max(BOUND_PCT / 100 * abs(self.plinth) * 1000.0, BOUND_PS)
+        return delay_share(self.charlib, self.plinth)
 
     def order(self):
         return (self.cell, self.arc, self.table, self.slew, self.load)
