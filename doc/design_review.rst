@@ -206,9 +206,9 @@ The review of the grid and capacitance plan raised the findings below. The table
      - The Pin capacitance study (``plinth capstudy``, reports/pincap.md, run 20261220T233956Z-capstudy) and tests/test_pincap.py (the choice, the ranges in both orders, a range whose least value exceeds its greatest, the effective capacitance of a plain 5 fF input and of a plain 4 fF three-state output on both edges, rise and fall on a case whose edges differ by 50 %, a bracket that fails, and the 5 % listing). The study also judged Z of ebufn_2, which lies 9.5 % above its effective capacitance and stands in pending row plinth:pincap:sg13g2_ebufn_2/Z. The generated-corner check on capacitances is pending row plinth:generated.
    * - G6
      - high
-     - Refine run 20261220T231039Z-refine stopped ebufn_2's shared Z grid at 240 of 250 points with the enable arc at 12.16 times the quarter bound (-21.02 %, -6.08 ps at 2.5074 ns and 2.43 fF, slow_1p08V_125C), so the cell was left out at two shipped corners. Its report, Grid refinement, sections 2 and 3, is in the history of the repository, replaced by that of refine run 20261221T084435Z-refine.
+     - Refine run 20261220T231039Z-refine stopped ebufn_2's shared Z grid at 240 of 250 points with the enable arc at 12.16 times the quarter bound (-21.02 %, -6.08 ps at 2.5074 ns and 2.43 fF, slow_1p08V_125C), so the cell was left out at two shipped corners. Its report, Grid refinement, sections 2 and 3, is in the history of the repository, replaced by that of refine run 20261222T162551Z-refine.
      - Every arc (related pin, output and timing type) has its own grid, refined and counted on its own, and the Liberty writer gives a grid that differs from the shipped template a lu_table_template of its own.
-     - The report Grid refinement, section 2, of refine run 20261221T084435Z-refine, where ebufn_2's A-Z arc met the quarter bound on 156 points and the enable arc ended within the whole bound. The disable arc, refined again on the release measure of G7 in run 20261221T131934Z-refine, met it on 119 points. ebufn_2 is written at all six shipped corners in signoff's liberty check of the CI run named in the CI run report. tests/test_arc_grids.py refines two arcs of one output that bend along different axes into different vectors, writes each with its own template, and has OpenSTA's report_dcalc on each arc match the lookup on that arc's own axes off the grid and in the last interval.
+     - The report Grid refinement, section 2, of refine run 20261222T162551Z-refine, where ebufn_2's A-Z arc met the quarter bound on 156 points, the enable arc ended within the whole bound, and the disable arc, on the release measure of G7, met it on 119 points. ebufn_2 is written at all six shipped corners in signoff's liberty check of the CI run named in the CI run report. tests/test_arc_grids.py refines two arcs of one output that bend along different axes into different vectors, writes each with its own template, and has OpenSTA's report_dcalc on each arc match the lookup on that arc's own axes off the grid and in the last interval.
    * - G7
      - high
      - For 1 to Z the device that turns off is driven by TE_B itself, so the disable delay taken at its gate was 0 ps at every slew against the kit's 27.6 to 95.6 ps at typ_1p20V_25C.
@@ -223,7 +223,7 @@ The review of the grid and capacitance plan raised the findings below. The table
      - high
      - At 250 points an arc, the enable arc would need another round of lines that cannot fit, and would again miss by about 20 %.
      - A three-state enable arc may take 625 points. Its worst rows are swept finely at both refinement corners before points are spent, so that a cause in the measurement is fixed first.
-     - The load sweeps of sg13g2_ebufn_2 TE_B enable at fast_1p65V_m40C and slow_1p08V_125C (``plinth sweep``, section 2 of each) and the enable arc's 621 points in the report Grid refinement, section 2, of refine run 20261221T084435Z-refine. tests/test_arc_grids.py takes each limit one line past (252 of 250, 627 of 625) and just inside (250, 625), and counts two arcs of one cell apart. The CI projection is section 4 of the CI run report.
+     - The load sweeps of sg13g2_ebufn_2 TE_B enable at fast_1p65V_m40C and slow_1p08V_125C (``plinth sweep``, section 2 of each) and the enable arc's 609 points in the report Grid refinement, section 2, of refine run 20261222T162551Z-refine. tests/test_arc_grids.py takes each limit one line past (252 of 250, 627 of 625) and just inside (250, 625), and counts two arcs of one cell apart. The CI projection is section 4 of the CI run report.
    * - G10
      - high
      - fast_1p65V_m40C is a refinement corner and a generated corner. The neighbours keep arcs that the direct library leaves out there, so a generated library could hold tables on a grid known to miss, with no direct arc to compare.
@@ -334,3 +334,23 @@ A reading of the generation code and its tests, with 37 faults planted one at a 
      - A class whose every arc the committed verdict leaves out printed no worst entry, and the reports left out grid problems and extra arcs.
      - Each class row also gives the worst share of the listed misses, and the reports list grid problems, extra arcs and arcs left out with no reason.
      - tests/test_report.py, test_generated_section_gives_each_class_and_verdict, and test_a_stale_verdict_is_in_both_reports.
+
+7. Finding of the steady-state review
+=====================================
+
+The review of the steady-state edge (Design review of the plan, section 8) raised finding W2 below, which this project built. W1 and W3 belong to the flip-flops and to power, which stand in signoff/pending as not built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 28 28 30
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - W2
+     - high
+     - Enable edges followed a 1 ns bus hold and falling inputs a rising edge, so their tables were fast.
+     - Each edge starts from its side state's DC operating point.
+     - tests/test_quiet_start.py, playback and the inversion sweep.

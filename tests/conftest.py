@@ -1,16 +1,26 @@
 # ----------------------------------------------------------------------
 # conftest.py
-# Shared case paths, cell templates and points records
+# Shared cases, templates, points records and plain decks
 # ----------------------------------------------------------------------
 
+import math
+import re
+import shutil
+import subprocess
 from pathlib import Path
 
+from plinth import kit
 from plinth.characterise.jobs import state_quantities
+from plinth.liberty.lookup import bilinear
 from plinth.liberty.model import DELAY_TABLES, CellTemplate, PinTemplate, TableTemplate, TimingTemplate
 
 CASES = Path(__file__).parent / "cases"
 SLEWS = (0.05, 0.6)
 LOADS = (0.002, 0.01, 0.04)
+
+# unseen-point bound (specification, section 7), the larger of the two
+BOUND_PCT = 5.0
+BOUND_PS  = 2.0
 
 
 # ----------------------------------------------------------------------
@@ -92,3 +102,52 @@ def without_timing(text, cell, timing_type):
         depth += lines[end].count("{") - lines[end].count("}")
         if depth == 0:
             return "".join(lines[:found[0]] + lines[end + 1:])
+
+
+# ----------------------------------------------------------------------
+# Plain second decks of tests/cases
+# ----------------------------------------------------------------------
+
+def simulate(folder, name):
+    """Log of the plain deck tests/cases/<name>.sp, run beside the kit's .spiceinit."""
+    path = folder / f"{name}.sp"
+    path.write_text((CASES / f"{name}.sp").read_text())
+    shutil.copy(kit.spiceinit(), folder / ".spiceinit")
+    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, env=kit.environment(),
+                          capture_output=True, text=True, timeout=300)
+    assert done.returncode == 0, done.stdout[-2000:]
+    return done.stdout
+
+
+def measured(log, name):
+    found = re.search(rf"^{name}[ \t]*=[ \t]*(\S+)", log, re.MULTILINE)
+    assert found, f"no {name} in the log"
+    try:
+        value = float(found.group(1))
+    except ValueError:
+        raise AssertionError(f"{name} is {found.group(1)!r}, not a number")
+    assert math.isfinite(value), f"{name} is {value}"
+    return value
+
+
+def looked_up(arcs, cell, key, table, slew, load):
+    """Bilinear lookup of one written table on external load, in ns."""
+    assert cell in arcs, f"no {cell} in the library"
+    assert key in arcs[cell], f"{cell} has no arc {key}"
+    assert table in arcs[cell][key], f"{cell} {key} has no {table}"
+    index_1, index_2, rows = arcs[cell][key][table]
+    return bilinear(index_1, index_2, rows, slew, load).value
+
+
+def bound(reference):
+    return max(BOUND_PCT / 100 * abs(reference), BOUND_PS * 1e-3)
+
+
+def share(value, reference):
+    """Error of a table value as a share of the bound at the reference."""
+    return abs(value - reference) / bound(reference)
+
+
+def figures(value, reference):
+    return (f"table {value * 1e3:.2f} ps, transistors {reference * 1e3:.2f} ps, "
+            f"{share(value, reference):.2f} of the bound")

@@ -16,7 +16,7 @@ RECORDS   = ("reports/*.md", "signoff/pending", "sheets/sg13g2.toml", "samples/*
 
 # Runs whose record lies only in the repository's history
 HISTORY   = {"20261220T231039Z-refine": "its report Grid refinement was replaced by that of refine run "
-                                        "20261221T084435Z-refine"}
+                                        "20261222T162551Z-refine"}
 
 
 def committed(patterns):

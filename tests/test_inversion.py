@@ -112,9 +112,12 @@ def test_deck_holds_every_voltage_and_its_thresholds(base):
         mid, lower, upper = f"{0.5 * vdd:.6g}", f"{0.2 * vdd:.6g}", f"{0.8 * vdd:.6g}"
         assert f"trig v(A) val={mid} rise=1" in deck and f"targ v(Y) val={mid} fall=1" in deck
         assert f"trig v(Y) val={lower} rise=1" in deck and f"targ v(Y) val={upper} rise=1" in deck
-        assert f"$t_rise_end {vdd:g} $t_fall {vdd:g}" in deck
-    # the slew in ns is the same at every voltage: 0.2517 ns over 60 % of the swing
-    assert deck.count("let t_rise_end = t_rise + 4.195e-10") == 18 + 1
+        # each edge from the level it leaves at the operating point
+        assert f"[ 0 0 $t_edge 0 $t_edge_end {vdd:g} ]" in deck
+        assert f"[ 0 {vdd:g} $t_edge {vdd:g} $t_edge_end 0 ]" in deck
+    # the slew in ns is the same at every voltage: 0.2517 ns over 60 % of the swing, two edges a point
+    assert deck.count("let t_edge_end = t_edge + 4.195e-10") == 2 * (18 + 1)
+    assert deck.count("tran $t_step $t_stop") == 2 * (18 + 1)
     assert deck.count("@point ") == 18 and deck.count("@scout ") == 1
 
 
@@ -129,6 +132,9 @@ def test_enable_deck_holds_the_output_at_the_other_rail(base):
             block = deck.split(f"* ---- point v{VOLTAGES.index(vdd):02d}_s{index}:")[1].split("@done")[0]
             # driven high it starts low, driven low it starts high
             assert f"alter VHOLD dc = {0 if level else vdd:g}\n" in block
+            # off and held from the operating point, let go at the edge
+            assert f"alter @VTE_B[pwl] = [ 0 {vdd:g} $t_edge {vdd:g} $t_edge_end 0 ]" in block
+            assert "alter @VCLOSED[pwl] = [ 0 1 $t_release 1 $t_open 0 ]" in block
             assert f"val={0.5 * vdd:g} {'rise' if level else 'fall'}=1 td=$t_edge" in block
 
 
@@ -282,7 +288,8 @@ def test_real_sweep_measures_every_point(swept):
     _, record = swept
     assert not record["failed"]
     assert [c["table"] for c in record["arcs"]] == ["cell_rise", "cell_fall"]
-    assert record["transients"] == 3 * (len(VOLTAGES) + 1)
+    # three temperatures, every voltage and one scout, a transient for each input edge
+    assert record["transients"] == 3 * (len(VOLTAGES) + 1) * 2
     for curve_ in record["arcs"]:
         for temp in ("-40", "25", "125"):
             delays = curve_["delays"][temp]

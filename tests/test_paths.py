@@ -20,7 +20,8 @@ SAMPLE = ROOT / "samples" / "sg13g2_stdcell_typ_1p20V_25C.lib"
 BUS    = CASES / "paths_bus.v"
 CORNER = "typ_1p20V_25C"
 
-# sta/paths.tcl on tests/cases/paths_bus.v with the sample library
+# The enable path to y and the path to spare, as sta/paths.tcl reports them on
+# tests/cases/paths_bus.v with the sample library
 REPORT = """\
 Startpoint: en (input port)
 Endpoint: y (output port)
@@ -33,16 +34,16 @@ Fanout         Cap        Slew       Delay        Time   Description
      2    0.008741    0.100000    0.000000    0.000000 ^ en (in)
                                                          en (net)
                       0.100000    0.000000    0.000000 ^ u1/A (sg13g2_inv_1)
-     2    0.007651    0.039980    0.067292    0.067292 v u1/Y (sg13g2_inv_1)
+     8    0.023835    0.077766    0.106061    0.106061 v u1/Y (sg13g2_inv_1)
                                                          enable (net)
-                      0.039980    0.000000    0.067292 v u2/TE_B (sg13g2_ebufn_2)
-     1    0.011934    0.033233    0.071321    0.138612 v u2/Z (sg13g2_ebufn_2)
+                      0.077766    0.000000    0.106061 v u2/TE_B (sg13g2_ebufn_2)
+     1    0.011934    0.033233    0.087082    0.193143 v u2/Z (sg13g2_ebufn_2)
                                                          bus (net)
-                      0.033233    0.000000    0.138612 v u4/A (sg13g2_inv_1)
-     1    0.005000    0.027240    0.037253    0.175865 ^ u4/Y (sg13g2_inv_1)
+                      0.033233    0.000000    0.193143 v u4/A (sg13g2_inv_1)
+     1    0.005000    0.027239    0.037252    0.230396 ^ u4/Y (sg13g2_inv_1)
                                                          y (net)
-                      0.027240    0.000000    0.175865 ^ y (out)
-                                              0.175865   data arrival time
+                      0.027239    0.000000    0.230396 ^ y (out)
+                                              0.230396   data arrival time
 ---------------------------------------------------------------------------------------------
 (Path is unconstrained)
 
@@ -58,13 +59,13 @@ Fanout         Cap        Slew       Delay        Time   Description
      2    0.007656    0.100000    0.000000    0.000000 v en (in)
                                                          en (net)
                       0.100000    0.000000    0.000000 v u1/A (sg13g2_inv_1)
-     2    0.008719    0.051970    0.075199    0.075199 ^ u1/Y (sg13g2_inv_1)
+     8    0.025436    0.109545    0.123047    0.123047 ^ u1/Y (sg13g2_inv_1)
                                                          enable (net)
-                      0.051970    0.000000    0.075199 ^ u5/A (sg13g2_nand2_1)
-     1    0.005000    0.045424    0.058732    0.133931 v u5/Y (sg13g2_nand2_1)
+                      0.109545    0.000000    0.123047 ^ u5/A (sg13g2_nand2_1)
+     1    0.005000    0.051893    0.080058    0.203106 v u5/Y (sg13g2_nand2_1)
                                                          spare (net)
-                      0.045424    0.000000    0.133931 v spare (out)
-                                              0.133931   data arrival time
+                      0.051893    0.000000    0.203106 v spare (out)
+                                              0.203106   data arrival time
 ---------------------------------------------------------------------------------------------
 (Path is unconstrained)
 
@@ -113,22 +114,22 @@ def garble(old, new):
 def test_report_gives_every_stage():
     first, second = path_report.read_report(REPORT)
     assert (first.start, first.start_edge, first.start_slew, first.end, first.end_edge, first.arrival) == \
-        ("en", "rise", 0.1, "y", "rise", 0.175865)
+        ("en", "rise", 0.1, "y", "rise", 0.230396)
     assert [stage.instance for stage in first.stages] == ["u1", "u2", "u4"]
     enable = first.stages[1]
     assert (enable.cell, enable.input, enable.output, enable.input_edge, enable.output_edge) == \
         ("sg13g2_ebufn_2", "TE_B", "Z", "fall", "fall")
     assert (enable.input_slew, enable.slew, enable.load, enable.fanout, enable.delay, enable.arrival, enable.net) == \
-        (0.03998, 0.033233, 0.011934, 1, 0.071321, 0.138612, "bus")
+        (0.077766, 0.033233, 0.011934, 1, 0.087082, 0.193143, "bus")
     assert (second.end, second.end_edge, len(second.stages)) == ("spare", "fall", 2)
 
 
 @pytest.mark.parametrize("text, message", [
-    (garble("0.071321", "0.07I321"), "line 15"),
+    (garble("0.087082", "0.08I082"), "line 15"),
     (garble("                                                         bus (net)\n", ""), "is not a net line"),
     (garble("(Path is unconstrained)\n", "(Path is unconstrained)\nWarning: stray\n"), "'Warning: stray'"),
     (garble("@end\n", ""), "no end mark"),
-    (garble("0.071321    0.138612", "0.071321    0.148612"), "not the 0.138613 ns"),
+    (garble("0.087082    0.193143", "0.087082    0.203143"), "not the 0.193143 ns"),
     (garble("Endpoint: y (output port)", "Endpoint: y (register)"), "is not an Endpoint line"),
     ("", "no end mark"),
     ("@end\n", "holds no path"),
@@ -414,7 +415,8 @@ def test_nearest_entry_takes_the_lower_point_on_a_tie():
 
 def test_netlist_gives_ports_and_pins():
     netlist = timed.read_netlist(BUS)
-    assert netlist.ports == {"en": "input", "a": "input", "b": "input", "y": "output", "spare": "output"}
+    assert netlist.ports == {"en": "input", "a": "input", "b": "input", "y": "output", "spare": "output",
+                             **{f"d{k}": "output" for k in range(6)}}
     assert netlist.instances["u2"] == ("sg13g2_ebufn_2", {"A": "a", "TE_B": "enable", "Z": "bus"})
     assert netlist.on("bus") == [("u2", "Z"), ("u3", "Z"), ("u4", "A")]
 

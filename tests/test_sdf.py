@@ -437,7 +437,7 @@ def test_plain_iopath_after_cond_is_an_order_problem(mixed):
 
 @pytest.mark.xfail(strict=True, reason="OpenSTA writes one value per output edge for xnor2_1's non_unate default "
                    "IOPATH A Y, from the later arc of the set: 10 is 0.103022 ns (A rising, 0.05 ns) where A v -> Y v "
-                   "is 0.180499 ns (0.3 ns), -77.5 ps; 01 +70.3 ps; B to Y -72.3 and +72.1 ps")
+                   "is 0.180499 ns (0.3 ns), -77.5 ps; 01 +70.3 ps; B to Y -69.6 and +72.1 ps")
 def test_default_iopath_holds_both_input_edges(mixed):
     result, _ = mixed
     assert problems(result, "sdf", r"compare IOPATH [AB] Y ") == []
@@ -445,15 +445,15 @@ def test_default_iopath_holds_both_input_edges(mixed):
 
 @pytest.mark.xfail(strict=True, reason="read_sdf applies the plain IOPATH A Y, written after COND (B == 1'b0), "
                    "to that when arc too: A ^ -> Y v annotated 0.103022 ns against its own 0.077129 ns, +25.9 ps; "
-                   "B ^ -> Y v +27.6 ps")
+                   "B ^ -> Y v +31.5 ps")
 def test_when_arcs_keep_their_values_after_read_sdf(mixed):
     result, _ = mixed
     assert problems(result, "annotation", r" when ") == []
 
 
 @pytest.mark.xfail(strict=True, reason="OpenSTA writes IOPATH TE_B Z with the two enable values only, so by the "
-                   "fill rule 0z and 1z take them: 0.092592 ns against the disable arc's 0.052010 ns (+40.6 ps), "
-                   "0.123255 ns against 0.025970 ns (+97.3 ps)")
+                   "fill rule 0z and 1z take them: 0.096984 ns against the disable arc's 0.052010 ns (+45.0 ps), "
+                   "0.126748 ns against 0.025970 ns (+100.8 ps)")
 def test_disable_arcs_are_carried_by_the_sdf(mixed):
     result, _ = mixed
     assert problems(result, "sdf", r"TE_B Z [01]z ") == []

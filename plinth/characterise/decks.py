@@ -65,11 +65,13 @@ def first_window(slew_s, thresholds):
 
 
 def edges(sense, vdd, thresholds):
+    """The rising and the falling input edge, each in a transient of its own."""
     lower, upper = thresholds
     rise = dict(output="rise", delay="cr", slew="tr", slew_from=lower * vdd, slew_to=upper * vdd)
     fall = dict(output="fall", delay="cf", slew="tf", slew_from=upper * vdd, slew_to=lower * vdd)
     first, second = (rise, fall) if sense == POSITIVE else (fall, rise)
-    return [dict(first, input="rise", start="t_rise"), dict(second, input="fall", start="t_fall")]
+    return [dict(first, input="rise", before=0, after=vdd, settle="settle_first"),
+            dict(second, input="fall", before=vdd, after=0, settle="settle_last")]
 
 
 # ----------------------------------------------------------------------
@@ -166,13 +168,12 @@ def render_arc(cell, ports, pin_plan, corner, thresholds, run, only=None, fallba
 # ----------------------------------------------------------------------
 # Three-state deck
 # ----------------------------------------------------------------------
-# An enable transient first lets the cell drive its output at the level
-# it will drive again, turns it off, and holds the output at the other
-# rail through an ideal switch, which opens as the measured ramp starts.
-# The cell's inner nodes then hold the charge of that history. Held at
-# DC instead, the node between ebufn_2's two pull-up devices sat at 0.19
-# V rather than 0.37 V in a probe deck, and the delay at 2.507 ns and
-# 6.1 fF moved from -44 ps to -27 ps.
+# An enable transient starts from the DC operating point with the cell
+# off and its output held at the other rail through an ideal switch,
+# which opens as the measured ramp starts, as on a bus that another
+# driver has held for long. The nodes between the stacked devices of
+# ebufn_2 then sit at their steady state, which a short hold after the
+# cell drove the output would not reach for hundreds of nanoseconds.
 #
 # A disabled output floats, so a disable transient holds it by an ideal
 # source at the rail opposite to the level the cell drives, as a second
@@ -181,11 +182,7 @@ def render_arc(cell, ports, pin_plan, corner, thresholds, run, only=None, fallba
 # source takes the whole current, so no load enters and one transient
 # serves every load of its slew.
 
-HISTORY = dict(ramp=50e-12,    # turning the output off (s)
-               gap=100e-12,    # before the hold closes (s)
-               hold=1e-9)      # at the other rail (s)
-ENABLE_TIMES  = ("t_off", "t_off_end", "t_close", "t_closed", "t_edge", "t_release", "t_open",
-                 "t_edge_end", "t_stop", "t_check", "t_step")
+ENABLE_TIMES  = ("t_edge", "t_release", "t_open", "t_edge_end", "t_stop", "t_check", "t_step")
 DISABLE_TIMES = ("t_edge", "t_edge_end", "t_stop", "t_check", "t_step")
 
 # The release is read between time points on a current that falls over
@@ -248,7 +245,7 @@ def render_tristate(cell, ports, pin_plan, corner, thresholds, run, release=None
     return environment().get_template("tristate.sp").render(
         cell=cell, ports=ports, netlist=netlist, kind=pin_plan.kind, related=pin_plan.related,
         output=pin_plan.output, side_pins=side_pins, corner=corner, vdd=corner.vdd, run=run,
-        states=[s for s in states if s["points"]], mid=0.5 * corner.vdd, history=HISTORY,
+        states=[s for s in states if s["points"]], mid=0.5 * corner.vdd,
         times=ENABLE_TIMES if pin_plan.kind == ENABLE else DISABLE_TIMES, release_share=release,
         start=START, steps=STEPS if pin_plan.kind == ENABLE else DISABLE_STEPS, fallback=fallback, split=split)
 

@@ -12,7 +12,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from .. import kit
-from ..characterise.decks import HISTORY, NETLIST, SETTLED, environment, ramp
+from ..characterise.decks import NETLIST, SETTLED, environment, ramp
 from ..characterise.jobs import thresholds
 from ..characterise.measure import check_released
 from ..characterise.refine import Bound
@@ -390,30 +390,21 @@ def reference(vvp, run_folder):
 # ----------------------------------------------------------------------
 
 def stimulus(case, vdd, full):
-    """Ramp corners of the related pin, the measured edge's 50 % time, and the enable hold."""
+    """Ramp corners of the related pin, the measured edge's 50 % time, and the enable hold.
+
+    The pin starts at the level its edge leaves, as in characterisation,
+    so the cell's DC operating point is the steady state before the edge.
+    """
     before, after = (0.0, vdd) if case.edge == "rise" else (vdd, 0.0)
     # the model's outputs are x until its first delays have passed
     quiet = max(START, case.window)
+    crossing = quiet + full / 2
     hold = None
-    if case.kind == "combinational" and case.edge == "fall":
-        # as in decks/arc.sp, the pin rises first and falls once the output has settled
-        corners = [(0.0, 0.0), (quiet, 0.0), (quiet + full, vdd)]
-        crossing = quiet + full + case.window + full / 2
-    elif case.kind == ENABLE:
-        # the history of decks/tristate.sp
-        off = quiet
-        off_end = off + HISTORY["ramp"]
-        close = off_end + HISTORY["gap"]
-        closed = close + 1e-12
-        crossing = closed + HISTORY["hold"] + full / 2
-        edge = crossing - full / 2
-        corners = [(0.0, after), (off, after), (off_end, before)]
+    if case.kind == ENABLE:
+        # the cell off and its output held at the other rail until the edge
         level = 0.0 if case.transition == "z1" else vdd
-        hold = dict(level=level, switch=[(0.0, 0), (close, 0), (closed, 1), (edge - 1e-12, 1), (edge - 0.5e-12, 0)])
-    else:
-        corners = [(0.0, before)]
-        crossing = quiet + full / 2
-    corners += [(crossing - full / 2, before), (crossing, (before + after) / 2), (crossing + full / 2, after)]
+        hold = dict(level=level, switch=[(0.0, 1), (quiet - 1e-12, 1), (quiet - 0.5e-12, 0)])
+    corners = [(0.0, before), (quiet, before), (crossing, (before + after) / 2), (crossing + full / 2, after)]
     return corners, crossing, hold
 
 

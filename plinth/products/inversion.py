@@ -11,7 +11,7 @@ import time
 from pathlib import Path
 
 from .. import config, kit
-from ..characterise.decks import (FLOOR, HISTORY, MARGIN, NETLIST, SETTLED, START, STEPS, alone_window, edges,
+from ..characterise.decks import (FLOOR, MARGIN, NETLIST, SETTLED, START, STEPS, alone_window, edges,
                                   environment, number, ramp, tristate_state)
 from ..characterise.jobs import thresholds
 from ..characterise.measure import (ARC_QUANTITIES, ENABLE_QUANTITIES, ENABLE_SCOUT, SCOUT_QUANTITIES,
@@ -143,10 +143,6 @@ def slowest(candidates):
 # Its largest step follows the point above it, whose output is faster, so
 # the step is if anything finer than the step rule asks.
 
-COMBINATIONAL_TIMES = ("t_rise", "t_rise_end", "t_fall", "t_fall_end", "t_stop", "t_check", "t_step")
-ENABLE_TIMES        = ("t_off", "t_off_end", "t_close", "t_closed", "t_edge", "t_release", "t_open",
-                       "t_edge_end", "t_stop", "t_check", "t_step")
-
 
 def point_name(voltage, state):
     return f"v{voltage:02d}_s{state}"
@@ -207,6 +203,8 @@ def render_sweep(cell, ports, pin_plan, models, temp, shares, run, only=None, fa
         raise InversionError(f"{cell}: a {pin_plan.kind} arc has no sweep deck; {DISABLE_REASON}")
     slew, load = centre(pin_plan)
     points = sweep_points(pin_plan, shares, only, voltages)
+    for point in points.values():
+        point.update(ramp=ramp(slew * 1e-9, shares), load=load)
     supplies = []
     for k in reversed(range(len(voltages))):
         vdd = voltages[k]
@@ -227,8 +225,7 @@ def render_sweep(cell, ports, pin_plan, models, temp, shares, run, only=None, fa
     return environment().get_template("sweep.sp").render(
         cell=cell, ports=ports, netlist=netlist, kind=pin_plan.kind, related=pin_plan.related,
         output=pin_plan.output, side_pins=side_pins, models=models, temp=temp, run=run, slew=slew, load=load,
-        ramp=ramp(slew * 1e-9, shares), voltages=supplies, history=HISTORY, start=START, steps=STEPS,
-        times=ENABLE_TIMES if pin_plan.kind == ENABLE else COMBINATIONAL_TIMES, fallback=fallback)
+        voltages=supplies, start=START, steps=STEPS, split=1, fallback=fallback)
 
 
 # ----------------------------------------------------------------------

@@ -69,33 +69,33 @@ The shipped SG13G2 Liberty files hold no pg_pin group, so the written files hold
 
 ## 4. Method
 
-Each related pin of a cell is one job. Its deck (decks/arc.sp) runs one transient per table point in every sensitising side state, with a straight input ramp whose 20 to 80 % time is the slew index. A `when` arc takes the tables of the state its `when` fixes. A default arc takes the entry-by-entry maximum over all sensitising states, including states that have no `when` arc of their own. Input capacitance (decks/pincap.sp) is the charge that an ideal source draws over the first half of each edge, from a quiet instant before the ramp to the input's 50 % point, divided by the swing within that window. This window came closest of the windows tried to the effective capacitance, the plain capacitor that gives a kit sg13g2_inv_1 driving the pin the same 50 % delay as the real receiver, because the Miller charge that flows once the input has passed its midpoint does not slow that delay. In the study report (Pin capacitance study, section 2, run 20261220T233956Z-capstudy) its RMS error over all 66 cases of the CI cells' inputs was 5.1 %, against 29.2 % for the whole swing. The window is the same at every corner. Rise and fall capacitance are each the mean over the pin's sensitising states, `capacitance` is their mean, and `rise_capacitance_range` and `fall_capacitance_range` hold the least and greatest value over those states. The deck's ramp time and the load on every output of the cell are set by value in the `[capacitance]` table of sheets/sg13g2.toml, so grid refinement never moves them. `plinth capstudy` runs the study again and rewrites its report.
+Each related pin of a cell is one job. Its deck (decks/arc.sp) runs two transients per table point in every sensitising side state, one for each input edge, with a straight input ramp whose 20 to 80 % time is the slew index. Each edge starts from the DC operating point of its side state with the related pin at the level that the edge leaves, so every measured edge starts from the same steady state, as it does in a cell whose inputs have been quiet for any time. A `when` arc takes the tables of the state its `when` fixes. A default arc takes the entry-by-entry maximum over all sensitising states, including states that have no `when` arc of their own. Input capacitance (decks/pincap.sp) is the charge that an ideal source draws over the first half of each edge, from a quiet instant before the ramp to the input's 50 % point, divided by the swing within that window. This window came closest of the windows tried to the effective capacitance, the plain capacitor that gives a kit sg13g2_inv_1 driving the pin the same 50 % delay as the real receiver, because the Miller charge that flows once the input has passed its midpoint does not slow that delay. In the study report (Pin capacitance study, section 2, run 20261220T233956Z-capstudy) its RMS error over all 66 cases of the CI cells' inputs was 5.1 %, against 29.2 % for the whole swing. The window is the same at every corner. Rise and fall capacitance are each the mean over the pin's sensitising states, `capacitance` is their mean, and `rise_capacitance_range` and `fall_capacitance_range` hold the least and greatest value over those states. The deck's ramp time and the load on every output of the cell are set by value in the `[capacitance]` table of sheets/sg13g2.toml, so grid refinement never moves them. `plinth capstudy` runs the study again and rewrites its report.
 
 The three-state buffer sg13g2_ebufn_2 follows the kit's convention for Z's load axis. Its index_2 is the total net capacitance, the external load plus Z's own capacitance for that edge at that corner, as OpenSTA also counts it. The reader takes the kit's Z capacitance off the shipped axis once, so every table is kept and simulated on external load. The writer adds the corner's measured Z capacitance back, so rise and fall tables of Z carry different index_2 vectors. Z's capacitance is taken with the same window from an ideal source on Z with TE_B high, averaged over both levels of A. The same window serves Z, because a cell that drives a shared net reaches its 50 % point against the charge that the disabled Z draws up to mid-rail, and that charge differs by a factor of 2.1 to 2.4 between rise and fall in each level of A. In the Pin capacitance study (section 5, run 20261220T233956Z-capstudy) this window lay 7.6 to 11.2 % above Z's effective capacitance in every level of A and edge, and the whole swing up to 131 % off, and the capacitance check found the deck's value of one state and edge up to 33.0 % above it at typ_1p50V_85C (Full set, section 6, capacitance check run 20261221T220927Z-pincap of run 20261221T211347Z-full), so Z stands in signoff/pending as a figure not met. For the tables of ebufn_2 itself the value cancels, because the writer adds to index_2 the same capacitance that OpenSTA adds to the net. Z's ranges hold its rise or fall capacitance at both ends, as in the kit's files, because OpenSTA loads a net with a range's ends in min and max analysis while Z's index_2 holds one value.
 
-An enable arc (TE_B falling) first lets the cell drive Z at the level it will drive again, turns it off, holds Z at the other rail through an ideal switch for 1 ns and releases it as the measured ramp starts. The cell's inner nodes so keep the charge of a real bus history. A disabled Z floats, so the disable delay is the driver's release in the contention case. Z is held by an ideal source at the rail opposite to the level the cell drives, as if a second driver already held the bus, and the delay runs from TE_B's 50 % crossing to the time the cell's current into Z falls to 10 % of its value before the edge. The source takes the whole current, so the delay takes no load, and one transient at each slew serves every load of the table, as the kit's flat rows also show. A current that never falls to 10 % within the window, or rises above it again before the window closes, fails the point. The 10 % share is set by value in the `[disable]` table of sheets/sg13g2.toml. It was chosen by its agreement with the kit's disable tables at typ_1p20V_25C over 50, 20, 10 and 5 % (Disable release study, section 2, run 20261221T131735Z-release), where 10 % came within -16.0 to +7.7 % of the kit on both edges at every shipped slew. The disable class's error against the kit is therefore no independent check of the share. In CI run 20261221T215100Z-ci its median at the six shipped corners lay between 4.95 and 12.36 %, and its worst entry was -25.51 %, 1 to Z at 2.5074 ns at slow_1p08V_125C (CI run, section 9). The independent check is a plain second deck in tests/cases, written apart from the template, whose delays at 0.6408 ns the written tables must meet within 2 % on both edges. A disable transient takes 2000 steps, because the release is read between time points on a falling current, and at the usual step count it came 1.2 % late at 0.6408 ns. The transition tables of a disable arc repeat its delay, as the kit's do. Disable arcs are a job of their own. The disable arc's grid was refined again on this measure by `plinth refine --cell sg13g2_ebufn_2 --arc TE_B-Z-disable` (Grid refinement, section 2, run 20261221T131934Z-refine, with a report of its own). It placed four of its ten new slews between 0.0448 and 0.0549 ns.
+An enable arc (TE_B falling) starts from the DC operating point with the cell off and Z held at the other rail through an ideal switch, which opens as the measured ramp starts. This is a bus that another driver has held for any time, and the nodes between the cell's stacked devices start at their steady state. A disabled Z floats, so the disable delay is the driver's release in the contention case. Z is held by an ideal source at the rail opposite to the level the cell drives, as if a second driver already held the bus, and the delay runs from TE_B's 50 % crossing to the time the cell's current into Z falls to 10 % of its value before the edge. The source takes the whole current, so the delay takes no load, and one transient at each slew serves every load of the table, as the kit's flat rows also show. A current that never falls to 10 % within the window, or rises above it again before the window closes, fails the point. The 10 % share is set by value in the `[disable]` table of sheets/sg13g2.toml. It was chosen by its agreement with the kit's disable tables at typ_1p20V_25C over 50, 20, 10 and 5 % (Disable release study, section 2, run 20261221T131735Z-release), where 10 % came within -16.0 to +7.7 % of the kit on both edges at every shipped slew. The disable class's error against the kit is therefore no independent check of the share. In CI run 20261221T215100Z-ci its median at the six shipped corners lay between 4.95 and 12.36 %, and its worst entry was -25.51 %, 1 to Z at 2.5074 ns at slow_1p08V_125C (CI run, section 9). The independent check is a plain second deck in tests/cases, written apart from the template, whose delays at 0.6408 ns the written tables must meet within 2 % on both edges. A disable transient takes 2000 steps, because the release is read between time points on a falling current, and at the usual step count it came 1.2 % late at 0.6408 ns. The transition tables of a disable arc repeat its delay, as the kit's do. Disable arcs are a job of their own. Refine run 20261222T162551Z-refine (Grid refinement, section 2) refined the disable arc's grid on this measure from the shipped slews at the two refinement corners. It placed four of its ten new slews between 0.0448 and 0.0549 ns.
 
 A transient's stop time and largest step come from a coarse scout or from the previous loads of its row. The step is also held to what the 50 % crossing needs. A measure finds a crossing by linear interpolation, whose error grows with the step squared over the output slew, and a delay near zero is held to the bound in ps, so such points get a finer step. A measure that is missing, failed or not finite fails the point, and an output that has not settled fails it too. A point whose transient aborts is run once more with gear integration, and the rerun is recorded in the run log. A second failure fails the job. A job whose ngspice is ended by a signal from outside the deck, as from the kernel's memory killer, runs once more in full, and a second loss fails it. The printout and the corner's report name each such job with its signal. A cell with any failed job is left out of the Liberty file whole and named in the corner's report, because an input without arcs would let STA drop its paths unseen. Disable arcs time no path, so where only they fail the cell is written without them and the report names them.
 
 Every arc, meaning a related pin with its output and timing type, has its own grid, and the `when` arcs of that pin share it. Grids are the shipped index vectors, refined by `plinth refine` at the fastest and the slowest shipped corner. Each round samples the midpoint and both quarter points of every interval that the round before touched, and inserts in each interval the sampled point where bilinear lookup misses worst, while the miss passes 1.25 % or 0.5 ps. The limits are counts, six rounds and 250 table points an arc for the cells of the CI set (400 for the others). A three-state enable arc may take 625, because its bends at slow slews and light loads need more lines than the other arcs. An arc that still misses at a limit stands on signoff/pending while its miss lies within the whole bound of 5 % or 2 ps, and beyond it that arc is left out at the corner where it missed. The refined vectors are committed in sheets/sg13g2.toml, each grid with the run that made it, and reports/refine.md gives the run of the whole plan. `plinth refine --arc ARC` refines the named arcs alone, keeps the committed CPU rates of the whole plan and writes a report of its own. The Liberty writer gives every grid that differs from the shipped template a lu_table_template of its own. `plinth refine --again RUN` draws the verdict, grids and report again from a finished run's stored grids without simulating.
 
-`plinth sweep` simulates one arc's rows at fine loads, from the grid load at or below the first load asked for to the one at or above the last. For each row it reports the roughness, which is the largest distance of a point from the parabola through its two neighbouring loads on each side, and the lookup error on the committed grid. With `--step-split N` it simulates the rows again with every transient's largest step divided by N, and sets the change beside what the step rule allows a crossing. Its runs on the enable arc of sg13g2_ebufn_2 (Load sweep of sg13g2_ebufn_2 TE_B enable, cell_rise, cell_fall, at fast_1p65V_m40C and at slow_1p08V_125C, section 2 of each, runs 20261221T102830Z-sweep and 20261221T102831Z-sweep) show why one grid for Z missed by about 20 % (Design review of the plan, section 5, finding G6, refine run 20261220T231039Z-refine). The rows are smooth, with no point more than 0.41 ps from the parabola through its neighbours, and the enable arc's own grid now follows them within 0.52 of the whole bound. The miss was under-sampling of a curve that bends hard at slow slews and light loads. The measurement moves too, by less. With the step divided by 10, the cell_rise rows at slow_1p08V_125C moved by up to 0.65 ps, and near zero delay by 3.57 times what the step rule allows, which stands in signoff/pending as plinth:step-rule. Its run on sg13g2_a221oi_1 C1 at fast_1p65V_m40C (Load sweep of sg13g2_a221oi_1 C1, cell_fall, at fast_1p65V_m40C, section 2, run 20261221T105239Z-sweep) shows rows that pass through zero delay at slow inputs and light loads, smooth to 0.20 ps, which the arc's refined grid follows within 0.61 of the quarter bound. That run simulated each row once, without `--step-split`, so its report has no step column.
+`plinth sweep` simulates one arc's rows at fine loads, from the grid load at or below the first load asked for to the one at or above the last. For each row it reports the roughness, which is the largest distance of a point from the parabola through its two neighbouring loads on each side, and the lookup error on the committed grid. With `--step-split N` it simulates the rows again with every transient's largest step divided by N, and sets the change beside what the step rule allows a crossing. Its runs on the enable arc of sg13g2_ebufn_2 (Load sweep of sg13g2_ebufn_2 TE_B enable, cell_rise, cell_fall, at fast_1p65V_m40C and at slow_1p08V_125C, section 2 of each, runs 20261222T173806Z-sweep and 20261222T174135Z-sweep) find the rows smooth, with no point more than 0.14 ps from the parabola through its neighbours. The curve bends hard at slow slews and light loads, which is why the enable arc has a grid of its own with up to 625 points (Design review of the plan, section 5, finding G6). That grid follows the swept rows within 1.28 times the quarter bound, 0.32 of the whole bound, and the miss stands in signoff/pending under plinth:grid-budget. With the step divided by 10, the rows moved by at most 0.50 ps, and by at most 0.46 times what the step rule allows a crossing. Its run on sg13g2_a221oi_1 C1 at fast_1p65V_m40C (Load sweep of sg13g2_a221oi_1 C1, cell_fall, at fast_1p65V_m40C, section 2, run 20261222T174400Z-sweep) shows rows that pass through zero delay at slow inputs and light loads, smooth to 0.20 ps, which the arc's refined grid follows within 0.61 of the quarter bound. That run simulated each row once, without `--step-split`, so its report has no step column.
 
 A Verilog model (plinth/datasheet/verilog.py) holds the cell's function as continuous assignments, with a `bufif0` primitive for the three-state sg13g2_ebufn_2, and a specify block under `timescale 1ns/1ps`. Each delay is the entry of the written table at 0.174 ns input slew and the third external load of the kit's shipped index_2 of that arc, both grid points of the committed grids, so no value is interpolated. A `when` arc becomes a path under `if` with the condition of its sdf_cond, and the default arc becomes the unconditional path. The path from TE_B to Z carries six delays in the order 01, 10, 0z, z1, 1z, z0. Its 0z and 1z delays are the disable arc's cell_rise and cell_fall, its z1 and z0 the enable arc's, and its 01 and 10 repeat the enable delays, because TE_B alone never takes Z from one level to the other. Where a corner's disable job failed, ebufn_2 is written without its disable arc. Its model then gives TE_B to Z the two enable delays alone, which Verilog also applies to 0z and 1z (IEEE 1364-2005, section 14.3.1), and the model's comment says so. Its SDF leaves 0z and 1z empty, playback leaves them unplayed, and the corner's report names the arc and the failure. After writing, the run reads every specify block back and matches each path and delay to its entry in the written Liberty file. A missing, extra, repeated or unreadable path fails the run.
 
-`plinth playback` runs each model of the CI cells at typ_1p20V_25C inside ngspice, through d_cosim and Icarus, beside the kit netlist of its cell. Both see the same input ramp at 0.174 ns, and the cell's output carries the external load of the specify delay. A conditional path is played with its condition's side state, the unconditional path with the state that the .sides.json record gives for that table entry, the enable paths with the history of the characterisation deck, and the disable paths with Z held at the other rail, where the cell's delay is its release as in characterisation. Each model delay must agree with the transistor delay within 5 % or 2 ps. Icarus takes the smallest delay of all enabled paths from the input that changed, the unconditional one included. A default arc holds the slowest state, so it never undercuts the conditional path of the state played, and in the recorded state the two are equal. The 01 and 10 delays of TE_B to Z are not played, because TE_B alone never takes Z from one level to the other.
+`plinth playback` runs each model of the CI cells at typ_1p20V_25C inside ngspice, through d_cosim and Icarus, beside the kit netlist of its cell. Both see the same input ramp at 0.174 ns, and the cell's output carries the external load of the specify delay. A conditional path is played with its condition's side state, the unconditional path with the state that the .sides.json record gives for that table entry, the enable paths from the cell off with Z held at the other rail, and the disable paths with Z held at the other rail, where the cell's delay is its release as in characterisation. Each model delay must agree with the transistor delay within 5 % or 2 ps. Icarus takes the smallest delay of all enabled paths from the input that changed, the unconditional one included. A default arc holds the slowest state, so it never undercuts the conditional path of the state played, and in the recorded state the two are equal. The 01 and 10 delays of TE_B to Z are not played, because TE_B alone never takes Z from one level to the other.
 
 ## 5. Mapped design, SDF and timed paths
 
 Yosys maps designs/sample.v to every written library with `abc -liberty` (designs/map.tcl). The design compares and selects two 8-bit words and drives an internal bus from two three-state drivers with complementary enables. Its `tribuf` pass maps the bus to sg13g2_ebufn_2 where the library holds it. At corners where that cell is left out, the bus becomes logic through `tribuf -logic`, and the corner's report says so. ABC's delay target turns on its buffering, which places sg13g2_buf_8 on the wide select net. The map fails when Yosys fails, when its check reports any problem other than the bus's three-state drivers, when the netlist holds a cell that the library lacks, or when it leaves out a cell of the CI set that the library holds. Without sg13g2_nand2_1, ABC stops on an assertion and nothing maps, which a test keeps.
 
-OpenSTA reads each corner's library, the mapped netlist and sta/sample.sdc, whose input transition of 0.1 ns and load of 5 fF lie off the grid, and writes the SDF with `write_sdf -digits 6` (sta/sdf.tcl). OpenSTA 3.1 writes or reads three kinds of IOPATH wrongly, as the table below gives. The datasheet's SDF, sdf/sample.sdf, is therefore OpenSTA's file with those IOPATHs rewritten from OpenSTA's own `report_dcalc -digits 6` delays of the same run, and every other line kept as written. OpenSTA's file stays beside it as sdf/sample.opensta.sdf, and the header of the rewritten file counts what was changed. The sizes are those of the expected failures of tests/test_sdf.py, which match OpenSTA's own file of tests/cases/sdf_mixed.v on the sample library of run 20261221T134811Z-ci at typ_1p20V_25C.
+OpenSTA reads each corner's library, the mapped netlist and sta/sample.sdc, whose input transition of 0.1 ns and load of 5 fF lie off the grid, and writes the SDF with `write_sdf -digits 6` (sta/sdf.tcl). OpenSTA 3.1 writes or reads three kinds of IOPATH wrongly, as the table below gives. The datasheet's SDF, sdf/sample.sdf, is therefore OpenSTA's file with those IOPATHs rewritten from OpenSTA's own `report_dcalc -digits 6` delays of the same run, and every other line kept as written. OpenSTA's file stays beside it as sdf/sample.opensta.sdf, and the header of the rewritten file counts what was changed. The sizes are those of the expected failures of tests/test_sdf.py, which match OpenSTA's own file of tests/cases/sdf_mixed.v on the sample library of run 20261222T171352Z-ci at typ_1p20V_25C.
 
 | IOPATH kind                 | OpenSTA's fault                                                                 | Rewrite                                  |
 |-----------------------------|---------------------------------------------------------------------------------|------------------------------------------|
 | non-unate default arc       | one value per output edge, from the later arc of the set, not the slower (up to 77.5 ps off) | one IOPATH per input edge, posedge and negedge |
-| plain beside COND           | read_sdf applies a plain IOPATH to the `when` arcs too, and it is written after them (up to +27.6 ps) | plain and edge IOPATHs first in each instance |
-| three-state enable and disable | two values, so read_sdf annotates no three-state arc and 0z and 1z take the enable values (up to +97.3 ps) | six values, 01 and 10 left empty |
+| plain beside COND           | read_sdf applies a plain IOPATH to the `when` arcs too, and it is written after them (up to +31.5 ps) | plain and edge IOPATHs first in each instance |
+| three-state enable and disable | two values, so read_sdf annotates no three-state arc and 0z and 1z take the enable values (up to +100.8 ps) | six values, 01 and 10 left empty |
 
 A second OpenSTA run (sta/read_sdf.tcl) reads the rewritten SDF with `read_sdf`. It must annotate every arc and print no warning. The SDF and OpenSTA's listings are parsed back by plinth/datasheet/readback.py, which keys each IOPATH by instance, input edge, pins and COND, and a repeated key fails. plinth/datasheet/sdf.py matches each value to its arc's delay from `report_dcalc`, each such delay to the bilinear lookup of the Liberty table at the slew and load OpenSTA used, and each value that `read_sdf` annotated to its arc's own delay. The tolerance is half of the last printed digit plus 0.05 ps. OpenSTA's own file fails these checks, and tests/test_sdf.py keeps those failures as expected failures with their figures. Icarus 13 does not match an edge IOPATH to a plain specify path of the Verilog models, so the SDF serves STA and not the annotation of the models.
 
