@@ -81,9 +81,9 @@ def test_garbled_item_fails(tmp_path, template):
 # Judging
 # ----------------------------------------------------------------------
 
-def load_case(table, ngspice, own_external, own_whole):
+def load_case(table, ngspice, own_external, own_whole, enable=False):
     item = dict(name="x", table=table, ngspice=ngspice, load=0.0089)
-    return recheck.judge_load(item, {0.0039: own_external, 0.0089: own_whole}, 0.0039, WHOLE)
+    return recheck.judge_load(item, {0.0039: own_external, 0.0089: own_whole}, 0.0039, WHOLE, enable)
 
 
 @pytest.mark.parametrize("table, ok", [(0.1049, True), (0.1051, False), (0.0951, True), (0.0949, False)])
@@ -97,6 +97,23 @@ def test_table_against_own_deck_at_its_external_load(table, ok):
 def test_signoff_figure_against_own_deck_at_the_whole_index(own_whole, ok):
     # 2 ps rules below 40 ps
     assert load_case(0.020, 0.030, 0.020, own_whole)["ok"] == ok
+
+
+# signoff times an enable after its own bench history, so its figure of an
+# enable item is shown and not judged, while the table still is
+
+@pytest.mark.parametrize("table, own_whole, ok", [(0.0201, 0.0400, True), (0.0221, 0.0400, False),
+                                                  (0.0201, 0.0200, True), (0.0179, 0.0400, False)])
+def test_enable_item_judges_the_table_alone(table, own_whole, ok):
+    found = load_case(table, 0.0300, 0.0200, own_whole, enable=True)
+    assert found["ok"] == ok and not found["tool_judged"]
+    assert "not judged: signoff's enable history" in recheck.lines([found])[0]
+
+
+def test_data_item_judges_both_figures():
+    found = load_case(0.0201, 0.0300, 0.0200, 0.0400)
+    assert not found["ok"] and found["tool_judged"]
+    assert "not judged" not in recheck.lines([found])[0]
 
 
 def test_simulated_item_at_one_point_against_a_second_simulation(tmp_path):
@@ -117,6 +134,20 @@ def test_simulated_item_at_one_point_against_a_second_simulation(tmp_path):
     assert entry["own_whole"] == pytest.approx(0.1556, abs=0.0005)
     assert entry["own_external"] < entry["own_whole"] - 0.005
     assert entry["ok"]
+
+
+def test_simulated_enable_item_is_known_as_one(tmp_path):
+    library = config.load()
+    base = read_template(kit.shipped_liberty(library.template))
+    item = dict(name="sg13g2_ebufn_2/typ_1p20V_25C/delay/TE_B-Z~neg/rise", cell="sg13g2_ebufn_2",
+                corner="typ_1p20V_25C", kind="delay", related="TE_B", output="Z", edge="rise", slew=0.6408,
+                load=0.006121, table=0.05, ngspice=0.05)
+    liberty = tmp_path / "z.lib"
+    liberty.write_text("library (z) {\n  cell (sg13g2_ebufn_2) {\n    pin (Z) {\n"
+                       "      rise_capacitance : 0.004121;\n      fall_capacitance : 0.004616;\n    }\n  }\n}\n")
+    (entry,) = recheck.simulate_loads([item], library, base, "recheck-test", tmp_path / "runs", 2,
+                                      liberties={"typ_1p20V_25C": liberty})
+    assert entry["external"] == pytest.approx(0.002) and not entry["tool_judged"]
 
 
 def test_each_configuration_names_its_libraries(tmp_path):

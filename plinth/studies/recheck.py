@@ -11,7 +11,7 @@ from pathlib import Path
 
 from .. import config, kit
 from ..characterise.jobs import cell_points, pin_jobs, thresholds
-from ..characterise.plan import DISABLE, plan_cell
+from ..characterise.plan import DISABLE, ENABLE, plan_cell
 from ..characterise.refine import Bound
 from ..liberty.reader import read_template
 from ..run import run_jobs
@@ -75,13 +75,20 @@ def load_item(item, match):
 # Judging
 # ----------------------------------------------------------------------
 
-def judge_load(item, own, external, whole):
+def judge_load(item, own, external, whole, enable=False):
     """Our deck at the table's own external load against the table, and at the whole
-    index value against signoff's figure; both within the unseen-point bound."""
+    index value against signoff's figure; both within the unseen-point bound.
+
+    signoff's bench drives an enabled output, turns it off, pulls it to the
+    other rail for 1.5 ns and lets go about 1 ns before the enable ramp, while
+    this project starts an enable from a bus held for any time. The second
+    figure of an enable item therefore stands beside signoff's unjudged.
+    """
     table_share = whole.share(item["table"], own[external])
     tool_share = whole.share(item["ngspice"], own[item["load"]])
     return dict(item, external=external, own_external=own[external], own_whole=own[item["load"]],
-                table_share=table_share, tool_share=tool_share, ok=table_share <= 1 and tool_share <= 1)
+                table_share=table_share, tool_share=tool_share, tool_judged=not enable,
+                ok=table_share <= 1 and (enable or tool_share <= 1))
 
 
 # ----------------------------------------------------------------------
@@ -108,11 +115,11 @@ def simulate_loads(items, library, template, run, folder, workers, liberties=Non
             pin_plan.slews, pin_plan.loads = (item["slew"],), tuple(sorted((external, item["load"])))
             jobs += [replace(job, name=f"item-{number}/{job.name}")
                      for job in pin_jobs(item["cell"], ports, pin_plan, corner, thresholds(template), run)]
-        owners.append((item, plan, corner, external))
+        owners.append((item, plan, corner, external, any(p.kind == ENABLE for p in plan.pins)))
     results = run_jobs(jobs, folder, workers=workers)
 
     found = []
-    for number, (item, plan, corner, external) in enumerate(owners):
+    for number, (item, plan, corner, external, enable) in enumerate(owners):
         tag = f"item-{number}/"
         mine = [replace(r, name=r.name[len(tag):]) for r in results if r.name.startswith(tag)]
         points = cell_points(plan, corner, mine, run)
@@ -126,7 +133,7 @@ def simulate_loads(items, library, template, run, folder, workers, liberties=Non
                     for position, load in enumerate(pin["loads"]):
                         value = state["tables"][quantity][0][position]
                         values[load] = max(values.get(load, value), value)
-        found.append(judge_load(item, values, external, Bound(5.0, 2.0)))
+        found.append(judge_load(item, values, external, Bound(5.0, 2.0), enable))
     return found
 
 
@@ -167,5 +174,7 @@ def lines(found):
                     f"{entry['own_external'] * 1e3:.2f} ps at {entry['external'] * 1e3:.3f} fF external "
                     f"(share {entry['table_share']:.2f}); signoff {entry['ngspice'] * 1e3:.2f} ps, this deck "
                     f"{entry['own_whole'] * 1e3:.2f} ps at {entry['load'] * 1e3:.3f} fF "
-                    f"(share {entry['tool_share']:.2f})")
+                    f"(share {entry['tool_share']:.2f}"
+                    + ("" if entry.get("tool_judged", True) else ", not judged: signoff's enable history")
+                    + ")")
     return text

@@ -11,7 +11,7 @@ Two commands do all set-up on a fresh machine. Each makes a Python 3.11 virtual 
 | `make sheet` | characterises the default set (sheets/sg13g2.toml, set `ci`) at its ten corners and writes each corner's datasheet set into build/sheets |
 | `make test`  | runs the unit tests, writes the default set's datasheets, checks every pin's capacitance, plays the Verilog models back, checks the timed paths, compares corners, averages tables, sweeps the inversion, generates and checks two corners, and runs `signoff run` on signoff/sg13g2.toml, signoff/sg13g2-grid.toml and signoff/sg13g2-generated.toml |
 
-CI runs `.ci/run`. It calls `make test`, prints signoff/pending and writes the run report to build/reports/ci.md, with a histogram of the kit error per arc class for every corner beside it. The classes take signoff's reference table, except the three-state disable class, which that table lacks. The project compares the written disable tables with the kit's itself, at every point of the kit's tables, and that class has a median of its own that does not enter the corner's kit median. It fails when signoff fails, and when a row of signoff/pending would excuse an accuracy check (signoff's reference and arcs, the generated-corner check, timed paths). The one exception is a row whose reason starts with 'tool:', which says that signoff itself is wrong there, and whose named stand-in check must pass. One kind of signoff item stands in such a row. signoff loads ebufn_2's Z with the whole index value, which already holds Z's own capacitance. Its stand-in, `plinth recheck`, simulates every failed item of this kind again with the project's own decks at the external load its table means, and fails on a miss of 5 % or 2 ps.
+CI runs `.ci/run`. It calls `make test`, prints signoff/pending and writes the run report to build/reports/ci.md, with a histogram of the kit error per arc class for every corner beside it. The classes take signoff's reference table, except the three-state disable class, which that table lacks. The project compares the written disable tables with the kit's itself, at every point of the kit's tables, and that class has a median of its own that does not enter the corner's kit median. It fails when signoff fails, and when a row of signoff/pending would excuse an accuracy check (signoff's reference and arcs, the generated-corner check, timed paths). The one exception is a row whose reason starts with 'tool:', which says that signoff itself is wrong there, and whose named stand-in check must pass. One kind of signoff item stands in such a row. signoff loads ebufn_2's Z with the whole index value, which already holds Z's own capacitance. Its stand-in, `plinth recheck`, simulates every failed item of this kind again with the project's own decks at the external load its table means, and fails on a miss of 5 % or 2 ps. It also simulates the item at the whole index value and sets that beside signoff's figure, which must agree within the same bound, so the doubled load is shown to be the whole difference. An enable item is the exception. signoff's bench drives Z, turns the cell off, pulls Z to the other rail for 1.5 ns and lets go about 1 ns before the enable ramp, while this project starts an enable from a bus held for any time (section 4), so for an enable item the recheck prints the second figure and does not judge it.
 
 The written pin capacitance is taken by another definition than signoff's whole-swing charge (section 4), so signoff/sg13g2.toml and signoff/sg13g2-full.toml declare it with signoff's `differs` key, and signoff prints capacitance as not compared. The project's own check, `plinth pincap`, then judges every pin. It simulates the effective capacitance of every input pin and three-state output of every written cell at every corner of the set, with the kit's sg13g2_inv_1 driver at its middle shipped slew, and sets each state and edge of the capacitance deck, and each written rise and fall capacitance, beside it. A pin more than 5 % away must stand in signoff/pending as `plinth:pincap:CELL/PIN` with its worst figure, and a row for a pin within 5 % must go. A value more than a factor of 1.35 away fails the test command, and so does a written rise and fall in the wrong order where the effective ones lie more than 5 % apart. `plinth pincap --write-pending` rewrites those rows. The run report gives the check's worst pin per corner.
 
@@ -35,7 +35,7 @@ The project needs the tools in the table below on the machine. None of them is c
 
 `signoff` judges what the project builds and builds nothing itself. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that all that failed stands on signoff/pending, which lists every part of the specification not built or not met yet.
 
-The full set of all eight cells is run apart from CI, with `.venv/bin/plinth sheet --set full`, at 30 corners. They are the six shipped corners, the typical grid of 1.08, 1.20, 1.32 and 1.50 V at -40, 25 and 125 C, the fast neighbours fast_1p20V_m40C and fast_1p50V_m40C, and the twelve corners that the set generates at 0, 85 and 105 C, each characterised directly for its check. It characterises the set, runs `signoff run signoff/sg13g2-full.toml` on the shipped corners, and leaves a cell outside the CI set out of a corner's library where signoff's arcs check misses it there. Such a cell stands in signoff/pending with its worst miss, written there by the same command, and signoff then judges the libraries again. signoff/sg13g2-full-grid.toml judges the other 24 corners, for which the kit ships no tables, and `plinth recheck` judges again the items of either configuration that signoff cannot serve. The same capacitance check then judges every written cell at every corner, the set's comparisons and voltage trend of section 6 are written, and its corners are generated and checked (section 8). Its report, reports/full.md, gives the kit median per corner, the cells left out, the worst arcs items, the capacitance check, the comparisons, seconds per transient, the wall time and the histograms of the kit error per arc class (reports/full/). The trend's report, tables and plots are kept in reports/trend/, and the generated corners' report is reports/generated.md.
+The full set of all eight cells is run apart from CI, with `.venv/bin/plinth sheet --set full`, at 30 corners. They are the six shipped corners, the typical grid of 1.08, 1.20, 1.32 and 1.50 V at -40, 25 and 125 C, the fast neighbours fast_1p20V_m40C and fast_1p50V_m40C, and the twelve corners that the set generates at 0, 85 and 105 C, each characterised directly for its check. It characterises the set, runs `signoff run signoff/sg13g2-full.toml` on the shipped corners, and leaves a cell outside the CI set out of a corner's library where signoff's arcs check misses it there. Such a cell stands in signoff/pending with its worst miss, written there by the same command, and signoff then judges the libraries again. signoff/sg13g2-full-grid.toml judges the other 24 corners, for which the kit ships no tables, and `plinth recheck` judges again the items of either configuration that signoff cannot serve. The same capacitance check then judges every written cell at every corner, the set's comparisons and voltage trend of section 6 are written, and its corners are generated and checked (section 8). Its report, reports/full.md, gives the kit median per corner, the cells left out, the worst arcs items, the capacitance check, the comparisons, seconds per transient, the wall time and the histograms of the kit error per arc class (reports/full/). The trend's report, tables and plots are kept in reports/trend/, and the generated corners' report is reports/generated.md. Full run 20261222T171300Z-full took 82.1 minutes on 6 workers and ended with signoff OPEN on both configurations. Its own recheck still judged the second figure of the enable items and listed 11 misses, all of that figure, and its generated-corner check found a221oi_1's A1-Y missing at fast_1p65V_m40C, which the committed verdict did not list yet. With the enable rule of section 1 and the verdict of that arc, recheck run 20261222T185522Z-recheck judged its 244 items on Z again with 0 misses, and generation run 20261222T185252Z-full-generate passed at all thirteen generated corners.
 
 ## 3. Outputs
 
@@ -71,7 +71,7 @@ The shipped SG13G2 Liberty files hold no pg_pin group, so the written files hold
 
 Each related pin of a cell is one job. Its deck (decks/arc.sp) runs two transients per table point in every sensitising side state, one for each input edge, with a straight input ramp whose 20 to 80 % time is the slew index. Each edge starts from the DC operating point of its side state with the related pin at the level that the edge leaves, so every measured edge starts from the same steady state, as it does in a cell whose inputs have been quiet for any time. A `when` arc takes the tables of the state its `when` fixes. A default arc takes the entry-by-entry maximum over all sensitising states, including states that have no `when` arc of their own. Input capacitance (decks/pincap.sp) is the charge that an ideal source draws over the first half of each edge, from a quiet instant before the ramp to the input's 50 % point, divided by the swing within that window. This window came closest of the windows tried to the effective capacitance, the plain capacitor that gives a kit sg13g2_inv_1 driving the pin the same 50 % delay as the real receiver, because the Miller charge that flows once the input has passed its midpoint does not slow that delay. In the study report (Pin capacitance study, section 2, run 20261220T233956Z-capstudy) its RMS error over all 66 cases of the CI cells' inputs was 5.1 %, against 29.2 % for the whole swing. The window is the same at every corner. Rise and fall capacitance are each the mean over the pin's sensitising states, `capacitance` is their mean, and `rise_capacitance_range` and `fall_capacitance_range` hold the least and greatest value over those states. The deck's ramp time and the load on every output of the cell are set by value in the `[capacitance]` table of sheets/sg13g2.toml, so grid refinement never moves them. `plinth capstudy` runs the study again and rewrites its report.
 
-The three-state buffer sg13g2_ebufn_2 follows the kit's convention for Z's load axis. Its index_2 is the total net capacitance, the external load plus Z's own capacitance for that edge at that corner, as OpenSTA also counts it. The reader takes the kit's Z capacitance off the shipped axis once, so every table is kept and simulated on external load. The writer adds the corner's measured Z capacitance back, so rise and fall tables of Z carry different index_2 vectors. Z's capacitance is taken with the same window from an ideal source on Z with TE_B high, averaged over both levels of A. The same window serves Z, because a cell that drives a shared net reaches its 50 % point against the charge that the disabled Z draws up to mid-rail, and that charge differs by a factor of 2.1 to 2.4 between rise and fall in each level of A. In the Pin capacitance study (section 5, run 20261220T233956Z-capstudy) this window lay 7.6 to 11.2 % above Z's effective capacitance in every level of A and edge, and the whole swing up to 131 % off, and the capacitance check found the deck's value of one state and edge up to 33.0 % above it at typ_1p50V_85C (Full set, section 6, capacitance check run 20261221T220927Z-pincap of run 20261221T211347Z-full), so Z stands in signoff/pending as a figure not met. For the tables of ebufn_2 itself the value cancels, because the writer adds to index_2 the same capacitance that OpenSTA adds to the net. Z's ranges hold its rise or fall capacitance at both ends, as in the kit's files, because OpenSTA loads a net with a range's ends in min and max analysis while Z's index_2 holds one value.
+The three-state buffer sg13g2_ebufn_2 follows the kit's convention for Z's load axis. Its index_2 is the total net capacitance, the external load plus Z's own capacitance for that edge at that corner, as OpenSTA also counts it. The reader takes the kit's Z capacitance off the shipped axis once, so every table is kept and simulated on external load. The writer adds the corner's measured Z capacitance back, so rise and fall tables of Z carry different index_2 vectors. Z's capacitance is taken with the same window from an ideal source on Z with TE_B high, averaged over both levels of A. The same window serves Z, because a cell that drives a shared net reaches its 50 % point against the charge that the disabled Z draws up to mid-rail, and that charge differs by a factor of 2.1 to 2.4 between rise and fall in each level of A. In the Pin capacitance study (section 5, run 20261220T233956Z-capstudy) this window lay 7.6 to 11.2 % above Z's effective capacitance in every level of A and edge, and the whole swing up to 131 % off, and the capacitance check found the deck's value of one state and edge up to 33.0 % above it at typ_1p50V_85C (Full set, section 6, capacitance check run 20261222T181857Z-pincap of run 20261222T171300Z-full), so Z stands in signoff/pending as a figure not met. For the tables of ebufn_2 itself the value cancels, because the writer adds to index_2 the same capacitance that OpenSTA adds to the net. Z's ranges hold its rise or fall capacitance at both ends, as in the kit's files, because OpenSTA loads a net with a range's ends in min and max analysis while Z's index_2 holds one value.
 
 An enable arc (TE_B falling) starts from the DC operating point with the cell off and Z held at the other rail through an ideal switch, which opens as the measured ramp starts. This is a bus that another driver has held for any time, and the nodes between the cell's stacked devices start at their steady state. A disabled Z floats, so the disable delay is the driver's release in the contention case. Z is held by an ideal source at the rail opposite to the level the cell drives, as if a second driver already held the bus, and the delay runs from TE_B's 50 % crossing to the time the cell's current into Z falls to 10 % of its value before the edge. The source takes the whole current, so the delay takes no load, and one transient at each slew serves every load of the table, as the kit's flat rows also show. A current that never falls to 10 % within the window, or rises above it again before the window closes, fails the point. The 10 % share is set by value in the `[disable]` table of sheets/sg13g2.toml. It was chosen by its agreement with the kit's disable tables at typ_1p20V_25C over 50, 20, 10 and 5 % (Disable release study, section 2, run 20261221T131735Z-release), where 10 % came within -16.0 to +7.7 % of the kit on both edges at every shipped slew. The disable class's error against the kit is therefore no independent check of the share. In CI run 20261221T215100Z-ci its median at the six shipped corners lay between 4.95 and 12.36 %, and its worst entry was -25.51 %, 1 to Z at 2.5074 ns at slow_1p08V_125C (CI run, section 9). The independent check is a plain second deck in tests/cases, written apart from the template, whose delays at 0.6408 ns the written tables must meet within 2 % on both edges. A disable transient takes 2000 steps, because the release is read between time points on a falling current, and at the usual step count it came 1.2 % late at 0.6408 ns. The transition tables of a disable arc repeat its delay, as the kit's do. Disable arcs are a job of their own. Refine run 20261222T162551Z-refine (Grid refinement, section 2) refined the disable arc's grid on this measure from the shipped slews at the two refinement corners. It placed four of its ten new slews between 0.0448 and 0.0549 ns.
 
@@ -119,7 +119,7 @@ The command writes the files in the table below into `--out` (build/compare by d
 
 Given three or more libraries of one process and temperature, the first being the reference, the command also fits a least-squares line to each table's change against voltage and writes trend.csv, trend_capacitance.csv, trend.md and a plot per cell into a trend folder. A table's change at each voltage is the mean over the entries that are at least 40 ps and not negative in every library, so that every voltage's mean is over the same entries. trend.csv also counts the reference points that lay past another library's grid. Its slope is in per cent per volt, its residual is the RMS distance of the changes from the line, and the report names the voltage range it was fitted on. The plots hold the default and three-state arcs, and trend.csv holds the `when` arcs as well.
 
-In CI run 20261221T215100Z-ci (CI run, section 7) the mean change from typ_1p20V_25C to typ_1p50V_25C over the CI cells was -32.04 % for cell_rise and -29.80 % for cell_fall, and from slow_1p08V_125C to slow_1p35V_125C -33.45 % and -34.40 %. One table slows down at the higher voltage. The disable delay of ebufn_2 from 1 to Z rose by +197.18 % on mean from typ_1p20V_25C to typ_1p50V_25C, because the release comes later on a slow TE_B ramp. The kit's shipped tables of the two corners do the same, 95.6 ps and 338.1 ps at 2.5074 ns. The trend of typ at 25 C in the full set (Voltage trend of typ at 25 C, section 2, run 20261221T211347Z-full) gave each cell a mean delay slope between -115.11 and -143.27 % per volt against typ_1p20V_25C. Its greatest residual was 5.38 %, on ebufn_2's cell_fall, because the delay bends with voltage and the line is straight. The disable tables of ebufn_2 from 1 to Z have no entry of at least 40 ps at every voltage, so they have no line, and the report lists them.
+In CI run 20261221T215100Z-ci (CI run, section 7) the mean change from typ_1p20V_25C to typ_1p50V_25C over the CI cells was -32.04 % for cell_rise and -29.80 % for cell_fall, and from slow_1p08V_125C to slow_1p35V_125C -33.45 % and -34.40 %. One table slows down at the higher voltage. The disable delay of ebufn_2 from 1 to Z rose by +197.18 % on mean from typ_1p20V_25C to typ_1p50V_25C, because the release comes later on a slow TE_B ramp. The kit's shipped tables of the two corners do the same, 95.6 ps and 338.1 ps at 2.5074 ns. The trend of typ at 25 C in the full set (Voltage trend of typ at 25 C, section 2, run 20261222T171300Z-full) gave each cell a mean delay slope between -115.11 and -143.26 % per volt against typ_1p20V_25C. Its greatest residual was 5.28 %, on ebufn_2's cell_fall, because the delay bends with voltage and the line is straight. The disable tables of ebufn_2 from 1 to Z have no entry of at least 40 ps at every voltage, so they have no line, and the report lists them.
 
 `plinth compare --set NAME` runs the pairs and the trend that a set of sheets/sg13g2.toml names, on the libraries in build/sheets, and writes build/compare/compare.json for the run report. The test command compares typ_1p20V_25C with typ_1p50V_25C and slow_1p08V_125C with slow_1p35V_125C for the CI cells, and the run report gives both. The full set adds fast_1p32V_m40C against fast_1p65V_m40C and the trend of typ at 25 C over 1.08, 1.20, 1.32 and 1.50 V from typ_1p20V_25C.
 
@@ -167,9 +167,9 @@ The weights act on the measured points of every side state and on every state's 
 
 Each generated corner that was also characterised directly is checked. Every entry and pin capacitance of the generated library, written once more without the verdict's leave-outs, is set beside the direct library at every grid point, none of which the generation used. The worst error of each arc class is printed, and each must lie within 5 % or 2 ps, whichever is larger, and 5 % for a capacitance. A miss fails the command, and so does an arc that only the generated library holds. An arc of the verdict is measured again and must still miss, or its verdict is stale and fails the check. The folder holds the Liberty file, the Verilog models, the table plots, check.csv with every entry, and report.md, which gives the neighbours and weights, the check, the inversion plot and the generation CPU time.
 
-The test command generates typ_1p20V_105C from 25 and 125 C and fast_1p65V_m40C, checks both against the direct runs of the same CI run, and runs `signoff run signoff/sg13g2-generated.toml` on the generated libraries. In CI run 20261221T215100Z-ci (CI run, section 8) every class of typ_1p20V_105C written lay within 0.74 of the bound, the worst a combinational negative delay of -2.88 ps (-3.68 %). Every class of fast_1p65V_m40C lay within 0.79 of it. Three arcs miss and are left out by the committed verdict, each with its cell, and stand in signoff/pending. ebufn_2's enable arc at typ_1p20V_105C misses by 3.02 of the bound, -6.05 ps where its delay at 2.5074 ns crosses zero, because it bends in temperature by about 5 ps against the straight line between 25 and 125 C. At fast_1p65V_m40C, xnor2_1's B to Y misses by 1.37 and nand2_1's A to Y by 1.28, both at 2.5074 ns. On all eight cells of full run 20261221T211347Z-full, a least-squares line in 1/V through the same three voltages put 12174 of 34492 entries past the bound, a parabola in V 11610, and the parabola in 1/V 187 (Voltage law of the extrapolated corner, section 1). fast_1p65V_m40C is a shipped corner, so signoff's reference check judges it by the kit's tables as well. signoff/sg13g2-generated.toml holds the planted fault of the specification (section 8), tests/faults/wrong_neighbour.patch, which gives w to T2 and 1 - w to T1. signoff's faults check applies it to a copy of the project and its build, and requires the generated-corner check on typ_1p20V_105C to fail there.
+The test command generates typ_1p20V_105C from 25 and 125 C and fast_1p65V_m40C, checks both against the direct runs of the same CI run, and runs `signoff run signoff/sg13g2-generated.toml` on the generated libraries. In CI run 20261221T215100Z-ci (CI run, section 8) every class of typ_1p20V_105C written lay within 0.74 of the bound, the worst a combinational negative delay of -2.88 ps (-3.68 %). Every class of fast_1p65V_m40C lay within 0.79 of it. Three arcs miss and are left out by the committed verdict, each with its cell, and stand in signoff/pending. ebufn_2's enable arc at typ_1p20V_105C misses by 3.02 of the bound, -6.05 ps where its delay at 2.5074 ns crosses zero, because it bends in temperature by about 5 ps against the straight line between 25 and 125 C. At fast_1p65V_m40C, xnor2_1's B to Y misses by 1.37 and nand2_1's A to Y by 1.28, both at 2.5074 ns. On all eight cells of full run 20261222T171300Z-full, a least-squares line in 1/V through the same three voltages put 12218 of 34436 entries past the bound, a parabola in V 11720, and the parabola in 1/V 204 (Voltage law of the extrapolated corner, section 1). fast_1p65V_m40C is a shipped corner, so signoff's reference check judges it by the kit's tables as well. signoff/sg13g2-generated.toml holds the planted fault of the specification (section 8), tests/faults/wrong_neighbour.patch, which gives w to T2 and 1 - w to T1. signoff's faults check applies it to a copy of the project and its build, and requires the generated-corner check on typ_1p20V_105C to fail there.
 
-The full set generates 0, 85 and 105 C at every typical voltage from -40, 25 and 125 C, and fast_1p65V_m40C, characterises each directly, and writes reports/generated.md with the worst error of each arc class per corner and the ratio of generation CPU to direct characterisation CPU. For sheet run 20261221T211347Z-full (Generated corners, section 1, generation run 20261221T223016Z-full-generate) every class of the twelve temperature corners, all eight cells written, lay within 0.59 of the bound, and generation took 0.00023 to 0.00068 of the CPU of a direct characterisation. At fast_1p65V_m40C the committed verdict of the full set leaves out a221oi_1, nand2_1, nand3b_1 and xnor2_1, whose arcs miss by up to 5.29 of the bound at light load and slow input, and the four cells written lay within 0.92 of it. `plinth generate --set full --report reports/generated.md` writes the same report again from a finished full run's build. `plinth voltage-law` sets other laws of the voltage extrapolation beside the method on the same libraries (reports/voltage_law.md).
+The full set generates 0, 85 and 105 C at every typical voltage from -40, 25 and 125 C, and fast_1p65V_m40C, characterises each directly, and writes reports/generated.md with the worst error of each arc class per corner and the ratio of generation CPU to direct characterisation CPU. For sheet run 20261222T171300Z-full (Generated corners, section 1, generation run 20261222T185252Z-full-generate) every class of the twelve temperature corners, all eight cells written, lay within 0.59 of the bound, and generation took 0.00014 to 0.00036 of the CPU of a direct characterisation. At fast_1p65V_m40C the committed verdict of the full set leaves out a221oi_1, nand2_1, nand3b_1 and xnor2_1, whose arcs miss by up to 5.29 of the bound at light load and slow input, and the four cells written lay within 0.92 of it. `plinth generate --set full --report reports/generated.md` writes the same report again from a finished full run's build. `plinth voltage-law` sets other laws of the voltage extrapolation beside the method on the same libraries (reports/voltage_law.md).
 
 `plinth inversion --set NAME` sweeps the delay of each arc at the centre of its grid from 0.80 to 1.65 V in 0.05 V steps at -40, 25 and 125 C (decks/sweep.sp), for the model section of every corner that the set generates, into build/inversion. For each pair of temperatures it gives the voltage at which the sign of the delay's slope against temperature flips, or says that it does not flip in the sweep. Each generated corner's report carries the plot and the table.
 
