@@ -354,3 +354,23 @@ The review of the steady-state edge (Design review of the plan, section 8) raise
      - Enable edges followed a 1 ns bus hold and falling inputs a rising edge, so their tables were fast.
      - Each edge starts from its side state's DC operating point.
      - tests/test_quiet_start.py, playback and the inversion sweep.
+
+8. Finding of the disable grid
+==============================
+
+The disable arc's grid, refined at two corners only, missed the bound between its slews at a third. The row below gives the fix and its case.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 28 28 30
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - D1
+     - medium
+     - 1 to Z at typ_1p20V_25C and 0.037 ns lay 1.10 of the bound off the table, between grid slews.
+     - The disable arc is refined at every corner of the set.
+     - tests/test_disable_grid.py

@@ -84,8 +84,8 @@ SET_KEYS    = {"cells", "corners", "fallback", "compare", "trend", "generate"}
 GRID_KEYS   = {"cell", "arc", "slews", "loads", "status", "worst", "left_out", "run"}
 LEFT_KEYS   = {"corner", "error"}
 MISS_KEYS   = {"set", "corner", "cell", "arc", "error", "run"}
-REFINE_KEYS = {"corners", "rounds", "points", "points_ci", "points_enable", "bound_pct", "bound_ps", "whole_pct",
-               "whole_ps"}
+REFINE_KEYS = {"corners", "disable_every_corner", "rounds", "points", "points_ci", "points_enable", "bound_pct",
+               "bound_ps", "whole_pct", "whole_ps"}
 CAPACITANCE_KEYS = ("slew", "load")
 DISABLE_KEYS     = {"release"}
 AVERAGE_KEYS     = {"tables", "slew", "load"}
@@ -233,6 +233,8 @@ def load(path=SHEET):
     _check_keys(refine, REFINE_KEYS, f"{path} refine")
     for corner in refine.get("corners", []):
         library.corner(corner)
+    if not isinstance(refine.get("disable_every_corner", False), bool):
+        raise ConfigError(f"{path} refine: disable_every_corner must be true or false")
     library.refine = refine
 
     for corner, rate in data.get("rates", {}).items():

@@ -13,8 +13,9 @@ from plinth import config
 from plinth.characterise.plan import COMBINATIONAL, PlanError, _refined
 from plinth.characterise.refine import (MET, OPEN, POINT_LIMIT, ROUND_LIMIT, ArcGrid, Bound, RefineError, Sample,
                                         grid_blocks, insertions, judge, lattices, load_grids,
-                                        point_limit, quarter_points, refine_grids, sample_points, store_grids,
-                                        verdict)
+                                        point_limit, quarter_points, refine_grids, report, sample_points,
+                                        setting_up, store_grids, verdict)
+from plinth.characterise import refine as refining
 
 QUARTER = Bound(1.25, 0.5)
 WHOLE   = Bound(5.0, 2.0)
@@ -429,3 +430,90 @@ def test_fallback_of_a_set_takes_some_of_its_cells_and_corners(tmp_path, fallbac
     else:
         with pytest.raises(config.ConfigError, match=message):
             config.load(path)
+
+
+# ----------------------------------------------------------------------
+# Corners of each arc
+# ----------------------------------------------------------------------
+# A disable arc's release bends at a slew that moves with the corner, so
+# its grid is judged at every corner of the set, and the other arcs at
+# the refinement corners.
+
+def sheet_with(tmp_path, monkeypatch, every):
+    text = config.SHEET.read_text()
+    text = text.replace("disable_every_corner = true", f"disable_every_corner = {every}")
+    assert f"disable_every_corner = {every}" in text
+    path = tmp_path / "sheet.toml"
+    path.write_text(text)
+    load = config.load
+    monkeypatch.setattr(config, "load", lambda where=path: load(where))
+    return path
+
+
+def arc_corner_names(setting):
+    return {arc: [c.name for c in corners] for (_, arc), corners in setting["arc_corners"].items()}
+
+
+@pytest.mark.parametrize("every", ["true", "false"])
+def test_disable_arc_takes_every_corner_of_the_set(tmp_path, monkeypatch, every):
+    sheet_with(tmp_path, monkeypatch, every)
+    library = config.load()
+    setting = setting_up("ci", None, None, ["sg13g2_ebufn_2"])
+    names = arc_corner_names(setting)
+    refinement = list(library.refine["corners"])
+    assert names["TE_B-Z-enable"] == refinement and names["A-Z"] == refinement
+    expected = list(library.set("ci")["corners"]) if every == "true" else refinement
+    assert names["TE_B-Z-disable"] == expected and len(library.set("ci")["corners"]) == 10
+
+
+def test_named_corners_serve_every_arc(tmp_path, monkeypatch):
+    sheet_with(tmp_path, monkeypatch, "true")
+    setting = setting_up("ci", ["typ_1p20V_25C"], None, ["sg13g2_ebufn_2"])
+    assert set(map(tuple, arc_corner_names(setting).values())) == {("typ_1p20V_25C",)}
+
+
+def test_every_corner_setting_must_be_true_or_false(tmp_path, monkeypatch):
+    path = sheet_with(tmp_path, monkeypatch, '"yes"')
+    with pytest.raises(config.ConfigError, match="disable_every_corner"):
+        config.load(path)
+
+
+def test_simulator_runs_each_arc_at_its_own_corners(tmp_path, monkeypatch):
+    from plinth import run
+    from plinth.characterise.jobs import thresholds
+    sheet_with(tmp_path, monkeypatch, "true")
+    setting = setting_up("ci", None, None, ["sg13g2_ebufn_2"], ["TE_B-Z-enable", "TE_B-Z-disable"])
+    seen = []
+
+    class Stop(Exception):
+        pass
+
+    def capture(jobs, folder, workers=None):
+        seen.extend(job.name for job in jobs)
+        raise Stop
+
+    monkeypatch.setattr(run, "run_jobs", capture)
+    simulate = refining.simulator(setting["plans"], setting["arc_corners"], thresholds(setting["base"]), "test", 1, 0.1)
+    requests = {key: {(grid.slews[0], grid.loads[0])} for key, grid in setting["grids"].items()}
+    with pytest.raises(Stop):
+        simulate(1, requests)
+    corners = {}
+    for name in seen:
+        tag, corner = name.split("/lattice-0/")[0], name.split("/lattice-0/")[1].split("/")[0]
+        corners.setdefault(tag.split("/")[1], set()).add(corner)
+    assert corners["TE_B-Z-disable"] == set(config.load().set("ci")["corners"])
+    assert corners["TE_B-Z-enable"] == set(config.load().refine["corners"])
+
+
+def test_report_names_the_disable_corners(tmp_path, monkeypatch):
+    sheet_with(tmp_path, monkeypatch, "true")
+    setting = setting_up("ci", None, None, ["sg13g2_ebufn_2"], ["TE_B-Z-disable"])
+    result = dict(run="test", corners=setting["corners"], disable_corners=setting["disable_corners"],
+                  shipped=setting["shipped"], grids=list(setting["grids"].values()), found=verdict([], WHOLE),
+                  not_built={}, bound=QUARTER, whole=WHOLE, rounds=6)
+    report(tmp_path / "refine.md", result)
+    text = (tmp_path / "refine.md").read_text()
+    assert "A three-state disable arc was judged at every corner of the set, the 10 corners" in text
+    result["disable_corners"] = setting["corners"]
+    report(tmp_path / "refine.md", result)
+    assert "every corner of the set" not in (tmp_path / "refine.md").read_text()

@@ -452,8 +452,8 @@ def test_when_arcs_keep_their_values_after_read_sdf(mixed):
 
 
 @pytest.mark.xfail(strict=True, reason="OpenSTA writes IOPATH TE_B Z with the two enable values only, so by the "
-                   "fill rule 0z and 1z take them: 0.096984 ns against the disable arc's 0.052010 ns (+45.0 ps), "
-                   "0.126748 ns against 0.025970 ns (+100.8 ps)")
+                   "fill rule 0z and 1z take them: 0.096984 ns against the disable arc's 0.051992 ns (+45.0 ps), "
+                   "0.126748 ns against 0.026067 ns (+100.7 ps)")
 def test_disable_arcs_are_carried_by_the_sdf(mixed):
     result, _ = mixed
     assert problems(result, "sdf", r"TE_B Z [01]z ") == []

@@ -377,7 +377,7 @@ def table_values(plan, points, corner, into):
 
 
 def simulator(plans, corners, shares, run, workers, release):
-    """A simulate callback that runs each round's lattices in one pool."""
+    """A simulate callback that runs each round's lattices in one pool; corners holds each arc's corners."""
     from .. import kit
     from ..run import run_jobs
     from ..folders import RUNS
@@ -394,7 +394,7 @@ def simulator(plans, corners, shares, run, workers, release):
                 for pin_plan in wide.pins:
                     pin_plan.slews, pin_plan.loads = slews, loads
                 parts.append(((cell, arc), tag, wide))
-                for corner in corners:
+                for corner in corners[(cell, arc)]:
                     for pin_plan in wide.pins:
                         for job in pin_jobs(cell, ports, pin_plan, corner, shares, run, release=release):
                             job.name = f"{tag}/{job.name}"
@@ -410,7 +410,7 @@ def simulator(plans, corners, shares, run, workers, release):
         values = {key: {} for key in requests}
         for key, tag, wide in parts:
             mine = [replace(r, name=r.name[len(tag) + 1:]) for r in results if r.name.startswith(tag + "/")]
-            for corner in corners:
+            for corner in corners[key]:
                 table_values(wide, cell_points(wide, corner, mine, run), corner.name, values[key])
         return values
 
@@ -429,9 +429,11 @@ def refine(set_name="full", corner_names=None, rounds=None, workers=None, cell_n
     run = run_name("refine")
     print(f"plinth refine: run {run}, corners {', '.join(c.name for c in setting['corners'])}, "
           f"at most {setting['rounds']} rounds", flush=True)
+    if setting["disable_corners"] != setting["corners"]:
+        print(f"plinth refine: disable arcs at {len(setting['disable_corners'])} corners", flush=True)
 
     grids = setting["grids"]
-    simulate = simulator(setting["plans"], setting["corners"], thresholds(setting["base"]), run, workers,
+    simulate = simulator(setting["plans"], setting["arc_corners"], thresholds(setting["base"]), run, workers,
                          setting["library"].release)
     refine_grids(list(grids.values()), simulate, setting["rounds"], setting["bound"])
 
@@ -460,6 +462,7 @@ def setting_up(set_name, corner_names, rounds, cell_names, arc_names=None):
     from .. import config, kit
     from ..liberty.reader import read_template
     from ..sheet import plan
+    from .plan import DISABLE
 
     library  = config.load()
     settings = library.refine
@@ -472,17 +475,25 @@ def setting_up(set_name, corner_names, rounds, cell_names, arc_names=None):
         unknown = set(arc_names) - {p.key() for cell_plan in plans.values() for p in cell_plan.pins}
         if unknown:
             raise RefineError(f"no arc {', '.join(sorted(unknown))} in the cells refined")
-    grids = {}
+    # A disable arc's release bends at a slew that moves with the corner, so
+    # its grid is judged at every corner of the set, which costs one
+    # transient a slew and side state.
+    corners = [library.corner(c) for c in (corner_names or settings["corners"])]
+    every = settings.get("disable_every_corner", False) and not corner_names
+    disable_corners = [library.corner(c) for c in library.set(set_name)["corners"]] if every else corners
+
+    grids, arc_corners = {}, {}
     for cell, cell_plan in plans.items():
         if arc_names:
             cell_plan.pins = [p for p in cell_plan.pins if p.key() in arc_names]
         for pin_plan in cell_plan.pins:
             limit = point_limit(settings, pin_plan.kind, cell in ci_cells)
             grids[(cell, pin_plan.key())] = ArcGrid(cell, pin_plan.key(), pin_plan.slews, pin_plan.loads, limit)
+            arc_corners[(cell, pin_plan.key())] = disable_corners if pin_plan.kind == DISABLE else corners
     return dict(library=library, ci_cells=ci_cells, base=base, plans=plans, not_built=not_built,
                 partial=bool(arc_names),
                 grids=grids, shipped={key: (o.slews, o.loads) for key, o in grids.items()},
-                corners=[library.corner(c) for c in (corner_names or settings["corners"])],
+                corners=corners, disable_corners=disable_corners, arc_corners=arc_corners,
                 rounds=rounds or settings["rounds"],
                 bound=Bound(settings["bound_pct"], settings["bound_ps"]),
                 whole=Bound(settings["whole_pct"], settings["whole_ps"]))
@@ -527,19 +538,29 @@ def conclude(setting, run, folder):
 
     grids, corners = setting["grids"], setting["corners"]
     found = verdict(grids.values(), setting["whole"])
-    measured = run_rates(sorted(folder.glob("round-*/run.log")), [c.name for c in corners], setting["ci_cells"])
-    rates = {corner: entry["cpu_s"] / entry["transients"] for corner, entry in measured.items()
-             if entry["transients"]}
+    named = {c.name for c in corners} | {c.name for c in setting["disable_corners"]}
+    measured = run_rates(sorted(folder.glob("round-*/run.log")), named, setting["ci_cells"])
+    # rates are those of the refinement corners, where every arc ran
+    rates = {corner.name: measured[corner.name]["cpu_s"] / measured[corner.name]["transients"]
+             for corner in corners if measured.get(corner.name, {}).get("transients")}
     # a run of some arcs only keeps the committed rates of the whole plan
     store_grids(config.SHEET, grids.values(), run, found, None if setting["partial"] else rates)
-    return dict(run=run, corners=corners, shipped=setting["shipped"], grids=list(grids.values()),
-                found=found, not_built=setting["not_built"], bound=setting["bound"], whole=setting["whole"],
-                rounds=setting["rounds"])
+    return dict(run=run, corners=corners, disable_corners=setting["disable_corners"], shipped=setting["shipped"],
+                grids=list(grids.values()), found=found, not_built=setting["not_built"], bound=setting["bound"],
+                whole=setting["whole"], rounds=setting["rounds"])
 
 
 # ----------------------------------------------------------------------
 # Report
 # ----------------------------------------------------------------------
+
+def disable_sentence(result):
+    every = result.get("disable_corners", result["corners"])
+    if every == result["corners"]:
+        return ""
+    return (f"A three-state disable arc was judged at every corner of the set, the {len(every)} corners "
+            f"{', '.join(c.name for c in every)}. ")
+
 
 def report(path, result):
     run, bound, whole = result["run"], result["bound"], result["whole"]
@@ -555,6 +576,7 @@ def report(path, result):
         "## 1. Method",
         "",
         f"The run started from the shipped vectors at {', '.join(c.name for c in result['corners'])}. "
+        + disable_sentence(result) +
         "Every arc (related pin, output and timing type) has its own grid, which its `when` arcs share. "
         "Each round simulated the grid and, in every interval touched by the round before (every interval "
         "in round 1), the midpoint and both quarter points along each axis, the last interval included. A "

@@ -73,11 +73,11 @@ Each related pin of a cell is one job. Its deck (decks/arc.sp) runs two transien
 
 The three-state buffer sg13g2_ebufn_2 follows the kit's convention for Z's load axis. Its index_2 is the total net capacitance, the external load plus Z's own capacitance for that edge at that corner, as OpenSTA also counts it. The reader takes the kit's Z capacitance off the shipped axis once, so every table is kept and simulated on external load. The writer adds the corner's measured Z capacitance back, so rise and fall tables of Z carry different index_2 vectors. Z's capacitance is taken with the same window from an ideal source on Z with TE_B high, averaged over both levels of A. The same window serves Z, because a cell that drives a shared net reaches its 50 % point against the charge that the disabled Z draws up to mid-rail, and that charge differs by a factor of 2.1 to 2.4 between rise and fall in each level of A. In the Pin capacitance study (section 5, run 20261220T233956Z-capstudy) this window lay 7.6 to 11.2 % above Z's effective capacitance in every level of A and edge, and the whole swing up to 131 % off, and the capacitance check found the deck's value of one state and edge up to 33.0 % above it at typ_1p50V_85C (Full set, section 6, capacitance check run 20261222T181857Z-pincap of run 20261222T171300Z-full), so Z stands in signoff/pending as a figure not met. For the tables of ebufn_2 itself the value cancels, because the writer adds to index_2 the same capacitance that OpenSTA adds to the net. Z's ranges hold its rise or fall capacitance at both ends, as in the kit's files, because OpenSTA loads a net with a range's ends in min and max analysis while Z's index_2 holds one value.
 
-An enable arc (TE_B falling) starts from the DC operating point with the cell off and Z held at the other rail through an ideal switch, which opens as the measured ramp starts. This is a bus that another driver has held for any time, and the nodes between the cell's stacked devices start at their steady state. A disabled Z floats, so the disable delay is the driver's release in the contention case. Z is held by an ideal source at the rail opposite to the level the cell drives, as if a second driver already held the bus, and the delay runs from TE_B's 50 % crossing to the time the cell's current into Z falls to 10 % of its value before the edge. The source takes the whole current, so the delay takes no load, and one transient at each slew serves every load of the table, as the kit's flat rows also show. A current that never falls to 10 % within the window, or rises above it again before the window closes, fails the point. The 10 % share is set by value in the `[disable]` table of sheets/sg13g2.toml. It was chosen by its agreement with the kit's disable tables at typ_1p20V_25C over 50, 20, 10 and 5 % (Disable release study, section 2, run 20261221T131735Z-release), where 10 % came within -16.0 to +7.7 % of the kit on both edges at every shipped slew. The disable class's error against the kit is therefore no independent check of the share. In CI run 20261222T193510Z-ci its median at the six shipped corners lay between 4.95 and 12.36 %, and its worst entry was -25.51 %, 1 to Z at 2.5074 ns at slow_1p08V_125C (CI run, section 9). The independent check is a plain second deck in tests/cases, written apart from the template, whose delays at 0.6408 ns the written tables must meet within 2 % on both edges. A disable transient takes 2000 steps, because the release is read between time points on a falling current, and at the usual step count it came 1.2 % late at 0.6408 ns. The transition tables of a disable arc repeat its delay, as the kit's do. Disable arcs are a job of their own. Refine run 20261222T162551Z-refine (Grid refinement, section 2) refined the disable arc's grid on this measure from the shipped slews at the two refinement corners. It placed four of its ten new slews between 0.0448 and 0.0549 ns.
+An enable arc (TE_B falling) starts from the DC operating point with the cell off and Z held at the other rail through an ideal switch, which opens as the measured ramp starts. This is a bus that another driver has held for any time, and the nodes between the cell's stacked devices start at their steady state. A disabled Z floats, so the disable delay is the driver's release in the contention case. Z is held by an ideal source at the rail opposite to the level the cell drives, as if a second driver already held the bus, and the delay runs from TE_B's 50 % crossing to the time the cell's current into Z falls to 10 % of its value before the edge. The source takes the whole current, so the delay takes no load, and one transient at each slew serves every load of the table, as the kit's flat rows also show. A current that never falls to 10 % within the window, or rises above it again before the window closes, fails the point. The 10 % share is set by value in the `[disable]` table of sheets/sg13g2.toml. It was chosen by its agreement with the kit's disable tables at typ_1p20V_25C over 50, 20, 10 and 5 % (Disable release study, section 2, run 20261221T131735Z-release), where 10 % came within -16.0 to +7.7 % of the kit on both edges at every shipped slew. The disable class's error against the kit is therefore no independent check of the share. In CI run 20261222T193510Z-ci its median at the six shipped corners lay between 4.95 and 12.36 %, and its worst entry was -25.51 %, 1 to Z at 2.5074 ns at slow_1p08V_125C (CI run, section 9). The independent check is a plain second deck in tests/cases, written apart from the template, whose delays at 0.6408 ns the written tables must meet within 2 % on both edges. A disable transient takes 2000 steps, because the release is read between time points on a falling current, and at the usual step count it came 1.2 % late at 0.6408 ns. The transition tables of a disable arc repeat its delay, as the kit's do. Disable arcs are a job of their own. The release bends where its 10 % crossing moves from one part of the falling current to another, and the slew of that bend moves with the corner, so the disable arc's grid is judged at every corner of the set that is refined (`disable_every_corner` in the `[refine]` table of sheets/sg13g2.toml). Refine run 20261222T170317Z-refine (Grid refinement, section 2, with a report of its own) judged it at all 30 corners of the full set and stopped at the round limit with 28 slews, 15 of them from 0.0186 to 0.0466 ns. Its last miss, +3.84 % (+1.63 ps) at slow_1p08V_125C and 0.0507 ns, lies within the whole bound and stands in signoff/pending under plinth:grid-budget. tests/test_disable_grid.py sets the committed sample's 1 to Z delay at typ_1p20V_25C and 0.037 ns, between grid slews, beside a plain deck.
 
 A transient's stop time and largest step come from a coarse scout or from the previous loads of its row. The step is also held to what the 50 % crossing needs. A measure finds a crossing by linear interpolation, whose error grows with the step squared over the output slew, and a delay near zero is held to the bound in ps, so such points get a finer step. A measure that is missing, failed or not finite fails the point, and an output that has not settled fails it too. A point whose transient aborts is run once more with gear integration, and the rerun is recorded in the run log. A second failure fails the job. A job whose ngspice is ended by a signal from outside the deck, as from the kernel's memory killer, runs once more in full, and a second loss fails it. The printout and the corner's report name each such job with its signal. A cell with any failed job is left out of the Liberty file whole and named in the corner's report, because an input without arcs would let STA drop its paths unseen. Disable arcs time no path, so where only they fail the cell is written without them and the report names them.
 
-Every arc, meaning a related pin with its output and timing type, has its own grid, and the `when` arcs of that pin share it. Grids are the shipped index vectors, refined by `plinth refine` at the fastest and the slowest shipped corner. Each round samples the midpoint and both quarter points of every interval that the round before touched, and inserts in each interval the sampled point where bilinear lookup misses worst, while the miss passes 1.25 % or 0.5 ps. The limits are counts, six rounds and 250 table points an arc for the cells of the CI set (400 for the others). A three-state enable arc may take 625, because its bends at slow slews and light loads need more lines than the other arcs. An arc that still misses at a limit stands on signoff/pending while its miss lies within the whole bound of 5 % or 2 ps, and beyond it that arc is left out at the corner where it missed. The refined vectors are committed in sheets/sg13g2.toml, each grid with the run that made it, and reports/refine.md gives the run of the whole plan. `plinth refine --arc ARC` refines the named arcs alone, keeps the committed CPU rates of the whole plan and writes a report of its own. The Liberty writer gives every grid that differs from the shipped template a lu_table_template of its own. `plinth refine --again RUN` draws the verdict, grids and report again from a finished run's stored grids without simulating.
+Every arc, meaning a related pin with its output and timing type, has its own grid, and the `when` arcs of that pin share it. Grids are the shipped index vectors, refined by `plinth refine` at the fastest and the slowest shipped corner, and a disable arc's at every corner of the set. Each round samples the midpoint and both quarter points of every interval that the round before touched, and inserts in each interval the sampled point where bilinear lookup misses worst, while the miss passes 1.25 % or 0.5 ps. The limits are counts, six rounds and 250 table points an arc for the cells of the CI set (400 for the others). A three-state enable arc may take 625, because its bends at slow slews and light loads need more lines than the other arcs. An arc that still misses at a limit stands on signoff/pending while its miss lies within the whole bound of 5 % or 2 ps, and beyond it that arc is left out at the corner where it missed. The refined vectors are committed in sheets/sg13g2.toml, each grid with the run that made it, and reports/refine.md gives the run of the whole plan. `plinth refine --arc ARC` refines the named arcs alone, keeps the committed CPU rates of the whole plan and writes a report of its own. The Liberty writer gives every grid that differs from the shipped template a lu_table_template of its own. `plinth refine --again RUN` draws the verdict, grids and report again from a finished run's stored grids without simulating.
 
 `plinth sweep` simulates one arc's rows at fine loads, from the grid load at or below the first load asked for to the one at or above the last. For each row it reports the roughness, which is the largest distance of a point from the parabola through its two neighbouring loads on each side, and the lookup error on the committed grid. With `--step-split N` it simulates the rows again with every transient's largest step divided by N, and sets the change beside what the step rule allows a crossing. Its runs on the enable arc of sg13g2_ebufn_2 (Load sweep of sg13g2_ebufn_2 TE_B enable, cell_rise, cell_fall, at fast_1p65V_m40C and at slow_1p08V_125C, section 2 of each, runs 20261222T173806Z-sweep and 20261222T174135Z-sweep) find the rows smooth, with no point more than 0.14 ps from the parabola through its neighbours. The curve bends hard at slow slews and light loads, which is why the enable arc has a grid of its own with up to 625 points (Design review of the plan, section 5, finding G6). That grid follows the swept rows within 1.28 times the quarter bound, 0.32 of the whole bound, and the miss stands in signoff/pending under plinth:grid-budget. With the step divided by 10, the rows moved by at most 0.50 ps, and by at most 0.46 times what the step rule allows a crossing. Its run on sg13g2_a221oi_1 C1 at fast_1p65V_m40C (Load sweep of sg13g2_a221oi_1 C1, cell_fall, at fast_1p65V_m40C, section 2, run 20261222T174400Z-sweep) shows rows that pass through zero delay at slow inputs and light loads, smooth to 0.20 ps, which the arc's refined grid follows within 0.61 of the quarter bound. That run simulated each row once, without `--step-split`, so its report has no step column.
 
@@ -89,13 +89,13 @@ A Verilog model (plinth/datasheet/verilog.py) holds the cell's function as conti
 
 Yosys maps designs/sample.v to every written library with `abc -liberty` (designs/map.tcl). The design compares and selects two 8-bit words and drives an internal bus from two three-state drivers with complementary enables. Its `tribuf` pass maps the bus to sg13g2_ebufn_2 where the library holds it. At corners where that cell is left out, the bus becomes logic through `tribuf -logic`, and the corner's report says so. ABC's delay target turns on its buffering, which places sg13g2_buf_8 on the wide select net. The map fails when Yosys fails, when its check reports any problem other than the bus's three-state drivers, when the netlist holds a cell that the library lacks, or when it leaves out a cell of the CI set that the library holds. Without sg13g2_nand2_1, ABC stops on an assertion and nothing maps, which a test keeps.
 
-OpenSTA reads each corner's library, the mapped netlist and sta/sample.sdc, whose input transition of 0.1 ns and load of 5 fF lie off the grid, and writes the SDF with `write_sdf -digits 6` (sta/sdf.tcl). OpenSTA 3.1 writes or reads three kinds of IOPATH wrongly, as the table below gives. The datasheet's SDF, sdf/sample.sdf, is therefore OpenSTA's file with those IOPATHs rewritten from OpenSTA's own `report_dcalc -digits 6` delays of the same run, and every other line kept as written. OpenSTA's file stays beside it as sdf/sample.opensta.sdf, and the header of the rewritten file counts what was changed. The sizes are those of the expected failures of tests/test_sdf.py, which match OpenSTA's own file of tests/cases/sdf_mixed.v on the sample library of run 20261222T171352Z-ci at typ_1p20V_25C.
+OpenSTA reads each corner's library, the mapped netlist and sta/sample.sdc, whose input transition of 0.1 ns and load of 5 fF lie off the grid, and writes the SDF with `write_sdf -digits 6` (sta/sdf.tcl). OpenSTA 3.1 writes or reads three kinds of IOPATH wrongly, as the table below gives. The datasheet's SDF, sdf/sample.sdf, is therefore OpenSTA's file with those IOPATHs rewritten from OpenSTA's own `report_dcalc -digits 6` delays of the same run, and every other line kept as written. OpenSTA's file stays beside it as sdf/sample.opensta.sdf, and the header of the rewritten file counts what was changed. The sizes are those of the expected failures of tests/test_sdf.py, which match OpenSTA's own file of tests/cases/sdf_mixed.v on the sample library of run 20261222T193611Z-ci at typ_1p20V_25C.
 
 | IOPATH kind                 | OpenSTA's fault                                                                 | Rewrite                                  |
 |-----------------------------|---------------------------------------------------------------------------------|------------------------------------------|
 | non-unate default arc       | one value per output edge, from the later arc of the set, not the slower (up to 77.5 ps off) | one IOPATH per input edge, posedge and negedge |
 | plain beside COND           | read_sdf applies a plain IOPATH to the `when` arcs too, and it is written after them (up to +31.5 ps) | plain and edge IOPATHs first in each instance |
-| three-state enable and disable | two values, so read_sdf annotates no three-state arc and 0z and 1z take the enable values (up to +100.8 ps) | six values, 01 and 10 left empty |
+| three-state enable and disable | two values, so read_sdf annotates no three-state arc and 0z and 1z take the enable values (up to +100.7 ps) | six values, 01 and 10 left empty |
 
 A second OpenSTA run (sta/read_sdf.tcl) reads the rewritten SDF with `read_sdf`. It must annotate every arc and print no warning. The SDF and OpenSTA's listings are parsed back by plinth/datasheet/readback.py, which keys each IOPATH by instance, input edge, pins and COND, and a repeated key fails. plinth/datasheet/sdf.py matches each value to its arc's delay from `report_dcalc`, each such delay to the bilinear lookup of the Liberty table at the slew and load OpenSTA used, and each value that `read_sdf` annotated to its arc's own delay. The tolerance is half of the last printed digit plus 0.05 ps. OpenSTA's own file fails these checks, and tests/test_sdf.py keeps those failures as expected failures with their figures. Icarus 13 does not match an edge IOPATH to a plain specify path of the Verilog models, so the SDF serves STA and not the annotation of the models.
 
