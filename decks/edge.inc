@@ -8,7 +8,7 @@
     point's window and largest step come from the caller. #}
 {% import "step.inc" as step with context %}
 
-{% macro times(window, lower, ramp, guide) %}
+{% macro times(window, lower, span, guide) %}
 let window     = {{ window }}
 {% if lower %}
 let lower      = {{ lower }}
@@ -17,10 +17,10 @@ if window < lower
 end
 {% endif %}
 let t_edge     = {{ start | number }}
-let t_edge_end = t_edge + {{ ramp | number }}
+let t_edge_end = t_edge + {{ span | number }}
 let t_stop     = t_edge_end + window
 let t_check    = t_edge_end + 0.999 * window
-let t_step     = (window + {{ ramp | number }}) / {{ steps }}
+let t_step     = (window + {{ span | number }}) / {{ steps }}
 {% if guide %}
 {{ step.crossing(guide) }}
 {% endif %}
@@ -31,6 +31,12 @@ let t_step     = t_step / {{ split }}
 {% for time in ("t_edge", "t_edge_end", "t_stop", "t_check", "t_step") %}
 set {{ time }} = "$&{{ time }}"
 {% endfor %}
+{%- endmacro %}
+
+{#- The input edge: the related pin leaves its level at t_edge and
+    follows the library's edge shape, scaled to the point's slew #}
+{% macro drive(pin, point, before, after) %}
+alter @V{{ pin }}[pwl] = [ 0 {{ before | number }}{% for offset, share in point.shape %} {{ (start + offset) | number }} {{ (before + share * (after - before)) | number }}{% endfor %} ]
 {%- endmacro %}
 
 {% macro simulate() %}
@@ -45,8 +51,8 @@ echo "@reached $&reached"
     variables, because the next transient destroys this plot. #}
 {% macro combinational(name, point, edge, window, guide, mid) %}
 destroy all
-{{ times(window, point.lower, point.ramp, guide) }}
-alter @V{{ related }}[pwl] = [ 0 {{ edge.before | number }} $t_edge {{ edge.before | number }} $t_edge_end {{ edge.after | number }} ]
+{{ times(window, point.lower, point.span, guide) }}
+{{ drive(related, point, edge.before, edge.after) }}
 alter CLOAD c = {{ point.load | number }}p
 {{ simulate() }}
 meas tran {{ name }}_{{ edge.delay }} trig v({{ related }}) val={{ mid | number }} {{ edge.input }}=1 td=$t_edge targ v({{ output }}) val={{ mid | number }} {{ edge.output }}=1 td=$t_edge
@@ -77,15 +83,15 @@ set delay_{{ name }} = "$&delay"
 {%- endmacro %}
 
 {#- One enable edge. The cell starts off with its output held at the
-    other rail through the switch, which opens as the ramp starts. #}
+    other rail through the switch, which opens as the edge starts. #}
 {% macro enable(name, point, state, window, guide, mid) %}
 destroy all
-{{ times(window, point.lower, point.ramp, guide) }}
+{{ times(window, point.lower, point.span, guide) }}
 let t_release  = t_edge - 1p
 let t_open     = t_edge - 0.5p
 set t_release  = "$&t_release"
 set t_open     = "$&t_open"
-alter @V{{ related }}[pwl] = [ 0 {{ state.before | number }} $t_edge {{ state.before | number }} $t_edge_end {{ state.after | number }} ]
+{{ drive(related, point, state.before, state.after) }}
 alter VHOLD dc = {{ state.hold | number }}
 alter @VCLOSED[pwl] = [ 0 1 $t_release 1 $t_open 0 ]
 alter CLOAD c = {{ point.load | number }}p

@@ -19,9 +19,9 @@ VSS VSS 0 0
 * ---- cell
 XDUT {{ ports | join(' ') }} {{ cell }}
 
-* ---- related pin ramps, side pins static
-* The ramp has a corner at its 50 % point, so a time point falls on it.
-V{{ related }} {{ related }} 0 PWL({% for time, level in ramp %} {{ time | time }} {{ level | number }}{% endfor %} )
+* ---- related pin moves along the input edge, side pins static
+* The edge has a corner at its 50 % point, so a time point falls on it.
+V{{ related }} {{ related }} 0 PWL({% for time, level in edge_points %} {{ time | time }} {{ level | number }}{% endfor %} )
 {% for pin, level in side.items() %}
 V{{ pin }} {{ pin }} 0 DC {{ level | number }}
 {% endfor %}
@@ -48,7 +48,7 @@ SHOLD {{ output }} hold closed 0 hold_switch
 
 * ---- model under Icarus, fed from the same input nodes
 * Both thresholds of the input bridge lie just past 50 % on the measured
-* edge's side, so the bridge changes on the time point of the ramp's corner.
+* edge's side, so the bridge changes on the time point of the edge's corner.
 .model playback_in adc_bridge(in_low={{ threshold | number }} in_high={{ threshold | number }}
 + rise_delay={{ bridge.input | time }} fall_delay={{ bridge.input | time }})
 .model playback_out dac_bridge(out_low=0 out_high={{ vdd }} out_undef={{ mid | number }}

@@ -19,7 +19,7 @@ VSS VSS 0 0
 * ---- cell
 XDUT {{ ports | join(' ') }} {{ cell }}
 
-* ---- related pin ramps from its level at the operating point, side pins static
+* ---- related pin moves from its level at the operating point along the input edge, side pins static
 V{{ related }} {{ related }} 0 PWL(0 0 1n 0)
 {% for pin in side_pins %}
 V{{ pin }} {{ pin }} 0 DC 0

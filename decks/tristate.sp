@@ -18,7 +18,7 @@ VSS VSS 0 0
 * ---- cell
 XDUT {{ ports | join(' ') }} {{ cell }}
 
-* ---- related pin ramps, side pins static
+* ---- related pin moves along the input edge, side pins static
 V{{ related }} {{ related }} 0 PWL(0 0 1n 0)
 {% for pin in side_pins %}
 V{{ pin }} {{ pin }} 0 DC 0
@@ -47,7 +47,7 @@ VHOLD {{ output }} 0 DC 0
     moves once, from on to off, while the output is held at the other rail #}
 {% macro disable(name, point, state, window, fine) %}
 destroy all
-{{ edge.times(window, point.lower, point.ramp, none) }}
+{{ edge.times(window, point.lower, point.span, none) }}
 {% if fine %}
 let fine       = {{ fine }}
 if fine < t_step
@@ -55,7 +55,7 @@ if fine < t_step
 end
 set t_step     = "$&t_step"
 {% endif %}
-alter @V{{ related }}[pwl] = [ 0 {{ state.before }} $t_edge {{ state.before }} $t_edge_end {{ state.after }} ]
+{{ edge.drive(related, point, state.before, state.after) }}
 alter VHOLD dc = {{ state.hold }}
 {{ edge.simulate() }}
 * the delay ends where the cell's current into the held output falls to the release share

@@ -206,14 +206,14 @@ The review of the grid and capacitance plan raised the findings below. The table
      - The Pin capacitance study (``plinth capstudy``, reports/pincap.md, run 20261220T233956Z-capstudy) and tests/test_pincap.py (the choice, the ranges in both orders, a range whose least value exceeds its greatest, the effective capacitance of a plain 5 fF input and of a plain 4 fF three-state output on both edges, rise and fall on a case whose edges differ by 50 %, a bracket that fails, and the 5 % listing). The study also judged Z of ebufn_2, which lies 9.5 % above its effective capacitance and stands in pending row plinth:pincap:sg13g2_ebufn_2/Z. The generated-corner check on capacitances is pending row plinth:generated.
    * - G6
      - high
-     - Refine run 20261220T231039Z-refine stopped ebufn_2's shared Z grid at 240 of 250 points with the enable arc at 12.16 times the quarter bound (-21.02 %, -6.08 ps at 2.5074 ns and 2.43 fF, slow_1p08V_125C), so the cell was left out at two shipped corners. Its report, Grid refinement, sections 2 and 3, is in the history of the repository, replaced by that of refine run 20261222T162551Z-refine.
+     - Refine run 20261220T231039Z-refine stopped ebufn_2's shared Z grid at 240 of 250 points with the enable arc at 12.16 times the quarter bound (-21.02 %, -6.08 ps at 2.5074 ns and 2.43 fF, slow_1p08V_125C), so the cell was left out at two shipped corners. Its report, Grid refinement, sections 2 and 3, is in the history of the repository, replaced by those of later refine runs.
      - Every arc (related pin, output and timing type) has its own grid, refined and counted on its own, and the Liberty writer gives a grid that differs from the shipped template a lu_table_template of its own.
-     - The report Grid refinement, section 2, of refine run 20261222T162551Z-refine, where ebufn_2's A-Z arc met the quarter bound on 156 points, the enable arc ended within the whole bound, and the disable arc, on the release measure of G7, met it on 119 points. ebufn_2 is written at all six shipped corners in signoff's liberty check of the CI run named in the CI run report. tests/test_arc_grids.py refines two arcs of one output that bend along different axes into different vectors, writes each with its own template, and has OpenSTA's report_dcalc on each arc match the lookup on that arc's own axes off the grid and in the last interval.
+     - The report Grid refinement, section 2, of refine run 20261222T232407Z-refine, where ebufn_2's A-Z arc met the quarter bound on 144 points, the enable arc on 616 points, and the disable arc, on the release measure of G7 and judged at all 30 corners of the full set, on 98 points. ebufn_2 is written at all six shipped corners in signoff's liberty check of the CI run named in the CI run report. tests/test_arc_grids.py refines two arcs of one output that bend along different axes into different vectors, writes each with its own template, and has OpenSTA's report_dcalc on each arc match the lookup on that arc's own axes off the grid and in the last interval.
    * - G7
      - high
      - For 1 to Z the device that turns off is driven by TE_B itself, so the disable delay taken at its gate was 0 ps at every slew against the kit's 27.6 to 95.6 ps at typ_1p20V_25C.
      - The disable delay is the driver's release with Z held by an ideal source at the opposite rail, from TE_B's 50 % crossing to the cell's current into Z falling to 10 % of its value before the edge. The share is set by value in sheets/sg13g2.toml, chosen over 50, 20, 10 and 5 % by its agreement with the kit. A current that never falls to the share within the window, or rises above it again before the window closes, fails the point. The disable class joins the kit error histograms, compared by the project with the kit's disable tables.
-     - The Disable release study (``plinth release``, run 20261221T131735Z-release), where 10 % lay within -16.0 to +7.7 % of the kit on both edges. Because the share was chosen on the kit, the independent check is tests/test_tristate.py, whose plain second deck in tests/cases meets the written tables within 2 % on both edges at 0.6408 ns and fails on a swapped edge. tests/test_release.py takes a switch whose release comes just inside the window, between the window's close and the stop, and past the stop. The disable class of the kit error histograms in the CI run report at every shipped corner, with its cases in tests/test_histogram.py.
+     - The Disable release study (``plinth release``, run 20261223T000432Z-release), where 10 % lay within -14.8 to +5.9 % of the kit on both edges. Because the share was chosen on the kit, the independent check is tests/test_tristate.py, whose plain second deck in tests/cases meets the written tables within 2 % on both edges at 0.6408 ns and fails on a swapped edge. tests/test_release.py takes a switch whose release comes just inside the window, between the window's close and the stop, and past the stop. The disable class of the kit error histograms in the CI run report at every shipped corner, with its cases in tests/test_histogram.py.
    * - G8
      - medium
      - A wildcard 'tool:' row excused every capacitance item of signoff, and ``plinth recheck`` judged only the items that signoff failed, so a pin that passed signoff's whole-swing factor was never set beside its effective capacitance in CI.
@@ -223,7 +223,7 @@ The review of the grid and capacitance plan raised the findings below. The table
      - high
      - At 250 points an arc, the enable arc would need another round of lines that cannot fit, and would again miss by about 20 %.
      - A three-state enable arc may take 625 points. Its worst rows are swept finely at both refinement corners before points are spent, so that a cause in the measurement is fixed first.
-     - The load sweeps of sg13g2_ebufn_2 TE_B enable at fast_1p65V_m40C and slow_1p08V_125C (``plinth sweep``, section 2 of each) and the enable arc's 609 points in the report Grid refinement, section 2, of refine run 20261222T162551Z-refine. tests/test_arc_grids.py takes each limit one line past (252 of 250, 627 of 625) and just inside (250, 625), and counts two arcs of one cell apart. The CI projection is section 4 of the CI run report.
+     - The load sweeps of sg13g2_ebufn_2 TE_B enable at fast_1p65V_m40C and slow_1p08V_125C (``plinth sweep``, section 2 of each) and the enable arc's 616 points in the report Grid refinement, section 2, of refine run 20261222T232407Z-refine. tests/test_arc_grids.py takes each limit one line past (252 of 250, 627 of 625) and just inside (250, 625), and counts two arcs of one cell apart. The CI projection is section 4 of the CI run report.
    * - G10
      - high
      - fast_1p65V_m40C is a refinement corner and a generated corner. The neighbours keep arcs that the direct library leaves out there, so a generated library could hold tables on a grid known to miss, with no direct arc to compare.
@@ -374,3 +374,23 @@ The disable arc's grid, refined at two corners only, missed the bound between it
      - 1 to Z at typ_1p20V_25C and 0.037 ns lay 1.10 of the bound off the table, between grid slews.
      - The disable arc is refined at every corner of the set.
      - tests/test_disable_grid.py
+
+9. Finding of the timed paths from a quiet input
+================================================
+
+A whole-design path of lightly loaded stages missed the timed-path bound. The row below gives the fix and its case.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 28 28 30
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - P1
+     - high
+     - b[3] falling to eq rising at slow_1p08V_125C lay 11 % under the simulated path, with tables taken from straight ramps.
+     - Tables take a kit cell's output edge as input edge.
+     - tests/test_quiet_path.py

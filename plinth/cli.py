@@ -163,6 +163,24 @@ def command_capstudy(arguments):
     return 0 if found["deck"] == found["chosen"] else 1
 
 
+def command_driver(arguments):
+    from .folders import RUNS, run_name
+    from .studies.driver import CORNER, DRIVER, DriverError, report, study, toml_lines
+    run = run_name("driver")
+    print(f"plinth driver: run {run}, {DRIVER} at {CORNER}", flush=True)
+    try:
+        found = study(run, RUNS / run)
+    except DriverError as error:
+        print(f"plinth driver: {error}", file=sys.stderr)
+        return 1
+    report(found, config.ROOT / "reports" / "driver.md")
+    for line in toml_lines(found):
+        print(f"  {line}")
+    print(f"plinth driver: largest change between the two largest loads {found['change']:.4f} units; "
+          f"report to reports/driver.md")
+    return 0
+
+
 def command_sweep(arguments):
     from .folders import RUNS, run_name
     from .characterise.refine import Bound
@@ -504,6 +522,9 @@ def main(argv=None):
     capstudy.add_argument("--cell", action="append", help="only this cell (repeatable; default the CI set)")
     capstudy.add_argument("--jobs", type=int, default=None, help="worker count (default: one per core)")
     capstudy.set_defaults(handler=command_capstudy)
+
+    driver = commands.add_parser("driver", help="draw the table decks' input edge from a kit cell's output")
+    driver.set_defaults(handler=command_driver)
 
     sweep = commands.add_parser("sweep", help="sweep one arc's rows finely in load")
     sweep.add_argument("cell")

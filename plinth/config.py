@@ -8,6 +8,8 @@ import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from .characterise.edge import EdgeError, check_shape
+
 ROOT = Path(__file__).resolve().parent.parent
 SHEET = ROOT / "sheets" / "sg13g2.toml"
 
@@ -57,6 +59,8 @@ class Library:
     capacitance: Conditions | None = None
     release:  float | None = None                 # disable delay's current share
     average:  dict = field(default_factory=dict)     # tables and value ranges every run averages
+    edge:     tuple = ()                             # (time, share) of the table decks' input edge
+    edge_run: str = ""                               # the study run that drew the edge
 
     def corner(self, name):
         if name not in self.corners:
@@ -89,6 +93,7 @@ REFINE_KEYS = {"corners", "disable_every_corner", "rounds", "points", "points_ci
 CAPACITANCE_KEYS = ("slew", "load")
 DISABLE_KEYS     = {"release"}
 AVERAGE_KEYS     = {"tables", "slew", "load"}
+EDGE_KEYS        = {"shape", "run"}
 
 
 def _check_keys(table, allowed, where):
@@ -122,6 +127,20 @@ def release(table, where):
     if isinstance(value, bool) or not isinstance(value, (int, float)) or not (math.isfinite(value) and 0 < value < 1):
         raise ConfigError(f"{where} disable: release must be a share between 0 and 1, not {value!r}")
     return float(value)
+
+
+def input_edge(table, where):
+    """Shape of the table decks' input edge and the run that drew it."""
+    if table is None:
+        raise ConfigError(f"{where}: no [edge] table")
+    _check_keys(table, EDGE_KEYS, f"{where} edge")
+    if not isinstance(table.get("run"), str) or not table["run"]:
+        raise ConfigError(f"{where} edge: no run")
+    try:
+        shape = check_shape(table.get("shape") or (), f"{where} edge shape")
+    except EdgeError as error:
+        raise ConfigError(str(error))
+    return shape, table["run"]
 
 
 def average(table, where):
@@ -228,6 +247,7 @@ def load(path=SHEET):
     library.capacitance = conditions(data.get("capacitance"), path)
     library.release = release(data.get("disable"), path)
     library.average = average(data.get("average"), path)
+    library.edge, library.edge_run = input_edge(data.get("edge"), path)
 
     refine = data.get("refine", {})
     _check_keys(refine, REFINE_KEYS, f"{path} refine")

@@ -310,18 +310,25 @@ def datasheet_section(number, summary, folder):
                      f"{worst['transition']}, model {worst['model_ps']:.2f} ps against SPICE "
                      f"{worst['spice_ps']:.2f} ps ({worst['error_ps']:+.2f} ps of {worst['bound_ps']:.2f} ps).")
     lines += ["", f"Timed paths run {timed['run']} simulated the five longest paths of the mapped design whole, one "
-              "an endpoint, and set them against OpenSTA's arrival. A path through a disable arc ends on a "
-              "floating net and has no end crossing, so it is passed over, counted in the table, and its "
-              "endpoint takes its longest other path. The table below gives each corner's worst path.", "",
-              "| Corner | Paths | Worst path | OpenSTA (ns) | SPICE (ns) | Error (%) | Default arcs | Passed over |",
-              "|--------|-------|------------|--------------|------------|-----------|--------------|-------------|"]
+              "an endpoint, and set them against the arrival along each path's own arcs, the library's tables "
+              "looked up at the slews of the path itself and the loads OpenSTA printed. OpenSTA's own arrival "
+              "keeps at each pin the largest slew of every arc into it, and its error is given beside. A path "
+              "through a disable arc ends on a floating net and has no end crossing, so it is passed over, "
+              "counted in the table, and its endpoint takes its longest other path. The table below gives each "
+              "corner's worst path and the largest OpenSTA error of its paths.", "",
+              "| Corner | Paths | Worst path | Own arcs (ns) | SPICE (ns) | Error (%) | OpenSTA (ns) | OpenSTA error (%) "
+              "| Largest OpenSTA error (%) | Default arcs | Passed over |",
+              "|--------|-------|------------|---------------|------------|-----------|--------------|-------------------"
+              "|---------------------------|--------------|-------------|"]
     for corner, entry in timed["corners"].items():
         if "error" in entry:
-            lines.append(f"| {corner} | failed | {entry['error']} | | | | | |")
+            lines.append(f"| {corner} | failed | {entry['error']} | | | | | | | | |")
             continue
         path = entry["paths"][entry["worst"]]
-        lines.append(f"| {corner} | {len(entry['paths'])} | {path['path']} | {path['opensta_ns']:.6f} | "
-                     f"{path['spice_ns']:.6f} | {path['error_pct']:+.2f} | "
+        largest = max((p["opensta_error_pct"] for p in entry["paths"]), key=abs)
+        lines.append(f"| {corner} | {len(entry['paths'])} | {path['path']} | {path['own_ns']:.6f} | "
+                     f"{path['spice_ns']:.6f} | {path['error_pct']:+.2f} | {path['opensta_ns']:.6f} | "
+                     f"{path['opensta_error_pct']:+.2f} | {largest:+.2f} | "
                      f"{'on' if entry['default_arcs'] else 'off'} | {len(entry['released'])} |")
     return lines + [""]
 

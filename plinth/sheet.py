@@ -66,11 +66,11 @@ def plan(library, cells, template, grids=None):
     return plans, left_out
 
 
-def characterise(plans, corners, templates, conditions, run, workers, out, release):
+def characterise(plans, corners, templates, conditions, run, workers, out, release, shape=None):
     jobs, owners = [], {}
     for corner in corners:
         for name, cell_plan in plans.items():
-            for job in cell_jobs(cell_plan, corner, templates[corner.name], run, conditions, release):
+            for job in cell_jobs(cell_plan, corner, templates[corner.name], run, conditions, release, shape):
                 jobs.append(job)
                 owners[job.name] = (corner.name, name)
 
@@ -177,7 +177,7 @@ def plot_corner_tables(path, written, folder):
 # Whole run
 # ----------------------------------------------------------------------
 
-def sheet(set_name="ci", corner_names=None, workers=None, out=SHEETS):
+def sheet(set_name="ci", corner_names=None, workers=None, out=SHEETS, shape=None):
     library = config.load()
     chosen = library.set(set_name)
     corners = [library.corner(c) for c in (corner_names or chosen["corners"])]
@@ -193,7 +193,7 @@ def sheet(set_name="ci", corner_names=None, workers=None, out=SHEETS):
     plans, not_built = plan(library, chosen["cells"], base)
 
     results, points = characterise(plans, corners, templates, library.capacitance, run, workers, out,
-                                    library.release)
+                                    library.release, shape)
 
     summary = {"run": run, "set": set_name, "workers": workers or os.cpu_count(),
                "cells": chosen["cells"], "corners": {}, "not_built": not_built}

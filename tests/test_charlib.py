@@ -17,7 +17,8 @@ from plinth.studies.charlib import (RAMP, CharlibError, Point, compare, configur
                                     state_when, worst)
 
 FIXTURES = config.ROOT / "tests" / "fixtures" / "charlib"
-SAMPLE   = config.ROOT / "samples" / "sg13g2_stdcell_typ_1p20V_25C.lib"
+# this project's tables taken with CharLib's straight ramp, as the study compares them
+PROJECT  = FIXTURES / "plinth_typ_1p20V_25C.lib"
 CELLS    = ("sg13g2_inv_1", "sg13g2_xnor2_1")
 
 
@@ -39,7 +40,7 @@ def charlib():
 
 @pytest.fixture(scope="module")
 def project():
-    return read_library(SAMPLE)
+    return read_library(PROJECT)
 
 
 @pytest.fixture(scope="module")

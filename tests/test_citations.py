@@ -15,8 +15,7 @@ DOCUMENTS = ("README.md", "doc/*.rst")
 RECORDS   = ("reports/*.md", "signoff/pending", "sheets/sg13g2.toml", "samples/*.lib")
 
 # Runs whose record lies only in the repository's history
-HISTORY   = {"20261220T231039Z-refine": "its report Grid refinement was replaced by that of refine run "
-                                        "20261222T162551Z-refine"}
+HISTORY   = {"20261220T231039Z-refine": "its report Grid refinement was replaced by those of later refine runs"}
 
 
 def committed(patterns):

@@ -18,7 +18,7 @@ SAMPLE = config.ROOT / "samples" / "sg13g2_stdcell_typ_1p20V_25C.lib"
 EBUFN        = "sg13g2_ebufn_2"
 TYPICAL_VDD  = 1.2
 DISABLE_SLEW = 0.037          # ns, between grid slews
-DISABLE_EDGE = 0.1e-9         # s, TE_B's ramp starts in the plain deck
+DISABLE_EDGE = 0.1e-9         # s, TE_B's edge starts in the plain deck
 DISABLE      = ("TE_B", "Z", "three_state_disable", "")
 
 

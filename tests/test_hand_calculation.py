@@ -134,8 +134,9 @@ def test_ramp_and_thresholds_of_the_rendered_deck():
     deck = render_arc(CELL, PORTS, pin_plan(0.3), CORNER, (0.2, 0.8), "hand", netlist=str(NETLIST))
     assert "let t_edge_end = t_edge + 5e-10" in deck           # 0.3 ns over 0.8 - 0.2
     # each input edge from the level it leaves at the operating point
-    assert "alter @VA[pwl] = [ 0 0 $t_edge 0 $t_edge_end 1.2 ]" in deck
-    assert "alter @VA[pwl] = [ 0 1.2 $t_edge 1.2 $t_edge_end 0 ]" in deck
+    # bare thresholds give a straight ramp from 20 ps to 520 ps
+    assert "alter @VA[pwl] = [ 0 0 2e-11 0 5.2e-10 1.2 ]" in deck
+    assert "alter @VA[pwl] = [ 0 1.2 2e-11 1.2 5.2e-10 0 ]" in deck
     assert "val=0.6 rise=1" in deck and "val=0.6 fall=1" in deck
     assert "trig v(Y) val=0.24 rise=1" in deck and "targ v(Y) val=0.96 rise=1" in deck
     assert "trig v(Y) val=0.96 fall=1" in deck and "targ v(Y) val=0.24 fall=1" in deck

@@ -4,6 +4,7 @@
 # ----------------------------------------------------------------------
 
 import json
+import re
 import shutil
 
 import pytest
@@ -113,10 +114,10 @@ def test_deck_holds_every_voltage_and_its_thresholds(base):
         assert f"trig v(A) val={mid} rise=1" in deck and f"targ v(Y) val={mid} fall=1" in deck
         assert f"trig v(Y) val={lower} rise=1" in deck and f"targ v(Y) val={upper} rise=1" in deck
         # each edge from the level it leaves at the operating point
-        assert f"[ 0 0 $t_edge 0 $t_edge_end {vdd:g} ]" in deck
-        assert f"[ 0 {vdd:g} $t_edge {vdd:g} $t_edge_end 0 ]" in deck
-    # the slew in ns is the same at every voltage: 0.2517 ns over 60 % of the swing, two edges a point
-    assert deck.count("let t_edge_end = t_edge + 4.195e-10") == 2 * (18 + 1)
+        assert f"[ 0 0 2e-11 0 5.69e-10 {vdd:g} ]" in deck
+        assert f"[ 0 {vdd:g} 2e-11 {vdd:g} 5.69e-10 0 ]" in deck
+    # the slew in ns is the same at every voltage: 0.3294 ns over 60 % of the swing, two edges a point
+    assert deck.count("let t_edge_end = t_edge + 5.49e-10") == 2 * (18 + 1)
     assert deck.count("tran $t_step $t_stop") == 2 * (18 + 1)
     assert deck.count("@point ") == 18 and deck.count("@scout ") == 1
 
@@ -133,7 +134,7 @@ def test_enable_deck_holds_the_output_at_the_other_rail(base):
             # driven high it starts low, driven low it starts high
             assert f"alter VHOLD dc = {0 if level else vdd:g}\n" in block
             # off and held from the operating point, let go at the edge
-            assert f"alter @VTE_B[pwl] = [ 0 {vdd:g} $t_edge {vdd:g} $t_edge_end 0 ]" in block
+            assert re.search(rf"alter @VTE_B\[pwl\] = \[ 0 {vdd:g} 2e-11 {vdd:g} \S+ 0 \]", block)
             assert "alter @VCLOSED[pwl] = [ 0 1 $t_release 1 $t_open 0 ]" in block
             assert f"val={0.5 * vdd:g} {'rise' if level else 'fall'}=1 td=$t_edge" in block
 

@@ -34,16 +34,16 @@ Fanout         Cap        Slew       Delay        Time   Description
      2    0.008741    0.100000    0.000000    0.000000 ^ en (in)
                                                          en (net)
                       0.100000    0.000000    0.000000 ^ u1/A (sg13g2_inv_1)
-     8    0.023835    0.077766    0.106061    0.106061 v u1/Y (sg13g2_inv_1)
+     8    0.023835    0.089775    0.118675    0.118675 v u1/Y (sg13g2_inv_1)
                                                          enable (net)
-                      0.077766    0.000000    0.106061 v u2/TE_B (sg13g2_ebufn_2)
-     1    0.011934    0.033233    0.087082    0.193143 v u2/Z (sg13g2_ebufn_2)
+                      0.089775    0.000000    0.118675 v u2/TE_B (sg13g2_ebufn_2)
+     1    0.011934    0.034772    0.093419    0.212094 v u2/Z (sg13g2_ebufn_2)
                                                          bus (net)
-                      0.033233    0.000000    0.193143 v u4/A (sg13g2_inv_1)
-     1    0.005000    0.027239    0.037252    0.230396 ^ u4/Y (sg13g2_inv_1)
+                      0.034772    0.000000    0.212094 v u4/A (sg13g2_inv_1)
+     1    0.005000    0.031438    0.041890    0.253984 ^ u4/Y (sg13g2_inv_1)
                                                          y (net)
-                      0.027239    0.000000    0.230396 ^ y (out)
-                                              0.230396   data arrival time
+                      0.031438    0.000000    0.253984 ^ y (out)
+                                              0.253984   data arrival time
 ---------------------------------------------------------------------------------------------
 (Path is unconstrained)
 
@@ -59,13 +59,13 @@ Fanout         Cap        Slew       Delay        Time   Description
      2    0.007656    0.100000    0.000000    0.000000 v en (in)
                                                          en (net)
                       0.100000    0.000000    0.000000 v u1/A (sg13g2_inv_1)
-     8    0.025436    0.109545    0.123047    0.123047 ^ u1/Y (sg13g2_inv_1)
+     8    0.025436    0.120383    0.136628    0.136628 ^ u1/Y (sg13g2_inv_1)
                                                          enable (net)
-                      0.109545    0.000000    0.123047 ^ u5/A (sg13g2_nand2_1)
-     1    0.005000    0.051893    0.080058    0.203106 v u5/Y (sg13g2_nand2_1)
+                      0.120383    0.000000    0.136628 ^ u5/A (sg13g2_nand2_1)
+     1    0.005000    0.061255    0.086739    0.223367 v u5/Y (sg13g2_nand2_1)
                                                          spare (net)
-                      0.051893    0.000000    0.203106 v spare (out)
-                                              0.203106   data arrival time
+                      0.061255    0.000000    0.223367 v spare (out)
+                                              0.223367   data arrival time
 ---------------------------------------------------------------------------------------------
 (Path is unconstrained)
 
@@ -114,22 +114,22 @@ def garble(old, new):
 def test_report_gives_every_stage():
     first, second = path_report.read_report(REPORT)
     assert (first.start, first.start_edge, first.start_slew, first.end, first.end_edge, first.arrival) == \
-        ("en", "rise", 0.1, "y", "rise", 0.230396)
+        ("en", "rise", 0.1, "y", "rise", 0.253984)
     assert [stage.instance for stage in first.stages] == ["u1", "u2", "u4"]
     enable = first.stages[1]
     assert (enable.cell, enable.input, enable.output, enable.input_edge, enable.output_edge) == \
         ("sg13g2_ebufn_2", "TE_B", "Z", "fall", "fall")
     assert (enable.input_slew, enable.slew, enable.load, enable.fanout, enable.delay, enable.arrival, enable.net) == \
-        (0.077766, 0.033233, 0.011934, 1, 0.087082, 0.193143, "bus")
+        (0.089775, 0.034772, 0.011934, 1, 0.093419, 0.212094, "bus")
     assert (second.end, second.end_edge, len(second.stages)) == ("spare", "fall", 2)
 
 
 @pytest.mark.parametrize("text, message", [
-    (garble("0.087082", "0.08I082"), "line 15"),
+    (garble("0.093419", "0.09I419"), "line 15"),
     (garble("                                                         bus (net)\n", ""), "is not a net line"),
     (garble("(Path is unconstrained)\n", "(Path is unconstrained)\nWarning: stray\n"), "'Warning: stray'"),
     (garble("@end\n", ""), "no end mark"),
-    (garble("0.087082    0.193143", "0.087082    0.203143"), "not the 0.193143 ns"),
+    (garble("0.093419    0.212094", "0.093419    0.222094"), "not the 0.212094 ns"),
     (garble("Endpoint: y (output port)", "Endpoint: y (register)"), "is not an Endpoint line"),
     ("", "no end mark"),
     ("@end\n", "holds no path"),
@@ -245,6 +245,78 @@ def test_no_result_has_no_worst():
 
 
 # ----------------------------------------------------------------------
+# Arrival along the path's own arcs
+# ----------------------------------------------------------------------
+# Two stages on tables whose four corners all differ, looked up off the
+# grid in both axes. By hand, on slews 0.1 and 0.3 and loads 0.01 and
+# 0.02, the first stage at slew 0.2 and load 0.015 gives the mean of the
+# four corners, and the second takes the first's output slew, left of
+# the grid, at load 0.02, the end of the last interval.
+
+FIRST = {"cell_rise": ((0.1, 0.3), (0.01, 0.02), [[0.10, 0.14], [0.16, 0.22]]),
+         "rise_transition": ((0.1, 0.3), (0.01, 0.02), [[0.05, 0.07], [0.09, 0.13]])}
+SECOND = {"cell_fall": ((0.1, 0.3), (0.01, 0.02), [[0.20, 0.26], [0.30, 0.40]]),
+          "fall_transition": ((0.1, 0.3), (0.01, 0.02), [[0.06, 0.08], [0.10, 0.16]])}
+
+
+def stage_of(name, output_edge, load, tables, slew=0.5, delay=0.5):
+    stage = Stage(instance=name, cell="c", input="A", output="Y", input_edge="fall", output_edge=output_edge,
+                  input_slew=slew, slew=slew, load=load, fanout=1, delay=delay, arrival=0.0, net=name)
+    stage.timing = timed.Timing(related="A", output="Y", kind="combinational", sense="negative_unate", when="",
+                                tables=tables)
+    stage.arc = "default"
+    return stage
+
+
+def two_stages():
+    path = path_of("y", 1.0)
+    path.start_slew = 0.2
+    path.stages = [stage_of("u1", "rise", 0.015, FIRST), stage_of("u2", "fall", 0.02, SECOND)]
+    return path
+
+
+def test_own_arcs_by_hand():
+    first, second = timed.along(two_stages())
+    assert (first.input_slew, first.delay, first.slew) == pytest.approx((0.2, 0.155, 0.085))
+    # second stage at slew 0.085, left of the grid, and load 0.02
+    assert second.input_slew == pytest.approx(0.085)
+    assert second.delay == pytest.approx(0.26 + (0.085 - 0.1) / 0.2 * (0.40 - 0.26))
+    assert second.slew == pytest.approx(0.08 + (0.085 - 0.1) / 0.2 * (0.16 - 0.08))
+
+
+def test_own_arcs_judged_and_opensta_set_beside():
+    path = two_stages()
+    stages = timed.along(path)
+    own = stages[0].delay + stages[1].delay
+    result = timed.judge(path, own / 1.05, stages=stages)
+    assert result.own == pytest.approx(own) and result.error == pytest.approx(0.05)
+    assert result.graph_error == pytest.approx(1.0 / (own / 1.05) - 1)
+    assert result.passed and not timed.judge(path, own / 1.11, stages=stages).passed
+    assert not timed.judge(path, own / 0.89, stages=stages).passed
+
+
+def test_stage_without_its_arc_or_slew_table_fails():
+    path = two_stages()
+    path.stages[1].timing = None
+    with pytest.raises(PathError, match="no arc was resolved"):
+        timed.along(path)
+    path = two_stages()
+    del path.stages[0].timing.tables["rise_transition"]
+    with pytest.raises(PathError, match="has no rise_transition"):
+        timed.along(path)
+
+
+def test_own_arcs_of_the_sample_meet_opensta_where_no_other_arc_enters(library):
+    # en to spare: u1 has one input and u5's other input is held, so no other slew enters
+    path = path_report.read_report(REPORT)[1]
+    timed.resolve(path, library, record(library))
+    stages = timed.along(path)
+    for stage, own in zip(path.stages, stages):
+        assert own.delay == pytest.approx(stage.delay, abs=2e-6)
+        assert own.slew == pytest.approx(stage.slew, abs=2e-6)
+
+
+# ----------------------------------------------------------------------
 # Arcs and side states
 # ----------------------------------------------------------------------
 
@@ -289,9 +361,9 @@ def test_winner_of_the_other_edge_gives_the_state_the_edges_fix(library):
 
 
 def test_winner_of_the_path_edge_is_held(library):
-    """0.1 ns lies nearest the sample grid's 0.0966 ns [4], and 5 fF nearest its 5.2 fF [3]."""
+    """0.1 ns lies nearest the sample grid's 0.0966 ns [4], and 5 fF nearest its 5.2 fF [4]."""
     model, stage, timing, sides = xnor_stage(library, "!A, B rise")
-    assert timed.side_state(model, stage, timing, "cell_fall", sides) == ({"A": 0}, "sides cell_fall[4][3]")
+    assert timed.side_state(model, stage, timing, "cell_fall", sides) == ({"A": 0}, "sides cell_fall[4][4]")
 
 
 @pytest.mark.parametrize("winner, message", [("A, B rise", "does not give the path's edges"),

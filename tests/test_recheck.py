@@ -117,21 +117,22 @@ def test_data_item_judges_both_figures():
 
 
 def test_simulated_item_at_one_point_against_a_second_simulation(tmp_path):
-    # ebufn_2 A to Z falling at typ_1p20V_25C, 0.174 ns, index value 17.07 fF: signoff's own
-    # ngspice deck, loading Z with the whole index value, gave 155.6 ps
+    # ebufn_2 A to Z falling at typ_1p20V_25C, 0.1353 ns, index value 12.77 fF: signoff's own
+    # ngspice deck, with the library's input edge as its waveform and Z loaded with the whole
+    # index value, gave 139.2 ps
     library = config.load()
     base = read_template(kit.shipped_liberty(library.template))
     item = dict(name="sg13g2_ebufn_2/typ_1p20V_25C/delay/A-Z/fall", cell="sg13g2_ebufn_2",
-                corner="typ_1p20V_25C", kind="delay", related="A", output="Z", edge="fall", slew=0.174,
-                load=0.01707, table=0.1455, ngspice=0.1556)
+                corner="typ_1p20V_25C", kind="delay", related="A", output="Z", edge="fall", slew=0.1353,
+                load=0.01277, table=0.1285, ngspice=0.1392)
     liberty = tmp_path / "z.lib"
     liberty.write_text("library (z) {\n  cell (sg13g2_ebufn_2) {\n    pin (Z) {\n"
                        "      rise_capacitance : 0.004121;\n      fall_capacitance : 0.004616;\n    }\n  }\n}\n")
     found = recheck.simulate_loads([item], library, base, "recheck-test", tmp_path / "runs", 2,
                                    liberties={"typ_1p20V_25C": liberty})
     (entry,) = found
-    assert entry["external"] == pytest.approx(0.012454)
-    assert entry["own_whole"] == pytest.approx(0.1556, abs=0.0005)
+    assert entry["external"] == pytest.approx(0.008154)
+    assert entry["own_whole"] == pytest.approx(0.1392, abs=0.0005)
     assert entry["own_external"] < entry["own_whole"] - 0.005
     assert entry["ok"]
 

@@ -158,8 +158,10 @@ DELAYS   = {"sdf": "x/sample.sdf", "iopaths": 362, "conditional": 60, "arcs": 50
 TIMED    = {"run": "case-paths", "corners": {
     "typ_1p20V_25C": {"default_arcs": False, "worst": 1, "released": [
         {"path": "en rise to y fall", "opensta_ns": 0.4, "reason": "u2 TE_B -> Z: a disable arc"}], "paths": [
-        {"path": "a rise to y fall", "opensta_ns": 0.2, "spice_ns": 0.21, "error_pct": -4.76},
-        {"path": "b rise to y rise", "opensta_ns": 0.3, "spice_ns": 0.33, "error_pct": -9.09}]},
+        {"path": "a rise to y fall", "opensta_ns": 0.23, "own_ns": 0.2, "spice_ns": 0.21, "error_pct": -4.76,
+         "opensta_error_pct": 9.52},
+        {"path": "b rise to y rise", "opensta_ns": 0.31, "own_ns": 0.3, "spice_ns": 0.33, "error_pct": -9.09,
+         "opensta_error_pct": -6.06}]},
     "slow_1p08V_125C": {"error": "no netlist"}}}
 
 
@@ -181,7 +183,9 @@ def test_datasheet_section_gives_the_worst_figures_and_their_runs(tmp_path):
     assert "The mapped design holds 3 sg13g2_inv_1, 4 sg13g2_nand2_1 at every corner that mapped it." in text
     assert "Playback run case-playback played 26" in text and "-0.48 ps of 9.77 ps" in text
     assert "Timed paths run case-paths" in text
-    assert "| typ_1p20V_25C | 2 | b rise to y rise | 0.300000 | 0.330000 | -9.09 | off | 1 |" in text
+    # the largest OpenSTA error is over all paths, not the worst path's
+    assert "| typ_1p20V_25C | 2 | b rise to y rise | 0.300000 | 0.330000 | -9.09 | 0.310000 | -6.06 | +9.52 | off | 1 |" \
+        in text
     assert "| slow_1p08V_125C | failed | no netlist |" in text
 
 

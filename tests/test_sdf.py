@@ -259,10 +259,10 @@ def edit_value(source, old, new):
 
 
 def test_sdf_value_just_past_the_tolerance_fails(inverter):
-    """0.192715 ns is the rise delay; eight decimals give a tolerance of 0.050005 ps."""
+    """0.214774 ns is the rise delay; eight decimals give a tolerance of 0.050005 ps."""
     _, folder = inverter
-    source = edit_value((folder / "sdf_inverter.sdf").read_text(), "(0.192715::0.192715)",
-                        "(0.192715::0.19276501)")
+    source = edit_value((folder / "sdf_inverter.sdf").read_text(), "(0.214774::0.214774)",
+                        "(0.214774::0.21482401)")
     result = rematch(folder, sdf_source=source)
     assert [p.kind for p in result.problems] == ["sdf"]
     assert "01 max" in result.problems[0].text
@@ -270,8 +270,8 @@ def test_sdf_value_just_past_the_tolerance_fails(inverter):
 
 def test_sdf_value_just_inside_the_tolerance_passes(inverter):
     _, folder = inverter
-    source = edit_value((folder / "sdf_inverter.sdf").read_text(), "(0.192715::0.192715)",
-                        "(0.192715::0.19276500)")
+    source = edit_value((folder / "sdf_inverter.sdf").read_text(), "(0.214774::0.214774)",
+                        "(0.214774::0.21482400)")
     result = rematch(folder, sdf_source=source)
     assert result.problems == []
     assert result.sdf_to_dcalc.ps() == pytest.approx(0.05)
@@ -280,14 +280,14 @@ def test_sdf_value_just_inside_the_tolerance_passes(inverter):
 def test_dcalc_just_past_the_table_fails(inverter):
     """report_dcalc's rise delay moved off the table entry by just more than the tolerance."""
     _, folder = inverter
-    written = edit_value((folder / "sdf.log").read_text(), "Delay = 0.192715", "Delay = 0.19276501")
+    written = edit_value((folder / "sdf.log").read_text(), "Delay = 0.214774", "Delay = 0.21482401")
     result = rematch(folder, written_source=written)
     assert [p.kind for p in result.problems] == ["lookup"]
 
 
 def test_dcalc_just_inside_the_table_passes(inverter):
     _, folder = inverter
-    written = edit_value((folder / "sdf.log").read_text(), "Delay = 0.192715", "Delay = 0.19276500")
+    written = edit_value((folder / "sdf.log").read_text(), "Delay = 0.214774", "Delay = 0.21482400")
     assert rematch(folder, written_source=written).problems == []
 
 
@@ -312,16 +312,16 @@ def test_extra_iopath_fails(inverter):
 
 def test_missing_value_fails(inverter):
     _, folder = inverter
-    source = edit_value((folder / "sdf_inverter.sdf").read_text(), "(0.192715::0.192715)", "()")
+    source = edit_value((folder / "sdf_inverter.sdf").read_text(), "(0.214774::0.214774)", "()")
     result = rematch(folder, sdf_source=source)
     assert {p.kind for p in result.problems} == {"sdf"}
     assert all("gives no value" in p.text for p in result.problems)
 
 
 @pytest.mark.parametrize("old, new, message", [
-    ("Delay = 0.192715", "Delay = 0.1927x5", "is not a number"),
-    ("Delay = 0.192715", "Dilay = 0.192715", "cannot read"),
-    ("Delay = 0.192715\n", "", "no Delay"),
+    ("Delay = 0.214774", "Delay = 0.2147x4", "is not a number"),
+    ("Delay = 0.214774", "Dilay = 0.214774", "cannot read"),
+    ("Delay = 0.214774\n", "", "no Delay"),
     ("Edges: 1", "Edges: 2", "the Edges line counts 2"),
     ("Edges: 1\n", "", "stops before its Edges line"),
     ("Arc type: combinational", "Arc type: tristate enable", "arc type"),
@@ -436,24 +436,24 @@ def test_plain_iopath_after_cond_is_an_order_problem(mixed):
 
 
 @pytest.mark.xfail(strict=True, reason="OpenSTA writes one value per output edge for xnor2_1's non_unate default "
-                   "IOPATH A Y, from the later arc of the set: 10 is 0.103022 ns (A rising, 0.05 ns) where A v -> Y v "
-                   "is 0.180499 ns (0.3 ns), -77.5 ps; 01 +70.3 ps; B to Y -69.6 and +72.1 ps")
+                   "IOPATH A Y, from the later arc of the set: 10 is 0.109063 ns (A rising, 0.05 ns) where A v -> Y v "
+                   "is 0.182743 ns (0.3 ns), -73.7 ps; 01 +68.0 ps; B to Y -65.6 and +68.5 ps")
 def test_default_iopath_holds_both_input_edges(mixed):
     result, _ = mixed
     assert problems(result, "sdf", r"compare IOPATH [AB] Y ") == []
 
 
 @pytest.mark.xfail(strict=True, reason="read_sdf applies the plain IOPATH A Y, written after COND (B == 1'b0), "
-                   "to that when arc too: A ^ -> Y v annotated 0.103022 ns against its own 0.077129 ns, +25.9 ps; "
-                   "B ^ -> Y v +31.5 ps")
+                   "to that when arc too: A ^ -> Y v annotated 0.109063 ns against its own 0.081452 ns, +27.6 ps; "
+                   "B ^ -> Y v +32.7 ps")
 def test_when_arcs_keep_their_values_after_read_sdf(mixed):
     result, _ = mixed
     assert problems(result, "annotation", r" when ") == []
 
 
 @pytest.mark.xfail(strict=True, reason="OpenSTA writes IOPATH TE_B Z with the two enable values only, so by the "
-                   "fill rule 0z and 1z take them: 0.096984 ns against the disable arc's 0.051992 ns (+45.0 ps), "
-                   "0.126748 ns against 0.026067 ns (+100.7 ps)")
+                   "fill rule 0z and 1z take them: 0.097797 ns against the disable arc's 0.054255 ns (+43.5 ps), "
+                   "0.127089 ns against 0.024699 ns (+102.4 ps)")
 def test_disable_arcs_are_carried_by_the_sdf(mixed):
     result, _ = mixed
     assert problems(result, "sdf", r"TE_B Z [01]z ") == []

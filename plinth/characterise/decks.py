@@ -6,6 +6,7 @@
 from jinja2 import Environment, FileSystemLoader, StrictUndefined
 
 from ..config import ROOT
+from .edge import Edge
 from .plan import ENABLE, POSITIVE
 
 DECKS = ROOT / "decks"
@@ -21,7 +22,7 @@ DECKS = ROOT / "decks"
 START   = 20e-12       # first input edge (s)
 MARGIN  = 1.5          # on the extrapolated settle time
 FLOOR   = 30e-12       # added to every window (s)
-STEPS   = 200          # largest step is window plus ramp over this
+STEPS   = 200          # largest step is window plus edge over this
 RESOLVE = 10           # and at most the expected output slew over this
 SETTLED = 0.02         # share of vdd the output must be within at each edge's end
 
@@ -59,9 +60,19 @@ def ramp(slew, thresholds):
     return slew / (upper - lower)
 
 
+def as_edge(thresholds):
+    """The table decks' input edge; bare thresholds mean a straight ramp."""
+    return thresholds if isinstance(thresholds, Edge) else Edge(*thresholds)
+
+
+def span(slew, thresholds):
+    """Start to end time of the input edge whose threshold-to-threshold time is slew."""
+    return as_edge(thresholds).span(slew)
+
+
 def first_window(slew_s, thresholds):
-    # Generous: the output settles within one ramp and a nanosecond at 1 fF
-    return ramp(slew_s, thresholds) + 1e-9
+    # Generous: the output settles within one input edge and a nanosecond at 1 fF
+    return span(slew_s, thresholds) + 1e-9
 
 
 def edges(sense, vdd, thresholds):
@@ -77,6 +88,11 @@ def edges(sense, vdd, thresholds):
 # ----------------------------------------------------------------------
 # Arc deck
 # ----------------------------------------------------------------------
+
+def shape(slew, thresholds):
+    """(time from the edge's start in s, share of swing) of the input edge at a slew (ns)."""
+    return as_edge(thresholds).offsets(slew * 1e-9)
+
 
 def point_name(state, slew, load):
     return f"p{state}_{slew}_{load}"
@@ -113,11 +129,11 @@ def arc_points(pin_plan, thresholds, only=None, states=None):
             for j, load in enumerate(pin_plan.loads):
                 name = point_name(index, i, j)
                 point = dict(name=name, state=index, i=i, j=j, slew=slew, load=load,
-                             ramp=ramp(slew * 1e-9, thresholds), lower=None, scout=None, needs=[],
-                             guide=None, fine=None)
+                             span=span(slew * 1e-9, thresholds), shape=shape(slew, thresholds), lower=None,
+                             scout=None, needs=[], guide=None, fine=None)
                 if j < 2 and j in above:
-                    # the input crosses its threshold before the ramp ends
-                    point["window"] = f"{number(MARGIN)} * $size_{above[j]} + {number(0.5 * point['ramp'] + FLOOR)}"
+                    # the input crosses its threshold before the edge ends
+                    point["window"] = f"{number(MARGIN)} * $size_{above[j]} + {number(0.5 * point['span'] + FLOOR)}"
                     point["guide"]  = above[j]
                     point["needs"]  = [above[j]]
                 elif j == 0:
@@ -170,7 +186,7 @@ def render_arc(cell, ports, pin_plan, corner, thresholds, run, only=None, fallba
 # ----------------------------------------------------------------------
 # An enable transient starts from the DC operating point with the cell
 # off and its output held at the other rail through an ideal switch,
-# which opens as the measured ramp starts, as on a bus that another
+# which opens as the measured edge starts, as on a bus that another
 # driver has held for long. The nodes between the stacked devices of
 # ebufn_2 then sit at their steady state, which a short hold after the
 # cell drove the output would not reach for hundreds of nanoseconds.
@@ -186,7 +202,7 @@ ENABLE_TIMES  = ("t_edge", "t_release", "t_open", "t_edge_end", "t_stop", "t_che
 DISABLE_TIMES = ("t_edge", "t_edge_end", "t_stop", "t_check", "t_step")
 
 # The release is read between time points on a current that falls over
-# the ramp. At STEPS it came 1.2 % late at 0.6408 ns (typ_1p20V_25C)
+# the input edge. At STEPS it came 1.2 % late at 0.6408 ns (typ_1p20V_25C)
 # against the same deck with every step divided by ten.
 DISABLE_STEPS = 2000
 
@@ -217,13 +233,13 @@ def disable_points(pin_plan, thresholds, only=None, states=None):
     for index in chosen_states:
         points = []
         for i, slew in enumerate(pin_plan.slews):
-            full = ramp(slew * 1e-9, thresholds)
             name = disable_name(index, i)
             if only is None or name in only:
-                points.append(dict(name=name, state=index, i=i, slew=slew, ramp=full,
-                                   lower=None, scout=None, needs=[], guide=None,
+                # the step resolves the edge's steep part, which a straight ramp spans whole
+                points.append(dict(name=name, state=index, i=i, slew=slew, span=span(slew * 1e-9, thresholds),
+                                   shape=shape(slew, thresholds), lower=None, scout=None, needs=[], guide=None,
                                    window=number(first_window(slew * 1e-9, thresholds)),
-                                   fine=number(full / RESOLVE)))
+                                   fine=number(ramp(slew * 1e-9, thresholds) / RESOLVE)))
         state = pin_plan.states[index]
         found.append(dict(index=index, label=state.label(), side=state.side, sense=state.sense, points=points))
     return found

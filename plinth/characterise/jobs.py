@@ -5,8 +5,9 @@
 
 import re
 
-from .. import kit
+from .. import config, kit
 from ..run import Job, JobResult
+from .edge import Edge
 from .decks import (NETLIST, SETTLED, capacitance_cases, disable_name, output_cases, render_arc,
                     render_capacitance, render_tristate)
 from .measure import (ARC_QUANTITIES, CAP_QUANTITIES, DISABLE_QUANTITIES, ENABLE_QUANTITIES, ENABLE_SCOUT,
@@ -35,6 +36,11 @@ def thresholds(template):
     if float(header["slew_derate_from_library"]) != 1:
         raise NotBuilt("slew_derate_from_library is not 1")
     return lower / 100, upper / 100
+
+
+def input_edge(template, shape=None):
+    """The library's slew thresholds with the table decks' input edge, by default the library's own."""
+    return Edge(*thresholds(template), shape=config.load().edge if shape is None else shape)
 
 
 def arc_job(cell, ports, pin_plan, corner, shares, run, netlist=NETLIST, states=None, name=None, split=1):
@@ -141,9 +147,9 @@ def capacitance_job(cell, ports, plan, corner, shares, conditions, run, netlist=
                check=check)
 
 
-def cell_jobs(plan, corner, template, run, conditions, release):
+def cell_jobs(plan, corner, template, run, conditions, release, shape=None):
     ports, _ = kit.subckt(plan.cell)
-    shares = thresholds(template)
+    shares = input_edge(template, shape)
     jobs = [job for pin_plan in plan.pins
             for job in pin_jobs(plan.cell, ports, pin_plan, corner, shares, run, release=release)]
     jobs.append(capacitance_job(plan.cell, ports, plan, corner, shares, conditions, run))

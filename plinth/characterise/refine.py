@@ -423,7 +423,7 @@ def simulator(plans, corners, shares, run, workers, release):
 
 def refine(set_name="full", corner_names=None, rounds=None, workers=None, cell_names=None, arc_names=None):
     from ..folders import RUNS, run_name
-    from .jobs import thresholds
+    from .jobs import input_edge
 
     setting = setting_up(set_name, corner_names, rounds, cell_names, arc_names)
     run = run_name("refine")
@@ -433,7 +433,7 @@ def refine(set_name="full", corner_names=None, rounds=None, workers=None, cell_n
         print(f"plinth refine: disable arcs at {len(setting['disable_corners'])} corners", flush=True)
 
     grids = setting["grids"]
-    simulate = simulator(setting["plans"], setting["arc_corners"], thresholds(setting["base"]), run, workers,
+    simulate = simulator(setting["plans"], setting["arc_corners"], input_edge(setting["base"]), run, workers,
                          setting["library"].release)
     refine_grids(list(grids.values()), simulate, setting["rounds"], setting["bound"])
 

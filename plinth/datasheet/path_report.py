@@ -59,6 +59,7 @@ class Stage:
     arc:         str = ""       # its when, default or enable
     side:        dict = field(default_factory=dict)
     how:         str = ""       # how the side state was chosen
+    timing:      object = None  # the worst arc's Timing
 
 
 @dataclass

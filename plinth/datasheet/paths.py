@@ -21,6 +21,7 @@ from .path_report import DIGIT, PRECISION, REPORTED, PathError, TimedPath, by_ar
 from .sides import SidesError, arc_winners, parse_winner, read_sides as read_record
 
 SCRIPT     = ROOT / "sta" / "paths.tcl"
+HELD_SCRIPT = ROOT / "sta" / "design_path.tcl"
 SDC        = ROOT / "sta" / "sample.sdc"
 TOP        = "sample"
 CORNERS    = ("typ_1p20V_25C", "slow_1p08V_125C")
@@ -34,6 +35,9 @@ THRESHOLDS = (0.2, 0.8)     # of the input ramp, as the sdc's input transition m
 STEP       = 1e-12          # largest transient step (s)
 WINDOW     = 1e-9           # added to twice OpenSTA's arrival for the path to settle (s)
 SETTLED    = 0.02           # share of vdd every path net must be within at both ends
+
+DELAY_TABLES  = ("cell_rise", "cell_fall")
+SLEW_TABLES   = ("rise_transition", "fall_transition")
 
 COMBINATIONAL = "combinational"
 ENABLE        = "three_state_enable"
@@ -87,7 +91,7 @@ def read_library(liberty_path):
                     when = timing.get("when")
                     tables = {}
                     for table in timing.groups:
-                        if table.group_name in ("cell_rise", "cell_fall"):
+                        if table.group_name in DELAY_TABLES + SLEW_TABLES:
                             tables[table.group_name] = (numbers(table.get("index_1")), numbers(table.get("index_2")),
                                                         table_rows(table))
                     model.timings.append(Timing(related=text(timing.get("related_pin")), output=pin_name,
@@ -375,10 +379,52 @@ def resolve(path, library, sides, default_arcs=True):
         if stage.output not in model.functions or stage.input not in model.inputs:
             raise PathError(f"{stage.instance}: {stage.cell} has no arc {stage.input} -> {stage.output}")
         timing, table = worst_arc(model, stage, default_arcs)
+        stage.timing = timing
         stage.kind = timing.kind
         stage.arc = f"when {timing.when}" if timing.when else ("enable" if timing.kind == ENABLE else "default")
         stage.side, stage.how = side_state(model, stage, timing, table, sides)
     return path
+
+
+# ----------------------------------------------------------------------
+# Arrival along the path's own arcs
+# ----------------------------------------------------------------------
+# OpenSTA keeps one slew a pin and edge, the largest over every arc into
+# the pin, from either edge of every input and from every driver of the
+# net. Its arrival therefore carries slews of arcs that the path does not
+# take (a non-unate input's other edge, the other driver of a bus), even
+# where case analysis disables them. The simulation drives each stage
+# through the path's own arc alone, so the check sets it beside the
+# arrival along those arcs: each stage's delay and output slew looked up
+# in its arc's tables at the slew of the stage before and the net load
+# that OpenSTA printed.
+
+@dataclass
+class Along:
+    input_slew: float           # ns
+    delay:      float           # ns
+    slew:       float           # ns, at the output
+
+
+def along(path):
+    """Each stage's input slew, delay and output slew along the path's own arcs."""
+    slew, found = path.start_slew, []
+    for stage in path.stages:
+        where = f"{stage.instance} ({stage.cell}) {stage.input} -> {stage.output}"
+        if stage.timing is None:
+            raise PathError(f"{where}: no arc was resolved")
+        edge = stage.output_edge
+        names = ("cell_rise", "rise_transition") if edge == "rise" else ("cell_fall", "fall_transition")
+        missing = [name for name in names if name not in stage.timing.tables]
+        if missing:
+            raise PathError(f"{where}: its {stage.arc} arc has no {' or '.join(missing)}")
+        try:
+            delay, out = (bilinear(*stage.timing.tables[name], slew, stage.load).value for name in names)
+        except TableLookupError as error:
+            raise PathError(f"{where}: {error}")
+        found.append(Along(input_slew=slew, delay=delay, slew=out))
+        slew = out
+    return found
 
 
 # ----------------------------------------------------------------------
@@ -556,8 +602,11 @@ class PathResult:
     path:     TimedPath
     spice:    float             # ns, 50 % to 50 %
     arrivals: list              # ns, SPICE 50 % crossing of each stage's output after the start's
-    error:    float             # (OpenSTA - SPICE) / SPICE
+    error:    float             # (arrival along the path's arcs - SPICE) / SPICE
     passed:   bool
+    own:      float = None      # ns, arrival along the path's own arcs
+    stages:   list = field(default_factory=list)    # Along of each stage
+    graph_error: float = None   # (OpenSTA's arrival - SPICE) / SPICE
 
 
 @dataclass
@@ -574,12 +623,18 @@ class PathsResult:
     released:  list = field(default_factory=list)    # (path, reason) passed over for a disable arc
 
 
-def judge(path, spice, arrivals=()):
-    """Error of OpenSTA's arrival against the simulated path delay, relative to the simulation."""
+def judge(path, spice, arrivals=(), stages=None):
+    """Error of the arrival along the path's own arcs against the simulated delay, relative to the simulation.
+
+    stages are the Along figures of the path's stages. Without them the
+    arrival is OpenSTA's own, as for a path whose pins take no other arc.
+    """
     if not spice > 0:
         raise PathError(f"path {path.label()}: simulated delay {spice} ns is not positive")
-    error = (path.arrival - spice) / spice
-    return PathResult(path=path, spice=spice, arrivals=list(arrivals), error=error, passed=abs(error) <= LIMIT)
+    own = path.arrival if stages is None else sum(stage.delay for stage in stages)
+    error = (own - spice) / spice
+    return PathResult(path=path, spice=spice, arrivals=list(arrivals), error=error, passed=abs(error) <= LIMIT,
+                      own=own, stages=list(stages or ()), graph_error=(path.arrival - spice) / spice)
 
 
 def choose(found, count, resolve_path):
@@ -671,11 +726,139 @@ def paths(liberty_path, sides_path, netlist_path, corner, folder, count=COUNT, w
         values = result.values["path"]
         crossings = [values[f"at_{index}"] for index in range(len(path.stages) + 1)]
         arrivals = [(crossing - crossings[0]) * 1e9 for crossing in crossings[1:]]
-        results.append(judge(path, values["delay"] * 1e9, arrivals))
+        results.append(judge(path, values["delay"] * 1e9, arrivals, along(path)))
     return PathsResult(corner=corner.name, run=run, paths=results, worst=worst(results),
                        missed=[r for r in results if not r.passed], wall=time.monotonic() - begun,
                        cpu=sum(result.cpu for result in found), report=report, uncovered=uncovered,
                        released=released)
+
+
+# ----------------------------------------------------------------------
+# One path through the whole design
+# ----------------------------------------------------------------------
+# Every cell of the mapped design is simulated, every input but the start
+# is held at a level from the operating point, and OpenSTA times the same
+# path with those levels as case analysis. No side state is chosen here,
+# so the levels alone decide which arc each stage takes.
+
+@dataclass
+class HeldPath:
+    corner:   str
+    path:     TimedPath
+    held:     dict              # input port -> 0 or 1
+    spice:    float             # ns, 50 % to 50 %
+    error:    float             # (OpenSTA - SPICE) / SPICE
+    passed:   bool
+    cpu:      float
+
+
+def _node_names(netlist):
+    """SPICE node of every net and port bit, numbered in netlist order."""
+    names = {}
+    for bit in netlist.ports:
+        names.setdefault(bit, f"n{len(names) + 1}")
+    for _, pins in netlist.instances.values():
+        for net in pins.values():
+            names.setdefault(net, f"n{len(names) + 1}")
+    return names
+
+
+def design_circuit(netlist, library, start, held):
+    """Instances, held inputs and output ports of the whole design."""
+    inputs = sorted(bit for bit, kind in netlist.ports.items() if kind == "input")
+    if start not in inputs:
+        raise PathError(f"{start} is not an input port of {netlist.top}")
+    if set(held) != set(inputs) - {start}:
+        missing = sorted(set(inputs) - {start} - set(held))
+        extra = sorted(set(held) - set(inputs))
+        raise PathError(f"held levels must name every input but {start}: missing {missing}, not inputs {extra}")
+    if any(level not in (0, 1) for level in held.values()):
+        raise PathError(f"held levels must be 0 or 1: {held}")
+    node = _node_names(netlist)
+    supplies = {"VDD": "VDD", "VSS": "VSS"}
+    instances = []
+    for name, (cell, pins) in netlist.instances.items():
+        if cell not in library:
+            raise PathError(f"{name}: cell {cell} is not in the library")
+        connections = {**supplies, **{pin: node[net] for pin, net in pins.items()}}
+        instances.append(dict(name=name.lstrip("\\").replace("$", "_"), cell=cell,
+                              ports=_ports(cell, connections)))
+    outputs = [dict(node=node[bit]) for bit, kind in netlist.ports.items() if kind == "output"]
+    return node, instances, outputs
+
+
+def render_design(title, node, instances, outputs, start, start_edge, end, end_edge, held, corner,
+                  input_slew, output_load, arrival, run, fallback=False, netlist=NETLIST):
+    vdd = corner.vdd
+    full = ramp(input_slew * 1e-9, THRESHOLDS)
+    t_start, t_end = START, START + full
+    t_stop = t_end + 2 * arrival * 1e-9 + WINDOW
+    before, after = (0, vdd) if start_edge == "rise" else (vdd, 0)
+    return environment().get_template("design.sp").render(
+        title=title, corner=corner, run=run, netlist=netlist, fallback=fallback, vdd=vdd, mid=0.5 * vdd,
+        start=dict(port=start, node=node[start], edge=start_edge, before=before, after=after),
+        end=dict(node=node[end], edge=end_edge),
+        held=[dict(node=node[port], level=level * vdd) for port, level in sorted(held.items())],
+        instances=instances, outputs=outputs, load=output_load, step=STEP, t_start=t_start, t_end=t_end,
+        t_stop=t_stop, t_check=t_stop - 0.001 * (t_stop - t_end))
+
+
+def held_path(liberty_path, netlist_path, corner, start, start_edge, end, end_edge, held, folder,
+              run="held", simulator=SIMULATOR):
+    """One path of the mapped design with its other inputs held, OpenSTA against ngspice."""
+    if isinstance(corner, str):
+        corner = config.load().corner(corner)
+    if start_edge not in MARKS or end_edge not in MARKS:
+        raise PathError(f"edges must be rise or fall, not {start_edge!r} and {end_edge!r}")
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    library = read_library(liberty_path)
+    netlist = read_netlist(netlist_path)
+    if netlist.ports.get(end) != "output":
+        raise PathError(f"{end} is not an output port of {netlist.top}")
+    input_slew, output_load = read_sdc(SDC)
+    node, instances, outputs = design_circuit(netlist, library, start, held)
+
+    uncovered = uncovered_pairs(library, {cell for cell, _ in netlist.instances.values()})
+    variables = dict(liberty=Path(liberty_path).resolve(), netlist=Path(netlist_path).resolve(), top=TOP,
+                     sdc=SDC, default_arcs=int(bool(uncovered)), start=start, start_edge=start_edge, end=end,
+                     end_edge=end_edge, held=" ".join(f"{{{port}}} {level}" for port, level in sorted(held.items())))
+    try:
+        report_text = sta.run(HELD_SCRIPT, variables, folder)
+    except sta.StaError as error:
+        raise PathError(str(error))
+    (folder / "path.rpt").write_text(report_text)
+    found = read_report(report_text)
+    if len(found) != 1:
+        raise PathError(f"OpenSTA reported {len(found)} paths from {start} {start_edge} to {end} {end_edge}, not one")
+    path = found[0]
+    if (path.start, path.start_edge, path.end, path.end_edge) != (start, start_edge, end, end_edge):
+        raise PathError(f"OpenSTA reported {path.label()}, not {start} {start_edge} to {end} {end_edge}")
+    if path.start_slew != input_slew:
+        raise PathError(f"path {path.label()}: start slew {path.start_slew} ns, not the sdc's {input_slew} ns")
+
+    title = f"{path.label()}, {len(instances)} cells, {len(held)} inputs held"
+
+    def render(only=None, fallback=False):
+        return render_design(title, node, instances, outputs, start, start_edge, end, end_edge, held, corner,
+                             input_slew, output_load, path.arrival, run, fallback)
+
+    def settled(point):
+        for moment, level in zip(("first", "last"), _levels(end_edge)):
+            value = point.values.get(moment)
+            if value is not None and abs(value - level * corner.vdd) > SETTLED * corner.vdd:
+                point.failures.append(f"{end} at {value:.4g} V, not at {level * corner.vdd:.4g} V ({moment})")
+        return point
+
+    job = Job(name=f"{corner.name}/held", render=render, points=["path"], expected=("delay", "first", "last"),
+              check=settled)
+    result = run_jobs([job], folder / "runs", workers=1, simulator=simulator)[0]
+    if not result.ok:
+        raise PathError(f"the design run failed: " + "; ".join(result.failures[:3]) + f" (deck {result.deck})")
+    spice = result.values["path"]["delay"] * 1e9
+    judged = judge(path, spice)
+    return HeldPath(corner=corner.name, path=path, held=dict(held), spice=spice, error=judged.error,
+                    passed=judged.passed, cpu=result.cpu)
 
 
 # ----------------------------------------------------------------------
@@ -686,8 +869,9 @@ def summary(result):
     """Figures of one corner's check, for the run report."""
     return {"run": result.run, "default_arcs": bool(result.uncovered), "limit_pct": 100 * LIMIT,
             "paths": [{"path": judged.path.label(), "stages": len(judged.path.stages),
-                       "opensta_ns": judged.path.arrival, "spice_ns": judged.spice,
-                       "error_pct": 100 * judged.error, "passed": judged.passed} for judged in result.paths],
+                       "opensta_ns": judged.path.arrival, "own_ns": judged.own, "spice_ns": judged.spice,
+                       "error_pct": 100 * judged.error, "opensta_error_pct": 100 * judged.graph_error,
+                       "passed": judged.passed} for judged in result.paths],
             "worst": result.paths.index(result.worst), "wall_s": result.wall, "cpu_s": result.cpu,
             "released": [{"path": path.label(), "opensta_ns": path.arrival, "reason": reason}
                          for path, reason in result.released]}
@@ -695,7 +879,8 @@ def summary(result):
 
 def lines(result):
     """Every path with its stages, both delays and the error, then the worst."""
-    out = ["slews, delays and arrivals in ns, loads in pF; error (OpenSTA - SPICE) / SPICE"]
+    out = ["slews, delays and arrivals in ns, loads in pF; error (own arcs - SPICE) / SPICE, where own arcs is "
+           "the arrival along the path's own arcs, and OpenSTA's own error beside it"]
     if result.uncovered:
         shown = ", ".join(f"{cell} {related}>{output} {side}" for cell, output, related, side in result.uncovered)
         out.append(f"default arcs enabled in OpenSTA: when arcs leave side states without an arc ({shown})")
@@ -705,21 +890,26 @@ def lines(result):
     for number, judged in enumerate(result.paths, 1):
         path = judged.path
         out.append(f"path {number}: {path.label()}, {len(path.stages)} stages")
-        out.append(f"  OpenSTA {path.arrival:.6f} ns, SPICE {judged.spice:.6f} ns, "
-                   f"error {100 * judged.error:+.2f} %, {'pass' if judged.passed else 'MISS'}")
+        out.append(f"  own arcs {judged.own:.6f} ns, SPICE {judged.spice:.6f} ns, error {100 * judged.error:+.2f} %, "
+                   f"{'pass' if judged.passed else 'MISS'}; OpenSTA {path.arrival:.6f} ns, "
+                   f"{100 * judged.graph_error:+.2f} %")
         out.append(f"  {'stage':<6}{'instance':<9}{'cell':<16}{'pins':<8}{'edges':<6}{'arc':<9}{'load':>9}"
-                   f"{'slew':>10}{'STA delay':>11}{'STA at':>10}{'SPICE delay':>13}{'SPICE at':>10}  side state")
+                   f"{'STA slew':>10}{'STA delay':>11}{'own slew':>10}{'own delay':>11}{'SPICE delay':>13}"
+                   f"{'SPICE at':>10}  side state")
         before = 0.0
-        for index, (stage, spice) in enumerate(zip(path.stages, judged.arrivals), 1):
+        stages = judged.stages or [None] * len(path.stages)
+        for index, (stage, own, spice) in enumerate(zip(path.stages, stages, judged.arrivals), 1):
             pins = f"{stage.input}>{stage.output}"
             edges = f"{MARKS[stage.input_edge]} {MARKS[stage.output_edge]}"
+            mine = f"{own.slew:>10.6f}{own.delay:>11.6f}" if own else f"{'':>10}{'':>11}"
             out.append(f"  {index:<6}{stage.instance:<9}{stage.cell:<16}{pins:<8}{edges:<6}{stage.arc:<9}"
-                       f"{stage.load:>9.6f}{stage.slew:>10.6f}{stage.delay:>11.6f}{stage.arrival:>10.6f}"
+                       f"{stage.load:>9.6f}{stage.slew:>10.6f}{stage.delay:>11.6f}{mine}"
                        f"{spice - before:>13.6f}{spice:>10.6f}  {_literal(stage.side)} ({stage.how})")
             before = spice
     for path, reason in result.released:
         out.append(f"not simulated: {path.label()}, OpenSTA {path.arrival:.6f} ns: {reason}")
     chosen = result.worst
     out.append(f"worst: path {result.paths.index(chosen) + 1}, {chosen.path.label()}, "
-               f"error {100 * chosen.error:+.2f} % against a limit of {100 * LIMIT:.0f} %")
+               f"error {100 * chosen.error:+.2f} % against a limit of {100 * LIMIT:.0f} %, "
+               f"OpenSTA's own {100 * chosen.graph_error:+.2f} %")
     return out

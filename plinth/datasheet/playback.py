@@ -12,8 +12,8 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from .. import kit
-from ..characterise.decks import NETLIST, SETTLED, environment, ramp
-from ..characterise.jobs import thresholds
+from ..characterise.decks import NETLIST, SETTLED, as_edge, environment
+from ..characterise.jobs import input_edge
 from ..characterise.measure import check_released
 from ..characterise.refine import Bound
 from ..liberty.function import Expression, ExpressionError
@@ -43,7 +43,7 @@ def simulation_library():
 # ----------------------------------------------------------------------
 # Bridges and time
 # ----------------------------------------------------------------------
-# The input bridge changes on the time point of the ramp's 50 % corner and
+# The input bridge changes on the time point of the edge's 50 % corner and
 # passes the edge on INPUT_DELAY later. d_cosim applies an input at the
 # SPICE time point before it and hands an output back at the time point
 # after it, so a mark puts time points just before the input event and
@@ -389,30 +389,31 @@ def reference(vvp, run_folder):
 # Deck
 # ----------------------------------------------------------------------
 
-def stimulus(case, vdd, full):
-    """Ramp corners of the related pin, the measured edge's 50 % time, and the enable hold.
+def stimulus(case, vdd, edge):
+    """Input edge of the related pin, the measured edge's 50 % time, and the enable hold.
 
     The pin starts at the level its edge leaves, as in characterisation,
     so the cell's DC operating point is the steady state before the edge.
+    The edge has a corner at its 50 % point, so a time point falls on it.
     """
     before, after = (0.0, vdd) if case.edge == "rise" else (vdd, 0.0)
     # the model's outputs are x until its first delays have passed
     quiet = max(START, case.window)
-    crossing = quiet + full / 2
+    crossing = quiet + edge.middle(SLEW * 1e-9)
     hold = None
     if case.kind == ENABLE:
         # the cell off and its output held at the other rail until the edge
         level = 0.0 if case.transition == "z1" else vdd
         hold = dict(level=level, switch=[(0.0, 1), (quiet - 1e-12, 1), (quiet - 0.5e-12, 0)])
-    corners = [(0.0, before), (quiet, before), (crossing, (before + after) / 2), (crossing + full / 2, after)]
+    corners = [(0.0, before)] + edge.levels(quiet, SLEW * 1e-9, before, after, shares=(0.5,))
     return corners, crossing, hold
 
 
 def render(case, corner, shares, run, vvp, ports, inputs, outputs, release=None, fallback=False):
     """The deck of one case; release is a disable delay's share of the driving current."""
     vdd, mid = corner.vdd, 0.5 * corner.vdd
-    full = ramp(SLEW * 1e-9, shares)
-    corners, crossing, hold = stimulus(case, vdd, full)
+    edge = as_edge(shares)
+    corners, crossing, hold = stimulus(case, vdd, edge)
     cell_check = crossing + case.window
     model_check = cell_check + COSIM_DELAY
     arrival = crossing + INPUT_DELAY
@@ -436,11 +437,11 @@ def render(case, corner, shares, run, vvp, ports, inputs, outputs, release=None,
     return env.get_template("playback.sp").render(
         cell=case.cell, label=case.label, transition=case.transition, state=case.state(), corner=corner,
         run=run, load=case.load, netlist=NETLIST, fallback=fallback, vdd=vdd, mid=mid, ports=ports,
-        related=case.related, ramp=corners, side={pin: level * vdd for pin, level in case.side.items()},
+        related=case.related, edge_points=corners, side={pin: level * vdd for pin, level in case.side.items()},
         output=case.output, hold=hold, held=held, threshold=mid - NUDGE if case.edge == "rise" else mid + NUDGE,
         bridge=dict(input=INPUT_DELAY, ramp=OUTPUT_RAMP, cosim=COSIM_DELAY), simulation=simulation_library(),
         vvp=vvp, inputs=inputs, outputs=outputs, point=POINT, step=STEP,
-        stop=model_check + OUTPUT_RAMP + 10e-12, edge=case.edge, start=crossing - full / 2, target=target,
+        stop=model_check + OUTPUT_RAMP + 10e-12, edge=case.edge, start=corners[1][0], target=target,
         target_edge=target_edge, echo=f"{case.related}_echo", event=event, event_edge=event_edge, data=data,
         model_start=crossing + COSIM_DELAY, cell_check=cell_check, model_check=model_check, marks=marks)
 
@@ -537,7 +538,7 @@ def playback(corner_folder, corner, template, cells, run, run_folder, release, w
         sides = read_sides(liberty.with_suffix(".sides.json"))
     except SidesError as error:
         raise PlaybackError(str(error))
-    shares = thresholds(template)
+    shares = input_edge(template)
     run_folder = Path(run_folder)
 
     planned, jobs = [], []

@@ -12,8 +12,8 @@ from pathlib import Path
 
 from .. import config, kit
 from ..characterise.decks import (FLOOR, MARGIN, NETLIST, SETTLED, START, STEPS, alone_window, edges,
-                                  environment, number, ramp, tristate_state)
-from ..characterise.jobs import thresholds
+                                  environment, number, shape, span, tristate_state)
+from ..characterise.jobs import input_edge
 from ..characterise.measure import (ARC_QUANTITIES, ENABLE_QUANTITIES, ENABLE_SCOUT, SCOUT_QUANTITIES,
                                     check_settled)
 from ..characterise.plan import COMBINATIONAL, DISABLE, ENABLE, NotBuilt, PlanError, plan_cell
@@ -204,7 +204,7 @@ def render_sweep(cell, ports, pin_plan, models, temp, shares, run, only=None, fa
     slew, load = centre(pin_plan)
     points = sweep_points(pin_plan, shares, only, voltages)
     for point in points.values():
-        point.update(ramp=ramp(slew * 1e-9, shares), load=load)
+        point.update(span=span(slew * 1e-9, shares), shape=shape(slew, shares), load=load)
     supplies = []
     for k in reversed(range(len(voltages))):
         vdd = voltages[k]
@@ -435,7 +435,7 @@ def sweep(set_name, workers=None, out=INVERSION, sheets=SHEETS, cells=None, mode
     cells = list(cells or chosen["cells"])
     models = list(models or sections(library, set_name))
     base = read_template(kit.shipped_liberty(library.template))
-    shares = thresholds(base)
+    shares = input_edge(base)
     plans, left_out = cell_plans(cells, base, library.grids)
     run = run_name("inversion", runs)
 

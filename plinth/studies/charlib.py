@@ -13,6 +13,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from .. import config, kit
+from ..characterise.edge import STRAIGHT
 from ..folders import BUILD, liberty_path, shown
 from ..liberty.function import Expression, ExpressionError
 from ..liberty.reader import parse_file, text, written_arcs
@@ -454,7 +455,8 @@ def study(workers=None, folder=FOLDER, set_name="full", again=None):
         python = environment(folder)
 
         # this project's tables of the same cells, in the same run on the same machine
-        summary, failed = sheet(set_name, [CORNER], workers, out=folder / run / "plinth")
+        # with CharLib's own straight ramp, so that both tools see the same input edge
+        summary, failed = sheet(set_name, [CORNER], workers, out=folder / run / "plinth", shape=STRAIGHT)
         if failed:
             raise CharlibError("this project's characterisation failed; see its run summary")
         runs = run_cells(python, cells, corner, folder / run / "charlib", workers)
@@ -498,9 +500,12 @@ def report(found, path=REPORT):
         "reads the results from ngspice's output, lets ngspice's notes on stderr pass as warnings, and records "
         "the state CharLib keeps for each arc. Nothing of CharLib's method is changed.",
         "",
-        "CharLib's input ramp runs rail to rail over one index value, so its 20 to 80 % time is 0.6 times the "
-        "index, while the kit and this project take the index as the 20 to 80 % time. CharLib therefore got the "
-        "kit's shipped slews divided by 0.6, and the comparison relabels its index_1 with the kit's values. "
+        "CharLib drives each input with a straight ramp, and this project's own characterisation in the same run "
+        "takes the same straight ramp in place of the library's input edge (README, section 4), so that both "
+        "tools see one stimulus. CharLib's ramp runs rail to rail over one index value, so its 20 to 80 % time "
+        "is 0.6 times the index, while the kit and this project take the index as the 20 to 80 % time. CharLib "
+        "therefore got the kit's shipped slews divided by 0.6, and the comparison relabels its index_1 with the "
+        "kit's values. "
         "Loads are the kit's shipped index_2. Each CharLib entry is set beside this project's table of the same "
         "cell, pin and edge at the same slew and load, which are points of the project's grid. CharLib writes "
         "one timing group per pin, from the state of largest mean delay, with no `when`. It is set beside the "

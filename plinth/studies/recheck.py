@@ -10,7 +10,7 @@ from dataclasses import replace
 from pathlib import Path
 
 from .. import config, kit
-from ..characterise.jobs import cell_points, pin_jobs, thresholds
+from ..characterise.jobs import cell_points, input_edge, pin_jobs
 from ..characterise.plan import DISABLE, ENABLE, plan_cell
 from ..characterise.refine import Bound
 from ..liberty.reader import read_template
@@ -114,7 +114,7 @@ def simulate_loads(items, library, template, run, folder, workers, liberties=Non
         for pin_plan in plan.pins:
             pin_plan.slews, pin_plan.loads = (item["slew"],), tuple(sorted((external, item["load"])))
             jobs += [replace(job, name=f"item-{number}/{job.name}")
-                     for job in pin_jobs(item["cell"], ports, pin_plan, corner, thresholds(template), run)]
+                     for job in pin_jobs(item["cell"], ports, pin_plan, corner, input_edge(template), run)]
         owners.append((item, plan, corner, external, any(p.kind == ENABLE for p in plan.pins)))
     results = run_jobs(jobs, folder, workers=workers)
 

@@ -9,7 +9,7 @@ import statistics
 from pathlib import Path
 
 from .. import config, kit
-from ..characterise.jobs import cell_points, pin_jobs, thresholds
+from ..characterise.jobs import cell_points, input_edge, pin_jobs
 from ..characterise.plan import DISABLE, plan_cell
 from ..liberty.reader import numbers, parse_file, read_template, table_rows, text
 from ..run import run_jobs
@@ -119,7 +119,7 @@ def study(cell, workers, run, runs):
     # the held output takes no load, so one load stands for the row
     pin_plan = dataclasses.replace(pin_plan, slews=slews, loads=(pin_plan.loads[0],))
     ports, _ = kit.subckt(cell)
-    shares = thresholds(template)
+    shares = input_edge(template)
 
     runs_of = {share: (share, 1) for share in SHARES}
     runs_of["step"] = (library.release, SPLIT)

@@ -10,7 +10,7 @@ import numpy
 
 from .. import config, kit
 from ..characterise.decks import CROSSING_FLOOR, CROSSING_SHARE
-from ..characterise.jobs import cell_points, pin_jobs, thresholds
+from ..characterise.jobs import cell_points, input_edge, pin_jobs
 from ..characterise.plan import plan_cell
 from ..liberty.lookup import linear
 from ..liberty.reader import read_template
@@ -104,7 +104,7 @@ def simulated_rows(plan, corner, base, tables, run, folder, workers, split, rele
     from ..run import run_jobs
 
     ports, _ = kit.subckt(plan.cell)
-    jobs = pin_jobs(plan.cell, ports, plan.pins[0], corner, thresholds(base), run, split=split,
+    jobs = pin_jobs(plan.cell, ports, plan.pins[0], corner, input_edge(base), run, split=split,
                     release=release)
     results = run_jobs(jobs, folder, workers=workers)
     points = cell_points(plan, corner, results, run)

@@ -3,8 +3,10 @@
 * Plain deck of ebufn_2's disable delay at 0.037 ns
 * ----------------------------------------------------------------------
 * Written apart from decks/tristate.sp. Each instance drives Z against an
-* ideal source at the other rail, and TE_B rises once with a 20 to 80 %
-* time of 0.037 ns (0 to 1.2 V in 0.0616667 ns). A step of 0.05 ps keeps
+* ideal source at the other rail, and TE_B rises once along the
+* library's input edge (Driver edge study, section 3) with a 20 to 80 %
+* time of 0.037 ns: the shape's 20 to 80 % time is one unit, so each
+* point lies at 0.1 ns plus its time times 0.037 ns. A step of 0.05 ps keeps
 * the error of the release, read between time points on a falling
 * current, far below 0.5 ps. The test reads the currents and finds the
 * release itself.
@@ -16,7 +18,9 @@
 * ---- supplies and inputs
 VDD   VDD  0 1.2
 VSS   VSS  0 0
-VTE   TE_B 0 PWL(0 0 0.1n 0 0.1616667n 1.2)
+VTE   TE_B 0 PWL(0 0 0.1n 0 0.1005291n 0.012 0.1010323n 0.024 0.1025234n 0.06 0.1050246n 0.12
++ 0.1101232n 0.24 0.1153587n 0.36 0.1207792n 0.48 0.1264439n 0.6 0.1324823n 0.72 0.1391534n 0.84
++ 0.1471232n 0.96 0.1586709n 1.08 0.1690975n 1.14 0.1822732n 1.176 0.1920634n 1.188 0.2242793n 1.2)
 VA0   A0   0 0
 VA1   A1   0 1.2
 

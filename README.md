@@ -61,7 +61,7 @@ A generated corner gets a folder of its own under build/generated, with the Libe
 | inversion.png                          | the inversion plot of the corner's transistor models           |
 | report.md                              | neighbours and weights, flags, check per arc class, inversion voltages, CPU time |
 
-The repository holds one written library as a sample, samples/sg13g2_stdcell_typ_1p20V_25C.lib, the CI cells at typ_1p20V_25C as `make sheet` writes them. Signoff's rebuilt check compares it with the library of every CI run, and its figures must agree within 1 %. A change of method that moves the tables commits a new sample with it.
+The repository holds two written libraries as samples, samples/sg13g2_stdcell_typ_1p20V_25C.lib and samples/sg13g2_stdcell_slow_1p08V_125C.lib, the CI cells at those corners as `make sheet` writes them. Signoff's rebuilt check compares each with the library of every CI run, and its figures must agree within 1 %. A change of method that moves the tables commits new samples with it.
 
 Each Verilog model is written from the corner's Liberty file after that file is written, and signoff/sg13g2.toml lists the typical corner's models for signoff's logic and liberty checks.
 
@@ -69,37 +69,55 @@ The shipped SG13G2 Liberty files hold no pg_pin group, so the written files hold
 
 ## 4. Method
 
-Each related pin of a cell is one job. Its deck (decks/arc.sp) runs two transients per table point in every sensitising side state, one for each input edge, with a straight input ramp whose 20 to 80 % time is the slew index. Each edge starts from the DC operating point of its side state with the related pin at the level that the edge leaves, so every measured edge starts from the same steady state, as it does in a cell whose inputs have been quiet for any time. A `when` arc takes the tables of the state its `when` fixes. A default arc takes the entry-by-entry maximum over all sensitising states, including states that have no `when` arc of their own. Input capacitance (decks/pincap.sp) is the charge that an ideal source draws over the first half of each edge, from a quiet instant before the ramp to the input's 50 % point, divided by the swing within that window. This window came closest of the windows tried to the effective capacitance, the plain capacitor that gives a kit sg13g2_inv_1 driving the pin the same 50 % delay as the real receiver, because the Miller charge that flows once the input has passed its midpoint does not slow that delay. In the study report (Pin capacitance study, section 2, run 20261220T233956Z-capstudy) its RMS error over all 66 cases of the CI cells' inputs was 5.1 %, against 29.2 % for the whole swing. The window is the same at every corner. Rise and fall capacitance are each the mean over the pin's sensitising states, `capacitance` is their mean, and `rise_capacitance_range` and `fall_capacitance_range` hold the least and greatest value over those states. The deck's ramp time and the load on every output of the cell are set by value in the `[capacitance]` table of sheets/sg13g2.toml, so grid refinement never moves them. `plinth capstudy` runs the study again and rewrites its report.
+Each related pin of a cell is one job. Its deck (decks/arc.sp) runs two transients per table point in every sensitising side state, one for each input edge, with the library's input edge at the slew index. Each edge starts from the DC operating point of its side state with the related pin at the level that the edge leaves, so every measured edge starts from the same steady state, as it does in a cell whose inputs have been quiet for any time. A `when` arc takes the tables of the state its `when` fixes. A default arc takes the entry-by-entry maximum over all sensitising states, including states that have no `when` arc of their own. Input capacitance (decks/pincap.sp) is the charge that an ideal source draws over the first half of each edge, from a quiet instant before the ramp to the input's 50 % point, divided by the swing within that window. This window came closest of the windows tried to the effective capacitance, the plain capacitor that gives a kit sg13g2_inv_1 driving the pin the same 50 % delay as the real receiver, because the Miller charge that flows once the input has passed its midpoint does not slow that delay. In the study report (Pin capacitance study, section 2, run 20261220T233956Z-capstudy) its RMS error over all 66 cases of the CI cells' inputs was 5.1 %, against 29.2 % for the whole swing. The window is the same at every corner. Rise and fall capacitance are each the mean over the pin's sensitising states, `capacitance` is their mean, and `rise_capacitance_range` and `fall_capacitance_range` hold the least and greatest value over those states. The deck's ramp time and the load on every output of the cell are set by value in the `[capacitance]` table of sheets/sg13g2.toml, so grid refinement never moves them. `plinth capstudy` runs the study again and rewrites its report.
+
+Every table deck drives the related pin with the library's input edge, which has the shape of a kit cell's output edge and is scaled in time so that its 20 to 80 % time is the slew index. The shape is the output edge of a kit sg13g2_inv_1 at typ_1p20V_25C, driven by another sg13g2_inv_1 and loaded by a plain capacitor large enough that the shape no longer changes with load, as the mean of its rise and its fall. It starts where the edge has left its rail by 0.1 % and ends where it comes within 0.1 % of the other (Driver edge study, section 3, run 20261222T231037Z-driver). In a timed path every cell is driven by another cell's edge, whose last part crawls towards the rail, and a cell that is still switching while its input crawls is slower than a straight ramp of the same slew makes it. The table below sets the edge beside a straight ramp, in units of the 20 to 80 % time from the 50 % crossing.
+
+| Share of swing       | 0     | 0.1   | 0.2   | 0.5  | 0.8   | 0.9   | 0.95  | 0.99  | 1     |
+|----------------------|-------|-------|-------|------|-------|-------|-------|-------|-------|
+| Library's input edge | -0.71 | -0.58 | -0.44 | 0.00 | +0.56 | +0.87 | +1.15 | +1.77 | +2.64 |
+| Straight ramp        | -0.83 | -0.67 | -0.50 | 0.00 | +0.50 | +0.67 | +0.75 | +0.82 | +0.83 |
+
+The points of the edge are the `[edge]` table of sheets/sg13g2.toml, and every signoff configuration gives signoff the same points as its `[models] waveform`, which signoff scales in the same way, so that its arcs check simulates the edge that made the tables. The capacitance decks keep a straight ramp at their set slew, the effective capacitance keeps its kit sg13g2_inv_1 driver, and the start of a timed path is a straight ramp of the sdc's input transition (section 5). `plinth driver` runs the study again and rewrites its report.
 
 The three-state buffer sg13g2_ebufn_2 follows the kit's convention for Z's load axis. Its index_2 is the total net capacitance, the external load plus Z's own capacitance for that edge at that corner, as OpenSTA also counts it. The reader takes the kit's Z capacitance off the shipped axis once, so every table is kept and simulated on external load. The writer adds the corner's measured Z capacitance back, so rise and fall tables of Z carry different index_2 vectors. Z's capacitance is taken with the same window from an ideal source on Z with TE_B high, averaged over both levels of A. The same window serves Z, because a cell that drives a shared net reaches its 50 % point against the charge that the disabled Z draws up to mid-rail, and that charge differs by a factor of 2.1 to 2.4 between rise and fall in each level of A. In the Pin capacitance study (section 5, run 20261220T233956Z-capstudy) this window lay 7.6 to 11.2 % above Z's effective capacitance in every level of A and edge, and the whole swing up to 131 % off, and the capacitance check found the deck's value of one state and edge up to 33.0 % above it at typ_1p50V_85C (Full set, section 6, capacitance check run 20261222T181857Z-pincap of run 20261222T171300Z-full), so Z stands in signoff/pending as a figure not met. For the tables of ebufn_2 itself the value cancels, because the writer adds to index_2 the same capacitance that OpenSTA adds to the net. Z's ranges hold its rise or fall capacitance at both ends, as in the kit's files, because OpenSTA loads a net with a range's ends in min and max analysis while Z's index_2 holds one value.
 
-An enable arc (TE_B falling) starts from the DC operating point with the cell off and Z held at the other rail through an ideal switch, which opens as the measured ramp starts. This is a bus that another driver has held for any time, and the nodes between the cell's stacked devices start at their steady state. A disabled Z floats, so the disable delay is the driver's release in the contention case. Z is held by an ideal source at the rail opposite to the level the cell drives, as if a second driver already held the bus, and the delay runs from TE_B's 50 % crossing to the time the cell's current into Z falls to 10 % of its value before the edge. The source takes the whole current, so the delay takes no load, and one transient at each slew serves every load of the table, as the kit's flat rows also show. A current that never falls to 10 % within the window, or rises above it again before the window closes, fails the point. The 10 % share is set by value in the `[disable]` table of sheets/sg13g2.toml. It was chosen by its agreement with the kit's disable tables at typ_1p20V_25C over 50, 20, 10 and 5 % (Disable release study, section 2, run 20261221T131735Z-release), where 10 % came within -16.0 to +7.7 % of the kit on both edges at every shipped slew. The disable class's error against the kit is therefore no independent check of the share. In CI run 20261222T193510Z-ci its median at the six shipped corners lay between 4.95 and 12.36 %, and its worst entry was -25.51 %, 1 to Z at 2.5074 ns at slow_1p08V_125C (CI run, section 9). The independent check is a plain second deck in tests/cases, written apart from the template, whose delays at 0.6408 ns the written tables must meet within 2 % on both edges. A disable transient takes 2000 steps, because the release is read between time points on a falling current, and at the usual step count it came 1.2 % late at 0.6408 ns. The transition tables of a disable arc repeat its delay, as the kit's do. Disable arcs are a job of their own. The release bends where its 10 % crossing moves from one part of the falling current to another, and the slew of that bend moves with the corner, so the disable arc's grid is judged at every corner of the set that is refined (`disable_every_corner` in the `[refine]` table of sheets/sg13g2.toml). Refine run 20261222T170317Z-refine (Grid refinement, section 2, with a report of its own) judged it at all 30 corners of the full set and stopped at the round limit with 28 slews, 15 of them from 0.0186 to 0.0466 ns. Its last miss, +3.84 % (+1.63 ps) at slow_1p08V_125C and 0.0507 ns, lies within the whole bound and stands in signoff/pending under plinth:grid-budget. tests/test_disable_grid.py sets the committed sample's 1 to Z delay at typ_1p20V_25C and 0.037 ns, between grid slews, beside a plain deck.
+An enable arc (TE_B falling) starts from the DC operating point with the cell off and Z held at the other rail through an ideal switch, which opens as the measured edge starts. This is a bus that another driver has held for any time, and the nodes between the cell's stacked devices start at their steady state. A disabled Z floats, so the disable delay is the driver's release in the contention case. Z is held by an ideal source at the rail opposite to the level the cell drives, as if a second driver already held the bus, and the delay runs from TE_B's 50 % crossing to the time the cell's current into Z falls to 10 % of its value before the edge. The source takes the whole current, so the delay takes no load, and one transient at each slew serves every load of the table, as the kit's flat rows also show. A current that never falls to 10 % within the window, or rises above it again before the window closes, fails the point. The 10 % share is set by value in the `[disable]` table of sheets/sg13g2.toml. It was chosen by its agreement with the kit's disable tables at typ_1p20V_25C over 50, 20, 10 and 5 % (Disable release study, section 2, run 20261223T000432Z-release), where 10 % came within -14.8 to +5.9 % of the kit on both edges at every shipped slew. The disable class's error against the kit is therefore no independent check of the share. In CI run 20261222T193510Z-ci its median at the six shipped corners lay between 4.95 and 12.36 %, and its worst entry was -25.51 %, 1 to Z at 2.5074 ns at slow_1p08V_125C (CI run, section 9). The independent check is a plain second deck in tests/cases, written apart from the template, whose delays at 0.6408 ns the written tables must meet within 2 % on both edges. A disable transient takes 2000 steps, because the release is read between time points on a falling current, and at the usual step count it came 1.2 % late at 0.6408 ns. The transition tables of a disable arc repeat its delay, as the kit's do. Disable arcs are a job of their own. The release bends where its 10 % crossing moves from one part of the falling current to another, and the slew of that bend moves with the corner, so the disable arc's grid is judged at every corner of the set that is refined (`disable_every_corner` in the `[refine]` table of sheets/sg13g2.toml). Refine run 20261222T232407Z-refine (Grid refinement, section 2) judged it at all 30 corners of the full set, and it met the quarter bound in its third round with 14 slews. tests/test_disable_grid.py sets the committed sample's 1 to Z delay at typ_1p20V_25C and 0.037 ns, between grid slews, beside a plain deck.
 
 A transient's stop time and largest step come from a coarse scout or from the previous loads of its row. The step is also held to what the 50 % crossing needs. A measure finds a crossing by linear interpolation, whose error grows with the step squared over the output slew, and a delay near zero is held to the bound in ps, so such points get a finer step. A measure that is missing, failed or not finite fails the point, and an output that has not settled fails it too. A point whose transient aborts is run once more with gear integration, and the rerun is recorded in the run log. A second failure fails the job. A job whose ngspice is ended by a signal from outside the deck, as from the kernel's memory killer, runs once more in full, and a second loss fails it. The printout and the corner's report name each such job with its signal. A cell with any failed job is left out of the Liberty file whole and named in the corner's report, because an input without arcs would let STA drop its paths unseen. Disable arcs time no path, so where only they fail the cell is written without them and the report names them.
 
-Every arc, meaning a related pin with its output and timing type, has its own grid, and the `when` arcs of that pin share it. Grids are the shipped index vectors, refined by `plinth refine` at the fastest and the slowest shipped corner, and a disable arc's at every corner of the set. Each round samples the midpoint and both quarter points of every interval that the round before touched, and inserts in each interval the sampled point where bilinear lookup misses worst, while the miss passes 1.25 % or 0.5 ps. The limits are counts, six rounds and 250 table points an arc for the cells of the CI set (400 for the others). A three-state enable arc may take 625, because its bends at slow slews and light loads need more lines than the other arcs. An arc that still misses at a limit stands on signoff/pending while its miss lies within the whole bound of 5 % or 2 ps, and beyond it that arc is left out at the corner where it missed. The refined vectors are committed in sheets/sg13g2.toml, each grid with the run that made it, and reports/refine.md gives the run of the whole plan. `plinth refine --arc ARC` refines the named arcs alone, keeps the committed CPU rates of the whole plan and writes a report of its own. The Liberty writer gives every grid that differs from the shipped template a lu_table_template of its own. `plinth refine --again RUN` draws the verdict, grids and report again from a finished run's stored grids without simulating.
+Every arc, meaning a related pin with its output and timing type, has its own grid, and the `when` arcs of that pin share it. Grids are the shipped index vectors, refined by `plinth refine` at the fastest and the slowest shipped corner, and a disable arc's at every corner of the set. Each round samples the midpoint and both quarter points of every interval that the round before touched, and inserts in each interval the sampled point where bilinear lookup misses worst, while the miss passes 1.25 % or 0.5 ps. The limits are counts, six rounds and 250 table points an arc for the cells of the CI set (400 for the others). A three-state enable arc may take 625, because its bends at slow slews and light loads need more lines than the other arcs. An arc that still misses at a limit stands on signoff/pending while its miss lies within the whole bound of 5 % or 2 ps, and beyond it that arc is left out at the corner where it missed. The refined vectors are committed in sheets/sg13g2.toml, each grid with the run that made it, and reports/refine.md gives the run of the whole plan. In refine run 20261222T232407Z-refine (Grid refinement, sections 2 and 3) every arc met the quarter bound within its limits, the enable arc on 616 of its 625 points and xnor2_1's B-Y arc on 240 of 250. `plinth refine --arc ARC` refines the named arcs alone, keeps the committed CPU rates of the whole plan and writes a report of its own. The Liberty writer gives every grid that differs from the shipped template a lu_table_template of its own. `plinth refine --again RUN` draws the verdict, grids and report again from a finished run's stored grids without simulating.
 
-`plinth sweep` simulates one arc's rows at fine loads, from the grid load at or below the first load asked for to the one at or above the last. For each row it reports the roughness, which is the largest distance of a point from the parabola through its two neighbouring loads on each side, and the lookup error on the committed grid. With `--step-split N` it simulates the rows again with every transient's largest step divided by N, and sets the change beside what the step rule allows a crossing. Its runs on the enable arc of sg13g2_ebufn_2 (Load sweep of sg13g2_ebufn_2 TE_B enable, cell_rise, cell_fall, at fast_1p65V_m40C and at slow_1p08V_125C, section 2 of each, runs 20261222T173806Z-sweep and 20261222T174135Z-sweep) find the rows smooth, with no point more than 0.14 ps from the parabola through its neighbours. The curve bends hard at slow slews and light loads, which is why the enable arc has a grid of its own with up to 625 points (Design review of the plan, section 5, finding G6). That grid follows the swept rows within 1.28 times the quarter bound, 0.32 of the whole bound, and the miss stands in signoff/pending under plinth:grid-budget. With the step divided by 10, the rows moved by at most 0.50 ps, and by at most 0.46 times what the step rule allows a crossing. Its run on sg13g2_a221oi_1 C1 at fast_1p65V_m40C (Load sweep of sg13g2_a221oi_1 C1, cell_fall, at fast_1p65V_m40C, section 2, run 20261222T174400Z-sweep) shows rows that pass through zero delay at slow inputs and light loads, smooth to 0.20 ps, which the arc's refined grid follows within 0.61 of the quarter bound. That run simulated each row once, without `--step-split`, so its report has no step column.
+`plinth sweep` simulates one arc's rows at fine loads, from the grid load at or below the first load asked for to the one at or above the last. For each row it reports the roughness, which is the largest distance of a point from the parabola through its two neighbouring loads on each side, and the lookup error on the committed grid. With `--step-split N` it simulates the rows again with every transient's largest step divided by N, and sets the change beside what the step rule allows a crossing. Its runs on the enable arc of sg13g2_ebufn_2 (Load sweep of sg13g2_ebufn_2 TE_B enable, cell_rise, cell_fall, at fast_1p65V_m40C and at slow_1p08V_125C, section 2 of each, runs 20261223T002939Z-sweep and 20261223T002939Z-sweep-2) find the rows smooth, with no point more than 0.12 ps from the parabola through its neighbours. The curve bends hard at slow slews and light loads, which is why the enable arc has a grid of its own with up to 625 points (Design review of the plan, section 5, finding G6). That grid follows the swept rows within 0.88 times the quarter bound, 0.22 of the whole bound. With the step divided by 10, the rows moved by at most 0.62 ps, and by at most 0.61 times what the step rule allows a crossing. Its run on sg13g2_a221oi_1 C1 at fast_1p65V_m40C (Load sweep of sg13g2_a221oi_1 C1, cell_fall, at fast_1p65V_m40C, section 2, run 20261223T002940Z-sweep) shows rows that pass through zero delay at slow inputs and light loads, smooth to 0.17 ps, which the arc's refined grid follows within 0.64 of the quarter bound. That run simulated each row once, without `--step-split`, so its report has no step column.
 
 A Verilog model (plinth/datasheet/verilog.py) holds the cell's function as continuous assignments, with a `bufif0` primitive for the three-state sg13g2_ebufn_2, and a specify block under `timescale 1ns/1ps`. Each delay is the entry of the written table at 0.174 ns input slew and the third external load of the kit's shipped index_2 of that arc, both grid points of the committed grids, so no value is interpolated. A `when` arc becomes a path under `if` with the condition of its sdf_cond, and the default arc becomes the unconditional path. The path from TE_B to Z carries six delays in the order 01, 10, 0z, z1, 1z, z0. Its 0z and 1z delays are the disable arc's cell_rise and cell_fall, its z1 and z0 the enable arc's, and its 01 and 10 repeat the enable delays, because TE_B alone never takes Z from one level to the other. Where a corner's disable job failed, ebufn_2 is written without its disable arc. Its model then gives TE_B to Z the two enable delays alone, which Verilog also applies to 0z and 1z (IEEE 1364-2005, section 14.3.1), and the model's comment says so. Its SDF leaves 0z and 1z empty, playback leaves them unplayed, and the corner's report names the arc and the failure. After writing, the run reads every specify block back and matches each path and delay to its entry in the written Liberty file. A missing, extra, repeated or unreadable path fails the run.
 
-`plinth playback` runs each model of the CI cells at typ_1p20V_25C inside ngspice, through d_cosim and Icarus, beside the kit netlist of its cell. Both see the same input ramp at 0.174 ns, and the cell's output carries the external load of the specify delay. A conditional path is played with its condition's side state, the unconditional path with the state that the .sides.json record gives for that table entry, the enable paths from the cell off with Z held at the other rail, and the disable paths with Z held at the other rail, where the cell's delay is its release as in characterisation. Each model delay must agree with the transistor delay within 5 % or 2 ps. Icarus takes the smallest delay of all enabled paths from the input that changed, the unconditional one included. A default arc holds the slowest state, so it never undercuts the conditional path of the state played, and in the recorded state the two are equal. The 01 and 10 delays of TE_B to Z are not played, because TE_B alone never takes Z from one level to the other.
+`plinth playback` runs each model of the CI cells at typ_1p20V_25C inside ngspice, through d_cosim and Icarus, beside the kit netlist of its cell. Both see the library's input edge at 0.174 ns, and the cell's output carries the external load of the specify delay. A conditional path is played with its condition's side state, the unconditional path with the state that the .sides.json record gives for that table entry, the enable paths from the cell off with Z held at the other rail, and the disable paths with Z held at the other rail, where the cell's delay is its release as in characterisation. Each model delay must agree with the transistor delay within 5 % or 2 ps. Icarus takes the smallest delay of all enabled paths from the input that changed, the unconditional one included. A default arc holds the slowest state, so it never undercuts the conditional path of the state played, and in the recorded state the two are equal. The 01 and 10 delays of TE_B to Z are not played, because TE_B alone never takes Z from one level to the other.
 
 ## 5. Mapped design, SDF and timed paths
 
 Yosys maps designs/sample.v to every written library with `abc -liberty` (designs/map.tcl). The design compares and selects two 8-bit words and drives an internal bus from two three-state drivers with complementary enables. Its `tribuf` pass maps the bus to sg13g2_ebufn_2 where the library holds it. At corners where that cell is left out, the bus becomes logic through `tribuf -logic`, and the corner's report says so. ABC's delay target turns on its buffering, which places sg13g2_buf_8 on the wide select net. The map fails when Yosys fails, when its check reports any problem other than the bus's three-state drivers, when the netlist holds a cell that the library lacks, or when it leaves out a cell of the CI set that the library holds. Without sg13g2_nand2_1, ABC stops on an assertion and nothing maps, which a test keeps.
 
-OpenSTA reads each corner's library, the mapped netlist and sta/sample.sdc, whose input transition of 0.1 ns and load of 5 fF lie off the grid, and writes the SDF with `write_sdf -digits 6` (sta/sdf.tcl). OpenSTA 3.1 writes or reads three kinds of IOPATH wrongly, as the table below gives. The datasheet's SDF, sdf/sample.sdf, is therefore OpenSTA's file with those IOPATHs rewritten from OpenSTA's own `report_dcalc -digits 6` delays of the same run, and every other line kept as written. OpenSTA's file stays beside it as sdf/sample.opensta.sdf, and the header of the rewritten file counts what was changed. The sizes are those of the expected failures of tests/test_sdf.py, which match OpenSTA's own file of tests/cases/sdf_mixed.v on the sample library of run 20261222T193611Z-ci at typ_1p20V_25C.
+OpenSTA reads each corner's library, the mapped netlist and sta/sample.sdc, whose input transition of 0.1 ns and load of 5 fF lie off the grid, and writes the SDF with `write_sdf -digits 6` (sta/sdf.tcl). OpenSTA 3.1 writes or reads three kinds of IOPATH wrongly, as the table below gives. The datasheet's SDF, sdf/sample.sdf, is therefore OpenSTA's file with those IOPATHs rewritten from OpenSTA's own `report_dcalc -digits 6` delays of the same run, and every other line kept as written. OpenSTA's file stays beside it as sdf/sample.opensta.sdf, and the header of the rewritten file counts what was changed. The sizes are those of the expected failures of tests/test_sdf.py, which match OpenSTA's own file of tests/cases/sdf_mixed.v on the sample library of run 20261223T003141Z-ci at typ_1p20V_25C.
 
 | IOPATH kind                 | OpenSTA's fault                                                                 | Rewrite                                  |
 |-----------------------------|---------------------------------------------------------------------------------|------------------------------------------|
-| non-unate default arc       | one value per output edge, from the later arc of the set, not the slower (up to 77.5 ps off) | one IOPATH per input edge, posedge and negedge |
-| plain beside COND           | read_sdf applies a plain IOPATH to the `when` arcs too, and it is written after them (up to +31.5 ps) | plain and edge IOPATHs first in each instance |
-| three-state enable and disable | two values, so read_sdf annotates no three-state arc and 0z and 1z take the enable values (up to +100.7 ps) | six values, 01 and 10 left empty |
+| non-unate default arc       | one value per output edge, from the later arc of the set, not the slower (up to 73.7 ps off) | one IOPATH per input edge, posedge and negedge |
+| plain beside COND           | read_sdf applies a plain IOPATH to the `when` arcs too, and it is written after them (up to +32.7 ps) | plain and edge IOPATHs first in each instance |
+| three-state enable and disable | two values, so read_sdf annotates no three-state arc and 0z and 1z take the enable values (up to +102.4 ps) | six values, 01 and 10 left empty |
 
 A second OpenSTA run (sta/read_sdf.tcl) reads the rewritten SDF with `read_sdf`. It must annotate every arc and print no warning. The SDF and OpenSTA's listings are parsed back by plinth/datasheet/readback.py, which keys each IOPATH by instance, input edge, pins and COND, and a repeated key fails. plinth/datasheet/sdf.py matches each value to its arc's delay from `report_dcalc`, each such delay to the bilinear lookup of the Liberty table at the slew and load OpenSTA used, and each value that `read_sdf` annotated to its arc's own delay. The tolerance is half of the last printed digit plus 0.05 ps. OpenSTA's own file fails these checks, and tests/test_sdf.py keeps those failures as expected failures with their figures. Icarus 13 does not match an edge IOPATH to a plain specify path of the Verilog models, so the SDF serves STA and not the annotation of the models.
 
-`plinth paths` takes the five longest paths of the mapped design at typ_1p20V_25C and slow_1p08V_125C, one an endpoint, from OpenSTA with the input transition and output load of sta/sample.sdc. It simulates each path whole in ngspice (decks/path.sp) from the kit netlists of its cells, with every fanout cell of each path net present and each off-path input in the state of the arc that OpenSTA timed. The path delay from the start's 50 % crossing to the end's must lie within 10 % of OpenSTA's arrival. OpenSTA also times paths through ebufn_2's disable arc, whose net then floats, so such a path has no end crossing to simulate. OpenSTA reports four paths an endpoint, the check passes over a path through a disable arc and takes the endpoint's longest other path, and the printout and the run report list and count the paths passed over. In tests/cases/paths_bus.v the longest path to y passes the disable arc, and the check times the enable path behind it. A default arc holds the slowest of all side states, and a non-unate one also the slower input edge, so OpenSTA times a path through an edge that its state cannot give. Where the `when` arcs of every pin pair of the used cells cover all side states, as on the CI cells, OpenSTA therefore runs with `sta_cond_default_arcs_enabled 0`, and each stage is timed by the `when` arc of its state. Where any pair leaves a state without a `when` arc, the default arcs stay on, because dropping them would time that state optimistically.
+`plinth paths` takes the five longest paths of the mapped design at typ_1p20V_25C and slow_1p08V_125C, one an endpoint, from OpenSTA with the input transition and output load of sta/sample.sdc. It simulates each path whole in ngspice (decks/path.sp) from the kit netlists of its cells, with every fanout cell of each path net present and each off-path input in the state of the arc that OpenSTA timed. The start is a straight ramp of the sdc's input transition. The path delay from the start's 50 % crossing to the end's must lie within 10 % of the arrival along the path's own arcs, in which each stage's delay and output slew are looked up in the tables of the arc OpenSTA timed, at the output slew of the stage before and the net load that OpenSTA printed. OpenSTA's own arrival keeps at each pin the largest slew of every arc into it, from either edge of every input and from every driver of the net, and it does so even where case analysis turns such an arc off. On a path through sg13g2_xnor2_1 it therefore carries, at each output, the slew of the input's other edge, which the simulated path never takes. The printout and the run report give OpenSTA's arrival and its error beside the judged figure, and where no other arc enters a pin the two agree to the last printed digit. OpenSTA also times paths through ebufn_2's disable arc, whose net then floats, so such a path has no end crossing to simulate. OpenSTA reports four paths an endpoint, the check passes over a path through a disable arc and takes the endpoint's longest other path, and the printout and the run report list and count the paths passed over. In tests/cases/paths_bus.v the longest path to y passes the disable arc, and the check times the enable path behind it. A default arc holds the slowest of all side states, and a non-unate one also the slower input edge, so OpenSTA times a path through an edge that its state cannot give. Where the `when` arcs of every pin pair of the used cells cover all side states, as on the CI cells, OpenSTA therefore runs with `sta_cond_default_arcs_enabled 0`, and each stage is timed by the `when` arc of its state. Where any pair leaves a state without a `when` arc, the default arcs stay on, because dropping them would time that state optimistically.
+
+The timed paths above are the design's longest. tests/test_quiet_path.py times four paths of lightly loaded stages through the whole design, each from one input that sits at its level from the DC operating point and moves once as a straight ramp of the sdc's input transition, while every other input is held, oe high and the rest low. The sample design is mapped to each committed sample library, every cell of it is simulated (decks/design.sp), and OpenSTA times the same path with the same levels as case analysis (sta/design_path.tcl). OpenSTA's arrival must lie within 10 % of the simulated path. The table below gives the four rows on the samples of run 20261223T003141Z-ci.
+
+| Corner | Path | SPICE (ps) | OpenSTA (ps) | Error (%) |
+|--------|------|------------|--------------|-----------|
+| slow_1p08V_125C | b[3] fall to eq rise | 571.6 | 567.8 | -0.66 |
+| slow_1p08V_125C | a[1] fall to bus_out fall | 776.8 | 777.4 | +0.07 |
+| slow_1p08V_125C | a[0] fall to eq rise | 572.2 | 573.7 | +0.25 |
+| typ_1p20V_25C | b[3] fall to eq rise | 369.6 | 370.2 | +0.14 |
 
 ## 6. Comparison between corners
 
@@ -177,11 +195,11 @@ The full set generates 0, 85 and 105 C at every typical voltage from -40, 25 and
 
 `plinth charlib` sets CharLib, the open characteriser that a library team would reach for instead of this project, beside this project's tables at typ_1p20V_25C, point by point. It installs charlib 1.0.0 and PySpice 1.5 from PyPI into their own virtual environment in build/charlib/venv, writes CharLib's configuration of each cell from the shipped template of the corner, and runs one CharLib process with one ngspice thread a cell, with the kit's .spiceinit in its working folder and PDK=ihp-sg13g2. PyPI serves no PySpice that CharLib 1.0.0 can use as it is, because PySpice 1.5 hands no `.meas` result back, and CharLib's own README asks for a fork that no registry serves. The smallest adapter that serves CharLib's harness, plinth/studies/charlib_adapter.py, reads each result from ngspice's output lines, lets ngspice's notes on stderr pass as warnings as PySpice passes its warnings, and records the state CharLib keeps for each arc. Nothing of CharLib's stimulus, thresholds, measures or state choice is changed. The same command characterises the same cells with this project in the same run, and the report gives each tool's CPU seconds per table point. `plinth charlib --again RUN` compares and reports again from a finished run's folder without simulating.
 
-CharLib's input ramp runs rail to rail over one index value, so its 20 to 80 % time is 0.6 times the index. It therefore gets the kit's shipped slews divided by 0.6, and the comparison relabels its index_1 with the kit's values, which are points of every committed grid. CharLib writes one timing group per pin from the state of largest mean delay, with no `when` and no timing_sense. Each of its entries is set beside this project's default arc and beside the `when` arc of the state CharLib kept, and a difference past 5 % or 2 ps is listed with its point. An arc or cell that only one side holds is listed. CharLib has no three-state support, so ebufn_2 is not compared. CharLib takes a function's operands from a Python set and then applies the stored test vectors of the function it recognises, so its hash seed is fixed to 0.
+CharLib drives each input with a straight ramp, so this project's own characterisation in the same run takes a straight ramp too, in place of the library's input edge, and the two tools see one stimulus. CharLib's input ramp runs rail to rail over one index value, so its 20 to 80 % time is 0.6 times the index. It therefore gets the kit's shipped slews divided by 0.6, and the comparison relabels its index_1 with the kit's values, which are points of every committed grid. CharLib writes one timing group per pin from the state of largest mean delay, with no `when` and no timing_sense. Each of its entries is set beside this project's default arc and beside the `when` arc of the state CharLib kept, and a difference past 5 % or 2 ps is listed with its point. An arc or cell that only one side holds is listed. CharLib has no three-state support, so ebufn_2 is not compared. CharLib takes a function's operands from a Python set and then applies the stored test vectors of the function it recognises, so its hash seed is fixed to 0.
 
 In run 20261222T190659Z-charlib (CharLib beside plinth, sections 3 to 5) CharLib ran inv_1, nand2_1, xnor2_1, buf_8 and a221oi_1, 3332 entries in all, in about an hour on 6 workers. It failed on mux2_2 and nand3b_1, in trials whose side inputs hold the output still, such as A0 rising with S at 1, so that its measure fails. Its test vectors are those of the stored function it recognises, applied to the cell's pins in another order. inv_1, nand2_1 and buf_8 agree within 0.66 of the bound at every point, with medians of 0.02 to 0.14 %. 68 entries differ by more than 5 % or 2 ps, and each is listed with its point. All 68 lie on the default arcs of xnor2_1 (54) and a221oi_1 (14), where CharLib's one state agrees with this project's `when` arc of that state and the project's default arc holds another, slower state, as the specification (section 4) asks. No entry differs for another cause. CharLib took 0.48 to 12.68 CPU seconds a table point, and this project 0.023 to 0.403, 8.6 to 31.4 times less, with every sensitising state and both edges in each of its points.
 
-CharLib does not run in CI, because it costs several times CI's budget. tests/test_charlib.py runs the reader and the comparison on CharLib's own Liberty files of inv_1 and xnor2_1 in tests/fixtures/charlib, from the run that the comment of each names, and a plain deck (tests/cases/charlib_ramp.sp) drives inv_1 with CharLib's rail-to-rail ramp at 0.549 ns and 23.4 fF. Its delays must meet CharLib's entry and this project's table at 0.3294 ns within 1 % on both edges, which checks the ramp's 0.6 by a second simulation.
+CharLib does not run in CI, because it costs several times CI's budget. tests/test_charlib.py runs the reader and the comparison on CharLib's own Liberty files of inv_1 and xnor2_1 in tests/fixtures/charlib, and on this project's straight-ramp tables of the same run cut to inv_1, xnor2_1 and ebufn_2, each from the run that its comment names, and a plain deck (tests/cases/charlib_ramp.sp) drives inv_1 with CharLib's rail-to-rail ramp at 0.549 ns and 23.4 fF. Its delays must meet CharLib's entry and this project's table at 0.3294 ns within 1 % on both edges, which checks the ramp's 0.6 by a second simulation.
 
 ## 10. Liberty reader
 
