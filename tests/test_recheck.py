@@ -15,13 +15,13 @@ from plinth.studies import recheck
 WHOLE = Bound(5.0, 2.0)
 
 Z_ITEM = {"name": "sg13g2_ebufn_2/typ_1p50V_25C/delay/A-Z/fall", "status": "fail",
-          "text": "the table gives 108.5 ps at slew 329.4 ps (a straight ramp), load 8.903 fF; ngspice 118.3 ps "
+          "text": "the table gives 108.5 ps at slew 329.4 ps (models.waveform), load 8.903 fF; ngspice 118.3 ps "
                   "(-8.3%, allowed 5.91 ps) from A=1 TE_B=0"}
 ENABLE = {"name": "sg13g2_ebufn_2/fast_1p32V_m40C/slew/TE_B-Z~neg/rise/between", "status": "fail",
-          "text": "the table gives 70.14 ps at slew 290.6 ps (a straight ramp), load 12.63 fF, Z starting at 0 V; "
+          "text": "the table gives 70.14 ps at slew 290.6 ps (models.waveform), load 12.63 fF, Z starting at 0 V; "
                   "ngspice 81.82 ps (-14.3%, allowed 4.09 ps) from A=1 TE_B=1; if the entries around it are right"}
 OTHER  = {"name": "sg13g2_inv_1/typ_1p50V_25C/delay/A-Y/fall", "status": "fail",
-          "text": "the table gives 10.0 ps at slew 329.4 ps (a straight ramp), load 8.9 fF; ngspice 13.0 ps (-23%)"}
+          "text": "the table gives 10.0 ps at slew 329.4 ps (models.waveform), load 8.9 fF; ngspice 13.0 ps (-23%)"}
 CAP    = {"name": "sg13g2_inv_1/slow_1p08V_125C/capacitance/A", "status": "fail",
           "text": "capacitance is 2.586 fF; charge over swing in ngspice is 3.555 to 3.556 fF"}
 PASSED = dict(Z_ITEM, status="pass")
@@ -75,6 +75,13 @@ def test_report_without_arcs_fails(tmp_path, template):
 def test_garbled_item_fails(tmp_path, template):
     with pytest.raises(recheck.RecheckError, match="not understood"):
         recheck.load_items(report(tmp_path, dict(Z_ITEM, text="the table gives a lot")), template)
+
+
+def test_item_simulated_with_a_straight_ramp_fails(tmp_path, template):
+    # signoff without the library's input edge as its waveform
+    text = Z_ITEM["text"].replace("(models.waveform)", "(a straight ramp)")
+    with pytest.raises(recheck.RecheckError, match="not understood"):
+        recheck.load_items(report(tmp_path, dict(Z_ITEM, text=text)), template)
 
 
 # ----------------------------------------------------------------------

@@ -21,7 +21,9 @@ QUANTITIES = {"delay": "cell_{edge}", "slew": "{edge}_transition"}
 
 ITEM  = re.compile(r"^(?P<cell>sg13g2_\w+)/(?P<corner>\w+)/(?P<kind>delay|slew)/(?P<arc>[\w~]+-[\w~]+)/"
                    r"(?P<edge>rise|fall)(?:/\w+)?$")
-TEXT  = re.compile(r"the table gives (?P<table>[-\d.]+) ps at slew (?P<slew>[\d.]+) ps \(a straight ramp\), "
+# An item that signoff simulated with another input edge than the library's
+# is not understood, because this project's decks drive the library's edge.
+TEXT  = re.compile(r"the table gives (?P<table>[-\d.]+) ps at slew (?P<slew>[\d.]+) ps \(models\.waveform\), "
                    r"load (?P<load>[\d.]+) fF.*?; ngspice (?P<ngspice>[-\d.]+) ps")
 
 
