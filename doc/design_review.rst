@@ -55,7 +55,7 @@ The table below keeps the findings R1 to R13 of the plan's design review with th
      - high
      - Without sdf_cond, read_sdf annotates six conditional C1 paths with the last one.
      - The template reader and the writer carry sdf_cond and sdf_edges.
-     - tests/test_reader.py and tests/test_writer.py read them back. tests/test_sdf.py tells two IOPATHs of the same pins by their COND, fails a repeated key, and checks that every ``when`` arc of xnor2_1 is annotated with its own delay after ``read_sdf``. OpenSTA 3.1 writes the plain IOPATH after the COND ones, so its own file gives the ``when`` arcs the default's values. The datasheet SDF puts plain IOPATHs first, and the test keeps OpenSTA's file as an expected failure. No CI library holds a221oi_1, so no test parses its SDF back. In the Full set report (section 8, run 20261222T171300Z-full) the design mapped to 91 cells at every corner, two of them a221oi_1, and each corner's SDF of 359 IOPATHs, 136 of them under COND, was read back and matched.
+     - tests/test_reader.py and tests/test_writer.py read them back. tests/test_sdf.py tells two IOPATHs of the same pins by their COND, fails a repeated key, and checks that every ``when`` arc of xnor2_1 is annotated with its own delay after ``read_sdf``. OpenSTA 3.1 writes the plain IOPATH after the COND ones, so its own file gives the ``when`` arcs the default's values. The datasheet SDF puts plain IOPATHs first, and the test keeps OpenSTA's file as an expected failure. No CI library holds a221oi_1, so no test parses its SDF back. In the Full set report (section 8, run 20261223T003610Z-full) the design mapped to 91 cells at every corner, two of them a221oi_1, and each corner's SDF of 359 IOPATHs, 136 of them under COND, was read back and matched.
    * - R8
      - medium
      - Three decimals in ns spend the whole SDF tolerance on rounding.

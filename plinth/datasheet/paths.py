@@ -20,21 +20,21 @@ from .netlist import NetlistError, read_mapped
 from .path_report import DIGIT, PRECISION, REPORTED, PathError, TimedPath, by_arrival, read_report
 from .sides import SidesError, arc_winners, parse_winner, read_sides as read_record
 
-SCRIPT     = ROOT / "sta" / "paths.tcl"
+SCRIPT      = ROOT / "sta" / "paths.tcl"
 HELD_SCRIPT = ROOT / "sta" / "design_path.tcl"
-SDC        = ROOT / "sta" / "sample.sdc"
-TOP        = "sample"
-CORNERS    = ("typ_1p20V_25C", "slow_1p08V_125C")
-COUNT      = 5              # longest paths, one an endpoint
+SDC         = ROOT / "sta" / "sample.sdc"
+TOP         = "sample"
+CORNERS     = ("typ_1p20V_25C", "slow_1p08V_125C")
+COUNT       = 5              # longest paths, one an endpoint
 # A path through a three-state driver's disable arc reaches its endpoint
 # on the edges of TE_B that turn the driver off, and the enable path on
 # the others, so OpenSTA reports four paths an endpoint to keep both.
 ENDPOINT_PATHS = 4
-LIMIT      = 0.10           # worst error over whole timed paths (specification 7)
-THRESHOLDS = (0.2, 0.8)     # of the input ramp, as the sdc's input transition means
-STEP       = 1e-12          # largest transient step (s)
-WINDOW     = 1e-9           # added to twice OpenSTA's arrival for the path to settle (s)
-SETTLED    = 0.02           # share of vdd every path net must be within at both ends
+LIMIT       = 0.10           # worst error over whole timed paths (specification 7)
+THRESHOLDS  = (0.2, 0.8)     # of the input ramp, as the sdc's input transition means
+STEP        = 1e-12          # largest transient step (s)
+WINDOW      = 1e-9           # added to twice OpenSTA's arrival for the path to settle (s)
+SETTLED     = 0.02           # share of vdd every path net must be within at both ends
 
 DELAY_TABLES  = ("cell_rise", "cell_fall")
 SLEW_TABLES   = ("rise_transition", "fall_transition")
@@ -854,7 +854,7 @@ def held_path(liberty_path, netlist_path, corner, start, start_edge, end, end_ed
               check=settled)
     result = run_jobs([job], folder / "runs", workers=1, simulator=simulator)[0]
     if not result.ok:
-        raise PathError(f"the design run failed: " + "; ".join(result.failures[:3]) + f" (deck {result.deck})")
+        raise PathError("the design run failed: " + "; ".join(result.failures[:3]) + f" (deck {result.deck})")
     spice = result.values["path"]["delay"] * 1e9
     judged = judge(path, spice)
     return HeldPath(corner=corner.name, path=path, held=dict(held), spice=spice, error=judged.error,

@@ -116,7 +116,7 @@ def study(run, folder, workers=1, loads=LOADS):
               expected=expected(), check=settled(corner.vdd))
     result = run_jobs([job], Path(folder), workers=workers)[0]
     if not result.ok:
-        raise DriverError(f"the driver run failed: " + "; ".join(result.failures[:3]) + f" (deck {result.deck})")
+        raise DriverError("the driver run failed: " + "; ".join(result.failures[:3]) + f" (deck {result.deck})")
 
     edges = []
     for index, load in enumerate(loads):

@@ -11,7 +11,7 @@ Two commands do all set-up on a fresh machine. Each makes a Python 3.11 virtual 
 | `make sheet` | characterises the default set (sheets/sg13g2.toml, set `ci`) at its ten corners and writes each corner's datasheet set into build/sheets |
 | `make test`  | runs the unit tests, writes the default set's datasheets, checks every pin's capacitance, plays the Verilog models back, checks the timed paths, compares corners, averages tables, sweeps the inversion, generates and checks two corners, and runs `signoff run` on signoff/sg13g2.toml, signoff/sg13g2-grid.toml and signoff/sg13g2-generated.toml |
 
-CI runs `.ci/run`. It calls `make test`, prints signoff/pending and writes the run report to build/reports/ci.md, with a histogram of the kit error per arc class for every corner beside it. The classes take signoff's reference table, except the three-state disable class, which that table lacks. The project compares the written disable tables with the kit's itself, at every point of the kit's tables, and that class has a median of its own that does not enter the corner's kit median. It fails when signoff fails, and when a row of signoff/pending would excuse an accuracy check (signoff's reference and arcs, the generated-corner check, timed paths). The one exception is a row whose reason starts with 'tool:', which says that signoff itself is wrong there, and whose named stand-in check must pass. One kind of signoff item stands in such a row. signoff loads ebufn_2's Z with the whole index value, which already holds Z's own capacitance. Its stand-in, `plinth recheck`, simulates every failed item of this kind again with the project's own decks at the external load its table means, and fails on a miss of 5 % or 2 ps. It also simulates the item at the whole index value and sets that beside signoff's figure, which must agree within the same bound, so the doubled load is shown to be the whole difference. An enable item is the exception. signoff's bench drives Z, turns the cell off, pulls Z to the other rail for 1.5 ns and lets go about 1 ns before the enable ramp, while this project starts an enable from a bus held for any time (section 4), so for an enable item the recheck prints the second figure and does not judge it.
+CI runs `.ci/run`. It calls `make test`, prints signoff/pending and writes the run report to build/reports/ci.md, with a histogram of the kit error per arc class for every corner beside it. The classes take signoff's reference table, except the three-state disable class, which that table lacks. The project compares the written disable tables with the kit's itself, at every point of the kit's tables, and that class has a median of its own that does not enter the corner's kit median. It fails when signoff fails, and when a row of signoff/pending would excuse an accuracy check (signoff's reference and arcs, the generated-corner check, timed paths). The one exception is a row whose reason starts with 'tool:', which says that signoff itself is wrong there, and whose named stand-in check must pass. One kind of signoff item stands in such a row. signoff loads ebufn_2's Z with the whole index value, which already holds Z's own capacitance. Its stand-in, `plinth recheck`, simulates every failed item of this kind again with the project's own decks at the external load its table means, and fails on a miss of 5 % or 2 ps. It also simulates the item at the whole index value and sets that beside signoff's figure, which must agree within the same bound, so the doubled load is shown to be the whole difference. An enable item is the exception. signoff's bench drives Z, turns the cell off, pulls Z to the other rail for 1.5 ns and lets go about 1 ns before the enable edge, while this project starts an enable from a bus held for any time (section 4), so for an enable item the recheck prints the second figure and does not judge it.
 
 The written pin capacitance is taken by another definition than signoff's whole-swing charge (section 4), so signoff/sg13g2.toml and signoff/sg13g2-full.toml declare it with signoff's `differs` key, and signoff prints capacitance as not compared. The project's own check, `plinth pincap`, then judges every pin. It simulates the effective capacitance of every input pin and three-state output of every written cell at every corner of the set, with the kit's sg13g2_inv_1 driver at its middle shipped slew, and sets each state and edge of the capacitance deck, and each written rise and fall capacitance, beside it. A pin more than 5 % away must stand in signoff/pending as `plinth:pincap:CELL/PIN` with its worst figure, and a row for a pin within 5 % must go. A value more than a factor of 1.35 away fails the test command, and so does a written rise and fall in the wrong order where the effective ones lie more than 5 % apart. `plinth pincap --write-pending` rewrites those rows. The run report gives the check's worst pin per corner.
 
@@ -35,7 +35,7 @@ The project needs the tools in the table below on the machine. None of them is c
 
 `signoff` judges what the project builds and builds nothing itself. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that all that failed stands on signoff/pending, which lists every part of the specification not built or not met yet.
 
-The full set of all eight cells is run apart from CI, with `.venv/bin/plinth sheet --set full`, at 30 corners. They are the six shipped corners, the typical grid of 1.08, 1.20, 1.32 and 1.50 V at -40, 25 and 125 C, the fast neighbours fast_1p20V_m40C and fast_1p50V_m40C, and the twelve corners that the set generates at 0, 85 and 105 C, each characterised directly for its check. It characterises the set, runs `signoff run signoff/sg13g2-full.toml` on the shipped corners, and leaves a cell outside the CI set out of a corner's library where signoff's arcs check misses it there. Such a cell stands in signoff/pending with its worst miss, written there by the same command, and signoff then judges the libraries again. signoff/sg13g2-full-grid.toml judges the other 24 corners, for which the kit ships no tables, and `plinth recheck` judges again the items of either configuration that signoff cannot serve. The same capacitance check then judges every written cell at every corner, the set's comparisons and voltage trend of section 6 are written, and its corners are generated and checked (section 8). Its report, reports/full.md, gives the kit median per corner, the cells left out, the worst arcs items, the capacitance check, the comparisons, seconds per transient, the wall time and the histograms of the kit error per arc class (reports/full/). The trend's report, tables and plots are kept in reports/trend/, and the generated corners' report is reports/generated.md. Full run 20261222T171300Z-full took 82.1 minutes on 6 workers and ended with signoff OPEN on both configurations. Its own recheck still judged the second figure of the enable items and listed 11 misses, all of that figure, and its generated-corner check found a221oi_1's A1-Y missing at fast_1p65V_m40C, which the committed verdict did not list yet. With the enable rule of section 1 and the verdict of that arc, recheck run 20261222T185522Z-recheck judged its 244 items on Z again with 0 misses, and generation run 20261222T185252Z-full-generate passed at all thirteen generated corners.
+The full set of all eight cells is run apart from CI, with `.venv/bin/plinth sheet --set full`, at 30 corners. They are the six shipped corners, the typical grid of 1.08, 1.20, 1.32 and 1.50 V at -40, 25 and 125 C, the fast neighbours fast_1p20V_m40C and fast_1p50V_m40C, and the twelve corners that the set generates at 0, 85 and 105 C, each characterised directly for its check. It characterises the set, runs `signoff run signoff/sg13g2-full.toml` on the shipped corners, and leaves a cell outside the CI set out of a corner's library where signoff's arcs check misses it there. Such a cell stands in signoff/pending with its worst miss, written there by the same command, and signoff then judges the libraries again. signoff/sg13g2-full-grid.toml judges the other 24 corners, for which the kit ships no tables, and `plinth recheck` judges again the items of either configuration that signoff cannot serve. The same capacitance check then judges every written cell at every corner, the set's comparisons and voltage trend of section 6 are written, and its corners are generated and checked (section 8). Its report, reports/full.md, gives the kit median per corner, the cells left out, the worst arcs items, the capacitance check, the comparisons, seconds per transient, the wall time and the histograms of the kit error per arc class (reports/full/). The trend's report, tables and plots are kept in reports/trend/, and the generated corners' report is reports/generated.md. Full run 20261223T003610Z-full took 100.7 minutes on 6 workers and ended with signoff OPEN on both configurations, with no cell left out (Full set, sections 1 and 3). Its recheck judged its 261 failed items on Z, 46 at the shipped corners and 215 at the others, with 0 misses, its capacitance check listed 17 pins more than 5 % from their effective capacitance and none past a factor of 1.35, and its generated-corner check passed at all thirteen generated corners.
 
 ## 3. Outputs
 
@@ -80,9 +80,9 @@ Every table deck drives the related pin with the library's input edge, which has
 
 The points of the edge are the `[edge]` table of sheets/sg13g2.toml, and every signoff configuration gives signoff the same points as its `[models] waveform`, which signoff scales in the same way, so that its arcs check simulates the edge that made the tables. The capacitance decks keep a straight ramp at their set slew, the effective capacitance keeps its kit sg13g2_inv_1 driver, and the start of a timed path is a straight ramp of the sdc's input transition (section 5). `plinth driver` runs the study again and rewrites its report.
 
-The three-state buffer sg13g2_ebufn_2 follows the kit's convention for Z's load axis. Its index_2 is the total net capacitance, the external load plus Z's own capacitance for that edge at that corner, as OpenSTA also counts it. The reader takes the kit's Z capacitance off the shipped axis once, so every table is kept and simulated on external load. The writer adds the corner's measured Z capacitance back, so rise and fall tables of Z carry different index_2 vectors. Z's capacitance is taken with the same window from an ideal source on Z with TE_B high, averaged over both levels of A. The same window serves Z, because a cell that drives a shared net reaches its 50 % point against the charge that the disabled Z draws up to mid-rail, and that charge differs by a factor of 2.1 to 2.4 between rise and fall in each level of A. In the Pin capacitance study (section 5, run 20261220T233956Z-capstudy) this window lay 7.6 to 11.2 % above Z's effective capacitance in every level of A and edge, and the whole swing up to 131 % off, and the capacitance check found the deck's value of one state and edge up to 33.0 % above it at typ_1p50V_85C (Full set, section 6, capacitance check run 20261222T181857Z-pincap of run 20261222T171300Z-full), so Z stands in signoff/pending as a figure not met. For the tables of ebufn_2 itself the value cancels, because the writer adds to index_2 the same capacitance that OpenSTA adds to the net. Z's ranges hold its rise or fall capacitance at both ends, as in the kit's files, because OpenSTA loads a net with a range's ends in min and max analysis while Z's index_2 holds one value.
+The three-state buffer sg13g2_ebufn_2 follows the kit's convention for Z's load axis. Its index_2 is the total net capacitance, the external load plus Z's own capacitance for that edge at that corner, as OpenSTA also counts it. The reader takes the kit's Z capacitance off the shipped axis once, so every table is kept and simulated on external load. The writer adds the corner's measured Z capacitance back, so rise and fall tables of Z carry different index_2 vectors. Z's capacitance is taken with the same window from an ideal source on Z with TE_B high, averaged over both levels of A. The same window serves Z, because a cell that drives a shared net reaches its 50 % point against the charge that the disabled Z draws up to mid-rail, and that charge differs by a factor of 2.1 to 2.4 between rise and fall in each level of A. In the Pin capacitance study (section 5, run 20261220T233956Z-capstudy) this window lay 7.6 to 11.2 % above Z's effective capacitance in every level of A and edge, and the whole swing up to 131 % off, and the capacitance check found the deck's value of one state and edge up to 33.0 % above it at typ_1p50V_85C (Full set, section 6, capacitance check run 20261223T020947Z-pincap of run 20261223T003610Z-full), so Z stands in signoff/pending as a figure not met. For the tables of ebufn_2 itself the value cancels, because the writer adds to index_2 the same capacitance that OpenSTA adds to the net. Z's ranges hold its rise or fall capacitance at both ends, as in the kit's files, because OpenSTA loads a net with a range's ends in min and max analysis while Z's index_2 holds one value.
 
-An enable arc (TE_B falling) starts from the DC operating point with the cell off and Z held at the other rail through an ideal switch, which opens as the measured edge starts. This is a bus that another driver has held for any time, and the nodes between the cell's stacked devices start at their steady state. A disabled Z floats, so the disable delay is the driver's release in the contention case. Z is held by an ideal source at the rail opposite to the level the cell drives, as if a second driver already held the bus, and the delay runs from TE_B's 50 % crossing to the time the cell's current into Z falls to 10 % of its value before the edge. The source takes the whole current, so the delay takes no load, and one transient at each slew serves every load of the table, as the kit's flat rows also show. A current that never falls to 10 % within the window, or rises above it again before the window closes, fails the point. The 10 % share is set by value in the `[disable]` table of sheets/sg13g2.toml. It was chosen by its agreement with the kit's disable tables at typ_1p20V_25C over 50, 20, 10 and 5 % (Disable release study, section 2, run 20261223T000432Z-release), where 10 % came within -14.8 to +5.9 % of the kit on both edges at every shipped slew. The disable class's error against the kit is therefore no independent check of the share. In CI run 20261222T193510Z-ci its median at the six shipped corners lay between 4.95 and 12.36 %, and its worst entry was -25.51 %, 1 to Z at 2.5074 ns at slow_1p08V_125C (CI run, section 9). The independent check is a plain second deck in tests/cases, written apart from the template, whose delays at 0.6408 ns the written tables must meet within 2 % on both edges. A disable transient takes 2000 steps, because the release is read between time points on a falling current, and at the usual step count it came 1.2 % late at 0.6408 ns. The transition tables of a disable arc repeat its delay, as the kit's do. Disable arcs are a job of their own. The release bends where its 10 % crossing moves from one part of the falling current to another, and the slew of that bend moves with the corner, so the disable arc's grid is judged at every corner of the set that is refined (`disable_every_corner` in the `[refine]` table of sheets/sg13g2.toml). Refine run 20261222T232407Z-refine (Grid refinement, section 2) judged it at all 30 corners of the full set, and it met the quarter bound in its third round with 14 slews. tests/test_disable_grid.py sets the committed sample's 1 to Z delay at typ_1p20V_25C and 0.037 ns, between grid slews, beside a plain deck.
+An enable arc (TE_B falling) starts from the DC operating point with the cell off and Z held at the other rail through an ideal switch, which opens as the measured edge starts. This is a bus that another driver has held for any time, and the nodes between the cell's stacked devices start at their steady state. A disabled Z floats, so the disable delay is the driver's release in the contention case. Z is held by an ideal source at the rail opposite to the level the cell drives, as if a second driver already held the bus, and the delay runs from TE_B's 50 % crossing to the time the cell's current into Z falls to 10 % of its value before the edge. The source takes the whole current, so the delay takes no load, and one transient at each slew serves every load of the table, as the kit's flat rows also show. A current that never falls to 10 % within the window, or rises above it again before the window closes, fails the point. The 10 % share is set by value in the `[disable]` table of sheets/sg13g2.toml. It was chosen by its agreement with the kit's disable tables at typ_1p20V_25C over 50, 20, 10 and 5 % (Disable release study, section 2, run 20261223T000432Z-release), where 10 % came within -14.8 to +5.9 % of the kit on both edges at every shipped slew. The disable class's error against the kit is therefore no independent check of the share. In CI run 20261223T013849Z-ci its median at the six shipped corners lay between 4.59 and 10.02 %, and its worst entry was -24.32 %, 1 to Z at 2.5074 ns at slow_1p08V_125C (CI run, section 9). The independent check is a plain second deck in tests/cases, written apart from the template, whose delays at 0.6408 ns the written tables must meet within 2 % on both edges. A disable transient takes 2000 steps, because the release is read between time points on a falling current, and at the usual step count it came 1.2 % late at 0.6408 ns. The transition tables of a disable arc repeat its delay, as the kit's do. Disable arcs are a job of their own. The release bends where its 10 % crossing moves from one part of the falling current to another, and the slew of that bend moves with the corner, so the disable arc's grid is judged at every corner of the set that is refined (`disable_every_corner` in the `[refine]` table of sheets/sg13g2.toml). Refine run 20261222T232407Z-refine (Grid refinement, section 2) judged it at all 30 corners of the full set, and it met the quarter bound in its third round with 14 slews. tests/test_disable_grid.py sets the committed sample's 1 to Z delay at typ_1p20V_25C and 0.037 ns, between grid slews, beside a plain deck.
 
 A transient's stop time and largest step come from a coarse scout or from the previous loads of its row. The step is also held to what the 50 % crossing needs. A measure finds a crossing by linear interpolation, whose error grows with the step squared over the output slew, and a delay near zero is held to the bound in ps, so such points get a finer step. A measure that is missing, failed or not finite fails the point, and an output that has not settled fails it too. A point whose transient aborts is run once more with gear integration, and the rerun is recorded in the run log. A second failure fails the job. A job whose ngspice is ended by a signal from outside the deck, as from the kernel's memory killer, runs once more in full, and a second loss fails it. The printout and the corner's report name each such job with its signal. A cell with any failed job is left out of the Liberty file whole and named in the corner's report, because an input without arcs would let STA drop its paths unseen. Disable arcs time no path, so where only they fail the cell is written without them and the report names them.
 
@@ -137,7 +137,7 @@ The command writes the files in the table below into `--out` (build/compare by d
 
 Given three or more libraries of one process and temperature, the first being the reference, the command also fits a least-squares line to each table's change against voltage and writes trend.csv, trend_capacitance.csv, trend.md and a plot per cell into a trend folder. A table's change at each voltage is the mean over the entries that are at least 40 ps and not negative in every library, so that every voltage's mean is over the same entries. trend.csv also counts the reference points that lay past another library's grid. Its slope is in per cent per volt, its residual is the RMS distance of the changes from the line, and the report names the voltage range it was fitted on. The plots hold the default and three-state arcs, and trend.csv holds the `when` arcs as well.
 
-In CI run 20261222T193510Z-ci (CI run, section 7) the mean change from typ_1p20V_25C to typ_1p50V_25C over the CI cells was -31.94 % for cell_rise and -29.80 % for cell_fall, and from slow_1p08V_125C to slow_1p35V_125C -33.42 % and -34.43 %. One table slows down at the higher voltage. The disable delay of ebufn_2 from 1 to Z rose by +197.18 % on mean from typ_1p20V_25C to typ_1p50V_25C, because the release comes later on a slow TE_B ramp. The kit's shipped tables of the two corners do the same, 95.6 ps and 338.1 ps at 2.5074 ns. The trend of typ at 25 C in the full set (Voltage trend of typ at 25 C, section 2, run 20261222T171300Z-full) gave each cell a mean delay slope between -115.11 and -143.26 % per volt against typ_1p20V_25C. Its greatest residual was 5.28 %, on ebufn_2's cell_fall, because the delay bends with voltage and the line is straight. The disable tables of ebufn_2 from 1 to Z have no entry of at least 40 ps at every voltage, so they have no line, and the report lists them.
+In CI run 20261223T013849Z-ci (CI run, section 7) the mean change from typ_1p20V_25C to typ_1p50V_25C over the CI cells was -32.92 % for cell_rise and -30.49 % for cell_fall, and from slow_1p08V_125C to slow_1p35V_125C -34.81 % and -35.41 %. One table slows down at the higher voltage. The disable delay of ebufn_2 from 1 to Z rose by +195.66 % on mean from typ_1p20V_25C to typ_1p50V_25C, because the release comes later on a slow TE_B edge. The kit's shipped tables of the two corners do the same, 95.6 ps and 338.1 ps at 2.5074 ns. The trend of typ at 25 C in the full set (Voltage trend of typ at 25 C, section 2, run 20261223T003610Z-full) gave each cell a mean delay slope between -120.58 and -145.67 % per volt against typ_1p20V_25C. Its greatest residual was 5.40 %, on ebufn_2's cell_fall, because the delay bends with voltage and the line is straight. The disable tables of ebufn_2 from 1 to Z have no entry of at least 40 ps at every voltage, so they have no line, and the report lists them.
 
 `plinth compare --set NAME` runs the pairs and the trend that a set of sheets/sg13g2.toml names, on the libraries in build/sheets, and writes build/compare/compare.json for the run report. The test command compares typ_1p20V_25C with typ_1p50V_25C and slow_1p08V_125C with slow_1p35V_125C for the CI cells, and the run report gives both. The full set adds fast_1p32V_m40C against fast_1p65V_m40C and the trend of typ at 25 C over 1.08, 1.20, 1.32 and 1.50 V from typ_1p20V_25C.
 
@@ -185,9 +185,9 @@ The weights act on the measured points of every side state and on every state's 
 
 Each generated corner that was also characterised directly is checked. Every entry and pin capacitance of the generated library, written once more without the verdict's leave-outs, is set beside the direct library at every grid point, none of which the generation used. The worst error of each arc class is printed, and each must lie within 5 % or 2 ps, whichever is larger, and 5 % for a capacitance. A miss fails the command, and so does an arc that only the generated library holds. An arc of the verdict is measured again and must still miss, or its verdict is stale and fails the check. The folder holds the Liberty file, the Verilog models, the table plots, check.csv with every entry, and report.md, which gives the neighbours and weights, the check, the inversion plot and the generation CPU time.
 
-The test command generates typ_1p20V_105C from 25 and 125 C and fast_1p65V_m40C, checks both against the direct runs of the same CI run, and runs `signoff run signoff/sg13g2-generated.toml` on the generated libraries. In CI run 20261222T193510Z-ci (CI run, section 8) every class of typ_1p20V_105C written lay within 0.74 of the bound, the worst a combinational negative delay of -2.88 ps (-3.68 %). Every class of fast_1p65V_m40C lay within 0.73 of it. Three arcs miss and are left out by the committed verdict, each with its cell, and stand in signoff/pending. ebufn_2's enable arc at typ_1p20V_105C misses by 3.20 of the bound, -6.41 ps at 2.5074 ns and 16.7 fF, where the direct delay of -12.51 ps lies near its zero crossing in load, because it bends in temperature by 6.41 ps against the straight line between 25 and 125 C. At fast_1p65V_m40C, xnor2_1's B to Y misses by 1.37 and nand2_1's A to Y by 1.29, both at 2.5074 ns. On all eight cells of full run 20261222T171300Z-full, a least-squares line in 1/V through the same three voltages put 12218 of 34436 entries past the bound, a parabola in V 11720, and the parabola in 1/V 204 (Voltage law of the extrapolated corner, section 1). fast_1p65V_m40C is a shipped corner, so signoff's reference check judges it by the kit's tables as well. signoff/sg13g2-generated.toml holds the planted fault of the specification (section 8), tests/faults/wrong_neighbour.patch, which gives w to T2 and 1 - w to T1. signoff's faults check applies it to a copy of the project and its build, and requires the generated-corner check on typ_1p20V_105C to fail there.
+The test command generates typ_1p20V_105C from 25 and 125 C and fast_1p65V_m40C, checks both against the direct runs of the same CI run, and runs `signoff run signoff/sg13g2-generated.toml` on the generated libraries. In CI run 20261223T013849Z-ci (CI run, section 8) every class of typ_1p20V_105C written lay within 0.65 of the bound, the worst a combinational negative delay of -2.63 ps (-3.24 %). Every class of fast_1p65V_m40C lay within 0.70 of it. Three arcs miss and are left out by the committed verdict, each with its cell, and stand in signoff/pending. ebufn_2's enable arc at typ_1p20V_105C misses by 2.57 of the bound, -5.14 ps at 2.5074 ns and 15.3 fF, where the direct delay of -0.41 ps lies near its zero crossing in load, because it bends in temperature by 5.14 ps against the straight line between 25 and 125 C. At fast_1p65V_m40C, xnor2_1's B to Y misses by 1.08 and nand2_1's A to Y by 1.25, both at 2.5074 ns. On all eight cells of full run 20261223T003610Z-full, a least-squares line in 1/V through the same three voltages put 11521 of 30788 entries past the bound, a parabola in V 10793, and the parabola in 1/V 173 (Voltage law of the extrapolated corner, section 1). fast_1p65V_m40C is a shipped corner, so signoff's reference check judges it by the kit's tables as well. signoff/sg13g2-generated.toml holds the planted fault of the specification (section 8), tests/faults/wrong_neighbour.patch, which gives w to T2 and 1 - w to T1. signoff's faults check applies it to a copy of the project and its build, and requires the generated-corner check on typ_1p20V_105C to fail there.
 
-The full set generates 0, 85 and 105 C at every typical voltage from -40, 25 and 125 C, and fast_1p65V_m40C, characterises each directly, and writes reports/generated.md with the worst error of each arc class per corner and the ratio of generation CPU to direct characterisation CPU. For sheet run 20261222T171300Z-full (Generated corners, section 1, generation run 20261222T185252Z-full-generate) every class of the twelve temperature corners, all eight cells written, lay within 0.59 of the bound, and generation took 0.00014 to 0.00036 of the CPU of a direct characterisation. At fast_1p65V_m40C the committed verdict of the full set leaves out a221oi_1, nand2_1, nand3b_1 and xnor2_1, whose arcs miss by up to 5.29 of the bound at light load and slow input, and the four cells written lay within 0.92 of it. `plinth generate --set full --report reports/generated.md` writes the same report again from a finished full run's build. `plinth voltage-law` sets other laws of the voltage extrapolation beside the method on the same libraries (reports/voltage_law.md).
+The full set generates 0, 85 and 105 C at every typical voltage from -40, 25 and 125 C, and fast_1p65V_m40C, characterises each directly, and writes reports/generated.md with the worst error of each arc class per corner and the ratio of generation CPU to direct characterisation CPU. For sheet run 20261223T003610Z-full (Generated corners, section 1, generation run 20261223T022315Z-full-generate) every class of the twelve temperature corners, all eight cells written, lay within 0.58 of the bound, and the generation of each of the thirteen corners took 0.00011 to 0.00029 of the CPU of a direct characterisation. At fast_1p65V_m40C the committed verdict of the full set leaves out a221oi_1, nand2_1, nand3b_1 and xnor2_1, whose arcs miss by up to 5.29 of the bound at light load and slow input, and the four cells written lay within 0.88 of it. `plinth generate --set full --report reports/generated.md` writes the same report again from a finished full run's build. `plinth voltage-law` sets other laws of the voltage extrapolation beside the method on the same libraries (reports/voltage_law.md).
 
 `plinth inversion --set NAME` sweeps the delay of each arc at the centre of its grid from 0.80 to 1.65 V in 0.05 V steps at -40, 25 and 125 C (decks/sweep.sp), for the model section of every corner that the set generates, into build/inversion. For each pair of temperatures it gives the voltage at which the sign of the delay's slope against temperature flips, or says that it does not flip in the sweep. Each generated corner's report carries the plot and the table.
 
@@ -197,7 +197,7 @@ The full set generates 0, 85 and 105 C at every typical voltage from -40, 25 and
 
 CharLib drives each input with a straight ramp, so this project's own characterisation in the same run takes a straight ramp too, in place of the library's input edge, and the two tools see one stimulus. CharLib's input ramp runs rail to rail over one index value, so its 20 to 80 % time is 0.6 times the index. It therefore gets the kit's shipped slews divided by 0.6, and the comparison relabels its index_1 with the kit's values, which are points of every committed grid. CharLib writes one timing group per pin from the state of largest mean delay, with no `when` and no timing_sense. Each of its entries is set beside this project's default arc and beside the `when` arc of the state CharLib kept, and a difference past 5 % or 2 ps is listed with its point. An arc or cell that only one side holds is listed. CharLib has no three-state support, so ebufn_2 is not compared. CharLib takes a function's operands from a Python set and then applies the stored test vectors of the function it recognises, so its hash seed is fixed to 0.
 
-In run 20261222T190659Z-charlib (CharLib beside plinth, sections 3 to 5) CharLib ran inv_1, nand2_1, xnor2_1, buf_8 and a221oi_1, 3332 entries in all, in about an hour on 6 workers. It failed on mux2_2 and nand3b_1, in trials whose side inputs hold the output still, such as A0 rising with S at 1, so that its measure fails. Its test vectors are those of the stored function it recognises, applied to the cell's pins in another order. inv_1, nand2_1 and buf_8 agree within 0.66 of the bound at every point, with medians of 0.02 to 0.14 %. 68 entries differ by more than 5 % or 2 ps, and each is listed with its point. All 68 lie on the default arcs of xnor2_1 (54) and a221oi_1 (14), where CharLib's one state agrees with this project's `when` arc of that state and the project's default arc holds another, slower state, as the specification (section 4) asks. No entry differs for another cause. CharLib took 0.48 to 12.68 CPU seconds a table point, and this project 0.023 to 0.403, 8.6 to 31.4 times less, with every sensitising state and both edges in each of its points.
+In run 20261223T003611Z-charlib (CharLib beside plinth, sections 3 to 5) CharLib ran inv_1, nand2_1, xnor2_1, buf_8 and a221oi_1, 3332 entries in all, in 67 minutes on 2 workers beside the full run. It failed on mux2_2 and nand3b_1, in trials whose side inputs hold the output still, such as A0 rising with S at 1, so that its measure fails. Its test vectors are those of the stored function it recognises, applied to the cell's pins in another order. inv_1, nand2_1 and buf_8 agree within 0.66 of the bound at every point, with medians of 0.02 to 0.14 %. 68 entries differ by more than 5 % or 2 ps, and each is listed with its point. All 68 lie on the default arcs of xnor2_1 (54) and a221oi_1 (14), where CharLib's one state agrees with this project's `when` arc of that state and the project's default arc holds another, slower state, as the specification (section 4) asks. No entry differs for another cause. CharLib took 0.39 to 12.86 CPU seconds a table point, and this project 0.028 to 0.396, 9.9 to 32.5 times less, with every sensitising state and both edges in each of its points.
 
 CharLib does not run in CI, because it costs several times CI's budget. tests/test_charlib.py runs the reader and the comparison on CharLib's own Liberty files of inv_1 and xnor2_1 in tests/fixtures/charlib, and on this project's straight-ramp tables of the same run cut to inv_1, xnor2_1 and ebufn_2, each from the run that its comment names, and a plain deck (tests/cases/charlib_ramp.sp) drives inv_1 with CharLib's rail-to-rail ramp at 0.549 ns and 23.4 fF. Its delays must meet CharLib's entry and this project's table at 0.3294 ns within 1 % on both edges, which checks the ramp's 0.6 by a second simulation.
 
@@ -213,7 +213,7 @@ The package is laid out by stage, as the table below shows. A stage reads the fi
 |----------------------|------------------------------------------------------------------------------------|
 | plinth/              | configuration, kit facts, worker pool, pending list, sheet, generation and full-set runs, reports, the `plinth` command |
 | plinth/liberty/      | reader of the shipped files, object model, writer and table lookup                 |
-| plinth/characterise/ | arc plan, deck rendering, measurement, grid refinement and table assembly          |
+| plinth/characterise/ | arc plan, the input edge, deck rendering, measurement, grid refinement and table assembly |
 | plinth/datasheet/    | what a corner's folder holds beside its Liberty: Verilog models, mapped design, SDF, plots, playback, timed paths and the sides record |
-| plinth/studies/      | studies that choose or check a method: capacitance windows, the capacitance check, the disable release share, load sweeps, rechecks of signoff items, kit error histograms, the voltage law of the extrapolated corner and CharLib beside plinth |
+| plinth/studies/      | studies that choose or check a method: the input edge's shape, capacitance windows, the capacitance check, the disable release share, load sweeps, rechecks of signoff items, kit error histograms, the voltage law of the extrapolated corner and CharLib beside plinth |
 | plinth/products/     | the comparison report with its voltage trend, the index-range averager, corner generation, the generated-corner check and the inversion sweep |
